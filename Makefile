@@ -6,12 +6,20 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: all test pytest signoff lock loop-whole loop-behavioural loop-timing div sim clean
+.PHONY: all setup test pytest signoff lock plots loop-whole loop-behavioural loop-timing div sim clean
 
 all: test
 
+# ---------------------------------------------------------------- set-up
+# Python packages from requirements.txt; the simulators and signoff must be on PATH
+setup:
+	@for tool in ngspice iverilog vvp signoff; do \
+		command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
+	done
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
 # ---------------------------------------------------------------- the tests
-test: pytest signoff
+test: setup pytest signoff
 	@echo "---- signoff/pending"
 	@cat signoff/pending
 
@@ -26,12 +34,18 @@ signoff:
 
 # ---------------------------------------------------------------- the main job
 # typical lock: check run on transistors, settling run, figures and plot
-lock:
-	$(PYTHON) benches/loop.py --corner tt --plot docs/plots/lock_typical.png
+lock: setup
+	@mkdir -p build/plots
+	$(PYTHON) benches/loop.py --corner tt --plot build/plots/lock_typical.png
+
+# the committed plots, refreshed from their runs
+plots: lock
+	cp build/plots/lock_typical.png docs/plots/lock_typical.png
 
 # ---------------------------------------------------------------- long runs
 # every block on transistors for the whole step (11 to 13 hours a corner by make loop-timing)
-loop-whole:
+loop-whole: setup
+	@mkdir -p build
 	$(PYTHON) benches/loop.py --run whole --corner $(CORNER) \
 		--plot build/loop_whole_$(CORNER).png 2>&1 | tee build/loop_whole_$(CORNER).log
 

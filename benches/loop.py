@@ -4,25 +4,29 @@
 # ============================================================================
 """Loop bench of the whole IP, in the specification's two-run form.
 
-The bench finds the band and tuning curve for 980 MHz with its own
-oscillator runs and the 990 MHz DTC trim with its own DTC search. Then:
-- check: every analog block on transistors, ten reference cycles at
-  N = 19.8 from the locked band, trim and vctrl, the first reference edge
-  placed 200 ps after the end of the divider's first whole count; the
-  divider's count against the accumulator's words, the sign of each
-  correction, and power.
+The bench finds the band and tuning curve of the starting channel with its
+own oscillator runs and the final channel's DTC trim with its own DTC search.
+Both runs start in lock: the accumulator's RTL is preloaded with the state
+that a locked run has just before its reference edge 0 (ge.cosim), vctrl and
+the pump's dummy node sit at the locked voltage, and the first reference
+edge is placed by an alignment run against the divider's first whole count.
+- check: every analog block on transistors, ten reference cycles at the
+  final channel; the reference is displaced by +300 ps from edge 1 and by
+  -300 ps from edge 6, so that cycles of both signs exceed the 60 ps from
+  which a correction is judged; the divider's count against the
+  accumulator's words, the sign of each correction, and power.
 - settle: the oscillator and divider as models fitted at this corner
   (d_osc on the measured tuning curve, a counting divider with the clk_out
-  to div delay of the band search's last oscillator run); DTC, PFD, pump, filter,
-  bias and the logic's buffers on transistors; N = 19.6 with the first
-  reference edge 300 ps ahead, a step to 19.8 after 1.5 us, 4.1 us more.
+  to div delay of the band search's last oscillator run); DTC, PFD, pump,
+  filter, bias and the logic's buffers on transistors; the starting channel
+  with the first reference edge 300 ps ahead, a step to the final channel
+  after 0.5 us, 4.0 us more.
 - whole (make target): the settle run with every block on transistors.
 The accumulator runs as RTL in d_cosim (Icarus) in every run. --behavioural
 swaps bias, DTC, PFD, pump and filter for the stand-ins of
 benches/behavioural (development only).
 """
 import argparse
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -38,18 +42,41 @@ from ge.spice import Corner, SimError  # noqa: E402
 
 # ---------------------------------------------------------------- run plan
 F_REF = 50e6
-N_START = 19.6
-N_FINAL = 19.8
-T_STEP = 1.5e-6
-T_AFTER = 4.1e-6
+CHANNEL = 990e6              # the specification's lock channel, N = 19.8
+CHANNELS = (600e6, 1000e6)
+AMPLITUDE = 0.4
+AMPLITUDES = (0.3, 0.5)
+N_STEP = 0.2                 # the settling run's frequency step, in N
+T_STEP = 0.5e-6
+T_AFTER = 4.0e-6             # a 0.7 MHz loop needs 2.6 us, then the 32-cycle window
 PHASE_SETTLE = 300e-12
 CHECK_CYCLES = 10
-AMPLITUDE = 0.4
-F_PRESET = 980e6
+DISPLACE = 300e-12           # check run: reference displaced +300 ps, then -300 ps
+DISPLACE_EDGES = (1, 6)
+LEAST_JUDGED = 3             # judged cycles of each sign the check run must show
 ICP_CODE = 1                 # 20 uA
 PSEL_CODE = 1                # vpre 0.85 V
 C1, C2 = 17.7e-12, 1.37e-12   # ge_lpf, for the charge of each correction
-SIGNED_CORNERS = ("tt",)
+
+
+class Plan:
+    """Channel and crystal amplitude of a loop run, and the two ratios that follow."""
+
+    def __init__(self, channel=CHANNEL, amplitude=AMPLITUDE):
+        if not CHANNELS[0] <= channel <= CHANNELS[1]:
+            raise SimError(f"channel {channel / 1e6:g} MHz is outside 600 to 1000 MHz")
+        if not AMPLITUDES[0] <= amplitude <= AMPLITUDES[1]:
+            raise SimError(f"amplitude {amplitude:g} V is outside 0.3 to 0.5 V peak")
+        self.channel, self.amplitude = channel, amplitude
+        self.n_final = channel / F_REF
+        # the step comes from below unless that leaves the accumulator's range
+        below = self.n_final - N_STEP
+        self.n_start = below if below >= 12.0 else self.n_final + N_STEP
+        # the alignment's hold covers the divider's first edges: the model counts
+        # down from 0 (32 periods), the transistor divider's power-up count is shorter
+        self.hold = 36.0 / channel + 3e-9
+
+
 BLOCKS = ("bias", "dtc", "pfd", "cp", "lpf", "vco", "obuf", "div", "dcm")
 MODELLED = ("vco", "obuf", "div", "dcm")
 BEHAVIOURAL = ROOT / "benches" / "behavioural" / "ge_behavioural.spice"
@@ -92,6 +119,33 @@ def subckt_blocks(text):
     return blocks
 
 
+# the logic's buffers whose only load is a block that the run replaces by a
+# model; the model takes the word from the logic (mod) or has it built in (band)
+MODEL_INPUTS = {"vco": ["band3", "band2", "band1", "band0"],
+                "div": ["mod4", "mod3", "mod2", "mod1", "mod0"],
+                "dcm": ["sel5", "sel4", "sel3", "sel2", "sel1", "sel0", "cclk"]}
+
+
+def strip_model_inputs(pll, modelled):
+    """ge_pll without the kit buffers (and their wire estimates) that feed only models."""
+    nets = {net for block in modelled for net in MODEL_INPUTS.get(block, ())}
+    if not nets:
+        return pll
+    kept, dropped = [], set()
+    for line in pll.splitlines():
+        words = line.split()
+        name = words[0] if words else ""
+        if name.startswith("Xb_") and name[3:] in nets:
+            dropped.add(name[3:])
+            continue
+        if name.startswith("Cw_") and name[3:] in nets:
+            continue
+        kept.append(line)
+    if dropped != nets:
+        raise SimError(f"ge_pll has no buffer for {sorted(nets - dropped)}")
+    return "\n".join(kept) + "\n"
+
+
 def loop_netlist(corner, modelled, behavioural, name):
     """The corner's cells, the modelled blocks as shells, stand-ins where asked, and ge_pll."""
     cells = subckt_blocks(Path(corner.netlist).read_text())
@@ -105,7 +159,7 @@ def loop_netlist(corner, modelled, behavioural, name):
     missing = [f"ge_{b}" for b in BLOCKS if f"ge_{b}" not in cells]
     if missing:
         raise SimError(f"cells missing from the netlist: {missing}")
-    pll = (ROOT / "ip" / "ge_pll.spice").read_text()
+    pll = strip_model_inputs((ROOT / "ip" / "ge_pll.spice").read_text(), modelled)
     path = corner.folder / f"{name}_cells.spice"
     path.write_text("\n\n".join(cells.values()) + "\n\n" + pll)
     return path
@@ -137,7 +191,22 @@ PORTS = " ".join(["VDDA", "VDDD", "0", "xin", "l_pd", "l_psel1", "l_psel0", "l_r
                  + [f"l_{n}" for n in bus("band", 4) + bus("mod", 5) + bus("sel", 6)]
                  + ["l_cclk", "clk_out", "clk_ref", "clk_div", "sign", "cmp"])
 PROBES = ["v(xpll.ref_dtc)", "v(xpll.div)", "v(clk_out)", "v(xpll.vctrl)", "v(xpll.xlpf.x)",
-          "i(vdda)"] + [f"v(xpll.{n})" for n in bus("mod", 5)]
+          "i(vdda)", "v(modword4)", "v(modword3)", "v(modword2)", "v(modword1)", "v(modword0)"]
+MOD_WORD = bus("v(modword", 5)
+
+
+def probes(settings):
+    """PROBES, and the pump's dummy node where the pump is on transistors."""
+    return PROBES + ([] if "cp" in settings.get("behavioural", ()) else ["v(xpll.xcp.vdum)"])
+
+
+def mod_word(settings):
+    """Where the modulus word is read: at ge_div's inputs, or at the logic's outputs
+    where the divider is a model and its input buffers are left out."""
+    nets = [f"l_{n}" if "div" in settings.get("modelled", ()) else f"xpll.{n}"
+            for n in bus("mod", 5)]
+    return "\n".join(f"Bmodword{i} modword{i} 0 V = v({net})"
+                     for i, net in zip(range(4, -1, -1), nets))
 
 
 def oscillator_model(settings):
@@ -189,12 +258,16 @@ def divider_model(settings):
 
 
 def logic(folder, settings, modelled, n_a, n_b, t_step):
-    """The accumulator in d_cosim; with the divider modelled, its words also feed the model."""
-    vvp = cosim.build(folder, n_a, n_b)
+    """The accumulator in d_cosim, preloaded to continue a locked run at N = n_a;
+    with the divider modelled, its words also feed the model."""
+    residue, mod, code = cosim.preload_state(n_a)
+    vvp = cosim.build(folder, n_a, n_b, params={"PRELOAD": 1, "RESIDUE0": residue,
+                                                "MOD0": mod, "CODE0": code})
     outputs = [f"l_{n}" for n in WORDS]
     dig_out = [f"d_{n}" for n in outputs]
     text = f"""* ---------------------------------------------------------------- logic (d_cosim)
-Vrstn rstn_a 0 PWL(0 0 2n 0 2.05n {{vdd}})
+* preloaded, so it runs from t = 0; rstn stays high
+Vrstn rstn_a 0 {{vdd}}
 Vstep step_a 0 PWL(0 0 {t_step:g} 0 {t_step + 50e-12:g} {{vdd}})
 * adc_bridge samples at time steps, so the clock it passes on can move by one step
 Alin [clk_ref rstn_a step_a] [d_clk d_rstn d_step] tobits
@@ -220,6 +293,26 @@ RING_START = (".ic v(xpll.outp)=0 v(xpll.outn)={vdd} v(xpll.xobuf.vavg)={vdd/2}"
               " v(xpll.xobuf.vtrim)={vdd/2}")
 
 
+def dtc_start(code, trim, rng):
+    """The DTC's code, trim and range latches at t = 0, as a locked run has them.
+
+    The DTC's reset would load code 64 with trim 128 in range 0, and its first
+    edge would then move by the difference from the locked trim (about 160 ps
+    at tt); each latch's held node q and its inverse qn are set instead.
+    """
+    if not (0 <= code <= 127 and 0 <= trim <= 255 and rng in (0, 1)):
+        raise SimError(f"no DTC state for code {code}, trim {trim}, range {rng}")
+    latches = [(f"thq{i}", f"thn{i}", (((1 << (code >> 4)) - 1) >> i) & 1) for i in range(7)]
+    latches += [(f"binq{i}", f"binn{i}", (code >> i) & 1) for i in range(4)]
+    latches += [(f"trq{i}", f"trn{i}", (trim >> i) & 1) for i in range(8)]
+    latches.append(("rngq", "rngn", rng))
+    nodes = []
+    for q, qn, bit in latches:
+        nodes += [f"v(xpll.xdtc.{q})={'{vdd}' if bit else 0}",
+                  f"v(xpll.xdtc.{qn})={0 if bit else '{vdd}'}"]
+    return "\n".join(".ic " + " ".join(nodes[i:i + 6]) for i in range(0, len(nodes), 6))
+
+
 # The PFD's state at t = 0. With ref and div low its flops (kit dfrtp_1) hold either state
 # at DC and the solver would choose; an initial condition on Q alone is undone at t = 0 by
 # the slave latch behind it, so the slave's nodes are set (a_1108_47# high and a_1283_21#,
@@ -234,67 +327,94 @@ def pfd_start(state):
                                for flop, q in ups.items()])
 
 
-def loop_body(settings, logic_text, tstop, start, max_step):
+def crystal(amplitude, start, shifts=()):
+    """The crystal oscillator's 50 MHz sine behind its 500 Ohm output.
+
+    It is held at start[1] degrees until start[0], so that the first
+    reference edge is the aligned one. shifts, (time, delay) pairs, move the
+    sine's phase later by the delay from that time on (ramped over 6 ns in the
+    trough, away from any crossing).
+    """
+    t0, phase = start
+    points = [(0.0, 0.0)]
+    for when, delay in shifts:
+        points += [(when, points[-1][1]), (when + 6e-9, delay)]
+    pwl = " ".join(f"{when:.6g} {delay * 1e9:.6g}" for when, delay in points)
+    rad = np.radians(phase)
+    return f"""* ---------------------------------------------------------------- crystal
+* 50 MHz sine through the crystal oscillator's 500 Ohm output; vshift is its
+* phase delay in ns
+Vshift vshift 0 PWL({pwl})
+Bxo xo 0 V = {amplitude:g} * sin({rad:.6f} + 2 * pi * {F_REF:g} * max(time - {t0:.6g} - v(vshift) * 1e-9, 0))
+Rxo xo xin 500
+"""
+
+
+def loop_body(settings, logic_text, tstop, start, max_step, shifts=()):
     vc = settings["vctrl"]
+    ics = [f"v(xpll.vctrl)={vc:.4f}", f"v(xpll.xlpf.x)={vc:.4f}"]
+    if "cp" not in settings.get("behavioural", ()):
+        ics.append(f"v(xpll.xcp.vdum)={vc:.4f}")
     return f"""
 * ---------------------------------------------------------------- supplies
 Vdda VDDA 0 {{vdd}}
 Vddd VDDD 0 {{vdd}}
 
-* ---------------------------------------------------------------- crystal
-* 50 MHz sine through the crystal oscillator's 500 Ohm output; it is held
-* until its start so that the first reference edge is the aligned one
-Vxo xo 0 SIN(0 {AMPLITUDE} {F_REF:g} {start[0]:.6g} 0 {start[1]:.4f})
-Rxo xo xin 500
-
+{crystal(settings["amplitude"], start, shifts)}
 * ---------------------------------------------------------------- the IP
 Xpll {PORTS} ge_pll
 
 {"" if "vco" in settings.get("modelled", ()) else SOC_LOAD}
 {static_logic(settings)}
 
-* DTC reset at power-up
-Vl_rst l_rst 0 PWL(0 {{vdd}} 1n {{vdd}} 1.05n 0)
+* DTC reset held off: its latches start with the locked code and trim
+Vl_rst l_rst 0 0
 
 {logic_text}
+* probes of the modulus word (measurement only, no load)
+{mod_word(settings)}
+
 * ---------------------------------------------------------------- preset
-.ic v(xpll.vctrl)={vc:.4f} v(xpll.xlpf.x)={vc:.4f}
+* locked vctrl on both filter nodes and on the pump's dummy branch
+.ic {" ".join(ics)}
 {"" if "pfd" in settings.get("behavioural", ()) else pfd_start(settings.get("pfd_start", "idle"))}
+{"" if "dtc" in settings.get("behavioural", ()) else dtc_start(cosim.CODE_RESET, settings["trim"], settings["rng"])}
 {"" if "vco" in settings.get("modelled", ()) else RING_START}
 .option method=trap rshunt=1e12
 .tran 10p {tstop:g} 0 {max_step:g}
 .control
-save {" ".join(PROBES)} v(xo)
+save {" ".join(probes(settings))} v(xo)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt {" ".join(PROBES)}
+wrdata waves.txt {" ".join(probes(settings))}
 .endc
 """
 
 
 # ---------------------------------------------------------------- characterisation
-def find_trim(corner):
-    """DTC trim and range whose full scale spans 127/128 of a 990 MHz period."""
-    found = dtc_char.find_trim(corner, (127 / 128) / (N_FINAL * F_REF), AMPLITUDE,
+def find_trim(corner, plan):
+    """DTC trim and range whose full scale spans 127/128 of the final channel's period."""
+    found = dtc_char.find_trim(corner, (127 / 128) / plan.channel, plan.amplitude,
                                folder=corner.folder / "dtc")
     return found["trim"], found["rng"]
 
 
-def find_settings(corner, behavioural):
+def find_settings(corner, plan, behavioural):
     """Band, tuning curve and DTC trim from the bench's own runs, side by side."""
-    settings = {"icp": ICP_CODE, "psel": PSEL_CODE, "trim": 128, "rng": 0}
+    settings = {"icp": ICP_CODE, "psel": PSEL_CODE, "trim": 128, "rng": 0,
+                "amplitude": plan.amplitude}
     start = time.time()
     with ThreadPoolExecutor(max_workers=2) as pool:
-        band_search = pool.submit(vco_char.find_band, corner, F_PRESET,
+        band_search = pool.submit(vco_char.find_band, corner, plan.n_start * F_REF,
                                   folder=corner.folder / "osc")
-        trim_search = None if "dtc" in behavioural else pool.submit(find_trim, corner)
+        trim_search = None if "dtc" in behavioural else pool.submit(find_trim, corner, plan)
         found = band_search.result()
         if trim_search is not None:
             settings["trim"], settings["rng"] = trim_search.result()
     settings.update(band=found["band"], vctrl=found["vctrl"], curve_v=list(found["curve_v"]),
                     curve_f=list(found["curve_f"]), div_delay=found["div_delay"])
-    settings["vctrl_final"] = vco_char.vctrl_for(N_FINAL * F_REF, found["curve_v"],
+    settings["vctrl_final"] = vco_char.vctrl_for(plan.channel, found["curve_v"],
                                                  found["curve_f"])
     log(f"loop: settings {settings} in {time.time() - start:.0f} s")
     return settings
@@ -306,36 +426,33 @@ def max_step(settings):
 
 
 # ---------------------------------------------------------------- alignment
-HOLD = 35e-9
 START_PHASE = -2.0       # held 14 mV under the mean: the slicer is low, the coupling nearly settled
-FREE_START = (0.0, -5.0)  # sine running from t = 0 near its rising crossing
-PHASE_CHECK = 200e-12     # check run: the divider edge leads
+RISE = -START_PHASE / 360.0 / F_REF    # from the sine's start to its rising crossing
 
 
-def align_phase(wave, vdd, lead, name, power_up=0):
+def align_phase(wave, vdd, lead, name, hold, power_up=0):
     """Sine start that puts the first reference edge `lead` ahead of a divider edge.
 
     The alignment run holds the sine just under its mean (START_PHASE) until
-    HOLD, so the divider's first edges come before any reference edge, the
+    `hold`, so the divider's first edges come before any reference edge, the
     DTC's input coupling sits where the main run will have it, and the first
-    reference edge, just after HOLD, gives the DTC's latency. The first
+    reference edge, just after the hold, gives the DTC's latency. The first
     `power_up` divider edges are left out: the transistor divider's first edge
     and count follow its state at DC, not a whole modulus.
     """
     t = wave["time"]
     ref = measure.crossings(t, wave["v(xpll.ref_dtc)"], vdd / 2, "rise")
     div = measure.crossings(t, wave["v(xpll.div)"], vdd / 2, "rise")
-    ref, div = ref[ref > HOLD], div[div < HOLD][power_up:]
+    ref, div = ref[ref > hold], div[div < hold][power_up:]
     if ref.size == 0 or div.size == 0:
         raise SimError(f"{name} alignment: no reference edge after the start or no divider edge")
-    rise = -START_PHASE / 360.0 / F_REF          # from the start to the rising crossing
-    latency = ref[0] - (HOLD + rise)
-    candidates = div[div - lead - latency - rise >= 0.0]
+    latency = ref[0] - (hold + RISE)
+    candidates = div[div - lead - latency - RISE >= 0.0]
     if candidates.size == 0:
         raise SimError(f"{name} alignment: no divider edge late enough")
     if candidates[0] != div[0]:
         log(f"loop: {name}: first divider edge too early; the next one is paired")
-    start = candidates[0] - lead - latency - rise
+    start = candidates[0] - lead - latency - RISE
     log(f"loop: {name}: DTC latency {latency * 1e9:.3f} ns, divider edge "
         f"{candidates[0] * 1e9:.3f} ns, sine start {start * 1e9:.3f} ns")
     return (start, START_PHASE)
@@ -344,9 +461,10 @@ def align_phase(wave, vdd, lead, name, power_up=0):
 class Run:
     """One loop run: its netlist, logic, alignment run and main run."""
 
-    def __init__(self, corner, settings, name, modelled, behavioural, n_a, n_b, t_step, lead,
-                 power_up=0):
-        self.corner, self.name, self.lead, self.power_up = corner, name, lead, power_up
+    def __init__(self, corner, plan, settings, name, modelled, behavioural, n_a, n_b, t_step,
+                 lead, power_up=0):
+        self.corner, self.plan, self.name = corner, plan, name
+        self.lead, self.power_up = lead, power_up
         self.settings = dict(settings, modelled=modelled, behavioural=behavioural)
         self.netlist = loop_netlist(corner, modelled, behavioural, name)
         self.folder = corner.folder / name
@@ -354,8 +472,8 @@ class Run:
         if "vco" in modelled:
             self.logic += oscillator_model(self.settings)
 
-    def _run(self, title, tstop, sine, folder, name):
-        body = loop_body(self.settings, self.logic, tstop, sine, max_step(self.settings))
+    def _run(self, title, tstop, sine, folder, name, shifts=()):
+        body = loop_body(self.settings, self.logic, tstop, sine, max_step(self.settings), shifts)
         text = spice.deck(f"gilded-edge loop: {title}", self.corner, body, netlist=self.netlist)
         spice.run(text, folder, name)
         return spice.read_wrdata(folder / "waves.txt")
@@ -363,21 +481,36 @@ class Run:
     def align(self):
         """The alignment run; returns its waves and sets the sine's start."""
         folder = self.corner.folder / f"{self.name}_align"
-        wave = self._run(f"alignment for the {self.name} run", HOLD + 4e-9,
-                         (HOLD, START_PHASE), folder, "align")
-        self.sine = align_phase(wave, self.corner.vdd, self.lead, self.name, self.power_up)
+        hold = self.plan.hold
+        wave = self._run(f"alignment for the {self.name} run", hold + 4e-9,
+                         (hold, START_PHASE), folder, "align")
+        self.sine = align_phase(wave, self.corner.vdd, self.lead, self.name, hold,
+                                self.power_up)
         return wave
 
-    def simulate(self, tstop):
+    def first_edge(self):
+        """Time of the sine's first rising crossing in the main run."""
+        return self.sine[0] + RISE
+
+    def simulate(self, tstop, shifts=()):
         if not hasattr(self, "sine"):
             self.align()
         start = time.time()
-        wave = self._run(f"{self.name} run", tstop, self.sine, self.folder, self.name)
+        wave = self._run(f"{self.name} run", tstop, self.sine, self.folder, self.name, shifts)
         log(f"loop: {self.name} run {tstop * 1e6:.2f} us took {time.time() - start:.0f} s")
         return wave
 
 
 # ---------------------------------------------------------------- the runs
+def displacements(first_crossing):
+    """Phase shifts of the check run's sine: +DISPLACE from edge 1, -DISPLACE from edge 6.
+
+    Each ramp sits between the falling crossing and the trough before its edge.
+    """
+    return [(first_crossing + (edge - 1) / F_REF + 11e-9, shift)
+            for edge, shift in zip(DISPLACE_EDGES, (DISPLACE, -DISPLACE))]
+
+
 def check_figures(wave, vdd):
     """Count, correction sign and power of the check run, from its first reference edge."""
     ref = measure.crossings(wave["time"], wave["v(xpll.ref_dtc)"], vdd / 2, "rise")
@@ -387,69 +520,86 @@ def check_figures(wave, vdd):
     part = {name: values[keep] for name, values in wave.items()}
     t = part["time"]
     counts = loop_measure.count_check(t, part["v(clk_out)"], part["v(xpll.div)"],
-                                      [part[f"v(xpll.{n})"] for n in bus("mod", 5)], vdd)
+                                      [part[n + ")"] for n in MOD_WORD], vdd)
     corrections = loop_measure.correction_check(t, part["v(xpll.ref_dtc)"], part["v(xpll.div)"],
                                                 part["v(xpll.vctrl)"], part["v(xpll.xlpf.x)"],
                                                 vdd, C1, C2)
     ref_edges = measure.crossings(t, part["v(xpll.ref_dtc)"], vdd / 2, "rise")
     power = measure.average_power(t, -part["i(vdda)"], vdd, ref_edges[-6], ref_edges[-1])
     errors = corrections["phase_errors"]
+    log("loop: check run errors (ps): " + " ".join(f"{e * 1e12:.0f}" for e in errors))
+    log("loop: check run charges (fC): "
+        + " ".join(f"{q * 1e15:.1f}" for q in corrections["charge"]))
     return {"power_mw": power * 1e3, "count_errors": counts["errors"],
             "count_cycles": counts["cycles"], "correction_errors": corrections["errors"],
-            "correction_cycles": corrections["cycles"],
+            "judged_lagging": corrections["lagging"], "judged_leading": corrections["leading"],
             "first_error_ps": float(errors[0] * 1e12), "last_error_ps": float(errors[-1] * 1e12)}
 
 
-def check_setup(corner, settings, behavioural):
-    """The check run: ten reference cycles on transistors alone, started in lock at N = 19.8.
+def check_setup(corner, plan, settings, behavioural):
+    """The check run: ten reference cycles on transistors alone, started in lock.
 
-    The band, trim and vctrl are the locked ones. The PFD starts with up set,
-    which the divider's power-up edge clears; the alignment run then places the
-    first reference edge 200 ps after the divider's next edge, the end of its
-    first whole count, so every pair is compared in order from a phase error
-    of 200 ps.
+    The band, trim and vctrl are the locked ones and the accumulator is
+    preloaded. The PFD starts with up set, which the divider's power-up edge
+    clears; the DTC's latches hold the locked trim and code 64; the alignment run then places the first reference edge on the
+    divider's next edge, the end of its first whole count.
     """
     locked = dict(settings, vctrl=settings["vctrl_final"], pfd_start="up")
-    return Run(corner, locked, "check", (), behavioural, N_FINAL, N_FINAL, 1.0, -PHASE_CHECK,
-               power_up=1)
+    return Run(corner, plan, locked, "check", (), behavioural, plan.n_final, plan.n_final, 1.0,
+               0.0, power_up=1)
 
 
 def check_run(run):
     run.align()
-    start = run.sine[0] - START_PHASE / 360.0 / F_REF
-    wave = run.simulate(start + (CHECK_CYCLES + 0.6) / F_REF)
-    return check_figures(wave, run.corner.vdd)
+    first = run.first_edge()
+    wave = run.simulate(run.sine[0] + (CHECK_CYCLES + 0.6) / F_REF, displacements(first))
+    figures = check_figures(wave, run.corner.vdd)
+    for sign in ("lagging", "leading"):
+        if figures[f"judged_{sign}"] < LEAST_JUDGED:
+            raise SimError(f"check run: {figures[f'judged_{sign}']} judged cycles with the divider "
+                           f"{sign}, fewer than {LEAST_JUDGED}")
+    return figures
 
 
-def settle_figures(wave, vdd):
-    return loop_measure.lock_figures(wave["time"], wave["v(xpll.ref_dtc)"], wave["v(xpll.div)"],
-                                     [wave[f"v(xpll.{n})"] for n in bus("mod", 5)],
-                                     -wave["i(vdda)"], vdd, N_FINAL * F_REF)
+def settle_figures(wave, vdd, plan):
+    figures = loop_measure.lock_figures(wave["time"], wave["v(xpll.ref_dtc)"],
+                                        wave["v(xpll.div)"],
+                                        [wave[n + ")"] for n in MOD_WORD],
+                                        -wave["i(vdda)"], vdd, plan.channel)
+    ref = measure.crossings(wave["time"], wave["v(xpll.ref_dtc)"], vdd / 2, "rise")
+    div = measure.crossings(wave["time"], wave["v(xpll.div)"], vdd / 2, "rise")
+    start = measure.pair_edges(ref[:3], div)
+    figures["start_errors_ps"] = [float(e * 1e12) for e in start]
+    return figures
 
 
-def two_runs(corner, settings, behavioural, stop):
+def settle_setup(corner, plan, settings, behavioural):
+    return Run(corner, plan, settings, "settle", MODELLED, behavioural, plan.n_start,
+               plan.n_final, T_STEP, PHASE_SETTLE)
+
+
+def two_runs(corner, plan, settings, behavioural, stop):
     """The check run on transistors and the settling run with the fitted models, side by side.
 
     The divider model takes its clk_out to div delay from the band search's
     last oscillator run, whose ge_div loads clk_out as in the loop.
     """
-    check = check_setup(corner, settings, behavioural)
+    check = check_setup(corner, plan, settings, behavioural)
     log(f"loop: divider delay {settings['div_delay'] * 1e12:.1f} ps")
-    settle = Run(corner, settings, "settle", MODELLED, behavioural, N_START, N_FINAL, T_STEP,
-                 PHASE_SETTLE)
+    settle = settle_setup(corner, plan, settings, behavioural)
     with ThreadPoolExecutor(max_workers=2) as pool:
         check_result = pool.submit(check_run, check)
         settle_wave = pool.submit(settle.simulate, stop)
         result = check_result.result()
         wave = settle_wave.result()
-    return result, settle_figures(wave, corner.vdd), wave
+    return result, settle_figures(wave, corner.vdd, plan), wave
 
 
-def timing_run(corner, settings, span=100e-9):
+def timing_run(corner, plan, settings, span=100e-9):
     """Time 100 ns of the whole transistor deck and extrapolate to the full step run."""
     netlist = loop_netlist(corner, (), (), "timing")
     folder = corner.folder / "timing"
-    logic_text = logic(folder, settings, (), N_START, N_FINAL, T_STEP)
+    logic_text = logic(folder, settings, (), plan.n_start, plan.n_final, T_STEP)
     body = loop_body(dict(settings, modelled=()), logic_text, span, FREE_START, max_step({}))
     text = spice.deck("gilded-edge loop: 100 ns timing of the whole deck", corner, body,
                       netlist=netlist)
@@ -461,6 +611,9 @@ def timing_run(corner, settings, span=100e-9):
     print(f"whole_run_estimate_min = {whole:.1f}")
 
 
+FREE_START = (0.0, -5.0)  # sine running from t = 0 near its rising crossing
+
+
 # ---------------------------------------------------------------- main
 def plot_title(run, corner):
     if run == "whole":
@@ -469,57 +622,73 @@ def plot_title(run, corner):
             "DTC, PFD, pump, filter, bias and logic buffers on transistors")
 
 
+def print_settle(figures, run):
+    print(f"phase_error_ps = {figures['phase_error_ps']:.6g}")
+    print(f"freq_error_ppm = {figures['freq_error_ppm']:.6g}")
+    log(f"loop: {run} run starts with errors (ps) "
+        + " ".join(f"{e:.0f}" for e in figures["start_errors_ps"]))
+    for name in ("phase_error_mean_ps", "f_out_mhz"):
+        log(f"loop: {run} {name} {figures[name]:.6g}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--run", choices=("signoff", "whole", "check", "timing"),
+    parser.add_argument("--run", choices=("signoff", "settle", "check", "whole", "timing"),
                         default="signoff")
     parser.add_argument("--behavioural", default="",
                         help="development: blocks kept as stand-ins (all, or e.g. dtc,pfd)")
     parser.add_argument("--corner", default=None, help="corner when run outside signoff")
+    parser.add_argument("--channel", type=float, default=CHANNEL / 1e6,
+                        help="output channel, MHz (600 to 1000)")
+    parser.add_argument("--amplitude", type=float, default=AMPLITUDE,
+                        help="crystal sine, V peak (0.3 to 0.5)")
     parser.add_argument("--stop", type=float, default=T_STEP + T_AFTER, help="run length, s")
     parser.add_argument("--plot", default="", help="write a lock plot to this PNG")
     args = parser.parse_args()
 
+    plan = Plan(args.channel * 1e6, args.amplitude)
     stand_ins = ("bias", "dtc", "pfd", "cp", "lpf")
     behavioural = stand_ins if args.behavioural == "all" else \
         tuple(b for b in args.behavioural.split(",") if b)
     if set(behavioural) - set(stand_ins):
         raise SystemExit(f"stand-ins exist for {', '.join(stand_ins)} only")
     folder = None
-    if args.behavioural:
-        folder = ROOT / "build" / "bench" / f"loop_{args.corner or 'tt'}_{'_'.join(behavioural)}"
+    if args.behavioural or args.channel * 1e6 != CHANNEL or args.amplitude != AMPLITUDE:
+        tag = "_".join([args.corner or "tt", f"{args.channel:g}", f"{args.amplitude:g}",
+                        *behavioural])
+        folder = ROOT / "build" / "bench" / f"loop_{tag}"
     corner = Corner(folder=folder, corner=args.corner)
-    if os.environ.get("SIGNOFF_CORNER") and corner.name not in SIGNED_CORNERS:
-        raise SimError(f"not run at {corner.name}: under signoff the loop bench runs at "
-                       f"{', '.join(SIGNED_CORNERS)} only for now (the bench took 81 to 89 minutes "
-                       "at tt in a sign-off run); run it by hand with --corner")
-    settings = find_settings(corner, behavioural)
+    log(f"loop: channel {plan.channel / 1e6:g} MHz (N {plan.n_start:g} to {plan.n_final:g}), "
+        f"{plan.amplitude:g} V peak, corner {corner.name}")
+    settings = find_settings(corner, plan, behavioural)
 
     if args.run == "timing":
-        timing_run(corner, settings)
+        timing_run(corner, plan, settings)
         return
-    if args.run == "whole":
-        run = Run(corner, settings, "whole", (), behavioural, N_START, N_FINAL, T_STEP,
-                  PHASE_SETTLE)
-        wave = run.simulate(args.stop)
-        figures = settle_figures(wave, corner.vdd)
-        print(f"power_mw = {figures['power_mw']:.6g}")
-    elif args.run == "check":
-        check = check_run(check_setup(corner, settings, behavioural))
+    if args.run == "check":
+        check = check_run(check_setup(corner, plan, settings, behavioural))
         for name, value in check.items():
             print(f"{name} = {value:.6g}")
         return
+    if args.run == "whole":
+        run = Run(corner, plan, settings, "whole", (), behavioural, plan.n_start, plan.n_final,
+                  T_STEP, PHASE_SETTLE)
+        wave = run.simulate(args.stop)
+        figures = settle_figures(wave, corner.vdd, plan)
+        print(f"power_mw = {figures['power_mw']:.6g}")
+    elif args.run == "settle":
+        wave = settle_setup(corner, plan, settings, behavioural).simulate(args.stop)
+        figures = settle_figures(wave, corner.vdd, plan)
     else:
-        check, figures, wave = two_runs(corner, settings, behavioural, args.stop)
+        check, figures, wave = two_runs(corner, plan, settings, behavioural, args.stop)
         for name, value in check.items():
             log(f"loop: check run {name} {value:.6g}")
         print(f"power_mw = {check['power_mw']:.6g}")
         print(f"count_errors = {check['count_errors']:d}")
         print(f"correction_errors = {check['correction_errors']:d}")
-    print(f"phase_error_ps = {figures['phase_error_ps']:.6g}")
-    print(f"freq_error_ppm = {figures['freq_error_ppm']:.6g}")
-    for name in ("phase_error_mean_ps", "f_out_mhz"):
-        log(f"loop: {args.run} {name} {figures[name]:.6g}")
+        print(f"judged_lagging = {check['judged_lagging']:d}")
+        print(f"judged_leading = {check['judged_leading']:d}")
+    print_settle(figures, args.run)
     if args.plot:
         from ge import plots
         plots.lock_plot(wave, corner.vdd, args.plot, plot_title(args.run, corner.name))

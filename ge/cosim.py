@@ -71,6 +71,40 @@ def accumulator_sequence(words):
     return pairs
 
 
+def preload_state(n_value, code_first=CODE_RESET):
+    """Accumulator state of a locked run just before its reference edge 0.
+
+    The DTC's reset code acts on edge 0, so the residue two edges earlier sits
+    in the middle of that code's bin. Returns (residue after edge -1, the
+    modulus launched after edge -1, code_first): the parameters RESIDUE0,
+    MOD0 and CODE0 of the preloaded wrapper. Run from there, the accumulator
+    gives edge 0 code_first, the divider cycle from edge 0 to 1 that modulus,
+    and edge k+1 the code of the residue after edge k-1.
+    """
+    if not 0 <= code_first <= CODE_FULL:
+        raise ValueError(f"code {code_first} outside 0 to {CODE_FULL}")
+    integer, fraction = fcw_words(n_value)
+    before = ((CODE_FULL - code_first) << CODE_SHIFT) + (1 << (CODE_SHIFT - 1))
+    total = before + fraction
+    return total & FRACTION_MASK, integer + (total >> FRACTION_BITS), code_first
+
+
+def preload_sequence(n_value, edges):
+    """Moduli and codes of a preloaded run: mods[k] sets the divider cycle from
+    reference edge k to k+1, codes[k] acts on edge k."""
+    residue, mod, code = preload_state(n_value)
+    integer, fraction = fcw_words(n_value)
+    mods, codes = [], []
+    for _ in range(edges):
+        mods.append(mod)
+        codes.append(code)
+        code = CODE_FULL - (residue >> CODE_SHIFT)
+        total = residue + fraction
+        mod = integer + (total >> FRACTION_BITS)
+        residue = total & FRACTION_MASK
+    return mods, codes
+
+
 def thermometer(code):
     """7-bit thermometer of the code's three MSBs (th0 set first)."""
     return (1 << (code >> 4)) - 1

@@ -110,11 +110,11 @@ def count_check(t, clock, div, mod_bits, vdd, setup=2e-9):
             "counts": counts, "words": words}
 
 
-def correction_check(t, ref, div, vctrl, vx, vdd, c1, c2, span=18e-9, least=20e-12):
+def correction_check(t, ref, div, vctrl, vx, vdd, c1, c2, span=18e-9, least=60e-12):
     """Sign of the filter's charge after each PFD comparison against the phase error.
 
     A divider edge that lags its reference edge (error > 0) must add charge.
-    Errors smaller than `least` are not judged.
+    Errors smaller than `least` (the static phase error's limit) are not judged.
     """
     ref_edges = measure.crossings(t, ref, vdd / 2, "rise")
     div_edges = measure.crossings(t, div, vdd / 2, "rise")
@@ -129,4 +129,42 @@ def correction_check(t, ref, div, vctrl, vx, vdd, c1, c2, span=18e-9, least=20e-
     judged = np.abs(errors) >= least
     wrong = judged & (np.sign(charge) != np.sign(errors))
     return {"cycles": int(np.sum(judged)), "errors": int(np.sum(wrong)),
+            "lagging": int(np.sum(judged & (errors > 0))),
+            "leading": int(np.sum(judged & (errors < 0))),
             "phase_errors": errors, "charge": charge}
+
+
+def cycle_average(t, v, centres, period=1.0 / F_REF):
+    """v averaged over [c - period/2, c + period/2) around each centre."""
+    t, v = measure._check(t, v)
+    centres = np.asarray(centres, dtype=float)
+    if centres.size == 0:
+        raise measure.MeasureError("no cycle to average")
+    if centres.min() - period / 2 < t[0] or centres.max() + period / 2 > t[-1]:
+        raise measure.MeasureError("a cycle reaches outside the waveform")
+    area = np.concatenate(([0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)))
+    return (np.interp(centres + period / 2, t, area)
+            - np.interp(centres - period / 2, t, area)) / period
+
+
+def model_error_pct(v_tran, v_model, step, settled=32, before=4):
+    """RMS of model minus transistors over the step, as a share of the step's excursion.
+
+    v_tran and v_model hold vctrl averaged over each reference cycle from the
+    same first edge; the step acts from cycle `step`. The excursion is the
+    transistors' mean over the last `settled` cycles minus their mean over the
+    `before` cycles before the step.
+    """
+    v_tran = np.asarray(v_tran, dtype=float)
+    v_model = np.asarray(v_model, dtype=float)
+    if v_tran.shape != v_model.shape or v_tran.ndim != 1:
+        raise measure.MeasureError("transistor and model series differ in length")
+    if not (before <= step <= v_tran.size - settled):
+        raise measure.MeasureError(f"step at cycle {step} leaves too few cycles around it")
+    if not (np.all(np.isfinite(v_tran)) and np.all(np.isfinite(v_model))):
+        raise measure.MeasureError("a series holds nan or inf")
+    excursion = np.mean(v_tran[-settled:]) - np.mean(v_tran[step - before:step])
+    if abs(excursion) < 1e-4:
+        raise measure.MeasureError(f"the step moved vctrl by {excursion * 1e3:.3f} mV only")
+    rms = np.sqrt(np.mean((v_model[step:] - v_tran[step:]) ** 2))
+    return float(100.0 * rms / abs(excursion))

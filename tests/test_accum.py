@@ -299,3 +299,67 @@ def test_worst_delay_both_orders():
     for nets in ((early, late), (late, early)):
         assert cosim.worst_delay(t, clock, nets, 1.8, "fall", start=1e-9) == pytest.approx(
             0.7e-9, abs=10e-12)
+
+
+# ----------------------------------------------------------------------------
+# preloaded start of a locked run
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("n_value", [19.8, 19.6, 15.6, 12.04, 20.0])
+def test_preload_continues_the_locked_sequence(n_value):
+    mods, codes = cosim.preload_sequence(n_value, 60)
+    mods, codes = np.asarray(mods), np.asarray(codes)
+    # divider edge minus delayed reference edge, in output periods, from edge 0
+    drift = np.cumsum(mods[:-1]) - np.arange(1, 60) * n_value - (codes[1:] - codes[0]) / 128.0
+    assert np.ptp(drift) < 1.0 / 128 and np.max(np.abs(drift)) < 1.0 / 128
+    assert codes[0] == cosim.CODE_RESET
+
+
+def test_preload_with_a_reversed_code_fails_the_sequence():
+    mods, codes = cosim.preload_sequence(19.8, 60)
+    codes = 2 * cosim.CODE_RESET - np.asarray(codes)
+    drift = np.cumsum(mods[:-1]) - np.arange(1, 60) * 19.8 - (codes[1:] - codes[0]) / 128.0
+    assert np.ptp(drift) > 0.3
+
+
+def test_preloaded_wrapper_runs_the_sequence(tmp_path):
+    n_value = 19.8
+    residue, mod, code = cosim.preload_state(n_value)
+    vvp = cosim.build(tmp_path, n_value, n_value,
+                      params={"PRELOAD": 1, "RESIDUE0": residue, "MOD0": mod, "CODE0": code})
+    bench = tmp_path / "tb.sv"
+    bench.write_text("""`timescale 1ns / 1ps
+module tb #(parameter int FCW_INT = 19, parameter int FCW_FRAC = 0, parameter int RESIDUE0 = 0,
+            parameter int MOD0 = 20, parameter int CODE0 = 64);
+    logic clk = 0;
+    logic [15:0] out;
+    ge_accum_cosim #(.FCW_A_INT(FCW_INT), .FCW_A_FRAC(FCW_FRAC), .FCW_B_INT(FCW_INT),
+                     .FCW_B_FRAC(FCW_FRAC), .PRELOAD(1), .RESIDUE0(RESIDUE0), .MOD0(MOD0),
+                     .CODE0(CODE0)) dut (.digital_in({clk, 1'b0, 1'b0}), .digital_out(out));
+    initial begin
+        #1 $display("W %0d %0d", out[15:11], dut.code);
+        repeat (12) begin
+            #9 clk = 1;
+            #10 clk = 0;
+            #1 $display("W %0d %0d", out[15:11], dut.code);
+        end
+        $finish;
+    end
+endmodule
+""")
+    out = tmp_path / "tb.vvp"
+    integer, fraction = cosim.fcw_words(n_value)
+    params = {"FCW_INT": integer, "FCW_FRAC": fraction, "RESIDUE0": residue, "MOD0": mod,
+              "CODE0": code}
+    command = ["iverilog", "-g2012", "-s", "tb", "-o", str(out)]
+    command += [f"-Ptb.{k}={v}" for k, v in params.items()]
+    subprocess.run(command + [str(bench), str(cosim.WRAPPER), str(cosim.RTL)], check=True)
+    assert vvp.is_file()
+    lines = [l.split() for l in subprocess.run(["vvp", str(out)], capture_output=True, text=True,
+                                               check=True).stdout.splitlines() if l.startswith("W ")]
+    seen_mods = [int(l[1]) for l in lines]
+    seen_codes = [int(l[2]) for l in lines]
+    mods, codes = cosim.preload_sequence(n_value, 13)
+    # after edge k's falling edge: the modulus of cycle k+1 -> k+2, the code of edge k+1
+    assert seen_codes[0] == codes[0] and seen_mods[0] == mods[0]
+    assert seen_codes[1:] == codes[1:13]
+    assert seen_mods[1:] == mods[1:13]

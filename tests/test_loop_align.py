@@ -12,7 +12,8 @@ import loop  # noqa: E402
 
 VDD = 1.8
 LATENCY = 1.27e-9
-RISE = -loop.START_PHASE / 360.0 / loop.F_REF
+RISE = loop.RISE
+HOLD = 35e-9
 
 
 def pulses(t, edges, width=2e-9):
@@ -24,15 +25,15 @@ def pulses(t, edges, width=2e-9):
 
 def alignment_wave(div_edges):
     """A held sine released at HOLD: one reference edge a DTC latency after its crossing."""
-    t = np.arange(0.0, loop.HOLD + 4e-9, 1e-12)
-    ref = [loop.HOLD + RISE + LATENCY]
+    t = np.arange(0.0, HOLD + 4e-9, 1e-12)
+    ref = [HOLD + RISE + LATENCY]
     return {"time": t, "v(xpll.ref_dtc)": pulses(t, ref), "v(xpll.div)": pulses(t, div_edges)}
 
 
 def test_reference_edge_placed_after_the_first_whole_count():
     # the power-up edge comes late enough to be paired, and must not be
     wave = alignment_wave([1.6e-9, 8.83e-9, 29.6e-9])
-    start, phase = loop.align_phase(wave, VDD, -200e-12, "check", power_up=1)
+    start, phase = loop.align_phase(wave, VDD, -200e-12, "check", HOLD, power_up=1)
     assert phase == loop.START_PHASE
     # the reference edge lands 200 ps after the second divider edge, not the power-up one
     assert start + RISE + LATENCY == pytest.approx(8.83e-9 + 200e-12, abs=3e-12)
@@ -40,13 +41,14 @@ def test_reference_edge_placed_after_the_first_whole_count():
 
 def test_lead_sign_puts_the_reference_edge_first():
     wave = alignment_wave([30.6e-9])
-    start, _ = loop.align_phase(wave, VDD, 300e-12, "settle")
+    start, _ = loop.align_phase(wave, VDD, 300e-12, "settle", HOLD)
     assert start + RISE + LATENCY == pytest.approx(30.6e-9 - 300e-12, abs=3e-12)
 
 
 def test_no_divider_edge_after_the_power_up_one_fails():
     with pytest.raises(loop.SimError):
-        loop.align_phase(alignment_wave([0.757e-9]), VDD, -200e-12, "check", power_up=1)
+        loop.align_phase(alignment_wave([0.757e-9]), VDD, -200e-12, "check", HOLD,
+                         power_up=1)
 
 
 def test_pfd_start_states():
@@ -55,3 +57,59 @@ def test_pfd_start_states():
     assert "xfd.a_1283_21#)={vdd}" in loop.pfd_start("up")
     with pytest.raises(loop.SimError):
         loop.pfd_start("down")
+
+
+# ---------------------------------------------------------------- plan and stimulus
+def test_plan_channel_and_amplitude_ranges():
+    plan = loop.Plan()
+    assert plan.n_final == pytest.approx(19.8) and plan.n_start == pytest.approx(19.6)
+    low = loop.Plan(600e6, 0.3)
+    # 600 MHz steps from above: N 11.8 is outside the accumulator's range
+    assert low.n_final == pytest.approx(12.0) and low.n_start == pytest.approx(12.2)
+    # the hold covers 36 output periods at the channel
+    assert low.hold > 36 / 600e6 > loop.Plan(1000e6).hold
+    for channel, amplitude in ((599e6, 0.4), (1001e6, 0.4), (990e6, 0.29), (990e6, 0.51)):
+        with pytest.raises(loop.SimError):
+            loop.Plan(channel, amplitude)
+
+
+def test_displacements_late_then_early_in_the_trough():
+    shifts = loop.displacements(100e-9)
+    assert [s for _, s in shifts] == [loop.DISPLACE, -loop.DISPLACE]
+    assert loop.DISPLACE > 0
+    # each ramp (6 ns) ends before its edge's rising crossing and after the one before
+    for (when, _), edge in zip(shifts, loop.DISPLACE_EDGES):
+        crossing = 100e-9 + edge / loop.F_REF
+        assert crossing - 20e-9 + 10e-9 < when and when + 6e-9 < crossing - 2e-9
+
+
+def test_crystal_shift_source():
+    text = loop.crystal(0.4, (30e-9, -2.0), [(50e-9, 300e-12), (150e-9, -300e-12)])
+    assert "PWL(0 0 5e-08 0 5.6e-08 0.3 1.5e-07 0.3 1.56e-07 -0.3)" in text
+    assert "Rxo xo xin 500" in text and "0.4 * sin(" in text
+
+
+def test_model_inputs_stripped_only_for_models():
+    pll = (loop.ROOT / "ip" / "ge_pll.spice").read_text()
+    assert loop.strip_model_inputs(pll, ()) == pll
+    text = loop.strip_model_inputs(pll, ("vco", "div", "dcm"))
+    assert "Xb_band3 " not in text and "Xb_mod0 " not in text and "Xb_cclk " not in text
+    assert "Xb_th6 " in text and "Xb_trim0 " in text and "Cw_mod0 " not in text
+    with pytest.raises(loop.SimError):
+        loop.strip_model_inputs(pll.replace("Xb_sel5", "Xq_sel5"), ("dcm",))
+
+
+def test_dtc_start_latches():
+    text = loop.dtc_start(64, 123, 1)
+    # code 64: th3..th0 set, th4..th6 and every bin clear
+    for i in range(4):
+        assert f"v(xpll.xdtc.thq{i})={{vdd}}" in text and f"v(xpll.xdtc.thn{i})=0" in text
+    for i in range(4, 7):
+        assert f"v(xpll.xdtc.thq{i})=0" in text
+    assert "v(xpll.xdtc.binq0)=0" in text
+    # trim 123 = 0111 1011
+    assert "v(xpll.xdtc.trq7)=0" in text and "v(xpll.xdtc.trq6)={vdd}" in text
+    assert "v(xpll.xdtc.trq2)=0" in text and "v(xpll.xdtc.trq0)={vdd}" in text
+    assert "v(xpll.xdtc.rngq)={vdd}" in text and "v(xpll.xdtc.rngn)=0" in text
+    with pytest.raises(loop.SimError):
+        loop.dtc_start(128, 0, 0)

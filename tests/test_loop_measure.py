@@ -173,7 +173,69 @@ def test_correction_sign_right_and_wrong():
                                          1.37e-12)["errors"] == 0
 
 
+def test_correction_judged_from_60_ps_with_signs_counted():
+    # 50 ps is inside the static phase error's limit and is not judged
+    t, ref, div, vx = correction_run(50e-12, -1e-3)
+    small = loop_measure.correction_check(t, ref, div, vx, vx, VDD, 17.7e-12, 1.37e-12)
+    assert small["cycles"] == 0 and small["errors"] == 0
+    t, ref, div, vx = correction_run(70e-12, 1e-3)
+    lag = loop_measure.correction_check(t, ref, div, vx, vx, VDD, 17.7e-12, 1.37e-12)
+    assert lag["lagging"] == lag["cycles"] >= 3 and lag["leading"] == 0
+    t, ref, div, vx = correction_run(-70e-12, -1e-3)
+    lead = loop_measure.correction_check(t, ref, div, vx, vx, VDD, 17.7e-12, 1.37e-12)
+    assert lead["leading"] == lead["cycles"] >= 3 and lead["lagging"] == 0
+    assert lead["errors"] == 0
+
+
 def test_bus_between_levels_fails():
     t = np.linspace(0, 10e-9, 101)
     with pytest.raises(measure.MeasureError):
         loop_measure.word_at(t, [np.full_like(t, 0.9)], [5e-9], VDD)
+
+
+# ---------------------------------------------------------------- model agreement
+def step_series(cycles=120, step=20, tau=15.0, excursion=0.03, start=0.9):
+    k = np.arange(cycles, dtype=float)
+    return start + excursion * np.where(k >= step, 1 - np.exp(-(k - step) / tau), 0.0)
+
+
+def test_cycle_average_known_answers():
+    t = np.linspace(0.0, 200e-9, 20001)
+    ramp = t * 1e7                      # 10 mV/ns
+    centres = np.array([50e-9, 100e-9])
+    assert np.allclose(loop_measure.cycle_average(t, ramp, centres), ramp[[5000, 10000]],
+                       atol=1e-6)
+    square = (np.floor(t / 10e-9) % 2).astype(float)   # 50% duty at 50 MHz
+    assert np.allclose(loop_measure.cycle_average(t, square, centres), 0.5, atol=1e-3)
+    with pytest.raises(measure.MeasureError):
+        loop_measure.cycle_average(t, ramp, [5e-9])
+
+
+def test_model_error_known_share_both_orders():
+    tran = step_series()
+    same = loop_measure.model_error_pct(tran, tran.copy(), 20)
+    assert same == pytest.approx(0.0, abs=1e-9)
+    # a model 10% of the excursion off after the step reads 10%
+    fast = step_series(tau=4.0)
+    model = fast.copy()
+    model[20:] += 0.003
+    assert loop_measure.model_error_pct(fast, model, 20) == pytest.approx(10.0, rel=1e-3)
+    # a model twice as slow is not hidden by a falling step
+    slow = step_series(tau=30.0)
+    rising = loop_measure.model_error_pct(tran, slow, 20)
+    falling = loop_measure.model_error_pct(2 * 0.9 - tran, 2 * 0.9 - slow, 20)
+    assert rising == pytest.approx(falling) and rising > 5.0
+
+
+def test_model_error_fails_on_bad_series():
+    tran = step_series()
+    with pytest.raises(measure.MeasureError):
+        loop_measure.model_error_pct(tran, tran[:-1], 20)
+    with pytest.raises(measure.MeasureError):
+        loop_measure.model_error_pct(tran, tran, 110)
+    with pytest.raises(measure.MeasureError):
+        loop_measure.model_error_pct(np.full(120, 0.9), np.full(120, 0.9), 20)
+    bad = tran.copy()
+    bad[50] = np.nan
+    with pytest.raises(measure.MeasureError):
+        loop_measure.model_error_pct(tran, bad, 20)

@@ -9,13 +9,18 @@ module ge_accum_cosim #(
     parameter int FCW_A_INT  = 19,
     parameter int FCW_A_FRAC = 10066330,
     parameter int FCW_B_INT  = 19,
-    parameter int FCW_B_FRAC = 13421773
+    parameter int FCW_B_FRAC = 13421773,
+    parameter int PRELOAD    = 0,
+    parameter int RESIDUE0   = 0,
+    parameter int MOD0       = 20,
+    parameter int CODE0      = 64
 ) (
     input  logic [2:0]  digital_in,
     output logic [15:0] digital_out
 );
 
     logic        clk;
+    logic        rst_n_in;
     logic        rst_n;
     logic        step;
     logic [4:0]  fcw_int;
@@ -25,7 +30,10 @@ module ge_accum_cosim #(
     logic [3:0]  bin;
     logic [6:0]  code;
 
-    assign {clk, rst_n, step} = digital_in;
+    assign {clk, rst_n_in, step} = digital_in;
+
+    // a preloaded run never resets: the bridge's first value must not clear the preset
+    assign rst_n = (PRELOAD != 0) ? 1'b1 : rst_n_in;
 
     // channel select, read at the rising edge like a register field
     assign fcw_int  = step ? 5'(FCW_B_INT)   : 5'(FCW_A_INT);
@@ -41,6 +49,20 @@ module ge_accum_cosim #(
         .bin      (bin),
         .code     (code)
     );
+
+    // bench preset: the state just after the falling edge that follows edge -1
+    // of a locked run, so the first reference edge continues the sequence
+    initial begin
+        if (PRELOAD != 0) begin
+            accumulator.reset_stage = 3'b111;
+            accumulator.residue     = 24'(RESIDUE0);
+            accumulator.mod_next    = 5'(MOD0);
+            accumulator.mod         = 5'(MOD0);
+            accumulator.code        = 7'(CODE0);
+            accumulator.th          = 7'((8'd1 << (CODE0 >> 4)) - 8'd1);
+            accumulator.bin         = 4'(CODE0 & 15);
+        end
+    end
 
     assign digital_out = {mod, th, bin};
 
