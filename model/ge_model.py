@@ -167,6 +167,7 @@ class Result:
     vctrl_avg: float = float("nan")   # V, averaged over the cycle's window
     div_edges: tuple = ()             # absolute times (s) of this window's divider edges
     t_ref: float = float("nan")       # absolute time (s) of the reference edge
+    ring_cycles: float = 0.0          # ring cycles from the start to the window's end
 
 
 # ----------------------------------------------------------------------------
@@ -229,6 +230,7 @@ class Loop:
         self.rng = np.random.default_rng(seed)
         self.k = 0
         self.count = None          # ring cycles since the last divider edge
+        self.total = 0.0           # ring cycles since the start
         self.pfd = 0               # +1 up, -1 down, 0 idle
         self.sign = 0
         self.last_div = None
@@ -339,6 +341,7 @@ class Loop:
             h = seg_end - t
             hit = None if c.pd else self._time_to(c.band, h, i, c.mod - self.count)
             if hit is not None:
+                self.total += c.mod - self.count
                 area += self.filter.area(hit, i)
                 self.filter.advance(hit, i)
                 t += hit
@@ -347,7 +350,9 @@ class Loop:
                 self.pfd = max(self.pfd - 1, -1)
                 continue
             if not c.pd:
-                self.count += self._phase(c.band, h, i)
+                gained = self._phase(c.band, h, i)
+                self.count += gained
+                self.total += gained
             area += self.filter.area(h, i)
             self.filter.advance(h, i)
             t = seg_end
@@ -378,7 +383,8 @@ class Loop:
         return Result(ref_edge=ref_time is not None, sign=self.sign, error_s=error,
                       div_period_s=period, vctrl=self.filter.vctrl, f_out=f_out,
                       vctrl_avg=area / T, div_edges=tuple(divs),
-                      t_ref=ref_time if ref_time is not None else float("nan"))
+                      t_ref=ref_time if ref_time is not None else float("nan"),
+                      ring_cycles=self.total)
 
 
 # ----------------------------------------------------------------------------

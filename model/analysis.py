@@ -1,0 +1,209 @@
+# ============================================================================
+# analysis.py: bandwidth, spurs and calibration failure from the loop model
+# ============================================================================
+"""Figures of the model bench, computed on a Plant measured at one corner."""
+import dataclasses
+import math
+
+import numpy as np
+
+from model.ge_model import (Accumulator, Controls, Loop, ModelError, bandwidth_pm, fcw,
+                            icp_code_for)
+
+KVCO_DRIFT = 0.12      # K_vco after the band search, over temperature
+RES_SPREAD = 0.14      # res_high_po over the res/cap corners
+CAP_SPREAD = 0.115     # cap_mim_m3_1 over the res/cap corners
+V_MID = 0.85           # band search's vpre (psel 1)
+V_KVCO = (0.65, 1.05)  # K_vco counts at psel 0 and 2
+TRIMS = 256
+OFS_LIMIT = (-64, 63)
+DECISIONS = 64         # signs summed before a trim or ofs step
+
+
+def channels(low=600e6, high=1000e6, step=10e6):
+    """Output channels (Hz) from low to high inclusive."""
+    count = int(round((high - low) / step))
+    return [low + k * step for k in range(count + 1)]
+
+
+# ----------------------------------------------------------------------------
+# band and icp as the logic chooses them
+# ----------------------------------------------------------------------------
+def band_for(plant, f_out):
+    """Band whose curve reaches f_out with vctrl nearest the search's vpre; (band, vctrl)."""
+    best = None
+    for band in sorted(plant.bands):
+        v = plant.vctrl_for(band, f_out)
+        if v is None:
+            continue
+        if best is None or abs(v - V_MID) < abs(best[1] - V_MID):
+            best = (band, v)
+    if best is None:
+        raise ModelError(f"no measured band reaches {f_out / 1e6:.1f} MHz at {plant.corner}")
+    return best
+
+
+def kvco_search(plant, band):
+    """K_vco (Hz/V) as the band search measures it: counts at vpre 0.65 and 1.05 V."""
+    low, high = plant.freq(band, np.array(V_KVCO))
+    return float((high - low) / (V_KVCO[1] - V_KVCO[0]))
+
+
+def bw_pm_scan(plant, channel_list=None, sampled=True):
+    """Unity-gain frequency and phase margin over channels, K_vco drift and res/cap spread.
+
+    Each channel takes its band and the icp that the logic's rule gives from
+    the K_vco measured at band search; the loop's own gain is the local slope
+    of the tuning curve at the locked vctrl, scaled by 1 - 12%, 1 and 1 + 12%,
+    with R1 at 1 and 1 +- 14% and C1, C2 at 1 and 1 +- 11.5%. Returns the
+    least and greatest bandwidth (Hz), the least phase margin (deg) and one row
+    a channel with its extremes.
+    """
+    rows = []
+    for f_out in channel_list or channels():
+        band, v = band_for(plant, f_out)
+        n = f_out / plant.f_ref
+        icp = icp_code_for(n, kvco_search(plant, band))
+        kvco = plant.kvco(band, v)
+        bws, pms = [], []
+        for drift in (1 - KVCO_DRIFT, 1.0, 1 + KVCO_DRIFT):
+            for res in (1 - RES_SPREAD, 1.0, 1 + RES_SPREAD):
+                for cap in (1 - CAP_SPREAD, 1.0, 1 + CAP_SPREAD):
+                    p = dataclasses.replace(plant, r1=plant.r1 * res, c1=plant.c1 * cap,
+                                            c2=plant.c2 * cap)
+                    fc, pm = bandwidth_pm(p, n, plant.icp_amps[icp], kvco * drift, sampled)
+                    bws.append(fc)
+                    pms.append(pm)
+        rows.append(dict(f_out=f_out, band=band, vctrl=v, icp=icp, kvco=kvco,
+                         bw_min=min(bws), bw_max=max(bws), pm_min=min(pms)))
+    return dict(bw_min=min(r["bw_min"] for r in rows), bw_max=max(r["bw_max"] for r in rows),
+                pm_min=min(r["pm_min"] for r in rows), rows=rows)
+
+
+# ----------------------------------------------------------------------------
+# spurs
+# ----------------------------------------------------------------------------
+FLAT_TOP = (0.21557895, 0.41663158, 0.277263158, 0.083578947, 0.006947368)
+
+
+def flat_top(count):
+    """Flat-top window: a tone reads its amplitude within 0.01 dB between bins."""
+    x = 2 * np.pi * np.arange(count) / count
+    return sum((-1) ** j * a * np.cos(j * x) for j, a in enumerate(FLAT_TOP))
+
+
+def spur_from_phase(phase_cycles, f_ref, guard_bins=6):
+    """Largest spur (dBc) and its offset (Hz) in a phase sequence sampled at f_ref.
+
+    phase_cycles: the output's phase error in cycles, one sample a reference
+    cycle. A line fit is removed (a frequency offset is no spur), a
+    flat-top window is applied and each bin's peak amplitude A gives
+    a sideband of 20 log10(pi A) dBc (phase modulation of peak 2 pi A rad).
+    Bins within guard_bins of DC are skipped (the window's main lobe).
+    """
+    x = np.asarray(phase_cycles, dtype=float)
+    if x.ndim != 1 or x.size < 64:
+        raise ModelError("need 64 or more phase samples")
+    if not np.all(np.isfinite(x)):
+        raise ModelError("phase samples hold nan or inf")
+    k = np.arange(x.size)
+    x = x - np.polyval(np.polyfit(k, x, 1), k)
+    w = flat_top(x.size)
+    amp = 2 * np.abs(np.fft.rfft(x * w)) / np.sum(w)
+    amp[:guard_bins + 1] = 0.0
+    j = int(np.argmax(amp))
+    if amp[j] <= 0:
+        return -math.inf, 0.0
+    return 20 * math.log10(math.pi * amp[j]), j * f_ref / x.size
+
+
+def calibrate(plant, n, trim0, rng, cycles, band=None, icp=None, ofs0=None, lms_from=0,
+              record=0, seed=1):
+    """Run the loop at N with the lock-point loop and the trim LMS; the LMS mirrors the logic.
+
+    Every 64 decisions the lock-point loop steps ofs by one towards an even
+    count of ones (ofs moves the lock point by ofs_step_s a code) and, from
+    cycle lms_from on, the sign-sign LMS steps trim by one against the sign of
+    the sum of (2 sign - 1) sgn(r - 1/2) over the same 64 decisions, r being
+    the residue of the same PFD edge (a short reference delay, 1 - r, means a
+    full scale too small, which a higher trim raises). cal_fail is set when
+    trim sits at a rail and the last sum still pushes beyond it. The last
+    `record` cycles' phase error (cycles of the output) is returned for
+    spurs. ofs0 defaults to the code that centres the plant's lock point on
+    the sign threshold, as the lock-point loop would find it.
+    """
+    if band is None:
+        band, v0 = _band(plant, n)
+    else:
+        v0 = plant.vctrl_for(band, n * plant.f_ref)
+        if v0 is None:
+            raise ModelError(f"band {band} does not reach N = {n}")
+    if icp is None:
+        icp = icp_code_for(n, kvco_search(plant, band))
+    step = plant.ofs_step_s
+    direction = 1 if step > 0 else -1
+    if ofs0 is None:
+        ofs0 = int(np.clip(round((plant.sign_offset_s - plant.pump_offset_s) / step), *OFS_LIMIT))
+    whole, frac = fcw(n)
+    n_exact = whole + frac / (1 << 24)
+    lock = -(plant.pump_offset_s + ofs0 * step)
+    loop = Loop(plant, v0, lock, seed)
+    acc = Accumulator(n)
+    trim, ofs = int(trim0), int(ofs0)
+    ones = corr = 0
+    cal_fail = False
+    trims, phase = [], []
+    period = 1.0 / plant.f_ref
+    for k in range(cycles):
+        mod, code, residue = acc.step()
+        r = loop.cycle(Controls(band=band, icp=icp, trim=trim, rng=rng, ofs=ofs, code=code,
+                                mod=mod))
+        if not r.ref_edge:
+            raise ModelError(f"no DTC edge at code {code}, trim {trim}, rng {rng}")
+        ones += r.sign
+        half = residue - (1 << 23)
+        corr += (2 * r.sign - 1) * (half > 0) - (2 * r.sign - 1) * (half < 0)
+        if (k + 1) % DECISIONS == 0:
+            # more ones: the lock point sits above the sign threshold
+            if 2 * ones != DECISIONS:
+                move = -direction if 2 * ones > DECISIONS else direction
+                ofs = int(np.clip(ofs + move, *OFS_LIMIT))
+            if k >= lms_from and corr != 0:
+                push = -1 if corr > 0 else 1
+                cal_fail = (trim == 0 and push < 0) or (trim == TRIMS - 1 and push > 0)
+                trim = int(np.clip(trim + push, 0, TRIMS - 1))
+            trims.append(trim)
+            ones = corr = 0
+        if k >= cycles - record:
+            phase.append(r.ring_cycles - n_exact * plant.f_ref * (k + 1) * period)
+    return dict(trim=trim, ofs=ofs, cal_fail=cal_fail, trims=trims, phase=np.array(phase),
+                band=band, icp=icp)
+
+
+def _band(plant, n):
+    return band_for(plant, n * plant.f_ref)
+
+
+def spur_scan(plant, channel_ns, trim_for, settle=1024, record=2048):
+    """Worst spur (dBc) over channels with the LMS running, and one row a channel.
+
+    trim_for(n) -> (trim, rng): the starting trim (the LMS moves it from
+    there for settle cycles before the record starts, and goes on during it).
+    """
+    rows = []
+    for n in channel_ns:
+        trim, rng = trim_for(n)
+        out = calibrate(plant, n, trim, rng, settle + record, record=record)
+        dbc, at = spur_from_phase(out["phase"], plant.f_ref)
+        rows.append(dict(n=n, dbc=dbc, offset_hz=at, trim0=trim, trim=out["trim"], rng=rng,
+                         cal_fail=out["cal_fail"]))
+    worst = max(rows, key=lambda r: r["dbc"])
+    return dict(spur_dbc=worst["dbc"], worst=worst, rows=rows)
+
+
+def spur_channels():
+    """N of the spur scan: 2 MHz from integer channels, near 1/3, 1/2, 2/3, and a coarse grid."""
+    out = [12.04, 12.33, 12.34, 12.5, 12.66, 12.67, 12.96,
+           14.2, 15.6, 16.8, 18.4,
+           19.04, 19.33, 19.34, 19.5, 19.66, 19.67, 19.8, 19.96]
+    return out

@@ -1,0 +1,137 @@
+# ============================================================================
+# test_model_analysis.py: known answers for the model's figures
+# ============================================================================
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import analysis as an  # noqa: E402
+from model import ge_model as gm  # noqa: E402
+
+F_REF = 50e6
+
+
+def linear_band(f_mid, kvco=200e6):
+    v = np.array([0.45, 0.85, 1.25])
+    return v, f_mid + (v - 0.85) * kvco
+
+
+def trimmed(low=0.5e-9, span=1.5e-9):
+    """Full scale rising with trim: low at 0, low + span at 255."""
+    return lambda trim, rng: low + span * trim / 255
+
+
+def plant(full_scale=None, **changes):
+    base = dict(bands={0: linear_band(990e6), 1: linear_band(880e6), 2: linear_band(780e6)},
+                dtc_delay=gm.ideal_dtc(full_scale or trimmed()))
+    base.update(changes)
+    return gm.Plant(**base)
+
+
+def trim_for(n, low=0.5e-9, span=1.5e-9):
+    return int(round((127 / 128 / (n * F_REF) - low) / span * 255))
+
+
+# ---------------------------------------------------------------- spur reading
+@pytest.mark.parametrize("bins", [100.0, 100.37])
+def test_spur_reads_a_tone_between_bins(bins):
+    k = np.arange(2048)
+    amp = 1e-3
+    x = amp * np.sin(2 * np.pi * bins * k / 2048) + 3e-4 * k
+    dbc, at = an.spur_from_phase(x, F_REF)
+    assert dbc == pytest.approx(20 * math.log10(math.pi * amp), abs=0.05)
+    assert at == pytest.approx(bins * F_REF / 2048, abs=1.5 * F_REF / 2048)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_spur_picks_the_larger_tone_in_either_order(order):
+    k = np.arange(2048)
+    a, b = (2e-3, 1e-3)[::order]
+    x = a * np.cos(2 * np.pi * 200 * k / 2048) + b * np.cos(2 * np.pi * 500 * k / 2048)
+    dbc, at = an.spur_from_phase(x, F_REF)
+    assert dbc == pytest.approx(20 * math.log10(math.pi * 2e-3), abs=0.05)
+    assert at == pytest.approx((200 if order == 1 else 500) * F_REF / 2048)
+
+
+def test_spur_rejects_garbled_phase():
+    x = np.zeros(2048)
+    x[7] = np.nan
+    with pytest.raises(gm.ModelError):
+        an.spur_from_phase(x, F_REF)
+    with pytest.raises(gm.ModelError):
+        an.spur_from_phase(np.zeros(10), F_REF)
+
+
+def test_inl_spur_matches_the_closed_loop_estimate():
+    # INL of 10 ps as cos(2 pi r) (no correlation with r - 1/2, so the LMS holds):
+    # the first harmonic at 0.04 x 50 MHz = 2 MHz, filtered by |H(2 MHz)|
+    n = 19.04
+    t_out = 1 / (n * F_REF)
+    ideal = gm.ideal_dtc(trimmed())
+
+    def with_inl(code, trim, rng):
+        r = (127 - code) / 128
+        return ideal(code, trim, rng) + 10e-12 * math.cos(2 * math.pi * r)
+    p = plant(dtc_delay=with_inl)
+    out = an.calibrate(p, n, trim_for(n), 0, 1024 + 2048, record=2048)
+    dbc, at = an.spur_from_phase(out["phase"], F_REF)
+    icp = out["icp"]
+    loop_gain = gm.open_loop_gain(p, n, p.icp_amps[icp], 200e6, 2e6)
+    want = 20 * math.log10(math.pi / t_out * 10e-12 * abs(loop_gain / (1 + loop_gain)))
+    assert at == pytest.approx(2e6, abs=0.1e6)
+    assert dbc == pytest.approx(want, abs=1.0)
+
+
+# ---------------------------------------------------------------- LMS
+@pytest.mark.parametrize("offset", [-15, 15])
+def test_lms_converges_from_either_side(offset):
+    n = 19.3
+    right = trim_for(n)
+    out = an.calibrate(plant(), n, right + offset, 0, 64 * 40)
+    assert abs(out["trim"] - right) <= 2
+    assert not out["cal_fail"]
+
+
+def test_lms_converges_with_offsets_centred_by_ofs():
+    n = 19.3
+    p = plant(pump_offset_s=25e-12, sign_offset_s=-8e-12)
+    out = an.calibrate(p, n, trim_for(n) - 10, 0, 64 * 40, ofs0=0)
+    assert out["ofs"] == pytest.approx((-8 - 25) / 2, abs=2)
+    assert abs(out["trim"] - trim_for(n)) <= 2
+
+
+def test_full_scale_too_short_ends_at_the_rail_with_the_flag():
+    n = 12.04
+    p = plant(full_scale=trimmed(0.3e-9, 1.0e-9), bands={0: linear_band(602e6)})
+    out = an.calibrate(p, n, 230, 0, 64 * 40)
+    assert out["trim"] == 255 and out["cal_fail"]
+
+
+# ---------------------------------------------------------------- bandwidth scan
+def test_bandwidth_scan_holds_the_nominal_point_inside_its_spread():
+    p = plant()
+    scan = an.bw_pm_scan(p, [990e6])
+    row = scan["rows"][0]
+    assert row["band"] == 0 and row["icp"] == 4
+    fc, pm = gm.bandwidth_pm(p, 19.8, 22e-6, 200e6)
+    assert scan["bw_min"] < fc < scan["bw_max"]
+    assert scan["pm_min"] < pm
+    # K_vco 12% low with R1 14% low and C 11.5% high is the slowest loop
+    slow = gm.Plant(bands=p.bands, r1=p.r1 * 0.86, c1=p.c1 * 1.115, c2=p.c2 * 1.115)
+    fc_slow, _ = gm.bandwidth_pm(slow, 19.8, 22e-6, 200e6 * 0.88)
+    assert scan["bw_min"] == pytest.approx(fc_slow, rel=0.02)
+
+
+def test_bandwidth_scan_picks_the_band_nearest_mid_range():
+    p = plant()
+    rows = an.bw_pm_scan(p, [870e6, 880e6, 990e6])["rows"]
+    assert [r["band"] for r in rows] == [1, 1, 0]
+
+
+def test_bandwidth_scan_fails_where_no_band_reaches():
+    with pytest.raises(gm.ModelError):
+        an.bw_pm_scan(plant(), [1200e6])
