@@ -37,7 +37,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ge import cosim, dtc_char, loop_measure, measure, spice, vco_char  # noqa: E402
+from ge import cosim, dtc_char, loop_measure, lpf_char, measure, spice, vco_char  # noqa: E402
+from model import ge_model  # noqa: E402
 from ge.spice import Corner, SimError  # noqa: E402
 
 # ---------------------------------------------------------------- run plan
@@ -55,6 +56,7 @@ DISPLACE = 300e-12           # check run: reference displaced +300 ps, then -300
 DISPLACE_EDGES = (1, 6)
 LEAST_JUDGED = 3             # judged cycles of each sign the check run must show
 ICP_CODE = 1                 # 20 uA
+PUMP_AMPS = (10e-6, 20e-6, 30e-6, 40e-6)   # ge_cp per icp code, for the model
 PSEL_CODE = 1                # vpre 0.85 V
 C1, C2 = 17.7e-12, 1.37e-12   # ge_lpf, for the charge of each correction
 
@@ -405,11 +407,13 @@ def find_settings(corner, plan, behavioural):
     settings = {"icp": ICP_CODE, "psel": PSEL_CODE, "trim": 128, "rng": 0,
                 "amplitude": plan.amplitude}
     start = time.time()
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
         band_search = pool.submit(vco_char.find_band, corner, plan.n_start * F_REF,
                                   folder=corner.folder / "osc")
         trim_search = None if "dtc" in behavioural else pool.submit(find_trim, corner, plan)
+        filter_values = pool.submit(lpf_char.filter_values, corner)
         found = band_search.result()
+        settings["filter"] = filter_values.result()
         if trim_search is not None:
             settings["trim"], settings["rng"] = trim_search.result()
     settings.update(band=found["band"], vctrl=found["vctrl"], curve_v=list(found["curve_v"]),
@@ -573,6 +577,37 @@ def settle_figures(wave, vdd, plan):
     return figures
 
 
+def model_agreement(wave, vdd, plan, settings):
+    """The sampled model on the settling run's step, against the transistors' vctrl.
+
+    The model takes this corner's tuning curve, filter values, pump current,
+    DTC settings and the run's own start (vctrl and phase error); both series
+    are vctrl averaged over each reference cycle from the first reference edge.
+    """
+    t = wave["time"]
+    ref = measure.crossings(t, wave["v(xpll.ref_dtc)"], vdd / 2, "rise")
+    if ref.size < 2:
+        raise SimError("settling run: too few reference edges for the model comparison")
+    cycles = int((t[-1] - ref[0]) * F_REF - 0.5)
+    step = int(np.sum(ref < T_STEP))
+    centres = ref[0] + np.arange(cycles) / F_REF
+    v_tran = loop_measure.cycle_average(t, wave["v(xpll.vctrl)"], centres)
+    plant = ge_model.Plant(
+        bands={settings["band"]: (np.asarray(settings["curve_v"]),
+                                  np.asarray(settings["curve_f"]))},
+        dtc_delay=ge_model.ideal_dtc((127 / 128) / plan.channel), icp_amps=PUMP_AMPS,
+        corner=settings.get("corner", ""), **settings["filter"])
+    model = ge_model.frequency_step(plant, settings["band"], settings["icp"], plan.n_start,
+                                    plan.n_final, step, cycles - step, vctrl0=settings["vctrl"],
+                                    phase0_s=-PHASE_SETTLE,
+                                    dtc={"trim": settings["trim"], "rng": settings["rng"]})
+    pct = loop_measure.model_error_pct(v_tran, model["vctrl_avg"], step)
+    log(f"loop: model against transistors over {cycles - step} cycles after the step: "
+        f"{pct:.2f} % (vctrl {v_tran[step - 1]:.4f} to {v_tran[-1]:.4f} V transistors, "
+        f"{model['vctrl_avg'][step - 1]:.4f} to {model['vctrl_avg'][-1]:.4f} V model)")
+    return pct
+
+
 def settle_setup(corner, plan, settings, behavioural):
     return Run(corner, plan, settings, "settle", MODELLED, behavioural, plan.n_start,
                plan.n_final, T_STEP, PHASE_SETTLE)
@@ -689,6 +724,8 @@ def main():
         print(f"judged_lagging = {check['judged_lagging']:d}")
         print(f"judged_leading = {check['judged_leading']:d}")
     print_settle(figures, args.run)
+    if args.run in ("signoff", "settle"):
+        print(f"model_error_pct = {model_agreement(wave, corner.vdd, plan, settings):.6g}")
     if args.plot:
         from ge import plots
         plots.lock_plot(wave, corner.vdd, args.plot, plot_title(args.run, corner.name))
