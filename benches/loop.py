@@ -270,7 +270,7 @@ def logic(folder, settings, modelled, n_a, n_b, t_step):
     text = f"""* ---------------------------------------------------------------- logic (d_cosim)
 * preloaded, so it runs from t = 0; rstn stays high
 Vrstn rstn_a 0 {{vdd}}
-Vstep step_a 0 PWL(0 0 {t_step:g} 0 {t_step + 50e-12:g} {{vdd}})
+Vstep step_a 0 PWL(0 0 {t_step:.6e} 0 {t_step + 50e-12:.6e} {{vdd}})
 * adc_bridge samples at time steps, so the clock it passes on can move by one step
 Alin [clk_ref rstn_a step_a] [d_clk d_rstn d_step] tobits
 Alogic [d_clk d_rstn d_step] [{" ".join(dig_out)}] logic
