@@ -11,7 +11,8 @@ module ge_accum (
     output logic [4:0]  mod,
     output logic [6:0]  th,
     output logic [3:0]  bin,
-    output logic [6:0]  code
+    output logic [6:0]  code,
+    output logic [23:0] residue
 );
 
     localparam logic [4:0] MOD_IDLE    = 5'd20;
@@ -36,7 +37,6 @@ module ge_accum (
     assign reset_n     = reset_stage[2];
 
     // accumulator, rising edge k
-    logic [23:0] residue;
     logic [23:0] residue_sum;
     logic        carry;
     logic [4:0]  mod_next;

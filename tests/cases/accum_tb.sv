@@ -15,6 +15,7 @@ module accum_tb;
     logic [6:0]  th;
     logic [3:0]  bin;
     logic [6:0]  code;
+    logic [23:0] residue;
     int          cycles;
     int          edge_index;
     int          log_file;

@@ -1,0 +1,238 @@
+# ============================================================================
+# plant.py: the loop model around ge_ctrl in cocotb
+# ============================================================================
+"""Drives ge_ctrl's clocks and sign from model.ge_model.Loop.
+
+Reference cycle j of the model covers [(j - 1/2) T, (j + 1/2) T). Its
+controls are read at (j - 1) T + 8 ns: the code launched at edge j - 1 and
+the modulus launched at the falling edge before it both act on edge j.
+The cycle's reference edge, divider edges and the sign retimed on the
+reference's falling edge are then played into the simulator in time order.
+"""
+import heapq
+import inspect
+import math
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import cocotb
+from cocotb.triggers import Timer
+from cocotb.utils import get_sim_time
+
+ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model.ge_model import Controls, Loop, Plant, ideal_dtc  # noqa: E402
+
+CASE_FILE = ROOT / "tests" / "cases" / "logic_plant_typical.toml"
+PS = 1e-12
+SAMPLE_AFTER_EDGE = 8e-9
+START_S = 20e-9
+
+
+class BenchError(RuntimeError):
+    """The DUT drove something the plant cannot read."""
+
+
+# ----------------------------------------------------------------------------
+# the typed-in plant
+# ----------------------------------------------------------------------------
+def load_case(path=CASE_FILE):
+    with open(path, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def full_scale(case, trim, rng, factor=1.0):
+    """DTC full scale (s) over codes 0 to 127 at a trim and range."""
+    dtc = case["dtc"]
+    lsb = dtc["lsb_ps_at_128"] * PS * 2.0 ** ((trim - 128) / dtc["trim_doubling"])
+    return factor * 127 * lsb * (dtc["rng_scale"] if rng else 1.0)
+
+
+def ideal_trim(case, n_value, rng, factor=1.0):
+    """Trim (real) whose full scale is one output period."""
+    dtc = case["dtc"]
+    period = 1.0 / (n_value * case["f_ref_hz"])
+    base = full_scale(case, 128, rng, factor)
+    return 128 + dtc["trim_doubling"] * math.log2(period / base)
+
+
+def make_plant(case, fs_factor=1.0, f_factor=1.0):
+    vctrl = np.array(case["bands"]["vctrl_v"], float)
+    bands = {code: (vctrl.copy(), np.array(row, float) * 1e6 * f_factor)
+             for code, row in enumerate(case["bands"]["f_mhz"])}
+    pump = case["pump"]
+    delay = ideal_dtc(lambda trim, rng: full_scale(case, trim, rng, fs_factor),
+                      offset_s=case["dtc"]["offset_ns"] * 1e-9)
+    return Plant(bands=bands, dtc_delay=delay, f_ref=case["f_ref_hz"],
+                 pump_offset_s=pump["pump_offset_ps"] * PS,
+                 sign_offset_s=pump["sign_offset_ps"] * PS,
+                 ofs_step_s=pump["ofs_step_ps"] * PS,
+                 sign_noise_s=pump["sign_noise_ps"] * PS, corner="typed-in case")
+
+
+def kvco_of(plant, band):
+    """The band's K_vco (Hz/V) between vpre 0.65 and 1.05 V."""
+    low, high = plant.freq(band, plant.vpre[0]), plant.freq(band, plant.vpre[2])
+    return float(high - low) / (plant.vpre[2] - plant.vpre[0])
+
+
+# ----------------------------------------------------------------------------
+# reading the DUT
+# ----------------------------------------------------------------------------
+def word(signal):
+    value = signal.value
+    if not value.is_resolvable:
+        raise BenchError(f"{signal._name} is {value}")
+    return int(value)
+
+
+def signed7(value):
+    return value - 128 if value & 64 else value
+
+
+def thermometer_code(th, binary):
+    count = bin(th).count("1")
+    if th != (1 << count) - 1:
+        raise BenchError(f"th = {th:07b} is no thermometer word")
+    return (count << 4) | binary
+
+
+@dataclass
+class Sample:
+    cycle: int
+    controls: Controls
+    rst: bool
+    result: object
+
+
+# ----------------------------------------------------------------------------
+# the driver
+# ----------------------------------------------------------------------------
+class LoopDriver:
+    """One model cycle per reference cycle, played into the simulator."""
+
+    def __init__(self, dut, plant, seed=1, vctrl0=None):
+        self.dut = dut
+        self.case = load_case()
+        self.plant = plant
+        self.loop = Loop(plant, vctrl0=vctrl0, seed=seed)
+        self.period = 1.0 / plant.f_ref
+        self.events = []
+        self.order = 0
+        self.div_phase_end = None
+        self.reference_on = True
+        self.history = []
+        self.ref_edges = 0
+        self.task = None
+        dut.clk_ref.value = 0
+        dut.clk_div.value = 0
+        dut.sign.value = 0
+        dut.cmp.value = 0
+
+    def replace_plant(self, plant):
+        """A new plant from this cycle on, vctrl carried over (a disturbance)."""
+        vctrl = self.loop.filter.vctrl
+        k = self.loop.k
+        self.plant = plant
+        self.loop = Loop(plant, vctrl0=vctrl, seed=k + 7)
+        self.loop.k = k
+
+    def controls(self):
+        dut = self.dut
+        rst = bool(word(dut.rst))
+        code = thermometer_code(word(dut.th), word(dut.bin))
+        trim = word(dut.trim)
+        if rst:
+            code, trim = self.case["dtc"]["centre_code"], self.case["dtc"]["safe_trim"]
+        c = Controls(band=word(dut.band), icp=word(dut.icp), trim=trim, rng=word(dut.rng),
+                     ofs=signed7(word(dut.ofs)), code=code, mod=word(dut.mod),
+                     hold=bool(word(dut.hold)), psel=word(dut.psel), pd=bool(word(dut.pd)))
+        if c.psel > 2:
+            raise BenchError(f"psel = {c.psel}")
+        return c, rst
+
+    def push(self, time_s, signal, value):
+        self.order += 1
+        heapq.heappush(self.events, (round(time_s / PS), self.order, signal, value))
+
+    def schedule(self, result, c):
+        dut = self.dut
+        if result.ref_edge:
+            self.push(START_S + result.t_ref, dut.clk_ref, 1)
+            self.push(START_S + result.t_ref + self.period / 2, dut.clk_ref, 0)
+            self.push(START_S + result.t_ref + self.period / 2, dut.sign, result.sign)
+            self.ref_edges += 1
+        half = 0.5 * result.div_period_s if math.isfinite(result.div_period_s) else 2e-9
+        for edge in result.div_edges:
+            self.push(START_S + edge, dut.clk_div, 1)
+            self.push(START_S + edge + min(half, 0.45 * self.period), dut.clk_div, 0)
+
+    async def play_until(self, time_s):
+        target = round(time_s / PS)
+        while self.events and self.events[0][0] <= target:
+            when = self.events[0][0]
+            await self.wait_to(when)
+            while self.events and self.events[0][0] == when:
+                _, _, signal, value = heapq.heappop(self.events)
+                signal.value = value
+        await self.wait_to(target)
+
+    async def wait_to(self, when_ps):
+        now = get_sim_time("ps")
+        if when_ps > now:
+            await Timer(when_ps - now, unit="ps")
+
+    async def step(self):
+        j = self.loop.k
+        await self.play_until(START_S + (j - 1) * self.period + SAMPLE_AFTER_EDGE)
+        c, rst = self.controls()
+        if not self.reference_on:
+            delay = self.plant.dtc_delay
+            self.plant.dtc_delay = lambda code, trim, rng: None
+            try:
+                result = self.loop.cycle(c)
+            finally:
+                self.plant.dtc_delay = delay
+        else:
+            result = self.loop.cycle(c)
+        self.schedule(result, c)
+        self.history.append(Sample(j, c, rst, result))
+
+    async def forever(self):
+        while True:
+            await self.step()
+
+    def start(self):
+        """Run the plant in the background, one model cycle a reference cycle."""
+        self.task = cocotb.start_soon(self.forever())
+
+    def stop(self):
+        if self.task is not None:
+            self.task.cancel()
+            self.task = None
+
+    async def cycles(self, count):
+        await Timer(round(count * self.period / PS), unit="ps")
+
+    async def wait_for(self, condition, max_cycles, every=1):
+        """Wait until condition() holds, polled every few cycles; False at the limit."""
+        waited = 0
+        while waited <= max_cycles:
+            if _is_async(condition):
+                met = await condition()
+            else:
+                met = condition()
+            if met:
+                return True
+            await self.cycles(every)
+            waited += every
+        return False
+
+
+def _is_async(function):
+    return inspect.iscoroutinefunction(function)

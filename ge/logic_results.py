@@ -1,0 +1,63 @@
+# ============================================================================
+# logic_results.py: figures of the logic's cocotb bench
+# ============================================================================
+"""Reads the bench's JUnit results file and its reset test's record.
+
+Every defined case must appear exactly once; a case counts as failed when it
+has a failure or error element, or was skipped. A missing, unreadable or
+short file is an error, never a figure.
+"""
+import json
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+from ge.measure import MeasureError
+
+
+def read_cases(results_xml, defined):
+    """(cases run, failed case names) from a results file, every defined case required."""
+    path = Path(results_xml)
+    if not path.is_file():
+        raise MeasureError(f"no results file {path}")
+    try:
+        root = ElementTree.parse(path).getroot()
+    except ElementTree.ParseError as error:
+        raise MeasureError(f"results file {path} unreadable: {error}") from error
+    cases = root.findall(".//testcase")
+    if not cases:
+        raise MeasureError(f"results file {path} holds no test case")
+
+    seen = {}
+    failed = set()
+    for case in cases:
+        name = case.get("name")
+        if not name:
+            raise MeasureError("a test case without a name")
+        seen[name] = seen.get(name, 0) + 1
+        if any(case.find(tag) is not None for tag in ("failure", "error", "skipped")):
+            failed.add(name)
+
+    missing = [name for name in defined if name not in seen]
+    if missing:
+        raise MeasureError(f"cases not run: {', '.join(missing)}")
+    repeated = [name for name, count in seen.items() if count > 1]
+    if repeated:
+        raise MeasureError(f"cases run more than once: {', '.join(repeated)}")
+    unknown = [name for name in seen if name not in defined]
+    if unknown:
+        raise MeasureError(f"cases not defined: {', '.join(unknown)}")
+    return len(seen), sorted(failed)
+
+
+def read_unknown_outputs(record):
+    """Count of unknown output bits written by the reset test."""
+    path = Path(record)
+    if not path.is_file():
+        raise MeasureError(f"no reset record {path}")
+    try:
+        value = json.loads(path.read_text())["unknown_outputs"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise MeasureError(f"reset record {path} unreadable: {error}") from error
+    if not isinstance(value, int) or isinstance(value, bool) or value < 0:
+        raise MeasureError(f"reset record {path}: unknown_outputs = {value!r}")
+    return value

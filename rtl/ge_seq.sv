@@ -1,0 +1,142 @@
+// ============================================================================
+// ge_seq.sv: start-up and restart sequencer in the clk_ref domain
+// ============================================================================
+`timescale 1ns / 1ps
+
+// Bias and slicer are started by CTRL.pd in the pclk domain; this domain
+// exists only once they run. The band changes only through a restart from
+// the band search, after a channel change or a flagged loss of lock.
+module ge_seq #(
+    parameter int DTC_RESET_CYCLES = 4,
+    parameter int ACQUIRE_CYCLES   = 8192
+) (
+    input  logic        clk_ref,
+    input  logic        rst_n,
+    input  logic        run,
+    input  logic [28:0] fcw,
+    input  logic        band_done,
+    input  logic        freq_lock,
+    input  logic        lost,
+    input  logic        centred,
+    input  logic        cal_done,
+    input  logic        cal_fail,
+    output logic [28:0] fcw_used,
+    output logic [3:0]  state_code,
+    output logic        dtc_rst,
+    output logic        band_start,
+    output logic        searching,
+    output logic        hold,
+    output logic        icp_load,
+    output logic        accum_run,
+    output logic        lock_enable,
+    output logic        lock_restart,
+    output logic        lockpt_enable,
+    output logic        lms_enable,
+    output logic        lms_load,
+    output logic        lol_seen
+);
+
+    typedef enum logic [3:0] {
+        IDLE       = 4'd0,
+        DTC_RESET  = 4'd1,
+        SEARCH     = 4'd2,
+        RELEASE    = 4'd3,
+        ACQUIRE    = 4'd4,
+        LOCK_POINT = 4'd5,
+        CALIBRATE  = 4'd6,
+        TRACK      = 4'd7
+    } state_t;
+
+    state_t      state;
+    logic [13:0] timer;
+    logic        operating;
+    logic        channel_change;
+
+    assign state_code     = state;
+    assign operating      = (state == ACQUIRE) || (state == LOCK_POINT)
+                            || (state == CALIBRATE) || (state == TRACK);
+    assign channel_change = (state != IDLE) && (fcw != fcw_used);
+
+    assign dtc_rst       = (state == DTC_RESET);
+    assign searching     = (state == DTC_RESET) || (state == SEARCH) || (state == RELEASE);
+    assign hold          = !operating;
+    assign accum_run     = operating;
+    assign lock_enable   = operating;
+    assign lockpt_enable = (state == LOCK_POINT) || (state == CALIBRATE) || (state == TRACK);
+    assign lms_enable    = (state == CALIBRATE) || (state == TRACK);
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= IDLE;
+            timer        <= '0;
+            fcw_used     <= '0;
+            band_start   <= 1'b0;
+            icp_load     <= 1'b0;
+            lock_restart <= 1'b0;
+            lms_load     <= 1'b0;
+            lol_seen     <= 1'b0;
+        end else begin
+            band_start   <= 1'b0;
+            icp_load     <= 1'b0;
+            lock_restart <= 1'b0;
+            lms_load     <= 1'b0;
+
+            if (!run) begin
+                state <= IDLE;
+            end else if (state == IDLE) begin
+                state    <= DTC_RESET;
+                timer    <= 14'(DTC_RESET_CYCLES);
+                fcw_used <= fcw;
+                lms_load <= 1'b1;
+            end else if (channel_change || operating && lost
+                         || state == ACQUIRE && timer == 0) begin
+                // restart from the band search; a loss of lock is flagged first
+                if (!channel_change)
+                    lol_seen <= 1'b1;
+                state      <= SEARCH;
+                fcw_used   <= fcw;
+                band_start <= 1'b1;
+                lms_load   <= 1'b1;
+            end else begin
+                case (state)
+                    DTC_RESET: begin
+                        if (timer == 0) begin
+                            state      <= SEARCH;
+                            band_start <= 1'b1;
+                        end else begin
+                            timer <= timer - 14'd1;
+                        end
+                    end
+                    SEARCH: begin
+                        if (band_done && !band_start) begin
+                            state    <= RELEASE;
+                            icp_load <= 1'b1;
+                        end
+                    end
+                    RELEASE: begin
+                        state        <= ACQUIRE;
+                        lock_restart <= 1'b1;
+                        timer        <= 14'(ACQUIRE_CYCLES - 1);
+                    end
+                    ACQUIRE: begin
+                        timer <= timer - 14'd1;
+                        if (freq_lock) begin
+                            state    <= LOCK_POINT;
+                            lol_seen <= 1'b0;
+                        end
+                    end
+                    LOCK_POINT: begin
+                        if (centred)
+                            state <= CALIBRATE;
+                    end
+                    CALIBRATE: begin
+                        if (cal_done || cal_fail)
+                            state <= TRACK;
+                    end
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+endmodule
