@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: all test pytest signoff lock loop-whole loop-behavioural loop-timing div sim clean
+.PHONY: all test pytest signoff lock loop-whole loop-behavioural loop-timing div logic sim clean
 
 all: test
 
@@ -48,6 +48,10 @@ loop-timing:
 
 div:
 	$(PYTHON) benches/div.py $(CORNER)
+
+# ge_ctrl's cocotb bench around the loop model (about 3 minutes)
+logic:
+	$(PYTHON) benches/logic.py
 
 # one bench at one corner while designing: make sim BENCH=dtc CORNER=ss_hot
 sim:

@@ -23,7 +23,8 @@ module ge_band #(
     output logic        restart,
     output logic        busy,
     output logic        band_done,
-    output logic [15:0] kvco_count
+    output logic [15:0] kvco_count,
+    output logic        kvco_valid
 );
 
     typedef enum logic [2:0] {
@@ -84,10 +85,12 @@ module ge_band #(
             count_low      <= '0;
             count_kvco_low <= '0;
             kvco_count     <= '0;
+            kvco_valid     <= 1'b0;
             restart        <= 1'b0;
             band_done      <= 1'b0;
         end else begin
-            restart <= 1'b0;
+            restart    <= 1'b0;
+            kvco_valid <= 1'b0;
 
             if (start) begin
                 state     <= SAR;
@@ -133,6 +136,7 @@ module ge_band #(
                     end
                     KVCO_HIGH: begin
                         kvco_count <= (count > count_kvco_low) ? count - count_kvco_low : 16'd0;
+                        kvco_valid <= 1'b1;
                         state      <= PRECHARGE;
                         timer      <= 8'(PRECHARGE_CYCLES);
                     end

@@ -267,6 +267,7 @@ module ge_ctrl #(
     logic [1:0]  band_psel;
     logic        band_busy;
     logic [15:0] kvco_count;
+    logic        kvco_valid;
 
     assign window_log2   = searching ? band_window_log2 : 4'(LOCK_LOG2);
     assign count_restart = searching ? band_restart : lock_restart;
@@ -295,7 +296,8 @@ module ge_ctrl #(
         .restart     (band_restart),
         .busy        (band_busy),
         .band_done   (band_done),
-        .kvco_count  (kvco_count)
+        .kvco_count  (kvco_count),
+        .kvco_valid  (kvco_valid)
     );
 
     ge_lock #(.LOCK_LOG2(LOCK_LOG2)) lock_detector (
@@ -312,7 +314,15 @@ module ge_ctrl #(
     logic [2:0] icp_rule;
     logic [2:0] icp_chosen;
 
-    ge_icp icp_rule_unit (.fcw(fcw_used), .kvco_count(kvco_count), .icp(icp_rule));
+    ge_icp icp_rule_unit (
+        .clk_ref    (clk_ref),
+        .rst_n      (ref_rst_n),
+        .start      (kvco_valid),
+        .fcw        (fcw_used),
+        .kvco_count (kvco_count),
+        .icp        (icp_rule),
+        .busy       ()
+    );
 
     always_ff @(posedge clk_ref or negedge ref_rst_n) begin
         if (!ref_rst_n)

@@ -53,12 +53,16 @@ def full_scale(case, trim, rng, factor=1.0):
     return factor * 127 * lsb * (dtc["rng_scale"] if rng else 1.0)
 
 
-def ideal_trim(case, n_value, rng, factor=1.0):
-    """Trim (real) whose full scale is one output period."""
-    dtc = case["dtc"]
+def gain_error(case, n_value, trim, rng, factor=1.0):
+    """DTC step x 128 against one output period, less one (the code steps r by 1/128)."""
     period = 1.0 / (n_value * case["f_ref_hz"])
-    base = full_scale(case, 128, rng, factor)
-    return 128 + dtc["trim_doubling"] * math.log2(period / base)
+    return full_scale(case, trim, rng, factor) * 128 / 127 / period - 1.0
+
+
+def ideal_trim(case, n_value, rng, factor=1.0):
+    """Trim (real) at which the gain error is zero."""
+    return 128 - case["dtc"]["trim_doubling"] * math.log2(1.0 + gain_error(case, n_value, 128,
+                                                                           rng, factor))
 
 
 def make_plant(case, fs_factor=1.0, f_factor=1.0):

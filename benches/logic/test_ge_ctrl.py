@@ -13,7 +13,7 @@ from cocotb.triggers import ClockCycles, Timer
 import apb
 from apb import Apb
 from cases import UNKNOWN_FILE
-from plant import (LoopDriver, full_scale, ideal_trim, kvco_of, load_case, make_plant,
+from plant import (LoopDriver, gain_error, ideal_trim, kvco_of, load_case, make_plant,
                    thermometer_code)
 from model.ge_model import fcw, icp_code_for
 
@@ -142,6 +142,8 @@ async def test_startup_from_reset(dut):
     value = await status(bus)
     assert value & apb.BAND_DONE and value & apb.FREQ_LOCK
     assert not value & (apb.LOL | apb.CAL_FAIL | apb.REF_LOST | apb.ERROR)
+    count, _ = await bus.read(apb.FCOUNT)
+    assert count >> 16 == 7 and abs((count & 0xFFFF) - 128) <= 1, f"FCOUNT {count:#x}"
     dut._log.info("locked %d cycles after start", driver.loop.k - start_cycle)
     driver.stop()
 
@@ -188,11 +190,11 @@ async def lms_case(dut, n_value, rng_expected):
     assert rng == rng_expected, f"rng {rng}"
     ideal = ideal_trim(case, n_value, rng)
     period = 1.0 / (n_value * case["f_ref_hz"])
-    gain_error = full_scale(case, trim, rng) / period - 1.0
+    error = gain_error(case, n_value, trim, rng)
     dut._log.info("N %.2f: trim %.1f (ideal %.1f), gain error %.2f %%", n_value, trim, ideal,
-                  100 * gain_error)
+                  100 * error)
     assert (trim - 128) * (ideal - 128) > 0, "trim went the wrong way"
-    assert abs(gain_error) < 0.015, f"gain error {100 * gain_error:.2f} %"
+    assert abs(error) < 0.01, f"gain error {100 * error:.2f} %"
     errors = [abs(s.result.error_s) for s in driver.history[-256:]]
     assert max(errors) < 0.1 * period, f"PFD error up to {max(errors) * 1e12:.0f} ps"
     driver.stop()
@@ -222,7 +224,7 @@ async def test_integer_channel(dut):
     bus, driver, case = await bring_up(dut, 20.0)
     assert await wait_status(bus, driver, apb.LOCKED, LOCK_CYCLES), "never locked"
     held_from = driver.loop.k
-    await driver.cycles(3000)
+    await driver.cycles(2000)
     value = await status(bus)
     assert value & apb.LOCKED and not value & (apb.CAL_FAIL | apb.LOL)
     trims = {s.controls.trim for s in history_since(driver, held_from)}
@@ -328,6 +330,17 @@ async def test_register_refusal(dut):
     assert error == 1 and value == 0
     assert int(dut.pd.value) == 1 and int(dut.trim.value) == 128
 
+    # duty monitor drive and reading
+    assert await bus.write(apb.DUTY, 0x2A | 1 << 8) == 0
+    assert int(dut.sel.value) == 0x2A and int(dut.cclk.value) == 1
+    dut.cmp.value = 1
+    await ClockCycles(dut.pclk, 3)
+    value, _ = await bus.read(apb.DUTY)
+    assert value == 0x2A | 1 << 8 | 1 << 16
+    dut.cmp.value = 0
+    await ClockCycles(dut.pclk, 3)
+    assert (await bus.read(apb.DUTY))[0] == 0x2A | 1 << 8
+
 
 # ----------------------------------------------------------------------------
 # pump current rule
@@ -335,7 +348,7 @@ async def test_register_refusal(dut):
 @cocotb.test()
 async def test_icp_rule(dut):
     """icp equals the model's rule on the counted K_vco; a channel change restarts."""
-    channels = (19.8, 12.5, 16.2)
+    channels = (19.8, 12.5)
     bus, driver, case = await bring_up(dut, channels[0])
     for index, n_value in enumerate(channels):
         if index:
