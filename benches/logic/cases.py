@@ -12,6 +12,7 @@ CASES = (
     "test_lms_fraction_0p8",
     "test_integer_channel",
     "test_cal_fail_large_reference",
+    "test_ofs_rail",
     "test_reference_loss",
     "test_loss_of_lock",
     "test_register_refusal",

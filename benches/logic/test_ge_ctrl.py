@@ -53,10 +53,10 @@ async def status(bus):
     return value
 
 
-async def bring_up(dut, n_value, fs_factor=1.0):
+async def bring_up(dut, n_value, fs_factor=1.0, case=None):
     """Reset, plant on, channel written, bias and slicer on, sequencer started."""
     bus = await reset(dut)
-    case = load_case()
+    case = case or load_case()
     driver = LoopDriver(dut, make_plant(case, fs_factor=fs_factor))
     driver.start()
     integer, fraction = fcw(n_value)
@@ -250,6 +250,21 @@ async def test_cal_fail_large_reference(dut):
     assert max(s.controls.trim for s in after[:first_switch]) == 191
     value, _ = await bus.read(apb.TRIM)
     assert value & 0xFF == 191 and value >> 8 & 1 == 1
+    driver.stop()
+
+
+@cocotb.test()
+async def test_ofs_rail(dut):
+    """A pump offset beyond the lock-point trim's range: ofs rails, locked stays low."""
+    case = load_case()
+    case["pump"] = dict(case["pump"], pump_offset_ps=case["ofs_range"]["pump_offset_ps"])
+    bus, driver, case = await bring_up(dut, 19.8, case=case)
+    assert await wait_status(bus, driver, apb.FREQ_LOCK, LOCK_CYCLES), "no frequency lock"
+    assert await wait_status(bus, driver, apb.OFS_RAIL, 9000, every=32), "ofs_rail never set"
+    value = await status(bus)
+    assert value & apb.FREQ_LOCK and not value & apb.LOCKED
+    assert (await bus.read(apb.OFS))[0] == 63
+    assert all(not s.controls.ofs < 0 for s in driver.history)
     driver.stop()
 
 

@@ -54,3 +54,7 @@ full_scale_factor = 0.3
 # the loss-of-lock case: every band slowed by this factor once locked
 [slow_ring]
 frequency_factor = 0.85
+
+# the lock-point range case: a static pump offset beyond ofs's +-128 ps
+[ofs_range]
+pump_offset_ps = 200.0
