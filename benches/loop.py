@@ -354,9 +354,9 @@ Rxo xo xin 500
 
 def loop_body(settings, logic_text, tstop, start, max_step, shifts=()):
     vc = settings["vctrl"]
-    ics = [f"v(xpll.vctrl)={vc:.4f}", f"v(xpll.xlpf.x)={vc:.4f}"]
+    ics = [f"v(xpll.vctrl)={settings.get('vctrl_c2', vc):.5f}", f"v(xpll.xlpf.x)={vc:.5f}"]
     if "cp" not in settings.get("behavioural", ()):
-        ics.append(f"v(xpll.xcp.vdum)={vc:.4f}")
+        ics.append(f"v(xpll.xcp.vdum)={vc:.5f}")
     return f"""
 * ---------------------------------------------------------------- supplies
 Vdda VDDA 0 {{vdd}}
@@ -402,6 +402,42 @@ def find_trim(corner, plan):
     return found["trim"], found["rng"]
 
 
+LOCK_TOLERANCE = 1e-4        # ring frequency at the check run's preset: 2 ps of drift a cycle
+
+
+def lock_vctrl(corner, band, f_target, v_start, kvco, folder):
+    """vctrl at which the transistor ring gives f_target within LOCK_TOLERANCE.
+
+    Secant steps on single oscillator runs (ring, buffer and their loads, as
+    the band search's check run), from the tuning curve's estimate. Returns
+    the measured (vctrl, freq) points, the last one within tolerance.
+    """
+    points, v = [], v_start
+    for _ in range(4):
+        f_now = vco_char.sweep(corner, band, [v], folder, start_ns=vco_char.BISECT_START_NS,
+                               measure_ns=vco_char.CHECK_MEASURE_NS)[0]["freq"]
+        points.append((v, f_now))
+        if abs(f_now / f_target - 1) <= LOCK_TOLERANCE:
+            return points
+        if len(points) > 1 and points[-1][0] != points[-2][0]:
+            slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
+            kvco = slope if slope > 0 else kvco
+        v = float(np.clip(v + (f_target - f_now) / kvco, 0.0, corner.vdd))
+    raise SimError(f"band {band}: no vctrl within {LOCK_TOLERANCE:.0e} of "
+                   f"{f_target / 1e6:.1f} MHz (last {points[-1][1] / 1e6:.3f} MHz)")
+
+
+def with_points(curve_v, curve_f, points):
+    """The tuning curve with measured (vctrl, freq) points added in order."""
+    merged = dict(zip(curve_v, curve_f))
+    merged.update(points)
+    v = sorted(merged)
+    f = [merged[x] for x in v]
+    if np.any(np.diff(f) <= 0):
+        raise SimError("measured tuning points do not rise with vctrl")
+    return [float(x) for x in v], [float(x) for x in f]
+
+
 def find_settings(corner, plan, behavioural):
     """Band, tuning curve and DTC trim from the bench's own runs, side by side."""
     settings = {"icp": ICP_CODE, "psel": PSEL_CODE, "trim": 128, "rng": 0,
@@ -413,13 +449,18 @@ def find_settings(corner, plan, behavioural):
         trim_search = None if "dtc" in behavioural else pool.submit(find_trim, corner, plan)
         filter_values = pool.submit(lpf_char.filter_values, corner)
         found = band_search.result()
+        estimate = vco_char.vctrl_for(plan.channel, found["curve_v"], found["curve_f"])
+        final = lock_vctrl(corner, found["band"], plan.channel, estimate,
+                           found["kvco_hz_per_v"], corner.folder / "osc")
         settings["filter"] = filter_values.result()
         if trim_search is not None:
             settings["trim"], settings["rng"] = trim_search.result()
-    settings.update(band=found["band"], vctrl=found["vctrl"], curve_v=list(found["curve_v"]),
-                    curve_f=list(found["curve_f"]), div_delay=found["div_delay"])
-    settings["vctrl_final"] = vco_char.vctrl_for(plan.channel, found["curve_v"],
-                                                 found["curve_f"])
+    curve_v, curve_f = with_points(found["curve_v"], found["curve_f"],
+                                   [(found["vctrl"], found["freq"])] + final)
+    settings.update(band=found["band"], vctrl=vco_char.vctrl_for(plan.n_start * F_REF, curve_v,
+                                                                 curve_f),
+                    curve_v=curve_v, curve_f=curve_f, div_delay=found["div_delay"],
+                    vctrl_final=final[-1][0])
     log(f"loop: settings {settings} in {time.time() - start:.0f} s")
     return settings
 
@@ -462,6 +503,15 @@ def align_phase(wave, vdd, lead, name, hold, power_up=0):
     return (start, START_PHASE)
 
 
+def start_step(wave, vdd, preset, after=0.5e-9):
+    """vctrl's step from its preset to just after the divider's power-up edge."""
+    t = wave["time"]
+    div = measure.crossings(t, wave["v(xpll.div)"], vdd / 2, "rise")
+    if div.size == 0:
+        raise SimError("alignment: no divider edge to end the PFD's start state")
+    return float(np.interp(div[0] + after, t, wave["v(xpll.vctrl)"]) - preset)
+
+
 class Run:
     """One loop run: its netlist, logic, alignment run and main run."""
 
@@ -483,13 +533,23 @@ class Run:
         return spice.read_wrdata(folder / "waves.txt")
 
     def align(self):
-        """The alignment run; returns its waves and sets the sine's start."""
+        """The alignment run; returns its waves and sets the sine's start.
+
+        Where the PFD starts with up set, the pump charges vctrl until the
+        divider's power-up edge clears it; the main run then starts vctrl
+        lower by that step, so that it is at the locked voltage from that edge.
+        """
         folder = self.corner.folder / f"{self.name}_align"
         hold = self.plan.hold
         wave = self._run(f"alignment for the {self.name} run", hold + 4e-9,
                          (hold, START_PHASE), folder, "align")
         self.sine = align_phase(wave, self.corner.vdd, self.lead, self.name, hold,
                                 self.power_up)
+        if self.settings.get("pfd_start") == "up":
+            step = start_step(wave, self.corner.vdd, self.settings["vctrl"])
+            self.settings["vctrl_c2"] = self.settings["vctrl"] - step
+            log(f"loop: {self.name}: the PFD's start state moves vctrl by {step * 1e3:.2f} mV; "
+                f"the run starts that much lower")
         return wave
 
     def first_edge(self):

@@ -113,3 +113,23 @@ def test_dtc_start_latches():
     assert "v(xpll.xdtc.rngq)={vdd}" in text and "v(xpll.xdtc.rngn)=0" in text
     with pytest.raises(loop.SimError):
         loop.dtc_start(128, 0, 0)
+
+
+def test_start_step_read_after_the_power_up_edge():
+    t = np.arange(0.0, 10e-9, 1e-12)
+    vctrl = 1.0 + 0.016 * np.clip(t / 0.8e-9, 0, 1)     # up on until the edge at 0.8 ns
+    wave = {"time": t, "v(xpll.div)": pulses(t, [0.8e-9]), "v(xpll.vctrl)": vctrl}
+    assert loop.start_step(wave, VDD, 1.0) == pytest.approx(0.016, abs=1e-6)
+    # a preset read from the wrong side gives the opposite sign
+    assert loop.start_step(wave, VDD, 1.032) == pytest.approx(-0.016, abs=1e-6)
+    with pytest.raises(loop.SimError):
+        loop.start_step({"time": t, "v(xpll.div)": 0 * t, "v(xpll.vctrl)": vctrl}, VDD, 1.0)
+
+
+def test_tuning_points_merged_in_order():
+    v, f = loop.with_points([0.45, 0.85, 1.25], [800e6, 920e6, 1050e6],
+                            [(1.02, 978e6), (1.05, 989e6)])
+    assert v == [0.45, 0.85, 1.02, 1.05, 1.25]
+    assert f == [800e6, 920e6, 978e6, 989e6, 1050e6]
+    with pytest.raises(loop.SimError):
+        loop.with_points([0.45, 0.85, 1.25], [800e6, 920e6, 1050e6], [(1.0, 1060e6)])
