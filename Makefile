@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: all test pytest signoff lock loop-whole loop-behavioural loop-timing div sim clean
+.PHONY: all test pytest signoff lock loop-whole loop-behavioural loop-timing div phase-noise sim clean
 
 all: test
 
@@ -48,6 +48,11 @@ loop-timing:
 
 div:
 	$(PYTHON) benches/div.py $(CORNER)
+
+# jitter by source at 810 MHz, typical: an estimate from the ISF and .noise
+# (about 10 minutes on two cores); refreshes the committed plot
+phase-noise:
+	$(PYTHON) -m ge.jitter --corner tt --plot docs/plots/phase_noise_tt.png
 
 # one bench at one corner while designing: make sim BENCH=dtc CORNER=ss_hot
 sim:

@@ -1,0 +1,302 @@
+# ============================================================================
+# test_jitter.py: known answers for the ISF, noise and jitter estimate
+# ============================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from ge import jitter  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+FREQ = 800e6
+PERIOD = 1 / FREQ
+
+
+# ----------------------------------------------------------------------------
+# ISF from crossings
+# ----------------------------------------------------------------------------
+def known_isf(phase):
+    return 4e12 * np.cos(2 * np.pi * phase) + 1.5e12
+
+
+def ring_pair(kicks, stop, step=2e-12):
+    """Differential sine pair whose phase steps by h(phase) q at each kick (advanced > 0)."""
+    t = np.arange(0.0, stop, step)
+    phase = np.zeros_like(t)
+    for at, shift in kicks:
+        phase += np.where(t >= at, shift, 0.0)
+    p = np.sin(2 * np.pi * FREQ * t + phase)
+    return t, p, -p
+
+
+def kicked_runs(charge=5e-15, sign=1.0):
+    t0 = 20 * PERIOD + 0.1 * PERIOD
+    times = [t0 + k * jitter.KICK_CYCLES * PERIOD for k in range(jitter.KICKS)]
+    phases = (np.array(times) / PERIOD) % 1.0
+    # the sine's rising zero crossing sits at phase 0 of each period
+    shifts = sign * known_isf(phases) * charge
+    stop = times[-1] + 8 * PERIOD
+    t, p, n = ring_pair([], stop)
+    free = jitter.rising_crossings(t, p, n)
+    t, p, n = ring_pair(list(zip(times, shifts)), stop)
+    kicked = jitter.rising_crossings(t, p, n)
+    return free, kicked, times, phases, shifts
+
+
+def test_kick_phases_known():
+    rises = np.arange(10) * PERIOD
+    got = jitter.kick_phases(rises, [2.25 * PERIOD, 5.8 * PERIOD])
+    assert got == pytest.approx([0.25, 0.8], abs=1e-9)
+
+
+def test_kick_outside_the_run_fails():
+    with pytest.raises(jitter.JitterError):
+        jitter.kick_phases(np.arange(5) * PERIOD, [7.5 * PERIOD])
+
+
+def test_phase_shifts_known_within_5_percent():
+    free, kicked, times, phases, shifts = kicked_runs()
+    got = jitter.phase_shifts(free, kicked, times, PERIOD)
+    assert np.all(np.abs(got - shifts) <= 0.05 * np.abs(shifts).max())
+    big = np.abs(shifts) > 0.3 * np.abs(shifts).max()
+    assert np.all(np.abs(got[big] / shifts[big] - 1) < 0.05)
+
+
+def test_isf_table_recovers_the_isf_and_its_sign():
+    free, kicked, times, phases, _ = kicked_runs(charge=2e-15)
+    ph, h = jitter.isf_table(jitter.kick_phases(free, times),
+                             jitter.phase_shifts(free, kicked, times, PERIOD), 2e-15)
+    assert np.all(np.diff(ph) > 0)
+    assert h == pytest.approx(known_isf(ph), abs=0.05 * 5.5e12)
+    # a delayed crossing is a negative shift: swapped runs flip every sign
+    back = jitter.phase_shifts(kicked, free, times, PERIOD)
+    assert np.sign(back[np.argmax(np.abs(back))]) == -np.sign(
+        known_isf(phases)[np.argmax(np.abs(back))])
+
+
+def test_negative_isf_is_read_negative():
+    free, kicked, times, phases, shifts = kicked_runs(sign=-1.0)
+    got = jitter.phase_shifts(free, kicked, times, PERIOD)
+    assert np.corrcoef(got, shifts)[0, 1] > 0.99
+    assert np.mean(got * known_isf(phases)) < 0
+
+
+def test_isf_at_is_periodic():
+    table = (np.array([0.0, 0.5]), np.array([1.0, 3.0]))
+    assert jitter.isf_at(table, 0.75) == pytest.approx(2.0)
+    assert jitter.isf_at(table, 1.25) == pytest.approx(2.0)
+    assert jitter.isf_at(table, -0.25) == pytest.approx(2.0)
+
+
+def test_unpaired_runs_fail():
+    free, kicked, times, _, _ = kicked_runs()
+    with pytest.raises(jitter.JitterError):
+        jitter.phase_shifts(free, kicked[:-5], times, PERIOD)
+    with pytest.raises(jitter.JitterError):
+        jitter.phase_shifts(free[:3], kicked[:3], times, PERIOD)
+
+
+# ----------------------------------------------------------------------------
+# integration
+# ----------------------------------------------------------------------------
+def test_flat_spectrum_gives_its_jitter():
+    freq = np.logspace(3, 8, 26)
+    got = jitter.jitter_ps(freq, np.full_like(freq, -100.0))
+    want = np.sqrt(2 * 1e-10 * (25e6 - 10e3)) / (2 * np.pi * 810e6) * 1e12
+    assert want == pytest.approx(13.90, abs=0.01)
+    assert got == pytest.approx(want, rel=1e-3)
+
+
+def test_sloped_spectrum_gives_its_jitter():
+    freq = np.logspace(3, 8, 26)
+    level = -100 - 20 * np.log10(freq / 1e6)
+    want = np.sqrt(2 * 1e-10 * 1e12 * (1 / 10e3 - 1 / 25e6)) / (2 * np.pi * 810e6) * 1e12
+    assert jitter.jitter_ps(freq, level) == pytest.approx(want, rel=2e-3)
+
+
+def test_spectrum_short_of_the_band_fails():
+    freq = np.logspace(5, 8, 10)
+    with pytest.raises(jitter.JitterError):
+        jitter.jitter_ps(freq, np.full_like(freq, -100.0))
+    freq = np.logspace(3, 8, 10)
+    with pytest.raises(jitter.JitterError):
+        jitter.jitter_ps(freq, np.full(9, -100.0))
+    with pytest.raises(jitter.JitterError):
+        jitter.jitter_ps(freq, np.where(freq > 1e6, np.nan, -100.0))
+
+
+# ----------------------------------------------------------------------------
+# noise output
+# ----------------------------------------------------------------------------
+def test_raw_file_reads_devices():
+    table = jitter.read_raw(CASES / "noise_small.raw")
+    devices = jitter.device_noise(table)
+    name = "m.xb.xm.msky130_fd_pr__nfet_01v8"
+    assert name in devices
+    total, flicker = devices[name]
+    assert total[0] == pytest.approx(3.878855328200459e-10)
+    white, flick = jitter.split_flicker(total, flicker)
+    assert np.all(white <= total) and np.all(flick <= total)
+    # flicker falls with frequency, so its share does too
+    assert flick[0] / total[0] > flick[-1] / total[-1]
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(jitter.JitterError):
+        jitter.read_raw(tmp_path / "none.raw")
+
+
+def test_truncated_raw_file_fails(tmp_path):
+    text = (CASES / "noise_small.raw").read_text()
+    (tmp_path / "cut.raw").write_text(text[: int(len(text) * 0.8)])
+    with pytest.raises(jitter.JitterError):
+        jitter.read_raw(tmp_path / "cut.raw")
+
+
+def test_garbled_raw_file_fails(tmp_path):
+    text = (CASES / "noise_small.raw").read_text()
+    (tmp_path / "bad.raw").write_text(text.replace("e-10", "e-1O", 1))
+    with pytest.raises(jitter.JitterError):
+        jitter.read_raw(tmp_path / "bad.raw")
+
+
+def test_raw_without_devices_fails(tmp_path):
+    table = jitter.read_raw(CASES / "noise_small.raw")
+    bare = {k: v for k, v in table.items() if not k.startswith("onoise.")
+            and not k.startswith("onoise_r")}
+    with pytest.raises(jitter.JitterError):
+        jitter.device_noise(bare)
+
+
+# ----------------------------------------------------------------------------
+# noise over the cycle
+# ----------------------------------------------------------------------------
+def test_coherent_flicker_follows_the_isf_sign():
+    points, freqs = 32, 5
+    amp = np.full((points, freqs), 2.0)
+    zero = np.zeros((points, freqs))
+    same = np.ones(points)
+    flip = np.where(np.arange(points) < points // 2, 1.0, -1.0)
+    # same sign: all of it at low frequency, nothing left for the carrier
+    assert jitter.coherent_spectra(zero, amp, same, 4) == pytest.approx(np.full(freqs, 4.0))
+    # a sign change over the cycle cancels the low-frequency part
+    got = jitter.coherent_spectra(zero, amp, flip, 4)
+    assert got == pytest.approx(np.full(freqs, 4.0))
+    assert jitter.coherent_spectra(zero, amp * np.where(flip > 0, 1.0, 0.5)[:, None],
+                                   flip, 4)[0] == pytest.approx(
+        (0.75 ** 2) + (2.5 - 0.75 ** 2))
+
+
+def test_white_noise_upconverts_by_its_mean_square():
+    points, freqs = 32, 3
+    white = np.zeros((points, freqs))
+    white[:8] = 4.0
+    got = jitter.coherent_spectra(white, np.zeros_like(white), np.ones(points), 2)
+    # mean 1, mean square 4: 1 at low frequency plus 4 - 1 from the harmonics
+    assert got == pytest.approx(np.full(freqs, 4.0))
+
+
+def test_slicer_jitter_known():
+    freq = np.logspace(3, 10, 71)
+    onoise = np.where(freq <= 1e9, 1e-8, 1e-30)
+    got = jitter.slicer_jitter(freq, onoise, np.full_like(freq, 0.5e-8))
+    slope = 2 * np.pi * 50e6 * 0.4
+    folded = 1e-16 * (1e9 - 10 ** 7.4) * 2 / 50e6
+    want = (1e-16 + folded) / 4 / slope ** 2
+    assert got[10] == pytest.approx(want, rel=0.02)
+    with pytest.raises(jitter.JitterError):
+        jitter.slicer_jitter(freq, onoise, np.zeros_like(freq))
+
+
+# ----------------------------------------------------------------------------
+# loop
+# ----------------------------------------------------------------------------
+def test_transfers_ends():
+    from model import ge_model
+    plant = ge_model.Plant(f_ref=50e6)
+    low, high = 1e2, 1e9
+    shape = jitter.transfers(plant, 16.2, 20e-6, 230e6, np.array([low, high]))
+    assert shape["oscillator"][0] < 1e-6 and shape["oscillator"][1] == pytest.approx(1, rel=1e-2)
+    assert shape["reference"][0] == pytest.approx(16.2 ** 2, rel=1e-3)
+    # current into vctrl, low frequency: the loop turns it into N / (I_cp / 2 pi) of phase
+    assert shape["vctrl"][0] == pytest.approx((16.2 * 2 * np.pi / 20e-6) ** 2, rel=1e-3)
+    # an unequal pump current moves it by its square, in both directions
+    half = jitter.transfers(plant, 16.2, 10e-6, 230e6, np.array([low]))
+    assert half["vctrl"][0] / shape["vctrl"][0] == pytest.approx(4, rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# netlist reading
+# ----------------------------------------------------------------------------
+def test_exposed_vco_adds_inner_ports():
+    text = (ROOT / "ip" / "ge_vco.spice").read_text()
+    out = jitter.exposed_vco(text)
+    head = out.splitlines()[0].split()
+    assert head[1] == "ge_vco_nodes"
+    assert head[-5:] == ["p1", "n1", "p2", "n2", "vring"]
+    with pytest.raises(jitter.JitterError):
+        jitter.exposed_vco(text.replace(".subckt ge_vco ", ".subckt ge_vco_old "))
+
+
+def test_ring_terminals_follow_the_stage_ports():
+    text = (ROOT / "ip" / "ge_vco.spice").read_text()
+    terms = jitter.ring_terminals(text)
+    assert terms[("x1", "xmpp")] == ("p1", "vring")
+    assert terms[("x1", "xmnn")] == ("n1", "vss")
+    assert terms[("x3", "xmlpn")] == ("outn", "vring")
+
+
+def test_classify():
+    assert jitter.classify("m.xvco.x2.xmpp.msky130_fd_pr__pfet_01v8_lvt") == "ring"
+    assert jitter.classify("m.xvco.xbp1.xms0.msky130_fd_pr__nfet_01v8") == "ring"
+    assert jitter.classify("m.xvco.xmp1.msky130_fd_pr__pfet_01v8_lvt") == "control"
+    assert jitter.classify("r.xvco.xrv.x0.rbody") == "control"
+    assert jitter.classify("m.xbias.xma1.msky130_fd_pr__pfet_01v8_lvt") == "control"
+    assert jitter.classify("m.xbuf.xa.xm1.msky130_fd_pr__pfet_01v8") == "rest"
+
+
+def test_icp_code():
+    two = ["vdd", "icp1", "icp0"]
+    assert jitter.icp_code(two) == (1, pytest.approx(20e-6))
+    three = ["vdd", "icp2", "icp1", "icp0"]
+    assert jitter.icp_code(three) == (4, pytest.approx(22e-6))
+    assert jitter.icp_code(three, 17e-6) == (3, pytest.approx(18e-6))
+    with pytest.raises(jitter.JitterError):
+        jitter.icp_code(["vdd", "vss"])
+
+
+
+# ----------------------------------------------------------------------------
+# sources together
+# ----------------------------------------------------------------------------
+def _inputs(scale=1.0):
+    freq = np.logspace(3, 10, 36)
+    free = {"ring": -100 - 30 * np.log10(freq / 1e6), "control": -90 - 30 * np.log10(freq / 1e6),
+            "rest": np.full_like(freq, -200.0), "control_bias": -95 - 30 * np.log10(freq / 1e6),
+            "control_vco": -92 - 30 * np.log10(freq / 1e6), "control_top": []}
+    free["ring"] = free["ring"] + 10 * np.log10(scale)
+    vctrl = {"pump": np.full_like(freq, 1e-24), "r1": np.full_like(freq, 4.9e-25)}
+    op = {"kvco_hz_per_v": 290e6}
+    return freq, free, np.full_like(freq, 4e-10), vctrl, 20e-6, np.full_like(freq, 1e-31), op
+
+
+def test_parts_add_in_power():
+    freq, free, amps, vctrl, icp, dtc, op = _inputs()
+    got = jitter.combine(op, freq, free, amps, vctrl, icp, dtc)
+    parts = np.array(list(got["parts_ps"].values()))
+    assert got["jitter_ps"] == pytest.approx(np.sqrt(np.sum(parts ** 2)), rel=1e-3)
+    assert set(got["parts_ps"]) == set(jitter.SOURCES)
+
+
+def test_four_times_the_noise_doubles_a_part():
+    freq, free, amps, vctrl, icp, dtc, op = _inputs()
+    base = jitter.combine(op, freq, free, amps, vctrl, icp, dtc)
+    freq, free, amps, vctrl, icp, dtc, op = _inputs(scale=4.0)
+    more = jitter.combine(op, freq, free, amps, vctrl, icp, dtc)
+    assert more["parts_ps"]["ring"] == pytest.approx(2 * base["parts_ps"]["ring"], rel=1e-3)
+    assert more["parts_ps"]["control"] == pytest.approx(base["parts_ps"]["control"], rel=1e-9)
