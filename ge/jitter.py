@@ -352,6 +352,36 @@ def isf_from_waves(waves, main, supply, check):
     }
 
 
+def node_check(corner, band, vctrl, freq, isf, folder, nodes=("p1", "n2")):
+    """rms difference (share of rms) between each node's own ISF and outp's moved by its delay.
+
+    Eight 5 fC kicks a node, 1/8 of a cycle apart, in one run read against the
+    kick-free run of isf_runs (in folder); a check of the symmetry that the
+    noise decks assume, run on request.
+    """
+    period = 1.0 / freq
+    t0 = START_NS * 1e-9 + 0.37 * period
+    cycles = 4 + 1 / 8
+    kicks = {node: kick_schedule(t0 + 8 * k * cycles * period, period, 8, cycles, Q_KICK, node)
+             for k, node in enumerate(nodes)}
+    every = [k for node in nodes for k in kicks[node]]
+    stop = t0 + 8 * len(nodes) * cycles * period + period
+    run(ring_deck(corner, band, vctrl, stop, "isf_nodes.txt", every), folder, "isf_nodes")
+    free = read_wrdata(Path(folder) / "isf_free.txt")
+    kicked = read_wrdata(Path(folder) / "isf_nodes.txt")
+    free_rises = rising_crossings(free["time"], free["v(outp)"], free["v(outn)"])
+    kicked_rises = rising_crossings(kicked["time"], kicked["v(outp)"], kicked["v(outn)"])
+    reference = free_rises[free_rises < kicked_rises[-1] + isf["period"] / 2]
+    out = {}
+    for node in nodes:
+        times = [k[1] for k in kicks[node]]
+        own = phase_shifts(reference, kicked_rises, times, isf["period"],
+                           run_kicks=[k[1] for k in every]) / Q_KICK
+        moved = isf_at(isf["outp"], kick_phases(free_rises, times) - isf["delays"][node])
+        out[node] = float(np.sqrt(np.mean((own - moved) ** 2)) / np.sqrt(np.mean(moved ** 2)))
+    return out
+
+
 # ----------------------------------------------------------------------------
 # .noise output
 # ----------------------------------------------------------------------------
@@ -845,8 +875,11 @@ def _as_corner(corner):
     return Corner(folder=ROOT / "build" / f"jitter_{corner}", corner=corner)
 
 
-def estimate(corner, log=None):
-    """Phase noise and jitter by source at F_OUT: an estimate from ISF and .noise."""
+def estimate(corner, log=None, check_nodes=False):
+    """Phase noise and jitter by source at F_OUT: an estimate from ISF and .noise.
+
+    check_nodes: also kick p1 and n2 to check the ISF's symmetry (node_check).
+    """
     say = log or (lambda *a: None)
     cor = _as_corner(corner)
     folder = cor.folder
@@ -869,6 +902,9 @@ def estimate(corner, log=None):
             raise JitterError("noise decks ran on different frequency grids")
 
     result = combine(op, freq, free, control_amps, vctrl_noise, icp, dtc_time)
+    if check_nodes:
+        result["node_check"] = node_check(cor, op["band"], op["vctrl"], op["freq"], isf,
+                                          folder)
     result.update({"isf_linearity": isf["linearity"], "isf_freq_hz": 1 / isf["period"],
                    "isf": isf, "seconds": time.time() - started, "corner": cor.name})
     return result
@@ -1000,9 +1036,12 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--plot", help="PNG of L(f) by source")
     parser.add_argument("--json", help="write the figures here as well")
+    parser.add_argument("--check-nodes", action="store_true",
+                        help="kick p1 and n2 too: their ISF against outp's moved")
     args = parser.parse_args(argv)
     try:
-        result = estimate(args.corner, log=lambda m: print(m, file=sys.stderr, flush=True))
+        result = estimate(args.corner, log=lambda m: print(m, file=sys.stderr, flush=True),
+                          check_nodes=args.check_nodes)
     except (SimError, JitterError, measure.MeasureError, ValueError) as exc:
         print(f"jitter: {exc}", file=sys.stderr)
         return 1
@@ -1029,6 +1068,8 @@ def main(argv=None):
     print(f"loop_bandwidth_icp_rule_mhz = {result['bandwidth_icp_rule_hz'] / 1e6:.3f}")
     print(f"isf_linearity_pct = {100 * result['isf_linearity']:.2f}")
     print(f"isf_run_mhz = {result['isf_freq_hz'] / 1e6:.2f}")
+    for node, share in result.get("node_check", {}).items():
+        print(f"isf_node_check_{node}_pct = {100 * share:.2f}")
     print(f"band = {result['op']['band']}")
     print(f"vctrl_v = {result['op']['vctrl']:.4f}")
     print(f"seconds = {result['seconds']:.0f}")

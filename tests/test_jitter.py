@@ -300,3 +300,47 @@ def test_four_times_the_noise_doubles_a_part():
     more = jitter.combine(op, freq, free, amps, vctrl, icp, dtc)
     assert more["parts_ps"]["ring"] == pytest.approx(2 * base["parts_ps"]["ring"], rel=1e-3)
     assert more["parts_ps"]["control"] == pytest.approx(base["parts_ps"]["control"], rel=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# ring nodes
+# ----------------------------------------------------------------------------
+def _ring_wave(delays, stop=20e-9, step=1e-12):
+    t = np.arange(0.0, stop, step)
+    wave = {"time": t}
+    for node, delay in delays.items():
+        wave[f"v({node})"] = 0.65 + 0.6 * np.sin(2 * np.pi * (FREQ * t - delay))
+    return t, wave
+
+
+def test_node_delays_known():
+    want = {"outp": 0.0, "outn": 0.5, "p1": 2 / 3, "n1": 1 / 6, "p2": 1 / 3, "n2": 5 / 6}
+    t, wave = _ring_wave(want)
+    got = jitter.node_delays(t, wave, 5e-9, 19e-9)
+    for node, delay in want.items():
+        assert got[node] == pytest.approx(delay, abs=2e-3)
+    # a node that lags more is read as lagging more, not less
+    assert got["p1"] > got["p2"]
+
+
+def test_ring_isf_moves_by_the_delay():
+    table = (np.linspace(0, 1, 64, endpoint=False), np.cos(2 * np.pi * np.linspace(0, 1, 64,
+                                                                                endpoint=False)))
+    delays = {"outp": 0.0, "outn": 0.5, "p1": 0.25, "n1": 0.75, "p2": 0.1, "n2": 0.6}
+    got = jitter.ring_isf(table, (np.array([0.0, 0.5]), np.array([2.0, 2.0])), delays, 0.25)
+    assert got["outp"] == pytest.approx(0.0, abs=1e-2)
+    assert got["p1"] == pytest.approx(1.0, abs=1e-2)
+    assert got["outn"] == pytest.approx(0.0, abs=1e-2)
+    assert got["vring"] == pytest.approx(2.0)
+
+
+def test_bias_points_sample_the_cycle():
+    delays = {"outp": 0.0, "outn": 0.5, "p1": 2 / 3, "n1": 1 / 6, "p2": 1 / 3, "n2": 5 / 6}
+    t, wave = _ring_wave(delays)
+    wave["v(vring)"] = np.full_like(t, 1.31)
+    points = jitter.bias_points(t, wave, 10 * PERIOD, PERIOD, count=4)
+    assert len(points) == 4
+    assert points[0]["outp"] == pytest.approx(0.65, abs=1e-3)
+    assert points[1]["outp"] == pytest.approx(1.25, abs=1e-3)
+    assert points[3]["outp"] == pytest.approx(0.05, abs=1e-3)
+    assert points[2]["vring"] == pytest.approx(1.31)
