@@ -50,9 +50,9 @@ div:
 	$(PYTHON) benches/div.py $(CORNER)
 
 # jitter by source at 810 MHz, typical: an estimate from the ISF and .noise
-# (about 10 minutes on two cores); refreshes the committed plot
+# (about 9 minutes on two cores, 10 CPU-minutes); refreshes the committed plot
 phase-noise:
-	$(PYTHON) -m ge.jitter --corner tt --plot docs/plots/phase_noise_tt.png
+	$(PYTHON) -m ge.jitter --corner tt --check-nodes --plot docs/plots/phase_noise_tt.png
 
 # one bench at one corner while designing: make sim BENCH=dtc CORNER=ss_hot
 sim:

@@ -918,6 +918,16 @@ def on_grid(freq, values, grid, decibels=False):
     return np.exp(np.interp(np.log(grid), np.log(freq), np.log(np.maximum(values, 1e-300))))
 
 
+def local_kvco(op):
+    """K_vco (Hz/V) of the band's measured segment that holds the lock's vctrl."""
+    volts = np.asarray(op["curve_v"], dtype=float)
+    freqs = np.asarray(op["curve_f"], dtype=float)
+    if volts.size < 2 or volts.shape != freqs.shape or np.any(np.diff(volts) <= 0):
+        raise JitterError("the band's curve needs two or more rising vctrl points")
+    k = int(np.clip(np.searchsorted(volts, op["vctrl"]) - 1, 0, volts.size - 2))
+    return float((freqs[k + 1] - freqs[k]) / (volts[k + 1] - volts[k]))
+
+
 def combine(op, noise_freq, free_noise, control_amps, vctrl_noise_in, icp, dtc_noise_in):
     """Each source shaped by the loop, integrated over the band.
 
@@ -934,7 +944,7 @@ def combine(op, noise_freq, free_noise, control_amps, vctrl_noise_in, icp, dtc_n
     n = F_OUT / F_REF
     # the model's filter (ge_lpf's R1, C1, C2) and reference
     plant = ge_model.Plant(f_ref=F_REF)
-    kvco = op["kvco_hz_per_v"]
+    kvco = local_kvco(op)
     shape = transfers(plant, n, icp, kvco, freq)
     loop = {
         "ring": free["ring"] + db(shape["oscillator"]),
@@ -1026,7 +1036,7 @@ def jitter_figures(corner="tt", plot=None):
     out["loop_bandwidth_mhz"] = result["bandwidth_hz"] / 1e6
     out["phase_margin_deg"] = result["phase_margin_deg"]
     out["isf_linearity_pct"] = 100 * result["isf_linearity"]
-    out["cpu_seconds"] = result["seconds"]
+    out["wall_seconds"] = result["seconds"]
     return out
 
 
@@ -1072,7 +1082,7 @@ def main(argv=None):
         print(f"isf_node_check_{node}_pct = {100 * share:.2f}")
     print(f"band = {result['op']['band']}")
     print(f"vctrl_v = {result['op']['vctrl']:.4f}")
-    print(f"seconds = {result['seconds']:.0f}")
+    print(f"wall_seconds = {result['seconds']:.0f}")
     if args.json:
         keep = {k: v for k, v in result.items() if k not in ("freq", "loop", "free", "total",
                                                               "isf")}

@@ -281,7 +281,7 @@ def _inputs(scale=1.0):
             "control_vco": -92 - 30 * np.log10(freq / 1e6), "control_top": []}
     free["ring"] = free["ring"] + 10 * np.log10(scale)
     vctrl = {"pump": np.full_like(freq, 1e-24), "r1": np.full_like(freq, 4.9e-25)}
-    op = {"kvco_hz_per_v": 290e6}
+    op = {"vctrl": 0.82, "curve_v": [0.45, 0.85, 1.25], "curve_f": [700e6, 816e6, 936e6]}
     return freq, free, np.full_like(freq, 4e-10), vctrl, 20e-6, np.full_like(freq, 1e-31), op
 
 
@@ -344,3 +344,12 @@ def test_bias_points_sample_the_cycle():
     assert points[1]["outp"] == pytest.approx(1.25, abs=1e-3)
     assert points[3]["outp"] == pytest.approx(0.05, abs=1e-3)
     assert points[2]["vring"] == pytest.approx(1.31)
+
+
+def test_local_kvco_takes_the_segment_of_vctrl():
+    op = {"vctrl": 0.82, "curve_v": [0.45, 0.85, 1.25], "curve_f": [700e6, 820e6, 940e6 + 40e6]}
+    assert jitter.local_kvco(op) == pytest.approx(300e6)
+    op["vctrl"] = 0.9
+    assert jitter.local_kvco(op) == pytest.approx(400e6)
+    with pytest.raises(jitter.JitterError):
+        jitter.local_kvco({"vctrl": 0.8, "curve_v": [0.45], "curve_f": [700e6]})
