@@ -353,3 +353,46 @@ def test_local_kvco_takes_the_segment_of_vctrl():
     assert jitter.local_kvco(op) == pytest.approx(400e6)
     with pytest.raises(jitter.JitterError):
         jitter.local_kvco({"vctrl": 0.8, "curve_v": [0.45], "curve_f": [700e6]})
+
+
+# ----------------------------------------------------------------------------
+# decks follow the cells' ports
+# ----------------------------------------------------------------------------
+class _Corner:
+    def __init__(self, folder, cells):
+        self.folder = folder
+        self.netlist = folder / "cells.spice"
+        self.netlist.write_text(cells)
+        self.header = folder / "header.spice"
+        self.header.write_text("* header\n")
+        self.vdd = 1.8
+
+
+PUMP3 = """.subckt ge_cp VDD VSS up upb dn dnb ib icp2 icp1
++ icp0 ofs1 ofs0 hold vpre vctrl
+R1 vctrl VSS 1k
+.ends ge_cp
+"""
+
+
+def test_pump_deck_reads_three_icp_bits(tmp_path):
+    text, current = jitter.pump_deck(_Corner(tmp_path, PUMP3), 0.8)
+    assert current == pytest.approx(22e-6)
+    line = next(ln for ln in text.splitlines() if ln.startswith("XCP "))
+    assert line.split()[1:-1] == ["VDDA", "0", "up", "upb", "dn", "dnb", "ib_cp", "icp2",
+                                  "icp1", "icp0", "ofs1", "ofs0", "hold", "vpre", "vctrl"]
+    # code 4: icp2 high, icp1 and icp0 low
+    assert "Vicp2s icp2s 0 {vdd}" in text
+    assert "Vicp1s icp1s 0 0" in text and "Vicp0s icp0s 0 0" in text
+    assert "VHV vctrl 0 DC 0.80000" in text
+
+
+def test_pump_deck_refuses_an_unknown_port(tmp_path):
+    cells = PUMP3.replace("hold vpre", "hold trim vpre")
+    with pytest.raises(jitter.JitterError):
+        jitter.pump_deck(_Corner(tmp_path, cells), 0.8)
+
+
+def test_pump_deck_without_the_cell_fails(tmp_path):
+    with pytest.raises(jitter.JitterError):
+        jitter.pump_deck(_Corner(tmp_path, "* nothing\n"), 0.8)
