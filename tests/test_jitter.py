@@ -396,3 +396,19 @@ def test_pump_deck_refuses_an_unknown_port(tmp_path):
 def test_pump_deck_without_the_cell_fails(tmp_path):
     with pytest.raises(jitter.JitterError):
         jitter.pump_deck(_Corner(tmp_path, "* nothing\n"), 0.8)
+
+
+def test_jitter_figures_for_the_model_bench(tmp_path, monkeypatch):
+    freq, free, amps, vctrl, icp, dtc, op = _inputs()
+
+    def fake(corner):
+        result = jitter.combine(op, freq, free, amps, vctrl, icp, dtc)
+        result.update({"isf_linearity": 0.04, "seconds": 1.0, "corner": corner})
+        return result
+
+    monkeypatch.setattr(jitter, "estimate", fake)
+    out = jitter.jitter_figures("tt", plot=tmp_path / "pn.png")
+    assert (tmp_path / "pn.png").stat().st_size > 1000
+    assert all(isinstance(v, float) and np.isfinite(v) for v in out.values())
+    parts = [out[f"jitter_{k}_ps"] for k in jitter.SOURCES]
+    assert out["jitter_ps"] == pytest.approx(np.sqrt(np.sum(np.square(parts))), rel=1e-3)
