@@ -6,8 +6,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: all setup test pytest signoff lock plots loop-whole loop-behavioural loop-timing div logic sim \
-	clean
+.PHONY: all setup test pytest signoff lock plots loop-whole loop-behavioural loop-timing div logic \
+	phase-noise sim clean
 
 all: test
 
@@ -67,6 +67,11 @@ div:
 # ge_ctrl's cocotb bench around the loop model (about 3 minutes)
 logic:
 	$(PYTHON) benches/logic.py
+
+# jitter by source at 810 MHz, typical: an estimate from the ISF and .noise
+# (about 9 minutes on two cores, 10 CPU-minutes); refreshes the committed plot
+phase-noise:
+	$(PYTHON) -m ge.jitter --corner tt --check-nodes --plot docs/plots/phase_noise_tt.png
 
 # one bench at one corner while designing: make sim BENCH=dtc CORNER=ss_hot
 sim:
