@@ -427,10 +427,16 @@ def lock_vctrl(corner, band, f_target, v_start, kvco, folder):
                    f"{f_target / 1e6:.1f} MHz (last {points[-1][1] / 1e6:.3f} MHz)")
 
 
+POINT_SPACING = 5e-3         # closer tuning points would turn measurement noise into slope
+
+
 def with_points(curve_v, curve_f, points):
-    """The tuning curve with measured (vctrl, freq) points added in order."""
+    """The tuning curve with measured (vctrl, freq) points added in order; a point
+    replaces any earlier one within POINT_SPACING of it."""
     merged = dict(zip(curve_v, curve_f))
-    merged.update(points)
+    for v_new, f_new in points:
+        merged = {v: f for v, f in merged.items() if abs(v - v_new) >= POINT_SPACING}
+        merged[v_new] = f_new
     v = sorted(merged)
     f = [merged[x] for x in v]
     if np.any(np.diff(f) <= 0):

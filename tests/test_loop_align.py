@@ -133,3 +133,7 @@ def test_tuning_points_merged_in_order():
     assert f == [800e6, 920e6, 978e6, 989e6, 1050e6]
     with pytest.raises(loop.SimError):
         loop.with_points([0.45, 0.85, 1.25], [800e6, 920e6, 1050e6], [(1.0, 1060e6)])
+    # a later measurement within 5 mV replaces the earlier one
+    v, f = loop.with_points([0.45, 0.85, 1.25], [800e6, 920e6, 1050e6],
+                            [(1.0459, 989.9e6), (1.0463, 990.0e6)])
+    assert v == [0.45, 0.85, 1.0463, 1.25] and f[2] == 990.0e6
