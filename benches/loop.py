@@ -354,7 +354,7 @@ Rxo xo xin 500
 
 def loop_body(settings, logic_text, tstop, start, max_step, shifts=()):
     vc = settings["vctrl"]
-    ics = [f"v(xpll.vctrl)={settings.get('vctrl_c2', vc):.5f}", f"v(xpll.xlpf.x)={vc:.5f}"]
+    ics = [f"v(xpll.vctrl)={vc:.5f}", f"v(xpll.xlpf.x)={vc:.5f}"]
     if "cp" not in settings.get("behavioural", ()):
         ics.append(f"v(xpll.xcp.vdum)={vc:.5f}")
     return f"""
@@ -542,8 +542,10 @@ class Run:
         """The alignment run; returns its waves and sets the sine's start.
 
         Where the PFD starts with up set, the pump charges vctrl until the
-        divider's power-up edge clears it; the main run then starts vctrl
-        lower by that step, so that it is at the locked voltage from that edge.
+        divider's power-up edge clears it; that step is logged. It is not
+        taken out of the main run's preset: a different preset changes the
+        operating point from which the divider powers up, and so its first
+        counts, which the alignment run would no longer show.
         """
         folder = self.corner.folder / f"{self.name}_align"
         hold = self.plan.hold
@@ -553,9 +555,8 @@ class Run:
                                 self.power_up)
         if self.settings.get("pfd_start") == "up":
             step = start_step(wave, self.corner.vdd, self.settings["vctrl"])
-            self.settings["vctrl_c2"] = self.settings["vctrl"] - step
-            log(f"loop: {self.name}: the PFD's start state moves vctrl by {step * 1e3:.2f} mV; "
-                f"the run starts that much lower")
+            log(f"loop: {self.name}: the PFD's start state moves vctrl by {step * 1e3:.2f} mV "
+                f"before the divider's power-up edge")
         return wave
 
     def first_edge(self):
