@@ -4,9 +4,11 @@
 """ge_obuf driven by ge_vco at its slowest and fastest bands, loaded with
 ge_div's clk, ge_dcm's clk_in and the SoC load (clkbuf_16 + 100 fF).
 
-One short run tunes each band at its vctrl ends; the duty run then sits
-at the vctrl giving 600 MHz (slowest band) or 1000 MHz (fastest band)
-where the band reaches it, else at the band's end nearest it. The
+The duty run sits at the vctrl giving 600 MHz (slowest band) or 1000 MHz
+(fastest band) where the band reaches it, else at the band's end nearest
+it: the slowest band's run starts at 1.25 V, and a short run tunes the
+fastest band at 0.45 V; the other end is run only where the target lies
+inside the band (band_duty). The
 buffer's duty loop starts from its settled trim of a run without mismatch
 (VTRIM_START) and settles DUTY_SETTLE_NS; the duty is measured in two
 windows that must agree within DUTY_DRIFT, else the run is repeated from
@@ -80,26 +82,63 @@ def settled_duty(corner, label, band, vctrl, vtrim, freq):
                    f"after {DUTY_TRIES} runs")
 
 
-def operating_vctrl(corner, label, band, target):
-    """vctrl giving target in this band, else the band's end nearest it (one short run)."""
-    ends = [vco_char.VCTRL_LOW, vco_char.VCTRL_HIGH]
-    rows = vco_char.sweep(corner, band, ends, corner.folder, TUNE_STEP_PS[label],
-                          TUNE_START_NS, TUNE_MEASURE_NS[label], TUNE_SETTLE_NS)
-    freq = [row["freq"] for row in rows]
+def end_freq(corner, label, band, vctrl):
+    """clk_out's frequency at one vctrl end: one short run, as the first step of a staircase."""
+    row = vco_char.sweep(corner, band, [vctrl], corner.folder, TUNE_STEP_PS[label],
+                         TUNE_START_NS, TUNE_MEASURE_NS[label])[0]
+    return row["freq"]
+
+
+def operating_vctrl(corner, label, band, target, ends_known=None):
+    """vctrl giving target in this band, else the band's end nearest it.
+
+    The end on target's side (1.25 V for a target above the band's middle,
+    0.45 V below) is run first; the other end only where the first does not
+    pass the target. ends_known: {vctrl: freq} already measured.
+    Returns (vctrl, frequency there, {vctrl: freq} measured).
+    """
+    low, high = vco_char.VCTRL_LOW, vco_char.VCTRL_HIGH
+    first = high if label == "low_band" else low
+    ends = dict(ends_known or {})
+    if first not in ends:
+        ends[first] = end_freq(corner, label, band, first)
+    if first == high and ends[high] <= target:
+        return high, ends[high], ends
+    if first == low and ends[low] >= target:
+        return low, ends[low], ends
+    other = low if first == high else high
+    if other not in ends:
+        ends[other] = end_freq(corner, label, band, other)
+    freq = [ends[low], ends[high]]
     if freq[0] <= target <= freq[1]:
-        return vco_char.vctrl_for(target, ends, freq), target, freq
+        return vco_char.vctrl_for(target, [low, high], freq), target, ends
     if target < freq[0]:
-        return ends[0], freq[0], freq
-    return ends[1], freq[1], freq
+        return low, freq[0], ends
+    return high, freq[1], ends
 
 
 def band_duty(corner, label, band, target):
-    """Duty at the vctrl giving target in this band, else at the band's end nearest it."""
+    """Duty at the vctrl giving target in this band, else at the band's end nearest it.
+
+    A target above the band's top needs no tuning run: the duty run sits at
+    1.25 V with the step that target gives, which is no larger than the
+    band's own there; its frequency shows that the target was above, else
+    the band is tuned and the duty run made again where it reaches target.
+    """
     began = time.time()
-    vctrl, f_op, ends = operating_vctrl(corner, label, band, target)
-    row = settled_duty(corner, label, band, vctrl, VTRIM_START.get(corner.name, {}).get(label),
-                       f_op)
-    print(f"{label}: band {band} spans {ends[0] / 1e6:.1f}..{ends[1] / 1e6:.1f} MHz; "
+    vtrim = VTRIM_START.get(corner.name, {}).get(label)
+    row, ends = None, {}
+    if label == "low_band":
+        row = settled_duty(corner, label, band, vco_char.VCTRL_HIGH, vtrim, target)
+        ends = {vco_char.VCTRL_HIGH: row["freq"]}
+        vctrl = vco_char.VCTRL_HIGH
+        if row["freq"] > target or duty_step_ps(row["freq"]) != duty_step_ps(target):
+            row = None
+    if row is None:
+        vctrl, f_op, ends = operating_vctrl(corner, label, band, target, ends)
+        row = settled_duty(corner, label, band, vctrl, vtrim, f_op)
+    spans = " and ".join(f"{f / 1e6:.1f} MHz at {v:.2f} V" for v, f in sorted(ends.items()))
+    print(f"{label}: band {band} gives {spans}; "
           f"vctrl {vctrl:.3f} V, {row['freq'] / 1e6:.1f} MHz, "
           f"duty {100 * row['duty']:.3f}% (windows differ {100 * row['drift']:+.3f}), "
           f"trim {row['vtrim_start'] or 0:.3f} -> {row['vtrim_end']:.3f} V, "

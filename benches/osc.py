@@ -5,9 +5,17 @@
 1.25 V (the pump's range). Prints the range, the least band overlap, the
 spread of K_vco and the power near 990 MHz. Set OSC_PLOT=path.png to draw
 the tuning curves as well.
+
+Bands run fastest first; each later band takes its time step and windows
+from the nearest faster band already measured (plan), so no band is run
+twice for a too-coarse step. Against the former fixed 24 and 12 ns windows,
+eight-cycle windows read bands 2 to 7 up to 0.17% lower at tt (band 2 at
+1.25 V: 1053.1 against 1054.9 MHz; the buffer's duty loop still settling);
+bands 0 and 1 and the slow bands keep the full windows.
 """
 import os
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -22,14 +30,42 @@ VCTRL = [vco_char.VCTRL_LOW, vco_char.VCTRL_HIGH]
 # the slowest band at ss_hot runs near 200 MHz at 0.45 V: 24 ns holds four edges
 MEASURE_NS = [24.0, vco_char.MEASURE_NS]
 WORKERS = 2  # the machine's cores are shared: two ngspice runs at once at most
+FIRST_STEP_PS = 11.0  # bands run before any faster one: 50 a cycle up to 1.78 GHz
+CYCLES = 8            # least cycles in a measuring window, from a faster band's estimate
+BAND_RATIO = 0.8      # least ratio of a band's frequency to the next faster band's
+
+
+def plan(band, done):
+    """(step_ps, measure_ns) for a band from the nearest faster band measured.
+
+    done: {band: (f at 0.45 V, f at 1.25 V)}. A slower band's top frequency
+    lies below the faster band's, so that band's top sets the step (50 a
+    cycle, never a rerun); each window holds CYCLES cycles at the faster
+    band's frequency times BAND_RATIO a band, at most MEASURE_NS.
+    """
+    faster = [k for k in done if k < band]
+    if not faster:
+        return FIRST_STEP_PS, list(MEASURE_NS)
+    k = max(faster)
+    low, high = done[k]
+    least = BAND_RATIO ** (band - k)
+    windows = [min(cap, float(np.ceil(CYCLES / (f * least) * 1e9)))
+               for cap, f in zip(MEASURE_NS, (low, high))]
+    return vco_char.step_for(high), windows
 
 
 def characterise(corner):
-    """{band: rows} for every band, two runs at a time."""
+    """{band: rows} for every band, fastest first, two runs at a time."""
+    done, lock = {}, threading.Lock()
+
     def one(band):
-        rows = vco_char.sweep(corner, band, VCTRL, corner.folder, vco_char.step_hint(band),
-                              measure_ns=MEASURE_NS)
-        print(f"band {band:2d}: " + " ".join(f"{r['freq'] / 1e6:7.1f}" for r in rows) + " MHz",
+        with lock:
+            step, windows = plan(band, done)
+        rows = vco_char.sweep(corner, band, VCTRL, corner.folder, step, measure_ns=windows)
+        with lock:
+            done[band] = (rows[0]["freq"], rows[-1]["freq"])
+        print(f"band {band:2d}: " + " ".join(f"{r['freq'] / 1e6:7.1f}" for r in rows)
+              + f" MHz (step {step:g} ps, windows {windows[0]:g} and {windows[1]:g} ns)",
               file=sys.stderr, flush=True)
         return rows
     with ThreadPoolExecutor(WORKERS) as pool:

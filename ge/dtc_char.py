@@ -8,6 +8,7 @@ reference cycle each, and returns the delay of every ref_dtc rising edge
 against the sine's ideal rising zero crossing.
 """
 import copy
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -29,6 +30,7 @@ SAFE_CODE = 64
 WARMUP_CYCLES = 3
 # ib comes from ge_bias (pd low, psel 01) unless STAND_IN is set
 STAND_IN = False
+MAX_STEP = 200e-12
 BIAS_NODESET = (".nodeset v(xbias.vpa)=1.05 v(xbias.na)=0.7 v(xbias.nb)=1.2 "
                 "v(xbias.gb)=0.7 v(xbias.cb)=0.5")
 
@@ -143,13 +145,16 @@ def pwl(levels, vdd, edge=100e-12):
     return " ".join(f"{t:.4e} {vdd if b else 0}" for t, b in points)
 
 
-def testbench(amplitude, schedule, vdd, wave, trough=False, ib=None):
+def testbench(amplitude, schedule, vdd, wave, trough=False, ib=None, reltol=None,
+              max_step=MAX_STEP):
     """The bench body: source, bias, bit drivers, DTC and its load.
 
     With trough set, the sine is held at its trough until 5 ns before the
     first crossing, as the loop bench starts it. With ib (A) given, a DC
     source at that current stands in for ge_bias; else ge_bias feeds ib
-    through a 0 V probe whose current is written beside ref_dtc.
+    through a 0 V probe whose current is written beside ref_dtc. reltol, if
+    given, sets the solver's relative tolerance (default 1e-3); max_step (s)
+    bounds the time step.
     """
     levels = bit_levels(schedule)
     stop = FIRST_CROSSING + (len(schedule) - 1) * PERIOD + 0.4 * PERIOD
@@ -199,8 +204,8 @@ def testbench(amplitude, schedule, vdd, wave, trough=False, ib=None):
         "* The default reltol (1e-3) lets the first stage's nodes wander by 1 mV,",
         "* about 10 ps at the input (1e-4 holds edges within 3 ps); it is kept so",
         "* that the 25 runs of the dtc rows fit CI, and INL reads 10 to 15 ps high.",
-        ".option method=trap klu",
-        f".tran 20p {stop:.4e} 0 200p",
+        ".option method=trap klu" + ("" if reltol is None else f" reltol={reltol:g}"),
+        f".tran 20p {stop:.4e} 0 {max_step * 1e12:g}p",
         ".control",
         "run",
         "set wr_singlescale",
@@ -212,19 +217,20 @@ def testbench(amplitude, schedule, vdd, wave, trough=False, ib=None):
 
 
 def run_schedule(corner, amplitude, schedule, folder=None, name="dtc", strict=True,
-                 warmup=WARMUP_CYCLES, trough=False, ib=None, info=None):
+                 warmup=WARMUP_CYCLES, trough=False, ib=None, info=None, reltol=None):
     """Delays (s) of every cycle of a schedule; nan where no single edge came.
 
     The first schedule entry is repeated for warmup cycles before it, which
     are not returned. trough starts the sine held at its trough, and ib (A)
     puts a DC source in place of ge_bias (testbench). A dict given as info
-    gets "ib", ge_bias's mean output current (A) over the run.
+    gets "ib", ge_bias's mean output current (A) over the run. reltol as in
+    testbench.
     """
     folder = Path(folder or corner.folder)
     folder.mkdir(parents=True, exist_ok=True)
     full = [schedule[0]] * warmup + list(schedule)
     wave = f"{name}.txt"
-    body = testbench(amplitude, full, corner.vdd, wave, trough, ib)
+    body = testbench(amplitude, full, corner.vdd, wave, trough, ib, reltol)
     # The deck's kit-cell copy goes to the run's own folder, so that two runs
     # at once never share a file.
     local = copy.copy(corner)
@@ -268,13 +274,13 @@ def measure_codes(corner, amplitude, trim, rng, codes, folder=None, ib=None):
 
 
 def sweep_full_scale(corner, amplitude, settings, folder=None, name="sweep", settle=1,
-                     info=None, ib=None):
+                     info=None, ib=None, reltol=None):
     """Full scale (s) at each (trim, rng); nan where code 0 or 127 has no single edge.
 
     Each setting gets settle cycles at code 0 after its change, then one at
     code 0 and one at code 127, which are measured. Returns the full scales and
-    the measured delays, code 0 and 127 of each setting in turn. info and ib
-    as in run_schedule.
+    the measured delays, code 0 and 127 of each setting in turn. info, ib and
+    reltol as in run_schedule.
     """
     if settle < 0:
         raise ValueError("settle must be zero or more")
@@ -282,7 +288,7 @@ def sweep_full_scale(corner, amplitude, settings, folder=None, name="sweep", set
     for trim, rng in settings:
         schedule += [(0, trim, rng)] * (settle + 1) + [(127, trim, rng)]
     delays = run_schedule(corner, amplitude, schedule, folder, name, strict=False, info=info,
-                          ib=ib)
+                          ib=ib, reltol=reltol)
     per = settle + 2
     low = delays[settle::per]
     high = delays[settle + 1::per]
@@ -322,31 +328,120 @@ def interpolate_trim(settings, scales, full_scale_s):
 
 
 COARSE = [0, 64, 128, 192, TRIMS - 1]
+# fine passes: five reads four trims apart (16 trims, about 100 ps near 1 ns,
+# against 2% scatter of the coarse reads), at reltol 1e-4: edges within 3 ps,
+# so a full scale within about 4 ps against 25 ps between reads
+FINE_READS = 5
+FINE_SPACING = 4
+FINE_RELTOL = 1e-4
+FINE_PASSES = 4
+COARSE_SCATTER = 0.02
 
 
-def find_trim(corner, full_scale_s, amplitude=0.4, rng=None, folder=None):
+def bracket(trims, scales, full_scale_s):
+    """The first pair of neighbouring read trims whose full scales bracket the target.
+
+    trims rise; returns (i, i + 1) indices into them, or "low" when the target
+    lies below every finite reading, "high" when above; nan readings split no
+    pair. Raises DtcError when no reading is finite.
+    """
+    trims = [int(t) for t in trims]
+    if len(trims) != len(scales) or any(b <= a for a, b in zip(trims, trims[1:])):
+        raise ValueError("rising trims, one full scale each")
+    finite = [i for i, s in enumerate(scales) if np.isfinite(s)]
+    if not finite:
+        raise DtcError(f"trims {trims} lost an edge at code 0 or 127")
+    for a, b in zip(finite, finite[1:]):
+        low, high = scales[a], scales[b]
+        if min(low, high) <= full_scale_s <= max(low, high):
+            return a, b
+    values = [scales[i] for i in finite]
+    if full_scale_s < min(values):
+        return "low"
+    if full_scale_s > max(values):
+        return "high"
+    raise DtcError(f"full scales {values} at trims {trims} neither bracket nor pass "
+                   f"{full_scale_s * 1e9:.4f} ns")
+
+
+def fine_trims(centre, reads=FINE_READS, spacing=FINE_SPACING):
+    """reads trims spacing apart about centre, shifted to lie inside 0..TRIMS-1."""
+    span = (reads - 1) * spacing
+    first = min(max(int(centre) - span // 2, 0), TRIMS - 1 - span)
+    return [first + k * spacing for k in range(reads)]
+
+
+def find_trim(corner, full_scale_s, amplitude=0.4, rng=None, folder=None, passes=FINE_PASSES):
     """Trim (and rng) whose full scale is nearest full_scale_s at this corner.
 
     A short transient measures five trims of a range (codes 0 and 127 only)
-    and interpolates; rng 0 is tried first and rng 1 only where rng 0 cannot
-    reach the target. A second transient measures three trims around the
-    estimate and keeps the nearest. About a minute at one corner.
+    at the default tolerance and interpolates an estimate; fine passes at
+    reltol 1e-4 then read five trims four apart about it, and move on by a
+    pass's width towards the target until two neighbouring reads bracket it.
+    The trim is interpolated inside that bracket, and its full scale with it.
+    rng 0 is tried first; rng 1 where rng 0's trims 0 to 255 do not bracket
+    the target. With no range bracketing it, DtcError. Returns trim, rng,
+    full_scale_s and bracket ((trim, full scale) either side).
     """
     ranges = [0, 1] if rng is None else [int(rng)]
-    settings, scales = [], []
+    missed = []
     for r in ranges:
         these = [(t, r) for t in COARSE]
-        got, _ = sweep_full_scale(corner, amplitude, these, folder, f"trim_coarse{r}")
-        settings += these
-        scales += list(got)
-        finite = [s for s in got if np.isfinite(s)]
-        if finite and min(finite) <= full_scale_s <= max(finite):
-            break
-    guess, best = interpolate_trim(settings, scales, full_scale_s)
-    near = sorted({min(max(guess + step, 0), TRIMS - 1) for step in (-2, 0, 2)})
-    fine, _ = sweep_full_scale(corner, amplitude, [(t, best) for t in near], folder, "trim_fine")
-    finite = [(abs(sc - full_scale_s), t, sc) for t, sc in zip(near, fine) if np.isfinite(sc)]
-    if not finite:
-        raise DtcError(f"trims {near} lost an edge at code 0 or 127")
-    _, trim, scale = min(finite)
-    return dict(trim=int(trim), rng=int(best), full_scale_s=float(scale))
+        info = {}
+        got, _ = sweep_full_scale(corner, amplitude, these, folder, f"trim_coarse{r}", info=info)
+        finite = got[np.isfinite(got)]
+        if finite.size == 0:
+            missed.append(f"rng {r}: every coarse trim lost an edge")
+            continue
+        # the coarse reads scatter by up to 2% at the default tolerance: a target
+        # that near the range's ends is left to the fine passes
+        low, high = float(np.min(finite)), float(np.max(finite))
+        if not low * (1 - COARSE_SCATTER) <= full_scale_s <= high * (1 + COARSE_SCATTER):
+            missed.append(f"rng {r}: coarse {np.round(got * 1e9, 4)} ns")
+            continue
+        guess, _ = interpolate_trim(these, got, full_scale_s)
+        found = _fine_search(corner, amplitude, r, full_scale_s, guess, folder,
+                             info.get("ib"), passes)
+        if found is not None:
+            return found
+        missed.append(f"rng {r}: fine passes about trim {guess} did not bracket")
+    raise DtcError(f"no trim brackets {full_scale_s * 1e9:.4f} ns at {amplitude:g} V: "
+                   + "; ".join(missed))
+
+
+def _fine_search(corner, amplitude, r, full_scale_s, guess, folder, ib, passes):
+    """Fine passes in one range; the result dict, or None when trims 0..255 miss it."""
+    read = {}
+    trims = fine_trims(guess)
+    for k in range(passes):
+        fine, _ = sweep_full_scale(corner, amplitude, [(t, r) for t in trims], folder,
+                                   f"trim_fine{r}_{k}", ib=ib, reltol=FINE_RELTOL)
+        read.update(zip(trims, fine))
+        known = sorted(read)
+        where = bracket(known, [read[t] for t in known], full_scale_s)
+        if where not in ("low", "high"):
+            (t_a, s_a), (t_b, s_b) = [(known[i], float(read[known[i]])) for i in where]
+            if s_a == s_b:
+                trim, scale = t_a, s_a
+            else:
+                trim = int(round(t_a + (full_scale_s - s_a) / (s_b - s_a) * (t_b - t_a)))
+                scale = s_a + (trim - t_a) / (t_b - t_a) * (s_b - s_a)
+            print(f"trim search: {full_scale_s * 1e9:.4f} ns lies between trim {t_a} "
+                  f"({s_a * 1e9:.4f} ns) and trim {t_b} ({s_b * 1e9:.4f} ns), rng {r}, "
+                  f"read at reltol {FINE_RELTOL:g}; trim {trim} kept", file=sys.stderr, flush=True)
+            return dict(trim=int(trim), rng=int(r), full_scale_s=float(scale),
+                        bracket=((t_a, s_a), (t_b, s_b)))
+        span = (FINE_READS - 1) * FINE_SPACING
+        if where == "low":
+            if known[0] == 0:
+                return None
+            trims = fine_trims(known[0] - FINE_SPACING - span // 2)
+        else:
+            if known[-1] == TRIMS - 1:
+                return None
+            trims = fine_trims(known[-1] + FINE_SPACING + span // 2)
+        trims = [t for t in trims if t not in read]
+        if not trims:
+            return None
+    raise DtcError(f"rng {r}: {passes} fine passes about trim {guess} did not bracket "
+                   f"{full_scale_s * 1e9:.4f} ns")

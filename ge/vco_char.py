@@ -348,11 +348,44 @@ def pick_band(curves, f_target):
     return best
 
 
+def step_for(freq):
+    """Largest whole-ps step giving 50 a cycle at freq (+2%), STEP_PS at most."""
+    if not freq > 0:
+        raise ValueError(f"frequency {freq} must be positive")
+    return float(min(STEP_PS, np.floor(1e12 / (50 * 1.02 * freq))))
+
+
+def next_probes(lo, hi, measured, f_target):
+    """Up to two bands strictly between lo and hi to run next, side by side.
+
+    measured: {band: frequency at mid-range vctrl}. With two measured bands,
+    the band where f_target falls is estimated on log f, straight in the code
+    (the bands' steps are about equal ratios), and it and the next are
+    probed; else the interval's thirds. All inner bands when two or fewer.
+    """
+    inner = list(range(lo + 1, hi))
+    if len(inner) <= 2:
+        return inner
+    if len(measured) >= 2:
+        known = sorted(measured)
+        # the two measured bands nearest the interval
+        pair = sorted(known, key=lambda b: min(abs(b - lo), abs(b - hi)))[:2]
+        b0, b1 = sorted(pair)
+        f0, f1 = measured[b0], measured[b1]
+        if f0 > f1 > 0:
+            at = b0 + np.log(f0 / f_target) / np.log(f0 / f1) * (b1 - b0)
+            first = int(np.clip(np.floor(at), lo + 1, hi - 2))
+            return [first, first + 1]
+    third = (hi - lo) / 3
+    return sorted({int(round(lo + third)), int(round(lo + 2 * third))})
+
+
 def find_band(corner, f_target, folder=None, tolerance=0.005):
     """Band and vctrl that give f_target, nearest mid-range of vctrl.
 
-    Bisects the bands on their frequency at mid-range vctrl (bands fall
-    monotonically with code), tunes the two bands either side of f_target at
+    Narrows the bands on their frequency at mid-range vctrl (bands fall
+    monotonically with code), two bands a round side by side (next_probes),
+    to the two neighbouring bands either side of f_target; tunes those two at
     the vctrl ends (side by side), interpolates on the three-point curve,
     then checks by one run (refined by secant steps) to within tolerance.
     Returns band, vctrl, kvco_hz_per_v, freq (the checked run) and the
@@ -369,12 +402,14 @@ def find_band(corner, f_target, folder=None, tolerance=0.005):
         return mid_f[band]
 
     lo, hi = 0, BANDS - 1
-    while hi - lo > 1:
-        mid = (lo + hi) // 2
-        if at_mid(mid) > f_target:
-            lo = mid
-        else:
-            hi = mid
+    with ThreadPoolExecutor(2) as pool:
+        while hi - lo > 1:
+            probes = next_probes(lo, hi, mid_f, f_target)
+            for band, freq in zip(probes, pool.map(at_mid, probes)):
+                if freq > f_target:
+                    lo = max(lo, band)
+                else:
+                    hi = min(hi, band)
 
     def curve(band):
         ends = tune(cor, band, [VCTRL_LOW, VCTRL_HIGH], folder)
@@ -386,7 +421,8 @@ def find_band(corner, f_target, folder=None, tolerance=0.005):
     vc, fr = curves[band]
     kvco = float(np.polyfit(vc, fr, 1)[0])
     for _ in range(4):
-        row = sweep(cor, band, [v], folder, step_hint(band), BISECT_START_NS,
+        # one vctrl near f_target: its own step, not the band's at 1.25 V
+        row = sweep(cor, band, [v], folder, step_for(f_target), BISECT_START_NS,
                     CHECK_MEASURE_NS, div_delay=True)[0]
         f_now = row["freq"]
         if abs(f_now / f_target - 1) <= tolerance:

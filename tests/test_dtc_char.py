@@ -217,3 +217,119 @@ def test_testbench_stand_in_current():
     assert "Iib VDD ib 1.100000e-05" in text
     assert "XBIAS" not in text and "i(Vibm)" not in text
     assert "SIN(0 0.3 50meg 0 0 -5)" in text
+
+
+# ----------------------------------------------------------------------------
+# trim search
+# ----------------------------------------------------------------------------
+def test_bracket_known_pairs_and_sides():
+    trims = [10, 12, 14, 16]
+    scales = [1.00e-9, 1.01e-9, 1.02e-9, 1.03e-9]
+    assert dtc_char.bracket(trims, scales, 1.015e-9) == (1, 2)
+    assert dtc_char.bracket(trims, scales, 0.99e-9) == "low"
+    assert dtc_char.bracket(trims, scales, 1.04e-9) == "high"
+    # a lost edge splits no pair: 12 and 16 bracket across it
+    assert dtc_char.bracket(trims, [1.00e-9, 1.01e-9, np.nan, 1.03e-9], 1.02e-9) == (1, 3)
+
+
+def test_bracket_garbled_input_fails():
+    with pytest.raises(ValueError):
+        dtc_char.bracket([12, 10], [1e-9, 2e-9], 1.5e-9)
+    with pytest.raises(ValueError):
+        dtc_char.bracket([10, 12], [1e-9], 1.5e-9)
+    with pytest.raises(dtc_char.DtcError):
+        dtc_char.bracket([10, 12], [np.nan, np.nan], 1.5e-9)
+
+
+def test_fine_trims_stay_inside_the_codes():
+    assert dtc_char.fine_trims(100, 5, 2) == [96, 98, 100, 102, 104]
+    assert dtc_char.fine_trims(1, 5, 2) == [0, 2, 4, 6, 8]
+    assert dtc_char.fine_trims(255, 5, 2) == [247, 249, 251, 253, 255]
+    assert dtc_char.fine_trims(100, 5, 4) == [92, 96, 100, 104, 108]
+
+
+def fake_dtc(monkeypatch, calls, scale):
+    """sweep_full_scale from scale(trim, rng), recording each run's settings and reltol."""
+    def sweep(corner, amplitude, settings, folder=None, name="sweep", settle=1, info=None,
+              ib=None, reltol=None):
+        calls.append((name, [t for t, _ in settings], [r for _, r in settings], reltol, ib))
+        if info is not None:
+            info["ib"] = 10e-6
+        return np.array([scale(t, r) for t, r in settings]), None
+    monkeypatch.setattr(dtc_char, "sweep_full_scale", sweep)
+
+
+def curved(t, r):
+    """rng 0: 1.1 to 2.4 ns, bowed so that the coarse estimate is a few trims off;
+    rng 1: 0.55 to 1.25 ns, straight."""
+    x = t / 255
+    return (1.1e-9 + 1.6e-9 * x - 0.3e-9 * x * x) if r == 0 else 0.55e-9 + 0.7e-9 * x
+
+
+def test_find_trim_brackets_its_target_between_two_read_trims(monkeypatch):
+    calls = []
+    fake_dtc(monkeypatch, calls, curved)
+    target = 1.276e-9
+    out = dtc_char.find_trim(None, target, 0.3)
+    (t_a, s_a), (t_b, s_b) = out["bracket"]
+    assert out["rng"] == 0
+    assert t_b - t_a == dtc_char.FINE_SPACING and s_a <= target <= s_b
+    assert t_a <= out["trim"] <= t_b
+    # the kept trim's full scale within half a trim step of the target
+    step = curved(out["trim"] + 1, 0) - curved(out["trim"], 0)
+    assert abs(curved(out["trim"], 0) - target) <= 0.5 * step + 1e-15
+    assert out["full_scale_s"] == pytest.approx(curved(out["trim"], 0), rel=1e-3)
+    # both bracketing trims were read by fine passes, at the fine tolerance
+    fine = [c for c in calls if c[0].startswith("trim_fine")]
+    assert fine and all(c[3] == dtc_char.FINE_RELTOL for c in fine)
+    assert all(c[4] == 10e-6 for c in fine)
+    read = {t for c in fine for t in c[1]}
+    assert {t_a, t_b} <= read
+
+
+def test_find_trim_widens_its_fine_pass_until_it_brackets(monkeypatch):
+    calls = []
+    # steep bow: the coarse interpolation lands well past the target
+    fake_dtc(monkeypatch, calls, lambda t, r: 1.0e-9 + 2.0e-9 * (t / 255) ** 3)
+    target = 1.0e-9 + 2.0e-9 * (100 / 255) ** 3
+    out = dtc_char.find_trim(None, target, 0.4, rng=0)
+    (t_a, s_a), (t_b, s_b) = out["bracket"]
+    assert s_a <= target <= s_b and t_a <= 100 <= t_b
+    assert len([c for c in calls if c[0].startswith("trim_fine")]) >= 2
+
+
+def test_find_trim_switches_range_below_the_first(monkeypatch):
+    calls = []
+    fake_dtc(monkeypatch, calls, curved)
+    out = dtc_char.find_trim(None, 1.0e-9, 0.4)
+    assert out["rng"] == 1
+    (_, s_a), (_, s_b) = out["bracket"]
+    assert s_a <= 1.0e-9 <= s_b
+    assert [c[0] for c in calls][:2] == ["trim_coarse0", "trim_coarse1"]
+
+
+def test_find_trim_target_outside_every_range_fails(monkeypatch):
+    fake_dtc(monkeypatch, [], curved)
+    with pytest.raises(dtc_char.DtcError):
+        dtc_char.find_trim(None, 3.0e-9, 0.4)
+    with pytest.raises(dtc_char.DtcError):
+        dtc_char.find_trim(None, 0.4e-9, 0.4)
+    # one range asked for, and the target beyond it
+    with pytest.raises(dtc_char.DtcError):
+        dtc_char.find_trim(None, 1.0e-9, 0.4, rng=0)
+
+
+def test_find_trim_target_just_past_the_last_trim_fails_after_fine_passes(monkeypatch):
+    # within the coarse scatter of trim 255's reading, yet beyond it
+    calls = []
+    fake_dtc(monkeypatch, calls, curved)
+    with pytest.raises(dtc_char.DtcError):
+        dtc_char.find_trim(None, curved(255, 0) * 1.01, 0.4, rng=0)
+    assert any(c[0].startswith("trim_fine") and 255 in c[1] for c in calls)
+
+
+def test_fine_pass_decks_carry_the_fine_tolerance():
+    text = dtc_char.testbench(0.4, [(0, 0, 0)] * 2, 1.8, "w.txt", ib=10e-6, reltol=1e-4)
+    assert ".option method=trap klu reltol=0.0001" in text
+    text = dtc_char.testbench(0.4, [(0, 0, 0)] * 2, 1.8, "w.txt", ib=10e-6)
+    assert "reltol" not in text.split(".option method=trap klu")[1].splitlines()[0]

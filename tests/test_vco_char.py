@@ -195,3 +195,51 @@ def test_find_band_fails_out_of_range(monkeypatch):
     corner = type("C", (), {"vdd": 1.8})()
     with pytest.raises(ValueError):
         vco_char.find_band(corner, 3e9)
+
+
+def test_step_for_known_answers():
+    assert vco_char.step_for(1e9) == 19.0          # 1e12 / (50 * 1.02e9) = 19.6
+    assert vco_char.step_for(1.8e9) == 10.0        # 10.9
+    assert vco_char.step_for(300e6) == vco_char.STEP_PS
+    with pytest.raises(ValueError):
+        vco_char.step_for(0.0)
+
+
+def test_next_probes_thirds_then_estimate():
+    # nothing measured: the interval's thirds
+    assert vco_char.next_probes(0, 15, {}, 800e6) == [5, 10]
+    # bands 12% apart: 1.2 GHz at band 0; 800 MHz lies between bands 3 and 4
+    geo = {b: 1.2e9 * 0.88 ** b for b in (5, 10)}
+    assert vco_char.next_probes(0, 5, geo, 800e6) == [3, 4]
+    # the estimate stays strictly inside the interval, in either order of measuring
+    assert vco_char.next_probes(0, 5, {10: geo[10], 5: geo[5]}, 800e6) == [3, 4]
+    assert vco_char.next_probes(0, 5, geo, 2e9) == [1, 2]
+    # two or fewer inner bands: all of them
+    assert vco_char.next_probes(3, 6, geo, 800e6) == [4, 5]
+    assert vco_char.next_probes(3, 4, geo, 800e6) == []
+
+
+def test_find_band_narrows_two_bands_a_round(monkeypatch):
+    calls = []
+    fake_bands(monkeypatch, calls)
+    corner = type("C", (), {"vdd": 1.8})()
+    out = vco_char.find_band(corner, 800e6)
+    mids = [c for c in calls if c[1] == (0.85,)]
+    # bands 5 and 10, then 3 and 4: four runs in two rounds, not four rounds
+    assert sorted(b for b, _ in mids[:2]) == [5, 10]
+    assert sorted(b for b, _ in mids[2:4]) == [3, 4]
+    assert len(mids) == 4 and out["band"] == 3
+
+
+@pytest.mark.parametrize("target", [1.05e9, 930e6, 700e6, 250e6, 120e6])
+def test_find_band_picks_the_same_pair_as_a_plain_bisection(monkeypatch, target):
+    calls = []
+    freq = fake_bands(monkeypatch, calls)
+    corner = type("C", (), {"vdd": 1.8})()
+    lo, hi = 0, vco_char.BANDS - 1
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        lo, hi = (mid, hi) if freq(mid, 0.85) > target else (lo, mid)
+    out = vco_char.find_band(corner, target)
+    tuned = {b for b, v in calls if v == (vco_char.VCTRL_LOW, vco_char.VCTRL_HIGH)}
+    assert tuned == {lo, hi} and out["band"] in (lo, hi)
