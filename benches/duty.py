@@ -6,9 +6,9 @@ ge_div's clk, ge_dcm's clk_in and the SoC load (clkbuf_16 + 100 fF).
 
 The duty run sits at the vctrl giving 600 MHz (slowest band) or 1000 MHz
 (fastest band) where the band reaches it, else at the band's end nearest
-it: the slowest band's run starts at 1.25 V, and a short run tunes the
-fastest band at 0.45 V; the other end is run only where the target lies
-inside the band (band_duty). The
+it. The slowest band's duty run starts at 1.25 V with 600 MHz's step, and
+only where it runs faster than 600 MHz is the band tuned; one short run
+tunes the fastest band at its vctrl ends (operating_vctrl, band_duty). The
 buffer's duty loop starts from its settled trim of a run without mismatch
 (VTRIM_START) and settles DUTY_SETTLE_NS; the duty is measured in two
 windows that must agree within DUTY_DRIFT, else the run is repeated from
@@ -82,34 +82,21 @@ def settled_duty(corner, label, band, vctrl, vtrim, freq):
                    f"after {DUTY_TRIES} runs")
 
 
-def end_freq(corner, label, band, vctrl):
-    """clk_out's frequency at one vctrl end: one short run, as the first step of a staircase."""
-    row = vco_char.sweep(corner, band, [vctrl], corner.folder, TUNE_STEP_PS[label],
-                         TUNE_START_NS, TUNE_MEASURE_NS[label])[0]
-    return row["freq"]
+def tune_freqs(corner, label, band, vctrl_list):
+    """clk_out's frequencies at a staircase of vctrl values: one short run."""
+    rows = vco_char.sweep(corner, band, vctrl_list, corner.folder, TUNE_STEP_PS[label],
+                          TUNE_START_NS, TUNE_MEASURE_NS[label], TUNE_SETTLE_NS)
+    return [row["freq"] for row in rows]
 
 
-def operating_vctrl(corner, label, band, target, ends_known=None):
-    """vctrl giving target in this band, else the band's end nearest it.
+def operating_vctrl(corner, label, band, target):
+    """vctrl giving target in this band, else the band's end nearest it (one short run).
 
-    The end on target's side (1.25 V for a target above the band's middle,
-    0.45 V below) is run first; the other end only where the first does not
-    pass the target. ends_known: {vctrl: freq} already measured.
-    Returns (vctrl, frequency there, {vctrl: freq} measured).
+    Returns (vctrl, frequency there, {vctrl: freq} at the two ends).
     """
     low, high = vco_char.VCTRL_LOW, vco_char.VCTRL_HIGH
-    first = high if label == "low_band" else low
-    ends = dict(ends_known or {})
-    if first not in ends:
-        ends[first] = end_freq(corner, label, band, first)
-    if first == high and ends[high] <= target:
-        return high, ends[high], ends
-    if first == low and ends[low] >= target:
-        return low, ends[low], ends
-    other = low if first == high else high
-    if other not in ends:
-        ends[other] = end_freq(corner, label, band, other)
-    freq = [ends[low], ends[high]]
+    freq = tune_freqs(corner, label, band, [low, high])
+    ends = {low: freq[0], high: freq[1]}
     if freq[0] <= target <= freq[1]:
         return vco_char.vctrl_for(target, [low, high], freq), target, ends
     if target < freq[0]:
@@ -135,7 +122,7 @@ def band_duty(corner, label, band, target):
         if row["freq"] > target or duty_step_ps(row["freq"]) != duty_step_ps(target):
             row = None
     if row is None:
-        vctrl, f_op, ends = operating_vctrl(corner, label, band, target, ends)
+        vctrl, f_op, ends = operating_vctrl(corner, label, band, target)
         row = settled_duty(corner, label, band, vctrl, vtrim, f_op)
     spans = " and ".join(f"{f / 1e6:.1f} MHz at {v:.2f} V" for v, f in sorted(ends.items()))
     print(f"{label}: band {band} gives {spans}; "

@@ -14,24 +14,10 @@ LOW, HIGH = 0.45, 1.25
 
 
 def fake_ends(monkeypatch, curve, calls):
-    def end_freq(corner, label, band, vctrl):
-        calls.append(vctrl)
-        return curve[vctrl]
-    monkeypatch.setattr(duty, "end_freq", end_freq)
-
-
-def test_slow_band_below_target_runs_one_end(monkeypatch):
-    calls = []
-    fake_ends(monkeypatch, {LOW: 300e6, HIGH: 520e6}, calls)
-    assert duty.operating_vctrl(None, "low_band", 15, 600e6) == (HIGH, 520e6, {HIGH: 520e6})
-    assert calls == [HIGH]
-
-
-def test_fast_band_above_target_runs_one_end(monkeypatch):
-    calls = []
-    fake_ends(monkeypatch, {LOW: 1062e6, HIGH: 1379e6}, calls)
-    assert duty.operating_vctrl(None, "high_band", 0, 1000e6)[:2] == (LOW, 1062e6)
-    assert calls == [LOW]
+    def tune_freqs(corner, label, band, vctrl_list):
+        calls.append(tuple(vctrl_list))
+        return [curve[v] for v in vctrl_list]
+    monkeypatch.setattr(duty, "tune_freqs", tune_freqs)
 
 
 @pytest.mark.parametrize("label", ["low_band", "high_band"])
@@ -41,45 +27,48 @@ def test_target_inside_the_band_is_interpolated(monkeypatch, label):
     target = 600e6 if label == "low_band" else 1000e6
     vctrl, freq, ends = duty.operating_vctrl(None, label, 0, target)
     assert vctrl == pytest.approx(LOW + (target - 500e6) / 800e6 * 0.8)
-    assert freq == target and sorted(calls) == [LOW, HIGH]
+    assert freq == target and ends == {LOW: 500e6, HIGH: 1300e6}
+    assert calls == [(LOW, HIGH)]
 
 
-def test_target_beyond_the_far_end_takes_the_nearest_end(monkeypatch):
-    calls = []
-    # the fast band's low end below 1000 MHz and its top too: the top is nearest
-    fake_ends(monkeypatch, {LOW: 700e6, HIGH: 950e6}, calls)
-    assert duty.operating_vctrl(None, "high_band", 0, 1000e6)[:2] == (HIGH, 950e6)
-    calls.clear()
-    # the slow band's top above 600 MHz and its bottom too: the bottom is nearest
-    fake_ends(monkeypatch, {LOW: 650e6, HIGH: 900e6}, calls)
-    assert duty.operating_vctrl(None, "low_band", 15, 600e6)[:2] == (LOW, 650e6)
-    # an end already measured is not run again
-    calls.clear()
-    duty.operating_vctrl(None, "low_band", 15, 600e6, {HIGH: 900e6})
-    assert calls == [LOW]
+def test_target_beyond_the_band_takes_the_nearest_end(monkeypatch):
+    fake_ends(monkeypatch, {LOW: 1062e6, HIGH: 1379e6}, [])
+    assert duty.operating_vctrl(None, "high_band", 0, 1000e6)[:2] == (LOW, 1062e6)
+    fake_ends(monkeypatch, {LOW: 300e6, HIGH: 520e6}, [])
+    assert duty.operating_vctrl(None, "low_band", 15, 600e6)[:2] == (HIGH, 520e6)
+
+
+def settled_fake(runs, top):
+    def settled(corner, label, band, vctrl, vtrim, freq):
+        runs.append((label, vctrl, freq))
+        got = top if vctrl == HIGH else freq
+        return {"freq": got, "duty": 0.5, "drift": 0.0, "vtrim_start": vtrim,
+                "vtrim_end": 0.8}
+    return settled
 
 
 def test_slow_band_skips_its_tuning_run_only_below_target(monkeypatch):
-    runs = []
-
-    def settled(corner, label, band, vctrl, vtrim, freq, top=None):
-        runs.append((vctrl, freq))
-        got = top if vctrl == HIGH else 600e6
-        return {"freq": got, "duty": 0.5, "drift": 0.0, "vtrim_start": vtrim,
-                "vtrim_end": 0.8}
     corner = type("C", (), {"name": "tt"})()
     # top at 520 MHz: one duty run at 1.25 V with 600 MHz's step, no tuning run
-    monkeypatch.setattr(duty, "settled_duty",
-                        lambda *a: settled(*a, top=520e6))
-    fake_ends(monkeypatch, {LOW: 300e6, HIGH: 520e6}, [])
+    runs, calls = [], []
+    monkeypatch.setattr(duty, "settled_duty", settled_fake(runs, 520e6))
+    fake_ends(monkeypatch, {LOW: 300e6, HIGH: 520e6}, calls)
     duty.band_duty(corner, "low_band", 15, 600e6)
-    assert runs == [(HIGH, 600e6)]
+    assert runs == [("low_band", HIGH, 600e6)] and calls == []
     # top at 700 MHz: the band reaches 600 MHz, so it is tuned and run again there
-    runs.clear()
-    calls = []
-    monkeypatch.setattr(duty, "settled_duty", lambda *a: settled(*a, top=700e6))
+    runs, calls = [], []
+    monkeypatch.setattr(duty, "settled_duty", settled_fake(runs, 700e6))
     fake_ends(monkeypatch, {LOW: 400e6, HIGH: 700e6}, calls)
     duty.band_duty(corner, "low_band", 15, 600e6)
-    assert calls == [LOW]
-    assert runs[0] == (HIGH, 600e6)
-    assert runs[1][0] == pytest.approx(LOW + 200 / 300 * 0.8) and len(runs) == 2
+    assert calls == [(LOW, HIGH)] and len(runs) == 2
+    assert runs[0] == ("low_band", HIGH, 600e6)
+    assert runs[1][1] == pytest.approx(LOW + 200 / 300 * 0.8) and runs[1][2] == 600e6
+
+
+def test_fast_band_is_tuned_first_as_before(monkeypatch):
+    corner = type("C", (), {"name": "tt"})()
+    runs, calls = [], []
+    monkeypatch.setattr(duty, "settled_duty", settled_fake(runs, 1379e6))
+    fake_ends(monkeypatch, {LOW: 1062e6, HIGH: 1379e6}, calls)
+    duty.band_duty(corner, "high_band", 0, 1000e6)
+    assert calls == [(LOW, HIGH)] and runs == [("high_band", LOW, 1062e6)]
