@@ -387,8 +387,7 @@ def find_trim(corner, full_scale_s, amplitude=0.4, rng=None, folder=None, passes
     missed = []
     for r in ranges:
         these = [(t, r) for t in COARSE]
-        info = {}
-        got, _ = sweep_full_scale(corner, amplitude, these, folder, f"trim_coarse{r}", info=info)
+        got, _ = sweep_full_scale(corner, amplitude, these, folder, f"trim_coarse{r}")
         finite = got[np.isfinite(got)]
         if finite.size == 0:
             missed.append(f"rng {r}: every coarse trim lost an edge")
@@ -400,8 +399,7 @@ def find_trim(corner, full_scale_s, amplitude=0.4, rng=None, folder=None, passes
             missed.append(f"rng {r}: coarse {np.round(got * 1e9, 4)} ns")
             continue
         guess, _ = interpolate_trim(these, got, full_scale_s)
-        found = _fine_search(corner, amplitude, r, full_scale_s, guess, folder,
-                             info.get("ib"), passes)
+        found = _fine_search(corner, amplitude, r, full_scale_s, guess, folder, passes)
         if found is not None:
             return found
         missed.append(f"rng {r}: fine passes about trim {guess} did not bracket")
@@ -409,13 +407,15 @@ def find_trim(corner, full_scale_s, amplitude=0.4, rng=None, folder=None, passes
                    + "; ".join(missed))
 
 
-def _fine_search(corner, amplitude, r, full_scale_s, guess, folder, ib, passes):
-    """Fine passes in one range; the result dict, or None when trims 0..255 miss it."""
+def _fine_search(corner, amplitude, r, full_scale_s, guess, folder, passes):
+    """Fine passes in one range; the result dict, or None when trims 0..255 miss it.
+
+    ge_bias feeds the DTC in every pass, as in the loop (no source stands in for it)."""
     read = {}
     trims = fine_trims(guess)
     for k in range(passes):
         fine, _ = sweep_full_scale(corner, amplitude, [(t, r) for t in trims], folder,
-                                   f"trim_fine{r}_{k}", ib=ib, reltol=FINE_RELTOL)
+                                   f"trim_fine{r}_{k}", reltol=FINE_RELTOL)
         read.update(zip(trims, fine))
         known = sorted(read)
         where = bracket(known, [read[t] for t in known], full_scale_s)

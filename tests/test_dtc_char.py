@@ -282,7 +282,8 @@ def test_find_trim_brackets_its_target_between_two_read_trims(monkeypatch):
     # both bracketing trims were read by fine passes, at the fine tolerance
     fine = [c for c in calls if c[0].startswith("trim_fine")]
     assert fine and all(c[3] == dtc_char.FINE_RELTOL for c in fine)
-    assert all(c[4] == 10e-6 for c in fine)
+    # ge_bias feeds every pass: no DC source in its place
+    assert all(c[4] is None for c in calls)
     read = {t for c in fine for t in c[1]}
     assert {t_a, t_b} <= read
 
