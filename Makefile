@@ -27,7 +27,7 @@ signoff:
 # ---------------------------------------------------------------- the main job
 # typical lock: check run on transistors, settling run, figures and plot
 lock:
-	$(PYTHON) benches/loop.py --corner tt --plot docs/plots/lock_typical.png
+	$(PYTHON) benches/loop.py --corner tt --plot doc/plots/lock_typical.png
 
 # ---------------------------------------------------------------- long runs
 # every block on transistors for the whole step (11 to 13 hours a corner by make loop-timing)

@@ -243,7 +243,7 @@ KIT_NAME = re.compile(r"\bsky130_fd_sc_hd__\w+")
 
 
 # KLU: the same time points and edges as the sparse solver (within 0.4 ps on
-# an oscillator deck, docs/runs.md) in a third to two thirds of the time.
+# an oscillator deck, doc/runs.md) in a third to two thirds of the time.
 # .noise needs the sparse solver (its results are wrong under KLU).
 SOLVERS = ("klu", "sparse")
 

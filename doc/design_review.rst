@@ -1,0 +1,364 @@
+=====================================
+gilded-edge: design review findings
+=====================================
+
+Each finding of the design review, with its severity, its fix, the test or run that covers it and
+its status on the current design. R1 to R20 come from the review of the plan, S1 to S3 from a
+second reading of the plan against the specification, L1 to L27 from the review of the first
+transistor loop. A row that is not met or whose part is not built stands in signoff/pending under
+the name given in its status.
+
+Severity: high, a row of the specification fails or the chip does not work; medium, a bench or test
+that can't fail, can't pass or costs too much time; low, documentation.
+
+.. list-table:: Findings
+   :header-rows: 1
+   :widths: 5 30 7 25 23 10
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - status
+   * - R1
+     - Fractional channels: delaying the reference by r T_out doubles the PFD's error; trim rails
+     - high
+     - code = 127 - r[23:17] in rtl/ge_accum.sv
+     - tests/test_accum.py; loop bench phase_error_ps
+     - shown
+   * - R2
+     - 990 MHz: the modulus comes too late and races the PFD edge; the divider miscounts
+     - high
+     - mod launched on ref_dtc's falling edge for the cycle ending at k+2; ge_div loads all bits at one strobe
+     - tests/test_accum.py; benches/div.py; loop check run count_errors
+     - shown
+   * - R3
+     - Fractions 0.25 to 0.75: the LMS pairs sign with the wrong residue; false cal_fail
+     - high
+     - ge_lms pairs sign with the residue of the same PFD edge (not built)
+     - logic bench around the model at fractions 0.3, 0.5, 0.8
+     - pending (logic)
+   * - R4
+     - 752 to 798 MHz: miscounts at the 15/16 boundary
+     - high
+     - range bit latched with the word; bypassed cell held
+     - benches/div.py 15/16 runs at 780 MHz
+     - shown
+   * - R5
+     - sf_cold: the NMOS pair has no headroom; the trim loses authority in weak inversion
+     - high
+     - ge_dtc's own input bias
+     - dtc bench range_ns at sf_cold and ss_hot
+     - not met at sf_cold
+   * - R6
+     - 125 C, 0.3 V, high trim: the threshold passes the crest, no ref_dtc edge, the clock stops
+     - high
+     - trough strobe; rst loads code 64 and a safe trim; watchdog in ge_ctrl (not built)
+     - dtc bench edges_missing_max_trim_0v3; power-up and logic cases
+     - not met (dtc_edge_every_trim)
+   * - R7
+     - ss_hot with mismatch: the lock-point trim is too weak; the flop's offset has no budget
+     - high
+     - bleed from the scaled pump bias; symmetric sign latch
+     - spe bench ofs centring code at every icp
+     - not met at fs_hot (ofs_range)
+   * - R8
+     - Integer channels: locked never asserts; trim wanders to a rail
+     - high
+     - frequency lock starts the lock-point loop; LMS waits for spread (ge_lock, ge_lms not built)
+     - logic bench at N = 20.0, 12.0, 19.8
+     - pending (logic)
+   * - R9
+     - 998 MHz, 0.3 V: the spur row fails while the INL row passes
+     - high
+     - INL budget 10 ps; 8-bit geometric trim
+     - dtc bench inl_1ns_ps and trim_step_max_pct; model spurs
+     - partly shown (dtc_trim_step)
+   * - R10
+     - ss_hot: top band under 1000 MHz; ff_cold: bottom band above 600 MHz
+     - high
+     - ring and bank sized from the corners
+     - osc bench at five corners
+     - shown
+   * - R11
+     - The whole transistor loop takes 1 to 2 h a corner
+     - medium
+     - two-run form in CI; whole run as make loop-whole
+     - make loop-timing at tt and ss_hot (doc/runs.md)
+     - shown
+   * - R12
+     - The calibration-failure case cannot fail at 990 MHz
+     - medium
+     - case at 602 MHz with 1.5 times the amplitude that spans one period
+     - model cal_fail_flag at every corner
+     - pending (model)
+   * - R13
+     - Duty and loop benches miss the ring's offset and the 990 MHz trim
+     - medium
+     - duty driven by ge_vco; the loop presets its own 990 MHz trim
+     - duty bench; loop bench
+     - shown
+   * - R14
+     - Ungraded fingers: DTC INL 47 to 130 ps against 20
+     - high
+     - graded thermometer fingers; counted current imbalance
+     - dtc bench inl_ps at 0.3 and 0.5 V, five corners
+     - not met (dtc_inl)
+   * - R15
+     - 0.4 V, 125 C, 990 MHz: least full scale too large; cal_fail above 685 MHz
+     - high
+     - rng finger-scale bit
+     - dtc bench fs_least_rng0/1_0v3_ns
+     - shown
+   * - R16
+     - N = 12.33: folded INL harmonics give -28 dBc inside the loop
+     - medium
+     - spur budget counts folded harmonics (model not built)
+     - model spur scan
+     - pending (model)
+   * - R17
+     - Any fractional channel: sign races ge_ctrl's clock tree
+     - high
+     - sign retimed in ge_pfd on ref_dtc's falling edge
+     - spe bench; logic bench case
+     - partly shown
+   * - R18
+     - Reset or pd: nothing ever starts
+     - high
+     - bias and slicer started from CTRL in the pclk domain (ge_seq not built)
+     - logic bench from reset
+     - pending (logic)
+   * - R19
+     - Any corner: loop bandwidth out of 0.7 to 1.4 MHz
+     - high
+     - K_vco measured at band search; one icp and rng rule (not built)
+     - model bw_mhz with the logic's rule
+     - pending (model)
+   * - R20
+     - Benches that can't fail or can't pass (lock window, model error, dcm, spe)
+     - medium
+     - loop 4.1 us after the step; dcm at 600 and 1000 MHz; spe at every icp
+     - loop, dcm and spe benches
+     - shown
+   * - S1
+     - DTC code and modulus act a cycle apart (0.2 or 0.8 T_out error at N = 19.8)
+     - high
+     - code launched one cycle after mod; both act on edge k+2
+     - tests/test_accum.py; loop settling run; routed delays with the logic's flow
+     - fixed; routed delays pending
+   * - S2
+     - rng chosen from N alone: trim rails at 990 MHz cold or at 0.3 V hot
+     - high
+     - ge_lms switches rng at a rail; cal_fail only when both fail (not built)
+     - logic bench around the model at 1000 MHz, 0.3 and 0.5 V
+     - pending (rng_switch)
+   * - S3
+     - A band chosen cold has no budget for the drift to 125 C
+     - high
+     - size K_vco and band steps for half a step plus the drift
+     - osc bench drift run (not built)
+     - open (band_drift)
+   * - L1
+     - Check run at tt: 2 of 9 corrections of the wrong sign after each dn turn-on
+     - high
+     - start in lock with the pump's inner nodes set; A2 repaired (L3); rows lock_check_count and lock_check_sign
+     - loop check run at tt, ss_hot, ff_cold
+     - open (lock_check_sign pending)
+   * - L2
+     - Static phase error 59 to 252 ps with mismatch against 60
+     - high
+     - rail-to-rail A1 and A2 with larger non-LVT pairs; both-on near 170 ps
+     - spe bench, five corners, five samples
+     - open (static_phase_error pending)
+   * - L3
+     - Two 7 ns up-only pulses pull vdum from 1.054 to 0.876 V
+     - high
+     - A2 sources and sinks 40 uA or more
+     - pump run with one-sided pulses at 40 uA
+     - open
+   * - L4
+     - Jitter from the control path: L(1 MHz) = -77 dBc/Hz at 810 MHz
+     - high
+     - fixed ring current through its own RC-filtered header; tuning mirror 4:1 or less
+     - noise run at the 810 MHz bias point; model jitter by source
+     - open
+   * - L5
+     - Band picked at -40 C for 990 MHz gives 882 MHz at 125 C
+     - high
+     - ring current that flattens f over temperature, or a stepped vctrl window
+     - drift run at tt and ss_hot, 600 and 990 MHz
+     - open (band_drift)
+   * - L6
+     - Monitor reads 1.83 points at sf_cold against 1.5
+     - high
+     - matched averages of clk and its complement; slower decisions
+     - dcm bench at five corners (with the monitors' repair)
+     - open (monitor pending)
+   * - L7
+     - DTC INL read 40 to 48 ps at the default reltol against 25 to 28 at 1e-4
+     - medium
+     - DTC decks at a stated, small error
+     - dtc bench at two tolerances (with the DTC's rework)
+     - open
+   * - L8
+     - Systematic DTC INL 25 to 28 ps inside each 16-code segment
+     - high
+     - find its seat first; smaller imbalance at higher overdrive
+     - threshold-against-code sweep; dtc bench (with the DTC's rework)
+     - open
+   * - L9
+     - Random DTC INL: median 15 ps at 0.3 V over five samples
+     - high
+     - four times the finger area; binary fingers from the unit
+     - dtc bench, five samples a corner (with the DTC's rework)
+     - open
+   * - L10
+     - DTC range 1.625 ns at sf_cold without mismatch
+     - high
+     - tail about 1.16 times higher at cold
+     - dtc bench at sf_cold and fs_hot (with the DTC's rework)
+     - open (dtc_range pending)
+   * - L11
+     - DTC INL 104.5 ps at sf_cold, 0.3 V: first stage not settled from the last decision
+     - high
+     - equalise oa/ob and la/lb on the trough strobe
+     - dtc bench in accumulator order at sf_cold (with the DTC's rework)
+     - open
+   * - L12
+     - The dtc bench feeds ib from an ideal current source
+     - medium
+     - ge_bias in every deck
+     - reading the DTC decks (with the DTC's rework)
+     - open
+   * - L13
+     - Eight of nine slips planted in copies of the figure code pass every test
+     - medium
+     - known-answer tests for each figure
+     - tests/test_slips.py with each slip applied to a copy
+     - open
+   * - L14
+     - No wire capacitance on the inner nets of seven blocks
+     - medium
+     - estimated wire loads on every block's inner nets
+     - reading the netlists
+     - open
+   * - L15
+     - The spe bench holds vctrl through 100 Ohm from an ideal source
+     - medium
+     - the filter and ge_vco's input on vctrl
+     - spe bench
+     - open
+   * - L16
+     - div bench at ss_hot: 14 of 14 miscounts at 990 MHz from misaligned runs
+     - medium
+     - align within one deck; run at every corner
+     - div bench at five corners
+     - open
+   * - L17
+     - CI takes 77 to 88 of its 120 minutes before more corners, model and logic
+     - medium
+     - start nearer lock, less work per point, shorter block runs; CI <= 60 minutes
+     - CI's recorded time and each bench's
+     - open
+   * - L18
+     - The spe bench accepts a pump giving 58% of its current
+     - medium
+     - a tighter slope check
+     - spe bench
+     - open
+   * - L19
+     - README commands install nothing; the main job overwrites a committed plot
+     - low
+     - each command sets itself up; times stated; plots under build/
+     - a fresh clone with an empty HOME
+     - open
+   * - L20
+     - The loop bench cannot run a channel below about 890 MHz; --run settle is no choice
+     - medium
+     - the hold follows the channel; channel and amplitude as arguments
+     - settling run at channels across 600 to 1000 MHz
+     - open
+   * - L21
+     - At lower channels the settling run starts several ns off, not the 300 ps stated
+     - medium
+     - reset to the channel's integer part or preload the accumulator
+     - settling run's phase error before the step, printed
+     - open
+   * - L22
+     - The loop's DTC trim search keeps a full scale 2.4% short at 0.3 V
+     - medium
+     - bracket the target; read at the DTC decks' stated tolerance
+     - trim search log: target between two read trims
+     - open
+   * - L23
+     - Check run started in lock judges from 20 ps, where signs are random
+     - high
+     - displace one edge +300 ps and a later one -300 ps; judge from 60 ps; at least three of each sign
+     - loop check run at three corners
+     - open
+   * - L24
+     - icp windows of 10 and 20 uA overlap by 10%: bandwidth drifts out of 0.7 to 1.4 MHz
+     - high
+     - icp in steps of 1.25:1 or less (icp[2:0])
+     - model bw_mhz over channels and corners
+     - open (loop_bandwidth pending)
+   * - L25
+     - Rail-to-rail A1 or A2 with non-LVT pairs leaves vctrl 0.45 to 0.65 V uncovered at sf_cold
+     - high
+     - LVT pairs sized for 2 mV offset sigma
+     - spe bench in 50 mV steps at sf_cold and ss_hot; amplifier offset sweep
+     - open
+   * - L26
+     - Re-banding in operation: the clock jumps to about 1120 MHz for 270 ns with a slip
+     - high
+     - no band change in operation; re-band only through a restart
+     - drift run: band chosen at one temperature end, lock held at the other
+     - open
+   * - L27
+     - DTC range at sf_cold with a 1.16 times cold tail: 1.39 to 1.73 ns over five samples
+     - high
+     - size the cold range on the worst sample with margin; an edge at every trim at 0.3 V hot
+     - dtc bench at sf_cold and fs_hot, five samples (with the DTC's rework and layout)
+     - open
+
+Results on the current design
+=============================
+
+The figures below come from runs of the project's benches on the schematic, named with each
+finding. Rows still unmet stand in signoff/pending.
+
+.. list-table:: Results
+   :header-rows: 1
+   :widths: 6 94
+
+   * - id
+     - what the run showed
+   * - R1
+     - tests/test_accum.py: with code = 127 - r[23:17] the PFD time error stays within one code step at N = 19.8, 19.3 and 12.04; the reversed polarity, planted on a copy, spreads over more than one T_out and is caught. The behavioural loop (make loop-behavioural) locked at 990 MHz within 8.6 ps with the RTL in d_cosim; the settling run with the DTC, PFD, pump, filter and bias on transistors locked within 35.5 ps and 6.1 ppm at tt (CI's sign-off run of commit 01c5bd9, and `make lock`).
+   * - R2
+     - benches/div.py at tt: every cycle counted right with the word changing every cycle (12/13 at 600 MHz, 19/20 at 990 MHz, random 8 to 31 at 2 GHz); ge_div loads all five bits at one strobe two input periods before its output edge, and a word launched during a cycle sets the next one. The loop's check run compares each count with the accumulator's word: 0 of 10 miscounts at tt on transistors (`loop.py --run check`, commit 87cace3); its correction signs are not all right yet (loop_check in signoff/pending).
+   * - R4
+     - benches/div.py at tt: random 15/16 runs of one to three cycles at 780 MHz, no miscount; the bypassed cell is held and re-enters in a defined phase.
+   * - R5
+     - dtc bench in CI's sign-off run of commit 01c5bd9 (five mismatch samples a corner): range 2.14 to 2.25 ns (tt), 2.87 to 3.05 (ss_hot), 1.83 to 1.89 (ff_cold), 2.83 to 2.96 (fs_hot) at 0.5 V and the largest trim, with the DTC's own input bias at 0.78 VDD; 1.29 to 1.61 ns at sf_cold, not met there (signoff/pending).
+   * - R6
+     - dtc bench in the same run: edges_missing_max_trim_0v3 = 1 in four of 25 samples, and at fs_hot the 0.3 V full scale at the largest trim reads near zero: not yet met (dtc_edge_every_trim in signoff/pending); the loop's DTC search at 0.4 V, tt, picks trim 123 (rng high).
+   * - R7
+     - spe bench in CI's sign-off run of commit 01c5bd9, first mismatch sample of each corner: the ofs code that centres the sign latch on the pump's zero-charge point is -12 to +41 at tt, ss_hot, ff_cold and sf_cold, but rails at +63 at fs_hot for 10 and 20 uA; the sign latch's threshold sits 53 to 148 ps from the zero-charge point. Not met at fs_hot (ofs_range in signoff/pending).
+   * - R9
+     - dtc bench: largest trim step 0.57 % (tt), 0.92 % (ss_hot) against 0.5 %; INL at the 1.0 ns trim 22.4 ps (tt). Not yet met.
+   * - R10
+     - osc bench at all five corners in CI's sign-off run of commit 01c5bd9, with the bank sized from them: 235 to 413 MHz at the bottom, 1072 to 1725 MHz at the top, least overlap 28.9 % (ss_hot).
+   * - R11
+     - make loop-timing, 100 ns of the whole transistor deck on KLU: 14.0 minutes at tt and 12.3 minutes at ss_hot with a clean-clone .ci/run beside it (doc/runs.md, section 1), so the 5.6 us step run would take 11 to 13 hours a corner; the two-run form is CI's path, and the sign-off run in a clean clone took 88 minutes (doc/runs.md, section 4).
+   * - R13
+     - the duty bench drives ge_obuf from ge_vco itself; the loop bench presets the 990 MHz trim from its own DTC search.
+   * - R14
+     - dtc bench: INL 27.9 ps (tt), 37.0 ps (ff_cold), 38.3 ps (ss_hot) without mismatch at reltol 1e-4, with graded fingers, down from 75 and 197 ps in the first cut; 37 to 57 ps with mismatch at tt, ss_hot and ff_cold and 90 to 416 ps at sf_cold in CI's run. Not yet met: the slicer's gain changes with code.
+   * - R15
+     - dtc bench at tt, 0.3 V: least full scale 1.51 ns with rng low and 0.72 ns with rng high, so rng reaches the 1.0 ns of 1000 MHz.
+   * - R17
+     - ge_pfd retimes sign on the falling edge of ref; its latency is fixed at half a reference cycle.
+   * - R20
+     - the loop runs 4.1 us after the step; the dcm bench reads at 600 and 1000 MHz with clk_out's load; the spe bench covers every icp.

@@ -34,13 +34,13 @@ Figures marked "sign-off run" come from `signoff run` in a clean clone of commit
 empty HOME (.ci/run, SIGNOFF OPEN in 88 minutes on this machine's 8 cores while another loop run
 shared it; schematic, with the rows' mismatch samples). The same command on commit 87cace3 (81
 minutes, SIGNOFF OPEN) gave the same figures but for the loop's check run, whose start changed
-there (power below), and one spe run that lost its .spiceinit to a race (docs/failures.md). Figures marked "design run" come from the named benches run through `signoff sim` while
+there (power below), and one spe run that lost its .spiceinit to a race (doc/failures.md). Figures marked "design run" come from the named benches run through `signoff sim` while
 the blocks were designed (schematic, no mismatch samples). CI reruns every row at its corners and
 prints the pending list.
 
 | row | limit | figure | source | run |
 |---|---|---|---|---|
-| lock_typical (loop.phase_error_ps, tt) | <= 100 ps | 35.5 ps (mean 19.9 ps) | schematic, settling run | loop bench, sign-off run; the same figure from `make lock` (docs/plots/lock_typical.png) |
+| lock_typical (loop.phase_error_ps, tt) | <= 100 ps | 35.5 ps (mean 19.9 ps) | schematic, settling run | loop bench, sign-off run; the same figure from `make lock` (doc/plots/lock_typical.png) |
 | lock_typical_freq (loop.freq_error_ppm, tt) | <= 100 ppm | 6.1 ppm (989.994 MHz) | schematic, settling run | as lock_typical |
 | lock, lock_freq (ss_hot, ff_cold) | <= 100 ps, 100 ppm | not run | | pending |
 | power (loop.power_mw, tt) | <= 22 mW | 4.08 mW (analog supply, every block on transistors) | schematic, check run | loop bench, sign-off run of commit 87cace3 |
@@ -72,7 +72,7 @@ Two commands set up a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make lock` | the main job: the typical lock (band and trim found by the bench's own runs, the check run on transistors, the settling run), printing its figures and writing docs/plots/lock_typical.png |
+| `make lock` | the main job: the typical lock (band and trim found by the bench's own runs, the check run on transistors, the settling run), printing its figures and writing doc/plots/lock_typical.png |
 | `make test` | the tests: pytest on the measurement code and the RTL, then `signoff run` on each configuration in signoff/, then the pending list |
 
 CI (.ci/run) installs the Python packages, calls `make test` and prints signoff/pending.
@@ -104,16 +104,16 @@ ngspice through d_cosim under Icarus.
 | ge/ | bench support: ngspice runs, measurements, characterisation |
 | tests/ | pytest tests; tests/cases holds inputs written here |
 | signoff/ | the configuration, the locked limits (a copy) and the pending list |
-| docs/ | design review table, design failures, plots |
+| doc/ | design review table, design failures, plots |
 | model/ | the sampled loop model (not built yet) |
 
 ## 5. Run times
 
 These times were measured on this machine (8 cores at 2.0 GHz) while other runs shared it. Every
 transient deck runs on ngspice's KLU solver, 2.7 times faster than the sparse solver on the whole
-deck with the same time points (docs/runs.md, section 2). The check run's 212 ns of the whole
+deck with the same time points (doc/runs.md, section 2). The check run's 212 ns of the whole
 transistor deck (about 1,500 MOSFETs) took 20 minutes at tt, so the whole step run (5.6 us) would
 take about 9 hours a corner. That is far over the specification's 30 minutes, so the two-run form
 above is CI's path and `make loop-whole` is the long run; it has not been run to the end.
 
-The records of `make loop-timing` and of the solver comparison are in docs/runs.md.
+The records of `make loop-timing` and of the solver comparison are in doc/runs.md.

@@ -66,7 +66,7 @@ time-step control still resolves to about 15 ps at its edges.
 ### The PFD's power-up state left to the solver
 Comparing the sparse solver with KLU on the check run's deck, vctrl fell 62 mV in one and rose
 14 mV in the other within 6 ns: with ref and div low, ge_pfd's flops hold either state at DC and
-each solver's operating point chose another (docs/runs.md, section 3). A first fix set both
+each solver's operating point chose another (doc/runs.md, section 3). A first fix set both
 flops' outputs low by .ic; at t = 0 the slave latch behind the output put up back high, and the
 pump ran up from the first picosecond (vctrl 1.026 to 1.330 V in the settling run's first 29 ns).
 Fix: the loop bench sets each flop's slave latch (the kit cell's nodes a_1108_47# low and
