@@ -4,8 +4,10 @@
 # ============================================================================
 """ge_div driven like the loop drives it: clk through a kit clock buffer,
 mod[4:0] from PWL sources through buf_2 cells, launched a fixed time after
-each div edge. Every cycle's input-edge count is compared with the word
-launched in the cycle before.
+each div edge. One run a case: it settles on the first word, its control
+script takes the divider's last edge and launches every word from the next
+one. Every cycle's input-edge count is compared with the word launched in the
+cycle before.
 
 Usage: python3 benches/div.py [corner] [--top GHZ] [--jobs N]
 """
@@ -22,7 +24,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ge import spice                                    # noqa: E402
 from ge.measure import MeasureError, average_power, crossings   # noqa: E402
-from ge.div_measure import check_moduli                 # noqa: E402
+from ge.div_measure import check_launches, check_moduli  # noqa: E402
 
 EDGE = 50e-12                   # source edges into the kit buffers
 LAUNCH = 10e-9                  # mod launch after each div edge, as the logic does
@@ -61,35 +63,63 @@ def cases(top_ghz):
 # ----------------------------------------------------------------------------
 # deck
 # ----------------------------------------------------------------------------
-def pwl(points):
-    return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+def changing_bits(words):
+    """mod bits that differ between any two words (4 down to 0)."""
+    return [bit for bit in range(4, -1, -1) if len({(w >> bit) & 1 for w in words}) > 1]
 
 
-def bit_sources(vdd, first, launches, words):
-    """PWL sources for mod4..mod0: the first word, then each launch."""
+def bit_sources(vdd, first, words, stop):
+    """mod4..mod0 through buf_2 cells: a bit that changes has a PWL source that
+    holds the first word until the control script sets its launches."""
     lines = []
+    changing = changing_bits([first] + list(words))
     for bit in range(4, -1, -1):
         level = vdd * ((first >> bit) & 1)
-        points = [(0.0, level)]
-        for when, word in zip(launches, words):
-            new = vdd * ((word >> bit) & 1)
-            if new != level:
-                points += [(when, level), (when + EDGE, new)]
-                level = new
-        if len(points) == 1:
+        if bit in changing:
+            source = f"src{bit}"
+            lines.append(f"Vmod{bit} src{bit} 0 pwl(0 {level:.4f} {stop:.6e} {level:.4f})")
+        else:
             # a bit that never changes is tied to the logic's supply or ground:
             # a source of its own, loaded by one gate alone, stopped ngspice
             # near 130 ns with "timestep too small" on its branch
             source = "vddb" if level else "0"
-        else:
-            source = f"src{bit}"
-            lines.append(f"Vmod{bit} src{bit} 0 pwl({pwl(points)})")
         lines.append(f"Xbuf{bit} {source} 0 0 vddb vddb mod{bit} sky130_fd_sc_hd__buf_2")
         lines.append(f"Cwmod{bit} mod{bit} 0 10f   $ wire estimate, 100 um")
     return lines
 
 
-def run_case(corner, name, period, first, launches, words, stop):
+def launch_script(vdd, first, period, relative, words, settle, stop):
+    """Control lines: run to settle, take the divider's last edge there, launch
+    each word at its time after the next edge, run on.
+
+    The launches hang on this run's own edges: a separate run to find the
+    divider's phase can power up in another state, and its edges then place
+    the launches off this run's edges."""
+    lines = [
+        f"stop when time > {settle:.6e}",
+        "run",
+        f"meas tran last_div when v(div)={vdd / 2:.4f} rise=last",
+        # the next edge, from the constant first word
+        f"let base = last_div + {first * period:.6e}",
+    ]
+    for i, rel in enumerate(relative):
+        lines.append(f"let la{i} = base + {rel:.6e}")
+        lines.append(f"let lb{i} = base + {rel + EDGE:.6e}")
+    for bit in changing_bits([first] + list(words)):
+        level = (first >> bit) & 1
+        points = [f"0 {vdd * level:.4f}"]
+        for i, word in enumerate(words):
+            new = (word >> bit) & 1
+            if new != level:
+                points += [f"$&la{i} {vdd * level:.4f}", f"$&lb{i} {vdd * new:.4f}"]
+                level = new
+        points.append(f"{stop:.6e} {vdd * level:.4f}")
+        lines.append(f"alter @vmod{bit}[pwl] = [ {' '.join(points)} ]")
+    lines += ["delete all", "resume", "print base"]
+    return lines
+
+
+def run_case(corner, name, period, first, relative, words, settle, stop):
     vdd = corner.vdd
     # clock corners on the 50-a-period step grid: with its falling edge half a
     # step off the grid, ngspice stopped at that edge ("timestep too small")
@@ -97,6 +127,7 @@ def run_case(corner, name, period, first, launches, words, stop):
     step = period / 50
     edge = 2 * step
     delay = round(period / 4 / step) * step
+    probes = " ".join(f"v(src{bit})" for bit in changing_bits([first] + list(words)))
     body = [
         ".option method=trap",
         f"VDDD vddd 0 {vdd}",
@@ -105,7 +136,7 @@ def run_case(corner, name, period, first, launches, words, stop):
         f"{period / 2 - edge:.6e} {period:.6e})",
         "Xclkbuf clk_src 0 0 vddb vddb clk sky130_fd_sc_hd__clkbuf_4",
         "Cwclk clk 0 10f   $ wire estimate, 100 um",
-        *bit_sources(vdd, first, launches, words),
+        *bit_sources(vdd, first, words, stop),
         "XDUT vddd 0 clk mod4 mod3 mod2 mod1 mod0 div ge_div",
         "Cwdiv div 0 10f   $ wire estimate, 100 um",
         "* next stages: the PFD's input stage and the logic's clock buffer",
@@ -113,26 +144,33 @@ def run_case(corner, name, period, first, launches, words, stop):
         "Xlogic div 0 0 vddb vddb logic_clk sky130_fd_sc_hd__buf_2",
         f".tran {period / 50:.4e} {stop:.6e} 0 {period / 50:.4e}",
         ".control",
-        "run",
+        *launch_script(vdd, first, period, relative, words, settle, stop),
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {name}.txt v(clk) v(div) i(VDDD)",
+        f"wrdata {name}.txt v(clk) v(div) i(VDDD) {probes}",
         ".endc",
     ]
     deck = spice.deck(f"ge_div {name}", corner, "\n".join(body))
     folder = corner.folder
     started = time.time()
-    spice.run(deck, folder, name, timeout=1800)
+    printed = spice.run(deck, folder, name, timeout=1800)
     log(f"{name}: {time.time() - started:.0f} s")
+    if "base" not in printed:
+        raise spice.SimError(f"{name}: the run printed no launch base")
     wave = spice.read_wrdata(folder / f"{name}.txt")
     t = wave["time"]
     half = vdd / 2
+    sources = {}
+    for bit in changing_bits([first] + list(words)):
+        both = [crossings(t, wave[f"v(src{bit})"], half, edge) for edge in ("rise", "fall")]
+        sources[bit] = np.sort(np.concatenate(both))
     return (t, crossings(t, wave["v(clk)"], half, "rise"),
-            crossings(t, wave["v(div)"], half, "rise"), -wave["i(vddd)"])
+            crossings(t, wave["v(div)"], half, "rise"), -wave["i(vddd)"],
+            printed["base"], sources)
 
 
 # ----------------------------------------------------------------------------
-# one case: find the divider's phase, then launch a word every cycle
+# one case: settle on the first word, then launch a word every cycle
 # ----------------------------------------------------------------------------
 def schedule(start, period, words, contract):
     """Launch times after predicted div edges; the last word is not checked."""
@@ -151,21 +189,21 @@ def one_case(base, name, ghz, words, contract):
     first = words[0]
     settle = (SETTLE_CYCLES + 1) * first * period + period
 
-    _, _, rises, _ = run_case(corner, f"{name}_phase", period, first, [], [], settle)
-    if rises.size < SETTLE_CYCLES:
-        raise spice.SimError(f"{name}: {rises.size} div edges while settling")
-    start = rises[SETTLE_CYCLES - 1]
-
-    launches, end = schedule(start, period, words, contract)
+    relative, end = schedule(0.0, period, words, contract)
     if contract:
         window = (LAUNCH - 3e-9, LAUNCH + 3e-9)
     else:
         shortest = min(words) * period
         window = (0.2 * shortest, 0.8 * max(words) * period)
-    stop = end + 1.5 * max(words) * period
-    t, clk, div, current = run_case(corner, name, period, first, launches, words, stop)
+    stop = settle + first * period + end + 1.5 * max(words) * period
+    t, clk, div, current, start, sources = run_case(corner, name, period, first, relative,
+                                                    words, settle, stop)
+    if np.count_nonzero(div < settle) < SETTLE_CYCLES:
+        raise spice.SimError(f"{name}: {np.count_nonzero(div < settle)} div edges while settling")
+    launches = [start + rel for rel in relative]
+    check_launches(launches, first, words, sources, tolerance=EDGE + period / 50)
     result = check_moduli(clk, div, launches, words, window)
-    power = average_power(t, current, corner.vdd, start, end)
+    power = average_power(t, current, corner.vdd, start, start + end)
     bad = [row for row in result["rows"] if row[1] != row[2]]
     log(f"{name} at {ghz:.3f} GHz: {result['cycles']} cycles, "
         f"{result['miscounts']} miscounted {bad[:6]}, {power * 1e3:.3f} mW")

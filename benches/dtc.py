@@ -69,7 +69,7 @@ def high_swing(corner, folder):
     scales, _ = dtc_char.sweep_full_scale(corner, 0.5, COARSE0, folder, "trims", info=info)
     BIAS.update(info)
     log(f"0.5 V full scales at trims {dtc_char.COARSE}: {np.round(scales * 1e9, 3)} ns")
-    out = dict(range_ns=scales[-1] * 1e9)
+    out = dict(range_ns=range_figure(COARSE0, scales))
     return with_inl(out, "inl_0v5", corner, 0.5, COARSE0, scales, info, folder)
 
 
@@ -122,6 +122,24 @@ def middle_inl(corner, folder):
                                  SPARSE))
 
 
+# ----------------------------------------------------------------------------
+# the rows' figures
+# ----------------------------------------------------------------------------
+def range_figure(settings, scales):
+    """range_ns: full scale (ns) at the largest trim of the low range."""
+    if len(settings) != len(scales):
+        raise MeasureError("one full scale for each setting")
+    top = max(trim for trim, rng in settings if rng == 0)
+    return float(scales[settings.index((top, 0))]) * 1e9
+
+
+def inl_figure(results):
+    """inl_ps: the worse INL (ps) of the 0.5 and 0.3 V runs; None unless both ran."""
+    if "inl_0v5" not in results or "inl_0v3" not in results:
+        return None
+    return max(results["inl_0v5"], results["inl_0v3"]) * 1e12
+
+
 def main():
     start = time.time()
     corner = spice.Corner()
@@ -149,8 +167,8 @@ def main():
                 unmeasured.append(name)
                 log(f"dtc bench: the {name} job measured nothing: {error}")
     figures = [("range_ns", results.get("range_ns"))]
-    if "inl_0v5" in results and "inl_0v3" in results:
-        figures.append(("inl_ps", max(results["inl_0v5"], results["inl_0v3"]) * 1e12))
+    if inl_figure(results) is not None:
+        figures.append(("inl_ps", inl_figure(results)))
     figures += [(name, results.get(name)) for name in
                 ("edges_missing_max_trim_0v3", "fs_least_rng0_0v3_ns", "fs_least_rng1_0v3_ns")]
     if extras:

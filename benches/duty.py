@@ -107,6 +107,11 @@ def band_duty(corner, label, band, target):
     return row
 
 
+def duty_figure(values):
+    """duty_pct: the band duty (percent) farthest from 50 %."""
+    return 100 * vco_char.worst_duty([v / 100 for v in values.values()])
+
+
 def main():
     corner = Corner()
     try:
@@ -115,11 +120,11 @@ def main():
                     for label, *case in CASES}
             values = {f"duty_{label}_pct": 100 * job.result()["duty"]
                       for label, job in jobs.items()}
-        worst = vco_char.worst_duty([v / 100 for v in values.values()])
+        worst = duty_figure(values)
     except (SimError, ValueError) as exc:
         print(f"duty: {exc}", file=sys.stderr)
         return 1
-    print(f"duty_pct = {100 * worst:.4g}")
+    print(f"duty_pct = {worst:.4g}")
     for key, value in values.items():
         print(f"{key} = {value:.4g}")
     return 0

@@ -72,3 +72,33 @@ def check_moduli(clk_rises, div_rises, launches, words, window=LAUNCH_WINDOW):
     if not rows:
         raise MeasureError("no whole cycle follows a launch")
     return {"cycles": len(rows), "miscounts": miscounts, "rows": rows}
+
+
+def check_launches(launches, first, words, sources, tolerance):
+    """Check that each mod bit's source switched at the launches that change it.
+
+    sources maps a bit to the sorted times where its source crossed mid-supply;
+    every bit that changes between the words must be there. A bit switching
+    where no launch changes it, or a launch that did not move it within
+    tolerance, fails: the words then did not reach the divider as scheduled.
+    """
+    launches = _times("launches", launches, 1)
+    words = [int(w) for w in words]
+    if len(words) != launches.size:
+        raise MeasureError("one word for each launch")
+    for bit in range(4, -1, -1):
+        level, due = (int(first) >> bit) & 1, []
+        for when, word in zip(launches, words):
+            if (word >> bit) & 1 != level:
+                due.append(when)
+                level ^= 1
+        if not due:
+            continue
+        if bit not in sources:
+            raise MeasureError(f"mod{bit} changes but its source was not recorded")
+        seen = np.asarray(sources[bit], dtype=float)
+        if seen.size != len(due):
+            raise MeasureError(f"mod{bit}: {seen.size} source edges for {len(due)} changes")
+        late = np.abs(seen - np.asarray(due))
+        if np.any(late > tolerance):
+            raise MeasureError(f"mod{bit}: a source edge {late.max() * 1e12:.0f} ps off its launch")
