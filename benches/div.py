@@ -29,6 +29,9 @@ from ge.div_measure import check_launches, check_moduli  # noqa: E402
 EDGE = 50e-12                   # source edges into the kit buffers
 LAUNCH = 10e-9                  # mod launch after each div edge, as the logic does
 SETTLE_CYCLES = 3               # constant word before the first launch
+# the count that ends the power-up edge can be far longer than the first word
+# (28 periods at fs_hot before a run of 8s): room for one longest count
+POWER_UP_PERIODS = 32
 
 # top-speed case: 1.2 x the ring's highest frequency at each corner, from the
 # osc bench (tt: the 2.0 GHz aim; ss_hot 1094, ff_cold 1661, sf_cold 1392,
@@ -187,7 +190,7 @@ def one_case(base, name, ghz, words, contract):
     corner = spice.Corner(folder=base.folder / "div" / name, corner=named)
     period = 1e-9 / ghz
     first = words[0]
-    settle = (SETTLE_CYCLES + 1) * first * period + period
+    settle = (SETTLE_CYCLES + 1) * first * period + (POWER_UP_PERIODS + 1) * period
 
     relative, end = schedule(0.0, period, words, contract)
     if contract:

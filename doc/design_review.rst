@@ -234,9 +234,9 @@ that can't fail, can't pass or costs too much time; low, documentation.
    * - L13
      - Eight of nine slips planted in copies of the figure code pass every test
      - medium
-     - known-answer tests for each figure
-     - tests/test_slips.py with each slip applied to a copy
-     - open
+     - known-answer tests for each printed figure (tests/test_*_figures.py); dtc's range and INL and duty's worst duty moved into small functions
+     - tests/test_slips.py: fourteen slips in tests/slips/ applied to copies, each must fail its figure's tests
+     - shown (14 of 14 caught)
    * - L14
      - No wire capacitance on the inner nets of seven blocks
      - medium
@@ -252,9 +252,9 @@ that can't fail, can't pass or costs too much time; low, documentation.
    * - L16
      - div bench at ss_hot: 14 of 14 miscounts at 990 MHz from misaligned runs
      - medium
-     - align within one deck; run at every corner
-     - div bench at five corners
-     - open
+     - one run a case: the control script launches the words from the run's own last settling edge
+     - div bench at five corners (doc/runs.md, section 5)
+     - shown to 1 GHz at tt, ss_hot, ff_cold, sf_cold; at sf_cold ge_div counts 8 whatever its word at 1.39 and 1.67 GHz
    * - L17
      - CI takes 77 to 88 of its 120 minutes before more corners, model and logic
      - medium

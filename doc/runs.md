@@ -67,3 +67,32 @@ run sets it.
 The same command on commit 87cace3 (the check run's alignment back) took 81 minutes for `make
 test`, with `loop.py --run check` and `make loop-timing` sharing the machine; its loop bench took
 81.5 minutes (characterisation 9, check run 32, settling run 71).
+
+## 5. The divider bench at every corner (design review L16)
+
+`python3 benches/div.py CORNER --jobs 1` at each corner in turn, one ngspice run at a time
+(schematic, no mismatch samples), while other runs shared the machine. Each case is one run: the
+divider settles on the first word, the control script takes its last edge and launches every
+word from the next one, and the bench checks that each word's source switched at its launch.
+Each cell gives the miscounted cycles of the cycles checked; the top cases run at the bench's
+TOP_GHZ for the corner (1.2 times the ring's highest frequency, 2.0 GHz at tt and ff_cold).
+
+| corner | alternate_12_13, 600 MHz | random_12_13, 600 MHz | runs_15_16, 780 MHz | random_19_20, 990 MHz | constant_8, 1 GHz | constant_31, 1 GHz | top_random | top_8 | top cases, GHz | miscounts | power_mw (990 MHz) | wall time |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 of 12 | 0 of 14 | 0 of 21 | 0 of 14 | 0 of 6 | 0 of 4 | 0 of 16 | 0 of 6 | 2.000 | 0 of 93 | 0.165 | 15.7 min |
+| ss_hot | 0 of 12 | 0 of 14 | 0 of 21 | 0 of 14 | 0 of 6 | 0 of 4 | 0 of 16 | 0 of 6 | 1.310 | 0 of 93 | 0.155 | 12.3 min |
+| ff_cold | 0 of 12 | 0 of 14 | 0 of 21 | 0 of 14 | 0 of 6 | 0 of 4 | 0 of 16 | 0 of 6 | 2.000 | 0 of 93 | 0.177 | 14.4 min |
+| sf_cold | 0 of 12 | 0 of 14 | 0 of 21 | 0 of 14 | 0 of 6 | 0 of 4 | 15 of 16 | 0 of 6 | 1.670 | 15 of 93 | 0.137 | 12.9 min |
+
+tt, ss_hot, ff_cold and sf_cold ran on the bench of commit aa57acb. At fs_hot that bench stopped
+at constant_8 ("2 div edges while settling"): the divider's power-up edge came at 0.72 ns and
+its next edge 28 periods later, then every 8 periods, so the settling window of four 8-period
+cycles held two edges. The settling window now holds one longest count more (32 periods,
+benches/div.py, POWER_UP_PERIODS); fs_hot has not been rerun with it yet.
+
+At sf_cold ge_div ignores its word at the top speeds: in top_random it counts 8 in every cycle,
+from its power-up on, whatever the word (8 to 31), at 1.67 GHz and again at 1.392 GHz, the
+ring's highest frequency there (the case alone, `one_case` of benches/div.py, 15 of 16 cycles
+miscounted, the right one being a word of 8). At 1.0 GHz it counts 8 and 31 right. Its limit
+at sf_cold lies between 1.0 and 1.39 GHz, and any count of its output above that limit there is
+wrong. The cause is not analysed yet.
