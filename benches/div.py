@@ -185,6 +185,15 @@ def schedule(start, period, words, contract):
     return launches, edge
 
 
+def counted_edges(clk, div):
+    """div edges from the first clock edge on: a power-up edge before any clock
+    edge (0.72 ns at fs_hot) ends no count."""
+    clk, div = np.asarray(clk, dtype=float), np.asarray(div, dtype=float)
+    if clk.size == 0:
+        raise MeasureError("no clock edge")
+    return div[div >= clk[0]]
+
+
 def one_case(base, name, ghz, words, contract):
     named = None if os.environ.get("SIGNOFF_HEADER") else base.name
     corner = spice.Corner(folder=base.folder / "div" / name, corner=named)
@@ -205,7 +214,7 @@ def one_case(base, name, ghz, words, contract):
         raise spice.SimError(f"{name}: {np.count_nonzero(div < settle)} div edges while settling")
     launches = [start + rel for rel in relative]
     check_launches(launches, first, words, sources, tolerance=EDGE + period / 50)
-    result = check_moduli(clk, div, launches, words, window)
+    result = check_moduli(clk, counted_edges(clk, div), launches, words, window)
     power = average_power(t, current, corner.vdd, start, start + end)
     bad = [row for row in result["rows"] if row[1] != row[2]]
     log(f"{name} at {ghz:.3f} GHz: {result['cycles']} cycles, "

@@ -54,3 +54,11 @@ def test_schedule_contract_and_mid_cycle():
     assert end == pytest.approx(58e-9)
     launches, _ = div.schedule(0.0, 1e-9, [8, 31], False)
     assert launches == pytest.approx([4e-9, 12e-9])
+
+
+def test_counted_edges_drop_a_power_up_edge_before_the_clock():
+    clk = [0.8e-9, 1.8e-9, 2.8e-9]
+    assert list(div.counted_edges(clk, [0.72e-9, 1.9e-9, 2.9e-9])) == [1.9e-9, 2.9e-9]
+    assert list(div.counted_edges(clk, [0.9e-9, 1.9e-9])) == [0.9e-9, 1.9e-9]
+    with pytest.raises(div.MeasureError):
+        div.counted_edges([], [0.9e-9])
