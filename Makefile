@@ -41,7 +41,7 @@ lock: setup
 
 # the committed plots, refreshed from their runs
 plots: lock
-	cp build/plots/lock_typical.png docs/plots/lock_typical.png
+	cp build/plots/lock_typical.png doc/plots/lock_typical.png
 
 # ---------------------------------------------------------------- long runs
 # every block on transistors for the whole step (11 to 13 hours a corner by make loop-timing)
@@ -71,7 +71,7 @@ logic:
 # jitter by source at 810 MHz, typical: an estimate from the ISF and .noise
 # (about 9 minutes on two cores, 10 CPU-minutes); refreshes the committed plot
 phase-noise:
-	$(PYTHON) -m ge.jitter --corner tt --check-nodes --plot docs/plots/phase_noise_tt.png
+	$(PYTHON) -m ge.jitter --corner tt --check-nodes --plot doc/plots/phase_noise_tt.png
 
 # one bench at one corner while designing: make sim BENCH=dtc CORNER=ss_hot
 sim:
