@@ -49,7 +49,7 @@ def kvco_search(plant, band):
     return float((high - low) / (V_KVCO[1] - V_KVCO[0]))
 
 
-def bw_pm_scan(plant, channel_list=None, sampled=True):
+def bw_pm_scan(plant, channel_list=None, sampled=True, res_factors=None, cap_factors=None):
     """Unity-gain frequency and phase margin over channels, K_vco drift and res/cap spread.
 
     Each channel takes its band and the icp that the logic's rule gives from
@@ -57,8 +57,11 @@ def bw_pm_scan(plant, channel_list=None, sampled=True):
     of the tuning curve at the locked vctrl, scaled by 1 - 12%, 1 and 1 + 12%,
     with R1 at 1 and 1 +- 14% and C1, C2 at 1 and 1 +- 11.5%. Returns the
     least and greatest bandwidth (Hz), the least phase margin (deg) and one row
-    a channel with its extremes.
+    a channel with its extremes. res_factors and cap_factors replace the
+    spreads (for a plant measured at a res/cap corner).
     """
+    res_factors = res_factors or (1 - RES_SPREAD, 1.0, 1 + RES_SPREAD)
+    cap_factors = cap_factors or (1 - CAP_SPREAD, 1.0, 1 + CAP_SPREAD)
     rows = []
     for f_out in channel_list or channels():
         band, v = band_for(plant, f_out)
@@ -67,8 +70,8 @@ def bw_pm_scan(plant, channel_list=None, sampled=True):
         kvco = plant.kvco(band, v)
         bws, pms = [], []
         for drift in (1 - KVCO_DRIFT, 1.0, 1 + KVCO_DRIFT):
-            for res in (1 - RES_SPREAD, 1.0, 1 + RES_SPREAD):
-                for cap in (1 - CAP_SPREAD, 1.0, 1 + CAP_SPREAD):
+            for res in res_factors:
+                for cap in cap_factors:
                     p = dataclasses.replace(plant, r1=plant.r1 * res, c1=plant.c1 * cap,
                                             c2=plant.c2 * cap)
                     fc, pm = bandwidth_pm(p, n, plant.icp_amps[icp], kvco * drift, sampled)
@@ -124,8 +127,9 @@ def calibrate(plant, n, trim0, rng, cycles, band=None, icp=None, ofs0=None, lms_
     Every 64 decisions the lock-point loop steps ofs by one towards an even
     count of ones (ofs moves the lock point by ofs_step_s a code) and, from
     cycle lms_from on, the sign-sign LMS steps trim by one against the sign of
-    the sum of (2 sign - 1) sgn(r - 1/2) over the same 64 decisions, r being
-    the residue of the same PFD edge (a short reference delay, 1 - r, means a
+    the sum of (2 sign - 1) x (+1 if r >= 1/2, else -1) over the same 64
+    decisions, r being the residue of the same PFD edge (its top bit, so that
+    at fraction 1/2 the regressor still has zero mean) (a short reference delay, 1 - r, means a
     full scale too small, which a higher trim raises). cal_fail is set when
     trim sits at a rail and the last sum still pushes beyond it. The last
     `record` cycles' phase error (cycles of the output) is returned for
@@ -161,8 +165,8 @@ def calibrate(plant, n, trim0, rng, cycles, band=None, icp=None, ofs0=None, lms_
         if not r.ref_edge:
             raise ModelError(f"no DTC edge at code {code}, trim {trim}, rng {rng}")
         ones += r.sign
-        half = residue - (1 << 23)
-        corr += (2 * r.sign - 1) * (half > 0) - (2 * r.sign - 1) * (half < 0)
+        # regressor from the residue's top bit: +1 for r >= 1/2, -1 below
+        corr += (2 * r.sign - 1) * (1 if residue >> 23 else -1)
         if (k + 1) % DECISIONS == 0:
             # more ones: the lock point sits above the sign threshold
             if 2 * ones != DECISIONS:
@@ -178,6 +182,21 @@ def calibrate(plant, n, trim0, rng, cycles, band=None, icp=None, ofs0=None, lms_
             phase.append(r.ring_cycles - n_exact * plant.f_ref * (k + 1) * period)
     return dict(trim=trim, ofs=ofs, cal_fail=cal_fail, trims=trims, phase=np.array(phase),
                 band=band, icp=icp)
+
+
+def amplitude_for_scale(amp_a, scale_a, amp_b, scale_b, want):
+    """Amplitude at which the full scale is `want`, from two measured (amplitude, full scale).
+
+    The slicer's full scale goes as 1 / amplitude (the sine's slope at the
+    crossing), so 1 / full scale is taken as linear in amplitude.
+    """
+    values = np.array([amp_a, scale_a, amp_b, scale_b, want], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0) or amp_a == amp_b:
+        raise ModelError("need two different amplitudes with positive full scales")
+    if scale_a == scale_b:
+        raise ModelError("full scale does not change with amplitude")
+    slope = (amp_b - amp_a) / (1 / scale_b - 1 / scale_a)
+    return float(amp_a + slope * (1 / want - 1 / scale_a))
 
 
 def _band(plant, n):

@@ -496,6 +496,60 @@ def measured_dtc(codes, delays, trim, rng, scales=None):
     return delay
 
 
+def endpoint_dtc(settings, measured):
+    """DTC from codes 0 and 127 measured at each (trim, rng), linear in code.
+
+    measured holds the delays of code 0 and code 127 of each setting in turn
+    (as dtc_char.sweep_full_scale returns them). Between measured trims of a
+    range the two ends are interpolated; outside them, in another range or
+    where an end had no edge, the delay is None (no edge): the curve is
+    never extrapolated. INL is not in this curve.
+    """
+    measured = np.asarray(measured, dtype=float)
+    if measured.size != 2 * len(settings):
+        raise ModelError("two delays (code 0, code 127) per setting")
+    table = {}
+    for (trim, rng), low, high in zip(settings, measured[0::2], measured[1::2]):
+        table.setdefault(int(rng), []).append((int(trim), low, high))
+    for rows in table.values():
+        rows.sort()
+
+    def delay(code, trim, rng):
+        rows = table.get(int(rng), [])
+        trims = [t for t, _, _ in rows]
+        if not rows or not trims[0] <= trim <= trims[-1]:
+            return None
+        j = int(np.searchsorted(trims, trim))
+        near = rows[max(j - 1, 0):j + 1]
+        if any(not (np.isfinite(lo) and np.isfinite(hi)) for _, lo, hi in near):
+            return None
+        low = np.interp(trim, trims, [lo for _, lo, _ in rows])
+        high = np.interp(trim, trims, [hi for _, _, hi in rows])
+        return float(low + (high - low) * code / 127)
+    return delay
+
+
+# ----------------------------------------------------------------------------
+# filter from its impedance
+# ----------------------------------------------------------------------------
+def filter_from_impedance(z_low, z_mid, z_high, f_low=1e3, f_mid=1e6, f_high=1e9):
+    """R1, C1, C2 from the impedance at vctrl at three frequencies.
+
+    f_low lies far below the zero (Z = 1 / (j w C_tot)), f_high far above the
+    pole (Z = 1 / (j w C2)); at f_mid the admittance less j w C2 is the series
+    R1 + 1 / (j w C1). C1 + C2 must agree with C_tot within 3%.
+    """
+    ctot = -1 / (2 * math.pi * f_low * complex(z_low).imag)
+    c2 = -1 / (2 * math.pi * f_high * complex(z_high).imag)
+    w = 2 * math.pi * f_mid
+    series = 1 / (1 / complex(z_mid) - 1j * w * c2)
+    r1, c1 = series.real, -1 / (w * series.imag)
+    if not (r1 > 0 and c1 > 0 and c2 > 0 and abs((c1 + c2) / ctot - 1) < 0.03):
+        raise ModelError(f"filter fit does not hold: R1 {r1:.4g}, C1 {c1:.4g}, C2 {c2:.4g}, "
+                         f"C1 + C2 {c1 + c2:.4g} against {ctot:.4g}")
+    return r1, c1, c2
+
+
 # ----------------------------------------------------------------------------
 # loop gain, bandwidth, phase margin
 # ----------------------------------------------------------------------------
@@ -506,12 +560,13 @@ def filter_impedance(plant, s):
     return (1 + s * plant.r1 * plant.c1) / (s * ctot * (1 + s * plant.r1 * cs))
 
 
-def open_loop_gain(plant, n, icp_amp, kvco, f, sampled=True, aliases=400):
+def open_loop_gain(plant, n, icp_amp, kvco, f, sampled=True, aliases=100):
     """Open-loop gain at f (Hz): I_cp K_vco Z(s) / (N s), K_vco in Hz/V.
 
     With sampled set, the loop sees one charge a reference cycle (impulse
     sampling of the phase error), and the gain is the sum of the continuous
-    gain over the aliases f + m f_ref, |m| <= aliases (the tail falls as 1/m^2).
+    gain over the aliases f + m f_ref, |m| <= aliases (the tail falls as 1/m^2;
+    100 aliases leave 1e-5 of |L| and 0.002 deg at 1 MHz).
     """
     f = np.asarray(f, dtype=float)
     if not sampled:
@@ -523,21 +578,26 @@ def open_loop_gain(plant, n, icp_amp, kvco, f, sampled=True, aliases=400):
 
 
 def bandwidth_pm(plant, n, icp_amp, kvco, sampled=True):
-    """Unity-gain frequency (Hz) and phase margin (deg) of the open loop."""
-    grid = np.geomspace(1e4, 0.45 * plant.f_ref, 400)
+    """Unity-gain frequency (Hz) and phase margin (deg) of the open loop.
+
+    The first crossing of |L| = 1 on a log grid up to 0.45 f_ref, refined by
+    secant steps on log |L| against log f (to 1e-9 relative).
+    """
+    grid = np.geomspace(1e4, 0.45 * plant.f_ref, 80)
     mag = np.abs(open_loop_gain(plant, n, icp_amp, kvco, grid, sampled))
     below = np.nonzero(mag < 1)[0]
     if below.size == 0 or below[0] == 0:
         raise ModelError("no unity-gain crossing inside the first Nyquist band")
     j = below[0]
-    lo, hi = grid[j - 1], grid[j]
-    for _ in range(60):
-        mid = math.sqrt(lo * hi)
-        if abs(open_loop_gain(plant, n, icp_amp, kvco, mid, sampled)) > 1:
-            lo = mid
-        else:
-            hi = mid
-    fc = math.sqrt(lo * hi)
+    x0, x1 = math.log(grid[j - 1]), math.log(grid[j])
+    y0, y1 = math.log(mag[j - 1]), math.log(mag[j])
+    for _ in range(20):
+        x = x1 - y1 * (x1 - x0) / (y1 - y0)
+        y = math.log(abs(complex(open_loop_gain(plant, n, icp_amp, kvco, math.exp(x), sampled))))
+        x0, y0, x1, y1 = x1, y1, x, y
+        if abs(x1 - x0) < 1e-9:
+            break
+    fc = math.exp(x1)
     phase = math.degrees(np.angle(open_loop_gain(plant, n, icp_amp, kvco, fc, sampled)))
     return fc, 180.0 + phase
 

@@ -135,3 +135,39 @@ def test_bandwidth_scan_picks_the_band_nearest_mid_range():
 def test_bandwidth_scan_fails_where_no_band_reaches():
     with pytest.raises(gm.ModelError):
         an.bw_pm_scan(plant(), [1200e6])
+
+
+# ---------------------------------------------------------------- plant fitting
+def test_filter_fit_recovers_the_components():
+    p = gm.Plant(bands={}, r1=30e3, c1=20e-12, c2=1.5e-12)
+    z = [complex(gm.filter_impedance(p, 2j * math.pi * f)) for f in (1e3, 1e6, 1e9)]
+    r1, c1, c2 = gm.filter_from_impedance(*z)
+    assert r1 == pytest.approx(30e3, rel=1e-3)
+    assert c1 == pytest.approx(20e-12, rel=1e-3)
+    assert c2 == pytest.approx(1.5e-12, rel=1e-3)
+    with pytest.raises(gm.ModelError):
+        gm.filter_from_impedance(z[0], z[1], -z[2])
+    with pytest.raises(gm.ModelError):
+        gm.filter_from_impedance(z[0] * 2, z[1], z[2])
+
+
+def test_endpoint_dtc_interpolates_and_never_extrapolates():
+    settings = [(0, 0), (128, 0), (255, 0), (0, 1), (255, 1)]
+    measured = [1e-9, 2e-9, 1e-9, 3e-9, 1e-9, 4e-9, 1e-9, 1.5e-9, 1e-9, np.nan]
+    d = gm.endpoint_dtc(settings, measured)
+    assert d(127, 64, 0) == pytest.approx(2.5e-9)
+    assert d(0, 64, 0) == pytest.approx(1e-9)
+    assert d(127, 0, 1) == pytest.approx(1.5e-9)
+    assert d(127, 200, 1) is None          # its upper end had no edge
+    assert d(10, 0, 2) is None
+    with pytest.raises(gm.ModelError):
+        gm.endpoint_dtc(settings, measured[:-1])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_amplitude_for_scale_known_answer(order):
+    points = [(0.4, 2.72e-9), (0.6, 2.72e-9 * 0.4 / 0.6)][::order]
+    amp = an.amplitude_for_scale(*points[0], *points[1], 1.661e-9)
+    assert amp == pytest.approx(0.4 * 2.72 / 1.661, rel=1e-9)
+    with pytest.raises(gm.ModelError):
+        an.amplitude_for_scale(0.4, 2e-9, 0.4, 2e-9, 1e-9)

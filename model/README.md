@@ -1,6 +1,45 @@
 # model
 
-The sampled per-reference-cycle loop model (DTC curve, pump charge, the filter's exact
-discretisation, the ring's measured tuning, divider and accumulator) is not built yet.
-Its rows (jitter, spur, bandwidth, phase margin, calibration failure, lock time and the
-model's agreement with the transistor loop) stand in signoff/pending.
+The sampled loop model of gilded-edge steps the loop one reference cycle at a time
+(`ge_model.Loop.cycle`). In each cycle the DTC delays the reference edge by its measured
+delay at the given code, trim and range; the ring's phase is the integral of its measured
+tuning curve f(vctrl, band) over the cycle; the divider edge comes where that phase reaches
+the modulus; a tri-state PFD turns the pump on between the two edges; and the filter (R1 in
+series with C1, C2 on vctrl) is solved exactly between events. The pump's static offset
+and the ofs bleed are a constant current over the cycle. The logic's pipeline (modulus and
+code for the edge two cycles ahead) stays in the logic: the model applies the controls it
+is given. `ge_model.Accumulator` mirrors rtl/ge_accum.sv for the model's own runs.
+
+## 1. Interface
+
+The logic's bench and the benches use these names.
+
+| name | what |
+|---|---|
+| `ICP_UA` | pump current of each icp[2:0] code, uA |
+| `icp_code_for(n, kvco)` | the icp rule: the code nearest in ratio to 20 uA x (200 MHz/V / 19.8) / (K_vco / N) |
+| `Plant` | measured curves and values of one corner |
+| `Controls` | the logic's outputs for one reference cycle |
+| `Result` | ref_edge, sign, error_s, div_period_s, vctrl, f_out, vctrl_avg, div_edges, t_ref, ring_cycles |
+| `Loop(plant, vctrl0, phase0_s, seed).cycle(controls)` | one reference cycle |
+| `open_loop_gain`, `bandwidth_pm` | loop gain of the sampled loop (or the continuous one) |
+| `frequency_step(...)` | per-cycle vctrl averaged over each cycle's window, for the model's agreement with the transistor loop |
+
+Offsets follow the spe bench: `pump_offset_s` and `sign_offset_s` are divider minus
+reference edge times, positive when the reference leads, and `ofs_step_s` is the move of
+the zero-charge point per ofs code in the same sense. `error_s` is reference minus divider.
+
+## 2. Figures
+
+The model bench (benches/model.py) measures the filter (.ac), the ring's tuning curves
+and the DTC at its corner, then computes:
+
+| figure | how |
+|---|---|
+| bw_mhz (least, greatest), pm_deg | channels 600 to 1000 MHz in 10 MHz steps, icp from the rule with the K_vco that the band search measures, K_vco 12% either way, R1 +-14% and C +-11.5% about the nominal res/cap |
+| spur_dbc | channels N = 12.04 to 12.96 at the measured DTC code curve (0.4 V), with the lock-point loop and the LMS running, flat-top FFT of the output phase |
+| cal_fail_flag | N = 12.04 at 1.5 times the amplitude at which trim 255 spans one period; 1 when the LMS ends at the rail, flagged, in both ranges |
+
+The loop gain is that of the sampled loop: the continuous gain summed over the aliases
+of the reference frequency. A reference phase wobble run through `Loop` follows
+1 / (1 + L) of it within 1% (tests/test_model.py).
