@@ -104,24 +104,6 @@ def band_curve(corner, band):
     return np.array(TUNE_V), np.array(freq)
 
 
-def tuning_curves(corner):
-    """Curves of consecutive bands from one whose mid-range frequency is at or above
-    the highest channel to one at or below the lowest (bands slow down as the code rises)."""
-    curves = {FIRST_BAND: band_curve(corner, FIRST_BAND)}
-
-    def mid(band):
-        return curves[band][1][1]
-    band = FIRST_BAND
-    while mid(band) < CHANNEL_HIGH and band > 0:
-        band -= 1
-        curves[band] = band_curve(corner, band)
-    band = FIRST_BAND
-    while mid(band) > CHANNEL_LOW and band < vco_char.BANDS - 1:
-        band += 1
-        curves[band] = band_curve(corner, band)
-    return curves
-
-
 # ----------------------------------------------------------------------------
 # DTC
 # ----------------------------------------------------------------------------
@@ -209,7 +191,8 @@ def main():
     r1, c1, c2 = filter_values(corner)
     log(f"{corner.name}: R1 {r1 / 1e3:.2f} kOhm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.3f} pF "
         f"(res {res}, cap {cap})")
-    curves = tuning_curves(corner)
+    curves = analysis.walk_bands(lambda band: band_curve(corner, band), FIRST_BAND,
+                                 CHANNEL_LOW, CHANNEL_HIGH, vco_char.BANDS)
     plant = Plant(bands=curves, r1=r1, c1=c1, c2=c2, corner=corner.name)
 
     # bandwidth over the res/cap spread about the nominal res/cap at this temperature

@@ -43,6 +43,31 @@ def band_for(plant, f_out):
     return best
 
 
+def walk_bands(measure, first, f_low, f_high, count=16):
+    """Tuning curves of the bands that channels f_low to f_high choose.
+
+    measure(band) -> (vctrl array, f array), the middle point at the search's
+    vpre. From `first`, faster bands (lower codes) are added until one runs at
+    f_high or above at mid-range, and slower ones until one runs at f_low or
+    below, so that every channel lies between two measured mid-range
+    frequencies and its band (nearest mid-range) is among them.
+    """
+    curves = {first: measure(first)}
+
+    def mid(band):
+        vc, fc = curves[band]
+        return float(np.interp(V_MID, vc, fc))
+    band = first
+    while mid(band) < f_high and band > 0:
+        band -= 1
+        curves[band] = measure(band)
+    band = first
+    while mid(band) > f_low and band < count - 1:
+        band += 1
+        curves[band] = measure(band)
+    return curves
+
+
 def kvco_search(plant, band):
     """K_vco (Hz/V) as the band search measures it: counts at vpre 0.65 and 1.05 V."""
     low, high = plant.freq(band, np.array(V_KVCO))

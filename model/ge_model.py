@@ -648,3 +648,16 @@ def frequency_step(plant, band, icp, n_start, n_final, cycles_before, cycles_aft
     a = np.array(rows)
     return dict(t=a[:, 0], vctrl_avg=a[:, 1], vctrl=a[:, 2], f_out=a[:, 3], error_s=a[:, 4],
                 sign=a[:, 5].astype(int))
+
+
+def model_error_pct(v_tran, v_model, excursion_v):
+    """100 x RMS(v_tran - v_model) / |excursion_v|, cycle by cycle over the step."""
+    a = np.asarray(v_tran, dtype=float)
+    b = np.asarray(v_model, dtype=float)
+    if a.ndim != 1 or a.shape != b.shape or a.size == 0:
+        raise ModelError("need two equal-length sequences, one value a reference cycle")
+    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b)) and math.isfinite(excursion_v)):
+        raise ModelError("nan or inf in the sequences or the excursion")
+    if excursion_v == 0:
+        raise ModelError("the step has no vctrl excursion")
+    return float(100 * np.sqrt(np.mean((a - b) ** 2)) / abs(excursion_v))

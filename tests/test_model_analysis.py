@@ -171,3 +171,22 @@ def test_amplitude_for_scale_known_answer(order):
     assert amp == pytest.approx(0.4 * 2.72 / 1.661, rel=1e-9)
     with pytest.raises(gm.ModelError):
         an.amplitude_for_scale(0.4, 2e-9, 0.4, 2e-9, 1e-9)
+
+
+def test_walk_bands_brackets_the_channels():
+    # bands 13% apart, band 0 fastest; mid-range frequency of band b: 1300 / 1.13^b MHz
+    table = {b: linear_band(1300e6 / 1.13 ** b, 250e6 / 1.13 ** b) for b in range(16)}
+    asked = []
+
+    def measure(band):
+        asked.append(band)
+        return table[band]
+    curves = an.walk_bands(measure, 3, 600e6, 1000e6)
+    mids = {b: c[1][1] for b, c in curves.items()}
+    assert sorted(asked) == sorted(set(asked))
+    assert max(mids.values()) >= 1000e6 and min(mids.values()) <= 600e6
+    assert sorted(curves) == list(range(min(curves), max(curves) + 1))
+    # one band more on either side would be wasted runs
+    assert sorted(curves) == [2, 3, 4, 5, 6, 7]
+    scan = an.bw_pm_scan(gm.Plant(bands=curves), an.channels())
+    assert len(scan["rows"]) == 41
