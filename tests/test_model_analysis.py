@@ -190,3 +190,40 @@ def test_walk_bands_brackets_the_channels():
     assert sorted(curves) == [2, 3, 4, 5, 6, 7]
     scan = an.bw_pm_scan(gm.Plant(bands=curves), an.channels())
     assert len(scan["rows"]) == 41
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bandwidth_scan_takes_the_extremes_over_channels(order):
+    p = gm.Plant(bands={0: linear_band(990e6), 1: linear_band(700e6, 150e6)})
+    singles = [an.bw_pm_scan(p, [f]) for f in (700e6, 990e6)]
+    scan = an.bw_pm_scan(p, [700e6, 990e6][::order])
+    lows = [s["bw_min"] for s in singles]
+    highs = [s["bw_max"] for s in singles]
+    margins = [s["pm_min"] for s in singles]
+    assert min(lows) < max(lows) and min(highs) < max(highs) and min(margins) < max(margins)
+    assert scan["bw_min"] == min(lows)
+    assert scan["bw_max"] == max(highs)
+    assert scan["pm_min"] == min(margins)
+
+
+def test_band_choice_is_nearest_mid_range_where_bands_overlap():
+    p = gm.Plant(bands={b: linear_band(f, 400e6) for b, f in ((0, 990e6), (1, 880e6),
+                                                              (2, 780e6))})
+    assert an.band_for(p, 900e6)[0] == 1
+    assert an.band_for(p, 960e6)[0] == 0
+    assert an.band_for(p, 800e6)[0] == 2
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_spur_scan_reports_the_worst_channel(order):
+    ideal = gm.ideal_dtc(trimmed())
+
+    def with_inl(code, trim, rng):
+        return ideal(code, trim, rng) + 10e-12 * math.cos(2 * math.pi * (127 - code) / 128)
+    p = plant(dtc_delay=with_inl)
+    scan = an.spur_scan(p, [19.04, 19.3][::order], lambda n: (trim_for(n), 0),
+                        settle=512, record=1024)
+    values = [row["dbc"] for row in scan["rows"]]
+    assert max(values) - min(values) > 3
+    assert scan["spur_dbc"] == max(values)
+    assert scan["worst"]["n"] == 19.04
