@@ -38,6 +38,7 @@ and the DTC at its corner, then computes:
 |---|---|
 | bw_mhz (least, greatest), pm_deg | channels 600 to 1000 MHz in 10 MHz steps, icp from the rule with the K_vco that the band search measures, K_vco 12% either way, R1 +-14% and C +-11.5% about the nominal res/cap |
 | spur_dbc | channels N = 12.04 to 12.96 at the measured DTC code curve (0.4 V), with the lock-point loop and the LMS running, flat-top FFT of the output phase |
+| (LMS) | every 64 decisions, trim steps against the sign of the sum of (2 sign - 1) x (+1 if r[23] else -1); ofs steps towards an even count of ones |
 | cal_fail_flag | N = 12.04 at 1.5 times the amplitude at which trim 255 spans one period; 1 when the LMS ends at the rail, flagged, in both ranges |
 
 The loop gain is that of the sampled loop: the continuous gain summed over the aliases
