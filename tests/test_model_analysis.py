@@ -227,3 +227,13 @@ def test_spur_scan_reports_the_worst_channel(order):
     assert max(values) - min(values) > 3
     assert scan["spur_dbc"] == max(values)
     assert scan["worst"]["n"] == 19.04
+
+
+def test_lms_converges_with_the_offset_near_the_ofs_range_end():
+    # 120 ps of pump offset: the lock-point loop walks ofs to about -60 of -64
+    n = 19.3
+    p = plant(pump_offset_s=120e-12)
+    out = an.calibrate(p, n, trim_for(n) - 10, 0, 64 * 100, ofs0=0)
+    assert out["ofs"] == pytest.approx(-60, abs=2)
+    scale = trimmed()(out["trim"], 0)
+    assert abs(scale / (127 / 128 / (n * F_REF)) - 1) <= 0.01
