@@ -212,7 +212,10 @@ def main():
     spurs = analysis.spur_scan(plant, SPUR_N, trim_for)
     for row in spurs["rows"]:
         log(f"N {row['n']:.2f}: spur {row['dbc']:.1f} dBc at {row['offset_hz'] / 1e6:.3f} MHz, "
-            f"trim {row['trim0']} to {row['trim']}")
+            f"trim {row['trim0']} to {row['trim']}, record from cycle {row['record_from']}")
+    unsettled = [row["n"] for row in spurs["rows"] if not row["parked"]]
+    if unsettled:
+        raise ModelError(f"the LMS did not park before the spur record at N = {unsettled}")
 
     flag = cal_fail(corner, plant, dict(pairs)[255])
 

@@ -146,7 +146,7 @@ def spur_from_phase(phase_cycles, f_ref, guard_bins=6):
 
 
 def calibrate(plant, n, trim0, rng, cycles, band=None, icp=None, ofs0=None, lms_from=0,
-              record=0, seed=1):
+              record=0, seed=1, settle_max=0):
     """Run the loop at N with the lock-point loop and the trim LMS; the LMS mirrors the logic.
 
     Every 64 decisions the lock-point loop steps ofs by one towards an even
@@ -160,6 +160,10 @@ def calibrate(plant, n, trim0, rng, cycles, band=None, icp=None, ofs0=None, lms_
     `record` cycles' phase error (cycles of the output) is returned for
     spurs. ofs0 defaults to the code that centres the plant's lock point on
     the sign threshold, as the lock-point loop would find it.
+
+    With settle_max, `cycles` is ignored: the run goes on until the trim has
+    parked (its last four steps lie within one code) or settle_max cycles
+    have passed, and then records `record` cycles (record_from in the result).
     """
     if band is None:
         band, v0 = _band(plant, n)
@@ -183,7 +187,12 @@ def calibrate(plant, n, trim0, rng, cycles, band=None, icp=None, ofs0=None, lms_
     cal_fail = False
     trims, phase = [], []
     period = 1.0 / plant.f_ref
-    for k in range(cycles):
+    start = None if settle_max else max(cycles - record, 0)
+    k = 0
+    while start is None or k < start + record:
+        if start is None and k % DECISIONS == 0 and (k >= settle_max or parked(trims)):
+            start = k
+            continue
         mod, code, residue = acc.step()
         r = loop.cycle(Controls(band=band, icp=icp, trim=trim, rng=rng, ofs=ofs, code=code,
                                 mod=mod))
@@ -203,10 +212,16 @@ def calibrate(plant, n, trim0, rng, cycles, band=None, icp=None, ofs0=None, lms_
                 trim = int(np.clip(trim + push, 0, TRIMS - 1))
             trims.append(trim)
             ones = corr = 0
-        if k >= cycles - record:
+        if start is not None and k >= start:
             phase.append(r.ring_cycles - n_exact * plant.f_ref * (k + 1) * period)
+        k += 1
     return dict(trim=trim, ofs=ofs, cal_fail=cal_fail, trims=trims, phase=np.array(phase),
-                band=band, icp=icp)
+                band=band, icp=icp, record_from=start)
+
+
+def parked(trims, steps=4):
+    """True once the last `steps` trim steps lie within one code (holding or toggling)."""
+    return len(trims) >= steps and max(trims[-steps:]) - min(trims[-steps:]) <= 1
 
 
 def amplitude_for_scale(amp_a, scale_a, amp_b, scale_b, want):
@@ -228,19 +243,21 @@ def _band(plant, n):
     return band_for(plant, n * plant.f_ref)
 
 
-def spur_scan(plant, channel_ns, trim_for, settle=1024, record=2048):
+def spur_scan(plant, channel_ns, trim_for, settle=64 * 100, record=2048):
     """Worst spur (dBc) over channels with the LMS running, and one row a channel.
 
-    trim_for(n) -> (trim, rng): the starting trim (the LMS moves it from
-    there for settle cycles before the record starts, and goes on during it).
+    trim_for(n) -> (trim, rng): the starting trim. The LMS moves it from
+    there until it parks (or for settle cycles at most) before the record
+    starts, and goes on during the record.
     """
     rows = []
     for n in channel_ns:
         trim, rng = trim_for(n)
-        out = calibrate(plant, n, trim, rng, settle + record, record=record)
+        out = calibrate(plant, n, trim, rng, 0, record=record, settle_max=settle)
         dbc, at = spur_from_phase(out["phase"], plant.f_ref)
         rows.append(dict(n=n, dbc=dbc, offset_hz=at, trim0=trim, trim=out["trim"], rng=rng,
-                         cal_fail=out["cal_fail"]))
+                         cal_fail=out["cal_fail"], record_from=out["record_from"],
+                         parked=parked(out["trims"][:out["record_from"] // DECISIONS])))
     worst = max(rows, key=lambda r: r["dbc"])
     return dict(spur_dbc=worst["dbc"], worst=worst, rows=rows)
 
