@@ -17,6 +17,7 @@ through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
 The pump's offset and the sign flop's threshold are not measured here (the
 spe bench measures them): the Plant keeps 0 for both.
 """
+import math
 import re
 import resource
 import sys
@@ -96,12 +97,27 @@ def filter_values(corner):
 # ----------------------------------------------------------------------------
 # ring
 # ----------------------------------------------------------------------------
-def band_curve(corner, band):
-    rows = vco_char.sweep(corner, band, TUNE_V, corner.folder / "osc", vco_char.step_hint(band),
+def band_curve(corner, band, seen):
+    """Three-point curve of one band, at the coarsest time step that keeps 50 steps a cycle.
+
+    The step comes from a measured neighbour: the next faster band bounds
+    this one's top frequency, the next slower one gives it within about 20%
+    (vco_char.sweep reruns finer if the guess falls short).
+    """
+    if band - 1 in seen:
+        top = seen[band - 1][1][-1]
+    elif band + 1 in seen:
+        top = 1.2 * seen[band + 1][1][-1]
+    else:
+        top = None
+    step = vco_char.step_hint(band) if top is None else min(vco_char.STEP_PS,
+                                                           math.floor(1e12 / (50 * top)))
+    rows = vco_char.sweep(corner, band, TUNE_V, corner.folder / "osc", step,
                           start_ns=vco_char.BISECT_START_NS, measure_ns=TUNE_MEASURE_NS)
     freq = [row["freq"] for row in rows]
-    log(f"band {band:2d}: " + " ".join(f"{f / 1e6:7.1f}" for f in freq) + " MHz")
-    return np.array(TUNE_V), np.array(freq)
+    log(f"band {band:2d}: " + " ".join(f"{f / 1e6:7.1f}" for f in freq) + f" MHz ({step:g} ps)")
+    seen[band] = (np.array(TUNE_V), np.array(freq))
+    return seen[band]
 
 
 # ----------------------------------------------------------------------------
@@ -191,7 +207,8 @@ def main():
     r1, c1, c2 = filter_values(corner)
     log(f"{corner.name}: R1 {r1 / 1e3:.2f} kOhm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.3f} pF "
         f"(res {res}, cap {cap})")
-    curves = analysis.walk_bands(lambda band: band_curve(corner, band), FIRST_BAND,
+    seen = {}
+    curves = analysis.walk_bands(lambda band: band_curve(corner, band, seen), FIRST_BAND,
                                  CHANNEL_LOW, CHANNEL_HIGH, vco_char.BANDS)
     plant = Plant(bands=curves, r1=r1, c1=c1, c2=c2, corner=corner.name)
 
@@ -212,7 +229,8 @@ def main():
     spurs = analysis.spur_scan(plant, SPUR_N, trim_for)
     for row in spurs["rows"]:
         log(f"N {row['n']:.2f}: spur {row['dbc']:.1f} dBc at {row['offset_hz'] / 1e6:.3f} MHz, "
-            f"trim {row['trim0']} to {row['trim']}, record from cycle {row['record_from']}")
+            f"trim {row['trim0']} to {row['trim']}, record from cycle {row['record_from']}"
+            + (", trim at its rail (cal_fail)" if row["cal_fail"] else ""))
     unsettled = [row["n"] for row in spurs["rows"] if not row["parked"]]
     if unsettled:
         raise ModelError(f"the LMS did not park before the spur record at N = {unsettled}")
