@@ -162,7 +162,7 @@ def calibrate(plant, n, trim0, rng, cycles, band=None, icp=None, ofs0=None, lms_
     the sign threshold, as the lock-point loop would find it.
 
     With settle_max, `cycles` is ignored: the run goes on until the trim has
-    parked (its last four steps lie within one code) or settle_max cycles
+    parked (its last eight steps lie within three codes) or settle_max cycles
     have passed, and then records `record` cycles (record_from in the result).
     """
     if band is None:
@@ -219,9 +219,13 @@ def calibrate(plant, n, trim0, rng, cycles, band=None, icp=None, ofs0=None, lms_
                 band=band, icp=icp, record_from=start)
 
 
-def parked(trims, steps=4):
-    """True once the last `steps` trim steps lie within one code (holding or toggling)."""
-    return len(trims) >= steps and max(trims[-steps:]) - min(trims[-steps:]) <= 1
+def parked(trims, steps=8, span=3):
+    """True once the last `steps` trim steps lie within `span` codes.
+
+    A sign-sign LMS parks in a dither band: on fractions whose residues sit
+    unevenly about 1/2 it wanders a code or two either side of its point.
+    """
+    return len(trims) >= steps and max(trims[-steps:]) - min(trims[-steps:]) <= span
 
 
 def amplitude_for_scale(amp_a, scale_a, amp_b, scale_b, want):

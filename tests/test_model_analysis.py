@@ -242,8 +242,9 @@ def test_lms_converges_with_the_offset_near_the_ofs_range_end():
 def test_spur_record_starts_once_the_trim_has_parked():
     n = 19.3
     out = an.calibrate(plant(), n, trim_for(n) - 20, 0, 0, record=1024, settle_max=64 * 60)
-    assert out["record_from"] >= 20 * 64 and out["record_from"] % 64 == 0
+    assert out["record_from"] >= 17 * 64 and out["record_from"] % 64 == 0
     assert out["phase"].size == 1024
     during = out["trims"][out["record_from"] // 64:]
     assert max(during) - min(during) <= 2 and abs(out["trim"] - trim_for(n)) <= 2
-    assert not an.parked([10, 11, 12, 13]) and an.parked([12, 13, 12, 13])
+    assert not an.parked([10, 11, 12, 13, 14, 15, 16, 17])
+    assert an.parked([12, 13, 14, 15, 14, 13, 12, 13]) and not an.parked([12, 13, 12])
