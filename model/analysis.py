@@ -43,13 +43,38 @@ def band_for(plant, f_out):
     return best
 
 
+def walk_bands(measure, first, f_low, f_high, count=16):
+    """Tuning curves of the bands that channels f_low to f_high choose.
+
+    measure(band) -> (vctrl array, f array), the middle point at the search's
+    vpre. From `first`, faster bands (lower codes) are added until one runs at
+    f_high or above at mid-range, and slower ones until one runs at f_low or
+    below, so that every channel lies between two measured mid-range
+    frequencies and its band (nearest mid-range) is among them.
+    """
+    curves = {first: measure(first)}
+
+    def mid(band):
+        vc, fc = curves[band]
+        return float(np.interp(V_MID, vc, fc))
+    band = first
+    while mid(band) < f_high and band > 0:
+        band -= 1
+        curves[band] = measure(band)
+    band = first
+    while mid(band) > f_low and band < count - 1:
+        band += 1
+        curves[band] = measure(band)
+    return curves
+
+
 def kvco_search(plant, band):
     """K_vco (Hz/V) as the band search measures it: counts at vpre 0.65 and 1.05 V."""
     low, high = plant.freq(band, np.array(V_KVCO))
     return float((high - low) / (V_KVCO[1] - V_KVCO[0]))
 
 
-def bw_pm_scan(plant, channel_list=None, sampled=True):
+def bw_pm_scan(plant, channel_list=None, sampled=True, res_factors=None, cap_factors=None):
     """Unity-gain frequency and phase margin over channels, K_vco drift and res/cap spread.
 
     Each channel takes its band and the icp that the logic's rule gives from
@@ -57,8 +82,11 @@ def bw_pm_scan(plant, channel_list=None, sampled=True):
     of the tuning curve at the locked vctrl, scaled by 1 - 12%, 1 and 1 + 12%,
     with R1 at 1 and 1 +- 14% and C1, C2 at 1 and 1 +- 11.5%. Returns the
     least and greatest bandwidth (Hz), the least phase margin (deg) and one row
-    a channel with its extremes.
+    a channel with its extremes. res_factors and cap_factors replace the
+    spreads (for a plant measured at a res/cap corner).
     """
+    res_factors = res_factors or (1 - RES_SPREAD, 1.0, 1 + RES_SPREAD)
+    cap_factors = cap_factors or (1 - CAP_SPREAD, 1.0, 1 + CAP_SPREAD)
     rows = []
     for f_out in channel_list or channels():
         band, v = band_for(plant, f_out)
@@ -67,8 +95,8 @@ def bw_pm_scan(plant, channel_list=None, sampled=True):
         kvco = plant.kvco(band, v)
         bws, pms = [], []
         for drift in (1 - KVCO_DRIFT, 1.0, 1 + KVCO_DRIFT):
-            for res in (1 - RES_SPREAD, 1.0, 1 + RES_SPREAD):
-                for cap in (1 - CAP_SPREAD, 1.0, 1 + CAP_SPREAD):
+            for res in res_factors:
+                for cap in cap_factors:
                     p = dataclasses.replace(plant, r1=plant.r1 * res, c1=plant.c1 * cap,
                                             c2=plant.c2 * cap)
                     fc, pm = bandwidth_pm(p, n, plant.icp_amps[icp], kvco * drift, sampled)
@@ -118,19 +146,24 @@ def spur_from_phase(phase_cycles, f_ref, guard_bins=6):
 
 
 def calibrate(plant, n, trim0, rng, cycles, band=None, icp=None, ofs0=None, lms_from=0,
-              record=0, seed=1):
+              record=0, seed=1, settle_max=0):
     """Run the loop at N with the lock-point loop and the trim LMS; the LMS mirrors the logic.
 
     Every 64 decisions the lock-point loop steps ofs by one towards an even
     count of ones (ofs moves the lock point by ofs_step_s a code) and, from
     cycle lms_from on, the sign-sign LMS steps trim by one against the sign of
-    the sum of (2 sign - 1) sgn(r - 1/2) over the same 64 decisions, r being
-    the residue of the same PFD edge (a short reference delay, 1 - r, means a
+    the sum of (2 sign - 1) x (+1 if r >= 1/2, else -1) over the same 64
+    decisions, r being the residue of the same PFD edge (its top bit, so that
+    at fraction 1/2 the regressor still has zero mean) (a short reference delay, 1 - r, means a
     full scale too small, which a higher trim raises). cal_fail is set when
     trim sits at a rail and the last sum still pushes beyond it. The last
     `record` cycles' phase error (cycles of the output) is returned for
     spurs. ofs0 defaults to the code that centres the plant's lock point on
     the sign threshold, as the lock-point loop would find it.
+
+    With settle_max, `cycles` is ignored: the run goes on until the trim has
+    parked (its last eight steps lie within three codes) or settle_max cycles
+    have passed, and then records `record` cycles (record_from in the result).
     """
     if band is None:
         band, v0 = _band(plant, n)
@@ -154,15 +187,20 @@ def calibrate(plant, n, trim0, rng, cycles, band=None, icp=None, ofs0=None, lms_
     cal_fail = False
     trims, phase = [], []
     period = 1.0 / plant.f_ref
-    for k in range(cycles):
+    start = None if settle_max else max(cycles - record, 0)
+    k = 0
+    while start is None or k < start + record:
+        if start is None and k % DECISIONS == 0 and (k >= settle_max or parked(trims)):
+            start = k
+            continue
         mod, code, residue = acc.step()
         r = loop.cycle(Controls(band=band, icp=icp, trim=trim, rng=rng, ofs=ofs, code=code,
                                 mod=mod))
         if not r.ref_edge:
             raise ModelError(f"no DTC edge at code {code}, trim {trim}, rng {rng}")
         ones += r.sign
-        half = residue - (1 << 23)
-        corr += (2 * r.sign - 1) * (half > 0) - (2 * r.sign - 1) * (half < 0)
+        # regressor from the residue's top bit: +1 for r >= 1/2, -1 below
+        corr += (2 * r.sign - 1) * (1 if residue >> 23 else -1)
         if (k + 1) % DECISIONS == 0:
             # more ones: the lock point sits above the sign threshold
             if 2 * ones != DECISIONS:
@@ -174,29 +212,56 @@ def calibrate(plant, n, trim0, rng, cycles, band=None, icp=None, ofs0=None, lms_
                 trim = int(np.clip(trim + push, 0, TRIMS - 1))
             trims.append(trim)
             ones = corr = 0
-        if k >= cycles - record:
+        if start is not None and k >= start:
             phase.append(r.ring_cycles - n_exact * plant.f_ref * (k + 1) * period)
+        k += 1
     return dict(trim=trim, ofs=ofs, cal_fail=cal_fail, trims=trims, phase=np.array(phase),
-                band=band, icp=icp)
+                band=band, icp=icp, record_from=start)
+
+
+def parked(trims, steps=8, span=3):
+    """True once the last `steps` trim steps lie within `span` codes.
+
+    A sign-sign LMS parks in a dither band: on fractions whose residues sit
+    unevenly about 1/2 it wanders a code or two either side of its point.
+    """
+    return len(trims) >= steps and max(trims[-steps:]) - min(trims[-steps:]) <= span
+
+
+def amplitude_for_scale(amp_a, scale_a, amp_b, scale_b, want):
+    """Amplitude at which the full scale is `want`, from two measured (amplitude, full scale).
+
+    The slicer's full scale goes as 1 / amplitude (the sine's slope at the
+    crossing), so 1 / full scale is taken as linear in amplitude.
+    """
+    values = np.array([amp_a, scale_a, amp_b, scale_b, want], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0) or amp_a == amp_b:
+        raise ModelError("need two different amplitudes with positive full scales")
+    if scale_a == scale_b:
+        raise ModelError("full scale does not change with amplitude")
+    slope = (amp_b - amp_a) / (1 / scale_b - 1 / scale_a)
+    return float(amp_a + slope * (1 / want - 1 / scale_a))
 
 
 def _band(plant, n):
     return band_for(plant, n * plant.f_ref)
 
 
-def spur_scan(plant, channel_ns, trim_for, settle=1024, record=2048):
+def spur_scan(plant, channel_ns, trim_for, settle=64 * 100, record=2048):
     """Worst spur (dBc) over channels with the LMS running, and one row a channel.
 
-    trim_for(n) -> (trim, rng): the starting trim (the LMS moves it from
-    there for settle cycles before the record starts, and goes on during it).
+    trim_for(n) -> (trim, rng): the starting trim. The LMS moves it from
+    there until it parks (or for settle cycles at most) before the record
+    starts, and goes on during the record.
     """
     rows = []
     for n in channel_ns:
         trim, rng = trim_for(n)
-        out = calibrate(plant, n, trim, rng, settle + record, record=record)
+        out = calibrate(plant, n, trim, rng, 0, record=record, settle_max=settle)
         dbc, at = spur_from_phase(out["phase"], plant.f_ref)
         rows.append(dict(n=n, dbc=dbc, offset_hz=at, trim0=trim, trim=out["trim"], rng=rng,
-                         cal_fail=out["cal_fail"]))
+                         cal_fail=out["cal_fail"], record_from=out["record_from"],
+                         parked=parked(out["trims"][:out["record_from"] // DECISIONS])))
     worst = max(rows, key=lambda r: r["dbc"])
     return dict(spur_dbc=worst["dbc"], worst=worst, rows=rows)
 

@@ -135,3 +135,116 @@ def test_bandwidth_scan_picks_the_band_nearest_mid_range():
 def test_bandwidth_scan_fails_where_no_band_reaches():
     with pytest.raises(gm.ModelError):
         an.bw_pm_scan(plant(), [1200e6])
+
+
+# ---------------------------------------------------------------- plant fitting
+def test_filter_fit_recovers_the_components():
+    p = gm.Plant(bands={}, r1=30e3, c1=20e-12, c2=1.5e-12)
+    z = [complex(gm.filter_impedance(p, 2j * math.pi * f)) for f in (1e3, 1e6, 1e9)]
+    r1, c1, c2 = gm.filter_from_impedance(*z)
+    assert r1 == pytest.approx(30e3, rel=1e-3)
+    assert c1 == pytest.approx(20e-12, rel=1e-3)
+    assert c2 == pytest.approx(1.5e-12, rel=1e-3)
+    with pytest.raises(gm.ModelError):
+        gm.filter_from_impedance(z[0], z[1], -z[2])
+    with pytest.raises(gm.ModelError):
+        gm.filter_from_impedance(z[0] * 2, z[1], z[2])
+
+
+def test_endpoint_dtc_interpolates_and_never_extrapolates():
+    settings = [(0, 0), (128, 0), (255, 0), (0, 1), (255, 1)]
+    measured = [1e-9, 2e-9, 1e-9, 3e-9, 1e-9, 4e-9, 1e-9, 1.5e-9, 1e-9, np.nan]
+    d = gm.endpoint_dtc(settings, measured)
+    assert d(127, 64, 0) == pytest.approx(2.5e-9)
+    assert d(0, 64, 0) == pytest.approx(1e-9)
+    assert d(127, 0, 1) == pytest.approx(1.5e-9)
+    assert d(127, 200, 1) is None          # its upper end had no edge
+    assert d(10, 0, 2) is None
+    with pytest.raises(gm.ModelError):
+        gm.endpoint_dtc(settings, measured[:-1])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_amplitude_for_scale_known_answer(order):
+    points = [(0.4, 2.72e-9), (0.6, 2.72e-9 * 0.4 / 0.6)][::order]
+    amp = an.amplitude_for_scale(*points[0], *points[1], 1.661e-9)
+    assert amp == pytest.approx(0.4 * 2.72 / 1.661, rel=1e-9)
+    with pytest.raises(gm.ModelError):
+        an.amplitude_for_scale(0.4, 2e-9, 0.4, 2e-9, 1e-9)
+
+
+def test_walk_bands_brackets_the_channels():
+    # bands 13% apart, band 0 fastest; mid-range frequency of band b: 1300 / 1.13^b MHz
+    table = {b: linear_band(1300e6 / 1.13 ** b, 250e6 / 1.13 ** b) for b in range(16)}
+    asked = []
+
+    def measure(band):
+        asked.append(band)
+        return table[band]
+    curves = an.walk_bands(measure, 3, 600e6, 1000e6)
+    mids = {b: c[1][1] for b, c in curves.items()}
+    assert sorted(asked) == sorted(set(asked))
+    assert max(mids.values()) >= 1000e6 and min(mids.values()) <= 600e6
+    assert sorted(curves) == list(range(min(curves), max(curves) + 1))
+    # one band more on either side would be wasted runs
+    assert sorted(curves) == [2, 3, 4, 5, 6, 7]
+    scan = an.bw_pm_scan(gm.Plant(bands=curves), an.channels())
+    assert len(scan["rows"]) == 41
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bandwidth_scan_takes_the_extremes_over_channels(order):
+    p = gm.Plant(bands={0: linear_band(990e6), 1: linear_band(700e6, 150e6)})
+    singles = [an.bw_pm_scan(p, [f]) for f in (700e6, 990e6)]
+    scan = an.bw_pm_scan(p, [700e6, 990e6][::order])
+    lows = [s["bw_min"] for s in singles]
+    highs = [s["bw_max"] for s in singles]
+    margins = [s["pm_min"] for s in singles]
+    assert min(lows) < max(lows) and min(highs) < max(highs) and min(margins) < max(margins)
+    assert scan["bw_min"] == min(lows)
+    assert scan["bw_max"] == max(highs)
+    assert scan["pm_min"] == min(margins)
+
+
+def test_band_choice_is_nearest_mid_range_where_bands_overlap():
+    p = gm.Plant(bands={b: linear_band(f, 400e6) for b, f in ((0, 990e6), (1, 880e6),
+                                                              (2, 780e6))})
+    assert an.band_for(p, 900e6)[0] == 1
+    assert an.band_for(p, 960e6)[0] == 0
+    assert an.band_for(p, 800e6)[0] == 2
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_spur_scan_reports_the_worst_channel(order):
+    ideal = gm.ideal_dtc(trimmed())
+
+    def with_inl(code, trim, rng):
+        return ideal(code, trim, rng) + 10e-12 * math.cos(2 * math.pi * (127 - code) / 128)
+    p = plant(dtc_delay=with_inl)
+    scan = an.spur_scan(p, [19.04, 19.3][::order], lambda n: (trim_for(n), 0),
+                        settle=512, record=1024)
+    values = [row["dbc"] for row in scan["rows"]]
+    assert max(values) - min(values) > 3
+    assert scan["spur_dbc"] == max(values)
+    assert scan["worst"]["n"] == 19.04
+
+
+def test_lms_converges_with_the_offset_near_the_ofs_range_end():
+    # 120 ps of pump offset: the lock-point loop walks ofs to about -60 of -64
+    n = 19.3
+    p = plant(pump_offset_s=120e-12)
+    out = an.calibrate(p, n, trim_for(n) - 10, 0, 64 * 100, ofs0=0)
+    assert out["ofs"] == pytest.approx(-60, abs=2)
+    scale = trimmed()(out["trim"], 0)
+    assert abs(scale / (127 / 128 / (n * F_REF)) - 1) <= 0.01
+
+
+def test_spur_record_starts_once_the_trim_has_parked():
+    n = 19.3
+    out = an.calibrate(plant(), n, trim_for(n) - 20, 0, 0, record=1024, settle_max=64 * 60)
+    assert out["record_from"] >= 17 * 64 and out["record_from"] % 64 == 0
+    assert out["phase"].size == 1024
+    during = out["trims"][out["record_from"] // 64:]
+    assert max(during) - min(during) <= 2 and abs(out["trim"] - trim_for(n)) <= 2
+    assert not an.parked([10, 11, 12, 13, 14, 15, 16, 17])
+    assert an.parked([12, 13, 14, 15, 14, 13, 12, 13]) and not an.parked([12, 13, 12])
