@@ -6,7 +6,7 @@
 
 Every parameter of the Plant comes from short transistor runs at this corner,
 through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
-- filter: one .ac run of ge_lpf gives R1, C1 and C2;
+- filter: one .ac run of ge_lpf gives R1, C1 and C2 (ge.lpf_char);
 - ring: three-point tuning curves (0.45, 0.85, 1.25 V) of the bands that the
   channels 600 to 1000 MHz choose, walked out from a middle band;
 - DTC at 0.4 V: full scale at five trims of range 0, a code sweep in
@@ -31,12 +31,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path = [p for p in sys.path if Path(p or ".").resolve() != Path(__file__).resolve().parent]
 sys.path.insert(0, str(ROOT))
 
-from ge import dtc_char, spice, vco_char  # noqa: E402
+from ge import dtc_char, lpf_char, spice, vco_char  # noqa: E402
 from ge.measure import MeasureError  # noqa: E402
 from ge.spice import Corner, SimError  # noqa: E402
 from model import analysis  # noqa: E402
-from model.ge_model import (ModelError, Plant, endpoint_dtc, filter_from_impedance,  # noqa: E402
-                            measured_dtc)
+from model.ge_model import ModelError, Plant, endpoint_dtc, measured_dtc  # noqa: E402
 
 F_REF = 50e6
 AMPLITUDE = 0.4                    # the specification's nominal peak
@@ -70,28 +69,6 @@ def rescap(corner):
     if not res or not cap or res.group(1) not in RES_SPREAD or cap.group(1) not in CAP_SPREAD:
         raise SimError(f"no res/cap corner found in {corner.header}")
     return res.group(1), cap.group(1)
-
-
-def filter_values(corner):
-    """R1, C1, C2 of ge_lpf at this corner from its impedance at 1 kHz, 1 MHz and 1 GHz."""
-    lines = ["* ge_lpf driven by a 1 A AC current into vctrl",
-             "Iac 0 vctrl DC 0 AC 1",
-             "XLPF vctrl 0 ge_lpf",
-             "Rdc vctrl 0 1e12",
-             ".control"]
-    for tag, freq in (("k", 1e3), ("m", 1e6), ("g", 1e9)):
-        lines += [f"ac lin 1 {freq:g} {freq:g}",
-                  f"let zr{tag} = real(v(vctrl))",
-                  f"let zi{tag} = imag(v(vctrl))",
-                  f"print zr{tag} zi{tag}"]
-    lines.append(".endc")
-    values = spice.run(spice.deck("ge_lpf impedance", corner, "\n".join(lines)),
-                       corner.folder / "lpf", "lpf")
-    try:
-        z = {t: complex(values[f"zr{t}"], values[f"zi{t}"]) for t in "kmg"}
-    except KeyError as exc:
-        raise SimError(f"filter run printed no {exc}") from exc
-    return filter_from_impedance(z["k"], z["m"], z["g"])
 
 
 # ----------------------------------------------------------------------------
@@ -204,7 +181,8 @@ def main():
     start = time.time()
     corner = Corner()
     res, cap = rescap(corner)
-    r1, c1, c2 = filter_values(corner)
+    values = lpf_char.filter_values(corner)
+    r1, c1, c2 = values["r1"], values["c1"], values["c2"]
     log(f"{corner.name}: R1 {r1 / 1e3:.2f} kOhm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.3f} pF "
         f"(res {res}, cap {cap})")
     seen = {}

@@ -532,24 +532,6 @@ def endpoint_dtc(settings, measured):
 # ----------------------------------------------------------------------------
 # filter from its impedance
 # ----------------------------------------------------------------------------
-def filter_from_impedance(z_low, z_mid, z_high, f_low=1e3, f_mid=1e6, f_high=1e9):
-    """R1, C1, C2 from the impedance at vctrl at three frequencies.
-
-    f_low lies far below the zero (Z = 1 / (j w C_tot)), f_high far above the
-    pole (Z = 1 / (j w C2)); at f_mid the admittance less j w C2 is the series
-    R1 + 1 / (j w C1). C1 + C2 must agree with C_tot within 3%.
-    """
-    ctot = -1 / (2 * math.pi * f_low * complex(z_low).imag)
-    c2 = -1 / (2 * math.pi * f_high * complex(z_high).imag)
-    w = 2 * math.pi * f_mid
-    series = 1 / (1 / complex(z_mid) - 1j * w * c2)
-    r1, c1 = series.real, -1 / (w * series.imag)
-    if not (r1 > 0 and c1 > 0 and c2 > 0 and abs((c1 + c2) / ctot - 1) < 0.03):
-        raise ModelError(f"filter fit does not hold: R1 {r1:.4g}, C1 {c1:.4g}, C2 {c2:.4g}, "
-                         f"C1 + C2 {c1 + c2:.4g} against {ctot:.4g}")
-    return r1, c1, c2
-
-
 # ----------------------------------------------------------------------------
 # loop gain, bandwidth, phase margin
 # ----------------------------------------------------------------------------
@@ -648,16 +630,3 @@ def frequency_step(plant, band, icp, n_start, n_final, cycles_before, cycles_aft
     a = np.array(rows)
     return dict(t=a[:, 0], vctrl_avg=a[:, 1], vctrl=a[:, 2], f_out=a[:, 3], error_s=a[:, 4],
                 sign=a[:, 5].astype(int))
-
-
-def model_error_pct(v_tran, v_model, excursion_v):
-    """100 x RMS(v_tran - v_model) / |excursion_v|, cycle by cycle over the step."""
-    a = np.asarray(v_tran, dtype=float)
-    b = np.asarray(v_model, dtype=float)
-    if a.ndim != 1 or a.shape != b.shape or a.size == 0:
-        raise ModelError("need two equal-length sequences, one value a reference cycle")
-    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b)) and math.isfinite(excursion_v)):
-        raise ModelError("nan or inf in the sequences or the excursion")
-    if excursion_v == 0:
-        raise ModelError("the step has no vctrl excursion")
-    return float(100 * np.sqrt(np.mean((a - b) ** 2)) / abs(excursion_v))

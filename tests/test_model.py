@@ -262,16 +262,3 @@ def test_time_domain_loop_follows_the_sampled_gain(f_mod):
     assert abs(got) == pytest.approx(abs(want), rel=0.01)
     assert np.angle(got) == pytest.approx(np.angle(want), abs=0.02)
 
-
-def test_model_error_pct_known_answers():
-    v = np.linspace(0.80, 0.85, 100)
-    assert gm.model_error_pct(v, v + 0.005, 0.05) == pytest.approx(10.0)
-    assert gm.model_error_pct(v, v - 0.005, -0.05) == pytest.approx(10.0)
-    with pytest.raises(gm.ModelError):
-        gm.model_error_pct(v, v[:-1], 0.05)
-    with pytest.raises(gm.ModelError):
-        gm.model_error_pct(v, v, 0.0)
-    bad = v.copy()
-    bad[3] = np.nan
-    with pytest.raises(gm.ModelError):
-        gm.model_error_pct(bad, v, 0.05)

@@ -138,19 +138,6 @@ def test_bandwidth_scan_fails_where_no_band_reaches():
 
 
 # ---------------------------------------------------------------- plant fitting
-def test_filter_fit_recovers_the_components():
-    p = gm.Plant(bands={}, r1=30e3, c1=20e-12, c2=1.5e-12)
-    z = [complex(gm.filter_impedance(p, 2j * math.pi * f)) for f in (1e3, 1e6, 1e9)]
-    r1, c1, c2 = gm.filter_from_impedance(*z)
-    assert r1 == pytest.approx(30e3, rel=1e-3)
-    assert c1 == pytest.approx(20e-12, rel=1e-3)
-    assert c2 == pytest.approx(1.5e-12, rel=1e-3)
-    with pytest.raises(gm.ModelError):
-        gm.filter_from_impedance(z[0], z[1], -z[2])
-    with pytest.raises(gm.ModelError):
-        gm.filter_from_impedance(z[0] * 2, z[1], z[2])
-
-
 def test_endpoint_dtc_interpolates_and_never_extrapolates():
     settings = [(0, 0), (128, 0), (255, 0), (0, 1), (255, 1)]
     measured = [1e-9, 2e-9, 1e-9, 3e-9, 1e-9, 4e-9, 1e-9, 1.5e-9, 1e-9, np.nan]
