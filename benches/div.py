@@ -186,12 +186,13 @@ def schedule(start, period, words, contract):
 
 
 def counted_edges(clk, div):
-    """div edges from the first clock edge on: a power-up edge before any clock
-    edge (0.72 ns at fs_hot) ends no count."""
+    """div edges inside the clock record: a power-up edge before any clock edge
+    (0.72 ns at fs_hot) ends no count, and an edge after the record's last
+    clock edge ends a count that the record may not hold."""
     clk, div = np.asarray(clk, dtype=float), np.asarray(div, dtype=float)
     if clk.size == 0:
         raise MeasureError("no clock edge")
-    return div[div >= clk[0]]
+    return div[(div >= clk[0]) & (div <= clk[-1])]
 
 
 def one_case(base, name, ghz, words, contract):

@@ -56,9 +56,10 @@ def test_schedule_contract_and_mid_cycle():
     assert launches == pytest.approx([4e-9, 12e-9])
 
 
-def test_counted_edges_drop_a_power_up_edge_before_the_clock():
+def test_counted_edges_inside_the_clock_record():
     clk = [0.8e-9, 1.8e-9, 2.8e-9]
-    assert list(div.counted_edges(clk, [0.72e-9, 1.9e-9, 2.9e-9])) == [1.9e-9, 2.9e-9]
+    assert list(div.counted_edges(clk, [0.72e-9, 1.9e-9, 2.7e-9])) == [1.9e-9, 2.7e-9]
     assert list(div.counted_edges(clk, [0.9e-9, 1.9e-9])) == [0.9e-9, 1.9e-9]
+    assert list(div.counted_edges(clk, [0.9e-9, 2.9e-9])) == [0.9e-9]
     with pytest.raises(div.MeasureError):
         div.counted_edges([], [0.9e-9])
