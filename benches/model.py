@@ -2,7 +2,7 @@
 # ============================================================================
 # model.py: loop model figures from block runs at one corner
 # ============================================================================
-"""Model bench (figures model.bw_mhz, pm_deg, spur_dbc, cal_fail_flag).
+"""Model bench (figures model.bw_mhz, pm_deg, spur_dbc, cal_fail_flag; jitter_ps at tt).
 
 Every parameter of the Plant comes from short transistor runs at this corner,
 through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
@@ -31,7 +31,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path = [p for p in sys.path if Path(p or ".").resolve() != Path(__file__).resolve().parent]
 sys.path.insert(0, str(ROOT))
 
-from ge import dtc_char, lpf_char, spice, vco_char  # noqa: E402
+from ge import dtc_char, jitter, lpf_char, spice, vco_char  # noqa: E402
 from ge.measure import MeasureError  # noqa: E402
 from ge.spice import Corner, SimError  # noqa: E402
 from model import analysis  # noqa: E402
@@ -220,6 +220,13 @@ def main():
     print(f"pm_deg = {scan['pm_min']:.3f}")
     print(f"spur_dbc = {spurs['spur_dbc']:.3f}")
     print(f"cal_fail_flag = {flag}")
+    # the jitter row is set at 810 MHz, typical: an estimate from the ISF and .noise
+    if corner.name == "tt":
+        noise = jitter.jitter_figures(corner, plot=corner.folder / "phase_noise_tt.png")
+        print(f"jitter_ps = {noise['jitter_ps']:.4f}")
+        for name, value in noise.items():
+            if name != "jitter_ps":
+                log(f"jitter: {name} {value:.4g}")
     log(f"model bench at {corner.name}: {cpu_seconds() / 60:.2f} CPU-minutes, "
         f"{(time.time() - start) / 60:.2f} minutes")
     return 0
@@ -228,6 +235,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SimError, ModelError, MeasureError, dtc_char.DtcError, ValueError, OSError) as exc:
+    except (SimError, ModelError, MeasureError, dtc_char.DtcError, jitter.JitterError,
+            ValueError, OSError) as exc:
         print(f"model: {exc}", file=sys.stderr)
         sys.exit(1)
