@@ -575,3 +575,82 @@ the inverter's duty shift and the average's offset from VDD x duty, which
 set every reading's source and averager preset; decisions come every 6 ns
 (4.8 ns after each sel change); ge_div has 203 devices. 2.7 minutes at
 ss_hot.
+
+## Design failures: the loop over corners, the logic and the model
+
+The figures below are from ngspice runs of the loop bench at tt and ss_hot (schematic) and from the
+runs named in each note.
+
+### Check run: the first edge used the DTC's reset trim
+The check run pulsed the DTC's reset at power-up, so its first reference edge came with code 64,
+trim 128 and range 0, and the second with the locked trim 123 in range 1: the error stepped by about
+160 ps between the first two edges (settling run at tt). Fix: no reset pulse; the DTC's code, trim
+and range latches start from the locked values (benches/loop.py, dtc_start), and the accumulator's
+RTL is preloaded with the state that a locked run has before its first edge (ge.cosim.preload_state,
+a bench parameter of the d_cosim wrapper).
+
+### Check run: vctrl from a three-point tuning curve
+The locked vctrl came from a chord between 0.85 and 1.25 V; on the transistor ring it gave
+993.2 MHz instead of 990 MHz at tt, so the divider gained about 60 ps a cycle and no cycle lagged by
+more than 60 ps (0 of 9 judged lagging). Fix: secant steps on single oscillator runs find the vctrl
+for the channel within 1e-4 (990.014 MHz at 1.0463 V at tt); the points join the tuning curve.
+
+### Check run: lowering vctrl by the PFD start state's charge changed the divider's first counts
+The PFD starts with up set so that the divider's power-up edge clears it; until that edge
+(0.76 ns at tt) the pump raises vctrl by 16 mV (10 mV with the 3-bit pump at 18 uA). Starting the
+run that much lower changed the operating point from which the divider powers up: its cycle after
+the paired edge counted 24 instead of 20 and the check run began 3.8 ns out of step. Fix: the preset
+stays at the locked vctrl and the step is logged; the alignment run and the main run start from the
+same operating point.
+
+### Check run: corrections of the wrong sign where the divider lags
+With the first pump (2.5 uA amplifier tails) the check run at tt and at ss_hot judged 9 cycles
+(5 leading, 4 lagging) and read 2 lagging cycles with a net charge of the wrong sign (-1.7 and
+-0.5 fC at +305 and +202 ps at tt): vdum swings 15 to 38 mV about vctrl from cycle to cycle (ss_hot)
+and each switching of the steering pair shares that charge with vctrl. Fix in progress: the pump
+with a 40 uA follower for vdum (see ge_cp below).
+
+### Settling run: the modulus word read where the model divider has no buffers
+The settling run leaves out the kit buffers that feed only the modelled ring, divider and monitor;
+the lock figures read the modulus word at ge_div's inputs, which no longer existed ("no such vector
+xpll.mod4"). Fix: the word is probed at the logic's outputs in runs whose divider is a model
+(benches/loop.py, mod_word).
+
+### ge_ctrl: locked dropped in tracking at N = 19.8
+In the logic bench's first full run the lock indicator cleared in tracking with frequency lock
+held: the lock point's centring was recomputed from every 64-decision block, and with 3 ps rms of
+sign noise one block crossed its threshold. Fix: centring clears only after two blocks in a row push
+ofs the same way.
+
+### ge_ctrl: the icp rule was most of the logic's area
+Seven parallel 16 x 32-bit products took 7,058 of ge_ctrl's 10,369 generic cells in Yosys. Fix: a
+serial divider of 34 cycles, started when the K_vco count is taken and done inside the 192-cycle
+precharge: 542 cells, 3,857 for ge_ctrl.
+
+### Model: the LMS regressor was zero at r = 1/2
+At a fraction of 1/2 the regressor sign(r - 1/2) had a non-zero mean and fought the lock-point loop
+(found by reading the code). Fix: the regressor is the residue's top bit r[23] in the model; the
+logic's ge_lms still uses sign(r - 1/2) (listed).
+
+### Model bench: the bandwidth scan took 48 s
+Each of 1,107 evaluations summed 801 aliases on a 300-point grid. Fix: 100 aliases (1e-5 of |L|),
+an 80-point grid and secant refinement: 3.4 s.
+
+### Jitter: 42.9 ps at 810 MHz against 15
+An estimate from the ISF and .noise (make phase-noise, tt): 42.7 ps of it comes from ge_vco's
+control path, whose fixed ring current is an unfiltered x64 copy of ge_bias's ib (0.40 nA/rtHz into
+vring at 1 MHz, -77 dBc/Hz free-running, against -102.5 dBc/Hz from the ring's own devices). Fix not
+made yet: an RC-filtered header for the fixed current, a tuning mirror of 4:1 or less and L of 2 um
+or more, for 62 pA/rtHz or less.
+
+### Trim search: the target never bracketed
+The loop's trim search read two trims either side of a coarse estimate at the default tolerance and
+kept the nearest single reading (trim 123 at tt, 2.4% short at 0.3 V). Fix: a coarse pass a range,
+a switch of range where it cannot reach the target, fine passes of five trims at reltol 1e-4 that
+widen until two read trims bracket the target, and interpolation between them (trim 129 at tt,
+between 127 and 131). ge_bias feeds every pass.
+
+### osc at ff_cold ran most fast bands twice
+The fixed first step (14 ps for bands 0 to 3, 20 ps for the rest) was too coarse above 1.43 GHz, and
+each such band was run again at a finer step. Fix: each band takes its step from the faster band
+measured before it.
