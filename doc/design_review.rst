@@ -254,7 +254,7 @@ that can't fail, can't pass or costs too much time; low, documentation.
      - medium
      - one run a case: the control script launches the words from the run's own last settling edge
      - div bench at five corners (doc/runs.md, section 5)
-     - shown to 1 GHz at tt, ss_hot, ff_cold, sf_cold; at sf_cold ge_div counts 8 whatever its word at 1.39 and 1.67 GHz
+     - shown at five corners to 1 GHz (0 miscounts); at sf_cold ge_div counts 8 whatever its word at 1.39 and 1.67 GHz (open)
    * - L17
      - CI takes 77 to 88 of its 120 minutes before more corners, model and logic
      - medium

@@ -83,12 +83,16 @@ TOP_GHZ for the corner (1.2 times the ring's highest frequency, 2.0 GHz at tt an
 | ss_hot | 0 of 12 | 0 of 14 | 0 of 21 | 0 of 14 | 0 of 6 | 0 of 4 | 0 of 16 | 0 of 6 | 1.310 | 0 of 93 | 0.155 | 12.3 min |
 | ff_cold | 0 of 12 | 0 of 14 | 0 of 21 | 0 of 14 | 0 of 6 | 0 of 4 | 0 of 16 | 0 of 6 | 2.000 | 0 of 93 | 0.177 | 14.4 min |
 | sf_cold | 0 of 12 | 0 of 14 | 0 of 21 | 0 of 14 | 0 of 6 | 0 of 4 | 15 of 16 | 0 of 6 | 1.670 | 15 of 93 | 0.137 | 12.9 min |
+| fs_hot | 0 of 12 | 0 of 14 | 0 of 21 | 0 of 14 | 0 of 6 | 0 of 4 | 0 of 16 | 0 of 6 | 1.360 | 0 of 93 | 0.161 | 14.7 min |
 
 tt, ss_hot, ff_cold and sf_cold ran on the bench of commit aa57acb. At fs_hot that bench stopped
 at constant_8 ("2 div edges while settling"): the divider's power-up edge came at 0.72 ns and
 its next edge 28 periods later, then every 8 periods, so the settling window of four 8-period
 cycles held two edges. The settling window now holds one longest count more (32 periods,
-benches/div.py, POWER_UP_PERIODS); fs_hot has not been rerun with it yet.
+benches/div.py, POWER_UP_PERIODS). With it the same case stopped again ("div edges outside
+the input clock record"): its last div edge came after the run's last clock edge; the counts now use the div edges inside the clock record
+(counted_edges), which leaves the other corners' edges as they were (their runs met no such
+edge). The fs_hot row comes from the bench with both changes (commit a36b15b).
 
 At sf_cold ge_div ignores its word at the top speeds: in top_random it counts 8 in every cycle,
 from its power-up on, whatever the word (8 to 31), at 1.67 GHz and again at 1.392 GHz, the
