@@ -654,3 +654,16 @@ between 127 and 131). ge_bias feeds every pass.
 The fixed first step (14 ps for bands 0 to 3, 20 ps for the rest) was too coarse above 1.43 GHz, and
 each such band was run again at a finer step. Fix: each band takes its step from the faster band
 measured before it.
+
+### div bench: words timed from a separate phase run
+The phase run and the main run powered up in different states, so words launched from the phase
+run's edges missed the main run's edges (14 of 14 miscounts at ss_hot, 990 MHz). Fix: one run a
+case, whose words are launched from that run's own last settling edge: 0 of 14 at ss_hot.
+
+### div bench at fs_hot: settling window too short
+A power-up edge at 0.72 ns and a 28-period count before the run of 8s left two edges in a 33 ns
+window. Fix: the window holds one more longest count (32 periods).
+
+### ge_div at sf_cold above 1 GHz (open)
+The divider counts 8 whatever its word at 1.392 and 1.67 GHz at sf_cold (right at 1.0 GHz); the
+cause is not analysed yet (signoff/pending, div_top_speed).
