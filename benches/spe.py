@@ -3,15 +3,25 @@
 # ============================================================================
 """Static phase error bench (figure spe.static_phase_error_ps).
 
-ge_bias feeds four copies of ge_pfd + ge_cp + ge_lpf, one for each icp code
-(ib_cp feeds the first; the three others take ib_dtc, ib_vco and ib_buf,
-identical 10 uA outputs, so that one bias serves the deck).
-vctrl is held by a source through 100 Ohm; ref and div come from PWL sources
-through kit inverters, with div - ref offsets that change from cycle to cycle.
-The net charge into vctrl over each 20 ns cycle, against the offset, gives
-the zero-charge offset (the static phase error) at 0.45, 0.85 and 1.25 V and
-every icp. A sweep of offsets on one copy gives the sign latch's threshold;
-a run with ofs = +32 gives the ofs step and the code that centres sign.
+Each copy is ge_pfd + ge_cp + ge_lpf with ge_vco's input branch on vctrl, as
+in the loop; one ge_bias feeds five copies (its five 10 uA outputs). vctrl
+and the filter's inner node are preset (.ic) and move a few mV in the run.
+ref and div come from PWL sources through kit inverters: a warm-up cycle,
+then div - ref offsets of -40 and +40 ps. The charge of each 20 ns cycle is
+read from the filter's nodes ((C2 + C_load) dv(vctrl) + C1 dv(x): C1 and C2
+from a small-signal run of ge_lpf at the corner, C_load the capacitance that
+the pump and ge_vco's input add on vctrl at the point); the line of charge against
+offset gives the zero-charge offset (the static phase error), and its slope
+must be the pump's current (the icp table scaled by the measured ib) within
+25%, else the run fails.
+
+Points: every icp code at vctrl 0.85 V; codes 0 and 7 (10 and 40 uA) at
+0.45 to 1.25 V in 50 mV steps at sf_cold and ss_hot (where the amplifiers'
+input pairs run shortest of headroom), at 0.45 and 1.25 V elsewhere.
+One copy at 40 uA gets one-sided pulses of +7 and -7 ns: vdum must follow
+vctrl (figure vdum_error_mv). On the first sample (or without samples) the
+bench also runs ofs = +32 at every code and a sweep for the sign latch, and
+prints the sign threshold against each zero and the centring ofs codes.
 """
 import sys
 import time
@@ -23,37 +33,62 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ge import spice  # noqa: E402
 from ge.measure import MeasureError  # noqa: E402
-from ge.spe_measure import (centre_code, cycle_charges, sign_threshold,  # noqa: E402
-                            worst_abs, zero_charge_offset)
+from ge.spe_measure import (ICP_UA, centre_code, filter_charges, icp_current,  # noqa: E402
+                            sign_threshold, worst_abs, worst_follow_error,
+                            zero_charge_offset)
 
 T_REF = 20e-9
-T0 = 5e-9            # first ref edge
+T0 = 2e-9            # warm-up edge
+T_WARM = 10e-9       # warm-up cycle (clears the flops' power-up state)
 EDGE = 60e-12        # PWL edge into the driving inverters
-VCTRL = (0.45, 0.85, 1.25)
-CODES = (0, 1, 2, 3)                 # icp code: (code + 1) x 10 uA
-WARM = [0.0]                         # a cycle that clears the flops
+SAMPLE = 3e-9        # charges are read this long before each ref edge
+VC_MID = 0.85
+CODES = tuple(range(8))
+EXTREMES = (0, 7)
+SWEPT = ("sf_cold", "ss_hot")        # vctrl in 50 mV steps at these corners
 CHARGE_OFFSETS = [-40e-12, 40e-12]
+ONE_SIDED = [7e-9, -7e-9]            # up only, then dn only, at 40 uA
 SIGN_OFFSETS = list(np.arange(-24e-12, 24.1e-12, 4e-12))
-# trtol = 1 with 100 ps steps: charges within 0.05 fC of a 10 ps-step run
-TRAN = ".tran 2p {tstop:.4e} 0 100p"
-OPTIONS = ".option method=trap rshunt=1e12 trtol=1"
-WORKERS = 2                          # ngspice runs at once
 OFS_CODE = 32
+# charges from node voltages: the step only needs to hold the pulses' shape;
+# trtol 1 and 0.5 ns steps: zeros within 2 ps of a run at 20 ps steps and
+# reltol 1e-4 (tt, four points), small against the 60 ps limit
+TRAN = ".tran 5p {tstop:.4e} 0 0.5n"
+OPTIONS = ".option method=trap rshunt=1e12 trtol=1 vntol=1e-7 abstol=1e-13"
+WORKERS = 2                          # ngspice runs at once
+PER_BIAS = 5                         # copies a ge_bias feeds
 BIAS_OUTS = ("ib_dtc", "ib_cp", "ib_vco", "ib_buf", "ib_dcm")
-NODESET = (".nodeset v(xb.vpa)=1.05 v(xb.na)=0.7 v(xb.nb)=1.2 v(xb.gb)=0.7 v(xb.cb)=0.5")
 
 
 def log(*args):
     print(*args, file=sys.stderr, flush=True)
 
 
+def vctrl_points(corner):
+    """(code, vctrl) points of the zero-charge figure at a corner."""
+    if corner in SWEPT:
+        levels = [round(0.45 + 0.05 * k, 2) for k in range(17)]
+    else:
+        levels = [0.45, VC_MID, 1.25]
+    pts = [(c, VC_MID) for c in CODES]
+    pts += [(c, v) for c in EXTREMES for v in levels if v != VC_MID]
+    return pts
+
+
+def edge_times(n):
+    """Ref edge times: the warm-up edge, then n cycles of T_REF."""
+    return [T0] + [T0 + T_WARM + k * T_REF for k in range(n)]
+
+
 def pwl_edges(name, node, delays, vdd):
     """PWL source that falls at each edge (the kit inverter turns it into a rise)."""
+    times = edge_times(len(delays) - 1)
     pts = [(0.0, vdd)]
-    for k, d in enumerate(delays):
-        t = T0 + k * T_REF + d
+    for k, (e, d) in enumerate(zip(times, delays)):
+        half = (T_WARM if k == 0 else T_REF) / 2
+        t = e + d
         pts += [(t - EDGE / 2, vdd), (t + EDGE / 2, 0.0),
-                (t + T_REF / 2 - EDGE / 2, 0.0), (t + T_REF / 2 + EDGE / 2, vdd)]
+                (t + half - EDGE / 2, 0.0), (t + half + EDGE / 2, vdd)]
     text = " ".join(f"{t:.6e} {v:.4g}" for t, v in pts)
     return f"V{name} {node} 0 PWL({text})"
 
@@ -67,24 +102,34 @@ Xbhi hi_in 0 0 vdd vdd hi sky130_fd_sc_hd__buf_2
 """
 
 
-def bias_block(vdd):
-    """ge_bias with psel = 01 (0.85 V); its five outputs feed pumps or diode loads."""
-    return f"""Xb vdd 0 lo lo hi {' '.join('n_' + o for o in BIAS_OUTS)} vpre ge_bias
-""" + "\n".join(f"V{o} n_{o} i_{o} 0" for o in BIAS_OUTS) + "\n"
+def bias_block(g):
+    """ge_bias g with psel = 01 (0.85 V); its outputs ib{g}_0..4 feed five copies."""
+    outs = " ".join(f"ib{g}_{k}" for k in range(len(BIAS_OUTS)))
+    return (f"Xb{g} vdd 0 lo lo hi {outs} vpre{g} ge_bias\n"
+            f".nodeset v(xb{g}.vpa)=1.05 v(xb{g}.na)=0.7 v(xb{g}.nb)=1.2 "
+            f"v(xb{g}.gb)=0.7 v(xb{g}.cb)=0.5\n")
 
 
-def diode_load(o):
-    return (f"XL{o} i_{o} i_{o} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 "
+def diode_load(node):
+    return (f"XL{node} {node} {node} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 "
             "as=1.16 ad=1.16 ps=8.58 pd=8.58\n")
 
 
-def copy(j, code, ofs, vctrl, ib):
-    """PFD + pump + filter copy j at icp code, ofs and held vctrl."""
-    icp1, icp0 = ("hi" if code & 2 else "lo"), ("hi" if code & 1 else "lo")
-    bits = [("hi" if (ofs >> b) & 1 else "lo") for b in range(6, -1, -1)]
-    return f"""* copy {j}: icp code {code}, ofs {ofs}
+def vco_input(j):
+    """ge_vco's vctrl input branch (its devices MV1, RV and MP0, as in ge_vco.spice)."""
+    return f"""XMV{j} pg{j} vc{j} sv{j} 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
+XRV{j} sv{j} 0 0 sky130_fd_pr__res_high_po_0p35 l=15
+XMP{j} pg{j} pg{j} vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 as=5.22 ad=3.48 ps=37.74 pd=25.16
+"""
+
+
+def copy(j, code, ofs, vctrl, ib, div):
+    """PFD + pump + filter copy j at icp code, ofs and preset vctrl."""
+    bits = [("hi" if (code >> b) & 1 else "lo") for b in (2, 1, 0)]
+    obits = [("hi" if (ofs >> b) & 1 else "lo") for b in range(6, -1, -1)]
+    return f"""* copy {j}: icp code {code}, ofs {ofs}, vctrl {vctrl}
 Xrd{j} rsrc 0 0 vdd vdd ref{j} sky130_fd_sc_hd__inv_2
-Xdd{j} dsrc 0 0 vdd vdd div{j} sky130_fd_sc_hd__inv_2
+Xdd{j} {div} 0 0 vdd vdd div{j} sky130_fd_sc_hd__inv_2
 Cwr{j} ref{j} 0 5f $ wire estimate, 50 um
 Cwd{j} div{j} 0 5f $ wire estimate, 50 um
 Xp{j} vdd 0 ref{j} div{j} up{j} upb{j} dn{j} dnb{j} sign{j} ge_pfd
@@ -93,23 +138,17 @@ Cwu{j} up{j} 0 5f $ wire estimate, 40 um
 Cwub{j} upb{j} 0 5f $ wire estimate, 40 um
 Cwn{j} dn{j} 0 5f $ wire estimate, 40 um
 Cwnb{j} dnb{j} 0 5f $ wire estimate, 40 um
-Xc{j} vdd 0 up{j} upb{j} dn{j} dnb{j} {ib} {icp1} {icp0} {' '.join(bits)} lo vpre vc{j} ge_cp
-Cwv{j} vc{j} 0 10f $ wire estimate, 100 um
+Xc{j} vdd 0 up{j} upb{j} dn{j} dnb{j} {ib} {' '.join(bits)} {' '.join(obits)} lo vpre0 vc{j} ge_cp
+Cwv{j} vc{j} 0 15f $ wire estimate, 150 um (as in ge_pll)
 Xf{j} vc{j} 0 ge_lpf
-Rh{j} vc{j} vh{j} 100
-Vh{j} vh{j} 0 {vctrl}
+{vco_input(j)}.ic v(vc{j})={vctrl} v(xf{j}.x)={vctrl}
 """
-
-
-def two_s(ofs):
-    return ofs & 0x7F
 
 
 def make_deck(corner, name, body, tstop, probes):
     """The deck text of one transient run (written before any run starts)."""
     text = f"""{body}
 {OPTIONS}
-{NODESET}
 {TRAN.format(tstop=tstop)}
 .control
 run
@@ -128,59 +167,68 @@ def run_deck(corner, name, deck):
     return spice.read_wrdata(Path(corner.folder) / f"{name}.txt")
 
 
-def charge_deck(corner, vctrl, ofs):
-    """Deck of the four copies at one vctrl and ofs."""
+def charge_decks(corner, jobs):
+    """Decks of the copies in jobs [(code, ofs, vctrl, kind)], five to a ge_bias.
+
+    kind is "charge" (offsets -40, +40 ps) or "one_sided" (+7, -7 ns).
+    """
     vdd = corner.vdd
-    delays = WARM + CHARGE_OFFSETS
-    body = [f"VDD vdd 0 {vdd}", statics(vdd), bias_block(vdd),
-            pwl_edges("r", "rsrc", [0.0] * len(delays), vdd),
-            pwl_edges("d", "dsrc", delays, vdd)]
-    ibs = ["i_ib_cp", "i_ib_dtc", "i_ib_vco", "i_ib_buf"]
-    for j, code in enumerate(CODES):
-        body.append(copy(j, code, two_s(ofs), vctrl, ibs[j]))
-    body.append(diode_load("ib_dcm"))
-    tstop = T0 + len(delays) * T_REF
-    name = f"charge_{int(round(vctrl * 100)):03d}_ofs{ofs}"
-    return make_deck(corner, name, "\n".join(body), tstop, [f"i(vh{j})" for j in range(len(CODES))])
+    decks = []
+    for d, first in enumerate(range(0, len(jobs), PER_BIAS)):
+        group = jobs[first:first + PER_BIAS]
+        body = [f"VDD vdd 0 {vdd}", statics(vdd), bias_block(0),
+                pwl_edges("r", "rsrc", [0.0] * 3, vdd),
+                pwl_edges("d", "dsrc", [0.0] + CHARGE_OFFSETS, vdd)]
+        if any(kind == "one_sided" for *_, kind in group):
+            body.append(pwl_edges("d1", "dsrc1", [0.0] + ONE_SIDED, vdd))
+        probes = []
+        for j, (code, ofs, vctrl, kind) in enumerate(group):
+            div = "dsrc1" if kind == "one_sided" else "dsrc"
+            body.append(copy(j, code, ofs & 0x7F, vctrl, f"ib0_{j}", div))
+            probes += [f"v(vc{j})", f"v(xf{j}.x)"]
+            if kind == "one_sided":
+                probes.append(f"v(xc{j}.vdum)")
+        for k in range(len(group), PER_BIAS):
+            body.append(diode_load(f"ib0_{k}"))
+        tstop = edge_times(2)[-1] + T_REF
+        decks.append(make_deck(corner, f"charge{d}", "\n".join(body), tstop, probes))
+    return decks
 
 
-def charge_zeros(name, w, vctrl, ofs):
-    """Zero-charge offsets (s) of the four copies from their held-node currents."""
-    delays = WARM + CHARGE_OFFSETS
-    starts = T0 - 3e-9 + T_REF * np.arange(len(WARM), len(delays))
-    zeros = []
-    for j, code in enumerate(CODES):
-        key = f"i(vh{j})"
+def sample_times():
+    """Times that bound the two measured cycles (SAMPLE before each ref edge)."""
+    e = edge_times(2)
+    return [e[1] - SAMPLE, e[2] - SAMPLE, e[2] + T_REF - SAMPLE]
+
+
+def read_charges(name, w, j, caps, load):
+    """Charges (C) of the two measured cycles of copy j (load: its vctrl's own capacitance)."""
+    for key in (f"v(vc{j})", f"v(xf{j}.x)"):
         if key not in w:
             raise spice.SimError(f"{name}: no {key} in the waveform file")
-        # i(vh) flows from vc into the source: the charge into the held node
-        q = cycle_charges(w["time"], w[key], starts, T_REF)
-        z, slope = zero_charge_offset(CHARGE_OFFSETS, q, current=(code + 1) * 10e-6)
-        log(f"  vctrl {vctrl} icp {(code + 1) * 10} uA ofs {ofs}: zero {z * 1e12:+.2f} ps, "
-            f"slope {slope * 1e6:.2f} uA, charges {np.round(q * 1e15, 2)} fC")
-        zeros.append(z)
-    return zeros
+    c1, c2 = caps
+    return filter_charges(w["time"], w[f"v(vc{j})"], w[f"v(xf{j}.x)"], sample_times(),
+                          c2 + load, c1)
 
 
 def sign_deck(corner):
     """Deck of one copy with a sweep of offsets for the sign latch."""
     vdd = corner.vdd
-    delays = WARM + SIGN_OFFSETS
-    body = [f"VDD vdd 0 {vdd}", statics(vdd), bias_block(vdd),
+    delays = [0.0] + SIGN_OFFSETS
+    body = [f"VDD vdd 0 {vdd}", statics(vdd), bias_block(0),
             pwl_edges("r", "rsrc", [0.0] * len(delays), vdd),
             pwl_edges("d", "dsrc", delays, vdd),
-            copy(0, 1, 0, 0.85, "i_ib_cp")]
-    body += [diode_load(o) for o in BIAS_OUTS if o != "ib_cp"]
-    tstop = T0 + len(delays) * T_REF
+            copy(0, 3, 0, VC_MID, "ib0_0", "dsrc")]
+    body += [diode_load(f"ib0_{k}") for k in range(1, PER_BIAS)]
+    tstop = edge_times(len(SIGN_OFFSETS))[-1] + T_REF
     return make_deck(corner, "sign", "\n".join(body), tstop, ["v(sign0)"])
 
 
 def sign_result(w, vdd):
     """The sign latch's threshold (s) from its decisions over the sweep."""
-    delays = WARM + SIGN_OFFSETS
     t, v = w["time"], w["v(sign0)"]
-    # the decision of cycle k is retimed at ref's fall (k T + 10 ns); read it at +18 ns
-    reads = T0 + T_REF * np.arange(len(WARM), len(delays)) + 18e-9
+    # the decision of cycle k is retimed at ref's fall (edge + 10 ns); read it at +18 ns
+    reads = np.array(edge_times(len(SIGN_OFFSETS))[1:]) + 18e-9
     if reads[-1] > t[-1]:
         raise MeasureError("sign run too short")
     decisions = (np.interp(reads, t, v) > vdd / 2).astype(int)
@@ -189,54 +237,129 @@ def sign_result(w, vdd):
 
 
 def bias_run(corner):
-    """Output currents and vpre of ge_bias at psel = 01, diode-loaded."""
+    """ge_bias's outputs (diode-loaded) and vpre; C1 and C2 of ge_lpf at the corner.
+
+    C1 + C2 from the filter's admittance at 1 kHz (R1 C1 omega 4e-3), C2 from
+    it at 1 GHz (C1's branch is then R1 alone, a real admittance).
+    """
     vdd = corner.vdd
-    body = (f"VDD vdd 0 {vdd}\n" + statics(vdd) + bias_block(vdd)
-            + "".join(diode_load(o) for o in BIAS_OUTS)
-            + f".option rshunt=1e12\n{NODESET}\n.control\nop\n"
-            + "".join(f"let {o} = i(v{o})\nprint {o}\n" for o in BIAS_OUTS)
-            + "let vpre = v(vpre)\nprint vpre\n.endc\n")
+    body = (f"VDD vdd 0 {vdd}\n" + statics(vdd) + bias_block(0)
+            + "".join(f"Vm{k} ib0_{k} m{k} 0\n" + diode_load(f"m{k}") for k in range(len(BIAS_OUTS)))
+            + "Vcal cal 0 dc 0.85 ac 1\nXfcal cal 0 ge_lpf\n"
+            + ".option rshunt=1e12\n.control\nop\n"
+            + "".join(f"let ib_{k} = i(vm{k})\nprint ib_{k}\n"
+                      for k in range(len(BIAS_OUTS)))
+            + "let vpre = v(vpre0)\nprint vpre\n"
+            + "ac lin 1 1e3 1e3\nlet c_tot = -imag(i(vcal))/(2*pi*1e3)\nprint c_tot\n"
+            + "ac lin 1 1e9 1e9\nlet c_top = -imag(i(vcal))/(2*pi*1e9)\nprint c_top\n"
+            + ".endc\n")
     deck = spice.deck("spe bias", corner, body)
     vals = spice.run(deck, corner.folder, "bias")
-    currents = []
-    for o in BIAS_OUTS:
-        if o not in vals:
-            raise spice.SimError(f"bias: no {o}")
-        currents.append(vals[o])
-    if "vpre" not in vals:
-        raise spice.SimError("bias: no vpre")
-    return np.array(currents), vals["vpre"]
+    need = [f"ib_{k}" for k in range(len(BIAS_OUTS))] + ["vpre", "c_tot", "c_top"]
+    missing = [k for k in need if k not in vals]
+    if missing:
+        raise spice.SimError(f"bias: no {missing}")
+    ib = np.array([vals[f"ib_{k}"] for k in range(len(BIAS_OUTS))])
+    c2 = vals["c_top"]
+    c1 = vals["c_tot"] - c2
+    if not (0 < c2 < c1):
+        raise MeasureError(f"filter capacitances C1 {c1:.3e}, C2 {c2:.3e} F out of order")
+    return ib, vals["vpre"], (c1, c2)
+
+
+def load_run(corner, points):
+    """Capacitance (F) that ge_cp, ge_vco's input and the wire put on vctrl at each point.
+
+    The charge of a cycle sits on C2, C1 and these (a few hundred fF against
+    C2's 1.4 pF: the amplifiers' input pairs, the switches' drains); each is
+    read from the node's admittance at 1 MHz around the point's operating
+    point, pump idle (up = dn = 0), where the amplifiers follow vctrl as they
+    do between pulses.
+    """
+    vdd = corner.vdd
+    lines = [f"VDD vdd 0 {vdd}", statics(vdd)]
+    for g in range(0, len(points), PER_BIAS):
+        lines.append(bias_block(g // PER_BIAS))
+        for k in range(len(points[g:g + PER_BIAS]), PER_BIAS):
+            lines.append(diode_load(f"ib{g // PER_BIAS}_{k}"))
+    for n, (code, vctrl) in enumerate(points):
+        g, k = divmod(n, PER_BIAS)
+        bits = " ".join("hi" if (code >> b) & 1 else "lo" for b in (2, 1, 0))
+        lines += [f"Xc{n} vdd 0 lo hi lo hi ib{g}_{k} {bits} lo lo lo lo lo lo lo lo vpre{g} vc{n} ge_cp",
+                  f"Cwv{n} vc{n} 0 15f $ wire estimate, 150 um (as in ge_pll)",
+                  vco_input(n), f"Vcal{n} vc{n} 0 dc {vctrl} ac 1"]
+    ctl = (".option rshunt=1e12\n.control\nop\nac lin 1 1e6 1e6\n"
+           + "".join(f"let cl{n} = -imag(i(vcal{n}))/(2*pi*1e6)\nprint cl{n}\n" for n in range(len(points)))
+           + ".endc\n")
+    vals = spice.run(spice.deck("spe load", corner, "\n".join(lines) + "\n" + ctl), corner.folder, "load")
+    out = {}
+    for n, pt in enumerate(points):
+        c = vals.get(f"cl{n}")
+        if c is None or not 0 < c < 5e-12:
+            raise MeasureError(f"load: capacitance on vctrl at {pt} is {c}")
+        out[pt] = c
+    return out
 
 
 def main():
     start = time.time()
     corner = spice.Corner()
     log(f"corner {corner.name}, vdd {corner.vdd}, temp {corner.temp}, folder {corner.folder}")
-    ib, vpre = bias_run(corner)
+    ib, vpre, caps = bias_run(corner)
     if np.any(ib <= 0):
         raise MeasureError(f"bias outputs not sourcing: {ib}")
-    decks = [charge_deck(corner, v, 0) for v in VCTRL]
-    # The sign latch's threshold and the ofs codes belong to no row: the first
-    # mismatch sample of a corner (seed 1) and runs without a seed print them.
+    log(f"  ib {np.round(ib * 1e6, 3)} uA, vpre {vpre:.4f} V, "
+        f"C1 {caps[0] * 1e12:.3f} pF, C2 {caps[1] * 1e12:.3f} pF")
+    points = vctrl_points(corner.name)
+    jobs = [(c, 0, v, "charge") for c, v in points] + [(7, 0, VC_MID, "one_sided")]
     extras = corner.first_sample
     if extras:
-        decks += [charge_deck(corner, 0.85, OFS_CODE), sign_deck(corner)]
+        jobs += [(c, OFS_CODE, VC_MID, "charge") for c in CODES]
+    loads = load_run(corner, sorted({(c, v) for c, _, v, _ in jobs}))
+    log("  load on vctrl: " + ", ".join(f"{c}/{v:.2f} V {x * 1e15:.0f} fF"
+                                        for (c, v), x in sorted(loads.items())))
+    decks = charge_decks(corner, jobs)
+    if extras:
+        decks.append(sign_deck(corner))
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         waves = list(pool.map(lambda nd: run_deck(corner, *nd), decks))
-    zeros = {}
-    for vctrl, (name, _), w in zip(VCTRL, decks, waves):
-        for code, z in zip(CODES, charge_zeros(name, w, vctrl, 0)):
-            zeros[(vctrl, code)] = z
-    figures = {"static_phase_error_ps": worst_abs(list(zeros.values())) * 1e12}
+    # each copy's bias output: copy j of a deck takes output j of its ge_bias
+    zeros, shifted, follow = {}, {}, None
+    for n, (code, ofs, vctrl, kind) in enumerate(jobs):
+        d, j = divmod(n, PER_BIAS)
+        name, w = decks[d][0], waves[d]
+        if kind == "one_sided":
+            key = f"v(xc{j}.vdum)"
+            if key not in w:
+                raise spice.SimError(f"{name}: no {key} in the waveform file")
+            e = edge_times(2)
+            windows = [(e[1] - 8e-9, e[1] + 12e-9), (e[2] - 8e-9, e[2] + 12e-9)]
+            follow = worst_follow_error(w["time"], w[key], w[f"v(vc{j})"], windows)
+            q = read_charges(name, w, j, caps, loads[(code, vctrl)])
+            log(f"  one-sided at {ICP_UA[code]} uA: charges {np.round(q * 1e15, 1)} fC, "
+                f"worst |vdum - vctrl| {follow * 1e3:.2f} mV")
+            continue
+        q = read_charges(name, w, j, caps, loads[(code, vctrl)])
+        current = icp_current(code, ib[j])
+        z, slope = zero_charge_offset(CHARGE_OFFSETS, q, current=current)
+        log(f"  vctrl {vctrl:.2f} icp {ICP_UA[code]} uA ofs {ofs}: zero {z * 1e12:+.2f} ps, "
+            f"slope {slope * 1e6:.2f} uA of {current * 1e6:.2f}, charges {np.round(q * 1e15, 3)} fC")
+        (zeros if ofs == 0 else shifted)[(code, vctrl)] = z
+    if follow is None:
+        raise MeasureError("no one-sided run")
+    figures = {"static_phase_error_ps": worst_abs(list(zeros.values())) * 1e12,
+               "vdum_error_mv": follow * 1e3}
     if extras:
-        shifted = charge_zeros(decks[3][0], waves[3], 0.85, OFS_CODE)
-        threshold = sign_result(waves[4], corner.vdd)
+        threshold = sign_result(waves[-1], corner.vdd)
+        log(f"  sign threshold {threshold * 1e12:+.1f} ps")
         figures["sign_threshold_minus_zero_ps"] = \
             worst_abs([threshold - z for z in zeros.values()]) * 1e12
-        for code, z_ofs in zip(CODES, shifted):
-            c, step = centre_code(zeros[(0.85, code)], z_ofs, OFS_CODE, threshold)
-            log(f"  icp {(code + 1) * 10} uA: ofs step {step * 1e12:+.3f} ps, centre code {c}")
-            figures[f"ofs_center_icp{(code + 1) * 10}"] = c
+        for code in CODES:
+            z0 = zeros[(code, VC_MID)]
+            c, step = centre_code(z0, shifted[(code, VC_MID)], OFS_CODE, threshold)
+            log(f"  icp {ICP_UA[code]} uA: zero {z0 * 1e12:+.2f} ps, threshold - zero "
+                f"{(threshold - z0) * 1e12:+.2f} ps, ofs step {step * 1e12:+.3f} ps, centre code {c}")
+            figures[f"ofs_center_icp{ICP_UA[code]}"] = c
         figures["sign_threshold_ps"] = threshold * 1e12
     figures["ib_min_ua"] = float(ib.min()) * 1e6
     figures["ib_max_ua"] = float(ib.max()) * 1e6

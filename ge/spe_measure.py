@@ -6,6 +6,12 @@
 Offsets are div minus ref edge times (positive: ref leads, the pump sources
 charge into vctrl). Charges are into vctrl, in coulombs.
 """
+# icp[2:0] to the pump's nominal current (A) at ib = 10 uA
+ICP_UA = (10, 12, 15, 18, 22, 27, 33, 40)
+# The charges come from node voltages with the pump's own 0.25 to 0.5 pF on
+# vctrl (read at 1 MHz) beside C2's 1.4 pF; a 25% band still fails a pump
+# that delivers 58% of I_cp, or twice it.
+SLOPE_TOLERANCE = 0.25
 import numpy as np
 
 from ge.measure import MeasureError, _check
@@ -32,7 +38,54 @@ def cycle_charges(t, current, starts, period):
     return np.array(out)
 
 
-def zero_charge_offset(offsets, charges, current=None, tolerance=0.5):
+def filter_charges(t, v_top, v_mid, times, c_top, c_mid):
+    """Charge (C) into a two-capacitor filter between consecutive sample times.
+
+    v_top is the node of c_top (vctrl, C2) and v_mid that of c_mid (the node
+    between R1 and C1); the charge between times a and b is
+    c_top (v_top(b) - v_top(a)) + c_mid (v_mid(b) - v_mid(a)).
+    """
+    t, v_top = _check(t, v_top)
+    _, v_mid = _check(t, v_mid)
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or times.size < 2 or np.any(np.diff(times) <= 0):
+        raise MeasureError("need two or more rising sample times")
+    if times[0] < t[0] or times[-1] > t[-1]:
+        raise MeasureError("sample times outside the waveform")
+    if not (c_top > 0 and c_mid > 0):
+        raise MeasureError("filter capacitances must be positive")
+    vt = np.interp(times, t, v_top)
+    vm = np.interp(times, t, v_mid)
+    return c_top * np.diff(vt) + c_mid * np.diff(vm)
+
+
+def worst_follow_error(t, v_a, v_b, windows):
+    """Largest |v_a - v_b| (V) inside the windows [(start, stop), ...]."""
+    t, v_a = _check(t, v_a)
+    _, v_b = _check(t, v_b)
+    if len(windows) == 0:
+        raise MeasureError("no windows")
+    worst = 0.0
+    for start, stop in windows:
+        if not (t[0] <= start < stop <= t[-1]):
+            raise MeasureError(f"window {start:.3e}..{stop:.3e} s outside the waveform")
+        inside = (t >= start) & (t <= stop)
+        d = np.concatenate(([np.interp(start, t, v_a - v_b)], (v_a - v_b)[inside],
+                            [np.interp(stop, t, v_a - v_b)]))
+        worst = max(worst, float(np.max(np.abs(d))))
+    return worst
+
+
+def icp_current(code, ib=10e-6):
+    """Nominal pump current (A) of icp code 0..7, scaled by the bias current ib."""
+    if not (isinstance(code, (int, np.integer)) and 0 <= code < len(ICP_UA)):
+        raise MeasureError(f"icp code {code!r} is not 0..7")
+    if not ib > 0:
+        raise MeasureError("bias current must be positive")
+    return ICP_UA[code] * 1e-6 * ib / 10e-6
+
+
+def zero_charge_offset(offsets, charges, current=None, tolerance=SLOPE_TOLERANCE):
     """Offset (s) where the straight line through (offset, charge) crosses zero.
 
     The slope is the pump current; with current given, a slope off by more

@@ -2,7 +2,9 @@
 * ge_pfd.spice: tri-state PFD with a sense-amplifier sign latch
 * ============================================================================
 * up = 1 from a ref edge, dn = 1 from a div edge, both cleared by a delayed
-* reset that leaves 340 ps pulses at zero offset (no dead zone).
+* reset that leaves pulses of about 350 ps at zero offset at typical (250 to
+* 410 ps over the corners): the reset must outlast the flops' own clearing,
+* or they set again while ref is high (no dead zone).
 * sign = 1 when ref leads div: a StrongARM latch clocked by the first of the
 * two edges compares ref and div while the later one is still rising; an SR
 * latch holds the decision and a flop on the falling edge of ref retimes it
@@ -13,10 +15,9 @@
 Xfu ref VDD rstb VSS VSS VDD VDD qu sky130_fd_sc_hd__dfrtp_1
 Xfd div VDD rstb VSS VSS VDD VDD qd sky130_fd_sc_hd__dfrtp_1
 
-* reset: nand and two buffers
+* reset: nand and one buffer
 Xrn qu qd VSS VSS VDD VDD rn0 sky130_fd_sc_hd__nand2_1
-Xrd1 rn0 VSS VSS VDD VDD rn1 sky130_fd_sc_hd__buf_1 $ reset delay: no dead zone
-Xrd2 rn1 VSS VSS VDD VDD rstb sky130_fd_sc_hd__buf_1
+Xrd1 rn0 VSS VSS VDD VDD rstb sky130_fd_sc_hd__buf_1 $ reset delay: the flops clear fully (no dead zone)
 
 * up outputs: two stages each
 Xui1 qu VSS VSS VDD VDD qub sky130_fd_sc_hd__inv_1
@@ -55,4 +56,25 @@ Xsr2 sop sr VSS VSS VDD VDD srb sky130_fd_sc_hd__nand2_1
 Xsi ref VSS VSS VDD VDD refn sky130_fd_sc_hd__inv_1
 Xsid div VSS VSS VDD VDD divn sky130_fd_sc_hd__inv_1 $ dummy: the same load on div
 Xsf refn sr VSS VSS VDD VDD sign sky130_fd_sc_hd__dfxtp_1
+
+* wire estimates: 0.1 fF/um, 1 fF at least
+Cw_qu qu VSS 3f $ 30 um
+Cw_qd qd VSS 3f $ 30 um
+Cw_rn0 rn0 VSS 1f $ 10 um
+Cw_rstb rstb VSS 3f $ 30 um
+Cw_qub qub VSS 1f $ 10 um
+Cw_qut qut VSS 1f $ 10 um
+Cw_qdb qdb VSS 1f $ 10 um
+Cw_qdt qdt VSS 1f $ 10 um
+Cw_sclk sclk VSS 2f $ 20 um
+Cw_sclkd sclkd VSS 1f $ 10 um
+Cw_tail tail VSS 1f $ 10 um
+Cw_sp sp VSS 1f $ 5 um
+Cw_sq sq VSS 1f $ 5 um
+Cw_son son VSS 1f $ 10 um
+Cw_sop sop VSS 1f $ 10 um
+Cw_sr sr VSS 1f $ 10 um
+Cw_srb srb VSS 1f $ 10 um
+Cw_refn refn VSS 1f $ 10 um
+Cw_divn divn VSS 1f $ 10 um
 .ends ge_pfd

@@ -6,7 +6,7 @@
 
 .subckt ge_pll VDDA VDDD VSS xin l_pd l_psel1 l_psel0 l_rst l_rng l_th6 l_th5 l_th4 l_th3 l_th2
 + l_th1 l_th0 l_bin3 l_bin2 l_bin1 l_bin0 l_trim7 l_trim6 l_trim5 l_trim4 l_trim3 l_trim2
-+ l_trim1 l_trim0 l_icp1 l_icp0 l_ofs6 l_ofs5 l_ofs4 l_ofs3 l_ofs2 l_ofs1 l_ofs0 l_hold l_band3
++ l_trim1 l_trim0 l_icp2 l_icp1 l_icp0 l_ofs6 l_ofs5 l_ofs4 l_ofs3 l_ofs2 l_ofs1 l_ofs0 l_hold l_band3
 + l_band2 l_band1 l_band0 l_mod4 l_mod3 l_mod2 l_mod1 l_mod0 l_sel5 l_sel4 l_sel3 l_sel2 l_sel1
 + l_sel0 l_cclk clk_out clk_ref clk_div sign cmp
 
@@ -36,6 +36,7 @@ Xb_trim3 l_trim3 VSS VSS VDDD VDDD trim3 sky130_fd_sc_hd__buf_2
 Xb_trim2 l_trim2 VSS VSS VDDD VDDD trim2 sky130_fd_sc_hd__buf_2
 Xb_trim1 l_trim1 VSS VSS VDDD VDDD trim1 sky130_fd_sc_hd__buf_2
 Xb_trim0 l_trim0 VSS VSS VDDD VDDD trim0 sky130_fd_sc_hd__buf_2
+Xb_icp2 l_icp2 VSS VSS VDDD VDDD icp2 sky130_fd_sc_hd__buf_2
 Xb_icp1 l_icp1 VSS VSS VDDD VDDD icp1 sky130_fd_sc_hd__buf_2
 Xb_icp0 l_icp0 VSS VSS VDDD VDDD icp0 sky130_fd_sc_hd__buf_2
 Xb_ofs6 l_ofs6 VSS VSS VDDD VDDD ofs6 sky130_fd_sc_hd__buf_2
@@ -70,7 +71,7 @@ Xbias VDDA VSS pd psel1 psel0 ib_dtc ib_cp ib_vco ib_buf ib_dcm vpre ge_bias
 Xdtc VDDA VSS xin ib_dtc rst rng th6 th5 th4 th3 th2 th1 th0 bin3 bin2 bin1 bin0
 + trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 ref_dtc ge_dtc
 Xpfd VDDA VSS ref_dtc div up upb dn dnb sign_a ge_pfd
-Xcp VDDA VSS up upb dn dnb ib_cp icp1 icp0 ofs6 ofs5 ofs4 ofs3 ofs2 ofs1 ofs0 hold vpre vctrl ge_cp
+Xcp VDDA VSS up upb dn dnb ib_cp icp2 icp1 icp0 ofs6 ofs5 ofs4 ofs3 ofs2 ofs1 ofs0 hold vpre vctrl ge_cp
 Xlpf vctrl VSS ge_lpf
 
 * ---------------------------------------------------------------- oscillator and output
@@ -129,6 +130,7 @@ Cw_trim3 trim3 VSS 5f $ wire estimate, 50 um
 Cw_trim2 trim2 VSS 5f $ wire estimate, 50 um
 Cw_trim1 trim1 VSS 5f $ wire estimate, 50 um
 Cw_trim0 trim0 VSS 5f $ wire estimate, 50 um
+Cw_icp2 icp2 VSS 5f $ wire estimate, 50 um
 Cw_icp1 icp1 VSS 5f $ wire estimate, 50 um
 Cw_icp0 icp0 VSS 5f $ wire estimate, 50 um
 Cw_ofs6 ofs6 VSS 5f $ wire estimate, 50 um

@@ -55,7 +55,7 @@ Aout [upd upbd dnd dnbd signd] [up upb dn dnb sign] toanalog
 .ends ge_pfd
 
 * ---------------------------------------------------------------- charge pump
-.subckt ge_cp VDD VSS up upb dn dnb ib icp1 icp0 ofs6 ofs5 ofs4 ofs3 ofs2 ofs1 ofs0
+.subckt ge_cp VDD VSS up upb dn dnb ib icp2 icp1 icp0 ofs6 ofs5 ofs4 ofs3 ofs2 ofs1 ofs0
 + hold vpre vctrl
 Rib ib VSS 60k
 Bcp VSS vctrl I = 10u*(1 + u(v(icp0)-0.9) + 2*u(v(icp1)-0.9))
