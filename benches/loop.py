@@ -55,8 +55,8 @@ CHECK_CYCLES = 10
 DISPLACE = 300e-12           # check run: reference displaced +300 ps, then -300 ps
 DISPLACE_EDGES = (1, 6)
 LEAST_JUDGED = 3             # judged cycles of each sign the check run must show
-ICP_CODE = 1                 # 20 uA
-PUMP_AMPS = (10e-6, 20e-6, 30e-6, 40e-6)   # ge_cp per icp code, for the model
+ICP_CODE = 3                 # 18 uA: about 1.2 MHz at the bands' K_vco/N
+PUMP_AMPS = tuple(ua * 1e-6 for ua in ge_model.ICP_UA)   # ge_cp per icp code
 PSEL_CODE = 1                # vpre 0.85 V
 C1, C2 = 17.7e-12, 1.37e-12   # ge_lpf, for the charge of each correction
 
@@ -171,7 +171,7 @@ def loop_netlist(corner, modelled, behavioural, name):
 def static_logic(settings):
     """DC levels on the logic's static outputs; ge_pll buffers them."""
     words = [("pd", 0, 1), ("psel", settings["psel"], 2), ("rng", settings["rng"], 1),
-             ("trim", settings["trim"], 8), ("icp", settings["icp"], 2), ("ofs", 0, 7),
+             ("trim", settings["trim"], 8), ("icp", settings["icp"], 3), ("ofs", 0, 7),
              ("band", settings["band"], 4), ("sel", 32, 6), ("cclk", 0, 1)]
     lines = ["* static logic outputs"]
     for word, value, width in words:
@@ -189,7 +189,7 @@ def bus(name, width):
 WORDS = bus("mod", 5) + bus("th", 7) + bus("bin", 4)
 PORTS = " ".join(["VDDA", "VDDD", "0", "xin", "l_pd", "l_psel1", "l_psel0", "l_rst", "l_rng"]
                  + [f"l_{n}" for n in bus("th", 7) + bus("bin", 4) + bus("trim", 8)
-                    + bus("icp", 2) + bus("ofs", 7)] + ["l_hold"]
+                    + bus("icp", 3) + bus("ofs", 7)] + ["l_hold"]
                  + [f"l_{n}" for n in bus("band", 4) + bus("mod", 5) + bus("sel", 6)]
                  + ["l_cclk", "clk_out", "clk_ref", "clk_div", "sign", "cmp"])
 PROBES = ["v(xpll.ref_dtc)", "v(xpll.div)", "v(clk_out)", "v(xpll.vctrl)", "v(xpll.xlpf.x)",
