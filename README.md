@@ -17,9 +17,9 @@ slicer with switched input-pair mismatch of R. B. Staszewski et al., "Spur-Free 
       th,bin,trim |  | ib    clk_div |     | sign  icp,ofs,hold| |lpf| +-^--^--+  band[3:0]        |
                   |  |  +---------+  |     v             |  |  +---+   |  |              +--------+
                   |  +--| ge_bias |--+-> ge_ctrl (SystemVerilog) <-----+--+   +--------+ | ge_dcm |
-                  |     +---------+  |   accumulator (ge_accum) and, to     |   | ge_div |<+ duty   |
-                  +------------------+-- come, sequencer, band search, LMS, |   | TSPC   | | monitor|
-                                     +-- lock detect, counter, registers ---+   | 2/3 x4 | +--------+
+                  |     +---------+  |   registers (APB), sequencer,    |   | ge_div |<+ duty   |
+                  +------------------+-- band search, accumulator, LMS, |   | TSPC   | | monitor|
+                                     +-- icp rule, lock, counter -------+   | 2/3 x4 | +--------+
                                                                         mod --->|        |--> clk_div
                                                                                 +--------+
 ```
@@ -64,56 +64,103 @@ prints the pending list.
 ## 2. Setting up and running
 
 The project needs, on the machine: ngspice 45 with d_cosim and Icarus (ivlng), Icarus Verilog, the
-SKY130 kit under PDK_ROOT, Python 3 with numpy, scipy, matplotlib and pytest, and the sign-off
-command `signoff`. `signoff` is the project's sign-off: only its last line SIGNOFF PASS means
-signed off; SIGNOFF OPEN means every failure is on the pending list.
+SKY130 kit under PDK_ROOT, Python 3, and the sign-off command `signoff`. The Python packages
+(numpy, scipy, matplotlib, pytest, cocotb) are installed from requirements.txt by the commands
+themselves. `signoff` is the project's sign-off: only its last line SIGNOFF PASS means signed off;
+SIGNOFF OPEN means that every failure is on the pending list.
 
-Two commands set up a fresh machine:
+Two commands set up a fresh machine and run the work. Each installs the Python packages first
+(`make setup`).
 
-| command | what it does |
-|---|---|
-| `make lock` | the main job: the typical lock (band and trim found by the bench's own runs, the check run on transistors, the settling run), printing its figures and writing doc/plots/lock_typical.png |
-| `make test` | the tests: pytest on the measurement code and the RTL, then `signoff run` on each configuration in signoff/, then the pending list |
+| command | what it does | time on 8 cores |
+|---|---|---|
+| `make lock` | the main job: the typical lock at 990 MHz (band, locked vctrl and DTC trim found by the bench's own runs, the check run on transistors, the settling run and the model's step), printing its figures and writing build/plots/lock_typical.png | about 45 minutes |
+| `make test` | the tests: pytest on the measurement code, the model and the RTL, then `signoff run` on each configuration in signoff/, then the pending list | see doc/runs.md, section 4 |
 
-CI (.ci/run) installs the Python packages, calls `make test` and prints signoff/pending.
+`make plots` refreshes the committed lock plot from `make lock`, `make phase-noise` the phase-noise
+plot. CI (.ci/run) installs what it uses, calls `make test` and prints signoff/pending.
 
 Other targets: `make sim BENCH=dtc CORNER=ss_hot` runs one bench at one corner through signoff;
-`make loop-whole` runs the whole step with every block on transistors (11 to 13 hours a corner by make loop-timing);
-`make loop-behavioural` closes the loop with the development stand-ins; `make loop-timing` times
-100 ns of the whole transistor deck at tt and ss_hot; `make div` runs the divider's own bench.
+`make loop-whole` runs the whole step with every block on transistors; `make loop-behavioural`
+closes the loop with the development stand-ins; `make loop-timing` times 100 ns of the whole
+transistor deck at tt and ss_hot; `make div` runs the divider's own bench; `make logic` runs the
+logic's bench. The loop bench takes any channel from 600 to 1000 MHz and any crystal amplitude from
+0.3 to 0.5 V peak (`python3 benches/loop.py --channel 780 --amplitude 0.3 --corner tt`).
 
 ## 3. The loop bench
 
-The whole transistor loop takes far over 30 minutes a corner in ngspice (section 5), so sign-off
-uses the specification's two-run form. Both runs use the band, tuning curve and DTC trim that the
-bench finds with its own oscillator and DTC runs at that corner, and the accumulator's RTL runs in
-ngspice through d_cosim under Icarus.
+The whole transistor loop takes far over 30 minutes a corner in ngspice (doc/runs.md, section 1),
+so sign-off uses the specification's two-run form at tt, ss_hot and ff_cold. Both runs take the
+band, tuning curve and DTC trim that the bench finds with its own oscillator and DTC runs at that
+corner; the locked vctrl is found on the transistor ring within 1e-4 of the channel. Both start in
+lock: the accumulator's RTL (in ngspice through d_cosim under Icarus) is preloaded with the state
+that a locked run has before its first edge, the DTC's code, trim and range latches hold the locked
+values, vctrl, the filter's inner node and the pump's dummy node sit at the locked voltage, and an
+alignment run places the first reference edge on the divider's first whole count.
 
 | run | what is on transistors | what it shows | figures |
 |---|---|---|---|
-| check | every analog block and the logic's kit buffers | ten reference cycles at N = 19.8 from the locked band, trim and vctrl, the first reference edge placed by an alignment run 200 ps after the end of the divider's first whole count (the PFD starts with up set, which the divider's power-up edge clears): the divider counts the accumulator's words, each correction has the right sign (not all yet: loop_check in signoff/pending) | power_mw, count_errors, correction_errors |
-| settle | DTC, PFD, pump, filter, bias and the kit buffers; ring and divider as models fitted at that corner (d_osc on the measured tuning curve, a counting divider of XSPICE gates with the clk_out to div delay of ge_div measured in the band search's last oscillator run) | N = 19.6 with the first reference edge 300 ps ahead, a step to 19.8 after 1.5 us, 4.1 us more | phase_error_ps, freq_error_ppm |
+| check | every analog block and the logic's kit buffers | ten reference cycles at N = 19.8; the reference is displaced by +300 ps from edge 1 and by -300 ps from edge 6, so that cycles of each sign pass the 60 ps from which a correction is judged (the run fails with fewer than three of either sign); the divider's count against the accumulator's words and the sign of the filter's charge in each cycle | power_mw, count_errors, correction_errors, judged_lagging, judged_leading |
+| settle | DTC, PFD, pump, filter, bias and the kit buffers; ring and divider as models fitted at that corner (d_osc on the measured tuning curve, a counting divider of XSPICE gates with ge_div's measured delay) | N = 19.6 with the first reference edge 300 ps ahead, a step to 19.8 after 0.5 us, 4.0 us more; the sampled model runs the same step with the corner's tuning curve, filter and pump | phase_error_ps, freq_error_ppm, model_error_pct |
 
-## 4. Project layout
+The PFD starts with up set, so that the divider's power-up edge clears it; until that edge (0.76 ns
+at tt) the pump raises vctrl by about 10 mV, which the check run logs. The settling run leaves out
+the kit buffers that feed only the modelled ring, divider and monitor.
+
+## 4. Control logic
+
+ge_ctrl (rtl/, one module a file) brings the loop up from reset and calibrates it: the register
+block (APB3, pclk), the start-up sequencer (bias and slicer from CTRL in the pclk domain, then the
+DTC's reset, band search with hold, K_vco from counts at vpre 0.65 and 1.05 V, the icp rule,
+release, frequency lock, lock point, LMS, tracking), the frequency counter, the band search, the
+accumulator, the lock-point loop and sign-sign LMS of the DTC's gain (with the rng switch and the
+calibration-failure flag), lock and loss-of-lock detection and the reference-lost watchdog. Its
+self-checking cocotb bench (benches/logic/) closes the logic around the sampled model
+(model/ge_model.py) on a typed-in plant (tests/cases/logic_plant_typical.toml).
+
+The registers are listed below; addresses are bytes of paddr[7:0], an unmapped address reads 0
+with pslverr.
+
+| address | register | bits | access | reset | meaning |
+|---|---|---|---|---|---|
+| 0x00 | CTRL | [0] pd, [1] start, [4] icp_override, [5] band_override, [6] trim_override, [7] ofs_override | RW | pd 1, others 0 | bias and slicer off; run the sequencer; use the values written in ICP, BAND, TRIM, OFS |
+| 0x04 | FCW | [28:24] int, [23:0] frac | RW | 20.0 | N = int + frac/2^24; N outside 12 to 20 is refused (pslverr, STATUS.error, no change) |
+| 0x08 | ICP | [2:0] | W override, R in use | 3 | pump current code: 10, 12, 15, 18, 22, 27, 33, 40 uA |
+| 0x0C | BAND | [3:0] | W override, R in use | 8 | ring band (a higher code is slower) |
+| 0x10 | TRIM | [7:0] trim, [8] rng | W override, R in use | 128, 0 | DTC trim and range; a trim above 191 is refused |
+| 0x14 | OFS | [6:0], two's complement | W override, R in use | 0 | lock-point bleed |
+| 0x18 | STATUS | [0] locked, [1] lol, [2] cal_fail, [3] ofs_rail, [4] ref_lost, [5] band_done, [6] error, [7] freq_lock, [11:8] state | RO; lol, ref_lost, error W1C | 0 | lol, ref_lost and error are sticky; state 0 idle to 7 tracking |
+| 0x1C | FCOUNT | [15:0] count, [19:16] window log2 | RO | 0 | clk_div cycles in 2^k reference cycles |
+| 0x20 | DUTY | [5:0] sel, [8] cclk, [16] cmp | RW, cmp RO | 0 | direct drive of the duty monitor |
+| 0x24 | KVCO | [15:0] | RO | 0 | count at psel 2 less psel 0: K_vco = count x 7.8125 MHz/V |
+
+## 5. The loop model
+
+model/ge_model.py is a sampled model of the loop, one reference cycle a step: the DTC's delay of
+the cycle's code, the ring's phase from its measured f(vctrl) over the cycle, the PFD's charge into
+the exact discretisation of the filter, the pump's offset and bleed, and the sign. model/analysis.py
+gives the loop gain, bandwidth and phase margin, the spur from an FFT of the output phase after the
+LMS has settled, and the calibration-failure case. The model bench (benches/model.py) characterises
+what it uses at each corner (the filter by an AC run, the tuning curves of the bands the channels
+need, the DTC's code sweep) and, at tt, the jitter estimate from the ring's ISF and .noise (ge/jitter.py,
+doc/plots/phase_noise_tt.png). model/README.md gives its equations.
+
+## 6. Project layout
 
 | folder | contents |
 |---|---|
 | ip/ | one hand-written SPICE subcircuit a block; ge_pll.spice wires them with the kit buffers |
-| rtl/ | synthesisable SystemVerilog (ge_accum) |
-| benches/ | command benches for signoff (osc, dtc, spe, duty, dcm, loop), the divider bench, the d_cosim wrapper, the development stand-ins |
-| ge/ | bench support: ngspice runs, measurements, characterisation |
-| tests/ | pytest tests; tests/cases holds inputs written here |
+| rtl/ | synthesisable SystemVerilog: ge_ctrl and its modules |
+| benches/ | command benches for signoff (osc, dtc, spe, duty, dcm, loop, model, logic), the divider bench, the d_cosim wrapper, the development stand-ins |
+| ge/ | bench support: ngspice runs, measurements, characterisation, the jitter estimate |
+| model/ | the sampled loop model and its analyses |
+| tests/ | pytest tests; tests/cases holds inputs written here, tests/slips planted slips in the figure code, tests/faults the sign-off's planted faults |
 | signoff/ | the configuration, the locked limits (a copy) and the pending list |
-| doc/ | design review table, design failures, plots |
-| model/ | the sampled loop model (not built yet) |
+| doc/ | design review table (design_review.rst), design failures, run records, plots |
 
-## 5. Run times
+## 7. Run times
 
-These times were measured on this machine (8 cores at 2.0 GHz) while other runs shared it. Every
-transient deck runs on ngspice's KLU solver, 2.7 times faster than the sparse solver on the whole
-deck with the same time points (doc/runs.md, section 2). The check run's 212 ns of the whole
-transistor deck (about 1,500 MOSFETs) took 20 minutes at tt, so the whole step run (5.6 us) would
-take about 9 hours a corner. That is far over the specification's 30 minutes, so the two-run form
-above is CI's path and `make loop-whole` is the long run; it has not been run to the end.
-
-The records of `make loop-timing` and of the solver comparison are in doc/runs.md.
+Every transient deck runs on ngspice's KLU solver (doc/runs.md, section 2). The whole transistor
+deck (about 1,600 MOSFETs) takes about 14 minutes for 100 ns at tt, so the whole step run would take
+about 11 hours a corner: `make loop-whole` is the long run, and it has not been run to the end. The
+sign-off run's times, bench by bench, are in doc/runs.md, section 4.
