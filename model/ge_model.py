@@ -237,29 +237,27 @@ class Loop:
         self.last_ref = None
 
     # ---------------------------------------------------------------- ring
-    def _phase(self, band, h, i):
-        """Ring cycles over [0, h] from now under current i."""
-        if h <= 0:
-            return 0.0
+    def _cycles(self, band, h, i):
+        """Sub-interval edges over [0, h] and the ring cycles gained in each, under current i."""
         m = max(1, int(math.ceil(h / SUBSTEP)))
         edges = np.linspace(0.0, h, m + 1)
         half = 0.5 * (edges[1] - edges[0])
         mids = 0.5 * (edges[1:] + edges[:-1])
         t = (mids[:, None] + half * _GL_X[None, :]).ravel()
         f = self.plant.freq(band, self.filter.at(t, i))
-        return float(half * np.sum(f.reshape(m, -1) * _GL_W[None, :]))
+        return edges, half * np.sum(f.reshape(m, -1) * _GL_W[None, :], axis=1)
+
+    def _phase(self, band, h, i):
+        """Ring cycles over [0, h] from now under current i."""
+        if h <= 0:
+            return 0.0
+        return float(np.sum(self._cycles(band, h, i)[1]))
 
     def _time_to(self, band, h, i, cycles):
         """Time (s) within [0, h] at which the ring gains `cycles`; None if it does not."""
         if cycles <= 0:
             return 0.0
-        m = max(1, int(math.ceil(h / SUBSTEP)))
-        edges = np.linspace(0.0, h, m + 1)
-        half = 0.5 * (edges[1] - edges[0])
-        mids = 0.5 * (edges[1:] + edges[:-1])
-        t = (mids[:, None] + half * _GL_X[None, :]).ravel()
-        f = self.plant.freq(band, self.filter.at(t, i))
-        parts = half * np.sum(f.reshape(m, -1) * _GL_W[None, :], axis=1)
+        edges, parts = self._cycles(band, h, i)
         total = np.cumsum(parts)
         if total[-1] < cycles:
             return None
