@@ -100,3 +100,30 @@ ring's highest frequency there (the case alone, `one_case` of benches/div.py, 15
 miscounted, the right one being a word of 8). At 1.0 GHz it counts 8 and 31 right. Its limit
 at sf_cold lies between 1.0 and 1.39 GHz, and any count of its output above that limit there is
 wrong. The cause is not analysed yet.
+
+## 6. The loop bench started in lock (design review L1, L17, L20 to L23)
+
+The loop bench was run outside signoff (`python3 benches/loop.py --corner C`, the same runs as in
+sign-off; schematic, no mismatch samples; trap, KLU, default reltol, 20 ps maximum step with the ring
+on transistors and 200 ps with the oscillator model) while other runs shared the machine. CPU time
+is the user time of the whole bench, both runs included.
+
+| corner | pump | lock (phase_error_ps, mean) | freq_error_ppm | model_error_pct | check run: count_errors, correction_errors (judged lagging, leading) | power_mw | CPU, wall |
+|---|---|---|---|---|---|---|---|
+| tt | 3-bit pump (commit 3fd7174) | 58.7 ps (51.7) | 1.94 | 0.73 | 0, 0 (4, 5) | 4.34 | 65 min, 39 min |
+| tt | first pump | 36.8 ps (18.7), three-point tuning curve | 11.4 | 4.23 | 0, 2 (4, 5) | 4.13 | settling run 32 min CPU |
+| ss_hot | first pump | 53.5 ps | 15.0 | 5.46 | 0, 2 (4, 5) | 3.28 | 52 min, 39 min |
+
+The tt row of the first pump is from two runs: the settling run with the tuning curve of the band
+search alone (before the locked vctrl was found on the transistor ring) and the check run with the
+locked vctrl within 1e-4. At ss_hot the check run lowered its vctrl preset by the PFD start state's
+charge (since withdrawn: doc/failures.md, "lowering vctrl by the PFD start state's charge"). With
+the first pump the two wrong corrections come in lagging cycles (+305 and +202 ps at tt, -1.7 and
+-0.5 fC), where vdum swings 15 to 38 mV about vctrl; with the 3-bit pump every judged cycle has the
+right sign (-4.7 to -5.4 fC leading, +3.5 to +4.9 fC lagging at tt).
+
+Where the settling run's time goes at tt (0.2 us of the settling deck, the same deck with options
+changed, one run each, CPU time): default 88 s and 2,225 time points; trtol = 20 the same points and
+time; reltol = 2e-3 74 s and 1,834 points, with the phase errors moved by up to 9 ps. The default
+is kept. The settling run now starts 0.5 us before the step instead of 1.5 us (0.9 us less in all),
+and leaves out the 16 kit buffers that feed only the modelled ring, divider and monitor.
