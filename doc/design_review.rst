@@ -36,9 +36,9 @@ that can't fail, can't pass or costs too much time; low, documentation.
    * - R3
      - Fractions 0.25 to 0.75: the LMS pairs sign with the wrong residue; false cal_fail
      - high
-     - ge_lms pairs sign with the residue of the same PFD edge (not built)
-     - logic bench around the model at fractions 0.3, 0.5, 0.8
-     - pending (logic)
+     - ge_lms pairs sign with the residue of the same PFD edge
+     - logic bench around the model: cases lms_fraction_0p3, 0p5 and 0p8 (trim moves the right way, gain error under 1%)
+     - shown (logic bench)
    * - R4
      - 752 to 798 MHz: miscounts at the 15/16 boundary
      - high
@@ -54,9 +54,9 @@ that can't fail, can't pass or costs too much time; low, documentation.
    * - R6
      - 125 C, 0.3 V, high trim: the threshold passes the crest, no ref_dtc edge, the clock stops
      - high
-     - trough strobe; rst loads code 64 and a safe trim; watchdog in ge_ctrl (not built)
+     - trough strobe; rst loads code 64 and a safe trim; watchdog in ge_ctrl (rtl/ge_watchdog.sv)
      - dtc bench edges_missing_max_trim_0v3; power-up and logic cases
-     - not met (dtc_edge_every_trim)
+     - watchdog shown (logic bench, reference_loss); edge at every trim not met (dtc_edge_every_trim)
    * - R7
      - ss_hot with mismatch: the lock-point trim is too weak; the flop's offset has no budget
      - high
@@ -66,9 +66,9 @@ that can't fail, can't pass or costs too much time; low, documentation.
    * - R8
      - Integer channels: locked never asserts; trim wanders to a rail
      - high
-     - frequency lock starts the lock-point loop; LMS waits for spread (ge_lock, ge_lms not built)
-     - logic bench at N = 20.0, 12.0, 19.8
-     - pending (logic)
+     - frequency lock starts the lock-point loop; LMS waits for spread (ge_lock, ge_lms)
+     - logic bench: integer_channel (N = 20.0, locked asserts, trim holds 2,000 cycles)
+     - shown (logic bench)
    * - R9
      - 998 MHz, 0.3 V: the spur row fails while the INL row passes
      - high
@@ -91,8 +91,8 @@ that can't fail, can't pass or costs too much time; low, documentation.
      - The calibration-failure case cannot fail at 990 MHz
      - medium
      - case at 602 MHz with 1.5 times the amplitude that spans one period
-     - model cal_fail_flag at every corner
-     - pending (model)
+     - model bench cal_fail_flag at every corner; logic bench cal_fail_large_reference
+     - shown (model and logic benches)
    * - R13
      - Duty and loop benches miss the ring's offset and the 990 MHz trim
      - medium
@@ -114,27 +114,27 @@ that can't fail, can't pass or costs too much time; low, documentation.
    * - R16
      - N = 12.33: folded INL harmonics give -28 dBc inside the loop
      - medium
-     - spur budget counts folded harmonics (model not built)
-     - model spur scan
-     - pending (model)
+     - spur budget counts folded harmonics (model/analysis.py spur scan)
+     - model bench spur scan, N = 12.04 to 12.96 with 12.33, 12.34, 12.5, 12.66, 12.67
+     - partly shown (12.x channels at 0.4 V only)
    * - R17
      - Any fractional channel: sign races ge_ctrl's clock tree
      - high
      - sign retimed in ge_pfd on ref_dtc's falling edge
-     - spe bench; logic bench case
-     - partly shown
+     - logic bench: the plant applies sign on ref_dtc's falling edge, so the real latency is simulated
+     - shown (logic bench)
    * - R18
      - Reset or pd: nothing ever starts
      - high
-     - bias and slicer started from CTRL in the pclk domain (ge_seq not built)
-     - logic bench from reset
-     - pending (logic)
+     - bias and slicer started from CTRL in the pclk domain (ge_seq)
+     - logic bench: startup_from_reset, with the model's clk_ref stopped while pd is set
+     - shown (logic bench)
    * - R19
      - Any corner: loop bandwidth out of 0.7 to 1.4 MHz
      - high
-     - K_vco measured at band search; one icp and rng rule (not built)
-     - model bw_mhz with the logic's rule
-     - pending (model)
+     - K_vco measured at band search; one icp rule (rtl/ge_icp.sv, model icp_code_for)
+     - rtl/ge_icp.sv equals the model's icp_code_for (logic bench icp_rule); model bench bw_mhz
+     - not met (loop_bandwidth)
    * - R20
      - Benches that can't fail or can't pass (lock window, model error, dcm, spe)
      - medium
@@ -150,9 +150,9 @@ that can't fail, can't pass or costs too much time; low, documentation.
    * - S2
      - rng chosen from N alone: trim rails at 990 MHz cold or at 0.3 V hot
      - high
-     - ge_lms switches rng at a rail; cal_fail only when both fail (not built)
+     - ge_lms switches rng at a rail; cal_fail only when both fail
      - logic bench around the model at 1000 MHz, 0.3 and 0.5 V
-     - pending (rng_switch)
+     - partly shown (rng_switch)
    * - S3
      - A band chosen cold has no budget for the drift to 125 C
      - high
@@ -163,26 +163,26 @@ that can't fail, can't pass or costs too much time; low, documentation.
      - Check run at tt: 2 of 9 corrections of the wrong sign after each dn turn-on
      - high
      - start in lock with the pump's inner nodes set; A2 repaired (L3); rows lock_check_count and lock_check_sign
-     - loop check run at tt, ss_hot, ff_cold
-     - open (lock_check_sign pending)
+     - loop bench check run at tt, ss_hot, ff_cold; doc/runs.md section 6
+     - shown at tt with the 3-bit pump (0 of 9 wrong); corners: see signoff/pending
    * - L2
      - Static phase error 59 to 252 ps with mismatch against 60
      - high
      - rail-to-rail A1 and A2 with larger non-LVT pairs; both-on near 170 ps
      - spe bench, five corners, five samples
-     - open (static_phase_error pending)
+     - not met (static_phase_error): 42 to 64 ps at tt with mismatch
    * - L3
      - Two 7 ns up-only pulses pull vdum from 1.054 to 0.876 V
      - high
      - A2 sources and sinks 40 uA or more
-     - pump run with one-sided pulses at 40 uA
-     - open
+     - spe bench vdum_error_mv (one-sided pulses at 40 uA)
+     - open: 196 to 244 mV peak
    * - L4
      - Jitter from the control path: L(1 MHz) = -77 dBc/Hz at 810 MHz
      - high
      - fixed ring current through its own RC-filtered header; tuning mirror 4:1 or less
-     - noise run at the 810 MHz bias point; model jitter by source
-     - open
+     - model bench jitter_ps at tt; make phase-noise
+     - open: 42.9 ps (jitter)
    * - L5
      - Band picked at -40 C for 990 MHz gives 882 MHz at 125 C
      - high
@@ -242,13 +242,13 @@ that can't fail, can't pass or costs too much time; low, documentation.
      - medium
      - estimated wire loads on every block's inner nets
      - reading the netlists
-     - open
+     - ge_cp and ge_pfd carry inner wire estimates; the other blocks open
    * - L15
      - The spe bench holds vctrl through 100 Ohm from an ideal source
      - medium
      - the filter and ge_vco's input on vctrl
-     - spe bench
-     - open
+     - spe bench: ge_lpf, a wire and ge_vco's input branch on vctrl
+     - shown
    * - L16
      - div bench at ss_hot: 14 of 14 miscounts at 990 MHz from misaligned runs
      - medium
@@ -259,56 +259,56 @@ that can't fail, can't pass or costs too much time; low, documentation.
      - CI takes 77 to 88 of its 120 minutes before more corners, model and logic
      - medium
      - start nearer lock, less work per point, shorter block runs; CI <= 60 minutes
-     - CI's recorded time and each bench's
-     - open
+     - .ci/run's time; doc/runs.md section 4
+     - open: see doc/runs.md section 4
    * - L18
      - The spe bench accepts a pump giving 58% of its current
      - medium
      - a tighter slope check
-     - spe bench
-     - open
+     - tests/test_spe_measure.py: a 58% pump fails the 25% slope check
+     - shown
    * - L19
      - README commands install nothing; the main job overwrites a committed plot
      - low
      - each command sets itself up; times stated; plots under build/
-     - a fresh clone with an empty HOME
-     - open
+     - make setup before make lock and make test; the lock plot under build/plots
+     - shown
    * - L20
      - The loop bench cannot run a channel below about 890 MHz; --run settle is no choice
      - medium
      - the hold follows the channel; channel and amplitude as arguments
-     - settling run at channels across 600 to 1000 MHz
-     - open
+     - benches/loop.py --channel and --amplitude (600 to 1000 MHz, 0.3 to 0.5 V); the hold follows the channel; tests/test_loop_align.py
+     - shown
    * - L21
      - At lower channels the settling run starts several ns off, not the 300 ps stated
      - medium
      - reset to the channel's integer part or preload the accumulator
-     - settling run's phase error before the step, printed
-     - open
+     - loop bench: accumulator preloaded (ge.cosim.preload_state); the settling run prints its first errors
+     - shown (299, 317, 375 ps at tt)
    * - L22
      - The loop's DTC trim search keeps a full scale 2.4% short at 0.3 V
      - medium
      - bracket the target; read at the DTC decks' stated tolerance
-     - trim search log: target between two read trims
-     - open
+     - tests/test_dtc_char.py: the target between two read trims at reltol 1e-4; range switch
+     - shown
    * - L23
      - Check run started in lock judges from 20 ps, where signs are random
      - high
      - displace one edge +300 ps and a later one -300 ps; judge from 60 ps; at least three of each sign
-     - loop check run at three corners
-     - open
+     - loop bench check run: +300 ps from edge 1, -300 ps from edge 6; judged from 60 ps
+     - shown (4 lagging, 5 leading judged at tt)
    * - L24
      - icp windows of 10 and 20 uA overlap by 10%: bandwidth drifts out of 0.7 to 1.4 MHz
      - high
      - icp in steps of 1.25:1 or less (icp[2:0])
-     - model bw_mhz over channels and corners
-     - open (loop_bandwidth pending)
+     - icp[2:0], 10 to 40 uA in steps of 1.25:1 or less; model bench bw_mhz
+     - not met (loop_bandwidth)
    * - L25
      - Rail-to-rail A1 or A2 with non-LVT pairs leaves vctrl 0.45 to 0.65 V uncovered at sf_cold
      - high
      - LVT pairs sized for 2 mV offset sigma
-     - spe bench in 50 mV steps at sf_cold and ss_hot; amplifier offset sweep
-     - open
+     - spe bench sweeps vctrl in 50 mV steps at sf_cold and ss_hot
+     - partly: sf_cold fails the slope check (static_phase_error)
    * - L26
      - Re-banding in operation: the clock jumps to about 1120 MHz for 270 ns with a slip
      - high

@@ -125,5 +125,5 @@ right sign (-4.7 to -5.4 fC leading, +3.5 to +4.9 fC lagging at tt).
 Where the settling run's time goes at tt (0.2 us of the settling deck, the same deck with options
 changed, one run each, CPU time): default 88 s and 2,225 time points; trtol = 20 the same points and
 time; reltol = 2e-3 74 s and 1,834 points, with the phase errors moved by up to 9 ps. The default
-is kept. The settling run now starts 0.5 us before the step instead of 1.5 us (0.9 us less in all),
+is kept. The settling run now starts 0.5 us before the step instead of 1.5 us (1.1 us less in all),
 and leaves out the 16 kit buffers that feed only the modelled ring, divider and monitor.
