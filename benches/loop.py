@@ -27,6 +27,7 @@ swaps bias, DTC, PFD, pump and filter for the stand-ins of
 benches/behavioural (development only).
 """
 import argparse
+import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -59,6 +60,11 @@ ICP_CODE = 3                 # 18 uA: about 1.2 MHz at the bands' K_vco/N
 PUMP_AMPS = tuple(ua * 1e-6 for ua in ge_model.ICP_UA)   # ge_cp per icp code
 PSEL_CODE = 1                # vpre 0.85 V
 C1, C2 = 17.7e-12, 1.37e-12   # ge_lpf, for the charge of each correction
+# Under signoff the bench runs at tt alone for now: at ss_hot and ff_cold its check
+# run does not yet start close enough to lock (the PFD's start state charges vctrl until
+# the divider's power-up edge: 144 mV at ff_cold), so it cannot show its judged cycles
+# there, and those runs would cost CI about 130 CPU-minutes for no figure.
+SIGNED_CORNERS = ("tt",)
 
 
 class Plan:
@@ -760,6 +766,11 @@ def main():
                         *behavioural])
         folder = ROOT / "build" / "bench" / f"loop_{tag}"
     corner = Corner(folder=folder, corner=args.corner)
+    if os.environ.get("SIGNOFF_CORNER") and corner.name not in SIGNED_CORNERS:
+        raise SimError(f"not run at {corner.name}: under signoff the loop bench runs at "
+                       f"{', '.join(SIGNED_CORNERS)} only for now; its check run does not yet "
+                       "start close enough to lock at ss_hot and ff_cold (signoff/pending); "
+                       "run it by hand with --corner")
     log(f"loop: channel {plan.channel / 1e6:g} MHz (N {plan.n_start:g} to {plan.n_final:g}), "
         f"{plan.amplitude:g} V peak, corner {corner.name}")
     settings = find_settings(corner, plan, behavioural)
