@@ -26,40 +26,40 @@ slicer with switched input-pair mismatch of R. B. Staszewski et al., "Spur-Free 
 
 ## 1. Results
 
-The table lists every row of the specification with its limit, the figure of the latest run, where
-the figure comes from (schematic, model or extracted layout) and the run that made it. Rows not yet
-met, and parts not yet built, stand in signoff/pending with their reasons.
+The table lists every row of the specification with its limit, the figure of the latest sign-off
+run, where the figure comes from (schematic, model or extracted layout) and the run that made it.
+Rows not yet met, and parts not yet built, stand in signoff/pending with their reasons.
 
-Figures marked "sign-off run" come from `signoff run` in a clean clone of commit 01c5bd9 with an
-empty HOME (.ci/run, SIGNOFF OPEN in 88 minutes on this machine's 8 cores while another loop run
-shared it; schematic, with the rows' mismatch samples). The same command on commit 87cace3 (81
-minutes, SIGNOFF OPEN) gave the same figures but for the loop's check run, whose start changed
-there (power below), and one spe run that lost its .spiceinit to a race (doc/failures.md). Figures marked "design run" come from the named benches run through `signoff sim` while
-the blocks were designed (schematic, no mismatch samples). CI reruns every row at its corners and
-prints the pending list.
+"Sign-off run" means `.ci/run` in a clean clone of commit 3fd7174 with an empty HOME on this
+machine's 8 cores (schematic; the rows with samples over their five mismatch samples). In that run
+the loop bench ran at tt, ss_hot and ff_cold; it now runs at tt alone under signoff (section 3), and
+its ss_hot and ff_cold figures below are read from that run's waveforms. Later commits changed only
+the model's code layout, the loop bench's corner gate, a time-out and the documents.
 
 | row | limit | figure | source | run |
 |---|---|---|---|---|
-| lock_typical (loop.phase_error_ps, tt) | <= 100 ps | 35.5 ps (mean 19.9 ps) | schematic, settling run | loop bench, sign-off run; the same figure from `make lock` (doc/plots/lock_typical.png) |
-| lock_typical_freq (loop.freq_error_ppm, tt) | <= 100 ppm | 6.1 ppm (989.994 MHz) | schematic, settling run | as lock_typical |
-| lock, lock_freq (ss_hot, ff_cold) | <= 100 ps, 100 ppm | not run | | pending |
-| power (loop.power_mw, tt) | <= 22 mW | 4.08 mW (analog supply, every block on transistors) | schematic, check run | loop bench, sign-off run of commit 87cace3 |
-| model_agreement | <= 20 % | not built | model | pending |
+| lock_typical, lock (loop.phase_error_ps) | <= 100 ps | 58.7 ps at tt (mean 51.7); settling runs 81.4 ps at ss_hot, 51.4 ps at ff_cold | schematic, settling run | sign-off run; ss_hot and ff_cold not signed (check run, below) |
+| lock_typical_freq, lock_freq (loop.freq_error_ppm) | <= 100 ppm | 1.9 ppm at tt; 8.6 (ss_hot), 7.2 (ff_cold) | schematic, settling run | as above |
+| lock_check_count (loop.count_errors) | 0 | 0 of 10 at tt; 0 at ss_hot and ff_cold | schematic, check run | sign-off run; ss_hot and ff_cold pending |
+| lock_check_sign (loop.correction_errors) | 0 | 0 of 9 judged at tt (4 lagging, 5 leading); ss_hot and ff_cold judge too few lagging cycles (1 and 0) | schematic, check run | sign-off run; pending at ss_hot and ff_cold |
+| power (loop.power_mw, tt) | <= 22 mW | 4.34 mW (analog supply, every block on transistors) | schematic, check run | sign-off run |
+| model_agreement (loop.model_error_pct) | <= 20 % | 0.73 % at tt; 1.31 (ss_hot), 2.28 (ff_cold) | model against schematic settling run | as lock |
 | fout_low (osc.fmin_mhz) | <= 600 MHz | 235 (ss_hot) to 413 (ff_cold) | schematic | sign-off run, five corners |
 | fout_high (osc.fmax_mhz) | >= 1000 MHz | 1072 (ss_hot) to 1725 (ff_cold) | schematic | sign-off run, five corners |
-| band_overlap (osc.overlap_min_pct) | >= 5 % | 28.9 (ss_hot) to 54.1 (ff_cold) | schematic | sign-off run, five corners |
+| band_overlap (osc.overlap_min_pct) | >= 5 % | 29.0 (ss_hot) to 54.2 (ff_cold) | schematic | sign-off run, five corners |
 | dtc_range (dtc.range_ns) | >= 1.75 ns | 1.29 to 1.61 at sf_cold (missed); 1.83 (ff_cold) to 3.05 (ss_hot) elsewhere | schematic | sign-off run, 25 samples; pending |
 | dtc_inl (dtc.inl_ps) | <= 20 ps | 37 to 57 at tt, ss_hot, ff_cold; 90 to 416 at sf_cold; not measured at fs_hot | schematic | sign-off run, 25 samples; pending |
-| static_phase_error (spe) | <= 60 ps | 59 to 252 with mismatch; 22.1 (tt) to 82.9 (sf_cold) without | schematic | sign-off run; design run at 5 corners; pending |
+| static_phase_error (spe) | <= 60 ps | 42 to 64 (tt), 45 to 91 (ss_hot), 31 to 77 (ff_cold, fs_hot); 14 of 25 runs fail the bench's slope check or time-out | schematic | sign-off run; pending |
 | duty_cycle (duty.duty_pct) | 47 to 53 % | 50.3 to 51.7 | schematic | sign-off run, 25 samples |
 | monitor (dcm.error_pts) | <= 1.5 points | 1.07 (fs_hot) to 1.83 (sf_cold, missed) | schematic | sign-off run, five corners; pending |
-| jitter, jitter_stretch (model) | <= 15 (12) ps rms | not built | model | pending |
-| fractional_spur (model) | <= -30 dBc | not built | model | pending |
-| loop_bandwidth, phase_margin (model) | 0.7 to 1.4 MHz, >= 45 deg | not built | model | pending |
-| calibration_failure, lock_time (model) | flag, <= 40 us | not built | model | pending |
-| logic_bench, logic_cases, logic_reset | 0 fails, >= 8 cases, 0 unknown | not built | logic | pending |
+| jitter (model.jitter_ps, 810 MHz, tt) | <= 15 ps rms | 40.9 ps (42.7 of the 42.9 ps of an earlier run at 20 uA from ge_vco's control path) | model (estimate from ISF and .noise on the schematic) | sign-off run; pending |
+| fractional_spur (model.spur_dbc) | <= -30 dBc | -31.5 (fs_hot) to -40.4 (ff_cold), channels N = 12.04 to 12.96 at 0.4 V | model on each corner's measured DTC curve | sign-off run, five corners |
+| loop_bandwidth (model.bw_mhz) | 0.7 to 1.4 MHz | 0.677 (ff_cold) to 1.469 (sf_cold); 5 of 10 extremes outside | model | sign-off run, five corners; pending |
+| phase_margin (model.pm_deg) | >= 45 deg | 54.5 (ff_cold) to 55.8 (sf_cold) | model | sign-off run, five corners |
+| calibration_failure (model.cal_fail_flag) | flag set | 1 at all five corners | model (the model's own LMS) | sign-off run, five corners |
+| lock_time (stretch) | <= 40 us | not built in the model; 48 us in the logic bench on its typed-in plant | logic | pending |
+| logic_bench, logic_cases, logic_reset | 0 fails, >= 8 cases, 0 unknown | 14 cases, 0 failures, 0 unknown outputs | logic (cocotb under Icarus) | sign-off run |
 | logic_setup_slack, logic_hold_slack, logic_route, logic_power | >= 0 ns, 0 violations | not built | flow | pending |
-
 
 ## 2. Setting up and running
 

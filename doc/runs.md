@@ -45,28 +45,32 @@ until the divider's edge reset both). An initial condition on the flops' outputs
 
 ## 4. The sign-off run's times
 
-`signoff run` in a clean clone of commit 01c5bd9 with an empty HOME (.ci/run) took 88 minutes on
-this machine's 8 cores, with `make lock` (two more ngspice runs) sharing the machine. Each run's
-wall time, from its folder's creation to its log's last write:
+`.ci/run` in a clean clone of commit 3fd7174 beside the project, with an empty HOME and CI=true,
+took 112 minutes for `make test` (pytest, then `signoff run`, SIGNOFF OPEN, exit 0) on this
+machine's 8 cores (Intel Xeon at 2.0 GHz), with no other run on the machine. Each run's wall time,
+from its command's start to its folder's last write:
 
 | bench | runs | shortest | longest | all runs | time-out a run |
 |---|---|---|---|---|---|
-| osc | 5 | 16.1 min | 33.9 min | 107 min | 60 min |
-| dtc | 25 | 4.3 min | 11.1 min | 192 min | 45 min |
-| spe | 25 | 2.5 min | 4.7 min | 84 min | 45 min |
-| duty | 25 | 3.5 min | 7.7 min | 125 min | 45 min |
-| dcm | 5 | 6.3 min | 7.8 min | 34 min | 45 min |
-| loop (tt) | 1 | 88.8 min | | 89 min | 115 min |
+| loop (tt, ss_hot, ff_cold) | 3 | 63.1 min | 78.5 min | 208 min | 100 min |
+| osc | 5 | 14.9 min | 21.1 min | 87 min | 40 min |
+| dtc | 25 | 4.0 min | 8.8 min | 155 min | 30 min |
+| spe | 25 | 1.8 min | 13.3 min | 124 min | 30 min (now 20) |
+| duty | 25 | 3.6 min | 6.1 min | 117 min | 20 min |
+| dcm | 5 | 5.6 min | 7.5 min | 32 min | 20 min |
+| model | 5 | 11.4 min | 20.2 min | 74 min | 45 min |
+| logic | 1 | 3.2 min | | 3 min | 15 min |
 
-The loop bench is the longest path: characterisation 9 minutes, then the settling run (5.6 us;
-79 minutes of wall time in `make lock` beside this sign-off run, of which about 50 minutes of CPU
-by `ps`) beside the check run (212 ns of the whole deck: 36 minutes shared so, 20 minutes in an
-earlier `signoff sim` with fewer runs beside it). CI's aim of 30 minutes is not met; the settling
-run sets it.
+The load was 12 to 16 on 8 cores while the three loop runs (two ngspice runs each after their
+characterisation) shared the machine with the block benches; the model bench ran last. The loop
+runs at ss_hot and ff_cold ended in the check run's failure (doc/runs.md, section 6), and the loop
+bench now runs at tt alone under signoff; without those two runs (about 145 CPU-minutes) CI should
+take about 95 minutes, an estimate that was not run. Two spe runs (ss_hot and sf_cold, first
+sample) were killed by the kernel for memory: their load run holds 41 pumps in one deck and takes
+4.3 GB (the same with the sparse solver as with KLU).
 
-The same command on commit 87cace3 (the check run's alignment back) took 81 minutes for `make
-test`, with `loop.py --run check` and `make loop-timing` sharing the machine; its loop bench took
-81.5 minutes (characterisation 9, check run 32, settling run 71).
+The previous record, for the first loop at tt alone (commits 01c5bd9 and 87cace3): 81 to 88 minutes,
+with osc 107, dtc 192, spe 84, duty 125 and dcm 34 run-minutes and the loop 89 minutes.
 
 ## 5. The divider bench at every corner (design review L16)
 
@@ -127,3 +131,12 @@ changed, one run each, CPU time): default 88 s and 2,225 time points; trtol = 20
 time; reltol = 2e-3 74 s and 1,834 points, with the phase errors moved by up to 9 ps. The default
 is kept. The settling run now starts 0.5 us before the step instead of 1.5 us (1.1 us less in all),
 and leaves out the 16 kit buffers that feed only the modelled ring, divider and monitor.
+
+In the sign-off run of commit 3fd7174 (section 4) the loop bench at ss_hot and ff_cold, with the
+3-bit pump, gave these figures (read from the runs' waveforms, since the bench exited at the check
+run): settling runs 81.4 ps (mean 70.8) and 8.6 ppm at ss_hot, 51.4 ps (mean 28.9) and 7.2 ppm at
+ff_cold, model_error_pct 1.31 and 2.28 %; check runs with 0 miscounts and no wrong correction, but
+1 and 0 judged lagging cycles: the PFD's start state raised vctrl by 9.8 mV at ss_hot and by 144 mV
+at ff_cold, where the divider's power-up edge came late, so the divider ran 170 to 1,100 ps ahead
+before the displaced edges (errors -467 to -492 ps after the +300 ps displacement at ss_hot, -877 to
+-1,378 ps at ff_cold).
