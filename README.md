@@ -38,7 +38,7 @@ the model's code layout, the loop bench's corner gate, a time-out and the docume
 
 | row | limit | figure | source | run |
 |---|---|---|---|---|
-| lock_typical, lock (loop.phase_error_ps) | <= 100 ps | 58.7 ps at tt (mean 51.7); settling runs 81.4 ps at ss_hot, 51.4 ps at ff_cold | schematic, settling run | sign-off run; ss_hot and ff_cold not signed (check run, below) |
+| lock_typical, lock (loop.phase_error_ps) | <= 100 ps | 58.7 ps at tt (mean 51.7; doc/plots/lock_typical.png); settling runs 81.4 ps at ss_hot, 51.4 ps at ff_cold | schematic, settling run | sign-off run; ss_hot and ff_cold not signed (check run, below) |
 | lock_typical_freq, lock_freq (loop.freq_error_ppm) | <= 100 ppm | 1.9 ppm at tt; 8.6 (ss_hot), 7.2 (ff_cold) | schematic, settling run | as above |
 | lock_check_count (loop.count_errors) | 0 | 0 of 10 at tt; 0 at ss_hot and ff_cold | schematic, check run | sign-off run; ss_hot and ff_cold pending |
 | lock_check_sign (loop.correction_errors) | 0 | 0 of 9 judged at tt (4 lagging, 5 leading); ss_hot and ff_cold judge too few lagging cycles (1 and 0) | schematic, check run | sign-off run; pending at ss_hot and ff_cold |
