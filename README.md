@@ -52,7 +52,7 @@ the model's code layout, the loop bench's corner gate, a time-out and the docume
 | static_phase_error (spe) | <= 60 ps | 42 to 64 (tt), 45 to 91 (ss_hot), 31 to 77 (ff_cold, fs_hot); 14 of 25 runs fail the bench's slope check or time-out | schematic | sign-off run; pending |
 | duty_cycle (duty.duty_pct) | 47 to 53 % | 50.3 to 51.7 | schematic | sign-off run, 25 samples |
 | monitor (dcm.error_pts) | <= 1.5 points | 1.07 (fs_hot) to 1.83 (sf_cold, missed) | schematic | sign-off run, five corners; pending |
-| jitter (model.jitter_ps, 810 MHz, tt) | <= 15 ps rms | 40.9 ps (42.7 of the 42.9 ps of an earlier run at 20 uA from ge_vco's control path) | model (estimate from ISF and .noise on the schematic) | sign-off run; pending |
+| jitter (model.jitter_ps, 810 MHz, tt) | <= 15 ps rms | 40.9 ps at 18 uA (`make phase-noise` at 20 uA: 42.9 ps, 42.7 of it from ge_vco's control path) | model (estimate from ISF and .noise on the schematic) | sign-off run; pending |
 | fractional_spur (model.spur_dbc) | <= -30 dBc | -31.5 (fs_hot) to -40.4 (ff_cold), channels N = 12.04 to 12.96 at 0.4 V | model on each corner's measured DTC curve | sign-off run, five corners |
 | loop_bandwidth (model.bw_mhz) | 0.7 to 1.4 MHz | 0.677 (ff_cold) to 1.469 (sf_cold); 5 of 10 extremes outside | model | sign-off run, five corners; pending |
 | phase_margin (model.pm_deg) | >= 45 deg | 54.5 (ff_cold) to 55.8 (sf_cold) | model | sign-off run, five corners |

@@ -667,3 +667,53 @@ window. Fix: the window holds one more longest count (32 periods).
 ### ge_div at sf_cold above 1 GHz (open)
 The divider counts 8 whatever its word at 1.392 and 1.67 GHz at sf_cold (right at 1.0 GHz); the
 cause is not analysed yet (signoff/pending, div_top_speed).
+
+### ge_pfd: a bare nand as the reset
+With the two reset buffers replaced by the nand alone, up and dn oscillated about every 450 ps
+while ref was high: the reset pulse was shorter than the kit flop's own clearing time. Fix: one
+buf_1 kept in the reset path (both-on time 346 ps at tt, 250 to 492 ps over the corners; listed as
+pump_both_on).
+
+### ge_cp: A1 as a five-transistor pair
+At 40 uA and vctrl 1.25 V the replica ran 115 mV under vctrl: a five-transistor output cannot go
+below its tail. Fix: both pairs folded onto one output.
+
+### ge_cp: the folded A1 driving a 1 pF vbp
+The replica loop oscillated (rep +-50 mV, about 25 ns period, growing): two high-impedance poles.
+Fix: vbp from a diode-fed quarter copy of the source, which A1 trims by current, with the dominant
+pole (2 pF) on rep.
+
+### ge_cp: an 80 um2 A1 pair on vctrl
+A1's slow settling coupled a steady -6 nA into vctrl. Fix: a 4 um2 A1 pair; its offset reaches the
+current only through the devices' output conductance.
+
+### ge_cp: steering pfets with their bulk at VDD
+Body effect gave a 0.16 V drop at 10 uA and -38 ps at 1.25 V. Fix: the steering pfets in their own
+n-well at node p.
+
+### ge_cp: steering nfets at sf_cold
+Regular steering nfets gave zero-charge points of +60 to +76 ps at sf_cold; LVT nfets brought them to
++36 to +62 ps in a six-point design run. The error is still there (static_phase_error). LVT steering
+pfets (L = 0.35) gave -225 ps at sf_cold, 1.25 V, code 0, and were not kept.
+
+### spe bench: charge read from C2 alone
+The 0.25 to 0.5 pF that the pump and ge_vco's input put on vctrl were left out of the charge, so
+slopes read 70 to 80% of the pump current at sf_cold. Fix: that capacitance is read from a 1 MHz
+AC run at each point and added to C2.
+
+### Logic bench: gain error read 127 steps against T_out
+The bench's gain figure read -0.78% at the right trim: each code step moves the residue by 1/128,
+not 1/127. Fix: 128 steps against T_out, with a known-answer test.
+
+### Model bench imported itself
+benches/model.py shadowed the model package (the script's folder comes first on sys.path): a
+circular ImportError. Fix: the script's own folder is taken off sys.path.
+
+### Model: the LMS's parking test too strict
+"Last 4 steps within 1 code" never held at N = 12.80, where sign-sign dithers +-2 codes. Fix: the
+last 8 steps within 3 codes; the bench still fails where that does not happen.
+
+### Duty bench: a one-end tuning run moved vctrl
+Running the fastest band at 0.45 V alone first read 1071.0 MHz at 1.25 V at ss_hot where the
+two-end run reads 1063.0 MHz, which moved vctrl and the duty. Fix: the fastest band keeps its
+two-end tuning run; only the slowest band skips its own.
