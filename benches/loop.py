@@ -18,9 +18,14 @@ edge is placed by an alignment run against the divider's first whole count.
 - settle: the oscillator and divider as models fitted at this corner
   (d_osc on the measured tuning curve, a counting divider with the clk_out
   to div delay of the band search's last oscillator run); DTC, PFD, pump,
-  filter, bias and the logic's buffers on transistors; the starting channel
-  with the first reference edge 300 ps ahead, a step to the final channel
-  after 0.5 us, 4.0 us more.
+  filter, bias and the logic's buffers on transistors; the final channel
+  from its preset vctrl with the first reference edge 300 ps ahead, run
+  1.6 us: lock is read over its last 32 cycles, and the run fails unless
+  their mean error is within 10 ps of the 32 cycles' before (settled).
+- step: the settle run's blocks; the starting channel (N 0.2 below) from
+  its preset vctrl and phase, a step to the final channel after 0.15 us,
+  2.0 us more; the sampled model is compared with it (model_error_pct).
+  The three runs go side by side.
 - whole (make target): the settle run with every block on transistors.
 The accumulator runs as RTL in d_cosim (Icarus) in every run. --behavioural
 swaps bias, DTC, PFD, pump and filter for the stand-ins of
@@ -47,10 +52,13 @@ CHANNEL = 990e6              # the specification's lock channel, N = 19.8
 CHANNELS = (600e6, 1000e6)
 AMPLITUDE = 0.4
 AMPLITUDES = (0.3, 0.5)
-N_STEP = 0.2                 # the settling run's frequency step, in N
-T_STEP = 0.5e-6
-T_AFTER = 4.0e-6             # a 0.7 MHz loop needs 2.6 us, then the 32-cycle window
-PHASE_SETTLE = 300e-12
+N_STEP = 0.2                 # the step run's frequency step, in N
+T_STEP = 0.15e-6             # six reference cycles before the step
+T_AFTER = 2.0e-6             # vctrl within 2 % of its final value after 2 us (CI's run of
+                             # aedb28e at tt, ss_hot, ff_cold), then read over 32 cycles
+PHASE_SETTLE = 300e-12       # the settle run's start: first reference edge this far ahead
+SETTLE_SPAN = 1.6e-6         # 300 ps settle in about 0.4 us (same run), then two windows
+SETTLED_PS = 10.0            # lock window's mean error against the window before it
 CHECK_CYCLES = 10
 DISPLACE = 300e-12           # check run: reference displaced +300 ps, then -300 ps
 DISPLACE_EDGES = (1, 6)
@@ -719,6 +727,7 @@ def check_run(run):
 
 
 def settle_figures(wave, vdd, plan):
+    """Lock figures over the settle run's last 32 cycles; fails unless it has settled."""
     figures = loop_measure.lock_figures(wave["time"], wave["v(xpll.ref_dtc)"],
                                         wave["v(xpll.div)"],
                                         [wave[n + ")"] for n in MOD_WORD],
@@ -727,11 +736,16 @@ def settle_figures(wave, vdd, plan):
     div = measure.crossings(wave["time"], wave["v(xpll.div)"], vdd / 2, "rise")
     start = measure.pair_edges(ref[:3], div)
     figures["start_errors_ps"] = [float(e * 1e12) for e in start]
+    drift = loop_measure.settled_drift(ref, div) * 1e12
+    figures["settle_drift_ps"] = drift
+    if abs(drift) > SETTLED_PS:
+        raise SimError(f"settle run: the lock window's mean error moved {drift:+.1f} ps from "
+                       f"the 32 cycles before it (more than {SETTLED_PS:g}): not settled")
     return figures
 
 
-def model_agreement(wave, vdd, plan, settings):
-    """The sampled model on the settling run's step, against the transistors' vctrl.
+def model_agreement(wave, vdd, plan, settings, lead):
+    """The sampled model on the step run, against the transistors' vctrl.
 
     The model takes this corner's tuning curve, filter values, pump current,
     DTC settings and the run's own start (vctrl and phase error); both series
@@ -752,7 +766,7 @@ def model_agreement(wave, vdd, plan, settings):
         corner=settings.get("corner", ""), **settings["filter"])
     model = ge_model.frequency_step(plant, settings["band"], settings["icp"], plan.n_start,
                                     plan.n_final, step, cycles - step, vctrl0=settings["vctrl"],
-                                    phase0_s=-PHASE_SETTLE,
+                                    phase0_s=-lead,
                                     dtc={"trim": settings["trim"], "rng": settings["rng"]})
     pct = loop_measure.model_error_pct(v_tran, model["vctrl_avg"], step)
     log(f"loop: model against transistors over {cycles - step} cycles after the step: "
@@ -761,26 +775,39 @@ def model_agreement(wave, vdd, plan, settings):
     return pct
 
 
-def settle_setup(corner, plan, settings, behavioural):
-    return Run(corner, plan, settings, "settle", MODELLED, behavioural, plan.n_start,
-               plan.n_final, T_STEP, PHASE_SETTLE)
+def settle_setup(corner, plan, settings, behavioural, modelled=MODELLED, name="settle"):
+    """The final channel from its locked vctrl, the first reference edge PHASE_SETTLE ahead."""
+    locked = dict(settings, vctrl=settings["vctrl_final"])
+    return Run(corner, plan, locked, name, modelled, behavioural, plan.n_final, plan.n_final,
+               T_STEP, PHASE_SETTLE)
 
 
-def two_runs(corner, plan, settings, behavioural, stop):
-    """The check run on transistors and the settling run with the fitted models, side by side.
+STEP_LEAD = 0.0          # the step run starts in phase at the starting channel
+
+
+def step_setup(corner, plan, settings, behavioural):
+    """The starting channel from its vctrl, a step of N_STEP to the final channel at T_STEP."""
+    return Run(corner, plan, settings, "step", MODELLED, behavioural, plan.n_start,
+               plan.n_final, T_STEP, STEP_LEAD)
+
+
+def model_runs(corner, plan, settings, behavioural, stop, check=None):
+    """The settle and step runs with the fitted models, and the check run on
+    transistors if given, side by side.
 
     The divider model takes its clk_out to div delay from the band search's
     last oscillator run, whose ge_div loads clk_out as in the loop.
     """
-    check = check_setup(corner, plan, settings, behavioural)
     log(f"loop: divider delay {settings['div_delay'] * 1e12:.1f} ps")
     settle = settle_setup(corner, plan, settings, behavioural)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        check_result = pool.submit(check_run, check)
+    step = step_setup(corner, plan, settings, behavioural)
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        check_result = pool.submit(check_run, check) if check else None
         settle_wave = pool.submit(settle.simulate, stop)
-        result = check_result.result()
-        wave = settle_wave.result()
-    return result, settle_figures(wave, corner.vdd, plan), wave
+        step_wave = pool.submit(step.simulate, T_STEP + T_AFTER)
+        result = check_result.result() if check else None
+        wave, stepped = settle_wave.result(), step_wave.result()
+    return result, settle_figures(wave, corner.vdd, plan), stepped
 
 
 def timing_run(corner, plan, settings, span=100e-9):
@@ -794,7 +821,7 @@ def timing_run(corner, plan, settings, span=100e-9):
     start = time.time()
     spice.run(text, folder, "timing")
     seconds = time.time() - start
-    whole = seconds * (T_STEP + T_AFTER) / span / 60
+    whole = seconds * SETTLE_SPAN / span / 60
     print(f"timing_100ns_s = {seconds:.1f}")
     print(f"whole_run_estimate_min = {whole:.1f}")
 
@@ -806,7 +833,7 @@ FREE_START = (0.0, -5.0)  # sine running from t = 0 near its rising crossing
 def plot_title(run, corner):
     if run == "whole":
         return f"whole run at {corner}: every block on transistors (schematic)"
-    return (f"settling run at {corner} (schematic): ring and divider as fitted models,\n"
+    return (f"step run at {corner} (schematic): ring and divider as fitted models,\n"
             "DTC, PFD, pump, filter, bias and logic buffers on transistors")
 
 
@@ -815,7 +842,7 @@ def print_settle(figures, run):
     print(f"freq_error_ppm = {figures['freq_error_ppm']:.6g}")
     log(f"loop: {run} run starts with errors (ps) "
         + " ".join(f"{e:.0f}" for e in figures["start_errors_ps"]))
-    for name in ("phase_error_mean_ps", "f_out_mhz"):
+    for name in ("phase_error_mean_ps", "settle_drift_ps", "f_out_mhz"):
         log(f"loop: {run} {name} {figures[name]:.6g}")
 
 
@@ -830,7 +857,8 @@ def main():
                         help="output channel, MHz (600 to 1000)")
     parser.add_argument("--amplitude", type=float, default=AMPLITUDE,
                         help="crystal sine, V peak (0.3 to 0.5)")
-    parser.add_argument("--stop", type=float, default=T_STEP + T_AFTER, help="run length, s")
+    parser.add_argument("--stop", type=float, default=SETTLE_SPAN,
+                        help="settle (or whole) run's length, s")
     parser.add_argument("--plot", default="", help="write a lock plot to this PNG")
     args = parser.parse_args()
 
@@ -859,16 +887,14 @@ def main():
             print(f"{name} = {value:.6g}")
         return
     if args.run == "whole":
-        run = Run(corner, plan, settings, "whole", (), behavioural, plan.n_start, plan.n_final,
-                  T_STEP, PHASE_SETTLE)
-        wave = run.simulate(args.stop)
+        wave = settle_setup(corner, plan, settings, behavioural, (), "whole").simulate(args.stop)
         figures = settle_figures(wave, corner.vdd, plan)
         print(f"power_mw = {figures['power_mw']:.6g}")
     elif args.run == "settle":
-        wave = settle_setup(corner, plan, settings, behavioural).simulate(args.stop)
-        figures = settle_figures(wave, corner.vdd, plan)
+        _, figures, wave = model_runs(corner, plan, settings, behavioural, args.stop)
     else:
-        check, figures, wave = two_runs(corner, plan, settings, behavioural, args.stop)
+        check, figures, wave = model_runs(corner, plan, settings, behavioural, args.stop,
+                                          check_setup(corner, plan, settings, behavioural))
         for name, value in check.items():
             log(f"loop: check run {name} {value:.6g}")
         print(f"power_mw = {check['power_mw']:.6g}")
@@ -878,7 +904,8 @@ def main():
         print(f"judged_leading = {check['judged_leading']:d}")
     print_settle(figures, args.run)
     if args.run in ("signoff", "settle"):
-        print(f"model_error_pct = {model_agreement(wave, corner.vdd, plan, settings):.6g}")
+        print(f"model_error_pct = "
+              f"{model_agreement(wave, corner.vdd, plan, settings, STEP_LEAD):.6g}")
     if args.plot:
         from ge import plots
         plots.lock_plot(wave, corner.vdd, args.plot, plot_title(args.run, corner.name))

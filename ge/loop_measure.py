@@ -26,6 +26,18 @@ def phase_errors(ref_edges, div_edges, start, stop):
     return errors
 
 
+def settled_drift(ref_edges, div_edges, cycles=32):
+    """Mean error (div minus ref) of the last `cycles` reference edges minus
+    that of the `cycles` edges before them: near zero once a run has settled."""
+    ref = np.asarray(ref_edges, dtype=float)
+    if ref.size < 2 * cycles:
+        raise measure.MeasureError(f"need {2 * cycles} reference edges, got {ref.size}")
+    last = phase_errors(ref[-cycles:], div_edges, ref[-cycles], ref[-1])
+    before = phase_errors(ref[-2 * cycles:-cycles], div_edges, ref[-2 * cycles],
+                          ref[-cycles - 1])
+    return float(np.mean(last) - np.mean(before))
+
+
 def output_frequency(div_edges, words):
     """Output frequency from divider edges and the moduli that they counted.
 

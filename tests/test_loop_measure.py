@@ -239,3 +239,25 @@ def test_model_error_fails_on_bad_series():
     bad[50] = np.nan
     with pytest.raises(measure.MeasureError):
         loop_measure.model_error_pct(tran, bad, 20)
+
+
+def test_settled_drift_known_answer_and_sign():
+    ref = np.arange(80) / 50e6 + 1e-9
+    # errors 40 ps for the first 40 edges, then 45 ps: the last 32 (all at 45)
+    # against the 32 before (24 at 40, 8 at 45, mean 41.25) move by +3.75 ps
+    errors = np.where(np.arange(80) < 40, 40e-12, 45e-12)
+    drift = loop_measure.settled_drift(ref, ref + errors)
+    assert drift == pytest.approx(3.75e-12, abs=1e-15)
+    # a decaying error reads a negative drift; the sign is div minus ref
+    assert loop_measure.settled_drift(ref, ref - errors) == pytest.approx(-3.75e-12, abs=1e-15)
+    # settled: no drift whatever the constant error
+    assert loop_measure.settled_drift(ref, ref + 50e-12) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_settled_drift_fails_on_short_or_unpaired_input():
+    ref = np.arange(40) / 50e6
+    with pytest.raises(measure.MeasureError):
+        loop_measure.settled_drift(ref, ref)
+    ref = np.arange(80) / 50e6
+    with pytest.raises(measure.MeasureError):
+        loop_measure.settled_drift(ref, ref[:10])
