@@ -20,11 +20,11 @@ edge is placed by an alignment run against the divider's first whole count.
   to div delay of the band search's last oscillator run); DTC, PFD, pump,
   filter, bias and the logic's buffers on transistors; the final channel
   from its preset vctrl with the first reference edge 300 ps ahead, run
-  1.6 us: lock is read over its last 32 cycles, and the run fails unless
+  2.5 us: lock is read over its last 32 cycles, and the run fails unless
   their mean error is within 10 ps of the 32 cycles' before (settled).
 - step: the settle run's blocks; the starting channel (N 0.2 below) from
   its preset vctrl and phase, a step to the final channel after 0.15 us,
-  2.0 us more; the sampled model is compared with it (model_error_pct).
+  1.5 us more; the sampled model is compared with it (model_error_pct).
   The three runs go side by side.
 - whole (make target): the settle run with every block on transistors.
 The accumulator runs as RTL in d_cosim (Icarus) in every run. --behavioural
@@ -54,10 +54,12 @@ AMPLITUDE = 0.4
 AMPLITUDES = (0.3, 0.5)
 N_STEP = 0.2                 # the step run's frequency step, in N
 T_STEP = 0.15e-6             # six reference cycles before the step
-T_AFTER = 2.0e-6             # vctrl within 2 % of its final value after 2 us (CI's run of
-                             # aedb28e at tt, ss_hot, ff_cold), then read over 32 cycles
+T_AFTER = 1.5e-6             # vctrl within 4 % of its final value 1.5 us after the step (CI's
+                             # run of aedb28e at tt, ss_hot, ff_cold); the model's error over
+                             # 1.5 us reads 3.0 % at tt against 2.6 % over 2.0 us
 PHASE_SETTLE = 300e-12       # the settle run's start: first reference edge this far ahead
-SETTLE_SPAN = 1.6e-6         # 300 ps settle in about 0.4 us (same run), then two windows
+SETTLE_SPAN = 2.5e-6         # the 300 ps start leaves a tail of 30 ps at 0.5 us falling with
+                             # R1 C1 (0.5 to 0.7 us): about 5 ps of drift by 2.4 us
 SETTLED_PS = 10.0            # lock window's mean error against the window before it
 CHECK_CYCLES = 10
 DISPLACE = 300e-12           # check run: reference displaced +300 ps, then -300 ps

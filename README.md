@@ -103,12 +103,13 @@ reference edge on the divider's first edge, after which every count is whole.
 | run | what is on transistors | what it shows | figures |
 |---|---|---|---|
 | check | every analog block and the logic's kit buffers | ten reference cycles at N = 19.8; the reference is displaced by +300 ps from edge 1 and by -300 ps from edge 6, so that cycles of each sign pass the 60 ps from which a correction is judged (the run fails with fewer than three of either sign); the divider's count against the accumulator's words and the sign of the filter's charge in each cycle | power_mw, count_errors, correction_errors, judged_lagging, judged_leading |
-| settle | DTC, PFD, pump, filter, bias and the kit buffers; ring and divider as models fitted at that corner (d_osc on the measured tuning curve, a counting divider of XSPICE gates with ge_div's measured delay) | N = 19.6 with the first reference edge 300 ps ahead, a step to 19.8 after 0.5 us, 4.0 us more; the sampled model runs the same step with the corner's tuning curve, filter and pump | phase_error_ps, freq_error_ppm, model_error_pct |
+| settle | DTC, PFD, pump, filter, bias and the kit buffers; ring and divider as models fitted at that corner (d_osc on the measured tuning curve, a counting divider of XSPICE gates with ge_div's measured delay) | N = 19.8 from its locked vctrl (the transistor ring's, within 1e-4) with the first reference edge 300 ps ahead, 2.5 us; lock is read over the last 32 cycles, and the run fails unless their mean error lies within 10 ps of the 32 cycles' before (settled) | phase_error_ps, freq_error_ppm |
+| step | as the settle run | N = 19.6 from its vctrl in phase, a step to 19.8 after 0.15 us, 1.5 us more (vctrl within 4 % of its final value); the sampled model runs the same step with the corner's tuning curve, filter and pump | model_error_pct |
 
 In the lead-in run the PFD starts with up set, so that the divider's power-up edge clears it; until
 that edge (0.8 ns at tt, 11.5 ns at ff_cold) the pump raises vctrl by 10 to 112 mV, which the lowered
-preset takes back (doc/runs.md, section 6). The settling run leaves out the kit buffers that feed
-only the modelled ring, divider and monitor.
+preset takes back (doc/runs.md, section 6). The settle and step runs leave out the kit buffers
+that feed only the modelled ring, divider and monitor. The three runs go side by side.
 
 ## 4. Control logic
 
@@ -164,6 +165,7 @@ doc/plots/phase_noise_tt.png). model/README.md gives its equations.
 ## 7. Run times
 
 Every transient deck runs on ngspice's KLU solver (doc/runs.md, section 2). The whole transistor
-deck (about 1,600 MOSFETs) takes about 14 minutes for 100 ns at tt, so the whole step run would take
-about 11 hours a corner: `make loop-whole` is the long run, and it has not been run to the end. The
+deck (about 1,600 MOSFETs) takes about 14 minutes for 100 ns at tt, so the whole settle run (2.5 us
+from a 300 ps phase error, every block on transistors) would take about 6 hours a corner:
+`make loop-whole` is the long run, and it has not been run to the end. The
 sign-off run's times, bench by bench, are in doc/runs.md, section 4.
