@@ -748,3 +748,14 @@ device (in a bench's deck or a block) gives every later device another draw: a s
 changed deck is not the same sample as before (duty bench, tt sample 1: 51.36 % before, 50.95 %
 after a deck change that left the circuit the same without mismatch). Figures of two decks are
 compared without mismatch, or over the whole set of samples.
+
+### Loop settle run: lock read before the loop had settled
+The settling run of CI's sign-off run of aedb28e (a step of 0.2 in N after 0.5 us, 4.0 us more)
+read lock over its last 32 cycles while the phase error still fell with the R1 C1 tail of the
+step: at ss_hot the mean error of those cycles lay 10.5 ps under that of the 32 cycles before
+(tt -2.2, ff_cold -2.1 ps), with 81.4 ps read against 100. A first split, a 1.6 us settle run
+from the locked vctrl with a 300 ps start, read 23.5 ps (tt) and 18.4 ps (ss_hot) of drift: a
+phase start also leaves a tail (about 30 ps at 0.5 us, time constant 0.5 to 0.7 us). Fix: the
+settle run starts at the final channel's locked vctrl with a 300 ps phase error and runs 2.5 us,
+and fails unless its lock window's mean error lies within 10 ps of the window before; the
+frequency step has a run of its own for the model's agreement (1.5 us after its step), beside it.
