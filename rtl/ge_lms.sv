@@ -5,7 +5,10 @@
 
 // Decisions are summed over blocks of 64 reference cycles. The lock-point
 // loop steps ofs until sign has zero mean; the LMS steps trim on the sum of
-// sign x sign(r - 1/2). The DTC code is 127 - r[23:17], so with full scale
+// sign x h, h = +1 for r >= 1/2 (the residue's top bit r[23]) and -1 below,
+// the model's rule (model/analysis.py, calibrate): at a fraction of 1/2 the
+// residue alternates 0 and 1/2 and h has zero mean. The DTC code is
+// 127 - r[23:17], so with full scale
 // above T_out the reference leads more often for large r: a positive
 // correlation means full scale is too large, and trim steps down.
 module ge_lms #(
@@ -51,7 +54,7 @@ module ge_lms #(
     logic sign_meta;
     logic sign_sync;
 
-    // regressor sign(r - 1/2), delayed to the PFD edge of sign_sync
+    // regressor h (r[23]: +1 for r >= 1/2), delayed to the PFD edge of sign_sync
     // The residue registered at edge k sets the code and modulus of PFD
     // edge k+2, whose sign is in sign_sync after edge k+4.
     logic [3:0] half_delay;

@@ -629,8 +629,9 @@ precharge: 542 cells, 3,857 for ge_ctrl.
 
 ### Model: the LMS regressor was zero at r = 1/2
 At a fraction of 1/2 the regressor sign(r - 1/2) had a non-zero mean and fought the lock-point loop
-(found by reading the code). Fix: the regressor is the residue's top bit r[23] in the model; the
-logic's ge_lms still uses sign(r - 1/2) (listed).
+(found by reading the code). Fix: the regressor is the residue's top bit r[23] in the model. The
+logic's ge_lms has taken r[23] since it was written (rtl/ge_lms.sv, half_delay); only its comments
+said sign(r - 1/2), and they now give the rule as the model's.
 
 ### Model bench: the bandwidth scan took 48 s
 Each of 1,107 evaluations summed 801 aliases on a 300-point grid. Fix: 100 aliases (1e-5 of |L|),
