@@ -8,25 +8,37 @@ Every parameter of the Plant comes from short transistor runs at this corner,
 through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
 - filter: one .ac run of ge_lpf gives R1, C1 and C2 (ge.lpf_char);
 - ring: three-point tuning curves (0.45, 0.85, 1.25 V) of the bands that the
-  channels 600 to 1000 MHz choose, walked out from a middle band, one
-  staircase run a band of the oscillator bench's deck (vco_char.sweep: ge_bias,
-  ge_vco, ge_obuf and its loads: ge_div, ge_dcm and the SoC's clock load);
+  channels 600 to 1000 MHz choose, walked out from a middle band on their
+  0.85 V frequencies, in band chains of the oscillator bench's deck
+  (vco_char.chain: ge_bias, ge_vco, ge_obuf and its loads: ge_div, ge_dcm and
+  the SoC's clock load; one transient at a fixed vctrl steps the band bits
+  through their kit buffers): chains at 0.85 V as the walk asks for bands
+  (Ring, plan_extension), then one at 0.45 V and one at 1.25 V of the walked
+  bands;
 - DTC at 0.4 V: full scale at five trims of range 0, a code sweep in
   accumulator order at the trim of N = 12.5;
 - calibration-failure case: full scale at the largest trim at a second
   amplitude, then five trims of both ranges at 1.5 times the amplitude at
   which the largest trim spans one period at N = 12.04.
 The pump's offset and the sign flop's threshold are not measured here (the
-spe bench measures them): the Plant keeps 0 for both.
+spe bench measures them): the Plant keeps 0 for both. The filter's and ring's
+runs and the DTC's run side by side (two ngspice runs at once), then at tt
+the jitter's runs (two at a time) beside the model's scans.
 
 Accuracy of the figures (each a model figure on the measured Plant):
 - bw_mhz, pm_deg: K_vco from the tuning curves, default reltol (1e-3), trap,
-  a step of 50 a cycle at the band's top frequency (20 ps at most), 12 ns of
-  settling after each vctrl step and 8 ns windows: at ss_hot, band 3, the
-  frequencies within 0.1% and the segments' K_vco within 0.6% of a run at
-  5 ps, reltol 1e-4 with 16 ns windows after 10 ns of settling (that
-  comparison was run on the ring deck without ge_div and ge_dcm behind
-  ge_obuf, which moved the frequencies by 0.013% at most). The loop model
+  a step of 50 a cycle at the fastest band of each chain (20 ps at most),
+  each band's frequency by least squares over 3 periods after the 2 edges
+  that follow its switch (a chain's first band: after 8 ns of start-up).
+  Against 100 ns runs at a fixed band and vctrl from the DC point (16 ps,
+  read over 92 to 100 ns; ss_hot, bands 0 and 3 at the three vctrl): the
+  chains read the frequencies 0.06 to 0.44% low, by about as much at the
+  three vctrl of a band, so the segments' K_vco within 1% (-0.9 to +0.8%).
+  ge_obuf's duty loop dips vtrim for about 30 ns after the start, and the
+  frequency creeps up by 0.1% more from 50 to 100 ns (the fastest band the
+  most): no short run is settled to better than that. The former staircase
+  runs (one a band, 12 ns after each vctrl step) read 0.01 to 0.39% low, the
+  0.45 V points the most, K_vco within -0.0 to +1.3%. The loop model
   itself is exact between events (ge_model), 0.5 ns Gauss-Legendre phase steps.
 - spur_dbc, cal_fail_flag: the DTC runs of ge.dtc_char (default reltol,
   200 ps step at most; its INL reads 10 to 15 ps high at that tolerance).
@@ -40,6 +52,7 @@ import re
 import resource
 import sys
 import time
+from concurrent.futures import Future, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -58,12 +71,14 @@ from model.ge_model import ModelError, Plant, endpoint_dtc, measured_dtc  # noqa
 F_REF = 50e6
 AMPLITUDE = 0.4                    # the specification's nominal peak
 TUNE_V = [0.45, 0.85, 1.25]
-TUNE_START_NS = 8.0                # start-up from the DC point at 0.45 V
-# vring follows a vctrl step with a time constant of about 3 ns: 5 ns of
-# settling read 0.6% low at 0.85 V (K_vco 5% off), 12 ns 0.08% (ss_hot, band 3)
-TUNE_SETTLE_NS = 12.0
-TUNE_MEASURE_NS = 8.0              # three edges or more down to 400 MHz
+V_MID = analysis.V_MID             # the band search's vpre: the walk's mid-range point
 FIRST_BAND = 3
+FIRST_CHAIN = (3, 4, 5)            # the first mid-range chain, from FIRST_BAND slower
+FIRST_CHAIN_STEP_PS = 17.0         # 50 a cycle up to 1.15 GHz (band 3 at 0.85 V: 632 to 1062)
+DEFAULT_BAND_RATIO = 1.1           # one band step at mid-range, when one band is measured
+FAST_MARGIN = 1.1                  # a predicted top frequency's margin (the ratio grows faster)
+SLOW_STRETCH = 1.15                # the ratio falls toward the slow codes (tt: 1.13 to 1.085)
+HIGH_OVER_MID = 1.2                # f(1.25 V) / f(0.85 V) at most (1.14 to 1.18 seen)
 CHANNEL_LOW, CHANNEL_HIGH = 600e6, 1000e6
 SPUR_SWEEP_N = 12.5                # code sweep's channel: the largest full scales
 SPUR_N = [12.04, 12.1, 12.2, 12.3, 12.33, 12.34, 12.4, 12.5, 12.6, 12.66, 12.67, 12.7,
@@ -96,28 +111,104 @@ def rescap(corner):
 # ----------------------------------------------------------------------------
 # ring
 # ----------------------------------------------------------------------------
-def band_curve(corner, band, seen):
-    """Three-point curve of one band, at the coarsest time step that keeps 50 steps a cycle.
+class Ring:
+    """Three-point tuning curves (0.45, 0.85, 1.25 V) of the bands that the
+    channels choose, from band chains (vco_char.chain: one transient at a
+    fixed vctrl, the band bits stepped inside it).
 
-    The step comes from a measured neighbour: the next faster band bounds
-    this one's top frequency, the next slower one gives it within about 20%
-    (vco_char.sweep reruns finer if the guess falls short).
+    The mid-range chains come first: they give analysis.walk_bands the
+    0.85 V frequency that chooses the bands, from FIRST_BAND out; a band the
+    walk asks for beyond the measured ones starts a chain of the bands that
+    the measured band ratio predicts (plan_extension). Then one chain at
+    0.45 V and one at 1.25 V run the walked bands.
     """
-    if band - 1 in seen:
-        top = seen[band - 1][1][-1]
-    elif band + 1 in seen:
-        top = 1.2 * seen[band + 1][1][-1]
+
+    def __init__(self, corner, chain=None):
+        self.corner = corner
+        self.chain = chain or (lambda bands, vctrl, step: vco_char.chain(
+            corner, bands, vctrl, corner.folder / "osc", step))
+        self.mid = {}
+
+    def _run(self, bands, vctrl, step):
+        rows = self.chain(bands, vctrl, step)
+        if [row["band"] for row in rows] != list(bands):
+            raise SimError(f"chain at {vctrl} V returned bands {[row['band'] for row in rows]}, "
+                           f"not {list(bands)}")
+        freq = [row["freq"] for row in rows]
+        log(f"chain at {vctrl:.2f} V, {step:g} ps: "
+            + " ".join(f"{b}: {f / 1e6:.1f}" for b, f in zip(bands, freq)) + " MHz")
+        return dict(zip(bands, freq))
+
+    def mid_freq(self, band):
+        """The band's frequency at V_MID, running a mid-range chain when not measured."""
+        if band not in self.mid:
+            bands, step = plan_extension(self.mid, band)
+            self.mid.update(self._run(bands, V_MID, step))
+        return self.mid[band]
+
+    def curves(self):
+        """{band: (vctrl array, frequency array)} of the walked bands."""
+        walked = analysis.walk_bands(lambda b: (np.array([V_MID]), np.array([self.mid_freq(b)])),
+                                     FIRST_BAND, CHANNEL_LOW, CHANNEL_HIGH, vco_char.BANDS)
+        bands = sorted(walked)
+        top = self.mid[bands[0]]
+        # the fastest band bounds the others; 0.45 V runs slower than 0.85 V,
+        # and 1.25 V about 1.15 times faster (1.2 as the bound; finer reruns if not)
+        low = self._run(bands, TUNE_V[0], vco_char.step_for(top))
+        high = self._run(bands, TUNE_V[2], vco_char.step_for(HIGH_OVER_MID * top))
+        out = {}
+        for b in bands:
+            freq = np.array([low[b], self.mid[b], high[b]])
+            log(f"band {b:2d}: " + " ".join(f"{f / 1e6:7.1f}" for f in freq) + " MHz")
+            out[b] = (np.array(TUNE_V), freq)
+        return out
+
+
+def plan_extension(mid, band):
+    """Bands and step (ps) of the next mid-range chain that measures `band`.
+
+    mid: {band: frequency at V_MID} measured so far. The first chain runs
+    FIRST_CHAIN. A faster band (lower code) than any measured starts a chain
+    reaching down to the band that the measured ratio of neighbouring bands
+    predicts at CHANNEL_HIGH or above, a slower one up to the band predicted
+    at CHANNEL_LOW or below; each in code order, at 50 steps a cycle of the
+    fastest band's (predicted) frequency.
+    """
+    if not 0 <= band < vco_char.BANDS:
+        raise ValueError(f"band {band} outside 0..{vco_char.BANDS - 1}")
+    if not mid:
+        bands = list(FIRST_CHAIN)
+        if band not in bands:
+            raise ValueError(f"band {band} is not in the first chain {FIRST_CHAIN}")
+        return bands, FIRST_CHAIN_STEP_PS
+    known = sorted(mid)
+    if known[0] < band < known[-1]:
+        raise ValueError(f"band {band} lies inside the measured bands {known}")
+    if band < known[0]:
+        edge, near = known[0], known[:2]
+        ratio = band_ratio(mid, near)
+        count = max(edge - band, math.ceil(math.log(CHANNEL_HIGH / mid[edge]) / math.log(ratio)))
+        bands = list(range(max(0, edge - count), edge))
+        top = FAST_MARGIN * mid[edge] * ratio ** len(bands)
     else:
-        top = None
-    step = vco_char.step_hint(band) if top is None else min(vco_char.STEP_PS,
-                                                           math.floor(1e12 / (50 * top)))
-    rows = vco_char.sweep(corner, band, TUNE_V, corner.folder / "osc", step,
-                          start_ns=TUNE_START_NS, measure_ns=TUNE_MEASURE_NS,
-                          settle_ns=TUNE_SETTLE_NS)
-    freq = [row["freq"] for row in rows]
-    log(f"band {band:2d}: " + " ".join(f"{f / 1e6:7.1f}" for f in freq) + f" MHz ({step:g} ps)")
-    seen[band] = (np.array(TUNE_V), np.array(freq))
-    return seen[band]
+        edge, near = known[-1], known[-2:]
+        ratio = band_ratio(mid, near)
+        count = max(band - edge, math.ceil(SLOW_STRETCH * math.log(mid[edge] / CHANNEL_LOW)
+                                           / math.log(ratio)))
+        bands = list(range(edge + 1, min(vco_char.BANDS, edge + count + 1)))
+        top = mid[edge]          # the measured neighbour bounds the chain
+    return bands, vco_char.step_for(top)
+
+
+def band_ratio(mid, bands):
+    """Mid-range frequency ratio of one band step, from two measured bands (else 1.1)."""
+    if len(bands) < 2:
+        return DEFAULT_BAND_RATIO
+    a, b = sorted(bands)
+    ratio = (mid[a] / mid[b]) ** (1 / (b - a))
+    if not ratio > 1:
+        raise SimError(f"band {a} does not run faster than band {b} at {V_MID} V")
+    return ratio
 
 
 # ----------------------------------------------------------------------------
@@ -132,7 +223,11 @@ def full_scales(corner, amplitude, settings, name):
 
 
 def spur_dtc(corner):
-    """DTC at the nominal amplitude: trim scan of range 0 and a code sweep at N = 12.5."""
+    """DTC at the nominal amplitude: trim scan of range 0 and a code sweep at N = 12.5.
+
+    Returns the measured curve, the trim rule of each channel and the range-0
+    scan's (trim, full scale) pairs.
+    """
     settings = [(t, 0) for t in dtc_char.COARSE]
     scales, _ = full_scales(corner, AMPLITUDE, settings, "trims_r0")
     target = 127 / 128 / (SPUR_SWEEP_N * F_REF)
@@ -176,12 +271,32 @@ def cal_amplitude(corner, scale_top):
     return found
 
 
-def cal_fail(corner, plant, scale_top):
-    """The calibration-failure case: flag 1 when the LMS ends at the rail, flagged, in both ranges."""
+def cal_dtc(corner, scale_top):
+    """The calibration-failure case's DTC: five trims of both ranges at 1.5 times
+    the amplitude at which the largest trim spans one period at N = 12.04.
+    Returns the amplitude and the endpoint curve."""
     amplitude = CAL_RATIO * cal_amplitude(corner, scale_top)
     settings = [(t, r) for r in (0, 1) for t in dtc_char.COARSE]
     _, measured = full_scales(corner, amplitude, settings, "cal_trims")
-    plant.dtc_delay = endpoint_dtc(settings, measured)
+    return amplitude, endpoint_dtc(settings, measured)
+
+
+def dtc_runs(corner, spur_ready):
+    """Every DTC deck, one after another: the spur's, whose results go to the
+    Future spur_ready as soon as they are in, then the calibration case's
+    (returned: amplitude, curve)."""
+    try:
+        curve, trim_for, pairs = spur_dtc(corner)
+    except BaseException as exc:
+        spur_ready.set_exception(exc)
+        raise
+    spur_ready.set_result((curve, trim_for))
+    return cal_dtc(corner, dict(pairs)[255])
+
+
+def cal_fail(plant, amplitude):
+    """Flag 1 when the LMS ends at the rail, flagged, in both ranges (plant.dtc_delay:
+    the calibration case's curve)."""
     flags = []
     for rng in (0, 1):
         out = analysis.calibrate(plant, CAL_N, CAL_START_TRIM, rng, CAL_CYCLES)
@@ -200,19 +315,71 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
 
 
+def ring_runs(corner):
+    """The filter's .ac run, then the ring's chains: R1, C1, C2 and the curves."""
+    values = lpf_char.filter_values(corner)
+    return values, Ring(corner).curves()
+
+
+def jitter_point(plant, curves):
+    """The jitter row's operating point at 810 MHz: the band and vctrl that this
+    bench's curves give (no second band search)."""
+    band, _ = analysis.band_for(plant, jitter.F_OUT)
+    return jitter.operating_point(band, *curves[band])
+
+
 def main():
     start = time.time()
     corner = Corner()
     res, cap = rescap(corner)
-    values = lpf_char.filter_values(corner)
-    r1, c1, c2 = values["r1"], values["c1"], values["c2"]
-    log(f"{corner.name}: R1 {r1 / 1e3:.2f} kOhm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.3f} pF "
-        f"(res {res}, cap {cap})")
-    seen = {}
-    curves = analysis.walk_bands(lambda band: band_curve(corner, band, seen), FIRST_BAND,
-                                 CHANNEL_LOW, CHANNEL_HIGH, vco_char.BANDS)
-    plant = Plant(bands=curves, r1=r1, c1=c1, c2=c2, corner=corner.name)
+    # two ngspice runs at once at most: the filter's and ring's in one thread, the
+    # DTC's in another; the model's scans as soon as their runs are in; at tt the
+    # jitter's runs (two at a time) once both threads are done
+    spur_ready = Future()
+    with ThreadPoolExecutor(2) as pool, ThreadPoolExecutor(1) as later:
+        ring_job = pool.submit(ring_runs, corner)
+        cal_job = pool.submit(dtc_runs, corner, spur_ready)
+        values, curves = ring_job.result()
+        r1, c1, c2 = values["r1"], values["c1"], values["c2"]
+        log(f"{corner.name}: R1 {r1 / 1e3:.2f} kOhm, C1 {c1 * 1e12:.3f} pF, "
+            f"C2 {c2 * 1e12:.3f} pF (res {res}, cap {cap})")
+        plant = Plant(bands=curves, r1=r1, c1=c1, c2=c2, corner=corner.name)
+        noise_job = None
+        if corner.name == "tt":
+            # the jitter row is set at 810 MHz, typical: an estimate from the ISF and .noise
+            noise_job = later.submit(jitter_after, cal_job, corner, jitter_point(plant, curves))
+        figures = loop_figures(plant, res, cap)
+        figures.update(spur_figures(plant, *spur_ready.result()))
+        amplitude, plant.dtc_delay = cal_job.result()
+        figures["cal_fail"] = cal_fail(plant, amplitude)
+        noise = noise_job.result() if noise_job else None
 
+    print(f"bw_mhz = {figures['bw_min'] / 1e6:.4f}")
+    print(f"bw_mhz = {figures['bw_max'] / 1e6:.4f}")
+    print(f"pm_deg = {figures['pm_min']:.3f}")
+    print(f"spur_dbc = {figures['spur_dbc']:.3f}")
+    print(f"cal_fail_flag = {figures['cal_fail']}")
+    if noise is not None:
+        print(f"jitter_ps = {noise['jitter_ps']:.4f}")
+        for name, value in noise.items():
+            if name != "jitter_ps":
+                log(f"jitter: {name} {value:.4g}")
+    log(f"model bench at {corner.name}: {cpu_seconds() / 60:.2f} CPU-minutes, "
+        f"{(time.time() - start) / 60:.2f} minutes")
+    return 0
+
+
+def jitter_after(cal_job, corner, op):
+    """The jitter's figures, once the DTC's thread is done (None if it failed)."""
+    wait([cal_job])
+    if cal_job.exception() is not None:
+        return None
+    return jitter.jitter_figures(corner, plot=corner.folder / "phase_noise_tt.png", op=op,
+                                 log=log)
+
+
+def loop_figures(plant, res, cap):
+    """Least and greatest bandwidth and least margin over the channels."""
     # bandwidth over the res/cap spread about the nominal res/cap at this temperature
     r_nom, c_nom = RES_SPREAD[res], CAP_SPREAD[cap]
     res_factors = [f / r_nom for f in (RES_SPREAD["low"], 1.0, RES_SPREAD["high"])]
@@ -224,8 +391,11 @@ def main():
             f"K_vco {row['kvco'] / 1e6:6.1f} MHz/V icp {row['icp']}: "
             f"f_c {row['bw_min'] / 1e6:.3f} to {row['bw_max'] / 1e6:.3f} MHz, "
             f"margin {row['pm_min']:.1f} deg")
+    return {"bw_min": scan["bw_min"], "bw_max": scan["bw_max"], "pm_min": scan["pm_min"]}
 
-    curve, trim_for, pairs = spur_dtc(corner)
+
+def spur_figures(plant, curve, trim_for):
+    """The worst spur over SPUR_N after the LMS parks, on the code sweep's curve."""
     plant.dtc_delay = curve
     spurs = analysis.spur_scan(plant, SPUR_N, trim_for)
     for row in spurs["rows"]:
@@ -235,28 +405,7 @@ def main():
     unsettled = [row["n"] for row in spurs["rows"] if not row["parked"]]
     if unsettled:
         raise ModelError(f"the LMS did not park before the spur record at N = {unsettled}")
-
-    flag = cal_fail(corner, plant, dict(pairs)[255])
-
-    print(f"bw_mhz = {scan['bw_min'] / 1e6:.4f}")
-    print(f"bw_mhz = {scan['bw_max'] / 1e6:.4f}")
-    print(f"pm_deg = {scan['pm_min']:.3f}")
-    print(f"spur_dbc = {spurs['spur_dbc']:.3f}")
-    print(f"cal_fail_flag = {flag}")
-    # the jitter row is set at 810 MHz, typical: an estimate from the ISF and .noise,
-    # at the band and vctrl that this bench's curves give (no second band search)
-    if corner.name == "tt":
-        band, _ = analysis.band_for(plant, jitter.F_OUT)
-        op = jitter.operating_point(band, *curves[band])
-        noise = jitter.jitter_figures(corner, plot=corner.folder / "phase_noise_tt.png",
-                                      op=op, log=log)
-        print(f"jitter_ps = {noise['jitter_ps']:.4f}")
-        for name, value in noise.items():
-            if name != "jitter_ps":
-                log(f"jitter: {name} {value:.4g}")
-    log(f"model bench at {corner.name}: {cpu_seconds() / 60:.2f} CPU-minutes, "
-        f"{(time.time() - start) / 60:.2f} minutes")
-    return 0
+    return {"spur_dbc": spurs["spur_dbc"]}
 
 
 if __name__ == "__main__":

@@ -16,41 +16,153 @@ _spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" /
 bench = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(bench)
 
-VDD = 1.8
-CELLS = """* cells
-.subckt ge_bias vdd vss pd psel1 psel0 ib_dtc ib_cp ib ib_buf ib_dcm vpre
-M1 ib ib vss vss nfet
-.ends
-.subckt ge_vco vdd vss vctrl ib b3 b2 b1 b0 outp outn
-M1 outp outn vss vss nfet
-.ends
-"""
+import numpy as np  # noqa: E402
+import pytest  # noqa: E402
+
+from ge.spice import SimError  # noqa: E402
+
+# mid-range (0.85 V) and end frequencies (MHz) as the tt run of aedb28e read them
+TT = {1: (906.4, 1045.4, 1191.8), 2: (797.8, 922.7, 1055.8), 3: (706.7, 819.2, 940.1),
+      4: (640.6, 743.5, 854.8), 5: (580.4, 674.6, 777.0), 6: (534.0, 621.3, 716.3),
+      7: (491.5, 572.5, 660.8)}
+
+
+def ladder(known, ratio=1.1):
+    """Every band's three frequencies (Hz): the known ones, the others by a fixed ratio."""
+    out = {}
+    for band in range(vco_char.BANDS):
+        near = min(known, key=lambda k: abs(k - band))
+        out[band] = tuple(f * 1e6 * ratio ** (near - band) for f in known[near])
+    return out
 
 
 class _Corner:
-    def __init__(self, folder):
-        self.folder = Path(folder)
-        self.header = self.folder / "header.spice"
-        self.header.write_text("* header\n")
-        self.netlist = self.folder / "cells.spice"
-        self.netlist.write_text(CELLS)
-        self.vdd = VDD
-        self.name = "tt"
+    folder = Path(".")
 
 
-def test_band_curve_settles_each_vctrl_step(tmp_path, monkeypatch):
+def fake_chain(table, calls):
+    def chain(bands, vctrl, step):
+        calls.append((list(bands), vctrl, step))
+        k = [0.45, 0.85, 1.25].index(vctrl)
+        return [{"band": b, "freq": table[b][k]} for b in bands]
+    return chain
+
+
+def test_ring_walks_the_tt_bands_in_chains():
     calls = []
+    curves = bench.Ring(_Corner(), fake_chain(ladder(TT), calls)).curves()
+    # the walk's bands: mid-range from 1045 MHz (>= 1000) down to 572 MHz (<= 600)
+    assert sorted(curves) == [1, 2, 3, 4, 5, 6, 7]
+    v, f = curves[3]
+    assert list(v) == bench.TUNE_V and list(f) == pytest.approx([706.7e6, 819.2e6, 940.1e6])
+    mids = [c for c in calls if c[1] == 0.85]
+    assert mids[0] == ([3, 4, 5], 0.85, bench.FIRST_CHAIN_STEP_PS)
+    # the faster extension reaches band 0 (ratio 1.10 from bands 3 and 4 predicts 3 bands)
+    assert mids[1][0] == [0, 1, 2] and mids[2][0] == [6, 7]
+    # the ends run the walked bands only, at 50 steps a cycle of their bound
+    low, high = calls[-2], calls[-1]
+    assert low[:2] == ([1, 2, 3, 4, 5, 6, 7], 0.45) and low[2] == vco_char.step_for(1045.4e6)
+    assert high[:2] == ([1, 2, 3, 4, 5, 6, 7], 1.25)
+    assert high[2] == vco_char.step_for(bench.HIGH_OVER_MID * 1045.4e6)
+    assert high[2] * 1191.8e6 * 50 <= 1e12
 
-    def sweep(corner, band, vctrl, folder, step, **timing):
-        calls.append((band, list(vctrl), step, timing))
-        return [{"freq": f} for f in (550e6, 630e6, 705e6)]
 
-    monkeypatch.setattr(vco_char, "sweep", sweep)
+def test_plan_extension_directions_and_steps():
+    first, step = bench.plan_extension({}, 3)
+    assert first == list(bench.FIRST_CHAIN) and step == bench.FIRST_CHAIN_STEP_PS
+    mid = {3: 800e6, 4: 800e6 / 1.1, 5: 800e6 / 1.21}
+    # faster: 800 * 1.1^3 = 1065 MHz >= 1000, three bands, step at 1.1 times that
+    bands, step = bench.plan_extension(mid, 2)
+    assert bands == [0, 1, 2] and step == vco_char.step_for(1.1 * 800e6 * 1.1 ** 3)
+    # slower: 661 MHz down to 600 at 1.1 a band is 1.02 bands, stretched 1.15: 2 bands,
+    # the measured band 5 bounds their step
+    bands, step = bench.plan_extension(mid, 6)
+    assert bands == [6, 7] and step == vco_char.step_for(mid[5])
+    # clipped at the code range
+    assert bench.plan_extension({14: 620e6, 15: 600e6}, 13)[0][0] >= 0
+    with pytest.raises(ValueError):
+        bench.plan_extension(mid, 16)
+    with pytest.raises(ValueError):
+        bench.plan_extension({}, 9)           # not in the first chain
+
+
+def test_ring_fails_on_garbled_chains():
+    table = ladder(TT)
+    # a chain that returns other bands than asked
+    def wrong(bands, vctrl, step):
+        return [{"band": b + 1, "freq": table[b][1]} for b in bands]
+    with pytest.raises(SimError):
+        bench.Ring(_Corner(), wrong).curves()
+    # bands in the wrong order of speed (slow codes faster): no ratio above 1
+    swapped = {b: table[vco_char.BANDS - 1 - b] for b in table}
+    with pytest.raises(SimError):
+        bench.Ring(_Corner(), fake_chain(swapped, [])).curves()
+
+
+def test_ring_at_a_fast_corner_walks_slower_only():
+    # ff_cold of aedb28e: band 3 already runs at 1061 MHz at 0.85 V
+    ff = {3: (914.8, 1061.5, 1225.8), 8: (608.3, 709.7, 825.6), 11: (506.2, 591.7, 690.0)}
+    table = ladder(ff, 1.07)
+    calls = []
+    curves = bench.Ring(_Corner(), fake_chain(table, calls)).curves()
+    assert min(curves) == 3 and np.interp(0.85, *curves[max(curves)]) <= 600e6
+    assert np.interp(0.85, *curves[max(curves) - 1]) > 600e6
+    assert all(c[0][0] >= 3 for c in calls)
+
+
+def _fake_bench(monkeypatch, tmp_path, corner="tt", dtc_fails=False):
+    """main() with every run and scan replaced: the threads' plumbing only."""
+    class Corner:
+        name = corner
+        folder = tmp_path
+    monkeypatch.setattr(bench, "Corner", Corner)
+    monkeypatch.setattr(bench, "rescap", lambda c: ("nom", "nom"))
+    curves = {b: (np.array(bench.TUNE_V), np.array(f) * 1e6) for b, f in TT.items()}
+    monkeypatch.setattr(bench, "ring_runs",
+                        lambda c: ({"r1": 33e3, "c1": 17e-12, "c2": 1.4e-12}, curves))
+
+    def spur_dtc(c):
+        if dtc_fails:
+            raise SimError("no edge")
+        return "curve", "trim_for", [(255, 2.7e-9)]
+    monkeypatch.setattr(bench, "spur_dtc", spur_dtc)
+    monkeypatch.setattr(bench, "cal_dtc", lambda c, top: (0.98, "cal_curve"))
+    monkeypatch.setattr(bench, "loop_figures",
+                        lambda p, r, c: {"bw_min": 0.7e6, "bw_max": 1.3e6, "pm_min": 55.0})
     seen = {}
-    v, f = bench.band_curve(_Corner(tmp_path), 3, seen)
-    assert list(f) == [550e6, 630e6, 705e6] and list(v) == bench.TUNE_V and 3 in seen
-    (band, vctrl, _, timing), = calls
-    assert band == 3 and vctrl == bench.TUNE_V
-    # vring follows a step with about 3 ns: 12 ns of settling, not vco_char's 5
-    assert timing["settle_ns"] == bench.TUNE_SETTLE_NS >= 12.0
-    assert timing["measure_ns"] == bench.TUNE_MEASURE_NS
+
+    def spur_figures(plant, curve, trim_for):
+        seen["spur"] = (curve, trim_for)
+        return {"spur_dbc": -33.0}
+    monkeypatch.setattr(bench, "spur_figures", spur_figures)
+
+    def cal_fail(plant, amplitude):
+        seen["cal"] = (plant.dtc_delay, amplitude)
+        return 1
+    monkeypatch.setattr(bench, "cal_fail", cal_fail)
+    monkeypatch.setattr(bench.jitter, "jitter_figures",
+                        lambda c, plot, op, log: {"jitter_ps": 40.0, "vctrl_v": op["vctrl"]})
+    return seen
+
+
+def test_main_prints_every_row(monkeypatch, tmp_path, capsys):
+    seen = _fake_bench(monkeypatch, tmp_path)
+    assert bench.main() == 0
+    out = capsys.readouterr().out
+    for line in ("bw_mhz = 0.7000", "bw_mhz = 1.3000", "pm_deg = 55.000", "spur_dbc = -33.000",
+                 "cal_fail_flag = 1", "jitter_ps = 40.0000"):
+        assert line in out
+    assert seen == {"spur": ("curve", "trim_for"), "cal": ("cal_curve", 0.98)}
+
+
+def test_main_jitter_at_tt_only(monkeypatch, tmp_path, capsys):
+    _fake_bench(monkeypatch, tmp_path, corner="ss_hot")
+    assert bench.main() == 0
+    assert "jitter_ps" not in capsys.readouterr().out
+
+
+def test_main_fails_when_a_dtc_run_fails(monkeypatch, tmp_path, capsys):
+    _fake_bench(monkeypatch, tmp_path, dtc_fails=True)
+    with pytest.raises(SimError):
+        bench.main()
+    assert "spur_dbc" not in capsys.readouterr().out

@@ -748,3 +748,13 @@ device (in a bench's deck or a block) gives every later device another draw: a s
 changed deck is not the same sample as before (duty bench, tt sample 1: 51.36 % before, 50.95 %
 after a deck change that left the circuit the same without mismatch). Figures of two decks are
 compared without mismatch, or over the whole set of samples.
+
+### Model bench: short ring runs are not settled
+Against 100 ns runs at a fixed band and vctrl (ss_hot, bands 0 and 3), every short tuning run
+reads low: ge_obuf's duty loop dips vtrim for about 30 ns after the start, and the frequency then
+creeps up by 0.1% more from 50 to 100 ns (band 0 the most). The staircase runs read their 0.45 V
+point, taken 8 ns after the start, 0.39% low but the later points less (K_vco up to 1.3% high).
+Fix, in part: band chains at a fixed vctrl, each from its own start, so a band's three points
+are read at about the same time after a start and their errors largely cancel in K_vco (within
+1% at bands 0 and 3, the frequencies 0.06 to 0.44% low); settled frequencies need runs of 100 ns
+or more.

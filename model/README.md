@@ -32,10 +32,12 @@ the zero-charge point per ofs code in the same sense. `error_s` is reference min
 ## 2. Figures
 
 The model bench (benches/model.py) measures the filter (.ac), the ring's tuning curves
-and the DTC at its corner, then computes the rows below. The tuning curves are one staircase
-run a band (0.45, 0.85, 1.25 V, 12 ns of settling after each step) of ge_bias + ge_vco +
-ge_obuf with the SoC load, the ISF's deck; the jitter estimate at tt takes its band and vctrl
-from them.
+and the DTC at its corner, then computes the rows below. The tuning curves (0.45, 0.85,
+1.25 V) come from band chains of the oscillator bench's deck (ge_bias + ge_vco + ge_obuf
+loaded by ge_div, ge_dcm and the SoC load; one transient at a fixed vctrl steps the band
+bits): chains at 0.85 V as the band walk asks for bands, then one at 0.45 V and one at
+1.25 V of the walked bands; the jitter estimate at tt takes its band and vctrl from them.
+The ring's and the DTC's runs go side by side, two ngspice runs at once.
 
 | figure | how |
 |---|---|
