@@ -85,7 +85,9 @@ class Plant:
     c2: float = 1.37e-12
     pump_offset_s: float = 0.0                   # zero-charge point, div - ref
     sign_offset_s: float = 0.0                   # sign flop threshold, div - ref
-    ofs_step_s: float = 2e-12                    # lock-point move per ofs code, div - ref
+    # a positive ofs code bleeds current into vctrl: the divider edge comes earlier
+    # (spe bench, --samples 0 at tt, ss_hot, ff_cold, fs_hot: -1.6 to -1.9 ps a code)
+    ofs_step_s: float = -2e-12                   # lock-point move per ofs code, div - ref
     vpre: tuple = (0.65, 0.85, 1.05)             # hold voltage for psel 0, 1, 2
     v_low: float = 0.45                          # pump output range
     v_high: float = 1.25

@@ -100,7 +100,9 @@ def test_lms_converges_with_offsets_centred_by_ofs():
     n = 19.3
     p = plant(pump_offset_s=25e-12, sign_offset_s=-8e-12)
     out = an.calibrate(p, n, trim_for(n) - 10, 0, 64 * 40, ofs0=0)
-    assert out["ofs"] == pytest.approx((-8 - 25) / 2, abs=2)
+    # ofs centres the lock point on the sign threshold: (sign - pump offset) / step
+    assert p.ofs_step_s == pytest.approx(-2e-12)
+    assert out["ofs"] == pytest.approx((-8 - 25) / -2, abs=2)
     assert abs(out["trim"] - trim_for(n)) <= 2
 
 
@@ -217,11 +219,11 @@ def test_spur_scan_reports_the_worst_channel(order):
 
 
 def test_lms_converges_with_the_offset_near_the_ofs_range_end():
-    # 120 ps of pump offset: the lock-point loop walks ofs to about -60 of -64
+    # 120 ps of pump offset at -2 ps a code: the lock-point loop walks ofs to about +60 of +63
     n = 19.3
     p = plant(pump_offset_s=120e-12)
     out = an.calibrate(p, n, trim_for(n) - 10, 0, 64 * 100, ofs0=0)
-    assert out["ofs"] == pytest.approx(-60, abs=2)
+    assert out["ofs"] == pytest.approx(60, abs=2)
     scale = trimmed()(out["trim"], 0)
     assert abs(scale / (127 / 128 / (n * F_REF)) - 1) <= 0.01
 

@@ -27,7 +27,8 @@ The logic's bench and the benches use these names.
 
 Offsets follow the spe bench: `pump_offset_s` and `sign_offset_s` are divider minus
 reference edge times, positive when the reference leads, and `ofs_step_s` is the move of
-the zero-charge point per ofs code in the same sense. `error_s` is reference minus divider.
+the zero-charge point per ofs code in the same sense (-2 ps by default: a positive code bleeds
+current into vctrl, which brings the divider's edge earlier). `error_s` is reference minus divider.
 
 ## 2. Figures
 
