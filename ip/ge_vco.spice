@@ -2,8 +2,9 @@
 * ge_vco.spice: supply-fed differential ring with binary MIM bands
 * ============================================================================
 * band code up = more capacitance = lower frequency (band 0000 is fastest).
-* f rises with vctrl: vctrl adds a degenerated V-to-I current to a fixed
-* mirror of ib; the sum feeds the ring's supply vring through a PMOS header.
+* f rises with vctrl. The ring's supply vring is fed by two PMOS headers: a
+* fixed current behind an RC on its gate, which rises with temperature to
+* hold f, and a tuning current from a degenerated V-to-I on vctrl.
 
 * ---------------------------------------------------------------------------
 * delay cell: two inverters on vring, cross-coupled latch keeps them opposite
@@ -44,23 +45,57 @@ XMS3 s3 band3 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 as=1.74 ad=1.16 ps
 .ends ge_vco_bank
 
 * ---------------------------------------------------------------------------
+* ring supply current: filtered fixed header and tuning header
+* ---------------------------------------------------------------------------
+* The fixed header carries about 75% of the ring current, so nothing but its
+* own device noise may reach it above a few tens of kHz (its gate RC); the
+* tuning path must stay fast (its pole 16 to 50 MHz, 1.4 to 4.8 deg at 1 MHz).
+.subckt ge_vco_ctrl VDD VSS vctrl ib vring
+* ib termination
+* W/L = 0.5: dense, so that its Vgs falls slowly with temperature (Widlar reference)
+XMB0 ib ib VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* fixed reference, about 35 uA at 25 C
+* flat part, 0.42 x ib
+XMF1 pf ib VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* Widlar, 31 uA: 256 times XMB0's W/L runs near weak inversion, so the drop
+* on XRW (0.34 V) and the current rise with temperature (+25%, -40 to 125 C)
+XMW1 pf ib sw VSS sky130_fd_pr__nfet_01v8 w=128 l=2 nf=4 as=27.84 ad=18.56 ps=193.74 pd=129.16
+* high_po: the xhigh_po's voltage coefficient gives a false operating point
+XRW sw VSS VSS sky130_fd_pr__res_high_po_0p35 l=10
+* diode, 1:17.5 to the header; L=2 for flicker
+XMPF0 pf pf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=2 as=18.56 ad=9.28 ps=129.16 pd=64.58
+
+* gate filter: 500 kOhm into the header's 19 pF gate, corner about 17 kHz
+* (tau 10 us: the ring current settles about 50 us after the bias starts).
+* ge_bias's and the mirrors' noise is held 35 dB down at 1 MHz; XRF's own
+* noise reaches the header as about -104 dBc/Hz at 1 MHz.
+XRF pf pfg VSS sky130_fd_pr__res_xhigh_po_0p35 l=88
+* fixed header, 0.6 mA: L=2 and 2240 um2 of gate for flicker;
+* W/L = 560 keeps Vsd,sat under 0.25 V with vring at 1.45 V at 1.71 V
+XMPF1 vring pfg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1120 l=2 nf=35 as=167.04 ad=167.04 ps=1162.44 pd=1162.44
+
+* tuning part
+* standing 1 x ib: keeps the tuning diode's gm (and its pole) up at vctrl = 0.45 V;
+* the only unfiltered copy of ib, 2.5% of the ring current
+XMT2 pt ib VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* V-to-I, 0 to 130 uA over vctrl 0.45 to 1.25 V
+* LVT so that it conducts from vctrl = 0.45 V; L=2 for flicker; gm R about 3, so
+* XRV's noise (1.7 pA/rtHz) sets the output and K_vco follows the resistor
+XMV1 pt vctrl sv VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=2 nf=4 as=17.4 ad=11.6 ps=121.74 pd=81.16
+XRV sv VSS VSS sky130_fd_pr__res_high_po_0p35 l=1.2
+* tuning mirror 1:2: a low ratio for noise gain and for the pole (diode gm
+* over both gates); L=2 for flicker
+XMT0 pt pt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=8 as=29 ad=23.2 ps=202.9 pd=162.32
+XMT1 vring pt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=2 nf=16 as=52.2 ad=46.4 ps=365.22 pd=324.64
+.ends ge_vco_ctrl
+
+* ---------------------------------------------------------------------------
 * ge_vco
 * ---------------------------------------------------------------------------
 .subckt ge_vco VDD VSS vctrl ib band3 band2 band1 band0 outp outn
-* ib termination
-* L=1 for 1% match at 10 uA
-XMB0 ib ib VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* fixed current, 4 x ib
-XMB1 pg ib VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 as=1.74 ad=1.16 ps=13.74 pd=9.16
-* V-to-I
-* LVT so that it conducts from vctrl = 0.45 V; R sets K_vco
-XMV1 pg vctrl sv VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
-XRV sv VSS VSS sky130_fd_pr__res_high_po_0p35 l=15
-* header mirror 1:16
-* LVT: a plain pfet_01v8 diode needs 1.28 V at 70 uA and starves the V-to-I
-* L=0.5 for flicker and output resistance
-XMP0 pg pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 as=5.22 ad=3.48 ps=37.74 pd=25.16
-XMP1 vring pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=384 l=0.5 nf=32 as=59.16 ad=55.68 ps=417.9 pd=393.3
+* ring supply current
+XCTRL VDD VSS vctrl ib vring ge_vco_ctrl
 * ring supply decoupling, 0.5 pF
 XCR vring VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * ring: three inverting stages, odd inversion on each half

@@ -717,3 +717,23 @@ last 8 steps within 3 codes; the bench still fails where that does not happen.
 Running the fastest band at 0.45 V alone first read 1071.0 MHz at 1.25 V at ss_hot where the
 two-end run reads 1063.0 MHz, which moved vctrl and the duty. Fix: the fastest band keeps its
 two-end tuning run; only the slowest band skips its own.
+
+### ge_vco: the filtered header alone doubled the band drift
+Moving the ring current onto an RC-filtered fixed header and a 1:2 tuning mirror behind a
+degenerated V-to-I took the control path from -77 to about -103 dBc/Hz at 1 MHz (.noise of the
+header currents into a held vring), but band 1 at vctrl 0.85 V (tt) fell from 1082 MHz at -40 C to
+898 MHz at 125 C, -17% against the former -11%: with gm R near 3 the V-to-I no longer rose with the
+falling threshold, and the flat mirror of ib held the rest. Fix: a Widlar share in the fixed
+reference, so that the ring current rises about 23% from -40 to 125 C.
+
+### ge_vco: a Widlar beside the mirrors' own reference
+A Widlar device eight times the ib diode (W/L = 2, both near strong inversion) rose only 14% from
+-40 to 70 C, and the ring current 17 to 19% over the whole range. Fix: a dense ib diode
+(W/L = 0.5) and a Widlar device of 256 times its W/L, near weak inversion.
+
+### ge_vco: short xhigh_po resistors under the Widlar
+With four 2 um xhigh_po resistors as the Widlar's degeneration, the transient's operating point at
+125 C put their node at 3.9e7 V and the ring at 290 to 715 MHz (vring 0.84 V): the kit's
+voltage coefficient makes the body resistance fall with voltage, so a second solution exists far
+out and gmin stepping found it; the RC on the header's gate held the wrong current for the whole
+run. Fix: high_po (no voltage coefficient) for every resistor that carries current.
