@@ -66,8 +66,10 @@ XRW sw VSS VSS sky130_fd_pr__res_high_po_0p35 l=10
 * diode, 1:17.5 to the header; L=2 for flicker
 XMPF0 pf pf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=2 as=18.56 ad=9.28 ps=129.16 pd=64.58
 
-* gate filter: 500 kOhm into the header's 19 pF gate, corner about 17 kHz
-* (tau 10 us: the ring current settles about 50 us after the bias starts).
+* gate filter: 500 kOhm into the header's gate, corner about 25 kHz at tt
+* (.ac: 652 kOhm with pf's own into 9.8 pF, tau 6.4 us, as with the ring
+* running): the ring is within 0.31 % 44 to 47 us after the bias starts,
+* and ge_seq waits 61.4 us before the band search (doc/ring_repair.md, 5).
 * ge_bias's and the mirrors' noise is held 35 dB down at 1 MHz; XRF's own
 * noise reaches the header as about -104 dBc/Hz at 1 MHz.
 XRF pf pfg VSS sky130_fd_pr__res_xhigh_po_0p35 l=88

@@ -7,7 +7,9 @@ module ge_ctrl #(
     parameter logic [7:0] TRIM_CEILING = 8'd191,
     parameter logic [7:0] SAFE_TRIM    = 8'd128,
     parameter int         LOCK_LOG2    = 7,
-    parameter int         WATCHDOG     = 100
+    parameter int         WATCHDOG     = 100,
+    // reference cycles before the first band search, for the ring's current (ge_seq)
+    parameter int         RING_WAIT    = 3072
 ) (
     // clocks and reset
     input  logic        clk_ref,
@@ -229,7 +231,7 @@ module ge_ctrl #(
     logic        cal_done;
     logic        cal_fail;
 
-    ge_seq sequencer (
+    ge_seq #(.RING_WAIT_CYCLES(RING_WAIT)) sequencer (
         .clk_ref       (clk_ref),
         .rst_n         (ref_rst_n),
         .run           (run),

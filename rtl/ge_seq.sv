@@ -4,11 +4,14 @@
 `timescale 1ns / 1ps
 
 // Bias and slicer are started by CTRL.pd in the pclk domain; this domain
-// exists only once they run. The band changes only through a restart from
-// the band search, after a channel change or a flagged loss of lock.
+// exists only once they run. The first start waits for the ring's current
+// (RING_WAIT); the band changes only through a restart from the band search,
+// after a channel change or a flagged loss of lock.
 module ge_seq #(
     parameter int DTC_RESET_CYCLES = 4,
-    parameter int ACQUIRE_CYCLES   = 8192
+    parameter int ACQUIRE_CYCLES   = 8192,
+    // RING_WAIT_CYCLES: see RING_WAIT below
+    parameter int RING_WAIT_CYCLES = 3072
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -44,18 +47,23 @@ module ge_seq #(
         ACQUIRE    = 4'd4,
         LOCK_POINT = 4'd5,
         CALIBRATE  = 4'd6,
-        TRACK      = 4'd7
+        TRACK      = 4'd7,
+        RING_WAIT  = 4'd8
     } state_t;
 
-    state_t      state;
-    logic [13:0] timer;
-    logic        operating;
-    logic        channel_change;
+    localparam int RING_BITS = $clog2(RING_WAIT_CYCLES + 1);
+
+    state_t               state;
+    logic [13:0]          timer;
+    logic                 operating;
+    logic                 channel_change;
+    logic [RING_BITS-1:0] ring_timer;
+    logic                 ring_settled;
 
     assign state_code     = state;
     assign operating      = (state == ACQUIRE) || (state == LOCK_POINT)
                             || (state == CALIBRATE) || (state == TRACK);
-    assign channel_change = (state != IDLE) && (fcw != fcw_used);
+    assign channel_change = (state != IDLE) && (state != RING_WAIT) && (fcw != fcw_used);
 
     assign dtc_rst       = (state == DTC_RESET);
     assign searching     = (state == DTC_RESET) || (state == SEARCH) || (state == RELEASE);
@@ -64,6 +72,30 @@ module ge_seq #(
     assign lock_enable   = operating;
     assign lockpt_enable = (state == LOCK_POINT) || (state == CALIBRATE) || (state == TRACK);
     assign lms_enable    = (state == CALIBRATE) || (state == TRACK);
+
+    // ring current
+    // ge_vco's fixed header takes its gate through 650 kOhm into 9.8 pF
+    // (ip/ge_vco.spice), so the ring's current settles tens of us after
+    // ge_bias starts, and the band search counts the ring. The count runs
+    // from this domain's reset, which pd holds until ge_bias has started
+    // (ge_ctrl), so it never ends early; after a stopped reference (reset
+    // with the bias running) it runs again, which costs time only.
+    // RING_WAIT_CYCLES = 3072 (61.4 us at 50 MHz): the ring's frequency is
+    // within one K_vco count (f_ref / 16 = 3.125 MHz, 0.31 % of 1000 MHz)
+    // of its settled value at most 43.7 us (tt) to 47.0 us (ss_hot, the
+    // worst of the five corners) after pd falls, a bound from the gate's
+    // measured time constant (doc/ring_repair.md, section 5). The wait is
+    // 1.3 times the worst, for what the corners leave out: mismatch of the
+    // filter resistor, and the K_vco count at vpre 0.65 V, where the
+    // filtered header carries a larger share.
+    assign ring_settled = (ring_timer == '0);
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n)
+            ring_timer <= RING_BITS'(RING_WAIT_CYCLES);
+        else if (!ring_settled)
+            ring_timer <= ring_timer - 1'b1;
+    end
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
@@ -83,11 +115,16 @@ module ge_seq #(
 
             if (!run) begin
                 state <= IDLE;
-            end else if (state == IDLE) begin
-                state    <= DTC_RESET;
-                timer    <= 14'(DTC_RESET_CYCLES);
+            end else if (state == IDLE || state == RING_WAIT) begin
+                // the channel is taken when the wait ends
                 fcw_used <= fcw;
-                lms_load <= 1'b1;
+                if (ring_settled) begin
+                    state    <= DTC_RESET;
+                    timer    <= 14'(DTC_RESET_CYCLES);
+                    lms_load <= 1'b1;
+                end else begin
+                    state <= RING_WAIT;
+                end
             end else if (channel_change || operating && lost
                          || state == ACQUIRE && timer == 0) begin
                 // restart from the band search; a loss of lock is flagged first

@@ -1,6 +1,7 @@
 # ============================================================================
 # test_logic_plant.py: the logic bench's plant and its readings
 # ============================================================================
+import math
 import sys
 
 import pytest
@@ -68,3 +69,37 @@ def test_words_from_the_dut():
     with pytest.raises(plant.BenchError):
         plant.thermometer_code(0b0000101, 0)
     assert plant.signed7(0x40) == -64 and plant.signed7(63) == 63 and plant.signed7(0x7F) == -1
+
+
+def test_ring_start_known_answers():
+    case = {"ring_start": {"first_deficit": 0.5, "bound": 2.0, "tau_us": 10.0}}
+    assert plant.ring_start_factor(case, -1.0) == pytest.approx(0.5)
+    assert plant.ring_start_factor(case, 0.0) == pytest.approx(0.5)
+    # the bound takes over at tau ln(bound / first) = 13.86 us
+    assert plant.ring_start_factor(case, 10e-6) == pytest.approx(0.5)
+    assert plant.ring_start_factor(case, 30e-6) == pytest.approx(1 - 2.0 * math.exp(-3.0))
+    assert plant.ring_start_factor(case, 1e-3) == pytest.approx(1.0)
+    assert plant.ring_start_factor({}, 0.0) == 1.0
+    # the factor rises with time, never past 1
+    factors = [plant.ring_start_factor(case, t * 1e-6) for t in range(0, 100, 5)]
+    assert factors == sorted(factors) and max(factors) <= 1.0
+
+
+def test_ring_start_refuses_bad_cases():
+    for start in ({"first_deficit": 0.5, "bound": -2.0, "tau_us": 10.0},
+                  {"first_deficit": 1.5, "bound": 2.0, "tau_us": 10.0},
+                  {"first_deficit": 0.5, "bound": 2.0, "tau_us": 0.0},
+                  {"first_deficit": 0.5, "bound": 2.0},
+                  {"first_deficit": "half", "bound": 2.0, "tau_us": 10.0}):
+        with pytest.raises(plant.BenchError):
+            plant.ring_start_factor({"ring_start": start}, 1e-6)
+
+
+def test_starting_plant_scales_every_band():
+    loop_plant = plant.make_plant(CASE)
+    full = float(loop_plant.freq(0, 0.85))
+    loop_plant.start_factor = 0.25
+    assert float(loop_plant.freq(0, 0.85)) == pytest.approx(0.25 * full)
+    assert float(loop_plant.freq(1, 0.85)) == pytest.approx(0.25 * 480e6)
+    # the curves themselves are untouched (vctrl_for reads them)
+    assert loop_plant.vctrl_for(0, 600e6) == pytest.approx(0.85)

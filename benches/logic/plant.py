@@ -3,6 +3,10 @@
 # ============================================================================
 """Drives ge_ctrl's clocks and sign from model.ge_model.Loop.
 
+From the cycle where pd falls, every band runs at ring_start_factor of its
+curve: the ring's current settles behind ge_vco's gate filter after ge_bias
+starts (the case's [ring_start]).
+
 Reference cycle j of the model covers [(j - 1/2) T, (j + 1/2) T). Its
 controls are read at (j - 1) T + 8 ns: the code launched at edge j - 1 and
 the modulus launched at the falling edge before it both act on edge j.
@@ -14,7 +18,7 @@ import inspect
 import math
 import sys
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -65,6 +69,35 @@ def ideal_trim(case, n_value, rng, factor=1.0):
                                                                            rng, factor))
 
 
+def ring_start_factor(case, t_s):
+    """Share of its settled frequency at which the ring runs t_s after pd falls.
+
+    The deficit is the case's bound x exp(-t / tau), at most its first
+    deficit (the ring on its tuning current alone, before pd falls too).
+    """
+    start = case.get("ring_start")
+    if start is None:
+        return 1.0
+    try:
+        first, bound, tau = (float(start[k]) for k in ("first_deficit", "bound", "tau_us"))
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"ring_start {start} is garbled") from error
+    if not (0 <= first < 1 and bound > 0 and tau > 0):
+        raise BenchError(f"ring_start {start} outside its range")
+    if t_s < 0:
+        return 1.0 - first
+    return 1.0 - min(first, bound * math.exp(-t_s / (tau * 1e-6)))
+
+
+@dataclass
+class StartingPlant(Plant):
+    """A Plant whose every band runs at start_factor of its measured curve."""
+    start_factor: float = field(default=1.0)
+
+    def freq(self, band, vctrl):
+        return super().freq(band, vctrl) * self.start_factor
+
+
 def make_plant(case, fs_factor=1.0, f_factor=1.0):
     vctrl = np.array(case["bands"]["vctrl_v"], float)
     bands = {code: (vctrl.copy(), np.array(row, float) * 1e6 * f_factor)
@@ -72,11 +105,11 @@ def make_plant(case, fs_factor=1.0, f_factor=1.0):
     pump = case["pump"]
     delay = ideal_dtc(lambda trim, rng: full_scale(case, trim, rng, fs_factor),
                       offset_s=case["dtc"]["offset_ns"] * 1e-9)
-    return Plant(bands=bands, dtc_delay=delay, f_ref=case["f_ref_hz"],
-                 pump_offset_s=pump["pump_offset_ps"] * PS,
-                 sign_offset_s=pump["sign_offset_ps"] * PS,
-                 ofs_step_s=pump["ofs_step_ps"] * PS,
-                 sign_noise_s=pump["sign_noise_ps"] * PS, corner="typed-in case")
+    return StartingPlant(bands=bands, dtc_delay=delay, f_ref=case["f_ref_hz"],
+                         pump_offset_s=pump["pump_offset_ps"] * PS,
+                         sign_offset_s=pump["sign_offset_ps"] * PS,
+                         ofs_step_s=pump["ofs_step_ps"] * PS,
+                         sign_noise_s=pump["sign_noise_ps"] * PS, corner="typed-in case")
 
 
 def kvco_of(plant, band):
@@ -132,6 +165,7 @@ class LoopDriver:
         self.reference_on = True
         self.history = []
         self.ref_edges = 0
+        self.bias_cycle = None          # the first cycle with pd low
         self.task = None
         dut.clk_ref.value = 0
         dut.clk_div.value = 0
@@ -195,6 +229,10 @@ class LoopDriver:
         j = self.loop.k
         await self.play_until(START_S + (j - 1) * self.period + SAMPLE_AFTER_EDGE)
         c, rst = self.controls()
+        if self.bias_cycle is None and not c.pd:
+            self.bias_cycle = j
+        since = -1.0 if self.bias_cycle is None else (j - self.bias_cycle) * self.period
+        self.plant.start_factor = ring_start_factor(self.case, since)
         if not self.reference_on:
             delay = self.plant.dtc_delay
             self.plant.dtc_delay = lambda code, trim, rng: None

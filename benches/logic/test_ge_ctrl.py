@@ -14,7 +14,7 @@ import apb
 from apb import Apb
 from cases import UNKNOWN_FILE
 from plant import (LoopDriver, gain_error, ideal_trim, kvco_of, load_case, make_plant,
-                   thermometer_code)
+                   ring_start_factor, thermometer_code)
 from model.ge_model import fcw, icp_code_for
 
 OUTPUTS = ("pd", "psel", "rst", "rng", "th", "bin", "trim", "icp", "ofs", "hold", "band",
@@ -25,10 +25,19 @@ KVCO_PER_COUNT = 16 * 50e6 / (2 ** 8 * 0.4)
 
 STATE_ACQUIRE = 4
 STATE_TRACK = 7
+STATE_RING_WAIT = 8
 
-# cycle limits
+# ge_ctrl's RING_WAIT: reference cycles from the clk_ref domain's reset to
+# the first band search, for the ring's current behind ge_vco's gate filter
+RING_WAIT = 3072
+# the band search's finest count (K_vco, 2^8 cycles at modulus 16) against 1000 MHz
+COUNT_TOLERANCE = 50e6 / 16 / 1000e6
+
+# cycle limits, from the sequencer's start once the ring's wait is over; a
+# start from reset, or after a stopped reference, waits RING_WAIT first
 LOCK_CYCLES = 6000
 CAL_CYCLES = 14000
+SEARCH_CYCLES = 3000
 
 
 # ----------------------------------------------------------------------------
@@ -115,7 +124,7 @@ async def test_reset_unknown_outputs(dut):
 # ----------------------------------------------------------------------------
 @cocotb.test()
 async def test_startup_from_reset(dut):
-    """clk_ref absent while pd is set; then bias, DTC reset, search, lock."""
+    """clk_ref absent while pd is set; then bias, the ring's wait, DTC reset, search, lock."""
     bus = await reset(dut)
     case = load_case()
     driver = LoopDriver(dut, make_plant(case))
@@ -135,9 +144,21 @@ async def test_startup_from_reset(dut):
 
     start_cycle = driver.loop.k
     assert await bus.write(apb.CTRL, apb.START) == 0
-    assert await wait_status(bus, driver, apb.LOCKED, LOCK_CYCLES), "never locked"
+    await driver.cycles(16)
+    assert apb.state_of(await status(bus)) == STATE_RING_WAIT, "no wait for the ring"
+    assert await wait_status(bus, driver, apb.LOCKED, RING_WAIT + LOCK_CYCLES), "never locked"
     after = history_since(driver, start_cycle)
     assert any(s.rst for s in after), "no DTC reset pulse at start"
+    # the band search (modulus 16) starts once the wait from the bias's start is over,
+    # with the ring within one K_vco count of its settled frequency
+    search = next(s.cycle for s in after if s.controls.mod == 16)
+    waited = search - driver.bias_cycle
+    dut._log.info("band search %d cycles after pd fell, ring at %.5f of its frequency",
+                  waited, ring_start_factor(case, waited / case["f_ref_hz"]))
+    assert RING_WAIT <= waited <= RING_WAIT + 16, f"band search {waited} cycles after pd fell"
+    assert 1 - ring_start_factor(case, waited / case["f_ref_hz"]) < COUNT_TOLERANCE
+    assert all(s.controls.hold for s in driver.history
+               if driver.bias_cycle <= s.cycle < search), "hold released in the wait"
     assert any(s.controls.hold for s in after) and not after[-1].controls.hold
     value = await status(bus)
     assert value & apb.BAND_DONE and value & apb.FREQ_LOCK
@@ -153,7 +174,8 @@ async def test_startup_from_reset(dut):
 # ----------------------------------------------------------------------------
 async def band_search_case(dut, n_value):
     bus, driver, case = await bring_up(dut, n_value)
-    assert await wait_status(bus, driver, apb.BAND_DONE, 3000), "band search never ended"
+    assert await wait_status(bus, driver, apb.BAND_DONE, RING_WAIT + SEARCH_CYCLES), \
+        "band search never ended"
     band, _ = await bus.read(apb.BAND)
     target = n_value * case["f_ref_hz"]
     allowed = best_bands(driver.plant, target, 0.02)
@@ -181,7 +203,7 @@ async def test_band_search_1000(dut):
 # ----------------------------------------------------------------------------
 async def lms_case(dut, n_value, rng_expected):
     bus, driver, case = await bring_up(dut, n_value)
-    assert await wait_state(bus, driver, STATE_TRACK, CAL_CYCLES), "LMS never settled"
+    assert await wait_state(bus, driver, STATE_TRACK, RING_WAIT + CAL_CYCLES), "LMS never settled"
     value = await status(bus)
     assert value & apb.LOCKED and not value & apb.CAL_FAIL
     trims = [s.controls.trim for s in driver.history[-640:]]
@@ -222,7 +244,7 @@ async def test_lms_fraction_0p8(dut):
 async def test_integer_channel(dut):
     """N = 20.0: locked asserts and trim holds, the residue having no spread."""
     bus, driver, case = await bring_up(dut, 20.0)
-    assert await wait_status(bus, driver, apb.LOCKED, LOCK_CYCLES), "never locked"
+    assert await wait_status(bus, driver, apb.LOCKED, RING_WAIT + LOCK_CYCLES), "never locked"
     held_from = driver.loop.k
     await driver.cycles(2000)
     value = await status(bus)
@@ -240,7 +262,7 @@ async def test_cal_fail_large_reference(dut):
     """602 MHz with full scale 0.3 of typical: both ranges rail, then cal_fail."""
     factor = load_case()["large_reference"]["full_scale_factor"]
     bus, driver, case = await bring_up(dut, 12.04, fs_factor=factor)
-    assert await wait_state(bus, driver, STATE_ACQUIRE, 3000)
+    assert await wait_state(bus, driver, STATE_ACQUIRE, RING_WAIT + SEARCH_CYCLES)
     released = driver.loop.k
     assert await wait_status(bus, driver, apb.CAL_FAIL, 24000, every=32), "no cal_fail"
     after = history_since(driver, released)
@@ -259,7 +281,8 @@ async def test_ofs_rail(dut):
     case = load_case()
     case["pump"] = dict(case["pump"], pump_offset_ps=case["ofs_range"]["pump_offset_ps"])
     bus, driver, case = await bring_up(dut, 19.8, case=case)
-    assert await wait_status(bus, driver, apb.FREQ_LOCK, LOCK_CYCLES), "no frequency lock"
+    assert await wait_status(bus, driver, apb.FREQ_LOCK, RING_WAIT + LOCK_CYCLES), \
+        "no frequency lock"
     assert await wait_status(bus, driver, apb.OFS_RAIL, 9000, every=32), "ofs_rail never set"
     value = await status(bus)
     assert value & apb.FREQ_LOCK and not value & apb.LOCKED
@@ -273,8 +296,9 @@ async def test_ofs_rail(dut):
 # ----------------------------------------------------------------------------
 @cocotb.test()
 async def test_reference_loss(dut):
+    """The stopped reference resets the clk_ref domain: the relock waits for the ring again."""
     bus, driver, case = await bring_up(dut, 19.8)
-    assert await wait_status(bus, driver, apb.LOCKED, LOCK_CYCLES), "never locked"
+    assert await wait_status(bus, driver, apb.LOCKED, RING_WAIT + LOCK_CYCLES), "never locked"
     driver.reference_on = False
     await driver.cycles(80)                  # 1.6 us without an edge
     assert int(dut.rst.value) == 1, "watchdog did not reset the DTC"
@@ -284,7 +308,7 @@ async def test_reference_loss(dut):
     value = await status(bus)
     assert value & apb.REF_LOST and not value & apb.LOCKED
     driver.reference_on = True
-    assert await wait_status(bus, driver, apb.LOCKED, LOCK_CYCLES), "no relock"
+    assert await wait_status(bus, driver, apb.LOCKED, RING_WAIT + LOCK_CYCLES), "no relock"
     assert await status(bus) & apb.REF_LOST, "ref_lost is not sticky"
     assert await bus.write(apb.STATUS, apb.REF_LOST) == 0
     assert not await status(bus) & apb.REF_LOST
@@ -295,7 +319,7 @@ async def test_reference_loss(dut):
 async def test_loss_of_lock(dut):
     """The ring slows by 15 % in lock: lol flagged, a new band, lock again."""
     bus, driver, case = await bring_up(dut, 19.8)
-    assert await wait_status(bus, driver, apb.LOCKED, LOCK_CYCLES), "never locked"
+    assert await wait_status(bus, driver, apb.LOCKED, RING_WAIT + LOCK_CYCLES), "never locked"
     band_before, _ = await bus.read(apb.BAND)
     factor = case["slow_ring"]["frequency_factor"]
     driver.replace_plant(make_plant(case, f_factor=factor))
@@ -371,7 +395,9 @@ async def test_icp_rule(dut):
             assert await bus.write(apb.FCW, apb.fcw_word(integer, fraction)) == 0
             await driver.cycles(32)
             assert apb.state_of(await status(bus)) < STATE_ACQUIRE, "no restart"
-        assert await wait_state(bus, driver, STATE_ACQUIRE, 3000), "no release"
+        # the first channel waits for the ring; a channel change does not
+        budget = SEARCH_CYCLES + (0 if index else RING_WAIT)
+        assert await wait_state(bus, driver, STATE_ACQUIRE, budget), "no release"
         await driver.cycles(8)
         count, _ = await bus.read(apb.KVCO)
         icp, _ = await bus.read(apb.ICP)

@@ -58,3 +58,12 @@ frequency_factor = 0.85
 # the lock-point range case: a static pump offset beyond ofs's +-128 ps
 [ofs_range]
 pump_offset_ps = 200.0
+
+# the ring's start after pd falls (doc/ring_repair.md, section 5): every band
+# runs at 1 - min(first_deficit, bound x exp(-t / tau_us)) of its curve; the
+# first deficit from the start run at tt, the bound and tau of ss_hot, the
+# slowest of the five corners (47.0 us to within 0.31 %)
+[ring_start]
+first_deficit = 0.586
+bound         = 1.848
+tau_us        = 7.358

@@ -768,3 +768,15 @@ With four 2 um xhigh_po resistors as the Widlar's degeneration, the transient's 
 voltage coefficient makes the body resistance fall with voltage, so a second solution exists far
 out and gmin stepping found it; the RC on the header's gate held the wrong current for the whole
 run. Fix: high_po (no voltage coefficient) for every resistor that carries current.
+
+### ge_seq: the band search would count a ring still starting
+With ge_vco's filtered header, the sequencer went from the start to the DTC reset and the band
+search within a few reference cycles of ge_bias's start. At that point the ring ran 58.6 % below
+its settled frequency (tt, band 8, 0.85 V: 221.7 against 535.5 MHz 0.1 us after pd fell), and
+the header's gate filter holds it there for tens of us. The search would have counted the ring
+that far slow, and read K_vco on a ring still rising (not run: the benches start from the
+operating point). The filter had been sized on an estimate
+of the gate (19 pF, tau 10 us); the gate reads 9.8 pF (tau 6.4 us). Fix: a RING_WAIT state of
+3072 reference cycles (61.4 us), counted from the clk_ref domain's reset, before the first band
+search. That is 1.3 times the worst corner's bound on the settling to one K_vco count (47.0 us,
+ss_hot; doc/ring_repair.md, section 5).

@@ -5,8 +5,9 @@
 The ring's supply vring is fed by two PMOS headers in ge_vco_ctrl. Both have L = 2 um.
 
 The fixed header (XMPF1, 0.61 mA at 25 C) mirrors a 35 uA reference at 1:17.5. Its gate is
-driven through 500 kOhm of xhigh_po (XRF) and loaded by its own 19 pF gate, so the corner is about
-17 kHz. The reference is 4 uA of ib mirrored flat plus 31 uA from a Widlar device (XMW1, 256 times
+driven through 500 kOhm of xhigh_po (XRF) and loaded by its own gate. The gate reads 9.8 pF in
+saturation and, with pf's own resistance, 652 kOhm, so the corner is 25 kHz at tt (section 5;
+the estimate here was 19 pF and 17 kHz). The reference is 4 uA of ib mirrored flat plus 31 uA from a Widlar device (XMW1, 256 times
 the ib diode's W/L, near weak inversion, on 10 kOhm of high_po). The Widlar current rises about
 25% from -40 to 125 C, so the ring current rises about 23% at a fixed vctrl. This offsets most of
 the ring's own slowing with temperature at a fixed current.
@@ -17,9 +18,9 @@ vctrl = 0.45 V (52 MHz at 1.25 V). The ring's stages are unchanged. The NMOS alr
 minimum length. The LVT PMOS stay at their minimum of 0.35 um because the top band at ss_hot has
 only 5% of margin.
 
-The RC holds the ring current for about 10 us. The ring current therefore settles about 50 us after
-ge_bias starts, and the band search must not start before then. The benches start from the
-operating point and do not see this settling.
+The RC holds the ring current for about 6.4 us at tt. The ring's frequency is within the band
+search's resolution at most 44 to 47 us after ge_bias starts, and ge_seq waits 61.4 us before the
+band search (section 5). The benches start from the operating point and do not see this settling.
 
 ## 2. Noise
 
@@ -84,3 +85,129 @@ at an 11 to 20 ps step (50 points a cycle), trap, KLU, at signoff's tolerances.
 
 Each corner's run took 9.7 to 13.2 minutes wall and 15.2 to 19.3 CPU minutes, with two ngspice
 runs at a time (tt: 10.9 minutes wall, 17.5 CPU minutes).
+
+## 5. Start-up: the ring's settling and the sequencer's wait
+
+The band search counts the ring, so it must not start before the ring runs within its counting
+resolution of its settled frequency. Its finest count is the K_vco count: 2^8 reference cycles at
+modulus 16, so one count is f_ref / 16 = 3.125 MHz of output. The tolerance is one such count
+against the top channel, 0.31 %.
+
+ge_bias has an enable (pd). A transient from pd's edge to the end of the settling would take
+about 17 hours of one core: the osc bench's ring deck ran at about 1000 s a microsecond here. So
+the settling is bounded from short runs of that deck (ge/ring_start.py). The deck has ge_bias,
+ge_vco, ge_obuf and the loop's loads, at band 8 (the band search's first trial) with vctrl held at
+its vpre, 0.85 V.
+
+- filter (.op and .ac): the operating points with pd high and low give the gate's step, and the
+  header's gm/Id and share of the ring current. A 0 A probe (1 A ac) into pfg gives the
+  resistance that charges the gate and the filter's corner.
+- gate (transient, pd low): a 0.5 uA step into pfg, less the same run without it, gives the
+  gate's capacitance with the ring running. It rose 7.6 mV in 150 ns.
+- start (transient): pd falls at 100 ns through its kit buffer with a 100 ps edge. The run
+  reaches 1.1 us.
+- settled (transient, pd low, 300 ns): the settled frequency.
+
+While the header is off its gate has less capacitance, so the gate's deficit falls at least as
+fast as exp(-t / tau). The header's current deficit is at most gm/Id times the gate's, for the
+square law and the exponential alike. The ring's frequency deficit is at most the header's share
+of that, since dlnf/dlnI is under 1; it reads 0.918 in the start run. So the ring is within the
+tolerance from t = tau ln(share x gm/Id x dv0 / 0.31 %) after pd falls. The start run's deficit
+stays under this bound in every 100 ns window.
+
+The following table gives the figures at tt. The command was `python3 -m ge.ring_start --corner
+tt`. Its filter, settled and gate runs are in build/ring_start/tt. Its start run was stopped for
+time, and the figures from the start run come from the same deck (its text is identical) run
+once before in build/ring_start_probe, read with the module's functions.
+
+| figure | tt |
+|---|---|
+| pfg, pd high / pd low (.op) | 1.5937 / 1.1250 V: dv0 = 0.469 V |
+| fixed header's gm/Id; share of the header currents | 8.72 /V; 0.724 |
+| resistance charging the gate (.ac, 10 Hz) | 652 kOhm (XRF with pf's own) |
+| filter corner (.ac, ring at its DC point) | 24.9 kHz: tau 6.40 us |
+| gate capacitance with the ring running | 9.79 pF: tau 6.38 us |
+| settled ring (band 8, 0.85 V) | 535.5 MHz |
+| ring 0.1 us / 0.85 us after pd's edge | 221.7 / 229.0 MHz (deficit 58.6 / 57.2 %) |
+| bound at pd's edge (share x gm/Id x dv0) | 2.96 |
+| settling to 0.31 % (bound) | 43.7 us |
+
+The measured gate is about half the 19 pF (full W L Cox) that the gate filter was sized with. The
+time constant is therefore 6.4 us, not 10 us.
+
+The following table gives the filter run at each corner (`python3 -m ge.ring_start --corner C
+--filter-only`, tau from the .ac).
+
+| corner | r (kOhm) | tau (us) | gm/Id (/V) | share | dv0 (V) | bound | settling (us) |
+|---|---|---|---|---|---|---|---|
+| tt | 651.7 | 6.40 | 8.72 | 0.724 | 0.469 | 2.96 | 43.9 |
+| ss_hot | 749.5 | 7.36 | 7.38 | 0.732 | 0.342 | 1.85 | 47.0 |
+| ff_cold | 554.0 | 5.58 | 9.81 | 0.715 | 0.501 | 3.51 | 39.2 |
+| sf_cold | 651.4 | 5.74 | 10.05 | 0.705 | 0.475 | 3.37 | 40.1 |
+| fs_hot | 652.4 | 6.79 | 6.95 | 0.729 | 0.183 | 0.93 | 38.7 |
+
+ge_seq waits RING_WAIT_CYCLES = 3072 reference cycles (61.4 us at 50 MHz) in a state of its own
+(RING_WAIT, code 8) before the first band search. The count runs from the clk_ref domain's reset,
+which pd holds until ge_bias has started. The wait is 1.3 times the worst corner's bound. That
+margin covers what the corners leave out: mismatch of the filter resistor, and the K_vco count at
+vpre 0.65 V, where the filtered header carries a larger share. A restart of the sequencer with
+the bias running does not wait, because the counter has ended. A stopped reference resets the
+domain, so the wait runs again, which costs time only.
+
+Accuracy: .op and .ac at ngspice's default tolerances, 40 points a decade, with the corner read
+between points. The transients run at a 20 ps step (67 to 90 points a cycle at 229 to 536 MHz),
+trap, KLU, default reltol. The two time constants at tt agree within 0.4 %. The filter runs took
+18 to 44 CPU seconds a corner. At tt the settled and gate runs took 7.1 and 6.6 minutes wall, and
+the start run 17.7 minutes wall, on a loaded machine.
+
+The logic bench's typed plant now starts every band at 1 - min(0.586, 1.848 exp(-t / 7.36 us)) of
+its curve after pd falls: the first deficit at tt, the bound of ss_hot. Its start-up case checks
+that the state reads 8 after start, that the band search starts RING_WAIT to RING_WAIT + 16
+cycles after pd fell with the plant's ring inside 0.31 %, and that the loop is held until then.
+Lock takes 5,676 reference cycles (113.5 us) from the start write, about 80 cycles after pd
+fell, on that plant (2,421 before; `python3 benches/logic.py`, 14 cases, no failure, 5.3 minutes
+wall against 3.1 before).
+
+## 6. Duty and model benches with the merged ring
+
+The following table gives the duty bench's figures before and after the merge, per mismatch
+sample (`signoff sim signoff/gilded_edge.toml duty --corner C --samples 2 -j 1`; before: CI's
+sign-off run of commit aedb28e). The ring's new devices give every later device another
+mismatch draw (doc/failures.md), so a sample after is not the same draw as before. Limits 47 to
+53 %.
+
+| corner, sample | duty_pct | low band (band 15) | high band (band 0) |
+|---|---|---|---|
+| tt 1 | 51.36 / 50.67 | 51.01 % at 420.3 MHz / 50.32 % at 420.0 MHz | 51.36 % at 1065.4 MHz / 50.67 % at 1035.5 MHz |
+| tt 2 | 50.99 / 50.88 | 50.61 % at 424.8 / 50.53 % at 423.9 | 50.99 % at 1095.8 / 50.88 % at 1048.8 |
+| sf_cold 1 | 51.74 / 50.35 | 50.74 % at 372.8 / 50.17 % | 51.74 % at 992.1 (0.520 V) / 50.35 % at 1005.8 (0.450 V) |
+| sf_cold 2 | 51.44 / 51.28 | 50.77 % at 375.8 / 50.76 % | 51.44 % at 1006.1 (0.458 V) / 51.28 % at 1023.6 (0.450 V) |
+
+The row holds. At tt the fastest band at 0.45 V is 30 to 47 MHz slower. At sf_cold the fastest
+band no longer comes down to 1000 MHz (1006 and 1024 MHz at its bottom end, 0.45 V), and the
+bench's planned vctrl (0.52 V, from the former ring) misses, which costs one more run a sample.
+The bench runs at its stated accuracy (ngspice's default reltol, trap, 14 to 30 ps, within 0.05
+points). Two samples took 3.4 minutes wall and 4.5 CPU minutes at tt, and 5.3 minutes wall and
+6.8 CPU minutes at sf_cold, one bench run at a time (the bench runs its two bands side by side).
+
+The following table gives the model bench at tt (`signoff sim signoff/gilded_edge.toml model
+--corner tt`; before: CI's sign-off run of commit aedb28e).
+
+| figure | before | after | limit |
+|---|---|---|---|
+| jitter_ps (estimate: ISF and .noise on the schematic) | 40.63 | 4.333 | at most 15 (stretch 12) |
+| control path L(1 MHz), free-running | -77.02 dBc/Hz | -102.5 dBc/Hz | |
+| jitter, icp by the model's rule | 56.4 ps | 5.89 ps | |
+| bw_mhz, least and greatest | 0.7050 / 1.3668 | 0.6726 / 1.4637 | 0.7 to 1.4 |
+| pm_deg | 55.51 | 54.86 | at least 45 |
+| spur_dbc | -32.60 | -32.61 | at most -30 |
+| cal_fail_flag | 1 | 1 | at least 1 |
+
+The loop bandwidth row, met at tt before (the other four corners missed it already), is missed
+at tt with the new ring, at both ends. The greatest, 1.464 MHz, is at 830 MHz (band 3, local
+K_vco 338.9 MHz/V above 0.85 V, icp 1). The least, 0.673 MHz, is at 900 MHz (band 2, 303.2
+MHz/V, icp 0). Each has K_vco 12 % and R1 14 % to that side. The new ring's local K_vco steps by
+about 25 % within a band at 0.85 V (band 3: 272.0 to 338.9 MHz/V), while the icp rule reads one
+chord a band, so with the spreads the span passes the window's 2:1. The lowest code, icp 0
+(10 uA), is chosen at 33 of the 41 channels (7 before). The run took 20.1 minutes wall and
+20.4 CPU minutes (15.9 and 15.9 before).
