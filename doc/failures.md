@@ -770,3 +770,35 @@ Fix, in part: band chains at a fixed vctrl, each from its own start, so a band's
 are read at about the same time after a start and their errors largely cancel in K_vco (within
 1% at bands 0 and 3, the frequencies 0.06 to 0.44% low); settled frequencies need runs of 100 ns
 or more.
+
+### ge_vco: the filtered header alone doubled the band drift
+Moving the ring current onto an RC-filtered fixed header and a 1:2 tuning mirror behind a
+degenerated V-to-I took the control path from -77 to about -103 dBc/Hz at 1 MHz (.noise of the
+header currents into a held vring), but band 1 at vctrl 0.85 V (tt) fell from 1082 MHz at -40 C to
+898 MHz at 125 C, -17% against the former -11%: with gm R near 3 the V-to-I no longer rose with the
+falling threshold, and the flat mirror of ib held the rest. Fix: a Widlar share in the fixed
+reference, so that the ring current rises about 23% from -40 to 125 C.
+
+### ge_vco: a Widlar beside the mirrors' own reference
+A Widlar device eight times the ib diode (W/L = 2, both near strong inversion) rose only 14% from
+-40 to 70 C, and the ring current 17 to 19% over the whole range. Fix: a dense ib diode
+(W/L = 0.5) and a Widlar device of 256 times its W/L, near weak inversion.
+
+### ge_vco: short xhigh_po resistors under the Widlar
+With four 2 um xhigh_po resistors as the Widlar's degeneration, the transient's operating point at
+125 C put their node at 3.9e7 V and the ring at 290 to 715 MHz (vring 0.84 V): the kit's
+voltage coefficient makes the body resistance fall with voltage, so a second solution exists far
+out and gmin stepping found it; the RC on the header's gate held the wrong current for the whole
+run. Fix: high_po (no voltage coefficient) for every resistor that carries current.
+
+### ge_seq: the band search would count a ring still starting
+With ge_vco's filtered header, the sequencer went from the start to the DTC reset and the band
+search within a few reference cycles of ge_bias's start. At that point the ring ran 58.6 % below
+its settled frequency (tt, band 8, 0.85 V: 221.7 against 535.5 MHz 0.1 us after pd fell), and
+the header's gate filter holds it there for tens of us. The search would have counted the ring
+that far slow, and read K_vco on a ring still rising (not run: the benches start from the
+operating point). The filter had been sized on an estimate
+of the gate (19 pF, tau 10 us); the gate reads 9.8 pF (tau 6.4 us). Fix: a RING_WAIT state of
+3072 reference cycles (61.4 us), counted from the clk_ref domain's reset, before the first band
+search. That is 1.3 times the worst corner's bound on the settling to one K_vco count (47.0 us,
+ss_hot; doc/ring_repair.md, section 5).
