@@ -115,7 +115,7 @@ that feed only the modelled ring, divider and monitor. The three runs go side by
 
 ge_ctrl (rtl/, one module a file) brings the loop up from reset and calibrates it: the register
 block (APB3, pclk), the start-up sequencer (bias and slicer from CTRL in the pclk domain, then the
-DTC's reset, band search with hold, K_vco from counts at vpre 0.65 and 1.05 V, the icp rule,
+wait for the ring's current, the DTC's reset, band search with hold, K_vco from counts at vpre 0.65 and 1.05 V, the icp rule,
 release, frequency lock, lock point, LMS, tracking), the frequency counter, the band search, the
 accumulator, the lock-point loop and sign-sign LMS of the DTC's gain (with the rng switch and the
 calibration-failure flag), lock and loss-of-lock detection and the reference-lost watchdog. Its
@@ -133,7 +133,7 @@ with pslverr.
 | 0x0C | BAND | [3:0] | W override, R in use | 8 | ring band (a higher code is slower) |
 | 0x10 | TRIM | [7:0] trim, [8] rng | W override, R in use | 128, 0 | DTC trim and range; a trim above 191 is refused |
 | 0x14 | OFS | [6:0], two's complement | W override, R in use | 0 | lock-point bleed |
-| 0x18 | STATUS | [0] locked, [1] lol, [2] cal_fail, [3] ofs_rail, [4] ref_lost, [5] band_done, [6] error, [7] freq_lock, [11:8] state | RO; lol, ref_lost, error W1C | 0 | lol, ref_lost and error are sticky; state 0 idle to 7 tracking |
+| 0x18 | STATUS | [0] locked, [1] lol, [2] cal_fail, [3] ofs_rail, [4] ref_lost, [5] band_done, [6] error, [7] freq_lock, [11:8] state | RO; lol, ref_lost, error W1C | 0 | lol, ref_lost and error are sticky; state 0 idle to 7 tracking, 8 waiting for the ring's current (61.4 us from pd's fall, before the first band search) |
 | 0x1C | FCOUNT | [15:0] count, [19:16] window log2 | RO | 0 | clk_div cycles in 2^k reference cycles |
 | 0x20 | DUTY | [5:0] sel, [8] cclk, [16] cmp | RW, cmp RO | 0 | direct drive of the duty monitor |
 | 0x24 | KVCO | [15:0] | RO | 0 | count at psel 2 less psel 0: K_vco = count x 7.8125 MHz/V |
