@@ -4,42 +4,60 @@
 """Static phase error bench (figure spe.static_phase_error_ps).
 
 Each copy is ge_pfd + ge_cp + ge_lpf with ge_vco's input branch on vctrl, as
-in the loop; one ge_bias feeds five copies (its five 10 uA outputs). vctrl
-and the filter's inner node are preset (.ic) and move a few mV in the run.
-ref and div come from PWL sources through kit inverters: a warm-up cycle,
-then div - ref offsets of -40 and +40 ps. The charge of each 20 ns cycle is
-read from the filter's nodes ((C2 + C_load) dv(vctrl) + C1 dv(x): C1 and C2
-from a small-signal run of ge_lpf at the corner, C_load the capacitance that
-the pump and ge_vco's input add on vctrl at the point); the line of charge against
+in the loop, the pump fed by the ib_cp output of a ge_bias of its own (its
+other four outputs diode-loaded). One copy a deck, each deck with its own
+mismatch draw: the sample's seed and the deck's name give the deck's seed,
+so every copy of a sample is another draw of the pump, the PFD and the bias
+(one ngspice run draws from its seed in netlist order; decks on the sample's
+seed alone repeated one draw). vctrl and the filter's inner node are preset
+(.ic) and move a few mV in the run. ref and div come from PWL sources
+through kit inverters: edges at 3 and 23 ns, div - ref -40 then +40 ps,
+from the operating point with the PFD's flops preset cleared (.ic; up and
+dn must be low there). The charge of each 20 ns cycle (from t = 0, and
+from 3 ns before the second edge) is read from the filter's nodes
+((C2 + C_load) dv(vctrl) + C1 dv(x): C1 and C2 from a small-signal run of
+ge_lpf at the corner, C_load the capacitance that the pump and ge_vco's
+input add on vctrl at the point's level); the line of charge against
 offset gives the zero-charge offset (the static phase error), and its slope
-must be the pump's current (the icp table scaled by the measured ib) within
-25%, else the run fails.
+must be the pump's current (the icp table scaled by the pump's own ib, read
+from its bias diode) within 25%, else the run fails.
 
 Points: every icp code at vctrl 0.85 V; codes 0 and 7 (10 and 40 uA) at
-0.45 to 1.25 V in 50 mV steps at sf_cold and ss_hot (where the amplifiers'
+0.45 to 1.25 V in 100 mV steps at sf_cold and ss_hot (where the amplifiers'
 input pairs run shortest of headroom), at 0.45 and 1.25 V elsewhere.
-One copy at 40 uA gets one-sided pulses of +7 and -7 ns, on a ge_bias of
-its own: vdum must follow vctrl (figure vdum_error_mv). On the first sample
-(or without samples) the bench also runs ofs = +32 at every code and a sweep
-for the sign latch, and prints the sign threshold against each zero and the
-centring ofs codes.
+One copy at 40 uA gets one-sided pulses of +7 and -7 ns: vdum must follow
+vctrl (figure vdum_error_mv). On the first sample (or without samples) the
+bench also reads the ofs = +32 bleed at every code as a DC current into the
+held vctrl of one pump (the zero at ofs = +32 is the zero at ofs = 0 moved
+by bleed x 20 ns / slope), runs a sweep for the sign latch, and prints the
+sign threshold against each zero and the centring ofs codes.
 
-Decks run one at a time, five copies (one ge_bias) a deck: a deck's ngspice
-peaks at about 1.1 GB (mismatch gives every device its own model), the
-bench's peak. Each deck keeps only the vectors that it writes.
+Decks run one at a time; a charge deck's ngspice peaks at about 0.3 GB,
+the bleed deck's (eight pumps) at 0.9 GB, the bench's peak. Each deck keeps
+only the vectors that it writes.
 
-Accuracy (transients at reltol 1e-3, trtol 1, 1 ns steps at most):
-static_phase_error_ps: each zero within 2.5 ps of a run at 20 ps steps and
-  reltol 1e-4 (tt sample 1, codes 0 to 4 at 0.85 V), slopes within 6%.
+Accuracy (charge decks at reltol 1e-4, trtol 2, 1 ns steps at most):
+static_phase_error_ps: each zero within 0.8 ps, each slope within 1 point,
+  of a run at reltol 1e-5 and 10 ps steps (sf_cold sample 3, code 0 at
+  0.80 to 1.05 V, five copies), and within 1.5 ps of trtol 1 (tt sample 1,
+  twelve points); at reltol 1e-3 zeros moved by up to 13 ps and slopes by
+  up to 18 points. Starting from the operating point in place
+  of a warm-up pulse 10 ns before the first cycle moves the zeros by up to
+  2.1 ps (the same copies); ref and div's duty does not move them (0.01 ps).
+  The vctrl grid: on one pump (one draw, ss_hot, 50 mV steps) the zero
+  moves smoothly (code 0: -24.0 ps at 0.45 V, +12.4 at 0.95, -5.9 at 1.25;
+  code 7: +18.1 to +32.9), so a peak between 100 mV points can pass them by
+  1.4 ps at most (code 0's largest second difference; 0.2 ps at code 7).
 vdum_error_mv: the same transient settings, not compared with a finer run.
-sign_threshold_ps: the sweep's 4 ps grid (+-2 ps); the decisions hold
-  through 1 ns and 0.5 ns steps (tt sample 1).
-sign_threshold_minus_zero_ps, ofs_center_icp*: from the zeros above (2.5 ps
-  each) and the threshold (+-2 ps).
+sign_threshold_ps: the sweep's 4 ps grid (+-2 ps), reltol 1e-3; the
+  decisions hold through 1 ns and 0.5 ns steps (tt sample 1).
+sign_threshold_minus_zero_ps, ofs_center_icp*: from the zeros above and the
+  threshold (+-2 ps); the bleed from operating points at reltol 1e-4.
 ib_min_ua, ib_max_ua, vpre_085: operating point at reltol 1e-3.
 """
 import sys
 import time
+import zlib
 from pathlib import Path
 
 import numpy as np
@@ -47,65 +65,108 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ge import spice  # noqa: E402
 from ge.measure import MeasureError  # noqa: E402
-from ge.spe_measure import (ICP_UA, centre_code, filter_charges, icp_current,  # noqa: E402
-                            sign_threshold, worst_abs, worst_follow_error,
+from ge.spe_measure import (ICP_UA, bleed_zero, centre_code, filter_charges,  # noqa: E402
+                            icp_current, sign_threshold, worst_abs, worst_follow_error,
                             zero_charge_offset)
 
 T_REF = 20e-9
-T0 = 2e-9            # warm-up edge
-T_WARM = 10e-9       # warm-up cycle (clears the flops' power-up state)
 EDGE = 60e-12        # PWL edge into the driving inverters
 SAMPLE = 3e-9        # charges are read this long before each ref edge
 VC_MID = 0.85
 CODES = tuple(range(8))
 EXTREMES = (0, 7)
-SWEPT = ("sf_cold", "ss_hot")        # vctrl in 50 mV steps at these corners
+SWEPT = ("sf_cold", "ss_hot")        # vctrl in 100 mV steps at these corners
 CHARGE_OFFSETS = [-40e-12, 40e-12]
 ONE_SIDED = [7e-9, -7e-9]            # up only, then dn only, at 40 uA
-SIGN_OFFSETS = list(np.arange(-24e-12, 24.1e-12, 4e-12))
 OFS_CODE = 32
-# charges from node voltages: the step only needs to hold the pulses' shape.
-# reltol 1e-3, trtol 1, steps of 1 ns at most: zeros within 2.5 ps and slopes
-# within 6% of a run at 20 ps steps and reltol 1e-4 (tt sample 1, codes 0 to 4
-# at 0.85 V); 1 ns steps move no zero by more than 0.03 ps against 0.5 ns.
+# charge decks: the first measured edge SAMPLE after the operating point, the
+# second a period later; ref and div high for 18 ns, so the second fall comes
+# after the run's end (the falls cost as many time points as the rises; the
+# duty moves no charge), the one-sided div high for 4 ns (its edges 6 ns apart)
+T0 = SAMPLE
+HIGH = 18e-9
+ONE_SIDED_HIGH = 4e-9
+# reltol 1e-4, trtol 2, steps of 1 ns at most: zeros within 0.8 ps and slopes
+# within 1 point of reltol 1e-5 and 10 ps steps (sf_cold sample 3, five
+# copies; trtol 1 the same with 27% more time points, trtol 3 2.2 ps and 6
+# points); at reltol 1e-3 (the loose Newton test on vctrl's 0.85 V against
+# its 0.3 mV steps) the zeros moved by up to 13 ps and the slopes by up to 18
+# points.
 # noopiter: the plain Newton start never converges on these decks, so the
 # operating point goes straight to gmin stepping (the same point, 100
 # iterations fewer).
 TRAN = ".tran 5p {tstop:.4e} 0 1n"
-OPTIONS = ".option method=trap rshunt=1e12 trtol=1 vntol=1e-7 abstol=1e-13 noopiter"
-PER_BIAS = 5                         # copies a ge_bias feeds
+CHARGE_OPTIONS = ".option method=trap reltol=1e-4 rshunt=1e12 trtol=2 vntol=1e-7 abstol=1e-13 noopiter"
+# the sign sweep keeps its warm-up cycle and reltol 1e-3 (its decisions hold
+# through 1 ns and 0.5 ns steps)
+T0_SIGN = 2e-9       # warm-up edge
+T_WARM = 10e-9       # warm-up cycle (clears the flops' power-up state)
+SIGN_OFFSETS = list(np.arange(-24e-12, 24.1e-12, 4e-12))
+SIGN_OPTIONS = ".option method=trap rshunt=1e12 trtol=1 vntol=1e-7 abstol=1e-13 noopiter"
+PER_BIAS = 5                         # outputs of a ge_bias
 BIAS_OUTS = ("ib_dtc", "ib_cp", "ib_vco", "ib_buf", "ib_dcm")
+CP_OUT = BIAS_OUTS.index("ib_cp")
+# the pump's own ib: the current of its bias diode (ge_cp's XMib), read at t = 0
+IB_PROBE = "@m.xc0.xmib.msky130_fd_pr__nfet_01v8[id]"
 
 
 def log(*args):
     print(*args, file=sys.stderr, flush=True)
 
 
+def vctrl_levels(corner):
+    """vctrl levels of codes 0 and 7 at a corner."""
+    if corner in SWEPT:
+        return [round(0.45 + 0.1 * k, 2) for k in range(9)]
+    return [0.45, VC_MID, 1.25]
+
+
 def vctrl_points(corner):
     """(code, vctrl) points of the zero-charge figure at a corner."""
-    if corner in SWEPT:
-        levels = [round(0.45 + 0.05 * k, 2) for k in range(17)]
-    else:
-        levels = [0.45, VC_MID, 1.25]
     pts = [(c, VC_MID) for c in CODES]
-    pts += [(c, v) for c in EXTREMES for v in levels if v != VC_MID]
+    pts += [(c, v) for c in EXTREMES for v in vctrl_levels(corner) if v != VC_MID]
     return pts
 
 
-def edge_times(n):
-    """Ref edge times: the warm-up edge, then n cycles of T_REF."""
-    return [T0] + [T0 + T_WARM + k * T_REF for k in range(n)]
+def deck_seed(corner, name):
+    """Mismatch seed of one deck: from the sample's seed and the deck's name.
+
+    None without mismatch (no sample). Every deck of a sample draws anew, so
+    its copies are independent draws; the same sample draws the same again.
+    """
+    if corner.seed in (None, ""):
+        return None
+    return zlib.crc32(f"spe {corner.seed} {name}".encode()) % 2_000_000_000 + 1
 
 
-def pwl_edges(name, node, delays, vdd):
-    """PWL source that falls at each edge (the kit inverter turns it into a rise)."""
-    times = edge_times(len(delays) - 1)
+def seeded(text, seed):
+    """Deck text with its own mismatch seed: ngspice keeps the first
+    `.option seed`, so it goes before the header's."""
+    if seed is None:
+        return text
+    title, rest = text.split("\n", 1)
+    if not rest.startswith(".include"):
+        raise spice.SimError("deck text does not start with its includes")
+    return f"{title}\n.option seed={seed}\n{rest}"
+
+
+def edge_times(n, t0=T0, warm=None):
+    """Ref edge times: n cycles of T_REF from t0 (after a warm-up cycle if warm)."""
+    first = [t0] if warm else []
+    start = t0 + warm if warm else t0
+    return first + [start + k * T_REF for k in range(n)]
+
+
+def pwl_edges(name, node, times, delays, vdd, high):
+    """PWL source that falls at each edge (the kit inverter turns it into a rise)
+    and rises again high[k] later."""
     pts = [(0.0, vdd)]
-    for k, (e, d) in enumerate(zip(times, delays)):
-        half = (T_WARM if k == 0 else T_REF) / 2
+    for e, d, h in zip(times, delays, high):
         t = e + d
         pts += [(t - EDGE / 2, vdd), (t + EDGE / 2, 0.0),
-                (t + half - EDGE / 2, 0.0), (t + half + EDGE / 2, vdd)]
+                (t + h - EDGE / 2, 0.0), (t + h + EDGE / 2, vdd)]
+    if any(b <= a for (a, _), (b, _) in zip(pts, pts[1:])):
+        raise MeasureError(f"PWL {name}: edges out of order")
     text = " ".join(f"{t:.6e} {v:.4g}" for t, v in pts)
     return f"V{name} {node} 0 PWL({text})"
 
@@ -162,10 +223,10 @@ Xf{j} vc{j} 0 ge_lpf
 """
 
 
-def make_deck(corner, name, body, tstop, probes):
-    """The deck text of one transient run; only the probes are kept."""
+def make_deck(corner, name, body, tstop, probes, options):
+    """The deck text of one transient run, on its own seed; only the probes are kept."""
     text = f"""{body}
-{OPTIONS}
+{options}
 {TRAN.format(tstop=tstop)}
 .control
 save {' '.join(probes)}
@@ -175,7 +236,7 @@ set wr_vecnames
 wrdata {name}.txt {' '.join(probes)}
 .endc
 """
-    return name, spice.deck(f"spe {name}", corner, text)
+    return name, seeded(spice.deck(f"spe {name}", corner, text), deck_seed(corner, name))
 
 
 def run_deck(corner, name, deck):
@@ -185,76 +246,104 @@ def run_deck(corner, name, deck):
     return spice.read_wrdata(Path(corner.folder) / f"{name}.txt")
 
 
-def charge_decks(corner, jobs):
-    """Decks of the copies in jobs [(code, ofs, vctrl, kind)], five to a ge_bias.
-
-    kind is "charge" (offsets -40, +40 ps) or "one_sided" (+7, -7 ns). The
-    one-sided copy takes its ib and vpre from a ge_bias of its own, written
-    after the other copies (their mismatch draws stay as they were): its 7 ns
-    pulses through a shared ge_bias moved the other copies' charges by up to
-    10 fC a cycle at fs_hot, five times a 40 uA pump's slope.
-    """
-    vdd = corner.vdd
-    decks = []
-    for d, first in enumerate(range(0, len(jobs), PER_BIAS)):
-        group = jobs[first:first + PER_BIAS]
-        body = [f"VDD vdd 0 {vdd}", statics(vdd), bias_block(0),
-                pwl_edges("r", "rsrc", [0.0] * 3, vdd),
-                pwl_edges("d", "dsrc", [0.0] + CHARGE_OFFSETS, vdd)]
-        if any(kind == "one_sided" for *_, kind in group):
-            body.append(pwl_edges("d1", "dsrc1", [0.0] + ONE_SIDED, vdd))
-        probes, tail = [], []
-        for j, (code, ofs, vctrl, kind) in enumerate(group):
-            if kind == "one_sided":
-                body.append(copy(j, code, ofs & 0x7F, vctrl, "ib1_0", "dsrc1", "vpre1"))
-                tail += [bias_block(1)] + [diode_load(f"ib1_{k}") for k in range(1, PER_BIAS)]
-                tail.append(diode_load(f"ib0_{j}"))
-                probes.append(f"v(xc{j}.vdum)")
-            else:
-                body.append(copy(j, code, ofs & 0x7F, vctrl, f"ib0_{j}", "dsrc"))
-            probes += [f"v(vc{j})", f"v(xf{j}.x)"]
-        for k in range(len(group), PER_BIAS):
-            body.append(diode_load(f"ib0_{k}"))
-        body += tail
-        tstop = edge_times(2)[-1] + T_REF
-        decks.append(make_deck(corner, f"charge{d}", "\n".join(body), tstop, probes))
-    return decks
-
-
 def sample_times():
     """Times that bound the two measured cycles (SAMPLE before each ref edge)."""
     e = edge_times(2)
-    return [e[1] - SAMPLE, e[2] - SAMPLE, e[2] + T_REF - SAMPLE]
+    return [e[0] - SAMPLE, e[1] - SAMPLE, e[1] + T_REF - SAMPLE]
 
 
-def read_charges(name, w, j, caps, load):
-    """Charges (C) of the two measured cycles of copy j (load: its vctrl's own capacitance)."""
-    for key in (f"v(vc{j})", f"v(xf{j}.x)"):
+def follow_windows():
+    """Windows of the one-sided pulses (8 ns before each ref edge to 12 ns after)."""
+    return [(max(0.0, e - 8e-9), e + 12e-9) for e in edge_times(2)]
+
+
+def clear_flops(j, vdd):
+    """The PFD's two flops cleared at the operating point, as a warm-up cycle
+    would leave them: each kit dfrtp's Q is the inverse of its node a_1283_21#
+    (without this the operating point held up at 1 in one draw, sf_cold
+    sample 2)."""
+    return (f".ic v(xp{j}.xfu.a_1283_21#)={vdd} v(xp{j}.xfd.a_1283_21#)={vdd}\n")
+
+
+def charge_deck(corner, name, code, ofs, vctrl, kind):
+    """Deck of one copy on a ge_bias of its own, fed from its ib_cp output.
+
+    kind is "charge" (offsets -40, +40 ps) or "one_sided" (+7, -7 ns).
+    """
+    vdd = corner.vdd
+    times = edge_times(2)
+    if kind == "one_sided":
+        delays, high = ONE_SIDED, [ONE_SIDED_HIGH] * 2
+    elif kind == "charge":
+        delays, high = CHARGE_OFFSETS, [HIGH] * 2
+    else:
+        raise MeasureError(f"unknown copy kind {kind!r}")
+    body = [f"VDD vdd 0 {vdd}", statics(vdd), bias_block(0),
+            pwl_edges("r", "rsrc", times, [0.0, 0.0], vdd, [HIGH] * 2),
+            pwl_edges("d", "dsrc", times, delays, vdd, high),
+            copy(0, code, ofs & 0x7F, vctrl, f"ib0_{CP_OUT}", "dsrc"),
+            clear_flops(0, vdd)]
+    body += [diode_load(f"ib0_{k}") for k in range(PER_BIAS) if k != CP_OUT]
+    probes = ["v(vc0)", "v(xf0.x)", "v(up0)", "v(dn0)", IB_PROBE]
+    if kind == "one_sided":
+        probes.append("v(xc0.vdum)")
+    # the run ends at the last sample, past the last pulse's settling
+    tstop = sample_times()[-1] + 0.1e-9
+    return make_deck(corner, name, "\n".join(body), tstop, probes, CHARGE_OPTIONS)
+
+
+def check_start(name, w, vdd):
+    """The pump's own ib (A); up and dn must be low at the operating point
+    (no warm-up cycle clears them)."""
+    for key in ("v(up0)", "v(dn0)", "v(vc0)", "v(xf0.x)", IB_PROBE):
         if key not in w:
             raise spice.SimError(f"{name}: no {key} in the waveform file")
+    for key in ("v(up0)", "v(dn0)"):
+        if w[key][0] > vdd / 2:
+            raise MeasureError(f"{name}: {key} is high at the operating point")
+    ib = float(w[IB_PROBE][0])
+    if not 0 < ib < 100e-6:
+        raise MeasureError(f"{name}: the pump's ib is {ib:.3e} A")
+    return ib
+
+
+def read_charges(w, caps, load):
+    """Charges (C) of the two measured cycles (load: the point's own capacitance on vctrl)."""
     c1, c2 = caps
-    return filter_charges(w["time"], w[f"v(vc{j})"], w[f"v(xf{j}.x)"], sample_times(),
-                          c2 + load, c1)
+    return filter_charges(w["time"], w["v(vc0)"], w["v(xf0.x)"], sample_times(), c2 + load, c1)
 
 
 def sign_deck(corner):
-    """Deck of one copy with a sweep of offsets for the sign latch."""
+    """Deck of one copy with a sweep of offsets for the sign latch (the sample's own seed)."""
     vdd = corner.vdd
     delays = [0.0] + SIGN_OFFSETS
+    times = edge_times(len(SIGN_OFFSETS), T0_SIGN, T_WARM)
+    high = [T_WARM / 2] + [T_REF / 2] * len(SIGN_OFFSETS)
     body = [f"VDD vdd 0 {vdd}", statics(vdd), bias_block(0),
-            pwl_edges("r", "rsrc", [0.0] * len(delays), vdd),
-            pwl_edges("d", "dsrc", delays, vdd),
+            pwl_edges("r", "rsrc", times, [0.0] * len(delays), vdd, high),
+            pwl_edges("d", "dsrc", times, delays, vdd, high),
             copy(0, 3, 0, VC_MID, "ib0_0", "dsrc")]
     body += [diode_load(f"ib0_{k}") for k in range(1, PER_BIAS)]
-    tstop = edge_times(len(SIGN_OFFSETS))[-1] + T_REF
-    return make_deck(corner, "sign", "\n".join(body), tstop, ["v(sign0)"])
+    tstop = times[-1] + T_REF
+    text = f"""{chr(10).join(body)}
+{SIGN_OPTIONS}
+{TRAN.format(tstop=tstop)}
+.control
+save v(sign0)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata sign.txt v(sign0)
+.endc
+"""
+    return "sign", spice.deck("spe sign", corner, text)
 
 
 def sign_result(w, vdd):
     """The sign latch's threshold (s) from its decisions over the sweep."""
     t, v = w["time"], w["v(sign0)"]
     # the decision of cycle k is retimed at ref's fall (edge + 10 ns); read it at +18 ns
-    reads = np.array(edge_times(len(SIGN_OFFSETS))[1:]) + 18e-9
+    reads = np.array(edge_times(len(SIGN_OFFSETS), T0_SIGN, T_WARM)[1:]) + 18e-9
     if reads[-1] > t[-1]:
         raise MeasureError("sign run too short")
     decisions = (np.interp(reads, t, v) > vdd / 2).astype(int)
@@ -266,7 +355,8 @@ def bias_run(corner):
     """ge_bias's outputs (diode-loaded) and vpre; C1 and C2 of ge_lpf at the corner.
 
     C1 + C2 from the filter's admittance at 1 kHz (R1 C1 omega 4e-3), C2 from
-    it at 1 GHz (C1's branch is then R1 alone, a real admittance).
+    it at 1 GHz (C1's branch is then R1 alone, a real admittance). On the
+    sample's own seed.
     """
     vdd = corner.vdd
     body = (f"VDD vdd 0 {vdd}\n" + statics(vdd) + bias_block(0)
@@ -293,33 +383,42 @@ def bias_run(corner):
     return ib, vals["vpre"], (c1, c2)
 
 
+def pump_lines(n, code, vctrl, ib, ofs5="lo"):
+    """Idle pump n (up = dn = 0) at icp code, ofs5 on net ofs5, vctrl held by Vcal{n}."""
+    bits = " ".join("hi" if (code >> b) & 1 else "lo" for b in (2, 1, 0))
+    return [f"Xc{n} vdd 0 lo hi lo hi {ib} {bits} lo {ofs5} lo lo lo lo lo lo vpre0 vc{n} ge_cp",
+            f"Cwv{n} vc{n} 0 15f $ wire estimate, 150 um (as in ge_pll)",
+            vco_input(n), f"Vcal{n} vc{n} 0 dc {vctrl} ac 1"]
+
+
 def load_deck(corner, name, points):
     """Deck of the AC runs for up to PER_BIAS points on one ge_bias."""
     vdd = corner.vdd
     lines = [f"VDD vdd 0 {vdd}", statics(vdd), bias_block(0)]
     lines += [diode_load(f"ib0_{k}") for k in range(len(points), PER_BIAS)]
     for n, (code, vctrl) in enumerate(points):
-        bits = " ".join("hi" if (code >> b) & 1 else "lo" for b in (2, 1, 0))
-        lines += [f"Xc{n} vdd 0 lo hi lo hi ib0_{n} {bits} lo lo lo lo lo lo lo lo vpre0 vc{n} ge_cp",
-                  f"Cwv{n} vc{n} 0 15f $ wire estimate, 150 um (as in ge_pll)",
-                  vco_input(n), f"Vcal{n} vc{n} 0 dc {vctrl} ac 1"]
+        lines += pump_lines(n, code, vctrl, f"ib0_{n}")
     ctl = (".option rshunt=1e12 noopiter\n.control\nop\nac lin 1 1e6 1e6\n"
            + "".join(f"let cl{n} = -imag(i(vcal{n}))/(2*pi*1e6)\nprint cl{n}\n"
                      for n in range(len(points)))
            + ".endc\n")
-    return spice.deck(f"spe {name}", corner, "\n".join(lines) + "\n" + ctl)
+    return seeded(spice.deck(f"spe {name}", corner, "\n".join(lines) + "\n" + ctl),
+                  deck_seed(corner, name))
 
 
-def load_run(corner, points):
-    """Capacitance (F) that ge_cp, ge_vco's input and the wire put on vctrl at each point.
+def load_run(corner, levels):
+    """Capacitance (F) that ge_cp, ge_vco's input and the wire put on vctrl
+    at each level (code 0).
 
     The charge of a cycle sits on C2, C1 and these (a few hundred fF against
     C2's 1.4 pF: the amplifiers' input pairs, the switches' drains); each is
     read from the node's admittance at 1 MHz around the point's operating
     point, pump idle (up = dn = 0), where the amplifiers follow vctrl as they
-    do between pulses. Five points a deck, one deck after another: the whole
-    set in one deck took 4.8 GB and 3.5 minutes at ss_hot.
+    do between pulses. Five points a deck, one deck after another. The code
+    moves it by 3 fF at most (codes 0 to 7 at 0.45, 0.85 and 1.25 V, ss_hot
+    sample 1): 0.2% of C2 + C_load on a slope, nothing on a zero.
     """
+    points = [(0, v) for v in levels]
     out = {}
     for d, first in enumerate(range(0, len(points), PER_BIAS)):
         group = points[first:first + PER_BIAS]
@@ -332,50 +431,96 @@ def load_run(corner, points):
     return out
 
 
+def load_at(loads, code, vctrl):
+    """A point's load: that of its level (read at code 0)."""
+    return loads[(0, vctrl)]
+
+
+def bleed_deck(corner):
+    """Deck of every code's pump at 0.85 V, operating points at ofs = 0 and ofs = +32.
+
+    ofs5 (32 LSB) of every pump comes from a kit buffer whose input is
+    altered between the two operating points; each pump's bleed is the
+    change of the current that it sends into Vcal.
+    """
+    vdd = corner.vdd
+    groups = [CODES[k:k + PER_BIAS] for k in range(0, len(CODES), PER_BIAS)]
+    lines = [f"VDD vdd 0 {vdd}", statics(vdd), "Vofs ofs_in 0 0",
+             "Xbofs ofs_in 0 0 vdd vdd ofs5 sky130_fd_sc_hd__buf_2"]
+    for g, group in enumerate(groups):
+        lines.append(bias_block(g))
+        lines += [diode_load(f"ib{g}_{k}") for k in range(len(group), PER_BIAS)]
+    for code in CODES:
+        g, k = divmod(code, PER_BIAS)
+        pump = pump_lines(code, code, VC_MID, f"ib{g}_{k}", "ofs5")
+        pump[0] = pump[0].replace(" vpre0 ", f" vpre{g} ")
+        lines += pump
+    ctl = (".option reltol=1e-4 rshunt=1e12 noopiter\n.control\nop\n"
+           + "".join(f"let z{c} = i(vcal{c})\nprint z{c}\n" for c in CODES)
+           + f"alter vofs dc = {vdd}\nop\n"
+           + "".join(f"let s{c} = i(vcal{c})\nprint s{c}\n" for c in CODES)
+           + ".endc\n")
+    return seeded(spice.deck("spe bleed", corner, "\n".join(lines) + "\n" + ctl),
+                  deck_seed(corner, "bleed"))
+
+
+def bleed_run(corner):
+    """DC current (A) that ofs = +32 adds into the held vctrl, for each code."""
+    vals = spice.run(bleed_deck(corner), corner.folder, "bleed")
+    out = {}
+    for c in CODES:
+        z, s = vals.get(f"z{c}"), vals.get(f"s{c}")
+        if z is None or s is None:
+            raise spice.SimError(f"bleed: no current for code {c}")
+        out[c] = s - z
+    return out
+
+
+def jobs_of(corner):
+    """The copies of a corner: (code, ofs, vctrl, kind)."""
+    jobs = [(c, 0, v, "charge") for c, v in vctrl_points(corner)]
+    return jobs + [(7, 0, VC_MID, "one_sided")]
+
+
 def main():
     start = time.time()
     corner = spice.Corner()
-    log(f"corner {corner.name}, vdd {corner.vdd}, temp {corner.temp}, folder {corner.folder}")
+    log(f"corner {corner.name}, vdd {corner.vdd}, temp {corner.temp}, seed {corner.seed}, "
+        f"folder {corner.folder}")
     ib, vpre, caps = bias_run(corner)
     if np.any(ib <= 0):
         raise MeasureError(f"bias outputs not sourcing: {ib}")
     log(f"  ib {np.round(ib * 1e6, 3)} uA, vpre {vpre:.4f} V, "
         f"C1 {caps[0] * 1e12:.3f} pF, C2 {caps[1] * 1e12:.3f} pF")
-    points = vctrl_points(corner.name)
-    jobs = [(c, 0, v, "charge") for c, v in points] + [(7, 0, VC_MID, "one_sided")]
-    extras = corner.first_sample
-    if extras:
-        jobs += [(c, OFS_CODE, VC_MID, "charge") for c in CODES]
-    loads = load_run(corner, sorted({(c, v) for c, _, v, _ in jobs}))
+    jobs = jobs_of(corner.name)
+    loads = load_run(corner, vctrl_levels(corner.name))
     log("  load on vctrl: " + ", ".join(f"{c}/{v:.2f} V {x * 1e15:.0f} fF"
                                         for (c, v), x in sorted(loads.items())))
-    decks = charge_decks(corner, jobs)
+    extras = corner.first_sample
+    bleed = bleed_run(corner) if extras else None
+    decks = [charge_deck(corner, f"charge{n}", *job) for n, job in enumerate(jobs)]
     if extras:
         decks.append(sign_deck(corner))
     # one run at a time: a run's peak memory is then the bench's
     waves = [run_deck(corner, *nd) for nd in decks]
-    # each copy's bias output: copy j of a deck takes output j of its ge_bias
-    zeros, shifted, follow = {}, {}, None
+    zeros, slopes, follow = {}, {}, None
     for n, (code, ofs, vctrl, kind) in enumerate(jobs):
-        d, j = divmod(n, PER_BIAS)
-        name, w = decks[d][0], waves[d]
+        name, w = decks[n][0], waves[n]
+        ib_own = check_start(name, w, corner.vdd)
+        q = read_charges(w, caps, load_at(loads, code, vctrl))
         if kind == "one_sided":
-            key = f"v(xc{j}.vdum)"
-            if key not in w:
-                raise spice.SimError(f"{name}: no {key} in the waveform file")
-            e = edge_times(2)
-            windows = [(e[1] - 8e-9, e[1] + 12e-9), (e[2] - 8e-9, e[2] + 12e-9)]
-            follow = worst_follow_error(w["time"], w[key], w[f"v(vc{j})"], windows)
-            q = read_charges(name, w, j, caps, loads[(code, vctrl)])
+            if "v(xc0.vdum)" not in w:
+                raise spice.SimError(f"{name}: no v(xc0.vdum) in the waveform file")
+            follow = worst_follow_error(w["time"], w["v(xc0.vdum)"], w["v(vc0)"], follow_windows())
             log(f"  one-sided at {ICP_UA[code]} uA: charges {np.round(q * 1e15, 1)} fC, "
                 f"worst |vdum - vctrl| {follow * 1e3:.2f} mV")
             continue
-        q = read_charges(name, w, j, caps, loads[(code, vctrl)])
-        current = icp_current(code, ib[j])
+        current = icp_current(code, ib_own)
         z, slope = zero_charge_offset(CHARGE_OFFSETS, q, current=current)
-        log(f"  vctrl {vctrl:.2f} icp {ICP_UA[code]} uA ofs {ofs}: zero {z * 1e12:+.2f} ps, "
-            f"slope {slope * 1e6:.2f} uA of {current * 1e6:.2f}, charges {np.round(q * 1e15, 3)} fC")
-        (zeros if ofs == 0 else shifted)[(code, vctrl)] = z
+        log(f"  vctrl {vctrl:.2f} icp {ICP_UA[code]} uA: zero {z * 1e12:+.2f} ps, "
+            f"slope {slope * 1e6:.2f} uA of {current * 1e6:.2f} (ib {ib_own * 1e6:.3f} uA), "
+            f"charges {np.round(q * 1e15, 3)} fC")
+        zeros[(code, vctrl)], slopes[(code, vctrl)] = z, slope
     if follow is None:
         raise MeasureError("no one-sided run")
     figures = {"static_phase_error_ps": worst_abs(list(zeros.values())) * 1e12,
@@ -386,10 +531,12 @@ def main():
         figures["sign_threshold_minus_zero_ps"] = \
             worst_abs([threshold - z for z in zeros.values()]) * 1e12
         for code in CODES:
-            z0 = zeros[(code, VC_MID)]
-            c, step = centre_code(z0, shifted[(code, VC_MID)], OFS_CODE, threshold)
+            z0, slope = zeros[(code, VC_MID)], slopes[(code, VC_MID)]
+            z32 = bleed_zero(z0, bleed[code], slope, T_REF)
+            c, step = centre_code(z0, z32, OFS_CODE, threshold)
             log(f"  icp {ICP_UA[code]} uA: zero {z0 * 1e12:+.2f} ps, threshold - zero "
-                f"{(threshold - z0) * 1e12:+.2f} ps, ofs step {step * 1e12:+.3f} ps, centre code {c}")
+                f"{(threshold - z0) * 1e12:+.2f} ps, ofs bleed {bleed[code] * 1e9:+.2f} nA, "
+                f"ofs step {step * 1e12:+.3f} ps, centre code {c}")
             figures[f"ofs_center_icp{ICP_UA[code]}"] = c
         figures["sign_threshold_ps"] = threshold * 1e12
     figures["ib_min_ua"] = float(ib.min()) * 1e6

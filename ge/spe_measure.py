@@ -155,3 +155,20 @@ def centre_code(zero0, zero_code, code, threshold, lo=-64, hi=63):
     if step == 0:
         raise MeasureError("ofs does not move the zero-charge offset")
     return int(np.clip(np.rint((threshold - zero0) / step), lo, hi)), step
+
+
+def bleed_zero(zero0, bleed, slope, period):
+    """Zero-charge offset (s) with a DC bleed current bleed (A, into vctrl) added.
+
+    A pump whose charge line is slope (A) x (offset - zero0) gains bleed x
+    period each cycle, so its zero moves to zero0 - bleed x period / slope
+    (a sourcing bleed moves it towards div leading).
+    """
+    vals = np.array([zero0, bleed, slope, period], dtype=float)
+    if not np.all(np.isfinite(vals)):
+        raise MeasureError("zero, bleed, slope or period hold nan or inf")
+    if not slope > 0:
+        raise MeasureError(f"charge slope {slope:.3e} A must be positive")
+    if not period > 0:
+        raise MeasureError("period must be positive")
+    return zero0 - bleed * period / slope

@@ -1,31 +1,28 @@
 # ============================================================================
-# test_spe_decks.py: the spe bench's decks share no bias and keep few vectors
+# test_spe_decks.py: the spe bench's decks: one pump a ge_bias, own draws, few vectors
 # ============================================================================
-import re
 import sys
 from pathlib import Path
+
+import numpy as np
+import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import spe  # noqa: E402
+from ge.measure import MeasureError  # noqa: E402
 
 
 class _Corner:
-    def __init__(self, folder, name="tt"):
+    def __init__(self, folder, name="tt", seed="1"):
         self.folder = folder
         self.name = name
+        self.seed = seed
         self.netlist = folder / "cells.spice"
         self.netlist.write_text("* cells\n")
         self.header = folder / "header.spice"
-        self.header.write_text("* header\n")
+        self.header.write_text("* header\n.option seed=1\n")
         self.vdd = 1.8
-
-
-def tt_jobs():
-    jobs = [(c, 0, v, "charge") for c, v in spe.vctrl_points("tt")]
-    jobs.append((7, 0, spe.VC_MID, "one_sided"))
-    jobs += [(c, spe.OFS_CODE, spe.VC_MID, "charge") for c in spe.CODES]
-    return jobs
 
 
 def lines_of(text, kind):
@@ -41,41 +38,49 @@ def each_output_used_once(text):
             assert len(users) == 1, (node, users)
 
 
+def charge_decks(corner):
+    return [spe.charge_deck(corner, f"charge{n}", *job)
+            for n, job in enumerate(spe.jobs_of(corner.name))]
+
+
 # ----------------------------------------------------------------------------
 # charge decks
 # ----------------------------------------------------------------------------
-def test_one_sided_copy_has_its_own_bias_and_vpre(tmp_path):
-    decks = spe.charge_decks(_Corner(tmp_path), tt_jobs())
-    texts = [text for _, text in decks]
-    one_sided = [t for t in texts if "dsrc1" in t]
-    assert len(one_sided) == 1
-    text = one_sided[0]
-    pumps = lines_of(text, "ge_cp")
-    own = [ln for ln in pumps if "vpre1" in ln.split()]
-    assert len(own) == 1 and "ib1_0" in own[0].split()
-    for ln in pumps:
-        if ln is not own[0]:
-            assert "vpre0" in ln.split() and "vpre1" not in ln.split()
-            assert not any(n.startswith("ib1_") for n in ln.split())
-    assert len(lines_of(text, "ge_bias")) == 2
-    for t in texts:
-        each_output_used_once(t)
+def test_each_pump_has_a_bias_of_its_own_on_ib_cp(tmp_path):
+    for name, text in charge_decks(_Corner(tmp_path)):
+        assert len(lines_of(text, "ge_bias")) == 1, name
+        pumps = lines_of(text, "ge_cp")
+        assert len(pumps) == 1, name
+        assert f"ib0_{spe.BIAS_OUTS.index('ib_cp')}" in pumps[0].split()
+        each_output_used_once(text)
 
 
-def test_copies_keep_their_places(tmp_path):
-    """The one-sided copy's bias comes after every copy (their mismatch draws hold)."""
-    text = next(t for _, t in spe.charge_decks(_Corner(tmp_path), tt_jobs()) if "dsrc1" in t)
-    lines = text.splitlines()
-    last_copy = max(i for i, ln in enumerate(lines) if ln.startswith("* copy "))
-    second = next(i for i, ln in enumerate(lines) if ln.startswith("Xb1 "))
-    assert second > last_copy
-    order = [int(m.group(1)) for m in (re.match(r"\* copy (\d+)", ln) for ln in lines) if m]
-    assert order == list(range(len(order)))
+def test_every_deck_draws_its_own_mismatch_before_the_header(tmp_path):
+    corner = _Corner(tmp_path)
+    decks = charge_decks(corner)
+    seeds = []
+    for name, text in decks:
+        lines = text.splitlines()
+        own = [i for i, ln in enumerate(lines) if ln.startswith(".option seed=")]
+        header = lines.index(f".include {corner.header}")
+        assert len(own) == 1 and own[0] < header, name
+        seeds.append(lines[own[0]])
+    assert len(set(seeds)) == len(decks)
+    # the same sample draws the same again; another sample draws anew
+    again = charge_decks(_Corner(tmp_path))
+    assert [t for _, t in again] == [t for _, t in decks]
+    other = charge_decks(_Corner(tmp_path, seed="2"))
+    assert all(a != b for (_, a), (_, b) in zip(other, decks))
+
+
+def test_without_a_sample_no_seed_is_written(tmp_path):
+    for name, text in charge_decks(_Corner(tmp_path, seed=None)):
+        assert ".option seed=" not in text, name
 
 
 def test_decks_save_only_what_they_write(tmp_path):
     corner = _Corner(tmp_path)
-    decks = spe.charge_decks(corner, tt_jobs()) + [spe.sign_deck(corner)]
+    decks = charge_decks(corner) + [spe.sign_deck(corner)]
     for name, text in decks:
         saved = next(ln for ln in text.splitlines() if ln.startswith("save ")).split()[1:]
         written = next(ln for ln in text.splitlines() if ln.startswith("wrdata ")).split()[2:]
@@ -84,21 +89,72 @@ def test_decks_save_only_what_they_write(tmp_path):
 
 
 def test_one_sided_deck_probes_its_dummy_node(tmp_path):
-    for name, text in spe.charge_decks(_Corner(tmp_path), tt_jobs()):
+    decks = charge_decks(_Corner(tmp_path))
+    kinds = [kind for *_, kind in spe.jobs_of("tt")]
+    assert kinds.count("one_sided") == 1
+    for (name, text), kind in zip(decks, kinds):
         written = next(ln for ln in text.splitlines() if ln.startswith("wrdata ")).split()[2:]
-        assert ("dsrc1" in text) == any(w.endswith(".vdum)") for w in written), name
+        assert (kind == "one_sided") == ("v(xc0.vdum)" in written), name
+        assert spe.IB_PROBE in written and "v(up0)" in written and "v(dn0)" in written
+
+
+def test_charge_deck_ends_at_its_last_sample(tmp_path):
+    times = spe.sample_times()
+    assert times[0] == pytest.approx(0.0)
+    assert np.diff(times) == pytest.approx([spe.T_REF, spe.T_REF])
+    name, text = charge_decks(_Corner(tmp_path))[0]
+    tran = next(ln for ln in text.splitlines() if ln.startswith(".tran")).split()
+    assert times[-1] <= float(tran[2]) < times[-1] + 1e-9
+    assert "reltol=1e-4" in text and "trtol=2" in text
+
+
+def test_pwl_edges_out_of_order_fail():
+    with pytest.raises(MeasureError):
+        spe.pwl_edges("d", "dsrc", [3e-9, 23e-9], [7e-9, -7e-9], 1.8, [18e-9, 18e-9])
+
+
+def test_unknown_copy_kind_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        spe.charge_deck(_Corner(tmp_path), "charge0", 0, 0, 0.85, "both")
 
 
 # ----------------------------------------------------------------------------
-# load decks
+# start check and the pump's own ib
+# ----------------------------------------------------------------------------
+def _wave(up0=0.0, ib=10e-6, drop=None):
+    w = {"time": np.array([0.0, 1e-9]), "v(up0)": np.array([up0, 0.0]),
+         "v(dn0)": np.array([0.0, 0.0]), "v(vc0)": np.array([0.85, 0.85]),
+         "v(xf0.x)": np.array([0.85, 0.85]), spe.IB_PROBE: np.array([ib, ib])}
+    if drop:
+        del w[drop]
+    return w
+
+
+def test_start_check_returns_the_pumps_ib():
+    assert spe.check_start("c", _wave(ib=9.5e-6), 1.8) == pytest.approx(9.5e-6)
+
+
+def test_start_check_fails_on_a_pulse_at_the_operating_point_or_a_garbled_ib():
+    with pytest.raises(MeasureError):
+        spe.check_start("c", _wave(up0=1.7), 1.8)
+    with pytest.raises(MeasureError):
+        spe.check_start("c", _wave(ib=-1e-6), 1.8)
+    with pytest.raises(MeasureError):
+        spe.check_start("c", _wave(ib=float("nan")), 1.8)
+    with pytest.raises(spe.spice.SimError):
+        spe.check_start("c", _wave(drop=spe.IB_PROBE), 1.8)
+
+
+# ----------------------------------------------------------------------------
+# load and bleed decks
 # ----------------------------------------------------------------------------
 def test_load_decks_hold_one_bias_and_five_pumps_at_most(tmp_path):
     corner = _Corner(tmp_path, "ss_hot")
-    points = sorted(set(spe.vctrl_points("ss_hot")))
-    assert len(points) == 40
+    points = [(0, v) for v in spe.vctrl_levels("ss_hot")]
+    assert len(points) == 9
     for first in range(0, len(points), spe.PER_BIAS):
         group = points[first:first + spe.PER_BIAS]
-        text = spe.load_deck(corner, "load", group)
+        text = spe.load_deck(corner, f"load{first}", group)
         assert len(lines_of(text, "ge_bias")) == 1
         assert len(lines_of(text, "ge_cp")) == len(group) <= spe.PER_BIAS
         each_output_used_once(text)
@@ -110,3 +166,36 @@ def test_a_short_group_loads_the_spare_outputs(tmp_path):
     text = spe.load_deck(_Corner(tmp_path), "load", [(0, 0.45), (7, 1.25)])
     assert len(lines_of(text, "ge_cp")) == 2
     each_output_used_once(text)
+
+
+def test_every_point_takes_its_levels_load():
+    loads = {(0, 0.85): 260e-15, (0, 0.45): 400e-15}
+    assert spe.load_at(loads, 0, 0.85) == pytest.approx(260e-15)
+    assert spe.load_at(loads, 5, 0.85) == pytest.approx(260e-15)
+    assert spe.load_at(loads, 7, 0.45) == pytest.approx(400e-15)
+    with pytest.raises(KeyError):
+        spe.load_at(loads, 3, 1.25)
+    levels = spe.vctrl_levels("ss_hot")
+    assert all((0, v) in {(0, x) for x in levels} for _, v in spe.vctrl_points("ss_hot"))
+
+
+def test_bleed_deck_switches_ofs5_of_every_code_between_two_points(tmp_path):
+    text = spe.bleed_deck(_Corner(tmp_path))
+    pumps = lines_of(text, "ge_cp")
+    assert len(pumps) == len(spe.CODES)
+    for code, ln in zip(spe.CODES, pumps):
+        pins = ln.split()
+        # ofs6..ofs0 follow icp2..0; ofs5 alone is switched
+        assert pins[8:11] == ["hi" if (code >> b) & 1 else "lo" for b in (2, 1, 0)]
+        assert pins[11:18] == ["lo", "ofs5", "lo", "lo", "lo", "lo", "lo"]
+        assert f"Vcal{code} vc{code} 0 dc {spe.VC_MID} ac 1" in text
+    each_output_used_once(text)
+    ctl = text[text.index(".control"):]
+    assert ctl.index("op\n") < ctl.index("alter vofs") < ctl.rindex("op\n")
+
+
+def test_charge_decks_preset_the_pfd_flops_cleared_and_the_sign_deck_does_not(tmp_path):
+    corner = _Corner(tmp_path)
+    for name, text in charge_decks(corner):
+        assert ".ic v(xp0.xfu.a_1283_21#)=1.8 v(xp0.xfd.a_1283_21#)=1.8" in text, name
+    assert "a_1283_21#" not in spe.sign_deck(corner)[1]

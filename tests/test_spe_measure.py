@@ -9,7 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ge.measure import MeasureError  # noqa: E402
-from ge.spe_measure import (ICP_UA, centre_code, cycle_charges, filter_charges,  # noqa: E402
+from ge.spe_measure import (ICP_UA, bleed_zero, centre_code, cycle_charges, filter_charges,  # noqa: E402
                             icp_current, sign_threshold, worst_abs, worst_follow_error,
                             zero_charge_offset)
 
@@ -239,3 +239,29 @@ def test_worst_follow_error_known_answer_both_signs():
         worst_follow_error(t, va, vb, [])
     with pytest.raises(MeasureError):
         worst_follow_error(t, va, vb, [(30e-9, 50e-9)])
+
+
+# ----------------------------------------------------------------------------
+# bleed_zero: the zero moved by a DC bleed
+# ----------------------------------------------------------------------------
+def test_a_sourcing_bleed_moves_the_zero_towards_div_leading():
+    # 32 nA for 20 ns against 10 uA: 64 ps
+    assert bleed_zero(5e-12, 32e-9, 10e-6, 20e-9) == pytest.approx(-59e-12)
+    assert bleed_zero(5e-12, -32e-9, 10e-6, 20e-9) == pytest.approx(69e-12)
+    assert bleed_zero(5e-12, 0.0, 10e-6, 20e-9) == pytest.approx(5e-12)
+
+
+def test_bleed_zero_gives_the_centre_codes_step():
+    z32 = bleed_zero(0.0, 32e-9, 10e-6, 20e-9)
+    code, step = centre_code(0.0, z32, 32, -10e-12)
+    assert step == pytest.approx(-2e-12)
+    assert code == 5
+
+
+def test_bleed_zero_fails_on_a_falling_slope_or_garbled_input():
+    with pytest.raises(MeasureError):
+        bleed_zero(0.0, 32e-9, -10e-6, 20e-9)
+    with pytest.raises(MeasureError):
+        bleed_zero(0.0, float("nan"), 10e-6, 20e-9)
+    with pytest.raises(MeasureError):
+        bleed_zero(0.0, 32e-9, 10e-6, 0.0)

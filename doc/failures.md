@@ -748,3 +748,20 @@ device (in a bench's deck or a block) gives every later device another draw: a s
 changed deck is not the same sample as before (duty bench, tt sample 1: 51.36 % before, 50.95 %
 after a deck change that left the circuit the same without mismatch). Figures of two decks are
 compared without mismatch, or over the whole set of samples.
+
+### spe bench: slope check failures at reltol 1e-3, and one draw repeated in every deck
+Seven runs of CI's sign-off run of aedb28e (ff_cold samples 2, 4, 5, sf_cold samples 2 to 5)
+failed the bench's 25% slope check with slopes 26 to 31% above the pump's current. Rerun of one
+failing deck (sf_cold sample 3, code 0 at 0.80 to 1.05 V, five copies): at reltol 1e-3 the
+zeros sat up to 13 ps and the slopes up to 18 points from a run at reltol 1e-5 and 10 ps steps
+(the copy that failed: +31% at reltol 1e-3, +12.5% at reltol 1e-4; at reltol 1e-3 with 20 ps
+steps the zeros were still 1.6 ps off, at reltol 1e-4 with 1 ns steps 0.2 ps): the Newton test's
+0.85 mV on vctrl against its 0.3 mV steps, not the time step. The PFD's up - dn width follows
+the source offset to 0.98 to 1.06 times. The charge through the pump's two switches (0-V probes
+in a copy of the deck) gives the same slopes as the filter's nodes, so the reading is right;
+what stays is the pump's own: its pulses deliver 8 to 17% more charge per ps of offset than its
+DC current at these points (ge_cp, open, signoff/pending). Also, each deck of five copies drew
+its mismatch from the sample's seed, so copy j of every deck was the same pump. Fix: reltol
+1e-4; one copy a deck on a ge_bias of its own, each deck on a seed of its own drawn from the
+sample's; the slope is held to the icp table scaled by the pump's own ib (its bias diode's
+current: between two ge_bias draws ib_cp differed by 10%, tt sample 1).
