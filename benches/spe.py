@@ -48,7 +48,8 @@ static_phase_error_ps: each zero within 0.8 ps, each slope within 1 point,
   moves smoothly (code 0: -24.0 ps at 0.45 V, +12.4 at 0.95, -5.9 at 1.25;
   code 7: +18.1 to +32.9), so a peak between 100 mV points can pass them by
   1.4 ps at most (code 0's largest second difference; 0.2 ps at code 7).
-vdum_error_mv: the same transient settings, not compared with a finer run.
+vdum_error_mv: the same transient settings; within 0.5 mV of reltol 1e-5
+  and 20 ps steps, and of reltol 1e-3 (tt, no mismatch: 211.3 to 211.8 mV).
 sign_threshold_ps: the sweep's 4 ps grid (+-2 ps), reltol 1e-3; the
   decisions hold through 1 ns and 0.5 ns steps (tt sample 1).
 sign_threshold_minus_zero_ps, ofs_center_icp*: from the zeros above and the
@@ -82,10 +83,13 @@ OFS_CODE = 32
 # charge decks: the first measured edge SAMPLE after the operating point, the
 # second a period later; ref and div high for 18 ns, so the second fall comes
 # after the run's end (the falls cost as many time points as the rises; the
-# duty moves no charge), the one-sided div high for 4 ns (its edges 6 ns apart)
+# duty moves no charge)
 T0 = SAMPLE
 HIGH = 18e-9
-ONE_SIDED_HIGH = 4e-9
+# the one-sided copy: no edge while a pulse runs (up 3 to 10 ns, dn 16 to
+# 23 ns): ref falls at 13 ns, div at 14 ns and after the run's end
+ONE_SIDED_REF_HIGH = [10e-9, HIGH]
+ONE_SIDED_DIV_HIGH = [4e-9, 25e-9]
 # reltol 1e-4, trtol 2, steps of 1 ns at most: zeros within 0.8 ps and slopes
 # within 1 point of reltol 1e-5 and 10 ps steps (sf_cold sample 3, five
 # copies; trtol 1 the same with 27% more time points, trtol 3 2.2 ps and 6
@@ -273,14 +277,14 @@ def charge_deck(corner, name, code, ofs, vctrl, kind):
     vdd = corner.vdd
     times = edge_times(2)
     if kind == "one_sided":
-        delays, high = ONE_SIDED, [ONE_SIDED_HIGH] * 2
+        delays, ref_high, div_high = ONE_SIDED, ONE_SIDED_REF_HIGH, ONE_SIDED_DIV_HIGH
     elif kind == "charge":
-        delays, high = CHARGE_OFFSETS, [HIGH] * 2
+        delays, ref_high, div_high = CHARGE_OFFSETS, [HIGH] * 2, [HIGH] * 2
     else:
         raise MeasureError(f"unknown copy kind {kind!r}")
     body = [f"VDD vdd 0 {vdd}", statics(vdd), bias_block(0),
-            pwl_edges("r", "rsrc", times, [0.0, 0.0], vdd, [HIGH] * 2),
-            pwl_edges("d", "dsrc", times, delays, vdd, high),
+            pwl_edges("r", "rsrc", times, [0.0, 0.0], vdd, ref_high),
+            pwl_edges("d", "dsrc", times, delays, vdd, div_high),
             copy(0, code, ofs & 0x7F, vctrl, f"ib0_{CP_OUT}", "dsrc"),
             clear_flops(0, vdd)]
     body += [diode_load(f"ib0_{k}") for k in range(PER_BIAS) if k != CP_OUT]
