@@ -72,14 +72,14 @@ Two commands set up a fresh machine and run the work. Each installs the Python p
 
 | command | what it does | time on 8 cores |
 |---|---|---|
-| `make lock` | the main job: the typical lock at 990 MHz (band, locked vctrl and DTC trim found by the bench's own runs, the check run on transistors, the settling run and the model's step), printing its figures and writing build/plots/lock_typical.png | about 45 minutes |
+| `make lock` | the main job: the typical lock at 990 MHz (band, locked vctrl and DTC trim found by the bench's own runs, the check run on transistors, the settle run and the step run with the model's step, side by side), printing its figures and writing build/plots/lock_typical.png (the step run) | about 45 minutes alone (three ngspice runs at once) |
 | `make test` | the tests: pytest on the measurement code, the model and the RTL, then `signoff run` on each configuration in signoff/, then the pending list | see doc/runs.md, section 4 |
 
 `make plots` refreshes the committed lock plot from `make lock`, `make phase-noise` the phase-noise
 plot. CI (.ci/run) installs what it uses, calls `make test` and prints signoff/pending.
 
 Other targets: `make sim BENCH=dtc CORNER=ss_hot` runs one bench at one corner through signoff;
-`make loop-whole` runs the whole step with every block on transistors; `make loop-behavioural`
+`make loop-whole` runs the whole settle run with every block on transistors; `make loop-behavioural`
 closes the loop with the development stand-ins; `make loop-timing` times 100 ns of the whole
 transistor deck at tt and ss_hot; `make div` runs the divider's own bench; `make logic` runs the
 logic's bench. The loop bench takes any channel from 600 to 1000 MHz and any crystal amplitude from
@@ -88,7 +88,7 @@ logic's bench. The loop bench takes any channel from 600 to 1000 MHz and any cry
 ## 3. The loop bench
 
 The whole transistor loop takes far over 30 minutes a corner in ngspice (doc/runs.md, section 1),
-so sign-off uses the specification's two-run form at tt, ss_hot and ff_cold. Both runs take the
+so sign-off uses the specification's two-run form at tt, ss_hot and ff_cold. The runs take the
 band, tuning curve and DTC trim that the bench finds with its own oscillator and DTC runs at that
 corner; the locked vctrl is found on the transistor ring within 1e-4 of the channel. Both start in
 lock: the accumulator's RTL (in ngspice through d_cosim under Icarus) is preloaded with the state

@@ -168,3 +168,52 @@ locked vctrl again at each corner, the three check runs gave the same errors to 
 same judged cycles and the same power (4.35 mW at tt); the settling runs gave the figures of the
 run of 3fd7174 (58.7, 81.4 and 51.4 ps; 1.9, 8.6 and 7.2 ppm; model_error_pct 0.73, 1.31 and
 2.28 %), the settling run being unchanged.
+
+## 7. The loop's settle and step runs with the repaired ring (design review L4, L17)
+
+Development runs of the loop bench with ge_vco's repaired control path (branch ring-noise merged)
+and the settle run split from the frequency step: `signoff sim signoff/gilded_edge.toml loop
+--corner C` at tt, ss_hot and ff_cold side by side (schematic, no mismatch; trap, KLU, default
+reltol, 20 ps maximum step with the ring on transistors, 200 ps with the oscillator model), with
+the first split (settle run 1.6 us, step run 2.15 us); the machine's load was 9 to 14 (four other
+workers' runs). Each bench found its own band, trim and locked vctrl (band 1 at tt, 0 at ss_hot, 3
+at ff_cold; 488, 552 and 908 s).
+
+| corner | check run: errors (ps) | judged lagging, leading | count_errors, correction_errors | power_mw | check run wall (main run) | model_error_pct over 1.5 us after the step (2.0 us) |
+|---|---|---|---|---|---|---|
+| tt | -238 -155 -152 -139 -140 373 410 363 300 | 4, 5 | 0, 0 | 4.13 | 35 min | 2.98 (2.62) |
+| ss_hot | -406 -341 -346 -346 -352 182 210 174 135 | 4, 5 | 0, 0 | 3.60 | 22 min | 1.86 (1.66) |
+| ff_cold | -189 -88 -86 -27 -2 498 549 455 383 | 4, 3 | 0, 0 | 4.58 | 24 min | 5.04 (4.42) |
+
+The check runs' figures were read from their waveforms (the benches stopped at the 1.6 us settle
+runs, whose lock windows had drifted by +23.5, +18.4 and +20.8 ps from the windows before: not
+settled; doc/failures.md). The check runs needed two lead-ins at tt and ss_hot and three at
+ff_cold, where the divider's power-up edge came at 26.8 ns and its start charge moved vctrl by
+99.7 mV.
+
+The settle runs of 2.5 us were then run alone (development script with each bench's logged band,
+trim, curve and locked vctrl; the settings above), three side by side:
+
+| corner | lock: phase_error_ps (mean) | freq_error_ppm | settle_drift_ps | start errors (ps) | wall |
+|---|---|---|---|---|---|
+| tt | 46.9 (39.2) | 3.34 | +3.9 | 292 293 383 | 30 min |
+| ss_hot | 69.7 (58.9) | 4.39 | +3.9 | 301 142 244 | 27 min |
+| ff_cold | 45.4 (24.1) | 5.50 | +1.9 | 308 343 411 | 33 min |
+
+## 8. Block benches reworked for CI's time (development runs)
+
+Each bench alone at sample 1 (one ngspice run at a time unless said; CPU is user time), while other
+workers' runs loaded the machine:
+
+| bench | change | before: CPU, wall | after: CPU, wall | figures |
+|---|---|---|---|---|
+| model (tt) | band chains at fixed vctrl (vco_char.chain); the DTC decks in a second thread | 17.1, 16.7 min | 13.3, 7.8 min | bw_mhz 0.7050 to 1.3668 -> 0.7020 to 1.3685, pm 55.5, spur -32.6 dBc, jitter 40.7 ps (ring before its repair) |
+| model (ss_hot) | the same | 10.8, 12.7 min | 8.6, 7.0 min | bw_mhz 0.7212 to 1.4711 -> 0.7299 to 1.4572 |
+| spe (tt) | one pump a deck with its own draw; reltol 1e-4, trtol 2, 1 ns steps; no warm-up cycle; ofs step from one pump's DC bleed | 3.40, 3.54 min | 2.07, 2.24 min | static_phase_error 42.6 -> 48.2 ps (new draws); without mismatch 32.7 -> 34.4 ps |
+| spe (ss_hot) | the same (vctrl in 100 mV steps in that run; the bench keeps 50 mV) | 6.85, 7.49 min | 3.31, 3.49 min | 75.9 -> 70.3 ps (new draws) |
+| spe (sf_cold, sample 2) | the same | 6.39, 6.80 min, slope check failed (18.03 against 14.16 uA) | 3.49, 4.93 min, passes | 104.9 ps |
+| dtc (tt) | every deck at reltol 1e-4, steps of 100 ps at most, bypass, ge_bias feeding ib (branch ci-dtc2, not merged) | 5.8, 6.0 min | 13.3, 15.7 min | INL 43.1 -> 42.1 ps; code delays within 2.7 ps of reltol 1e-5 |
+| duty (tt, samples 1 and 2) | the repaired ring | | 4.5 CPU-min for both | 50.67, 50.88 % |
+| duty (sf_cold, samples 1 and 2) | the repaired ring (the planned vctrl misses band 0: one more run a sample) | | 6.8 CPU-min for both | 50.35, 51.28 % |
+| model (tt) | the repaired ring, before the band chains | 15.9 min | 20.1 min | jitter 40.63 -> 4.333 ps; bw_mhz 0.6726 to 1.4637 (missed) |
+| logic | the sequencer's 3,072-cycle wait for the ring's current | 3.1 min | 5.3 min | 14 cases, 0 failures; lock from start 2,421 -> 5,676 cycles |
