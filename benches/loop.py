@@ -809,7 +809,7 @@ def model_runs(corner, plan, settings, behavioural, stop, check=None):
         step_wave = pool.submit(step.simulate, T_STEP + T_AFTER)
         result = check_result.result() if check else None
         wave, stepped = settle_wave.result(), step_wave.result()
-    return result, settle_figures(wave, corner.vdd, plan), stepped
+    return result, settle_figures(wave, corner.vdd, plan), stepped, wave
 
 
 def timing_run(corner, plan, settings, span=100e-9):
@@ -835,7 +835,7 @@ FREE_START = (0.0, -5.0)  # sine running from t = 0 near its rising crossing
 def plot_title(run, corner):
     if run == "whole":
         return f"whole run at {corner}: every block on transistors (schematic)"
-    return (f"step run at {corner} (schematic): ring and divider as fitted models,\n"
+    return (f"settle run at {corner} (schematic): ring and divider as fitted models,\n"
             "DTC, PFD, pump, filter, bias and logic buffers on transistors")
 
 
@@ -889,14 +889,15 @@ def main():
             print(f"{name} = {value:.6g}")
         return
     if args.run == "whole":
-        wave = settle_setup(corner, plan, settings, behavioural, (), "whole").simulate(args.stop)
-        figures = settle_figures(wave, corner.vdd, plan)
+        settled = settle_setup(corner, plan, settings, behavioural, (), "whole").simulate(args.stop)
+        figures = settle_figures(settled, corner.vdd, plan)
         print(f"power_mw = {figures['power_mw']:.6g}")
     elif args.run == "settle":
-        _, figures, wave = model_runs(corner, plan, settings, behavioural, args.stop)
+        _, figures, stepped, settled = model_runs(corner, plan, settings, behavioural, args.stop)
     else:
-        check, figures, wave = model_runs(corner, plan, settings, behavioural, args.stop,
-                                          check_setup(corner, plan, settings, behavioural))
+        check, figures, stepped, settled = model_runs(
+            corner, plan, settings, behavioural, args.stop,
+            check_setup(corner, plan, settings, behavioural))
         for name, value in check.items():
             log(f"loop: check run {name} {value:.6g}")
         print(f"power_mw = {check['power_mw']:.6g}")
@@ -907,10 +908,10 @@ def main():
     print_settle(figures, args.run)
     if args.run in ("signoff", "settle"):
         print(f"model_error_pct = "
-              f"{model_agreement(wave, corner.vdd, plan, settings, STEP_LEAD):.6g}")
+              f"{model_agreement(stepped, corner.vdd, plan, settings, STEP_LEAD):.6g}")
     if args.plot:
         from ge import plots
-        plots.lock_plot(wave, corner.vdd, args.plot, plot_title(args.run, corner.name))
+        plots.lock_plot(settled, corner.vdd, args.plot, plot_title(args.run, corner.name))
 
 
 if __name__ == "__main__":
