@@ -5,11 +5,12 @@
 
 Each copy is ge_pfd + ge_cp + ge_lpf with ge_vco's input branch on vctrl, as
 in the loop, the pump fed by the ib_cp output of a ge_bias of its own (its
-other four outputs diode-loaded). One copy a deck, each deck with its own
-mismatch draw: the sample's seed and the deck's name give the deck's seed,
-so every copy of a sample is another draw of the pump, the PFD and the bias
-(one ngspice run draws from its seed in netlist order; decks on the sample's
-seed alone repeated one draw). vctrl and the filter's inner node are preset
+other four outputs diode-loaded). One copy a deck, every charge deck on the
+sample's own seed: ngspice draws mismatch in netlist order from its seed, and
+the charge decks hold the same devices in the same order, so every point of a
+sample is the same draw of the pump, the PFD and the bias, one chip over its
+icp codes and vctrl (five copies a deck made five chips of a sample; a seed a
+deck made each point another chip). vctrl and the filter's inner node are preset
 (.ic) and move a few mV in the run. ref and div come from PWL sources
 through kit inverters: edges at 3 and 23 ns, div - ref -40 then +40 ps,
 from the operating point with the PFD's flops preset cleared (.ic; up and
@@ -59,7 +60,6 @@ ib_min_ua, ib_max_ua, vpre_085: operating point at reltol 1e-3.
 """
 import sys
 import time
-import zlib
 from pathlib import Path
 
 import numpy as np
@@ -131,28 +131,6 @@ def vctrl_points(corner):
     pts = [(c, VC_MID) for c in CODES]
     pts += [(c, v) for c in EXTREMES for v in vctrl_levels(corner) if v != VC_MID]
     return pts
-
-
-def deck_seed(corner, name):
-    """Mismatch seed of one deck: from the sample's seed and the deck's name.
-
-    None without mismatch (no sample). Every deck of a sample draws anew, so
-    its copies are independent draws; the same sample draws the same again.
-    """
-    if corner.seed in (None, ""):
-        return None
-    return zlib.crc32(f"spe {corner.seed} {name}".encode()) % 2_000_000_000 + 1
-
-
-def seeded(text, seed):
-    """Deck text with its own mismatch seed: ngspice keeps the first
-    `.option seed`, so it goes before the header's."""
-    if seed is None:
-        return text
-    title, rest = text.split("\n", 1)
-    if not rest.startswith(".include"):
-        raise spice.SimError("deck text does not start with its includes")
-    return f"{title}\n.option seed={seed}\n{rest}"
 
 
 def edge_times(n, t0=T0, warm=None):
@@ -241,7 +219,7 @@ set wr_vecnames
 wrdata {name}.txt {' '.join(probes)}
 .endc
 """
-    return name, seeded(spice.deck(f"spe {name}", corner, text), deck_seed(corner, name))
+    return name, spice.deck(f"spe {name}", corner, text)
 
 
 def run_deck(corner, name, deck):
@@ -407,8 +385,7 @@ def load_deck(corner, name, points):
            + "".join(f"let cl{n} = -imag(i(vcal{n}))/(2*pi*1e6)\nprint cl{n}\n"
                      for n in range(len(points)))
            + ".endc\n")
-    return seeded(spice.deck(f"spe {name}", corner, "\n".join(lines) + "\n" + ctl),
-                  deck_seed(corner, name))
+    return spice.deck(f"spe {name}", corner, "\n".join(lines) + "\n" + ctl)
 
 
 def load_run(corner, levels):
@@ -465,8 +442,7 @@ def bleed_deck(corner):
            + f"alter vofs dc = {vdd}\nop\n"
            + "".join(f"let s{c} = i(vcal{c})\nprint s{c}\n" for c in CODES)
            + ".endc\n")
-    return seeded(spice.deck("spe bleed", corner, "\n".join(lines) + "\n" + ctl),
-                  deck_seed(corner, "bleed"))
+    return spice.deck("spe bleed", corner, "\n".join(lines) + "\n" + ctl)
 
 
 def bleed_run(corner):

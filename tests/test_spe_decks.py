@@ -55,22 +55,20 @@ def test_each_pump_has_a_bias_of_its_own_on_ib_cp(tmp_path):
         each_output_used_once(text)
 
 
-def test_every_deck_draws_its_own_mismatch_before_the_header(tmp_path):
+def test_every_charge_deck_draws_the_samples_one_chip(tmp_path):
+    # no seed of its own: the header's (the sample's) seed applies to every deck
     corner = _Corner(tmp_path)
     decks = charge_decks(corner)
-    seeds = []
-    for name, text in decks:
-        lines = text.splitlines()
-        own = [i for i, ln in enumerate(lines) if ln.startswith(".option seed=")]
-        header = lines.index(f".include {corner.header}")
-        assert len(own) == 1 and own[0] < header, name
-        seeds.append(lines[own[0]])
-    assert len(set(seeds)) == len(decks)
-    # the same sample draws the same again; another sample draws anew
-    again = charge_decks(_Corner(tmp_path))
-    assert [t for _, t in again] == [t for _, t in decks]
-    other = charge_decks(_Corner(tmp_path, seed="2"))
-    assert all(a != b for (_, a), (_, b) in zip(other, decks))
+    assert all(".option seed=" not in text for _, text in decks)
+    # ngspice draws mismatch in netlist order: the same instances of the same
+    # cells in the same order give every point the same draw
+    def instances(text):
+        return [(ln.split()[0], ln.split()[-1]) for ln in text.splitlines()
+                if ln[:1] in ("X", "x")]
+    first = instances(decks[0][1])
+    assert first and any(cell == "ge_cp" for _, cell in first)
+    for name, text in decks[1:]:
+        assert instances(text) == first, name
 
 
 def test_without_a_sample_no_seed_is_written(tmp_path):
