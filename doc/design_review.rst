@@ -138,7 +138,7 @@ that can't fail, can't pass or costs too much time; low, documentation.
    * - R20
      - Benches that can't fail or can't pass (lock window, model error, dcm, spe)
      - medium
-     - loop 4.1 us after the step; dcm at 600 and 1000 MHz; spe at every icp
+     - loop: settle run 2.5 us, checked settled, and a step run 1.5 us after its step; dcm at 600 and 1000 MHz; spe at every icp
      - loop, dcm and spe benches
      - shown
    * - S1
@@ -164,25 +164,25 @@ that can't fail, can't pass or costs too much time; low, documentation.
      - high
      - start in lock with the pump's inner nodes set; A2 repaired (L3); rows lock_check_count and lock_check_sign
      - loop bench check run at tt, ss_hot, ff_cold; doc/runs.md section 6
-     - shown at tt, ss_hot and ff_cold in the sign-off run of aedb28e (0 wrong of 9, 9 and 7 judged), the check run started from a lead-in run's whole state
+     - shown at tt, ss_hot and ff_cold in the sign-off runs of aedb28e and fcf5d81 (0 wrong of 9, 9 and 7 judged), the check run started from a lead-in run's whole state
    * - L2
      - Static phase error 59 to 252 ps with mismatch against 60
      - high
      - rail-to-rail A1 and A2 with larger non-LVT pairs; both-on near 170 ps
      - spe bench, five corners, five samples
-     - not met (static_phase_error): 42 to 64 ps at tt with mismatch
+     - not met (static_phase_error): 34.1 and 43.3 ps at tt samples 1 and 2 with a sample as one chip (development run of 9d17c66); the sign-off run of fcf5d81 drew each point as another chip
    * - L3
      - Two 7 ns up-only pulses pull vdum from 1.054 to 0.876 V
      - high
      - A2 sources and sinks 40 uA or more
      - spe bench vdum_error_mv (one-sided pulses at 40 uA)
-     - open: 196 to 244 mV peak
+     - open: 174 to 211 mV peak (spe bench, one pump a deck, sample 1 at tt and ss_hot; pump_vdum)
    * - L4
      - Jitter from the control path: L(1 MHz) = -77 dBc/Hz at 810 MHz
      - high
      - fixed ring current through its own RC-filtered header; tuning mirror 4:1 or less
      - model bench jitter_ps at tt; make phase-noise
-     - open: 40.6 ps (jitter); a repair (4.3 ps estimate, osc rows kept) waits for the loop's runs (ring_repair)
+     - shown: 4.32 ps at tt (estimate from the ISF and .noise, sign-off run of fcf5d81; 40.6 before), the loop's rows held at tt, ss_hot and ff_cold with the repaired ring; its drift open (band_drift)
    * - L5
      - Band picked at -40 C for 990 MHz gives 882 MHz at 125 C
      - high
@@ -260,13 +260,13 @@ that can't fail, can't pass or costs too much time; low, documentation.
      - medium
      - start nearer lock, less work per point, shorter block runs; CI <= 60 minutes
      - .ci/run's time; doc/runs.md section 4
-     - open (ci_time): 98 minutes with the loop at three corners (112 before), doc/runs.md section 4
+     - open (ci_time): 97 minutes (98 and 112 before), CPU-bound; doc/runs.md section 4
    * - L18
      - The spe bench accepts a pump giving 58% of its current
      - medium
      - a tighter slope check
-     - tests/test_spe_measure.py: a 58% pump fails the 25% slope check
-     - shown
+     - tests/test_spe_measure.py: a 58% pump fails the 25% slope check, now against each pump's own ib
+     - shown; six sign-off runs of fcf5d81 fail the check (spe_slope_cause)
    * - L19
      - README commands install nothing; the main job overwrites a committed plot
      - low
@@ -284,7 +284,7 @@ that can't fail, can't pass or costs too much time; low, documentation.
      - medium
      - reset to the channel's integer part or preload the accumulator
      - loop bench: accumulator preloaded (ge.cosim.preload_state); the settling run prints its first errors
-     - shown (299, 317, 375 ps at tt)
+     - shown: the settle run starts at the final channel, 292, 293 and 383 ps at tt, and fails unless its lock window has settled (within 10 ps of the window before: 3.9 ps at tt)
    * - L22
      - The loop's DTC trim search keeps a full scale 2.4% short at 0.3 V
      - medium
@@ -296,7 +296,7 @@ that can't fail, can't pass or costs too much time; low, documentation.
      - high
      - displace one edge +300 ps and a later one -300 ps; judge from 60 ps; at least three of each sign
      - loop bench check run: +300 ps from edge 1, -300 ps from edge 6; judged from 60 ps
-     - shown at tt and ss_hot (4 lagging, 5 leading judged) and ff_cold (4, 3), sign-off run of aedb28e
+     - shown at tt and ss_hot (4 lagging, 5 leading judged) and ff_cold (4, 3), sign-off runs of aedb28e and fcf5d81
    * - L24
      - icp windows of 10 and 20 uA overlap by 10%: bandwidth drifts out of 0.7 to 1.4 MHz
      - high
@@ -361,4 +361,4 @@ finding. Rows still unmet stand in signoff/pending.
    * - R17
      - ge_pfd retimes sign on the falling edge of ref; its latency is fixed at half a reference cycle.
    * - R20
-     - the loop runs 4.1 us after the step; the dcm bench reads at 600 and 1000 MHz with clk_out's load; the spe bench covers every icp.
+     - the loop's settle run runs 2.5 us from a 300 ps start and fails unless its lock window's mean error lies within 10 ps of the window before (3.9, 3.9 and 1.9 ps at tt, ss_hot and ff_cold, sign-off run of fcf5d81); the step run runs 1.5 us after its step; the dcm bench reads at 600 and 1000 MHz with clk_out's load; the spe bench covers every icp.

@@ -30,32 +30,34 @@ The table lists every row of the specification with its limit, the figure of the
 run, where the figure comes from (schematic, model or extracted layout) and the run that made it.
 Rows not yet met, and parts not yet built, stand in signoff/pending with their reasons.
 
-"Sign-off run" means `.ci/run` in a clean clone of commit aedb28e with an empty HOME on this
-machine's 8 cores (schematic; the rows with samples over their five mismatch samples; 98 minutes,
-doc/runs.md section 4). The loop bench ran at tt, ss_hot and ff_cold there.
+"Sign-off run" means `.ci/run` in a clean clone of commit fcf5d81 with an empty HOME on this
+machine's 8 cores (schematic; the rows with samples over their five mismatch samples; 97 minutes,
+doc/runs.md section 4). The loop bench ran at tt, ss_hot and ff_cold there. That run ended in
+SIGNOFF FAIL on one planted fault alone (dcm_ladder_leg, whose row fails without it; it is now
+listed as pending, and the fault vco_band_bit was added); its rows are the table's.
 
 | row | limit | figure | source | run |
 |---|---|---|---|---|
-| lock_typical, lock (loop.phase_error_ps) | <= 100 ps | 58.7 ps at tt (mean 51.7; doc/plots/lock_typical.png), 81.4 at ss_hot (mean 70.8), 51.4 at ff_cold (mean 28.9) | schematic, settling run | sign-off run |
-| lock_typical_freq, lock_freq (loop.freq_error_ppm) | <= 100 ppm | 1.9 ppm at tt; 8.6 (ss_hot), 7.2 (ff_cold) | schematic, settling run | sign-off run |
+| lock_typical, lock (loop.phase_error_ps) | <= 100 ps | 46.9 ps at tt (mean 39.2; doc/plots/lock_typical.png), 69.7 at ss_hot (mean 58.9), 45.4 at ff_cold (mean 24.1); the lock window's mean within 3.9, 3.9 and 1.9 ps of the window before | schematic, settle run | sign-off run |
+| lock_typical_freq, lock_freq (loop.freq_error_ppm) | <= 100 ppm | 3.3 ppm at tt; 4.4 (ss_hot), 5.5 (ff_cold) | schematic, settle run | sign-off run |
 | lock_check_count (loop.count_errors) | 0 | 0 of 10 at tt, ss_hot and ff_cold | schematic, check run started from the lead-in state | sign-off run |
 | lock_check_sign (loop.correction_errors) | 0 | 0 wrong at each corner, of 9 judged at tt and ss_hot (4 lagging, 5 leading) and 7 at ff_cold (4, 3) | schematic, check run | sign-off run |
-| power (loop.power_mw, tt) | <= 22 mW | 4.34 mW (analog supply, every block on transistors) | schematic, check run | sign-off run |
-| model_agreement (loop.model_error_pct) | <= 20 % | 0.73 % at tt; 1.31 (ss_hot), 2.28 (ff_cold) | model against schematic settling run | sign-off run |
-| fout_low (osc.fmin_mhz) | <= 600 MHz | 235 (ss_hot) to 413 (ff_cold) | schematic | sign-off run, five corners |
-| fout_high (osc.fmax_mhz) | >= 1000 MHz | 1071 (ss_hot) to 1720 (ff_cold) | schematic | sign-off run, five corners |
-| band_overlap (osc.overlap_min_pct) | >= 5 % | 29.4 (ss_hot) to 54.2 (ff_cold) | schematic | sign-off run, five corners |
+| power (loop.power_mw, tt) | <= 22 mW | 4.13 mW (analog supply, every block on transistors) | schematic, check run | sign-off run |
+| model_agreement (loop.model_error_pct) | <= 20 % | 2.98 % at tt; 1.86 (ss_hot), 5.04 (ff_cold) | model against schematic step run | sign-off run |
+| fout_low (osc.fmin_mhz) | <= 600 MHz | 242 (ss_hot) to 379 (ff_cold) | schematic | sign-off run, five corners |
+| fout_high (osc.fmax_mhz) | >= 1000 MHz | 1090 (ss_hot) to 1670 (ff_cold) | schematic | sign-off run, five corners |
+| band_overlap (osc.overlap_min_pct) | >= 5 % | 26.8 (ss_hot) to 60.7 (ff_cold) | schematic | sign-off run, five corners |
 | dtc_range (dtc.range_ns) | >= 1.75 ns | 1.29 to 1.61 at sf_cold (missed); 1.83 (ff_cold) to 3.05 (ss_hot) elsewhere | schematic | sign-off run, 25 samples; pending |
-| dtc_inl (dtc.inl_ps) | <= 20 ps | 37 to 57 at tt, ss_hot, ff_cold; 90 to 416 at sf_cold; not measured at fs_hot | schematic | sign-off run, 25 samples; pending |
-| static_phase_error (spe) | <= 60 ps | 42 to 64 (tt), 45 to 91 (ss_hot), 48 to 77 (fs_hot), 31 and 45 (ff_cold), 100 (sf_cold); 7 of 25 runs fail the bench's slope check | schematic | sign-off run; pending |
-| duty_cycle (duty.duty_pct) | 47 to 53 % | 50.3 to 51.7 | schematic | sign-off run, 25 samples |
+| dtc_inl (dtc.inl_ps) | <= 20 ps | 39 to 57 at tt, ss_hot, ff_cold; 90 to 416 at sf_cold; not measured at fs_hot | schematic | sign-off run, 25 samples; pending |
+| static_phase_error (spe) | <= 60 ps | sign-off run: each point another chip (a bench fault since mended; signoff/pending); with a sample as one chip, tt samples 1 and 2: 34.1 and 43.3 ps | schematic | development run of commit 9d17c66 (doc/runs.md, section 8); pending |
+| duty_cycle (duty.duty_pct) | 47 to 53 % | 47.84 (sf_cold sample 5, the duty trim at its rail) to 51.72 | schematic | sign-off run, 25 samples |
 | monitor (dcm.error_pts) | <= 1.5 points | 1.07 (fs_hot) to 1.83 (sf_cold, missed) | schematic | sign-off run, five corners; pending |
-| jitter (model.jitter_ps, 810 MHz, tt) | <= 15 ps rms | 40.6 ps at 18 uA, 99 % from ge_vco's control path (signoff/pending, ring_repair: 4.3 ps with a repair not merged yet) | model (estimate from ISF and .noise on the schematic) | sign-off run; pending |
-| fractional_spur (model.spur_dbc) | <= -30 dBc | -31.1 (fs_hot) to -40.4 (ff_cold), channels N = 12.04 to 12.96 at 0.4 V | model on each corner's measured DTC curve | sign-off run, five corners |
-| loop_bandwidth (model.bw_mhz) | 0.7 to 1.4 MHz | 0.682 (ff_cold) to 1.482 (fs_hot); inside at tt (0.705 to 1.367) | model | sign-off run, five corners; pending |
-| phase_margin (model.pm_deg) | >= 45 deg | 54.5 (fs_hot) to 55.8 (sf_cold) | model | sign-off run, five corners |
+| jitter (model.jitter_ps, 810 MHz, tt) | <= 15 ps rms (stretch 12) | 4.32 ps (ring's control path repaired: 40.6 ps before) | model (estimate from ISF and .noise on the schematic) | sign-off run |
+| fractional_spur (model.spur_dbc) | <= -30 dBc | -31.9 (ss_hot) to -40.7 (ff_cold), channels N = 12.04 to 12.96 at 0.4 V | model on each corner's measured DTC curve | sign-off run, five corners |
+| loop_bandwidth (model.bw_mhz) | 0.7 to 1.4 MHz | 0.716 (tt) to 1.503 (ss_hot); inside at tt (0.716 to 1.390) | model | sign-off run, five corners; pending |
+| phase_margin (model.pm_deg) | >= 45 deg | 54.3 (ss_hot) to 56.1 (ff_cold) | model | sign-off run, five corners |
 | calibration_failure (model.cal_fail_flag) | flag set | 1 at all five corners | model (the model's own LMS) | sign-off run, five corners |
-| lock_time (stretch) | <= 40 us | not built in the model; 48 us in the logic bench on its typed-in plant | logic | pending |
+| lock_time (stretch) | <= 40 us | not built in the model; 113.5 us in the logic bench on its typed-in plant (61.4 us of it the wait for the ring's current) | logic | pending |
 | logic_bench, logic_cases, logic_reset | 0 fails, >= 8 cases, 0 unknown | 14 cases, 0 failures, 0 unknown outputs | logic (cocotb under Icarus) | sign-off run |
 | logic_setup_slack, logic_hold_slack, logic_route, logic_power | >= 0 ns, 0 violations | not built | flow | pending |
 

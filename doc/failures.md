@@ -819,3 +819,19 @@ its mismatch from the sample's seed, so copy j of every deck was the same pump. 
 1e-4; one copy a deck on a ge_bias of its own, each deck on a seed of its own drawn from the
 sample's; the slope is held to the icp table scaled by the pump's own ib (its bias diode's
 current: between two ge_bias draws ib_cp differed by 10%, tt sample 1).
+
+### spe bench: each point drawn as another chip
+The spe bench's rework gave every charge deck (one pump, one point of icp and vctrl) a mismatch
+seed of its own, from the sample's seed and the deck's name, to end the repeat of five draws in the
+five-copy decks. A sample then held about 40 chips, and its figure was the worst of them: CI's run
+of fcf5d81 read 81 to 131 ps at ss_hot, where zeros jumped by 50 to 100 ps between neighbouring
+50 mV levels (ss_hot sample 1 at 40 uA: +30.6 ps at 1.00 V, +131.0 at 1.05, +19.3 at 1.10). Fix:
+every charge deck on the sample's own seed; the decks hold the same devices in the same order, so
+each point is the same draw, one chip over its range (tt samples 1 and 2: 34.1 and 43.3 ps).
+
+### Sign-off fault on a row that fails without it
+The planted ladder slip in the monitor (dcm_ladder_leg) read 2.82 points at tt against 1.20 without
+it, but signoff judges a fault against its row, and the monitor row fails at sf_cold without any
+fault (1.83 points): CI's run of fcf5d81 ended SIGNOFF FAIL on that fault alone. Fix: the fault
+stays, listed as pending until the monitor's repair meets the row, and a fault on a row met at
+every corner (vco_band_bit, band_overlap) takes the block-row place.

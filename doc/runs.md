@@ -45,34 +45,40 @@ until the divider's edge reset both). An initial condition on the flops' outputs
 
 ## 4. The sign-off run's times
 
-`.ci/run` in a clean clone of commit aedb28e beside the project, with an empty HOME and CI=true,
-took 98 minutes for `make test` (pytest, then `signoff run`, SIGNOFF OPEN, exit 0) on this
-machine's 8 cores (Intel Xeon at 2.0 GHz); another development run (one ngspice run at a time)
-shared the machine for part of its first half hour. Each run's wall time, from its folder's first write
-to its last (signoff runs eight bench commands at a time; the load was 14 to 16):
+`.ci/run` in a clean clone of commit fcf5d81 beside the project, with an empty HOME and CI=true,
+took 97 minutes for `make test` (pytest, then `signoff run`: the spec stage 85.5 minutes, then the
+faults 11; SIGNOFF FAIL on the one fault whose row fails without it, dcm_ladder_leg, since listed
+as pending) on this machine's 8 cores (Intel Xeon at 2.0 GHz); nothing else ran on the machine but
+a few short pytest runs.
+Each run's wall time, from its folder's first write to its last (signoff runs eight bench commands
+at a time; the loop's command runs three ngspice runs at once; the load was 12 to 19):
 
-| bench | runs | shortest | longest | all runs | time-out a run | alone, CPU a run (one run, while other runs shared the machine) |
+| bench | runs | shortest | longest | all runs | started, ended (minutes into the spec stage) | time-out a run |
 |---|---|---|---|---|---|---|
-| loop (tt, ss_hot, ff_cold) | 3 | 59.6 min | 80.9 min | 203 min | 110 min | |
-| osc | 5 | 8.4 min | 10.8 min | 46 min | 40 min | 6.7 min tt, 7.2 ss_hot (was 16.4, 17.1) |
-| dtc | 25 | 3.2 min | 8.9 min | 148 min | 30 min | 7.2 min tt, sample 1 (unchanged) |
-| spe | 25 | 1.9 min | 9.8 min | 126 min | 20 min | 3.7 min tt, 7.2 ss_hot, sample 1 (was 4.4, 10.5); peak 1.1 GB (was 4.8) |
-| duty | 25 | 1.8 min | 5.4 min | 73 min | 20 min | 2.7 min tt without mismatch (was 4.3 with sample 1) |
-| dcm | 5 | 4.7 min | 6.0 min | 26 min | 20 min | unchanged |
-| model | 5 | 10.7 min | 16.0 min | 66 min | 45 min | 18.5 min tt (was 21.8) |
-| logic | 1 | 2.7 min | | 3 min | 15 min | |
+| loop (tt, ss_hot, ff_cold) | 3 | 53.5 min | 85.5 min | 194 min | 0, 85.5 | 110 min |
+| osc | 5 | 8.4 min | 10.2 min | 45 min | 0, 10.2 | 40 min |
+| dtc | 25 | 4.4 min | 8.9 min | 159 min | 8.4, 41.1 | 30 min |
+| spe | 25 | 1.4 min | 6.2 min | 87 min | 40.2, 58.3 | 20 min |
+| duty | 25 | 1.8 min | 12.5 min | 89 min | 56.3, 74.5 | 20 min |
+| dcm | 5 | 5.9 min | 7.8 min | 33 min | 68.4, 76.4 | 20 min |
+| model | 5 | 7.9 min | 13.5 min | 49 min | 70.5, 84.7 | 45 min |
+| logic | 1 | 9.7 min | | 10 min | 75.4, 85.0 | 15 min |
+| faults (logic, dcm at five corners, model at tt) | 3 | | | | after the spec stage, 11 min | |
 
-The block benches logged 488 run-minutes (542 in the run of 3fd7174): the osc bench steps the
-bands inside one run at each vctrl, the spe bench runs its load decks five pumps at a time, one
-run after another (no run was killed for memory), the duty bench starts each band at a planned
-vctrl checked by its own frequency, and the model bench no longer searches a band again for the
-jitter. The spe bench's wall time per run rose where it no longer runs two ngspice runs at once.
-The loop runs (tt, ss_hot, ff_cold): characterisation 698, 797 and 1,032 s; check runs 1,430,
-1,276 and 1,566 s (after two, two and three lead-in runs); settling runs 3,003, 2,734 and 3,215 s. The loop at three corners sets the critical path: its longest run (ff_cold, 81 min)
-started with the sign-off run and ended 10 minutes before it.
+The block benches logged 460 run-minutes (488 in the run of aedb28e). What changed since that run:
+the loop's settling run became a settle run (2.5 us from the locked vctrl with a 300 ps start) and a
+step run (1.65 us), side by side with the check run (4.15 us of the fitted-model deck a corner
+against 4.5 before); the ring's control path was repaired (ge_vco); the model bench reads its
+tuning curves from band chains with its DTC decks in a second thread; the spe bench runs one pump a
+deck at reltol 1e-4; the logic bench waits for the ring's current at start-up; two faults run after
+the spec stage. The loop runs (tt, ss_hot, ff_cold): characterisation 852, 707 and 1,034 s;
+check runs (the main run after two, two and three lead-ins and the alignment) 1,428, 1,203 and
+1,921 s; settle runs 1,948, 1,903 and 1,991 s; step runs 1,557, 1,346 and 1,577 s. The ff_cold loop
+(85.5 minutes) ended the spec stage.
+The spec stage is CPU-bound: the block benches kept all eight cores busy until 85 minutes.
 
-The previous record (commit 3fd7174, the loop at the same three corners): 112 minutes, with osc 87,
-dtc 155, spe 124, duty 117, dcm 32 and model 74 run-minutes and the loop 208.
+The previous records: commit aedb28e 98 minutes (loop 203 run-minutes, block benches 488; the
+loop at ff_cold 81 minutes), commit 3fd7174 112 minutes.
 
 ## 5. The divider bench at every corner (design review L16)
 
