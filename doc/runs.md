@@ -225,3 +225,18 @@ workers' runs loaded the machine:
 | spe (tt, samples 1 and 2) | every charge deck on the sample's own seed, a sample one chip (commit 9d17c66; `signoff sim ... spe --corner tt --samples 2 -j 2`, the machine otherwise idle but for a faults run) | | | static_phase_error 34.12, 43.26 ps; vdum_error 193.8 to 219.5 mV |
 | spe (ss_hot, samples 1 and 2) | the same, vctrl in 50 mV steps | | | static_phase_error 39.61, 46.39 ps; vdum_error 167.8 to 186.4 mV |
 | logic | the sequencer's 3,072-cycle wait for the ring's current | 3.1 min | 5.3 min | 14 cases, 0 failures; lock from start 2,421 -> 5,676 cycles |
+
+## 9. The planted faults (commit 9d17c66)
+
+`signoff run signoff/gilded_edge.toml --only faults` in a clean clone of commit 9d17c66 (empty
+HOME): each fault's own run, its row alone on a patched copy, read as follows. The run's clean
+baseline (`--only =spec`, every row on the unpatched copy, two runs at a time) was stopped in its
+first loop runs, so this run gave no verdict; the unpatched rows are those of CI's run of fcf5d81
+(band_overlap 26.8 to 60.7 %, jitter 4.32 ps, logic_bench 0 failures, monitor 1.07 to 1.83 points).
+
+| fault | row | with the fault | without (CI's run of fcf5d81) |
+|---|---|---|---|
+| logic_lms_latency | logic_bench | 3 failing cases | 0 |
+| dcm_ladder_leg | monitor | 2.79 to 2.87 points at the five corners | 1.07 to 1.83 (fails at sf_cold: the fault is listed as pending) |
+| vco_gate_filter | jitter | 19.84 ps at tt | 4.32 ps |
+| vco_band_bit | band_overlap | -102.4 (ss_hot) to -10.8 % | 26.8 to 60.7 % |
