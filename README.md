@@ -49,7 +49,7 @@ listed as pending, and the fault vco_band_bit was added); its rows are the table
 | band_overlap (osc.overlap_min_pct) | >= 5 % | 26.8 (ss_hot) to 60.7 (ff_cold) | schematic | sign-off run, five corners |
 | dtc_range (dtc.range_ns) | >= 1.75 ns | 1.29 to 1.61 at sf_cold (missed); 1.83 (ff_cold) to 3.05 (ss_hot) elsewhere | schematic | sign-off run, 25 samples; pending |
 | dtc_inl (dtc.inl_ps) | <= 20 ps | 39 to 57 at tt, ss_hot, ff_cold; 90 to 416 at sf_cold; not measured at fs_hot | schematic | sign-off run, 25 samples; pending |
-| static_phase_error (spe) | <= 60 ps | sign-off run: each point another chip (a bench fault since mended; signoff/pending); with a sample as one chip, samples 1 and 2: 34.1 and 43.3 ps at tt, 39.6 and 46.4 at ss_hot | schematic | development run of commit 9d17c66 (doc/runs.md, section 8); pending |
+| static_phase_error (spe) | <= 60 ps | sign-off run: each point another chip (a bench fault since mended; signoff/pending); with a sample as one chip, samples 1 and 2: 34.1 and 43.3 ps at tt, 39.6 and 46.4 at ss_hot, 42.9 and 41.4 at ff_cold, 62.7 and 96.2 at sf_cold, 80.3 and 37.9 at fs_hot | schematic | development run of commit 9d17c66 (doc/runs.md, section 8); pending |
 | duty_cycle (duty.duty_pct) | 47 to 53 % | 47.84 (sf_cold sample 5, the duty trim at its rail) to 51.72 | schematic | sign-off run, 25 samples |
 | monitor (dcm.error_pts) | <= 1.5 points | 1.07 (fs_hot) to 1.83 (sf_cold, missed) | schematic | sign-off run, five corners; pending |
 | jitter (model.jitter_ps, 810 MHz, tt) | <= 15 ps rms (stretch 12) | 4.32 ps (ring's control path repaired: 40.6 ps before) | model (estimate from ISF and .noise on the schematic) | sign-off run |

@@ -224,6 +224,9 @@ workers' runs loaded the machine:
 | model (tt) | the repaired ring, before the band chains | 15.9 min | 20.1 min | jitter 40.63 -> 4.333 ps; bw_mhz 0.6726 to 1.4637 (missed) |
 | spe (tt, samples 1 and 2) | every charge deck on the sample's own seed, a sample one chip (commit 9d17c66; `signoff sim ... spe --corner tt --samples 2 -j 2`, the machine otherwise idle but for a faults run) | | | static_phase_error 34.12, 43.26 ps; vdum_error 193.8 to 219.5 mV |
 | spe (ss_hot, samples 1 and 2) | the same, vctrl in 50 mV steps | | | static_phase_error 39.61, 46.39 ps; vdum_error 167.8 to 186.4 mV |
+| spe (ff_cold, samples 1 and 2) | the same | | | static_phase_error 42.87, 41.40 ps (the slope check passes; CI's run of fcf5d81 failed it at both) |
+| spe (sf_cold, samples 1 and 2) | the same, vctrl in 50 mV steps | | | static_phase_error 62.67 and 96.21 ps (missed); the slope check passes |
+| spe (fs_hot, samples 1 and 2) | the same | | | static_phase_error 80.26 (sample 1, missed) and 37.93 ps |
 | logic | the sequencer's 3,072-cycle wait for the ring's current | 3.1 min | 5.3 min | 14 cases, 0 failures; lock from start 2,421 -> 5,676 cycles |
 
 ## 9. The planted faults (commit 9d17c66)
