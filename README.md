@@ -74,7 +74,7 @@ Two commands set up a fresh machine and run the work. Each installs the Python p
 
 | command | what it does | time on 8 cores |
 |---|---|---|
-| `make lock` | the main job: the typical lock at 990 MHz (band, locked vctrl and DTC trim found by the bench's own runs, the check run on transistors, the settle run and the step run with the model's step, side by side), printing its figures and writing build/plots/lock_typical.png (the settle run) | about 45 minutes alone (three ngspice runs at once) |
+| `make lock` | the main job: the typical lock at 990 MHz (band, locked vctrl and DTC trim found by the bench's own runs, the check run on transistors, the settle run and the step run with the model's step, side by side), printing its figures and writing build/plots/lock_typical.png (the settle run) | 33 minutes alone (69 CPU-minutes, three ngspice runs at once; commit ace6c64) |
 | `make test` | the tests: pytest on the measurement code, the model and the RTL, then `signoff run` on each configuration in signoff/, then the pending list | see doc/runs.md, section 4 |
 
 `make plots` refreshes the committed lock plot from `make lock`, `make phase-noise` the phase-noise

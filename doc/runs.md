@@ -243,3 +243,8 @@ first loop runs, so this run gave no verdict; the unpatched rows are those of CI
 | dcm_ladder_leg | monitor | 2.79 to 2.87 points at the five corners | 1.07 to 1.83 (fails at sf_cold: the fault is listed as pending) |
 | vco_gate_filter | jitter | 19.84 ps at tt | 4.32 ps |
 | vco_band_bit | band_overlap | -102.4 (ss_hot) to -10.8 % | 26.8 to 60.7 % |
+
+`make lock` in a clean clone of commit ace6c64 (empty HOME, the machine otherwise idle) took 32.9
+minutes wall and 68.6 CPU-minutes (peak 1.3 GB) and printed the sign-off run's tt figures to the
+last digit (46.8904 ps, 3.33717 ppm, 0 and 0 of 4 + 5 judged, 4.13032 mW, 2.97613 %); its
+build/plots/lock_typical.png is byte for byte doc/plots/lock_typical.png.
