@@ -207,7 +207,7 @@ Xf{j} vc{j} 0 ge_lpf
 
 
 def make_deck(corner, name, body, tstop, probes, options):
-    """The deck text of one transient run, on its own seed; only the probes are kept."""
+    """The deck text of one transient run, on the sample's seed; only the probes are kept."""
     text = f"""{body}
 {options}
 {TRAN.format(tstop=tstop)}

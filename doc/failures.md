@@ -816,8 +816,8 @@ in a copy of the deck) gives the same slopes as the filter's nodes, so the readi
 what stays is the pump's own: its pulses deliver 8 to 17% more charge per ps of offset than its
 DC current at these points (ge_cp, open, signoff/pending). Also, each deck of five copies drew
 its mismatch from the sample's seed, so copy j of every deck was the same pump. Fix: reltol
-1e-4; one copy a deck on a ge_bias of its own, each deck on a seed of its own drawn from the
-sample's; the slope is held to the icp table scaled by the pump's own ib (its bias diode's
+1e-4; one copy a deck on a ge_bias of its own (a seed a deck, tried first, made each point
+another chip: see "spe bench: each point drawn as another chip"); the slope is held to the icp table scaled by the pump's own ib (its bias diode's
 current: between two ge_bias draws ib_cp differed by 10%, tt sample 1).
 
 ### spe bench: each point drawn as another chip
