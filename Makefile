@@ -51,30 +51,30 @@ loop-whole: setup
 		--plot build/loop_whole_$(CORNER).png 2>&1 | tee build/loop_whole_$(CORNER).log
 
 # development: the settling run with stand-ins for bias, DTC, PFD, pump and filter
-loop-behavioural:
+loop-behavioural: setup
 	$(PYTHON) benches/loop.py --run settle --behavioural all --corner $(CORNER)
 
 # 100 ns of the whole transistor deck, timed
-loop-timing:
+loop-timing: setup
 	@for corner in tt ss_hot; do \
 		echo "---- $$corner"; \
 		$(PYTHON) benches/loop.py --run timing --corner $$corner || exit 1; \
 	done
 
-div:
+div: setup
 	$(PYTHON) benches/div.py $(CORNER)
 
 # ge_ctrl's cocotb bench around the loop model (about 3 minutes)
-logic:
+logic: setup
 	$(PYTHON) benches/logic.py
 
 # jitter by source at 810 MHz, typical: an estimate from the ISF and .noise
 # (about 9 minutes on two cores, 10 CPU-minutes); refreshes the committed plot
-phase-noise:
+phase-noise: setup
 	$(PYTHON) -m ge.jitter --corner tt --check-nodes --plot doc/plots/phase_noise_tt.png
 
 # one bench at one corner while designing: make sim BENCH=dtc CORNER=ss_hot
-sim:
+sim: setup
 	signoff sim signoff/gilded_edge.toml $(BENCH) --corner $(CORNER)
 
 clean:
