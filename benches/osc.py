@@ -14,7 +14,10 @@ over CHAIN_PERIODS (3) whole periods, after 2 edges that follow the band
 switch (a run's first band: after CHAIN_START_NS, 8 ns of start-up). The
 first group at 1.25 V takes 11 ps (50 steps a cycle up to 1.78 GHz); every
 other run 50 steps a cycle at a band measured before that bounds its bands
-(plan); a band found faster makes the run repeat at a finer step.
+(plan); a band found faster makes the run repeat at a finer step. The main
+thread starts a run only once its bound is measured (schedule), so that no
+worker waits on another: any number of workers (--workers) ends.
+Outside signoff, --corner runs at a named corner without mismatch.
 
 Accuracy of each frequency (trap, ngspice's default reltol 1e-3, 50 to 115
 steps a cycle): against 5 or 10 ps runs (tt, 0.45 V) 50 steps a cycle read
@@ -33,8 +36,10 @@ points up to 0.4% low at ss_hot (0.2% at tt): the header mirror's gate
 """
 import os
 import sys
-import threading
-from concurrent.futures import ThreadPoolExecutor
+import argparse
+import resource
+import time
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -42,7 +47,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np  # noqa: E402
 
 from ge import vco_char  # noqa: E402
-from ge.spice import Corner, SimError  # noqa: E402
+from ge.spice import CORNERS, Corner, SimError  # noqa: E402
 
 VCTRL = [vco_char.VCTRL_LOW, vco_char.VCTRL_HIGH]
 WORKERS = 2  # the machine's cores are shared: two ngspice runs at once at most
@@ -78,37 +83,63 @@ def plan(group, vctrl, done):
     return vco_char.chain_step(f)
 
 
-def characterise(corner):
-    """{band: rows at VCTRL} for every band.
+def ready(group, vctrl, done):
+    """True when a group's run at vctrl can start: its bound is measured, or
+    it is the first group at the top vctrl (which has none)."""
+    if group == GROUPS[0] and vctrl == max(VCTRL):
+        return True
+    return bound(group, vctrl, done) is not None
 
-    The first group at 1.25 V runs alone; then each vctrl's groups follow
-    one another, the two vctrl side by side.
+
+def schedule(job, workers=WORKERS, report=None):
+    """{(band, vctrl): row} from job(group, vctrl, step) -> rows, one a band.
+
+    The main thread hands a worker only a run whose bound is measured (ready),
+    so no worker ever waits for another: with one worker the runs follow one
+    another (the top group first, then the rest of each vctrl in order), with
+    two the top group runs alone, then the two vctrl side by side. A run's
+    error is raised here once the runs under way have ended.
     """
-    done, rows, lock = {}, {}, threading.Lock()
-    top_first = threading.Event()
-
-    def pipeline(vctrl):
-        for group in GROUPS:
-            if group == GROUPS[0] and vctrl < max(VCTRL):
-                top_first.wait()
-            with lock:
+    if workers < 1:
+        raise ValueError(f"workers must be 1 or more, not {workers}")
+    # the top vctrl first: its first group bounds the low vctrl's
+    todo = [(group, v) for v in sorted(VCTRL, reverse=True) for group in GROUPS]
+    done, rows, running = {}, {}, {}
+    with ThreadPoolExecutor(workers) as pool:
+        while todo or running:
+            for group, vctrl in [t for t in todo if ready(*t, done)]:
+                if len(running) == workers:
+                    break
                 step = plan(group, vctrl, done)
-            try:
-                got = vco_char.chain(corner, group, vctrl, corner.folder, step)
-            finally:
-                if group == GROUPS[0] and vctrl == max(VCTRL):
-                    top_first.set()
-            with lock:
+                running[pool.submit(job, group, vctrl, step)] = (group, vctrl, step)
+                todo.remove((group, vctrl))
+            if not running:
+                raise ValueError(f"no run can start: {todo} wait for bands never run")
+            finished, _ = wait(running, return_when=FIRST_COMPLETED)
+            for fut in finished:
+                group, vctrl, step = running.pop(fut)
+                got = fut.result()
+                if len(got) != len(group):
+                    raise ValueError(f"bands {group} at {vctrl} V: {len(got)} rows")
                 for band, row in zip(group, got):
                     rows[band, vctrl] = row
                     done[band, vctrl] = row["freq"]
-                print(f"vctrl {vctrl:.2f} V, step {step:g} ps: " + " ".join(
-                    f"{b}: {r['freq'] / 1e6:.1f}" for b, r in zip(group, got)) + " MHz",
-                    file=sys.stderr, flush=True)
+                if report:
+                    report(group, vctrl, step, got)
+    return rows
 
-    with ThreadPoolExecutor(WORKERS) as pool:
-        for job in [pool.submit(pipeline, v) for v in VCTRL]:
-            job.result()
+
+def characterise(corner, workers=WORKERS):
+    """{band: rows at VCTRL} for every band (schedule runs vco_char.chain)."""
+    def job(group, vctrl, step):
+        return vco_char.chain(corner, group, vctrl, corner.folder, step)
+
+    def report(group, vctrl, step, got):
+        print(f"vctrl {vctrl:.2f} V, step {step:g} ps: " + " ".join(
+            f"{b}: {r['freq'] / 1e6:.1f}" for b, r in zip(group, got)) + " MHz",
+            file=sys.stderr, flush=True)
+
+    rows = schedule(job, workers, report)
     table = {}
     for band in range(vco_char.BANDS):
         table[band] = [rows[band, v] for v in VCTRL]
@@ -160,16 +191,29 @@ def plot(table, corner, path):
     fig.savefig(path, metadata={"Comment": note})
 
 
-def main():
-    corner = Corner()
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", choices=sorted(CORNERS),
+                    help="run at this corner outside signoff (no mismatch); "
+                         "default: signoff's corner, else tt")
+    ap.add_argument("--workers", type=int, default=WORKERS,
+                    help=f"ngspice runs at once (default {WORKERS})")
+    args = ap.parse_args(argv)
+    start = time.time()
+    corner = Corner(corner=args.corner)
+    print(f"corner {corner.name}, vdd {corner.vdd}, temp {corner.temp}, seed {corner.seed}, "
+          f"folder {corner.folder}", file=sys.stderr, flush=True)
     try:
-        table = characterise(corner)
+        table = characterise(corner, args.workers)
         values = figures(table)
     except (SimError, ValueError) as exc:
         print(f"osc: {exc}", file=sys.stderr)
         return 1
     if os.environ.get("OSC_PLOT"):
         plot(table, corner, os.environ["OSC_PLOT"])
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"total {time.time() - start:.1f} s wall, {ru.ru_utime + ru.ru_stime:.1f} s CPU "
+          "of the ngspice runs", file=sys.stderr, flush=True)
     for key, value in values.items():
         print(f"{key} = {value:.4g}")
     return 0
