@@ -3,9 +3,18 @@
 # ============================================================================
 """Static phase error bench (figure spe.static_phase_error_ps).
 
-Each copy is ge_pfd + ge_cp + ge_lpf with ge_vco's input branch on vctrl, as
-in the loop, the pump fed by the ib_cp output of a ge_bias of its own (its
-other four outputs diode-loaded). One copy a deck, every charge deck on the
+Each copy is ge_pfd + ge_cp + ge_lpf with ge_vco's control path (the cell's
+ge_vco_ctrl, from the netlist: the V-to-I XMV1 whose gate is vctrl, its
+degeneration, the tuning mirror and the fixed header) on vctrl, the pump fed
+by the ib_cp output of a ge_bias of its own and ge_vco_ctrl by its ib_vco
+output (the other three outputs diode-loaded). The ring is left out (vring
+open, the headers pull it to vdd): with it running (--vco ring: the whole
+ge_vco on band 6, about 600 MHz, into ge_obuf) a sample took 6.6 times the CPU
+(tt sample 1, 523 against 79 s) for the same load on vctrl (1024, 608 and
+602 fF at 0.45, 0.85 and 1.25 V against 1024, 606 and 603 with the control
+path alone), zeros within 0.8 ps (34.33 against 34.26 ps; the most at 1.25
+V, code 0, -12.46 against -11.69 ps) and slopes within 2.3 points of the
+pump's current (the cause of that difference is not traced). One copy a deck, every charge deck on the
 sample's own seed: ngspice draws mismatch in netlist order from its seed, and
 the charge decks hold the same devices in the same order, so every point of a
 sample is the same draw of the pump, the PFD and the bias, one chip over its
@@ -26,12 +35,15 @@ from its bias diode) within 25%, else the run fails.
 Points: every icp code at vctrl 0.85 V; codes 0 and 7 (10 and 40 uA) at
 0.45 to 1.25 V in 50 mV steps at sf_cold and ss_hot (where the amplifiers'
 input pairs run shortest of headroom), at 0.45 and 1.25 V elsewhere.
-One copy at 40 uA gets one-sided pulses of +7 and -7 ns: vdum must follow
-vctrl (figure vdum_error_mv). On the first sample (or without samples) the
-bench also reads the ofs = +32 bleed at every code as a DC current into the
-held vctrl of one pump (the zero at ofs = +32 is the zero at ofs = 0 moved
-by bleed x 20 ns / slope), runs a sweep for the sign latch, and prints the
-sign threshold against each zero and the centring ofs codes.
+The row's figure and its slope check come from these points in every
+sample. The figures that decide no row (extras) are read on the first
+sample at tt only (or with --extras, at any corner and seed outside
+signoff, for a make target): one copy at 40 uA gets one-sided pulses of +7
+and -7 ns, and vdum must follow vctrl (figure vdum_error_mv); the ofs = +32
+bleed at every code as a DC current into the held vctrl of one pump (the
+zero at ofs = +32 is the zero at ofs = 0 moved by bleed x 20 ns / slope); a
+sweep for the sign latch, printed as the sign threshold against each zero
+and the centring ofs codes. They took 31 % of a sample at tt.
 
 Decks run one at a time; a charge deck's ngspice peaks at about 0.3 GB,
 the bleed deck's (eight pumps) at 0.9 GB, the bench's peak. Each deck keeps
@@ -58,6 +70,10 @@ sign_threshold_minus_zero_ps, ofs_center_icp*: from the zeros above and the
   threshold (+-2 ps); the bleed from operating points at reltol 1e-4.
 ib_min_ua, ib_max_ua, vpre_085: operating point at reltol 1e-3.
 """
+import argparse
+import os
+import re
+import resource
 import sys
 import time
 from pathlib import Path
@@ -111,6 +127,7 @@ SIGN_OPTIONS = ".option method=trap rshunt=1e12 trtol=1 vntol=1e-7 abstol=1e-13 
 PER_BIAS = 5                         # outputs of a ge_bias
 BIAS_OUTS = ("ib_dtc", "ib_cp", "ib_vco", "ib_buf", "ib_dcm")
 CP_OUT = BIAS_OUTS.index("ib_cp")
+VCO_OUT = BIAS_OUTS.index("ib_vco")
 # the pump's own ib: the current of its bias diode (ge_cp's XMib), read at t = 0
 IB_PROBE = "@m.xc0.xmib.msky130_fd_pr__nfet_01v8[id]"
 
@@ -176,11 +193,37 @@ def diode_load(node):
             "as=1.16 ad=1.16 ps=8.58 pd=8.58\n")
 
 
-def vco_input(j):
-    """ge_vco's vctrl input branch (its devices MV1, RV and MP0, as in ge_vco.spice)."""
-    return f"""XMV{j} pg{j} vc{j} sv{j} 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
-XRV{j} sv{j} 0 0 sky130_fd_pr__res_high_po_0p35 l=15
-XMP{j} pg{j} pg{j} vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 as=5.22 ad=3.48 ps=37.74 pd=25.16
+def require_vco(corner):
+    """Fail unless the netlist holds ge_vco and its control path ge_vco_ctrl."""
+    text = Path(corner.netlist).read_text()
+    for cell in ("ge_vco_ctrl", "ge_vco"):
+        if not re.search(rf"^\.subckt\s+{cell}\s", text, re.M | re.I):
+            raise spice.SimError(f"{cell} is missing from the netlist {corner.netlist}: "
+                                 "the spe bench loads vctrl with ge_vco's control path")
+
+
+def vco_load(j, ib, mode, vdd):
+    """ge_vco's load on vctrl (vc{j}), its ib from a ge_bias ib_vco output.
+
+    mode "ctrl": ge_vco_ctrl, the cell's own control path (the V-to-I XMV1
+    whose gate is vctrl, XRV, the tuning mirror and the fixed header), its
+    vring open (the headers pull it to vdd). mode "ring": the whole ge_vco,
+    its ring running on band 6 (about 600 MHz at tt) into ge_obuf with the
+    loop's wire estimates; what lies behind the buffer does not reach vctrl.
+    Both are placed after every other device of a deck, so that the pump's,
+    the PFD's and the bias's mismatch draws do not depend on the mode.
+    """
+    if mode == "ctrl":
+        return f"Xv{j} vdd 0 vc{j} {ib} vring{j} ge_vco_ctrl\n"
+    if mode != "ring":
+        raise MeasureError(f"unknown ge_vco load {mode!r}")
+    return f"""Xv{j} vdd 0 vc{j} {ib} lo hi hi lo outp{j} outn{j} ge_vco
+Cwop{j} outp{j} 0 5f $ wire estimate, 50 um
+Cwon{j} outn{j} 0 5f $ wire estimate, 50 um
+Xob{j} vdd 0 outp{j} outn{j} clk{j} ge_obuf
+Cwclk{j} clk{j} 0 15f $ wire estimate, 150 um
+Cload{j} clk{j} 0 100f $ the SoC load of the specification
+.ic v(outp{j})=0 v(outn{j})={vdd} v(xob{j}.vavg)={vdd / 2} v(xob{j}.vtrim)={vdd / 2}
 """
 
 
@@ -202,7 +245,7 @@ Cwnb{j} dnb{j} 0 5f $ wire estimate, 40 um
 Xc{j} vdd 0 up{j} upb{j} dn{j} dnb{j} {ib} {' '.join(bits)} {' '.join(obits)} lo {vpre} vc{j} ge_cp
 Cwv{j} vc{j} 0 15f $ wire estimate, 150 um (as in ge_pll)
 Xf{j} vc{j} 0 ge_lpf
-{vco_input(j)}.ic v(vc{j})={vctrl} v(xf{j}.x)={vctrl}
+.ic v(vc{j})={vctrl} v(xf{j}.x)={vctrl}
 """
 
 
@@ -248,7 +291,7 @@ def clear_flops(j, vdd):
     return (f".ic v(xp{j}.xfu.a_1283_21#)={vdd} v(xp{j}.xfd.a_1283_21#)={vdd}\n")
 
 
-def charge_deck(corner, name, code, ofs, vctrl, kind):
+def charge_deck(corner, name, code, ofs, vctrl, kind, vco="ctrl"):
     """Deck of one copy on a ge_bias of its own, fed from its ib_cp output.
 
     kind is "charge" (offsets -40, +40 ps) or "one_sided" (+7, -7 ns).
@@ -266,7 +309,8 @@ def charge_deck(corner, name, code, ofs, vctrl, kind):
             pwl_edges("d", "dsrc", times, delays, vdd, div_high),
             copy(0, code, ofs & 0x7F, vctrl, f"ib0_{CP_OUT}", "dsrc"),
             clear_flops(0, vdd)]
-    body += [diode_load(f"ib0_{k}") for k in range(PER_BIAS) if k != CP_OUT]
+    body += [diode_load(f"ib0_{k}") for k in range(PER_BIAS) if k not in (CP_OUT, VCO_OUT)]
+    body.append(vco_load(0, f"ib0_{VCO_OUT}", vco, vdd))
     probes = ["v(vc0)", "v(xf0.x)", "v(up0)", "v(dn0)", IB_PROBE]
     if kind == "one_sided":
         probes.append("v(xc0.vdum)")
@@ -296,7 +340,7 @@ def read_charges(w, caps, load):
     return filter_charges(w["time"], w["v(vc0)"], w["v(xf0.x)"], sample_times(), c2 + load, c1)
 
 
-def sign_deck(corner):
+def sign_deck(corner, vco="ctrl"):
     """Deck of one copy with a sweep of offsets for the sign latch (the sample's own seed)."""
     vdd = corner.vdd
     delays = [0.0] + SIGN_OFFSETS
@@ -306,7 +350,8 @@ def sign_deck(corner):
             pwl_edges("r", "rsrc", times, [0.0] * len(delays), vdd, high),
             pwl_edges("d", "dsrc", times, delays, vdd, high),
             copy(0, 3, 0, VC_MID, "ib0_0", "dsrc")]
-    body += [diode_load(f"ib0_{k}") for k in range(1, PER_BIAS)]
+    body += [diode_load(f"ib0_{k}") for k in range(1, PER_BIAS) if k != VCO_OUT]
+    body.append(vco_load(0, f"ib0_{VCO_OUT}", vco, vdd))
     tstop = times[-1] + T_REF
     text = f"""{chr(10).join(body)}
 {SIGN_OPTIONS}
@@ -367,20 +412,27 @@ def bias_run(corner):
 
 
 def pump_lines(n, code, vctrl, ib, ofs5="lo"):
-    """Idle pump n (up = dn = 0) at icp code, ofs5 on net ofs5, vctrl held by Vcal{n}."""
+    """Idle pump n (up = dn = 0) at icp code, ofs5 on net ofs5, vctrl held by Vcal{n}.
+
+    No ge_vco here: the bleed deck reads DC currents, which its gate does not
+    carry; load_deck adds it."""
     bits = " ".join("hi" if (code >> b) & 1 else "lo" for b in (2, 1, 0))
     return [f"Xc{n} vdd 0 lo hi lo hi {ib} {bits} lo {ofs5} lo lo lo lo lo lo vpre0 vc{n} ge_cp",
             f"Cwv{n} vc{n} 0 15f $ wire estimate, 150 um (as in ge_pll)",
-            vco_input(n), f"Vcal{n} vc{n} 0 dc {vctrl} ac 1"]
+            f"Vcal{n} vc{n} 0 dc {vctrl} ac 1"]
 
 
-def load_deck(corner, name, points):
-    """Deck of the AC runs for up to PER_BIAS points on one ge_bias."""
+def load_deck(corner, name, points, vco="ctrl"):
+    """Deck of the AC runs for up to PER_BIAS points: the pumps on ge_bias 0,
+    each point's ge_vco on an output of ge_bias 1."""
     vdd = corner.vdd
     lines = [f"VDD vdd 0 {vdd}", statics(vdd), bias_block(0)]
     lines += [diode_load(f"ib0_{k}") for k in range(len(points), PER_BIAS)]
     for n, (code, vctrl) in enumerate(points):
         lines += pump_lines(n, code, vctrl, f"ib0_{n}")
+    lines.append(bias_block(1))
+    lines += [diode_load(f"ib1_{k}") for k in range(len(points), PER_BIAS)]
+    lines += [vco_load(n, f"ib1_{n}", vco, vdd) for n in range(len(points))]
     ctl = (".option rshunt=1e12 noopiter\n.control\nop\nac lin 1 1e6 1e6\n"
            + "".join(f"let cl{n} = -imag(i(vcal{n}))/(2*pi*1e6)\nprint cl{n}\n"
                      for n in range(len(points)))
@@ -388,12 +440,14 @@ def load_deck(corner, name, points):
     return spice.deck(f"spe {name}", corner, "\n".join(lines) + "\n" + ctl)
 
 
-def load_run(corner, levels):
-    """Capacitance (F) that ge_cp, ge_vco's input and the wire put on vctrl
-    at each level (code 0).
+def load_run(corner, levels, vco="ctrl"):
+    """Capacitance (F) that ge_cp, ge_vco's control path and the wire put on
+    vctrl at each level (code 0).
 
-    The charge of a cycle sits on C2, C1 and these (a few hundred fF against
-    C2's 1.4 pF: the amplifiers' input pairs, the switches' drains); each is
+    The charge of a cycle sits on C2, C1 and these (0.6 to 1.0 pF against
+    C2's 1.4 pF at tt sample 1: the pump's amplifiers' input pairs and
+    switches' drains about 0.27 to 0.45 pF, ge_vco's V-to-I gate, degenerated
+    by XRV, 0.28 to 0.58 pF, the most at 0.45 V); each is
     read from the node's admittance at 1 MHz around the point's operating
     point, pump idle (up = dn = 0), where the amplifiers follow vctrl as they
     do between pulses. Five points a deck, one deck after another. The code
@@ -404,7 +458,7 @@ def load_run(corner, levels):
     out = {}
     for d, first in enumerate(range(0, len(points), PER_BIAS)):
         group = points[first:first + PER_BIAS]
-        vals = spice.run(load_deck(corner, f"load{d}", group), corner.folder, f"load{d}")
+        vals = spice.run(load_deck(corner, f"load{d}", group, vco), corner.folder, f"load{d}")
         for n, pt in enumerate(group):
             c = vals.get(f"cl{n}")
             if c is None or not 0 < c < 5e-12:
@@ -457,31 +511,77 @@ def bleed_run(corner):
     return out
 
 
-def jobs_of(corner):
-    """The copies of a corner: (code, ofs, vctrl, kind)."""
+EXTRAS_CORNER = "tt"
+
+
+def extras_due(corner, forced=False):
+    """Whether a run reads the figures that decide no row (the one-sided
+    pulses' vdum_error_mv, the ofs bleed and the sign sweep): on the first
+    sample at tt, or when asked (--extras)."""
+    return forced or (corner.first_sample and corner.name == EXTRAS_CORNER)
+
+
+def jobs_of(corner, extras=True):
+    """The copies of a corner: (code, ofs, vctrl, kind); the one-sided copy
+    only with the extras."""
     jobs = [(c, 0, v, "charge") for c, v in vctrl_points(corner)]
-    return jobs + [(7, 0, VC_MID, "one_sided")]
+    return jobs + ([(7, 0, VC_MID, "one_sided")] if extras else [])
 
 
-def main():
+def parse_args(argv=None):
+    ap = argparse.ArgumentParser(
+        description="Static phase error of ge_pfd + ge_cp + ge_lpf loaded by ge_vco's control path.")
+    ap.add_argument("--corner", choices=sorted(spice.CORNERS),
+                    help="run at this corner outside signoff (default: signoff's corner, else tt)")
+    ap.add_argument("--seed", type=int,
+                    help="outside signoff: mismatch on, drawn from this seed (signoff's sample N "
+                         "is seed N); default: no mismatch")
+    ap.add_argument("--extras", action="store_true",
+                    help="also read vdum_error_mv, the ofs bleed and the sign threshold "
+                         "(done anyway on tt's first sample)")
+    ap.add_argument("--vco", choices=("ctrl", "ring"), default="ctrl",
+                    help="ge_vco's load on vctrl: its control path (the bench's), or the whole "
+                         "cell with its ring running (a check, about 9 times the time)")
+    ap.add_argument("--folder", help="run folder outside signoff (default build/bench/spe_CORNER)")
+    return ap.parse_args(argv)
+
+
+def corner_of(args):
+    """The corner: signoff's (its environment), or named with an optional seed."""
+    inside = bool(os.environ.get("SIGNOFF_HEADER"))
+    if inside and args.corner is None:
+        if args.seed is not None:
+            raise MeasureError("--seed is for runs outside signoff (signoff sets the sample)")
+        return spice.Corner()
+    corner = spice.Corner(folder=args.folder, corner=args.corner or "tt")
+    if args.seed is not None:
+        corner.header = spice.header_for(corner.name, corner.folder, seed=args.seed)
+        corner.seed = str(args.seed)
+        corner.first_sample = args.seed == 1
+    return corner
+
+
+def main(argv=None):
+    args = parse_args(argv)
     start = time.time()
-    corner = spice.Corner()
+    corner = corner_of(args)
+    require_vco(corner)
+    extras = extras_due(corner, args.extras)
     log(f"corner {corner.name}, vdd {corner.vdd}, temp {corner.temp}, seed {corner.seed}, "
-        f"folder {corner.folder}")
+        f"folder {corner.folder}, ge_vco load {args.vco}, extras {'on' if extras else 'off'}")
     ib, vpre, caps = bias_run(corner)
     if np.any(ib <= 0):
         raise MeasureError(f"bias outputs not sourcing: {ib}")
     log(f"  ib {np.round(ib * 1e6, 3)} uA, vpre {vpre:.4f} V, "
         f"C1 {caps[0] * 1e12:.3f} pF, C2 {caps[1] * 1e12:.3f} pF")
-    jobs = jobs_of(corner.name)
-    loads = load_run(corner, vctrl_levels(corner.name))
+    jobs = jobs_of(corner.name, extras)
+    loads = load_run(corner, vctrl_levels(corner.name), args.vco)
     log("  load on vctrl: " + ", ".join(f"{c}/{v:.2f} V {x * 1e15:.0f} fF"
                                         for (c, v), x in sorted(loads.items())))
-    extras = corner.first_sample
     bleed = bleed_run(corner) if extras else None
-    decks = [charge_deck(corner, f"charge{n}", *job) for n, job in enumerate(jobs)]
+    decks = [charge_deck(corner, f"charge{n}", *job, vco=args.vco) for n, job in enumerate(jobs)]
     if extras:
-        decks.append(sign_deck(corner))
+        decks.append(sign_deck(corner, args.vco))
     # one run at a time: a run's peak memory is then the bench's
     waves = [run_deck(corner, *nd) for nd in decks]
     zeros, slopes, follow = {}, {}, None
@@ -502,11 +602,11 @@ def main():
             f"slope {slope * 1e6:.2f} uA of {current * 1e6:.2f} (ib {ib_own * 1e6:.3f} uA), "
             f"charges {np.round(q * 1e15, 3)} fC")
         zeros[(code, vctrl)], slopes[(code, vctrl)] = z, slope
-    if follow is None:
-        raise MeasureError("no one-sided run")
-    figures = {"static_phase_error_ps": worst_abs(list(zeros.values())) * 1e12,
-               "vdum_error_mv": follow * 1e3}
+    figures = {"static_phase_error_ps": worst_abs(list(zeros.values())) * 1e12}
     if extras:
+        if follow is None:
+            raise MeasureError("no one-sided run")
+        figures["vdum_error_mv"] = follow * 1e3
         threshold = sign_result(waves[-1], corner.vdd)
         log(f"  sign threshold {threshold * 1e12:+.1f} ps")
         figures["sign_threshold_minus_zero_ps"] = \
@@ -523,7 +623,8 @@ def main():
     figures["ib_min_ua"] = float(ib.min()) * 1e6
     figures["ib_max_ua"] = float(ib.max()) * 1e6
     figures["vpre_085"] = vpre
-    log(f"total {time.time() - start:.1f} s")
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"total {time.time() - start:.1f} s wall, {ru.ru_utime + ru.ru_stime:.1f} s CPU of the ngspice runs")
     for key, value in figures.items():
         print(f"{key} = {value:.4g}")
 

@@ -146,15 +146,18 @@ def test_start_check_fails_on_a_pulse_at_the_operating_point_or_a_garbled_ib():
 # ----------------------------------------------------------------------------
 # load and bleed decks
 # ----------------------------------------------------------------------------
-def test_load_decks_hold_one_bias_and_five_pumps_at_most(tmp_path):
+def test_load_decks_hold_five_pumps_at_most_and_their_vco_loads(tmp_path):
     corner = _Corner(tmp_path, "ss_hot")
     points = [(0, v) for v in spe.vctrl_levels("ss_hot")]
     assert len(points) == 17   # 0.45 to 1.25 V in 50 mV steps
     for first in range(0, len(points), spe.PER_BIAS):
         group = points[first:first + spe.PER_BIAS]
         text = spe.load_deck(corner, f"load{first}", group)
-        assert len(lines_of(text, "ge_bias")) == 1
+        # the pumps on ge_bias 0, each point's ge_vco control path on ge_bias 1
+        assert len(lines_of(text, "ge_bias")) == 2
         assert len(lines_of(text, "ge_cp")) == len(group) <= spe.PER_BIAS
+        vcos = lines_of(text, "ge_vco_ctrl")
+        assert [ln.split()[3:5] for ln in vcos] == [[f"vc{n}", f"ib1_{n}"] for n in range(len(group))]
         each_output_used_once(text)
         for n, (code, vctrl) in enumerate(group):
             assert f"Vcal{n} vc{n} 0 dc {vctrl} ac 1" in text

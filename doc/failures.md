@@ -835,3 +835,25 @@ it, but signoff judges a fault against its row, and the monitor row fails at sf_
 fault (1.83 points): CI's run of fcf5d81 ended SIGNOFF FAIL on that fault alone. Fix: the fault
 stays, listed as pending until the monitor's repair meets the row, and a fault on a row met at
 every corner (vco_band_bit, band_overlap) takes the block-row place.
+
+### osc bench: deadlock with one worker
+The osc bench ran each vctrl's band groups as one job on a pool of WORKERS threads, and the
+0.45 V job, submitted first, waited inside its worker for an event that only the 1.25 V job's
+first run set: with one worker that job never started, and the bench hung (a stand-in run of
+the former code with one worker was still waiting after 10 s). Fix: the main thread schedules
+the runs (benches/osc.py, schedule): a run goes to a worker only once the band that bounds its
+time step is measured, so no worker waits on another; tests/test_osc_schedule.py runs the order
+with one, two and three workers on a stand-in job, with a guard against a hang.
+
+### spe bench: a typed copy of ge_vco's input on vctrl
+The spe bench loaded vctrl with a typed copy of ge_vco's input branch as it was before the
+control path's repair (an LVT V-to-I of w=8 l=0.5, 4 um2 of gate); the repaired cell's V-to-I
+XMV1 is w=80 l=2 (160 um2). The copy did not follow the cell, so the capacitance on vctrl that
+the charges are read with missed ge_vco's gate: 449, 268 and 320 fF at 0.45, 0.85 and 1.25 V
+(tt sample 1) against 1024, 606 and 603 fF with the cell. Fix: the decks take ge_vco_ctrl, the
+cell's own control path, from the netlist (the bench fails without it), fed by ge_bias's ib_vco
+output and placed after every other device so that the other mismatch draws stay; a run with
+the whole ge_vco, its ring running into ge_obuf (--vco ring), reads the same load within 2 fF,
+the zeros within 0.8 ps and the figure 34.33 against 34.26 ps, at 6.6 times the CPU. At tt the zeros moved by 0.4 ps at most (sample 1 34.12 ->
+34.26 ps, sample 2 43.26 -> 43.02 ps) and vdum_error_mv 193.8 -> 177.8 mV (sample 1): the
+copy's error had been small because the same wrong load sat in the deck and in the reading.
