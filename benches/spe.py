@@ -14,8 +14,9 @@ ge_vco on band 6, about 600 MHz, into ge_obuf) a sample took 6.6 times the CPU
 602 fF at 0.45, 0.85 and 1.25 V against 1024, 606 and 603 with the control
 path alone), zeros within 0.8 ps (34.33 against 34.26 ps; the most at 1.25
 V, code 0, -12.46 against -11.69 ps) and slopes within 2.3 points of the
-pump's current (the cause of that difference is not traced). One copy a deck, every charge deck on the
-sample's own seed: ngspice draws mismatch in netlist order from its seed, and
+pump's current (the cause of that difference is not traced).
+
+One copy a deck, every charge deck on the sample's own seed: ngspice draws mismatch in netlist order from its seed, and
 the charge decks hold the same devices in the same order, so every point of a
 sample is the same draw of the pump, the PFD and the bias, one chip over its
 icp codes and vctrl (five copies a deck made five chips of a sample; a seed a
@@ -27,7 +28,7 @@ dn must be low there). The charge of each 20 ns cycle (from t = 0, and
 from 3 ns before the second edge) is read from the filter's nodes
 ((C2 + C_load) dv(vctrl) + C1 dv(x): C1 and C2 from a small-signal run of
 ge_lpf at the corner, C_load the capacitance that the pump and ge_vco's
-input add on vctrl at the point's level); the line of charge against
+control path add on vctrl at the point's level); the line of charge against
 offset gives the zero-charge offset (the static phase error), and its slope
 must be the pump's current (the icp table scaled by the pump's own ib, read
 from its bias diode) within 25%, else the run fails.
