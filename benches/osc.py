@@ -192,7 +192,8 @@ def plot(table, corner, path):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(
+        description="Tuning curves of every band of ge_vco + ge_obuf: range, overlap, K_vco, power.")
     ap.add_argument("--corner", choices=sorted(CORNERS),
                     help="run at this corner outside signoff (no mismatch); "
                          "default: signoff's corner, else tt")

@@ -542,7 +542,7 @@ def parse_args(argv=None):
                          "(done anyway on tt's first sample)")
     ap.add_argument("--vco", choices=("ctrl", "ring"), default="ctrl",
                     help="ge_vco's load on vctrl: its control path (the bench's), or the whole "
-                         "cell with its ring running (a check, about 9 times the time)")
+                         "cell with its ring running (a check, 6.6 times the CPU at tt)")
     ap.add_argument("--folder", help="run folder outside signoff (default build/bench/spe_CORNER)")
     return ap.parse_args(argv)
 
