@@ -16,8 +16,8 @@ path alone), zeros within 0.8 ps (34.33 against 34.26 ps; the most at 1.25
 V, code 0, -12.46 against -11.69 ps) and slopes within 2.3 points of the
 pump's current (the cause of that difference is not traced).
 
-One copy a deck, every charge deck on the sample's own seed: ngspice draws mismatch in netlist order from its seed, and
-the charge decks hold the same devices in the same order, so every point of a
+One copy a deck, every charge deck on the sample's own seed: ngspice draws
+mismatch in netlist order from its seed, and the charge decks hold the same devices in the same order, so every point of a
 sample is the same draw of the pump, the PFD and the bias, one chip over its
 icp codes and vctrl (five copies a deck made five chips of a sample; a seed a
 deck made each point another chip). vctrl and the filter's inner node are preset
