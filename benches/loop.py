@@ -11,8 +11,9 @@ that a locked run has just before its reference edge 0 (ge.cosim), vctrl and
 the pump's dummy node sit at the locked voltage, and the first reference
 edge is placed by an alignment run against the divider's first whole count.
 - check: every analog block on transistors, ten reference cycles at the
-  final channel; the reference is displaced by +300 ps from edge 1 and by
-  -300 ps from edge 6, so that cycles of both signs exceed the 60 ps from
+  final channel, the divider preset to a state of the locked count; the
+  reference is displaced by +500 ps from edge 1 and by -500 ps from edge 6,
+  so that cycles of both signs exceed the 60 ps from
   which a correction is judged; the divider's count against the
   accumulator's words, the sign of each correction, and power.
 - settle: the oscillator and divider as models fitted at this corner
@@ -32,6 +33,7 @@ swaps bias, DTC, PFD, pump and filter for the stand-ins of
 benches/behavioural (development only).
 """
 import argparse
+import json
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -62,7 +64,9 @@ SETTLE_SPAN = 2.5e-6         # the 300 ps start leaves a tail of 30 ps at 0.5 us
                              # R1 C1 (0.5 to 0.7 us): about 5 ps of drift by 2.4 us
 SETTLED_PS = 10.0            # lock window's mean error against the window before it
 CHECK_CYCLES = 10
-DISPLACE = 300e-12           # check run: reference displaced +300 ps, then -300 ps
+DISPLACE = 500e-12           # check run: reference displaced +500 ps, then -500 ps; the
+                             # crystal's start moves the edges after the aligned one by
+                             # up to about 220 ps (+300 ps netted -80 ps by edge 5)
 DISPLACE_EDGES = (1, 6)
 LEAST_JUDGED = 3             # judged cycles of each sign the check run must show
 ICP_CODE = 3                 # 18 uA: about 1.2 MHz at the bands' K_vco/N
@@ -558,50 +562,6 @@ class Run:
         spice.run(text, folder, name)
         return spice.read_wrdata(folder / "waves.txt")
 
-    def lead_in(self):
-        """The loop's whole state between the divider's power-up edge and its next edge.
-
-        The transistor divider's first edge and count follow its state at DC,
-        so a run from DC cannot start in lock. The lead-in run starts the PFD
-        with up set, which the divider's power-up edge clears (the run's only
-        pump activity), holds the sine under its crossing and keeps every node.
-        Its state CARRY_BEFORE ahead of the divider's second edge, the PFD idle
-        since the first, is the initial condition of the alignment and main
-        runs: there the divider's first edge ends the count in progress and
-        the counts after it are whole. The start charge moves vctrl before that
-        time, so the lead-in's vctrl preset is lowered by what it moved and
-        the lead-in run again, until vctrl at that time is within
-        LEAD_TOLERANCE of the locked voltage (at most LEAD_RUNS runs). The
-        carried state then has vctrl, the filter and the pump's dummy node at
-        the locked voltage, and every other node as the lead-in left it.
-        """
-        locked, vdd = self.settings["vctrl"], self.corner.vdd
-        folder = self.corner.folder / f"{self.name}_lead"
-        preset, tstop = locked, self.hold
-        for attempt in range(1, LEAD_RUNS + 1):
-            settings = dict(self.settings, vctrl=preset, pfd_start="up")
-            wave = self._run(f"lead-in {attempt} for the {self.name} run", tstop,
-                             (self.hold, START_PHASE), folder, "lead", settings=settings,
-                             save_all=True)
-            when = carry_time(wave, vdd)
-            moved = float(np.interp(when, wave["time"], wave["v(xpll.vctrl)"])) - locked
-            log(f"loop: {self.name}: lead-in {attempt} from vctrl {preset:.5f} V: "
-                f"{moved * 1e3:+.2f} mV from the locked vctrl at {when * 1e9:.3f} ns")
-            if abs(moved) <= LEAD_TOLERANCE:
-                break
-            preset -= moved
-            tstop = min(self.hold, when + CARRY_BEFORE + LEAD_MARGIN)
-        else:
-            raise SimError(f"lead-in: vctrl still {moved * 1e3:+.2f} mV from the locked "
-                           f"voltage after {LEAD_RUNS} runs")
-        names, data = spice.read_raw(folder / "state.raw")
-        held = carried(spice.state_at(names, data, when))
-        (folder / "state.raw").unlink()
-        log(f"loop: {self.name}: {len(held)} nodes carried from {when * 1e9:.3f} ns of the lead-in")
-        self.settings = dict(self.settings, held=held)
-        self.hold = CARRY_BEFORE + CARRY_HOLD
-        return wave
-
     def align(self):
         """The alignment run; returns its waves and sets the sine's start."""
         folder = self.corner.folder / f"{self.name}_align"
@@ -623,46 +583,159 @@ class Run:
         return wave
 
 
-# ---------------------------------------------------------------- carried state
-CARRIED = ("xpll.", "xsoc.")             # the IP and the SoC's clock load, every node
-CARRIED_NETS = ("clk_out", "soc", "xin")
-PRESET = ("xpll.vctrl", "xpll.xlpf.x", "xpll.xcp.vdum")   # set to the locked vctrl
-CARRY_BEFORE = 4e-9      # carried this long before the divider's second edge
-CARRY_AFTER = 0.5e-9     # and at least this long after its power-up pulse
-CARRY_HOLD = 3e-9        # the sine's hold after the expected first divider edge
-LEAD_TOLERANCE = 0.3e-3  # vctrl at the carried time: 1e-4 of 990 MHz at 300 MHz/V
-LEAD_RUNS = 4
-LEAD_MARGIN = 10e-9      # a later lead-in runs this long past the carried time's edge
+# ---------------------------------------------------------------- divider preset
+# ge_div's logic, cell by cell as ip/ge_div.spice has it (cell i: its output
+# o_i, its modulus output m_i, its program bit p_i; cell 3 is in when p4 = ext):
+#   o+ = !o & (m | !p | !modin)        m+ = !o & (!m | !p) & modin
+# cell 0 clocked by clk, cell i by o_(i-1); modin is m_(i+1), cell 2's is m3
+# when ext else 1, cell 3's is 1; load = !o1 & !o2 & !o3 & (!m2 | !p2) & (!m3 | !p3);
+# div is load sampled at o0's rising edge, and the word register loads while
+# o0 is high after the o0 edge at which load rose.
+DIV_CELLS = 4
 
 
-def carried(state):
-    """The node voltages to carry out of a whole state: the IP's, without the preset ones."""
-    held = {node: value for node, value in state.items()
-            if (node.startswith(CARRIED) or node in CARRIED_NETS) and node not in PRESET}
-    if not any(node.startswith("xpll.xdiv.") for node in held) or "clk_out" not in held:
-        raise SimError("lead-in run: no divider or clock nodes in its state")
-    return held
+def divider_word(value):
+    """Program bits (p0..p3, ext) of a modulus 8 to 31."""
+    if not 8 <= value <= 31:
+        raise SimError(f"ge_div counts 8 to 31, not {value}")
+    return tuple((value >> i) & 1 for i in range(5))
 
 
-def carry_time(wave, vdd):
-    """Time of the lead-in's state to carry: CARRY_BEFORE ahead of the divider's second edge.
+def divider_load(state):
+    o, m, p = state["o"], state["m"], state["p"]
+    return int(not o[1] and not o[2] and not o[3] and not (m[2] and p[2])
+               and not (m[3] and p[3]))
 
-    The first divider edge (power-up) clears the PFD's start state; its pulse
-    must have ended CARRY_AFTER before that time, so that the PFD is idle
-    and the divider's output low.
+
+def divider_cell(state, i):
+    """Cell i's two flops at its clock's rising edge; returns whether o_i rose."""
+    o, m, p = state["o"], state["m"], state["p"]
+    ext = p[4]
+    if i == 3:
+        modin = 1
+    elif i == 2:
+        modin = m[3] if ext else 1
+    else:
+        modin = m[i + 1]
+    on = int(not o[i] and (m[i] or not p[i] or not modin) and (ext or i < 3))
+    mn = int(not o[i] and (not m[i] or not p[i]) and modin and (ext or i < 3))
+    rose = on and not o[i]
+    o[i], m[i] = on, mn
+    return rose
+
+
+def divider_edge(state, word):
+    """One rising edge of clk with `word` on the register's inputs; returns whether div rose."""
+    if not divider_cell(state, 0):
+        return False
+    load = divider_load(state)            # the output flop samples before cell 1 moves
+    rose = load and not state["div"]
+    state["div"] = load
+    for i in range(1, DIV_CELLS):
+        if not divider_cell(state, i):
+            break
+    if divider_load(state) and not load:   # load rose at this o0 edge: the register opens
+        state["p"] = list(divider_word(word))
+    return bool(rose)
+
+
+def divider_counts(state, words, edges):
+    """clk edges between div's rising edges, word[j] on the register's inputs from div edge j."""
+    marks, j = [], 0
+    for k in range(edges):
+        if divider_edge(state, words[min(j, len(words) - 1)]):
+            marks.append(k)
+            j += 1
+    return list(np.diff(marks))
+
+
+def divider_preset(ending, following, remaining):
+    """ge_div's logic state, clk low, `remaining` clk rising edges before div rises.
+
+    The count in progress is of the modulus `ending` (loaded at the div edge
+    before) and `following` is on the register's inputs, as the preloaded
+    accumulator has it from t = 0. Every flop's clock (clk, o0, o1, o2) must
+    be low there, so that each flop holds its state on its output node alone.
+    The state is found by running the logic from rest through three counts of
+    `ending`, the word then changing to `following` at a div edge.
     """
-    t = wave["time"]
-    div = measure.crossings(t, wave["v(xpll.div)"], vdd / 2, "rise")
-    if div.size < 2:
-        raise SimError(f"lead-in run: {div.size} divider edges in {t[-1] * 1e9:.1f} ns, "
-                       "no second edge")
-    falls = measure.crossings(t, wave["v(xpll.div)"], vdd / 2, "fall")
-    falls = falls[falls > div[0]]
-    when = div[1] - CARRY_BEFORE
-    if falls.size == 0 or falls[0] + CARRY_AFTER > when:
-        raise SimError(f"lead-in run: the divider's power-up pulse ends too close to its "
-                       f"second edge at {div[1] * 1e9:.3f} ns")
-    return float(when)
+    state = {"o": [0] * DIV_CELLS, "m": [0] * DIV_CELLS, "p": list(divider_word(ending)),
+             "div": 0}
+    seen = []
+    for _ in range(3):
+        while not divider_edge(state, ending):
+            pass
+    history = []
+    while True:
+        history.append({key: list(value) if isinstance(value, list) else value
+                        for key, value in state.items()})
+        if divider_edge(state, following):
+            break
+    if not 1 <= remaining <= len(history):
+        raise SimError(f"a count of {ending} has no point {remaining} clk edges before its end")
+    preset = history[-remaining]
+    if preset["o"][0] or preset["o"][1] or preset["o"][2]:
+        raise SimError(f"{remaining} clk edges before the end of a count of {ending} a cell's "
+                       "clock is high; no stored state")
+    return preset
+
+
+
+PRESET_EDGES = 6         # the preset lies at least this many clk edges before the count's end:
+                         # the first divider edge after the DTC's latency (1.3 ns) and past
+                         # the ring's first periods from RING_START
+PRESET_HOLD = 3e-9       # the alignment's hold after the expected first divider edge
+
+
+def preset_words(n_value):
+    """(modulus of the count that ends at reference edge 0, the word on the bus from t = 0).
+
+    The preloaded accumulator (cosim.preload_state) has launched MOD0, the
+    modulus of the cycle from edge 0 to 1, and its residue two edges earlier
+    sits in the middle of the reset code's bin; the count ending at edge 0 was
+    launched one edge before and carried when that residue is below the fraction.
+    """
+    integer, fraction = cosim.fcw_words(n_value)
+    _, following, code = cosim.preload_state(n_value)
+    before = ((cosim.CODE_FULL - code) << cosim.CODE_SHIFT) + (1 << (cosim.CODE_SHIFT - 1))
+    return integer + int(before < fraction), following
+
+
+def divider_point(ending, following):
+    """The preset nearest the count's end with every flop's clock low, PRESET_EDGES or more
+    clk edges before it: (state, clk edges to div's rise)."""
+    for remaining in range(PRESET_EDGES, 32):
+        try:
+            return divider_preset(ending, following, remaining), remaining
+        except SimError:
+            continue
+    raise SimError(f"a count of {ending} has no preset with every clock low")
+
+
+def divider_start(state):
+    """.ic lines for ge_div's storage nodes in a preset state (clk, o0, o1 and o2 low).
+
+    With its clock low a TSPC flop holds its state on qb alone; its first
+    stage x is transparent (x = !f of the present inputs) and its tail's y
+    is precharged. The output flop holds div_n and its y (sampled_n) is
+    precharged, so the word register is closed; its latches hold p.
+    """
+    level = {0: "0", 1: "{vdd}"}
+    nodes = []
+    for i in range(DIV_CELLS):
+        ahead = {key: list(value) if isinstance(value, list) else value
+                 for key, value in state.items()}
+        divider_cell(ahead, i)                      # f of each flop: its next state
+        for flop, held, now, then in (("xo", "ob", state["o"][i], ahead["o"][i]),
+                                      ("xm", "mb", state["m"][i], ahead["m"][i])):
+            nodes += [f"v(xpll.xdiv.{held}{i})={level[1 - now]}",
+                      f"v(xpll.xdiv.{flop}{i}.x)={level[1 - then]}",
+                      f"v(xpll.xdiv.{flop}{i}.xt.y)={level[1]}"]
+    nodes += [f"v(xpll.xdiv.div_n)={level[1 - state['div']]}",
+              f"v(xpll.xdiv.xd.x)={level[1 - divider_load(state)]}",
+              f"v(xpll.xdiv.sampled_n)={level[1]}"]
+    nodes += [f"v(xpll.xdiv.xl{i}.s)={level[bit]}" for i, bit in enumerate(state["p"])]
+    return "\n".join(".ic " + " ".join(nodes[i:i + 6]) for i in range(0, len(nodes), 6))
 
 
 # ---------------------------------------------------------------- the runs
@@ -675,12 +748,42 @@ def displacements(first_crossing):
             for edge, shift in zip(DISPLACE_EDGES, (DISPLACE, -DISPLACE))]
 
 
+def displaced(edges):
+    """The displacement of each reference edge 0, 1, ... of the check run."""
+    shift = np.zeros(edges)
+    shift[DISPLACE_EDGES[0]:] = DISPLACE
+    shift[DISPLACE_EDGES[1]:] = -DISPLACE
+    return shift
+
+
+def start_errors(ref_edges, errors, first):
+    """Each judged reference edge's number from the first, its displacement, and its
+    start error: the error less the displacement."""
+    edges = np.rint((np.asarray(ref_edges) - first) * F_REF).astype(int)
+    shift = displaced(int(edges.max()) + 1)[edges]
+    return edges, shift, np.asarray(errors) + shift
+
+
 def check_figures(wave, vdd):
-    """Count, correction sign and power of the check run, from its first reference edge."""
-    ref = measure.crossings(wave["time"], wave["v(xpll.ref_dtc)"], vdd / 2, "rise")
-    if ref.size == 0:
-        raise SimError("check run: no reference edge")
-    keep = wave["time"] >= ref[0] - 1e-9
+    """Count, correction sign and power of the check run, from its first reference edge.
+
+    The first reference edge sits on the divider's first edge (the alignment),
+    so the count check starts at the end of the preset count: every divider
+    edge of the run is in it, the first whole count included. Each edge's
+    start error is its error less its displacement: what the run's start
+    (the crystal's, the preset's) and the loop's corrections leave.
+    """
+    t = wave["time"]
+    ref = measure.crossings(t, wave["v(xpll.ref_dtc)"], vdd / 2, "rise")
+    div = measure.crossings(t, wave["v(xpll.div)"], vdd / 2, "rise")
+    if ref.size == 0 or div.size == 0:
+        raise SimError("check run: no reference or no divider edge")
+    if div[0] < ref[0] - 1e-9:
+        raise SimError(f"check run: a divider edge at {div[0] * 1e9:.3f} ns comes before the "
+                       f"first reference edge ({ref[0] * 1e9:.3f} ns): the first count is not "
+                       "checked")
+    # from 3 ns before the first reference edge: its comparison is judged too
+    keep = t >= ref[0] - 3e-9
     part = {name: values[keep] for name, values in wave.items()}
     t = part["time"]
     counts = loop_measure.count_check(t, part["v(clk_out)"], part["v(xpll.div)"],
@@ -691,32 +794,50 @@ def check_figures(wave, vdd):
     ref_edges = measure.crossings(t, part["v(xpll.ref_dtc)"], vdd / 2, "rise")
     power = measure.average_power(t, -part["i(vdda)"], vdd, ref_edges[-6], ref_edges[-1])
     errors = corrections["phase_errors"]
+    edges, shift, start = start_errors(corrections["ref_edges"], errors, ref[0])
+    log(f"loop: check run: first divider edge {div[0] * 1e9:.3f} ns, first reference edge "
+        f"{ref[0] * 1e9:.3f} ns")
+    log("loop: check run counts: " + " ".join(f"{c:d}/{w:d}" for c, w in
+                                              zip(counts["counts"], counts["words"])))
+    for k, error, moved, left in zip(edges, errors, shift, start):
+        log(f"loop: check run edge {k}: error {error * 1e12:+.0f} ps, displaced "
+            f"{moved * 1e12:+.0f} ps, start error {left * 1e12:+.0f} ps")
     log("loop: check run errors (ps): " + " ".join(f"{e * 1e12:.0f}" for e in errors))
     log("loop: check run charges (fC): "
         + " ".join(f"{q * 1e15:.1f}" for q in corrections["charge"]))
     return {"power_mw": power * 1e3, "count_errors": counts["errors"],
             "count_cycles": counts["cycles"], "correction_errors": corrections["errors"],
             "judged_lagging": corrections["lagging"], "judged_leading": corrections["leading"],
-            "first_error_ps": float(errors[0] * 1e12), "last_error_ps": float(errors[-1] * 1e12)}
+            "first_error_ps": float(errors[0] * 1e12), "last_error_ps": float(errors[-1] * 1e12),
+            "first_div_ns": float(div[0] * 1e9)}
 
 
 def check_setup(corner, plan, settings, behavioural):
     """The check run: ten reference cycles on transistors alone, started in lock.
 
     The band, trim and vctrl are the locked ones and the accumulator is
-    preloaded; the DTC's latches hold the locked trim and code 64; every
-    other node starts as a lead-in run left it, between the divider's
-    power-up edge and its next one (Run.lead_in). The alignment run then
-    places the first reference edge on the divider's first edge, after
-    which every count is whole.
+    preloaded; the DTC's latches hold the locked trim and code 64, the PFD is
+    idle and the ring starts from RING_START with clk_out low. ge_div starts
+    in the state that the count ending at reference edge 0 has PRESET_EDGES
+    or more clk edges before its end (divider_point), so its first edge ends
+    a whole count of the locked sequence. The alignment run then places the
+    first reference edge on that edge, after which every count is whole.
     """
     locked = dict(settings, vctrl=settings["vctrl_final"])
-    return Run(corner, plan, locked, "check", (), behavioural, plan.n_final, plan.n_final, 1.0,
-               0.0)
+    run = Run(corner, plan, locked, "check", (), behavioural, plan.n_final, plan.n_final, 1.0,
+              0.0)
+    ending, following = preset_words(plan.n_final)
+    state, remaining = divider_point(ending, following)
+    run.logic += ("* ---------------------------------------------------------------- divider\n"
+                  f"* ge_div {remaining} clk edges before the end of a count of {ending}, "
+                  f"{following} on its inputs\n" + divider_start(state) + "\n")
+    # the first divider edge: the preset's clk edges (the first about half a period
+    # after t = 0) and ge_div's delay; the alignment's hold runs PRESET_HOLD past it
+    run.hold = (remaining - 0.5) / plan.channel + settings["div_delay"] + PRESET_HOLD
+    return run
 
 
 def check_run(run):
-    run.lead_in()
     run.align()
     first = run.first_edge()
     wave = run.simulate(run.sine[0] + (CHECK_CYCLES + 0.6) / F_REF, displacements(first))
@@ -848,6 +969,23 @@ def print_settle(figures, run):
         log(f"loop: {run} {name} {figures[name]:.6g}")
 
 
+def characterisation(corner, plan, behavioural, path):
+    """Settings from the bench's own runs, or (development) from a file that an
+    earlier characterisation of the same corner, channel and amplitude wrote."""
+    key = {"corner": corner.name, "channel": plan.channel, "amplitude": plan.amplitude,
+           "behavioural": list(behavioural)}
+    if path and Path(path).is_file():
+        saved = json.loads(Path(path).read_text())
+        if saved.get("key") != key:
+            raise SimError(f"{path} holds the characterisation of {saved.get('key')}, not {key}")
+        log(f"loop: development: characterisation read from {path}")
+        return saved["settings"]
+    settings = find_settings(corner, plan, behavioural)
+    if path:
+        Path(path).write_text(json.dumps({"key": key, "settings": settings}, indent=1))
+    return settings
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--run", choices=("signoff", "settle", "check", "whole", "timing"),
@@ -862,6 +1000,9 @@ def main():
     parser.add_argument("--stop", type=float, default=SETTLE_SPAN,
                         help="settle (or whole) run's length, s")
     parser.add_argument("--plot", default="", help="write a lock plot to this PNG")
+    parser.add_argument("--characterisation", default="",
+                        help="development: read the characterisation from this JSON file if "
+                             "it exists, else write it there")
     args = parser.parse_args()
 
     plan = Plan(args.channel * 1e6, args.amplitude)
@@ -878,7 +1019,7 @@ def main():
     corner = Corner(folder=folder, corner=args.corner)
     log(f"loop: channel {plan.channel / 1e6:g} MHz (N {plan.n_start:g} to {plan.n_final:g}), "
         f"{plan.amplitude:g} V peak, corner {corner.name}")
-    settings = find_settings(corner, plan, behavioural)
+    settings = characterisation(corner, plan, behavioural, args.characterisation)
 
     if args.run == "timing":
         timing_run(corner, plan, settings)

@@ -143,7 +143,7 @@ def correction_check(t, ref, div, vctrl, vx, vdd, c1, c2, span=18e-9, least=60e-
     return {"cycles": int(np.sum(judged)), "errors": int(np.sum(wrong)),
             "lagging": int(np.sum(judged & (errors > 0))),
             "leading": int(np.sum(judged & (errors < 0))),
-            "phase_errors": errors, "charge": charge}
+            "phase_errors": errors, "charge": charge, "ref_edges": ref_edges}
 
 
 def cycle_average(t, v, centres, period=1.0 / F_REF):

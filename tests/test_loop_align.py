@@ -115,35 +115,6 @@ def test_dtc_start_latches():
         loop.dtc_start(128, 0, 0)
 
 
-def test_carried_state_before_the_second_divider_edge():
-    t = np.arange(0.0, 40e-9, 1e-12)
-    # power-up edge at 0.76 ns, the second at 8.8 ns: carried 4 ns before the second
-    wave = {"time": t, "v(xpll.div)": pulses(t, [0.76e-9, 8.8e-9, 29.0e-9], width=2e-9)}
-    assert loop.carry_time(wave, VDD) == pytest.approx(8.8e-9 - loop.CARRY_BEFORE, abs=2e-12)
-    # a late power-up edge: the same rule
-    wave = {"time": t, "v(xpll.div)": pulses(t, [11.5e-9, 30.7e-9], width=2e-9)}
-    assert loop.carry_time(wave, VDD) == pytest.approx(26.7e-9, abs=2e-12)
-    # the power-up edge alone, and a power-up pulse that runs into the carried time, fail
-    with pytest.raises(loop.SimError):
-        loop.carry_time({"time": t, "v(xpll.div)": pulses(t, [11.5e-9])}, VDD)
-    with pytest.raises(loop.SimError):
-        loop.carry_time({"time": t, "v(xpll.div)": pulses(t, [0.76e-9, 8.8e-9], width=4e-9)},
-                        VDD)
-
-
-def test_carried_nodes_leave_out_the_preset_ones():
-    state = {"xpll.xdiv.xc0.x": 1.8, "xpll.xvco.p1": 0.4, "xpll.xvco.pg": 1.1,
-             "xpll.vctrl": 1.02, "xpll.xcp.vdum": 1.0, "xpll.xlpf.x": 1.02, "clk_out": 0.0,
-             "xpll.xpfd.xfu.a_1108_47#": 1.8, "xo": 0.2, "l_mod0": 1.8, "vshift": 0.0}
-    held = loop.carried(state)
-    assert set(held) == {"xpll.xdiv.xc0.x", "xpll.xvco.p1", "xpll.xvco.pg", "clk_out",
-                         "xpll.xpfd.xfu.a_1108_47#"}
-    with pytest.raises(loop.SimError):
-        loop.carried({"xpll.vctrl": 1.0, "clk_out": 0.0})
-    text = loop.held_start(held)
-    assert "v(xpll.xdiv.xc0.x)=1.8" in text and text.startswith(".ic ")
-
-
 def test_tuning_points_merged_in_order():
     v, f = loop.with_points([0.45, 0.85, 1.25], [800e6, 920e6, 1050e6],
                             [(1.02, 978e6), (1.05, 989e6)])
