@@ -758,20 +758,21 @@ def displaced(edges):
 
 def start_errors(ref_edges, errors, first):
     """Each judged reference edge's number from the first, its displacement, and its
-    start error: the error less the displacement."""
+    start error: the error net of the displacement (the start's drift and the loop's
+    corrections since the first edge)."""
     edges = np.rint((np.asarray(ref_edges) - first) * F_REF).astype(int)
     shift = displaced(int(edges.max()) + 1)[edges]
     return edges, shift, np.asarray(errors) + shift
 
 
-def check_figures(wave, vdd):
+def check_figures(wave, vdd, preset_edges=None):
     """Count, correction sign and power of the check run, from its first reference edge.
 
     The first reference edge sits on the divider's first edge (the alignment),
     so the count check starts at the end of the preset count: every divider
     edge of the run is in it, the first whole count included. Each edge's
-    start error is its error less its displacement: what the run's start
-    (the crystal's, the preset's) and the loop's corrections leave.
+    start error is its error net of its displacement: what the run's start
+    (the crystal's, the preset's) and the loop's own corrections leave.
     """
     t = wave["time"]
     ref = measure.crossings(t, wave["v(xpll.ref_dtc)"], vdd / 2, "rise")
@@ -782,6 +783,10 @@ def check_figures(wave, vdd):
         raise SimError(f"check run: a divider edge at {div[0] * 1e9:.3f} ns comes before the "
                        f"first reference edge ({ref[0] * 1e9:.3f} ns): the first count is not "
                        "checked")
+    ended = int(np.sum(measure.crossings(t, wave["v(clk_out)"], vdd / 2, "rise") < div[0]))
+    if preset_edges is not None and ended != preset_edges:
+        raise SimError(f"check run: the divider's first edge came after {ended} clk edges, "
+                       f"not the preset's {preset_edges}")
     # from 3 ns before the first reference edge: its comparison is judged too
     keep = t >= ref[0] - 3e-9
     part = {name: values[keep] for name, values in wave.items()}
@@ -795,13 +800,14 @@ def check_figures(wave, vdd):
     power = measure.average_power(t, -part["i(vdda)"], vdd, ref_edges[-6], ref_edges[-1])
     errors = corrections["phase_errors"]
     edges, shift, start = start_errors(corrections["ref_edges"], errors, ref[0])
-    log(f"loop: check run: first divider edge {div[0] * 1e9:.3f} ns, first reference edge "
-        f"{ref[0] * 1e9:.3f} ns")
+    log(f"loop: check run: first divider edge {div[0] * 1e9:.3f} ns after {ended} clk edges, "
+        f"first reference edge {ref[0] * 1e9:.3f} ns")
     log("loop: check run counts: " + " ".join(f"{c:d}/{w:d}" for c, w in
                                               zip(counts["counts"], counts["words"])))
     for k, error, moved, left in zip(edges, errors, shift, start):
         log(f"loop: check run edge {k}: error {error * 1e12:+.0f} ps, displaced "
-            f"{moved * 1e12:+.0f} ps, start error {left * 1e12:+.0f} ps")
+            f"{moved * 1e12:+.0f} ps, start error (net of the displacement) "
+            f"{left * 1e12:+.0f} ps")
     log("loop: check run errors (ps): " + " ".join(f"{e * 1e12:.0f}" for e in errors))
     log("loop: check run charges (fC): "
         + " ".join(f"{q * 1e15:.1f}" for q in corrections["charge"]))
@@ -834,6 +840,7 @@ def check_setup(corner, plan, settings, behavioural):
     # the first divider edge: the preset's clk edges (the first about half a period
     # after t = 0) and ge_div's delay; the alignment's hold runs PRESET_HOLD past it
     run.hold = (remaining - 0.5) / plan.channel + settings["div_delay"] + PRESET_HOLD
+    run.preset_edges = remaining
     return run
 
 
@@ -841,7 +848,7 @@ def check_run(run):
     run.align()
     first = run.first_edge()
     wave = run.simulate(run.sine[0] + (CHECK_CYCLES + 0.6) / F_REF, displacements(first))
-    figures = check_figures(wave, run.corner.vdd)
+    figures = check_figures(wave, run.corner.vdd, run.preset_edges)
     for sign in ("lagging", "leading"):
         if figures[f"judged_{sign}"] < LEAST_JUDGED:
             raise SimError(f"check run: {figures[f'judged_{sign}']} judged cycles with the divider "

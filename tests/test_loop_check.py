@@ -199,6 +199,14 @@ def test_check_figures_start_errors_per_edge():
     assert start == pytest.approx(np.full(10, 100e-12), abs=1e-15)
 
 
+def test_check_figures_the_first_edge_ends_the_preset_count():
+    # the synthetic divider's first edge follows clock edge 0: one clk edge before it
+    assert loop.check_figures(check_wave(), VDD, preset_edges=1)["count_errors"] == 0
+    for edges in (0, 2, 9):
+        with pytest.raises(loop.SimError):
+            loop.check_figures(check_wave(), VDD, preset_edges=edges)
+
+
 def test_check_figures_count_the_first_whole_count():
     # a first count one clock long is caught
     assert loop.check_figures(check_wave(miscount_at=0), VDD)["count_errors"] == 1

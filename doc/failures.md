@@ -835,3 +835,17 @@ it, but signoff judges a fault against its row, and the monitor row fails at sf_
 fault (1.83 points): CI's run of fcf5d81 ended SIGNOFF FAIL on that fault alone. Fix: the fault
 stays, listed as pending until the monitor's repair meets the row, and a fault on a row met at
 every corner (vco_band_bit, band_overlap) takes the block-row place.
+
+### Loop check run: lead-in runs on the critical path, and displaced edges near the threshold
+The check run started from a lead-in run's whole state because ge_div's flops start from an
+arbitrary state at DC: two to three lead-in runs of the whole transistor deck (about 189 s each)
+before the alignment and main runs, 1,428, 1,203 and 1,921 s a check run at tt, ss_hot and
+ff_cold (the longest, ff_cold's, ended the spec stage). Its +300 ps displacement also netted
+-80 ps by edge 5, 20 ps from the 60 ps from which a correction is judged, because the edges after
+the aligned one move with the crystal's start. Fix: ge_div starts from .ic on its flops' storage
+nodes (qb, the first stages, the tails' precharged y, the output flop and the word latches) in the
+state that the count ending at reference edge 0 has 9 clk edges before its end (20 then 20 at
+N = 19.8), derived from the divider's logic (benches/loop.py, divider_preset), every flop's clock
+low there; the PFD starts idle, the ring from RING_START with clk_out low. The first divider edge
+comes after exactly 9 clk edges (8.6 to 9.0 ns) and the first count is whole; the reference is
+displaced by 500 ps.
