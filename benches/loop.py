@@ -602,6 +602,7 @@ def divider_word(value):
 
 
 def divider_load(state):
+    """The load condition: o1 low while cells 2 and 3 wait."""
     o, m, p = state["o"], state["m"], state["p"]
     return int(not o[1] and not o[2] and not o[3] and not (m[2] and p[2])
                and not (m[3] and p[3]))
@@ -652,8 +653,8 @@ def divider_counts(state, words, edges):
 def divider_preset(ending, following, remaining):
     """ge_div's logic state, clk low, `remaining` clk rising edges before div rises.
 
-    The count in progress is of the modulus `ending` (loaded at the div edge
-    before) and `following` is on the register's inputs, as the preloaded
+    The count in progress is of the modulus `ending` (loaded just before the
+    div edge that began it) and `following` is on the register's inputs, as the preloaded
     accumulator has it from t = 0. Every flop's clock (clk, o0, o1, o2) must
     be low there, so that each flop holds its state on its output node alone.
     The state is found by running the logic from rest through three counts of
@@ -661,7 +662,6 @@ def divider_preset(ending, following, remaining):
     """
     state = {"o": [0] * DIV_CELLS, "m": [0] * DIV_CELLS, "p": list(divider_word(ending)),
              "div": 0}
-    seen = []
     for _ in range(3):
         while not divider_edge(state, ending):
             pass
