@@ -857,3 +857,17 @@ the whole ge_vco, its ring running into ge_obuf (--vco ring), reads the same loa
 the zeros within 0.8 ps and the figure 34.33 against 34.26 ps, at 6.6 times the CPU. At tt the zeros moved by 0.4 ps at most (sample 1 34.12 ->
 34.26 ps, sample 2 43.26 -> 43.02 ps) and vdum_error_mv 193.8 -> 177.8 mV (sample 1): the
 copy's error had been small because the same wrong load sat in the deck and in the reading.
+
+### Loop check run: lead-in runs on the critical path, and displaced edges near the threshold
+The check run started from a lead-in run's whole state because ge_div's flops start from an
+arbitrary state at DC: two to three lead-in runs of the whole transistor deck (about 189 s each)
+before the alignment and main runs, 1,428, 1,203 and 1,921 s a check run at tt, ss_hot and
+ff_cold (the longest, ff_cold's, ended the spec stage). Its +300 ps displacement also netted
+-80 ps by edge 5, 20 ps from the 60 ps from which a correction is judged, because the edges after
+the aligned one move with the crystal's start. Fix: ge_div starts from .ic on its flops' storage
+nodes (qb, the first stages, the tails' precharged y, the output flop and the word latches) in the
+state that the count ending at reference edge 0 has 9 clk edges before its end (20 then 20 at
+N = 19.8), derived from the divider's logic (benches/loop.py, divider_preset), every flop's clock
+low there; the PFD starts idle, the ring from RING_START with clk_out low. The first divider edge
+comes after exactly 9 clk edges (8.6 to 9.0 ns) and the first count is whole; the reference is
+displaced by 500 ps.
