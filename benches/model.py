@@ -47,6 +47,7 @@ Accuracy of the figures (each a model figure on the measured Plant):
   band and vctrl that this bench's curve of the band gives for 810 MHz, the
   ISF run's own frequency held within 0.5% of it.
 """
+import dataclasses
 import math
 import re
 import resource
@@ -62,11 +63,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path = [p for p in sys.path if Path(p or ".").resolve() != Path(__file__).resolve().parent]
 sys.path.insert(0, str(ROOT))
 
-from ge import dtc_char, jitter, lpf_char, vco_char  # noqa: E402
+from ge import dtc_char, jitter, lpf_char, vco_char, vctrl_load  # noqa: E402
 from ge.measure import MeasureError  # noqa: E402
 from ge.spice import Corner, SimError  # noqa: E402
 from model import analysis  # noqa: E402
-from model.ge_model import ModelError, Plant, endpoint_dtc, measured_dtc  # noqa: E402
+from model.ge_model import (ModelError, Plant, endpoint_dtc, measured_dtc,  # noqa: E402
+                            ranged_dtc)
 
 F_REF = 50e6
 AMPLITUDE = 0.4                    # the specification's nominal peak
@@ -81,6 +83,9 @@ SLOW_STRETCH = 1.15                # the ratio falls toward the slow codes (tt: 
 HIGH_OVER_MID = 1.2                # f(1.25 V) / f(0.85 V) at most (1.14 to 1.18 seen)
 CHANNEL_LOW, CHANNEL_HIGH = 600e6, 1000e6
 SPUR_SWEEP_N = 12.5                # code sweep's channel: the largest full scales
+LOCK_SWEEP_N = 19.0                # range 1's code sweep: the middle of range 1's channels
+CIN_F = 810e6                      # ge_vco's input read on the band of this channel (jitter's)
+CIN_V = (0.45, 0.65, 0.85, 1.05, 1.25)  # and at these vctrl: 0.60 to 0.29 pF at tt, bowed
 SPUR_N = [12.04, 12.1, 12.2, 12.3, 12.33, 12.34, 12.4, 12.5, 12.6, 12.66, 12.67, 12.7,
           12.8, 12.9, 12.96]
 CAL_N = 12.04
@@ -252,6 +257,26 @@ def spur_dtc(corner):
     return curve, trim_for, pairs
 
 
+def lock_dtc(corner, curve0, pairs0):
+    """Range 1 at the nominal amplitude for the lock scan: its trim scan and a
+    code sweep at the trim of N = LOCK_SWEEP_N. Returns the curve of both
+    ranges (range 0: the spur's sweep) and the scans {rng: [(trim, full scale)]}."""
+    settings = [(t, 1) for t in dtc_char.COARSE]
+    scales, _ = full_scales(corner, AMPLITUDE, settings, "trims_r1")
+    pairs1 = [(t, s) for (t, _), s in zip(settings, scales) if np.isfinite(s)]
+    scans = {0: pairs0, 1: pairs1}
+    trim, rng = analysis.lock_trim({1: pairs1}, LOCK_SWEEP_N, F_REF)
+    codes = dtc_char.accumulator_order()
+    delays = dtc_char.measure_codes(corner, AMPLITUDE, trim, rng, codes, corner.folder / "dtc")
+    if not np.all(np.isfinite(delays)):
+        raise SimError(f"range 1 code sweep at trim {trim}: a code gave no edge")
+    inl, _, _ = dtc_char.inl_best_line(codes, delays)
+    log(f"code sweep at trim {trim} rng {rng}: full scale "
+        f"{(delays[codes.index(127)] - delays[codes.index(0)]) * 1e9:.4f} ns, INL {inl * 1e12:.1f} ps")
+    curve1 = measured_dtc(codes, delays, trim, rng, scales=pairs1)
+    return ranged_dtc({0: curve0, 1: curve1}), scans
+
+
 def cal_amplitude(corner, scale_top):
     """Amplitude at which trim 255 of range 0 spans one period at N = 12.04.
 
@@ -281,16 +306,22 @@ def cal_dtc(corner, scale_top):
     return amplitude, endpoint_dtc(settings, measured)
 
 
-def dtc_runs(corner, spur_ready):
+def dtc_runs(corner, spur_ready, lock_ready):
     """Every DTC deck, one after another: the spur's, whose results go to the
-    Future spur_ready as soon as they are in, then the calibration case's
-    (returned: amplitude, curve)."""
+    Future spur_ready as soon as they are in, range 1's for the lock scan
+    (lock_ready), then the calibration case's (returned: amplitude, curve)."""
     try:
         curve, trim_for, pairs = spur_dtc(corner)
     except BaseException as exc:
         spur_ready.set_exception(exc)
+        lock_ready.set_exception(exc)
         raise
     spur_ready.set_result((curve, trim_for))
+    try:
+        lock_ready.set_result(lock_dtc(corner, curve, pairs))
+    except BaseException as exc:
+        lock_ready.set_exception(exc)
+        raise
     return cal_dtc(corner, dict(pairs)[255])
 
 
@@ -316,9 +347,24 @@ def cpu_seconds():
 
 
 def ring_runs(corner):
-    """The filter's .ac run, then the ring's chains: R1, C1, C2 and the curves."""
+    """The filter's .ac run, the ring's chains, then ge_vco's input on vctrl:
+    R1, C1, C2, the curves and c_in ((vctrl V), (F)) at CIN_V on the band that
+    CIN_F takes (one deck, an .ac run at each vctrl; the band does not move it:
+    bands 0 and 15 at tt read alike within 0.1 fF)."""
     values = lpf_char.filter_values(corner)
-    return values, Ring(corner).curves()
+    curves = Ring(corner).curves()
+    band = cin_band(curves)
+    caps = vctrl_load.input_capacitances(corner, band, CIN_V, corner.folder / "vctrl_load")
+    log(f"ge_vco input on vctrl, band {band}: " + ", ".join(
+        f"{v:.2f} V {c * 1e15:.1f} fF" for v, c in zip(CIN_V, caps))
+        + f" (at {vctrl_load.LOOP_FREQ / 1e6:g} MHz, flat within {vctrl_load.FLAT:.0%} "
+        "from 0.1 to 10 MHz)")
+    return values, curves, (tuple(CIN_V), tuple(caps))
+
+
+def cin_band(curves):
+    """The band whose 0.85 V frequency lies nearest CIN_F."""
+    return min(curves, key=lambda b: abs(float(np.interp(V_MID, *curves[b])) - CIN_F))
 
 
 def jitter_point(plant, curves):
@@ -335,21 +381,24 @@ def main():
     # two ngspice runs at once at most: the filter's and ring's in one thread, the
     # DTC's in another; the model's scans as soon as their runs are in; at tt the
     # jitter's runs (two at a time) once both threads are done
-    spur_ready = Future()
+    spur_ready, lock_ready = Future(), Future()
     with ThreadPoolExecutor(2) as pool, ThreadPoolExecutor(1) as later:
         ring_job = pool.submit(ring_runs, corner)
-        cal_job = pool.submit(dtc_runs, corner, spur_ready)
-        values, curves = ring_job.result()
+        cal_job = pool.submit(dtc_runs, corner, spur_ready, lock_ready)
+        values, curves, c_in = ring_job.result()
         r1, c1, c2 = values["r1"], values["c1"], values["c2"]
         log(f"{corner.name}: R1 {r1 / 1e3:.2f} kOhm, C1 {c1 * 1e12:.3f} pF, "
-            f"C2 {c2 * 1e12:.3f} pF (res {res}, cap {cap})")
-        plant = Plant(bands=curves, r1=r1, c1=c1, c2=c2, corner=corner.name)
+            f"C2 {c2 * 1e12:.3f} pF (res {res}, cap {cap}); ge_vco's input on vctrl "
+            f"{min(c_in[1]) * 1e12:.3f} to {max(c_in[1]) * 1e12:.3f} pF adds to C2")
+        plant = Plant(bands=curves, r1=r1, c1=c1, c2=c2, c_in=c_in, corner=corner.name)
         noise_job = None
         if corner.name == "tt":
             # the jitter row is set at 810 MHz, typical: an estimate from the ISF and .noise
-            noise_job = later.submit(jitter_after, cal_job, corner, jitter_point(plant, curves))
+            noise_job = later.submit(jitter_after, cal_job, corner, jitter_point(plant, curves),
+                                     plant)
         figures = loop_figures(plant, res, cap)
         figures.update(spur_figures(plant, *spur_ready.result()))
+        figures.update(lock_figures(plant, *lock_ready.result()))
         amplitude, plant.dtc_delay = cal_job.result()
         figures["cal_fail"] = cal_fail(plant, amplitude)
         noise = noise_job.result() if noise_job else None
@@ -359,6 +408,7 @@ def main():
     print(f"pm_deg = {figures['pm_min']:.3f}")
     print(f"spur_dbc = {figures['spur_dbc']:.3f}")
     print(f"cal_fail_flag = {figures['cal_fail']}")
+    print(f"lock_error_ps = {figures['lock_error_s'] * 1e12:.3f}")
     if noise is not None:
         print(f"jitter_ps = {noise['jitter_ps']:.4f}")
         for name, value in noise.items():
@@ -369,13 +419,14 @@ def main():
     return 0
 
 
-def jitter_after(cal_job, corner, op):
-    """The jitter's figures, once the DTC's thread is done (None if it failed)."""
+def jitter_after(cal_job, corner, op, plant):
+    """The jitter's figures, once the DTC's thread is done (None if it failed): at
+    the icp rule's code, with the plant's filter and ge_vco's input in C2."""
     wait([cal_job])
     if cal_job.exception() is not None:
         return None
     return jitter.jitter_figures(corner, plot=corner.folder / "phase_noise_tt.png", op=op,
-                                 log=log)
+                                 log=log, plant=plant)
 
 
 def loop_figures(plant, res, cap):
@@ -392,6 +443,23 @@ def loop_figures(plant, res, cap):
             f"f_c {row['bw_min'] / 1e6:.3f} to {row['bw_max'] / 1e6:.3f} MHz, "
             f"margin {row['pm_min']:.1f} deg")
     return {"bw_min": scan["bw_min"], "bw_max": scan["bw_max"], "pm_min": scan["pm_min"]}
+
+
+def lock_figures(plant, dtc, scans):
+    """The worst locked phase error over channels that walk every DTC code, on
+    the measured curves of both ranges (the pump's offset and the sign flop's
+    threshold at 0: not measured here)."""
+    lock_plant = dataclasses.replace(plant, dtc_delay=dtc)
+    out = analysis.lock_scan(lock_plant, analysis.LOCK_NS,
+                             lambda n: analysis.lock_trim(scans, n, F_REF))
+    for row in out["rows"]:
+        log(f"lock at {row['f_out'] / 1e6:.3f} MHz (N {row['n']:.7g}, {row['codes']} codes): "
+            f"band {row['band']} icp {row['icp']} rng {row['rng']} trim {row['trim0']} to "
+            f"{row['trim']} ofs {row['ofs']}; worst |error| {row['worst_s'] * 1e12:.1f} ps, "
+            f"mean {row['mean_s'] * 1e12:.1f} ps over {analysis.LOCK_RECORD} cycles from cycle "
+            f"{row['record_from']} (drift {row['drift_s'] * 1e12:.2f} ps)"
+            + (", trim at its rail (cal_fail)" if row["cal_fail"] else ""))
+    return {"lock_error_s": out["lock_error_s"]}
 
 
 def spur_figures(plant, curve, trim_for):

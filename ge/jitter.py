@@ -30,6 +30,7 @@ non-linear error of the ISF. .noise runs on the sparse solver at default
 tolerances (KLU gives wrong .noise), 5 points a decade.
 """
 import argparse
+import dataclasses
 import json
 import os
 import re
@@ -40,9 +41,9 @@ from pathlib import Path
 
 import numpy as np
 
-from ge import measure, vco_char
+from ge import lpf_char, measure, vco_char, vctrl_load
 from ge.spice import ROOT, Corner, SimError, deck, read_wrdata, run, write_whole
-from model import ge_model
+from model import analysis, ge_model
 
 # ----------------------------------------------------------------------------
 # operating point and plan
@@ -640,15 +641,23 @@ def _ports(netlist_text, cell):
     return [p.lower() for p in words]
 
 
-def icp_code(ports, target=ICP_TARGET):
-    """(code, current) of the pump nearest target: 3 bits step 10..40 uA, 2 bits 10 uA a code."""
+def icp_table(ports):
+    """Pump current (A) of each icp code: 3 bits step 10..40 uA, 2 bits 10 uA a code."""
     bits = sorted((int(p[3:]) for p in ports if re.fullmatch(r"icp\d", p)), reverse=True)
     if len(bits) == 3:
-        table = [10e-6, 12e-6, 15e-6, 18e-6, 22e-6, 27e-6, 33e-6, 40e-6]
-    elif len(bits) == 2:
-        table = [10e-6, 20e-6, 30e-6, 40e-6]
-    else:
-        raise JitterError(f"ge_cp has {len(bits)} icp bits; 2 or 3 expected")
+        return [ua * 1e-6 for ua in ge_model.ICP_UA]
+    if len(bits) == 2:
+        return [10e-6, 20e-6, 30e-6, 40e-6]
+    raise JitterError(f"ge_cp has {len(bits)} icp bits; 2 or 3 expected")
+
+
+def icp_code(ports, target=ICP_TARGET, code=None):
+    """(code, current) of the pump: the given code, else the one nearest target."""
+    table = icp_table(ports)
+    if code is not None:
+        if not 0 <= int(code) < len(table):
+            raise JitterError(f"icp code {code} outside 0..{len(table) - 1}")
+        return int(code), table[int(code)]
     # ties go to the larger current
     code = min(range(len(table)), key=lambda c: (abs(table[c] - target), -table[c]))
     return code, table[code]
@@ -667,12 +676,13 @@ def _bias_for(consumer):
     return lines
 
 
-def pump_deck(corner, vctrl):
+def pump_deck(corner, vctrl, code=None):
     """ge_cp + ge_lpf at the lock bias with vctrl held: current noise into vctrl,
-    pump idle and both on; the pump's ports are read from the netlist."""
+    pump idle and both on; the pump's ports are read from the netlist. code:
+    the icp code (the one nearest ICP_TARGET if None)."""
     text = Path(corner.netlist).read_text()
     ports = _ports(text, "ge_cp")
-    code, current = icp_code(ports)
+    code, current = icp_code(ports, code=code)
     nodes = []
     drive = {}
     for port in ports:
@@ -729,9 +739,9 @@ def pump_deck(corner, vctrl):
                 solver="sparse"), current
 
 
-def pump_noise(corner, vctrl, folder):
-    """Current noise into vctrl (A^2/Hz): pump (duty-weighted) and R1."""
-    text, current = pump_deck(corner, vctrl)
+def pump_noise(corner, vctrl, folder, code=None):
+    """Current noise into vctrl (A^2/Hz): pump (duty-weighted) and R1, at icp code."""
+    text, current = pump_deck(corner, vctrl, code)
     run(text, folder, "pump_noise")
     idle = device_noise(read_raw(Path(folder) / "pump_idle.raw"))
     on = device_noise(read_raw(Path(folder) / "pump_on.raw"))
@@ -929,12 +939,49 @@ def isf_at_f_out(cor, op, folder, say=None):
                       f"{F_OUT / 1e6:.0f} MHz after {OP_TRIES} runs (last {f_run / 1e6:.2f} MHz)")
 
 
-def estimate(corner, log=None, check_nodes=False, op=None):
+def loop_plant(cor, op, plant=None, say=None):
+    """The model's Plant for the loop at op: the band's curve, ge_lpf's R1, C1, C2
+    and ge_vco's input capacitance on vctrl.
+
+    plant: the model bench's (its filter, curves and c_in); without it the
+    filter comes from an .ac run of ge_lpf (lpf_char) and the band's curve
+    from op. Without a c_in, ge_vco's input is measured at op's band and
+    vctrl (vctrl_load).
+    """
+    say = say or (lambda *a: None)
+    if plant is None:
+        values = lpf_char.filter_values(cor, cor.folder / "lpf")
+        plant = ge_model.Plant(bands={op["band"]: (op["curve_v"], op["curve_f"])},
+                               r1=values["r1"], c1=values["c1"], c2=values["c2"],
+                               f_ref=F_REF, corner=cor.name)
+    if op["band"] not in plant.bands:
+        raise JitterError(f"band {op['band']} is not in the plant's curves")
+    if not len(plant.c_in):
+        c_in = vctrl_load.input_capacitance(cor, op["band"], op["vctrl"],
+                                            cor.folder / "vctrl_load")
+        say(f"ge_vco input on vctrl: {c_in * 1e15:.1f} fF (band {op['band']}, "
+            f"{op['vctrl']:.3f} V)")
+        plant = dataclasses.replace(plant, c_in=((op["vctrl"],), (c_in,)))
+    plant.check()
+    return plant
+
+
+def icp_rule(plant, band):
+    """The logic's icp code at F_OUT: the rule on the K_vco that the band search counts."""
+    return ge_model.icp_code_for(F_OUT / F_REF, analysis.kvco_search(plant, band))
+
+
+def estimate(corner, log=None, check_nodes=False, op=None, plant=None):
     """Phase noise and jitter by source at F_OUT: an estimate from ISF and .noise.
 
     check_nodes: also kick p1 and n2 to check the ISF's symmetry (node_check).
     op: the band, vctrl and curve from measured tuning curves (operating_point);
-    without it the band search finds them.
+    without it the band search finds them. plant: the model bench's Plant
+    (filter, curves, ge_vco's input); without it loop_plant measures them.
+    The loop runs as the chip runs it: icp from the logic's rule (icp_rule),
+    K_vco of the band's measured segment at the lock's vctrl, and ge_vco's
+    input capacitance at that vctrl beside ge_lpf's C2; the pump's .noise
+    runs at the rule's code.
     """
     say = log or (lambda *a: None)
     cor = _as_corner(corner)
@@ -951,9 +998,11 @@ def estimate(corner, log=None, check_nodes=False, op=None):
             f"K_vco {op['kvco_hz_per_v'] / 1e6:.1f} MHz/V")
     say(f"ISF: linearity {100 * isf['linearity']:.1f}% (2 against 5 fC), "
         f"free-running {1e-6 / isf['period']:.2f} MHz ({time.time() - started:.0f} s)")
+    plant = loop_plant(cor, op, plant, say)
+    code = icp_rule(plant, op["band"])
     with ThreadPoolExecutor(WORKERS) as pool:
         ring_job = pool.submit(ring_noise, cor, op["band"], op["vctrl"], isf, folder)
-        pump_job = pool.submit(pump_noise, cor, op["vctrl"], folder)
+        pump_job = pool.submit(pump_noise, cor, op["vctrl"], folder, code)
         freq, free, control_amps = ring_job.result()
         pump_freq, vctrl_noise, icp = pump_job.result()
     dtc_freq, dtc_time = dtc_noise(cor, folder)
@@ -962,7 +1011,17 @@ def estimate(corner, log=None, check_nodes=False, op=None):
         if other.shape != freq.shape or np.any(np.abs(other / freq - 1) > 1e-9):
             raise JitterError("noise decks ran on different frequency grids")
 
-    result = combine(op, freq, free, control_amps, vctrl_noise, icp, dtc_time)
+    lock = plant.at_lock(op["vctrl"])
+    result = combine(op, freq, free, control_amps, vctrl_noise, icp, dtc_time, lock)
+    result.update({"icp_code": code, "c2_lpf": plant.c2, "c_vco": plant.c_vco(op["vctrl"]),
+                   "kvco_search": analysis.kvco_search(plant, op["band"])})
+    say(f"loop at {F_OUT / 1e6:.0f} MHz: icp code {code} ({icp * 1e6:.0f} uA) by the rule "
+        f"(N {F_OUT / F_REF:.2f}, K_vco at the band search {result['kvco_search'] / 1e6:.1f} "
+        f"MHz/V); K_vco at the lock's vctrl {op['vctrl']:.4f} V {result['kvco'] / 1e6:.1f} "
+        f"MHz/V (the segment's slope); R1 {lock.r1 / 1e3:.2f} kOhm, C1 {lock.c1 * 1e12:.3f} "
+        f"pF, C2 {plant.c2 * 1e12:.3f} pF + ge_vco's input {result['c_vco'] * 1e12:.3f} pF "
+        f"= {lock.c2 * 1e12:.3f} pF; f_c {result['bandwidth_hz'] / 1e6:.3f} MHz, margin "
+        f"{result['phase_margin_deg']:.1f} deg")
     if check_nodes:
         result["node_check"] = node_check(cor, op["band"], op["vctrl"], op["freq"], isf,
                                           folder)
@@ -989,9 +1048,12 @@ def local_kvco(op):
     return float((freqs[k + 1] - freqs[k]) / (volts[k + 1] - volts[k]))
 
 
-def combine(op, noise_freq, free_noise, control_amps, vctrl_noise_in, icp, dtc_noise_in):
+def combine(op, noise_freq, free_noise, control_amps, vctrl_noise_in, icp, dtc_noise_in,
+            plant=None):
     """Each source shaped by the loop, integrated over the band.
 
+    plant: the loop's filter (R1, C1 and C2 with ge_vco's input folded in,
+    Plant.at_lock); ge_lpf's design values if None. icp: the pump current (A).
     The .noise grid (5 points a decade) is brought to 40 a decade before the
     loop's transfers are applied, so that their peaking near f_c is resolved.
     """
@@ -1003,8 +1065,9 @@ def combine(op, noise_freq, free_noise, control_amps, vctrl_noise_in, icp, dtc_n
     dtc_time = on_grid(noise_freq, dtc_noise_in, freq)
     control_amps = on_grid(noise_freq, control_amps, freq)
     n = F_OUT / F_REF
-    # the model's filter (ge_lpf's R1, C1, C2) and reference
-    plant = ge_model.Plant(f_ref=F_REF)
+    plant = plant or ge_model.Plant(f_ref=F_REF)
+    if plant.f_ref != F_REF or len(plant.c_in):
+        raise JitterError("the loop's plant must run at F_REF with ge_vco's input in C2")
     kvco = local_kvco(op)
     shape = transfers(plant, n, icp, kvco, freq)
     loop = {
@@ -1018,14 +1081,6 @@ def combine(op, noise_freq, free_noise, control_amps, vctrl_noise_in, icp, dtc_n
     total = db(sum(10 ** (loop[k] / 10) for k in SOURCES))
     parts = {k: jitter_ps(freq, loop[k]) for k in SOURCES}
     cross, margin = ge_model.bandwidth_pm(plant, n, icp, kvco)
-    # the same sources under the model's icp rule for this N and K_vco (the pump's
-    # noise kept at the simulated code's)
-    rule = ge_model.ICP_UA[ge_model.icp_code_for(n, kvco)] * 1e-6
-    other = transfers(plant, n, rule, kvco, freq)
-    ruled = [free[k] + db(other["oscillator"]) for k in ("ring", "control", "rest")]
-    ruled += [db(vctrl_noise[k] * other["vctrl"] / 2) for k in ("pump", "r1")]
-    ruled.append(db((2 * np.pi * F_REF) ** 2 * dtc_time * other["reference"] / 2))
-    ruled_total = db(sum(10 ** (x / 10) for x in ruled))
 
     def at_1m(curve):
         return float(np.interp(np.log(1e6), np.log(freq), curve))
@@ -1040,9 +1095,8 @@ def combine(op, noise_freq, free_noise, control_amps, vctrl_noise_in, icp, dtc_n
         "l_1mhz_loop": {k: at_1m(v) for k, v in loop.items()},
         "control_current_1mhz": float(np.exp(at_1m(np.log(control_amps)))),
         "op": op, "icp": icp, "kvco": kvco, "n": n,
+        "r1": plant.r1, "c1": plant.c1, "c2": plant.c2,
         "bandwidth_hz": cross, "phase_margin_deg": margin,
-        "icp_rule": rule, "jitter_ps_icp_rule": jitter_ps(freq, ruled_total),
-        "bandwidth_icp_rule_hz": ge_model.bandwidth_pm(plant, n, rule, kvco)[0],
     }
 
 
@@ -1072,7 +1126,10 @@ def phase_noise_plot(result, path):
     ax.set_xlabel("offset (Hz)")
     ax.set_ylabel("L(f) (dBc/Hz)")
     ax.set_title(f"Phase noise at {F_OUT / 1e6:.0f} MHz, {result['corner']}: estimate from "
-                 "ISF and .noise", fontsize=9)
+                 "ISF and .noise\n"
+                 f"icp {result['icp'] * 1e6:.0f} uA (rule), K_vco {result['kvco'] / 1e6:.0f} MHz/V, "
+                 f"C2 {result['c2'] * 1e12:.2f} pF with ge_vco's input, "
+                 f"f_c {result['bandwidth_hz'] / 1e6:.2f} MHz", fontsize=8)
     ax.grid(alpha=0.3, which="both")
     ax.legend(fontsize=6, loc="lower left")
     fig.tight_layout()
@@ -1083,18 +1140,21 @@ def phase_noise_plot(result, path):
     return path
 
 
-def jitter_figures(corner="tt", plot=None, op=None, log=None):
+def jitter_figures(corner="tt", plot=None, op=None, log=None, plant=None):
     """Figures for the model bench: jitter_ps and its parts by source (an estimate from
-    the ISF and .noise, schematic, typical). plot: a PNG path to draw L(f) into;
-    op: the operating point from the bench's tuning curves (operating_point)."""
-    result = estimate(corner, log=log, op=op)
+    the ISF and .noise, schematic, typical), at the icp rule's code. plot: a PNG
+    path to draw L(f) into; op: the operating point from the bench's tuning
+    curves (operating_point); plant: the bench's Plant (filter, curves, c_in)."""
+    result = estimate(corner, log=log, op=op, plant=plant)
     if plot:
         phase_noise_plot(result, plot)
     out = {"jitter_ps": result["jitter_ps"]}
     out.update({f"jitter_{k}_ps": v for k, v in result["parts_ps"].items()})
     out.update({f"l_1mhz_free_{k}_dbc": v for k, v in result["l_1mhz_free"].items()})
     out["control_current_1mhz_a"] = result["control_current_1mhz"]
-    out["jitter_icp_rule_ps"] = result["jitter_ps_icp_rule"]
+    out["icp_ua"] = result["icp"] * 1e6
+    out["k_vco_mhz_per_v"] = result["kvco"] / 1e6
+    out["c2_pf"] = result["c2"] * 1e12
     out["loop_bandwidth_mhz"] = result["bandwidth_hz"] / 1e6
     out["phase_margin_deg"] = result["phase_margin_deg"]
     out["isf_linearity_pct"] = 100 * result["isf_linearity"]
@@ -1136,10 +1196,11 @@ def main(argv=None):
     print(f"loop_bandwidth_mhz = {result['bandwidth_hz'] / 1e6:.3f}")
     print(f"phase_margin_deg = {result['phase_margin_deg']:.1f}")
     print(f"icp_ua = {result['icp'] * 1e6:.1f}")
+    print(f"icp_code = {result['icp_code']}")
     print(f"k_vco_mhz_per_v = {result['kvco'] / 1e6:.1f}")
-    print(f"jitter_icp_rule_ps = {result['jitter_ps_icp_rule']:.3f}")
-    print(f"icp_rule_ua = {result['icp_rule'] * 1e6:.1f}")
-    print(f"loop_bandwidth_icp_rule_mhz = {result['bandwidth_icp_rule_hz'] / 1e6:.3f}")
+    print(f"k_vco_search_mhz_per_v = {result['kvco_search'] / 1e6:.1f}")
+    print(f"c2_pf = {result['c2'] * 1e12:.4f}")
+    print(f"c_vco_pf = {result['c_vco'] * 1e12:.4f}")
     print(f"isf_linearity_pct = {100 * result['isf_linearity']:.2f}")
     print(f"isf_run_mhz = {result['isf_freq_hz'] / 1e6:.2f}")
     for node, share in result.get("node_check", {}).items():

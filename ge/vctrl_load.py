@@ -26,6 +26,7 @@ vctrl, XRV and the mirror's diode, not on the ring's state.
 Solver: the sparse solver (the kit's default tolerances), 5 points a decade.
 """
 import threading
+import zlib
 from pathlib import Path
 
 import numpy as np
@@ -93,46 +94,59 @@ def _corner(corner, folder):
     return spice.Corner(folder=folder, corner=corner)
 
 
-def ac_lines():
-    """The .ac analysis and the lines printing v(vctrl) and the current from VCT."""
-    lines = [
-        f".ac dec {POINTS_A_DECADE} {FREQS[0]:g} {FREQS[1]:g}",
-        ".control",
-        "run",
-        "let npts = length(frequency)",
-        "print npts",
-    ]
-    for k, _ in enumerate(sweep_freqs()):
-        # the source's current flows into its + node: the current into vctrl is -i(vct)
-        lines += [f"let f{k} = real(frequency[{k}])",
-                  f"let vr{k} = real(v(vctrl)[{k}])",
-                  f"let vi{k} = imag(v(vctrl)[{k}])",
-                  f"let ir{k} = -real(i(vct)[{k}])",
-                  f"let ii{k} = -imag(i(vct)[{k}])",
-                  f"print f{k} vr{k} vi{k} ir{k} ii{k}"]
+def ac_lines(vctrl_list=None):
+    """The .ac analysis and the lines printing v(vctrl) and the current from VCT.
+
+    With vctrl_list, the analysis runs once at each DC vctrl (VCT altered,
+    a new operating point each time); point k of run j prints as f{k},
+    vr{k}, vi{k}, ir{k}, ii{k} with the suffix _{j}. Without it, one run at
+    the deck's own DC and no suffix.
+    """
+    freqs = sweep_freqs()
+    runs = [None] if vctrl_list is None else [float(v) for v in vctrl_list]
+    analysis = f"ac dec {POINTS_A_DECADE} {FREQS[0]:g} {FREQS[1]:g}"
+    lines = [".control"]
+    for j, vct in enumerate(runs):
+        tag = "" if vct is None else f"_{j}"
+        if vct is not None:
+            lines.append(f"alter vct dc={vct:.4f}")
+        lines += [analysis, f"let npts{tag} = length(frequency)", f"print npts{tag}"]
+        for k, _ in enumerate(freqs):
+            # the source's current flows into its + node: the current into vctrl is -i(vct)
+            lines += [f"let f{k}{tag} = real(frequency[{k}])",
+                      f"let vr{k}{tag} = real(v(vctrl)[{k}])",
+                      f"let vi{k}{tag} = imag(v(vctrl)[{k}])",
+                      f"let ir{k}{tag} = -real(i(vct)[{k}])",
+                      f"let ii{k}{tag} = -imag(i(vct)[{k}])",
+                      f"print f{k}{tag} vr{k}{tag} vi{k}{tag} ir{k}{tag} ii{k}{tag}"]
     lines.append(".endc")
     return lines
 
 
-def ac_deck(corner, band, vctrl):
-    """The .ac deck: the oscillator decks' circuit at band and DC vctrl, 1 V AC on vctrl."""
-    vctrl = float(vctrl)
+def ac_deck(corner, band, vctrl_list):
+    """The .ac deck: the oscillator decks' circuit at band, 1 V AC on vctrl, one
+    operating point and .ac run at each DC vctrl of vctrl_list."""
+    volts = [float(v) for v in vctrl_list]
     band = int(band)
-    body = vco_char.ring_body(corner, band, f"DC {vctrl:.4f} AC 1",
+    body = vco_char.ring_body(corner, band, f"DC {volts[0]:.4f} AC 1",
                               "* band bits through kit buffers", seed_kick=False)
-    return spice.deck(f"gilded-edge: ge_vco input on vctrl, band {band}, {vctrl:.3f} V",
-                      corner, "\n".join(body + ac_lines()), solver="sparse")
+    return spice.deck(f"gilded-edge: ge_vco input on vctrl, band {band}, "
+                      + ", ".join(f"{v:.3f}" for v in volts) + " V",
+                      corner, "\n".join(body + ac_lines(volts)), solver="sparse")
 
 
-def parse(got, name="run"):
-    """Frequencies, v(vctrl) and the current into vctrl from a run's printed values."""
+def parse(got, name="run", tag=""):
+    """Frequencies, v(vctrl) and the current into vctrl from a run's printed values
+    (tag: the run's suffix, _j, when the deck ran several vctrl)."""
     freqs = sweep_freqs()
-    if int(got.get("npts", -1)) != freqs.size:
-        raise MeasureError(f"{name}: {got.get('npts')} points, not {freqs.size}")
+    if int(got.get(f"npts{tag}", -1)) != freqs.size:
+        raise MeasureError(f"{name}: {got.get(f'npts{tag}')} points, not {freqs.size}")
     try:
-        ran = np.array([got[f"f{k}"] for k in range(freqs.size)])
-        v_in = np.array([got[f"vr{k}"] + 1j * got[f"vi{k}"] for k in range(freqs.size)])
-        current = np.array([got[f"ir{k}"] + 1j * got[f"ii{k}"] for k in range(freqs.size)])
+        ran = np.array([got[f"f{k}{tag}"] for k in range(freqs.size)])
+        v_in = np.array([got[f"vr{k}{tag}"] + 1j * got[f"vi{k}{tag}"]
+                         for k in range(freqs.size)])
+        current = np.array([got[f"ir{k}{tag}"] + 1j * got[f"ii{k}{tag}"]
+                            for k in range(freqs.size)])
     except KeyError as exc:
         raise MeasureError(f"{name} printed no {exc}") from exc
     if not np.allclose(ran, freqs, rtol=1e-6):
@@ -140,14 +154,27 @@ def parse(got, name="run"):
     return freqs, v_in, current
 
 
-def input_admittance(corner, band, vctrl, folder=None):
-    """The .ac run: frequencies, v(vctrl) and the current into vctrl (complex)."""
+def input_admittances(corner, band, vctrl_list, folder=None):
+    """One deck, an .ac run at each vctrl: [(frequencies, v(vctrl), current into vctrl)]."""
     cor = _corner(corner, folder)
+    volts = [float(v) for v in vctrl_list]
+    if not volts:
+        raise ValueError("no vctrl values")
     run_folder = Path(folder) if folder else cor.folder / "vctrl_load"
-    name = f"vctrl_load_b{int(band):02d}_{float(vctrl):.3f}".replace(".", "p")
+    name = (f"vctrl_load_b{int(band):02d}_"
+            + "_".join(f"{v:.3f}" for v in volts).replace(".", "p"))
+    if len(name) > 60:
+        name = f"vctrl_load_b{int(band):02d}_{zlib.crc32(name.encode()):08x}"
     with _LOCK, vco_char._DECK_LOCK:
-        text = ac_deck(cor, band, vctrl)
-    return parse(spice.run(text, run_folder, name), name)
+        text = ac_deck(cor, band, volts)
+    got = spice.run(text, run_folder, name)
+    return [parse(got, name, f"_{j}") for j in range(len(volts))]
+
+
+def input_capacitances(corner, band, vctrl_list, folder=None):
+    """ge_vco's input capacitance (F) at LOOP_FREQ at each DC vctrl of one band (one deck);
+    each fails unless flat within FLAT from 100 kHz to 10 MHz."""
+    return [reading(*one)["c"] for one in input_admittances(corner, band, vctrl_list, folder)]
 
 
 def input_capacitance(corner, band, vctrl, folder=None):
@@ -157,7 +184,7 @@ def input_capacitance(corner, band, vctrl, folder=None):
     corner's folder/vctrl_load if None). Fails unless C is flat within FLAT
     from 100 kHz to 10 MHz.
     """
-    return reading(*input_admittance(corner, band, vctrl, folder))["c"]
+    return input_capacitances(corner, band, [vctrl], folder)[0]
 
 
 def main():
@@ -165,15 +192,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--band", type=int, required=True)
-    parser.add_argument("--vctrl", type=float, required=True)
+    parser.add_argument("--vctrl", type=float, nargs="+", required=True)
     args = parser.parse_args()
     cor = spice.Corner(corner=args.corner)
-    got = reading(*input_admittance(cor, args.band, args.vctrl))
-    print(f"corner {cor.name} band {args.band} vctrl {args.vctrl:.3f} V: "
-          f"C_in {got['c'] * 1e15:.1f} fF at {LOOP_FREQ / 1e6:g} MHz, "
-          f"spread {got['spread']:.2%} over {FREQS[0]:g} to {FREQS[1]:g} Hz")
-    for f, c in zip(got["freqs"], got["c_f"]):
-        print(f"  {f:10.4g} Hz  {c * 1e15:8.2f} fF")
+    for vct, one in zip(args.vctrl, input_admittances(cor, args.band, args.vctrl)):
+        got = reading(*one)
+        print(f"corner {cor.name} band {args.band} vctrl {vct:.3f} V: "
+              f"C_in {got['c'] * 1e15:.1f} fF at {LOOP_FREQ / 1e6:g} MHz, "
+              f"spread {got['spread']:.2%} over {FREQS[0]:g} to {FREQS[1]:g} Hz")
 
 
 if __name__ == "__main__":

@@ -80,7 +80,8 @@ def bw_pm_scan(plant, channel_list=None, sampled=True, res_factors=None, cap_fac
     Each channel takes its band and the icp that the logic's rule gives from
     the K_vco measured at band search; the loop's own gain is the local slope
     of the tuning curve at the locked vctrl, scaled by 1 - 12%, 1 and 1 + 12%,
-    with R1 at 1 and 1 +- 14% and C1, C2 at 1 and 1 +- 11.5%. Returns the
+    with R1 at 1 and 1 +- 14% and C1, C2 at 1 and 1 +- 11.5%; ge_vco's input
+    capacitance at the locked vctrl (plant.c_vco) adds to C2. Returns the
     least and greatest bandwidth (Hz), the least phase margin (deg) and one row
     a channel with its extremes. res_factors and cap_factors replace the
     spreads (for a plant measured at a res/cap corner).
@@ -97,12 +98,14 @@ def bw_pm_scan(plant, channel_list=None, sampled=True, res_factors=None, cap_fac
         for drift in (1 - KVCO_DRIFT, 1.0, 1 + KVCO_DRIFT):
             for res in res_factors:
                 for cap in cap_factors:
+                    # the MIM spread scales ge_lpf's C1 and C2, not ge_vco's gate
                     p = dataclasses.replace(plant, r1=plant.r1 * res, c1=plant.c1 * cap,
-                                            c2=plant.c2 * cap)
+                                            c2=plant.c2 * cap + plant.c_vco(v), c_in=())
                     fc, pm = bandwidth_pm(p, n, plant.icp_amps[icp], kvco * drift, sampled)
                     bws.append(fc)
                     pms.append(pm)
         rows.append(dict(f_out=f_out, band=band, vctrl=v, icp=icp, kvco=kvco,
+                         c2=plant.c2_at(v),
                          bw_min=min(bws), bw_max=max(bws), pm_min=min(pms)))
     return dict(bw_min=min(r["bw_min"] for r in rows), bw_max=max(r["bw_max"] for r in rows),
                 pm_min=min(r["pm_min"] for r in rows), rows=rows)
@@ -158,7 +161,8 @@ def calibrate(plant, n, trim0, rng, cycles, band=None, icp=None, ofs0=None, lms_
     full scale too small, which a higher trim raises). cal_fail is set when
     trim sits at a rail and the last sum still pushes beyond it. The last
     `record` cycles' phase error (cycles of the output) is returned for
-    spurs. ofs0 defaults to the code that centres the plant's lock point on
+    spurs, with the PFD's error (reference minus divider, s) of the same
+    cycles as errors. ofs0 defaults to the code that centres the plant's lock point on
     the sign threshold, as the lock-point loop would find it.
 
     With settle_max, `cycles` is ignored: the run goes on until the trim has
@@ -185,7 +189,7 @@ def calibrate(plant, n, trim0, rng, cycles, band=None, icp=None, ofs0=None, lms_
     trim, ofs = int(trim0), int(ofs0)
     ones = corr = 0
     cal_fail = False
-    trims, phase = [], []
+    trims, phase, errors = [], [], []
     period = 1.0 / plant.f_ref
     start = None if settle_max else max(cycles - record, 0)
     k = 0
@@ -214,9 +218,10 @@ def calibrate(plant, n, trim0, rng, cycles, band=None, icp=None, ofs0=None, lms_
             ones = corr = 0
         if start is not None and k >= start:
             phase.append(r.ring_cycles - n_exact * plant.f_ref * (k + 1) * period)
+            errors.append(r.error_s)
         k += 1
     return dict(trim=trim, ofs=ofs, cal_fail=cal_fail, trims=trims, phase=np.array(phase),
-                band=band, icp=icp, record_from=start)
+                errors=np.array(errors), band=band, icp=icp, record_from=start)
 
 
 def parked(trims, steps=8, span=3):
@@ -264,6 +269,96 @@ def spur_scan(plant, channel_ns, trim_for, settle=64 * 100, record=2048):
                          parked=parked(out["trims"][:out["record_from"] // DECISIONS])))
     worst = max(rows, key=lambda r: r["dbc"])
     return dict(spur_dbc=worst["dbc"], worst=worst, rows=rows)
+
+
+# ----------------------------------------------------------------------------
+# locked phase error over every DTC code
+# ----------------------------------------------------------------------------
+# Channels whose fractions walk every DTC code: odd multiples of 1/128 visit
+# each code once in 128 cycles (79/128 and 49/128 lie near the golden ratio's
+# fractions, so any 32 cycles spread over the whole code range); the others are
+# 10 kHz grid points near sqrt(2) - 1, 2 sqrt(2) - 2 and such, not near a simple
+# ratio, each walking all 128 codes within 250 cycles.
+LOCK_NS = (12.2421875,   # 612.109 MHz, 31/128
+           13.4142,      # 670.71 MHz
+           14.3671875,   # 718.359 MHz, 47/128
+           15.7322,      # 786.61 MHz
+           16.6171875,   # 830.859 MHz, 79/128: the transistor run's channel
+           17.3828125,   # 869.141 MHz, 49/128
+           18.4142,      # 920.71 MHz
+           19.1056,      # 955.28 MHz
+           19.8828125)   # 994.141 MHz, 113/128
+LOCK_RECORD = 512        # cycles read after settling: every code twice or more
+LOCK_SETTLED_S = 10e-12  # the loop bench's SETTLED_PS: record's halves' mean errors
+
+
+RNG_START_N = 18        # the logic starts in range 1 from N = 18 (ge_ctrl: fcw[28:24] >= 18)
+
+
+def lock_trim(scans, n, f_ref=50e6):
+    """(trim, rng) of a channel as the logic ends its search: full scale 127/128 of T_out.
+
+    scans: {rng: [(trim, full scale s), ...]} measured at the corner. The
+    logic starts in range 1 from N = RNG_START_N, else in range 0, and takes
+    the other range once when the first one's trims do not reach the full
+    scale (ge_lms: the rail, then the other range); the trim is interpolated
+    in the range whose measured full scales bracket the target. Fails when
+    neither does.
+    """
+    want = 127 / 128 / (n * f_ref)
+    first = 1 if n >= RNG_START_N else 0
+    for rng in (first, 1 - first):
+        pairs = sorted((int(t), float(s)) for t, s in scans.get(rng, ()) if np.isfinite(s))
+        if len(pairs) < 2:
+            continue
+        trims = np.array([t for t, _ in pairs], float)
+        scales = np.array([s for _, s in pairs])
+        if np.any(np.diff(scales) <= 0):
+            raise ModelError(f"full scale does not rise with trim in range {rng}")
+        if scales[0] <= want <= scales[-1]:
+            return int(round(np.interp(want, scales, trims))), rng
+    raise ModelError(f"no range reaches a full scale of {want * 1e9:.4f} ns (N {n})")
+
+
+def codes_walked(n, cycles):
+    """The DTC codes (a set) that the accumulator gives over `cycles` reference cycles."""
+    acc = Accumulator(n)
+    return {acc.step()[1] for _ in range(int(cycles))}
+
+
+def lock_scan(plant, channel_ns, trim_for, settle=64 * 100, record=LOCK_RECORD):
+    """Worst locked phase error over channels, the DTC on its measured curve.
+
+    Each channel runs as the chip runs it: its band, the icp rule, the
+    lock-point loop (ofs) and the trim LMS from trim_for(n) -> (trim, rng),
+    until the trim has parked (at most `settle` cycles); then `record`
+    cycles are read. A channel's figure is the largest |error| (reference
+    minus divider at the PFD) over the record, which holds every code that
+    the channel walks; the loop bench reads the same statistic over its
+    last 32 cycles. Fails unless every channel's trim parked and the mean
+    error of the record's second half lies within LOCK_SETTLED_S of its first.
+    """
+    rows = []
+    for n in channel_ns:
+        trim, rng = trim_for(n)
+        out = calibrate(plant, n, trim, rng, 0, record=record, settle_max=settle)
+        errors = out["errors"]
+        if errors.size != record or not np.all(np.isfinite(errors)):
+            raise ModelError(f"N {n}: {errors.size} finite errors, not {record}")
+        half = record // 2
+        drift = float(np.mean(errors[half:]) - np.mean(errors[:half]))
+        rows.append(dict(n=n, f_out=n * plant.f_ref, band=out["band"], icp=out["icp"],
+                         trim0=trim, trim=out["trim"], rng=rng, ofs=out["ofs"],
+                         record_from=out["record_from"],
+                         worst_s=float(np.max(np.abs(errors))), mean_s=float(np.mean(errors)),
+                         drift_s=drift, codes=len(codes_walked(n, record)),
+                         cal_fail=out["cal_fail"],
+                         parked=parked(out["trims"][:out["record_from"] // DECISIONS])))
+    bad = [r["n"] for r in rows if not r["parked"] or abs(r["drift_s"]) > LOCK_SETTLED_S]
+    if bad:
+        raise ModelError(f"not settled before the lock record at N = {bad}")
+    worst = max(rows, key=lambda r: r["worst_s"])
+    return dict(lock_error_s=worst["worst_s"], worst=worst, rows=rows)
 
 
 def spur_channels():

@@ -15,7 +15,8 @@ point of zero net charge to
     t_div - t_ref = pump_offset_s + ofs * ofs_step_s.
 
 Between events the filter (C2 on vctrl, R1 in series with C1) is solved exactly
-for a constant current i into vctrl:
+for a constant current i into vctrl; C2 holds ge_lpf's C2 and ge_vco's input
+capacitance on vctrl (Plant.c_in, taken at the run's starting vctrl):
 
     Q = C1 v1 + C2 v2          dQ/dt = i
     d = v2 - v1                dd/dt = i / C2 - d / (R1 Cs),   Cs = C1 C2 / (C1 + C2)
@@ -26,6 +27,7 @@ sign_offset_s (the sign flop's threshold) are div minus ref edge times,
 positive when the reference leads. error_s in a Result is the other way round,
 reference minus divider, positive when the reference is late.
 """
+import dataclasses
 import math
 from dataclasses import dataclass, field
 from typing import Callable, Optional
@@ -93,6 +95,9 @@ class Plant:
     v_high: float = 1.25
     sign_noise_s: float = 0.0                    # rms noise on the sign decision
     corner: str = "nominal"
+    # ge_vco's input capacitance on vctrl, in parallel with C2: (vctrl V, F) measured
+    # points (ge.vctrl_load), interpolated and held at the ends; empty: none
+    c_in: tuple = ()
 
     def freq(self, band, vctrl):
         """Ring output frequency (Hz) on a band's measured curve.
@@ -130,6 +135,21 @@ class Plant:
             return None
         return float(np.interp(f_out, fc, vc))
 
+    def c_vco(self, vctrl):
+        """ge_vco's input capacitance (F) at vctrl; 0 when none is given."""
+        if not self.c_in:
+            return 0.0
+        volts, caps = self.c_in
+        return float(np.interp(vctrl, volts, caps))
+
+    def c2_at(self, vctrl):
+        """Capacitance on vctrl beside R1 + C1 (F): ge_lpf's C2 and ge_vco's input."""
+        return self.c2 + self.c_vco(vctrl)
+
+    def at_lock(self, vctrl):
+        """The plant with ge_vco's input at vctrl folded into C2 (for the loop's gain)."""
+        return dataclasses.replace(self, c2=self.c2_at(vctrl), c_in=())
+
     def check(self):
         if not self.bands:
             raise ModelError("no tuning curve")
@@ -142,6 +162,12 @@ class Plant:
             self.bands[band] = (vc, fc)
         if not all(x > 0 for x in (self.r1, self.c1, self.c2, self.f_ref)):
             raise ModelError("R1, C1, C2 and f_ref must be positive")
+        if self.c_in:
+            volts, caps = (np.asarray(x, float) for x in self.c_in)
+            if volts.size < 1 or volts.shape != caps.shape or np.any(np.diff(volts) <= 0) \
+                    or not np.all(caps > 0):
+                raise ModelError("c_in: rising vctrl points, one positive capacitance each")
+            self.c_in = (volts, caps)
 
 
 @dataclass
@@ -228,7 +254,8 @@ class Loop:
         self.plant = plant
         self.period = 1.0 / plant.f_ref
         v0 = plant.vpre[1] if vctrl0 is None else float(vctrl0)
-        self.filter = Filter(plant.r1, plant.c1, plant.c2, v0)
+        # ge_vco's input taken at the starting vctrl (the lock point's), held over the run
+        self.filter = Filter(plant.r1, plant.c1, plant.c2_at(v0), v0)
         self.phase0_s = float(phase0_s)
         self.rng = np.random.default_rng(seed)
         self.k = 0
@@ -504,6 +531,18 @@ def measured_dtc(codes, delays, trim, rng, scales=None):
             return None
         ratio = float(np.interp(t, scale_trims, scale_values)) / ref_scale
         return float(base + (table[code] - base) * ratio)
+    return delay
+
+
+def ranged_dtc(curves):
+    """One DTC delay from a curve per range: {rng: (code, trim, rng) -> s or None}.
+
+    A range without a curve gives None (no edge)."""
+    curves = {int(r): c for r, c in curves.items()}
+
+    def delay(code, trim, rng):
+        curve = curves.get(int(rng))
+        return None if curve is None else curve(code, trim, rng)
     return delay
 
 

@@ -401,7 +401,7 @@ def test_pump_deck_without_the_cell_fails(tmp_path):
 def test_jitter_figures_for_the_model_bench(tmp_path, monkeypatch):
     freq, free, amps, vctrl, icp, dtc, op = _inputs()
 
-    def fake(corner, log=None, op=None):
+    def fake(corner, log=None, op=None, plant=None):
         result = jitter.combine(op or given, freq, free, amps, vctrl, icp, dtc)
         result.update({"isf_linearity": 0.04, "seconds": 1.0, "corner": corner,
                        "isf_freq_hz": 810.3e6})

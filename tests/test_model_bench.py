@@ -118,8 +118,9 @@ def _fake_bench(monkeypatch, tmp_path, corner="tt", dtc_fails=False):
     monkeypatch.setattr(bench, "Corner", Corner)
     monkeypatch.setattr(bench, "rescap", lambda c: ("nom", "nom"))
     curves = {b: (np.array(bench.TUNE_V), np.array(f) * 1e6) for b, f in TT.items()}
+    c_in = ((0.45, 0.85, 1.25), (0.30e-12, 0.35e-12, 0.50e-12))
     monkeypatch.setattr(bench, "ring_runs",
-                        lambda c: ({"r1": 33e3, "c1": 17e-12, "c2": 1.4e-12}, curves))
+                        lambda c: ({"r1": 33e3, "c1": 17e-12, "c2": 1.4e-12}, curves, c_in))
 
     def spur_dtc(c):
         if dtc_fails:
@@ -127,6 +128,12 @@ def _fake_bench(monkeypatch, tmp_path, corner="tt", dtc_fails=False):
         return "curve", "trim_for", [(255, 2.7e-9)]
     monkeypatch.setattr(bench, "spur_dtc", spur_dtc)
     monkeypatch.setattr(bench, "cal_dtc", lambda c, top: (0.98, "cal_curve"))
+    monkeypatch.setattr(bench, "lock_dtc", lambda c, curve, pairs: ("both", {0: pairs}))
+
+    def lock_figures(plant, dtc, scans):
+        seen["lock"] = (dtc, scans, plant.c2_at(0.85))
+        return {"lock_error_s": 61.5e-12}
+    monkeypatch.setattr(bench, "lock_figures", lock_figures)
     monkeypatch.setattr(bench, "loop_figures",
                         lambda p, r, c: {"bw_min": 0.7e6, "bw_max": 1.3e6, "pm_min": 55.0})
     seen = {}
@@ -141,7 +148,9 @@ def _fake_bench(monkeypatch, tmp_path, corner="tt", dtc_fails=False):
         return 1
     monkeypatch.setattr(bench, "cal_fail", cal_fail)
     monkeypatch.setattr(bench.jitter, "jitter_figures",
-                        lambda c, plot, op, log: {"jitter_ps": 40.0, "vctrl_v": op["vctrl"]})
+                        lambda c, plot, op, log, plant: {"jitter_ps": 40.0,
+                                                         "vctrl_v": op["vctrl"],
+                                                         "c2_pf": plant.c2_at(op["vctrl"]) * 1e12})
     return seen
 
 
@@ -150,9 +159,10 @@ def test_main_prints_every_row(monkeypatch, tmp_path, capsys):
     assert bench.main() == 0
     out = capsys.readouterr().out
     for line in ("bw_mhz = 0.7000", "bw_mhz = 1.3000", "pm_deg = 55.000", "spur_dbc = -33.000",
-                 "cal_fail_flag = 1", "jitter_ps = 40.0000"):
+                 "cal_fail_flag = 1", "jitter_ps = 40.0000", "lock_error_ps = 61.500"):
         assert line in out
-    assert seen == {"spur": ("curve", "trim_for"), "cal": ("cal_curve", 0.98)}
+    assert seen == {"spur": ("curve", "trim_for"), "cal": ("cal_curve", 0.98),
+                    "lock": ("both", {0: [(255, 2.7e-9)]}, pytest.approx(1.75e-12))}
 
 
 def test_main_jitter_at_tt_only(monkeypatch, tmp_path, capsys):

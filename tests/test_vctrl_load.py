@@ -77,3 +77,22 @@ def test_kit_capacitor_deck(tmp_path):
     got = vctrl_load.reading(*vctrl_load.parse(spice.run(text, tmp_path, "cap")))
     # the kit at tt: 2 fF/um2 on (w + 0.15 um) x (l + 0.15 um)
     assert got["c"] == pytest.approx(2e-15 * 20.15 ** 2, rel=1e-3)
+
+
+def test_kit_capacitor_at_several_vctrl(tmp_path):
+    """The altered runs: a MIM capacitor reads the same at each DC vctrl, a kit
+    resistor beside it (a real part) leaves C alone."""
+    cor = spice.Corner(folder=tmp_path, corner="tt")
+    body = ["VCT vcs 0 DC 0.45 AC 1",
+            "RCT vcs vctrl 1k",
+            "XC vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
+            "XR vctrl 0 0 sky130_fd_pr__res_high_po_0p35 l=20"]
+    volts = [0.45, 0.85, 1.25]
+    text = spice.deck("kit capacitor", cor, "\n".join(body + vctrl_load.ac_lines(volts)),
+                      solver="sparse")
+    got = spice.run(text, tmp_path, "caps")
+    for j, _ in enumerate(volts):
+        one = vctrl_load.reading(*vctrl_load.parse(got, tag=f"_{j}"))
+        assert one["c"] == pytest.approx(2e-15 * 10.15 ** 2, rel=1e-3)
+    with pytest.raises(MeasureError):
+        vctrl_load.parse(got, tag="_3")
