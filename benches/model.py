@@ -2,11 +2,16 @@
 # ============================================================================
 # model.py: loop model figures from block runs at one corner
 # ============================================================================
-"""Model bench (figures model.bw_mhz, pm_deg, spur_dbc, cal_fail_flag; jitter_ps at tt).
+"""Model bench (figures model.bw_mhz, pm_deg, spur_dbc, cal_fail_flag, lock_error_ps;
+jitter_ps at tt).
 
 Every parameter of the Plant comes from short transistor runs at this corner,
 through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
 - filter: one .ac run of ge_lpf gives R1, C1 and C2 (ge.lpf_char);
+- ge_vco's input on vctrl: one deck of the oscillator decks' circuit, an .ac
+  run at each of five DC vctrl (0.45 to 1.25 V) on the band of 810 MHz
+  (ge.vctrl_load), read at 1 MHz; it adds to C2 at each channel's locked
+  vctrl in bw_mhz, pm_deg, the model's runs and the jitter's loop;
 - ring: three-point tuning curves (0.45, 0.85, 1.25 V) of the bands that the
   channels 600 to 1000 MHz choose, walked out from a middle band on their
   0.85 V frequencies, in band chains of the oscillator bench's deck
@@ -16,7 +21,8 @@ through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
   (Ring, plan_extension), then one at 0.45 V and one at 1.25 V of the walked
   bands;
 - DTC at 0.4 V: full scale at five trims of range 0, a code sweep in
-  accumulator order at the trim of N = 12.5;
+  accumulator order at the trim of N = 12.5; the same in range 1 at the trim
+  of N = 19 for the lock scan (channels from N = 18 start in range 1);
 - calibration-failure case: full scale at the largest trim at a second
   amplitude, then five trims of both ranges at 1.5 times the amplitude at
   which the largest trim spans one period at N = 12.04.
@@ -42,10 +48,19 @@ Accuracy of the figures (each a model figure on the measured Plant):
   itself is exact between events (ge_model), 0.5 ns Gauss-Legendre phase steps.
 - spur_dbc, cal_fail_flag: the DTC runs of ge.dtc_char (default reltol,
   200 ps step at most; its INL reads 10 to 15 ps high at that tolerance).
+- lock_error_ps: the worst |reference - divider| at the PFD over
+  analysis.LOCK_NS (nine channels 612 to 994 MHz whose fractions walk all 128
+  codes), each run as the chip runs it (its band, the icp rule, the lock-point
+  loop and the trim LMS from the trim whose measured full scale is 127/128 of
+  T_out) until the trim parks, then read over 512 cycles; the loop bench reads
+  the same statistic over its last 32 cycles. The pump's offset and the sign
+  flop's threshold are 0 (not measured here).
 - jitter_ps (tt): an estimate from the ISF and .noise (ge.jitter: reltol 1e-4,
   1/100 of a cycle, 2 fC against 5 fC kicks as its linearity check), at the
   band and vctrl that this bench's curve of the band gives for 810 MHz, the
-  ISF run's own frequency held within 0.5% of it.
+  ISF run's own frequency held within 0.5% of it; the loop at the icp rule's
+  code, K_vco of the band's segment at the lock's vctrl, and this bench's
+  R1, C1 and C2 with ge_vco's input.
 """
 import dataclasses
 import math

@@ -1,6 +1,7 @@
 # ============================================================================
 # test_jitter.py: known answers for the ISF, noise and jitter estimate
 # ============================================================================
+import dataclasses
 import sys
 from pathlib import Path
 
@@ -477,3 +478,59 @@ def test_isf_at_f_out_fails_when_the_ring_does_not_follow(monkeypatch):
     _fake_isf(monkeypatch, lambda v: 700e6)
     with pytest.raises(jitter.JitterError):
         jitter.isf_at_f_out(_Vdd(), op, ".")
+
+
+# ----------------------------------------------------------------------------
+# the loop at the rule's icp with ge_vco's input in C2
+# ----------------------------------------------------------------------------
+def _op_plant(c_in=((0.45, 0.85, 1.25), (0.6e-12, 0.35e-12, 0.29e-12))):
+    from model import ge_model
+    curve = ([0.45, 0.85, 1.25], [690e6, 810e6, 930e6])
+    op = {"band": 3, "vctrl": 0.85, "curve_v": curve[0], "curve_f": curve[1]}
+    plant = ge_model.Plant(bands={3: curve}, r1=33.4e3, c1=17.7e-12, c2=1.38e-12, c_in=c_in)
+    return op, plant
+
+
+def test_loop_plant_keeps_a_given_input_and_measures_a_missing_one(monkeypatch, tmp_path):
+    op, plant = _op_plant()
+
+    class Cor:
+        folder = tmp_path
+        name = "tt"
+    got = jitter.loop_plant(Cor(), op, plant)
+    assert got.c2_at(0.85) == pytest.approx(1.73e-12)
+    asked = []
+
+    def measured(cor, band, vctrl, folder):
+        asked.append((band, vctrl))
+        return 0.4e-12
+    monkeypatch.setattr(jitter.vctrl_load, "input_capacitance", measured)
+    op, bare = _op_plant(c_in=())
+    got = jitter.loop_plant(Cor(), op, bare)
+    assert asked == [(3, 0.85)] and got.c2_at(0.85) == pytest.approx(1.78e-12)
+
+
+def test_icp_rule_takes_the_band_search_k():
+    op, plant = _op_plant()
+    plant.check()
+    # 300 MHz/V at N 16.2: the rule's target 10.9 uA, code 0 (10 uA)
+    assert jitter.icp_rule(plant, 3) == 0
+    steep = dataclasses.replace(plant, bands={3: ([0.45, 0.85, 1.25], [810e6 - 60e6, 810e6,
+                                                                        810e6 + 60e6])})
+    steep.check()
+    # 150 MHz/V: 21.8 uA, code 4 (22 uA)
+    assert jitter.icp_rule(steep, 3) == 4
+
+
+def test_combine_takes_the_plant_with_the_input_folded_in():
+    freq, free, amps, vctrl, icp, dtc, op = _inputs()
+    op_, plant = _op_plant()
+    plant.check()
+    with pytest.raises(jitter.JitterError):
+        jitter.combine(op, freq, free, amps, vctrl, 10e-6, dtc, plant)
+    with_in = jitter.combine(op, freq, free, amps, vctrl, 10e-6, dtc, plant.at_lock(0.85))
+    without = jitter.combine(op, freq, free, amps, vctrl, 10e-6, dtc,
+                             dataclasses.replace(plant, c_in=()))
+    assert with_in["c2"] == pytest.approx(1.73e-12) and without["c2"] == pytest.approx(1.38e-12)
+    # a quarter more C2 lowers the margin
+    assert with_in["phase_margin_deg"] < without["phase_margin_deg"] - 1.0

@@ -6,7 +6,9 @@ delay at the given code, trim and range; the ring's phase is the integral of its
 tuning curve f(vctrl, band) over the cycle; the divider edge comes where that phase reaches
 the modulus; a tri-state PFD turns the pump on between the two edges; and the filter (R1 in
 series with C1, C2 on vctrl) is solved exactly between events. The pump's static offset
-and the ofs bleed are a constant current over the cycle. The logic's pipeline (modulus and
+and the ofs bleed are a constant current over the cycle. C2 holds ge_lpf's C2 and
+ge_vco's input capacitance on vctrl (`Plant.c_in`, measured points against vctrl, taken
+at the run's starting vctrl). The logic's pipeline (modulus and
 code for the edge two cycles ahead) stays in the logic: the model applies the controls it
 is given. `ge_model.Accumulator` mirrors rtl/ge_accum.sv for the model's own runs.
 
@@ -22,6 +24,8 @@ The logic's bench and the benches use these names.
 | `Controls` | the logic's outputs for one reference cycle |
 | `Result` | ref_edge, sign, error_s, div_period_s, vctrl, f_out, vctrl_avg, div_edges, t_ref, ring_cycles |
 | `Loop(plant, vctrl0, phase0_s, seed).cycle(controls)` | one reference cycle |
+| `Plant.c_in`, `c2_at(v)`, `at_lock(v)` | ge_vco's input on vctrl ((V), (F)); C2 with it at v; the plant with it folded into C2 |
+| `ranged_dtc({rng: curve})` | one DTC delay from a measured curve per range |
 | `open_loop_gain`, `bandwidth_pm` | loop gain of the sampled loop (or the continuous one) |
 | `frequency_step(...)` | per-cycle vctrl averaged over each cycle's window, for the model's agreement with the transistor loop |
 
@@ -32,8 +36,10 @@ current into vctrl, which brings the divider's edge earlier). `error_s` is refer
 
 ## 2. Figures
 
-The model bench (benches/model.py) measures the filter (.ac), the ring's tuning curves
-and the DTC at its corner, then computes the rows below. The tuning curves (0.45, 0.85,
+The model bench (benches/model.py) measures the filter (.ac), ge_vco's input
+capacitance on vctrl (.ac of the oscillator decks' circuit at 0.45, 0.65, 0.85, 1.05 and
+1.25 V, read at 1 MHz and flat within 5% from 0.1 to 10 MHz: ge/vctrl_load.py), the ring's
+tuning curves and the DTC at its corner, then computes the rows below. The tuning curves (0.45, 0.85,
 1.25 V) come from band chains of the oscillator bench's deck (ge_bias + ge_vco + ge_obuf
 loaded by ge_div, ge_dcm and the SoC load; one transient at a fixed vctrl steps the band
 bits): chains at 0.85 V as the band walk asks for bands, then one at 0.45 V and one at
@@ -42,7 +48,9 @@ The ring's and the DTC's runs go side by side, two ngspice runs at once.
 
 | figure | how |
 |---|---|
-| bw_mhz (least, greatest), pm_deg | channels 600 to 1000 MHz in 10 MHz steps, icp from the rule with the K_vco that the band search measures, K_vco 12% either way, R1 +-14% and C +-11.5% about the nominal res/cap |
+| bw_mhz (least, greatest), pm_deg | channels 600 to 1000 MHz in 10 MHz steps, icp from the rule with the K_vco that the band search measures, K_vco 12% either way, R1 +-14% and C1, C2 +-11.5% about the nominal res/cap; ge_vco's input at the locked vctrl adds to C2 (not scaled by the MIM spread) |
+| lock_error_ps | the worst \|reference - divider\| at the PFD over nine channels, 612 to 994 MHz, whose fractions walk all 128 codes (analysis.LOCK_NS), on the DTC's measured code sweeps of both ranges (0.4 V; range 1 from N = 18, the other range when the first does not reach 127/128 of T_out, as ge_lms at its rail), the lock-point loop and the LMS running until the trim parks, then 512 cycles read; the loop bench reads its last 32 cycles. Pump offset and sign threshold 0 (not measured here) |
+| jitter_ps (tt) | estimate from the ISF and .noise (ge/jitter.py) at 810 MHz, the loop at the icp rule's code (pump .noise at that code), K_vco of the band's segment at the lock's vctrl, the bench's R1, C1 and C2 with ge_vco's input |
 | spur_dbc | channels N = 12.04 to 12.96 at the measured DTC code curve (0.4 V), with the lock-point loop and the LMS running, flat-top FFT of the output phase |
 | (LMS) | every 64 decisions, trim steps against the sign of the sum of (2 sign - 1) x (+1 if r[23] else -1); ofs steps towards an even count of ones |
 | cal_fail_flag | N = 12.04 at 1.5 times the amplitude at which trim 255 spans one period; 1 when the LMS ends at the rail, flagged, in both ranges |
