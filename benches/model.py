@@ -280,7 +280,12 @@ def lock_dtc(corner, curve0, pairs0):
     scales, _ = full_scales(corner, AMPLITUDE, settings, "trims_r1")
     pairs1 = [(t, s) for (t, _), s in zip(settings, scales) if np.isfinite(s)]
     scans = {0: pairs0, 1: pairs1}
-    trim, rng = analysis.lock_trim({1: pairs1}, LOCK_SWEEP_N, F_REF)
+    if len(pairs1) < 2:
+        raise SimError("range 1: fewer than two trims gave edges at codes 0 and 127")
+    # the sweep's trim: full scale 127/128 of T_out at LOCK_SWEEP_N, held below the LMS's ceiling
+    want = 127 / 128 / (LOCK_SWEEP_N * F_REF)
+    trim = int(round(np.interp(want, [s for _, s in pairs1], [t for t, _ in pairs1])))
+    trim, rng = min(trim, analysis.TRIM_CEILING), 1
     codes = dtc_char.accumulator_order()
     delays = dtc_char.measure_codes(corner, AMPLITUDE, trim, rng, codes, corner.folder / "dtc")
     if not np.all(np.isfinite(delays)):

@@ -149,7 +149,7 @@ def spur_from_phase(phase_cycles, f_ref, guard_bins=6):
 
 
 def calibrate(plant, n, trim0, rng, cycles, band=None, icp=None, ofs0=None, lms_from=0,
-              record=0, seed=1, settle_max=0):
+              record=0, seed=1, settle_max=0, trim_max=TRIMS - 1):
     """Run the loop at N with the lock-point loop and the trim LMS; the LMS mirrors the logic.
 
     Every 64 decisions the lock-point loop steps ofs by one towards an even
@@ -168,6 +168,7 @@ def calibrate(plant, n, trim0, rng, cycles, band=None, icp=None, ofs0=None, lms_
     With settle_max, `cycles` is ignored: the run goes on until the trim has
     parked (its last eight steps lie within three codes) or settle_max cycles
     have passed, and then records `record` cycles (record_from in the result).
+    trim_max: the LMS's highest trim (its rail).
     """
     if band is None:
         band, v0 = _band(plant, n)
@@ -212,8 +213,8 @@ def calibrate(plant, n, trim0, rng, cycles, band=None, icp=None, ofs0=None, lms_
                 ofs = int(np.clip(ofs + move, *OFS_LIMIT))
             if k >= lms_from and corr != 0:
                 push = -1 if corr > 0 else 1
-                cal_fail = (trim == 0 and push < 0) or (trim == TRIMS - 1 and push > 0)
-                trim = int(np.clip(trim + push, 0, TRIMS - 1))
+                cal_fail = (trim == 0 and push < 0) or (trim >= trim_max and push > 0)
+                trim = int(np.clip(trim + push, 0, trim_max))
             trims.append(trim)
             ones = corr = 0
         if start is not None and k >= start:
@@ -293,6 +294,7 @@ LOCK_SETTLED_S = 10e-12  # the loop bench's SETTLED_PS: record's halves' mean er
 
 
 RNG_START_N = 18        # the logic starts in range 1 from N = 18 (ge_ctrl: fcw[28:24] >= 18)
+TRIM_CEILING = 191      # ge_lms's highest trim: the LMS rails there and takes the other range
 
 
 def lock_trim(scans, n, f_ref=50e6):
@@ -300,10 +302,10 @@ def lock_trim(scans, n, f_ref=50e6):
 
     scans: {rng: [(trim, full scale s), ...]} measured at the corner. The
     logic starts in range 1 from N = RNG_START_N, else in range 0, and takes
-    the other range once when the first one's trims do not reach the full
-    scale (ge_lms: the rail, then the other range); the trim is interpolated
-    in the range whose measured full scales bracket the target. Fails when
-    neither does.
+    the other range once when the first one's trims 0 to TRIM_CEILING do not
+    reach the full scale (ge_lms: the rail, then the other range); the trim
+    is interpolated in the range whose measured full scales bracket the
+    target below the ceiling. Fails when neither does.
     """
     want = 127 / 128 / (n * f_ref)
     first = 1 if n >= RNG_START_N else 0
@@ -315,7 +317,9 @@ def lock_trim(scans, n, f_ref=50e6):
         scales = np.array([s for _, s in pairs])
         if np.any(np.diff(scales) <= 0):
             raise ModelError(f"full scale does not rise with trim in range {rng}")
-        if scales[0] <= want <= scales[-1]:
+        top = float(np.interp(TRIM_CEILING, trims, scales)) if trims[-1] >= TRIM_CEILING \
+            else scales[-1]
+        if scales[0] <= want <= top:
             return int(round(np.interp(want, scales, trims))), rng
     raise ModelError(f"no range reaches a full scale of {want * 1e9:.4f} ns (N {n})")
 
@@ -330,8 +334,8 @@ def lock_scan(plant, channel_ns, trim_for, settle=64 * 100, record=LOCK_RECORD):
     """Worst locked phase error over channels, the DTC on its measured curve.
 
     Each channel runs as the chip runs it: its band, the icp rule, the
-    lock-point loop (ofs) and the trim LMS from trim_for(n) -> (trim, rng),
-    until the trim has parked (at most `settle` cycles); then `record`
+    lock-point loop (ofs) and the trim LMS (up to TRIM_CEILING) from
+    trim_for(n) -> (trim, rng), until the trim has parked (at most `settle` cycles); then `record`
     cycles are read. A channel's figure is the largest |error| (reference
     minus divider at the PFD) over the record, which holds every code that
     the channel walks; the loop bench reads the same statistic over its
@@ -341,7 +345,8 @@ def lock_scan(plant, channel_ns, trim_for, settle=64 * 100, record=LOCK_RECORD):
     rows = []
     for n in channel_ns:
         trim, rng = trim_for(n)
-        out = calibrate(plant, n, trim, rng, 0, record=record, settle_max=settle)
+        out = calibrate(plant, n, trim, rng, 0, record=record, settle_max=settle,
+                        trim_max=TRIM_CEILING)
         errors = out["errors"]
         if errors.size != record or not np.all(np.isfinite(errors)):
             raise ModelError(f"N {n}: {errors.size} finite errors, not {record}")

@@ -117,6 +117,11 @@ def test_lock_trim_follows_the_logic_ranges():
     assert an.lock_trim({0: [(0, 1.2e-9), (255, 2.7e-9)], 1: scans[1]}, 17.9)[1] == 1
     with pytest.raises(gm.ModelError):
         an.lock_trim({0: scans[0]}, 19.9)
+    # N 18.4 (1.079 ns): range 1 reaches it at trim 246 only, above ge_lms's ceiling 191
+    # (0.937 ns there): range 0, as the logic after its rail
+    ff = {0: [(0, 0.94e-9), (255, 2.36e-9)], 1: [(0, 0.45e-9), (255, 1.1e-9)]}
+    trim, rng = an.lock_trim(ff, 18.4)
+    assert rng == 0 and trim == round((127 / 128 / (18.4 * F_REF) - 0.94e-9) / 1.42e-9 * 255)
 
 
 def test_ranged_dtc_takes_each_range_its_curve():
@@ -146,6 +151,14 @@ def test_a_bow_reads_its_known_error(amplitude):
     out = scan(amplitude)
     assert out["lock_error_s"] == pytest.approx(math.sin(math.pi / 4) * amplitude, rel=0.12)
     assert out["lock_error_s"] == pytest.approx(max(abs(r["worst_s"]) for r in out["rows"]))
+
+
+def test_the_lms_stops_at_the_ceiling():
+    # a full scale that needs trim 240: the LMS rails at 191, flagged
+    p = gm.Plant(bands=BANDS, dtc_delay=lambda c, t, r: 1e-9 + c / 127 * (0.2e-9 + 1e-9 * t / 255)
+                 if r == 0 else None)
+    out = an.calibrate(p, 16.6171875, 185, 0, 64 * 30, trim_max=an.TRIM_CEILING)
+    assert out["trim"] == an.TRIM_CEILING and out["cal_fail"]
 
 
 def test_unparked_trim_fails():
