@@ -23,7 +23,8 @@ The linearisation is about the deck's DC operating point, where the ring
 sits at its balance and not oscillating; the input device's bias depends on
 vctrl, XRV and the mirror's diode, not on the ring's state.
 
-Solver: the sparse solver (the kit's default tolerances), 5 points a decade.
+Solver: the sparse solver (the kit's default tolerances), 5 points a decade;
+rshunt 10 GOhm on every node for the operating point (see ac_deck).
 """
 import threading
 import zlib
@@ -38,6 +39,7 @@ LOOP_FREQ = 1e6              # the figure's frequency, Hz
 FREQS = (1e5, 1e7)           # flatness is checked over this span, Hz
 POINTS_A_DECADE = 5
 FLAT = 0.05                  # largest spread of C over FREQS, as a share of C at LOOP_FREQ
+RSHUNT = 1e10                # ohms on every node, for the operating point (ac_deck)
 
 _LOCK = threading.Lock()
 
@@ -130,6 +132,12 @@ def ac_deck(corner, band, vctrl_list):
     band = int(band)
     body = vco_char.ring_body(corner, band, f"DC {volts[0]:.4f} AC 1",
                               "* band bits through kit buffers", seed_kick=False)
+    # the operating point holds the ring at its balance and clk_out near mid-rail, where
+    # the loads' flops leave Newton and gmin stepping without a solution at some corners
+    # (fs_hot at 0.65 V: source stepping did not end); 10 GOhm on every node (rshunt)
+    # lets dynamic gmin stepping end. It adds 1e-10 S and no capacitance: C at fs_hot,
+    # 0.65 V, reads 422.87 fF with it and with KLU's operating point without it
+    body.append(f".option rshunt={RSHUNT:g}")
     return spice.deck(f"gilded-edge: ge_vco input on vctrl, band {band}, "
                       + ", ".join(f"{v:.3f}" for v in volts) + " V",
                       corner, "\n".join(body + ac_lines(volts)), solver="sparse")
@@ -168,7 +176,15 @@ def input_admittances(corner, band, vctrl_list, folder=None):
     with _LOCK, vco_char._DECK_LOCK:
         text = ac_deck(cor, band, volts)
     got = spice.run(text, run_folder, name)
+    check_operating_point((run_folder / f"{name}.log").read_text(), name)
     return [parse(got, name, f"_{j}") for j in range(len(volts))]
+
+
+def check_operating_point(log_text, name="run"):
+    """Fail when ngspice took its operating point from a transient (optran): with the
+    ring free to oscillate, that point is a moment of the oscillation, not a DC point."""
+    if "transient op" in log_text.lower():
+        raise MeasureError(f"{name}: the operating point came from a transient (optran)")
 
 
 def input_capacitances(corner, band, vctrl_list, folder=None):

@@ -96,3 +96,10 @@ def test_kit_capacitor_at_several_vctrl(tmp_path):
         assert one["c"] == pytest.approx(2e-15 * 10.15 ** 2, rel=1e-3)
     with pytest.raises(MeasureError):
         vctrl_load.parse(got, tag="_3")
+
+
+def test_an_operating_point_from_a_transient_fails():
+    vctrl_load.check_operating_point("Note: Starting true gmin stepping\nnpts_0 = 11")
+    with pytest.raises(MeasureError):
+        vctrl_load.check_operating_point("Warning: source stepping failed\n"
+                                         "Note: Transient op started\n")
