@@ -471,13 +471,16 @@ def lock_figures(plant, dtc, scans):
     threshold at 0: not measured here)."""
     lock_plant = dataclasses.replace(plant, dtc_delay=dtc)
     out = analysis.lock_scan(lock_plant, analysis.LOCK_NS,
-                             lambda n: analysis.lock_trim(scans, n, F_REF))
+                             lambda n: analysis.lock_trim(scans, n, F_REF),
+                             switch=lambda n, rng: analysis.lock_trim(scans, n, F_REF,
+                                                                      ranges=(1 - rng,)))
     for row in out["rows"]:
         log(f"lock at {row['f_out'] / 1e6:.3f} MHz (N {row['n']:.7g}, {row['codes']} codes): "
             f"band {row['band']} icp {row['icp']} rng {row['rng']} trim {row['trim0']} to "
             f"{row['trim']} ofs {row['ofs']}; worst |error| {row['worst_s'] * 1e12:.1f} ps, "
             f"mean {row['mean_s'] * 1e12:.1f} ps over {analysis.LOCK_RECORD} cycles from cycle "
             f"{row['record_from']} (drift {row['drift_s'] * 1e12:.2f} ps)"
+            + (", after the LMS railed in the other range" if row["switched"] else "")
             + (", trim at its rail (cal_fail)" if row["cal_fail"] else ""))
     return {"lock_error_s": out["lock_error_s"]}
 

@@ -297,7 +297,7 @@ RNG_START_N = 18        # the logic starts in range 1 from N = 18 (ge_ctrl: fcw[
 TRIM_CEILING = 191      # ge_lms's highest trim: the LMS rails there and takes the other range
 
 
-def lock_trim(scans, n, f_ref=50e6):
+def lock_trim(scans, n, f_ref=50e6, ranges=None):
     """(trim, rng) of a channel as the logic ends its search: full scale 127/128 of T_out.
 
     scans: {rng: [(trim, full scale s), ...]} measured at the corner. The
@@ -305,11 +305,12 @@ def lock_trim(scans, n, f_ref=50e6):
     the other range once when the first one's trims 0 to TRIM_CEILING do not
     reach the full scale (ge_lms: the rail, then the other range); the trim
     is interpolated in the range whose measured full scales bracket the
-    target below the ceiling. Fails when neither does.
+    target below the ceiling. Fails when neither does. ranges: the ranges to
+    try, in order (the logic's order if None).
     """
     want = 127 / 128 / (n * f_ref)
     first = 1 if n >= RNG_START_N else 0
-    for rng in (first, 1 - first):
+    for rng in ranges if ranges is not None else (first, 1 - first):
         pairs = sorted((int(t), float(s)) for t, s in scans.get(rng, ()) if np.isfinite(s))
         if len(pairs) < 2:
             continue
@@ -330,7 +331,7 @@ def codes_walked(n, cycles):
     return {acc.step()[1] for _ in range(int(cycles))}
 
 
-def lock_scan(plant, channel_ns, trim_for, settle=64 * 100, record=LOCK_RECORD):
+def lock_scan(plant, channel_ns, trim_for, settle=64 * 100, record=LOCK_RECORD, switch=None):
     """Worst locked phase error over channels, the DTC on its measured curve.
 
     Each channel runs as the chip runs it: its band, the icp rule, the
@@ -341,12 +342,23 @@ def lock_scan(plant, channel_ns, trim_for, settle=64 * 100, record=LOCK_RECORD):
     the channel walks; the loop bench reads the same statistic over its
     last 32 cycles. Fails unless every channel's trim parked and the mean
     error of the record's second half lies within LOCK_SETTLED_S of its first.
+    switch(n, rng) -> (trim, rng): the other range's start, taken once when the
+    LMS ends at a rail still pushing (ge_lms: four blocks at a rail, then the
+    other range); a channel that ends at a rail after it fails the scan.
     """
     rows = []
     for n in channel_ns:
         trim, rng = trim_for(n)
         out = calibrate(plant, n, trim, rng, 0, record=record, settle_max=settle,
                         trim_max=TRIM_CEILING)
+        switched = False
+        if out["cal_fail"] and switch is not None:
+            trim, rng = switch(n, rng)
+            out = calibrate(plant, n, trim, rng, 0, record=record, settle_max=settle,
+                            trim_max=TRIM_CEILING)
+            switched = True
+        if out["cal_fail"] and switch is not None:
+            raise ModelError(f"N {n}: the trim ends at a rail in both ranges")
         errors = out["errors"]
         if errors.size != record or not np.all(np.isfinite(errors)):
             raise ModelError(f"N {n}: {errors.size} finite errors, not {record}")
@@ -357,7 +369,7 @@ def lock_scan(plant, channel_ns, trim_for, settle=64 * 100, record=LOCK_RECORD):
                          record_from=out["record_from"],
                          worst_s=float(np.max(np.abs(errors))), mean_s=float(np.mean(errors)),
                          drift_s=drift, codes=len(codes_walked(n, record)),
-                         cal_fail=out["cal_fail"],
+                         cal_fail=out["cal_fail"], switched=switched,
                          parked=parked(out["trims"][:out["record_from"] // DECISIONS])))
     bad = [r["n"] for r in rows if not r["parked"] or abs(r["drift_s"]) > LOCK_SETTLED_S]
     if bad:

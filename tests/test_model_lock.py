@@ -165,3 +165,21 @@ def test_unparked_trim_fails():
     p = gm.Plant(bands=BANDS, dtc_delay=bowed(0.0))
     with pytest.raises(gm.ModelError):
         an.lock_scan(p, [16.6171875], lambda n: (20, 0), settle=64 * 9)
+
+
+def test_a_railed_range_switches_once():
+    """Range 0 needs trim 240 (the LMS rails at 191); range 1 reaches the full scale."""
+    def delay(code, trim, rng):
+        full = (0.2e-9 + 1e-9 * trim / 255) if rng == 0 else (LOW + SPAN * trim / 255)
+        return 1e-9 + code / 127 * full
+    p = gm.Plant(bands=BANDS, dtc_delay=delay)
+    scans = {0: [(0, 0.2e-9), (255, 1.2e-9)], 1: SCANS[0]}
+    start = lambda n: (185, 0)  # noqa: E731
+    other = lambda n, rng: an.lock_trim(scans, n, ranges=(1 - rng,))  # noqa: E731
+    out = an.lock_scan(p, [16.6171875], start, switch=other)
+    row = out["rows"][0]
+    assert row["switched"] and row["rng"] == 1 and not row["cal_fail"]
+    assert out["lock_error_s"] < 8e-12
+    # railing in both ranges fails the scan
+    with pytest.raises(gm.ModelError):
+        an.lock_scan(p, [16.6171875], start, switch=lambda n, rng: (185, 0))

@@ -835,3 +835,33 @@ it, but signoff judges a fault against its row, and the monitor row fails at sf_
 fault (1.83 points): CI's run of fcf5d81 ended SIGNOFF FAIL on that fault alone. Fix: the fault
 stays, listed as pending until the monitor's repair meets the row, and a fault on a row met at
 every corner (vco_band_bit, band_overlap) takes the block-row place.
+
+### Model: ge_vco's input left out of the loop's C2
+The model's filter came from an .ac run of ge_lpf alone, and ge_jitter's loop from ge_lpf's design
+values; ge_vco's V-to-I gate on vctrl (XMV1, 80/2) was in neither. An .ac run of the oscillator
+decks' circuit (ge/vctrl_load.py, read at 1 MHz, flat within 1.1% from 0.1 to 10 MHz) reads
+0.60, 0.42, 0.35, 0.31 and 0.29 pF at 0.45, 0.65, 0.85, 1.05 and 1.25 V at tt: 21 to 43% of C2.
+Fix: the model bench measures it at those five vctrl at each corner, and C2 holds it at each
+channel's locked vctrl (bw_mhz, pm_deg, the model's runs, the jitter's loop). At tt (model bench,
+schematic): bw 0.716 to 1.390 became 0.702 to 1.331 MHz, pm_deg 55.7 became 52.8.
+
+### vctrl_load: no operating point at fs_hot
+The .ac deck's operating point holds the ring at its balance and clk_out near mid-rail, where the
+loads' flops sit between states. At fs_hot, 0.65 V, Newton, both gmin steppings and source
+stepping failed, and ngspice went on to a transient operating point (with the ring free to
+oscillate, a moment of the oscillation) and ran for minutes. Fix: 10 GOhm on every node (rshunt,
+1e-10 S, no capacitance), with which dynamic gmin stepping ends (C at 0.65 V: 422.87 fF, the same
+as KLU's operating point without it; tt unchanged to 0.1 fF); a log that shows a transient
+operating point fails the run.
+
+### Jitter: the estimate's loop was not the chip's
+ge/jitter.py ran the pump at the code nearest 20 uA (22 uA) with ge_lpf's design values and no
+gate capacitance: a 1.82 MHz loop and 4.32 ps at tt. The logic's rule gives 10 uA at 810 MHz
+(K_vco 308.5 MHz/V at the band search). Fix: the icp rule's code (the pump's .noise at that
+code), K_vco of the band's segment at the lock's vctrl, the bench's R1, C1 and C2 with ge_vco's
+input: 0.89 MHz, 56.6 deg, 5.99 ps at tt (estimate from the ISF and .noise).
+
+### Plots: the committed phase-noise and tuning plots showed the rings before the repair
+doc/plots/phase_noise_tt.png read 42.86 ps and doc/plots/tuning_tt.png showed the first ring.
+Fix: both drawn again by their commands on the current design (make phase-noise; python3 -m
+ge.plots tuning --corner tt --out doc/plots/tuning_tt.png).
