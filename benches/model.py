@@ -394,7 +394,13 @@ def jitter_point(plant, curves):
     return jitter.operating_point(band, *curves[band])
 
 
-def main():
+def main(argv=None):
+    import argparse
+    parser = argparse.ArgumentParser(description="model bench at one corner (signoff's, "
+                                     "else tt)")
+    parser.add_argument("--plot", default=None,
+                        help="at tt, also write the phase-noise plot (L(f) by source) here")
+    args = parser.parse_args(argv)
     start = time.time()
     corner = Corner()
     res, cap = rescap(corner)
@@ -415,7 +421,7 @@ def main():
         if corner.name == "tt":
             # the jitter row is set at 810 MHz, typical: an estimate from the ISF and .noise
             noise_job = later.submit(jitter_after, cal_job, corner, jitter_point(plant, curves),
-                                     plant)
+                                     plant, args.plot)
         figures = loop_figures(plant, res, cap)
         figures.update(spur_figures(plant, *spur_ready.result()))
         figures.update(lock_figures(plant, *lock_ready.result()))
@@ -439,14 +445,18 @@ def main():
     return 0
 
 
-def jitter_after(cal_job, corner, op, plant):
+def jitter_after(cal_job, corner, op, plant, plot=None):
     """The jitter's figures, once the DTC's thread is done (None if it failed): at
-    the icp rule's code, with the plant's filter and ge_vco's input in C2."""
+    the icp rule's code, with the plant's filter and ge_vco's input in C2. The
+    phase-noise plot goes to the run's folder and, if given, to plot as well."""
     wait([cal_job])
     if cal_job.exception() is not None:
         return None
-    return jitter.jitter_figures(corner, plot=corner.folder / "phase_noise_tt.png", op=op,
-                                 log=log, plant=plant)
+    path = corner.folder / "phase_noise_tt.png"
+    out = jitter.jitter_figures(corner, plot=path, op=op, log=log, plant=plant)
+    if plot:
+        Path(plot).write_bytes(path.read_bytes())
+    return out
 
 
 def loop_figures(plant, res, cap):

@@ -156,7 +156,7 @@ def _fake_bench(monkeypatch, tmp_path, corner="tt", dtc_fails=False):
 
 def test_main_prints_every_row(monkeypatch, tmp_path, capsys):
     seen = _fake_bench(monkeypatch, tmp_path)
-    assert bench.main() == 0
+    assert bench.main([]) == 0
     out = capsys.readouterr().out
     for line in ("bw_mhz = 0.7000", "bw_mhz = 1.3000", "pm_deg = 55.000", "spur_dbc = -33.000",
                  "cal_fail_flag = 1", "jitter_ps = 40.0000", "lock_error_ps = 61.500"):
@@ -165,14 +165,26 @@ def test_main_prints_every_row(monkeypatch, tmp_path, capsys):
                     "lock": ("both", {0: [(255, 2.7e-9)]}, pytest.approx(1.75e-12))}
 
 
+def test_main_copies_the_phase_noise_plot(monkeypatch, tmp_path, capsys):
+    _fake_bench(monkeypatch, tmp_path)
+
+    def figures(c, plot, op, log, plant):
+        Path(plot).write_bytes(b"png of the run")
+        return {"jitter_ps": 40.0}
+    monkeypatch.setattr(bench.jitter, "jitter_figures", figures)
+    out = tmp_path / "doc.png"
+    assert bench.main(["--plot", str(out)]) == 0
+    assert out.read_bytes() == b"png of the run" == (tmp_path / "phase_noise_tt.png").read_bytes()
+
+
 def test_main_jitter_at_tt_only(monkeypatch, tmp_path, capsys):
     _fake_bench(monkeypatch, tmp_path, corner="ss_hot")
-    assert bench.main() == 0
+    assert bench.main([]) == 0
     assert "jitter_ps" not in capsys.readouterr().out
 
 
 def test_main_fails_when_a_dtc_run_fails(monkeypatch, tmp_path, capsys):
     _fake_bench(monkeypatch, tmp_path, dtc_fails=True)
     with pytest.raises(SimError):
-        bench.main()
+        bench.main([])
     assert "spur_dbc" not in capsys.readouterr().out
