@@ -863,5 +863,9 @@ input: 0.89 MHz, 56.6 deg, 5.99 ps at tt (estimate from the ISF and .noise).
 
 ### Plots: the committed phase-noise and tuning plots showed the rings before the repair
 doc/plots/phase_noise_tt.png read 42.86 ps and doc/plots/tuning_tt.png showed the first ring.
-Fix: both drawn again by their commands on the current design (make phase-noise; python3 -m
-ge.plots tuning --corner tt --out doc/plots/tuning_tt.png).
+The stand-alone estimate (python3 -m ge.jitter) takes its band's curve from the band search,
+whose K_vco at tt (265.4 MHz/V, band 3) differs from the model bench's band chains (308.5):
+the rule then gives 12 uA, not 10, and 5.49 ps, not the bench's 5.99. Fix: the phase-noise plot
+is drawn by the model bench's own jitter run (python3 benches/model.py --plot
+doc/plots/phase_noise_tt.png), and the tuning plot from band chains of all sixteen bands
+(python3 -m ge.plots tuning --corner tt --out doc/plots/tuning_tt.png).

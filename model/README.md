@@ -58,3 +58,10 @@ The ring's and the DTC's runs go side by side, two ngspice runs at once.
 The loop gain is that of the sampled loop: the continuous gain summed over the aliases
 of the reference frequency. A reference phase wobble run through `Loop` follows
 1 / (1 + L) of it within 1% (tests/test_model.py).
+
+## 3. Plots
+
+`python3 benches/model.py --plot doc/plots/phase_noise_tt.png` (outside signoff: tt) writes
+the phase-noise plot of the bench's own jitter run, so that the plot carries the jitter_ps that
+the bench prints. `python3 -m ge.plots tuning --corner tt --out doc/plots/tuning_tt.png` draws
+the tuning curves of all sixteen bands from band chains at 0.45, 0.85 and 1.25 V.
