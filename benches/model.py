@@ -2,11 +2,16 @@
 # ============================================================================
 # model.py: loop model figures from block runs at one corner
 # ============================================================================
-"""Model bench (figures model.bw_mhz, pm_deg, spur_dbc, cal_fail_flag; jitter_ps at tt).
+"""Model bench (figures model.bw_mhz, pm_deg, spur_dbc, cal_fail_flag, lock_error_ps;
+jitter_ps at tt).
 
 Every parameter of the Plant comes from short transistor runs at this corner,
 through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
 - filter: one .ac run of ge_lpf gives R1, C1 and C2 (ge.lpf_char);
+- ge_vco's input on vctrl: one deck of the oscillator decks' circuit, an .ac
+  run at each of five DC vctrl (0.45 to 1.25 V) on the band of 810 MHz
+  (ge.vctrl_load), read at 1 MHz; it adds to C2 at each channel's locked
+  vctrl in bw_mhz, pm_deg, the model's runs and the jitter's loop;
 - ring: three-point tuning curves (0.45, 0.85, 1.25 V) of the bands that the
   channels 600 to 1000 MHz choose, walked out from a middle band on their
   0.85 V frequencies, in band chains of the oscillator bench's deck
@@ -16,7 +21,8 @@ through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
   (Ring, plan_extension), then one at 0.45 V and one at 1.25 V of the walked
   bands;
 - DTC at 0.4 V: full scale at five trims of range 0, a code sweep in
-  accumulator order at the trim of N = 12.5;
+  accumulator order at the trim of N = 12.5; the same in range 1 at the trim
+  of N = 19 for the lock scan (channels from N = 18 start in range 1);
 - calibration-failure case: full scale at the largest trim at a second
   amplitude, then five trims of both ranges at 1.5 times the amplitude at
   which the largest trim spans one period at N = 12.04.
@@ -42,11 +48,21 @@ Accuracy of the figures (each a model figure on the measured Plant):
   itself is exact between events (ge_model), 0.5 ns Gauss-Legendre phase steps.
 - spur_dbc, cal_fail_flag: the DTC runs of ge.dtc_char (default reltol,
   200 ps step at most; its INL reads 10 to 15 ps high at that tolerance).
+- lock_error_ps: the worst |reference - divider| at the PFD over
+  analysis.LOCK_NS (nine channels 612 to 994 MHz whose fractions walk all 128
+  codes), each run as the chip runs it (its band, the icp rule, the lock-point
+  loop and the trim LMS from the trim whose measured full scale is 127/128 of
+  T_out) until the trim parks, then read over 512 cycles; the loop bench reads
+  the same statistic over its last 32 cycles. The pump's offset and the sign
+  flop's threshold are 0 (not measured here).
 - jitter_ps (tt): an estimate from the ISF and .noise (ge.jitter: reltol 1e-4,
   1/100 of a cycle, 2 fC against 5 fC kicks as its linearity check), at the
   band and vctrl that this bench's curve of the band gives for 810 MHz, the
-  ISF run's own frequency held within 0.5% of it.
+  ISF run's own frequency held within 0.5% of it; the loop at the icp rule's
+  code, K_vco of the band's segment at the lock's vctrl, and this bench's
+  R1, C1 and C2 with ge_vco's input.
 """
+import dataclasses
 import math
 import re
 import resource
@@ -62,11 +78,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path = [p for p in sys.path if Path(p or ".").resolve() != Path(__file__).resolve().parent]
 sys.path.insert(0, str(ROOT))
 
-from ge import dtc_char, jitter, lpf_char, vco_char  # noqa: E402
+from ge import dtc_char, jitter, lpf_char, vco_char, vctrl_load  # noqa: E402
 from ge.measure import MeasureError  # noqa: E402
 from ge.spice import Corner, SimError  # noqa: E402
 from model import analysis  # noqa: E402
-from model.ge_model import ModelError, Plant, endpoint_dtc, measured_dtc  # noqa: E402
+from model.ge_model import (ModelError, Plant, endpoint_dtc, measured_dtc,  # noqa: E402
+                            ranged_dtc)
 
 F_REF = 50e6
 AMPLITUDE = 0.4                    # the specification's nominal peak
@@ -81,6 +98,9 @@ SLOW_STRETCH = 1.15                # the ratio falls toward the slow codes (tt: 
 HIGH_OVER_MID = 1.2                # f(1.25 V) / f(0.85 V) at most (1.14 to 1.18 seen)
 CHANNEL_LOW, CHANNEL_HIGH = 600e6, 1000e6
 SPUR_SWEEP_N = 12.5                # code sweep's channel: the largest full scales
+LOCK_SWEEP_N = 19.0                # range 1's code sweep: the middle of range 1's channels
+CIN_F = 810e6                      # ge_vco's input read on the band of this channel (jitter's)
+CIN_V = (0.45, 0.65, 0.85, 1.05, 1.25)  # and at these vctrl: 0.60 to 0.29 pF at tt, bowed
 SPUR_N = [12.04, 12.1, 12.2, 12.3, 12.33, 12.34, 12.4, 12.5, 12.6, 12.66, 12.67, 12.7,
           12.8, 12.9, 12.96]
 CAL_N = 12.04
@@ -252,6 +272,31 @@ def spur_dtc(corner):
     return curve, trim_for, pairs
 
 
+def lock_dtc(corner, curve0, pairs0):
+    """Range 1 at the nominal amplitude for the lock scan: its trim scan and a
+    code sweep at the trim of N = LOCK_SWEEP_N. Returns the curve of both
+    ranges (range 0: the spur's sweep) and the scans {rng: [(trim, full scale)]}."""
+    settings = [(t, 1) for t in dtc_char.COARSE]
+    scales, _ = full_scales(corner, AMPLITUDE, settings, "trims_r1")
+    pairs1 = [(t, s) for (t, _), s in zip(settings, scales) if np.isfinite(s)]
+    scans = {0: pairs0, 1: pairs1}
+    if len(pairs1) < 2:
+        raise SimError("range 1: fewer than two trims gave edges at codes 0 and 127")
+    # the sweep's trim: full scale 127/128 of T_out at LOCK_SWEEP_N, held below the LMS's ceiling
+    want = 127 / 128 / (LOCK_SWEEP_N * F_REF)
+    trim = int(round(np.interp(want, [s for _, s in pairs1], [t for t, _ in pairs1])))
+    trim, rng = min(trim, analysis.TRIM_CEILING), 1
+    codes = dtc_char.accumulator_order()
+    delays = dtc_char.measure_codes(corner, AMPLITUDE, trim, rng, codes, corner.folder / "dtc")
+    if not np.all(np.isfinite(delays)):
+        raise SimError(f"range 1 code sweep at trim {trim}: a code gave no edge")
+    inl, _, _ = dtc_char.inl_best_line(codes, delays)
+    log(f"code sweep at trim {trim} rng {rng}: full scale "
+        f"{(delays[codes.index(127)] - delays[codes.index(0)]) * 1e9:.4f} ns, INL {inl * 1e12:.1f} ps")
+    curve1 = measured_dtc(codes, delays, trim, rng, scales=pairs1)
+    return ranged_dtc({0: curve0, 1: curve1}), scans
+
+
 def cal_amplitude(corner, scale_top):
     """Amplitude at which trim 255 of range 0 spans one period at N = 12.04.
 
@@ -281,16 +326,22 @@ def cal_dtc(corner, scale_top):
     return amplitude, endpoint_dtc(settings, measured)
 
 
-def dtc_runs(corner, spur_ready):
+def dtc_runs(corner, spur_ready, lock_ready):
     """Every DTC deck, one after another: the spur's, whose results go to the
-    Future spur_ready as soon as they are in, then the calibration case's
-    (returned: amplitude, curve)."""
+    Future spur_ready as soon as they are in, range 1's for the lock scan
+    (lock_ready), then the calibration case's (returned: amplitude, curve)."""
     try:
         curve, trim_for, pairs = spur_dtc(corner)
     except BaseException as exc:
         spur_ready.set_exception(exc)
+        lock_ready.set_exception(exc)
         raise
     spur_ready.set_result((curve, trim_for))
+    try:
+        lock_ready.set_result(lock_dtc(corner, curve, pairs))
+    except BaseException as exc:
+        lock_ready.set_exception(exc)
+        raise
     return cal_dtc(corner, dict(pairs)[255])
 
 
@@ -316,9 +367,24 @@ def cpu_seconds():
 
 
 def ring_runs(corner):
-    """The filter's .ac run, then the ring's chains: R1, C1, C2 and the curves."""
+    """The filter's .ac run, the ring's chains, then ge_vco's input on vctrl:
+    R1, C1, C2, the curves and c_in ((vctrl V), (F)) at CIN_V on the band that
+    CIN_F takes (one deck, an .ac run at each vctrl; the band does not move it:
+    bands 0 and 15 at tt read alike within 0.1 fF)."""
     values = lpf_char.filter_values(corner)
-    return values, Ring(corner).curves()
+    curves = Ring(corner).curves()
+    band = cin_band(curves)
+    caps = vctrl_load.input_capacitances(corner, band, CIN_V, corner.folder / "vctrl_load")
+    log(f"ge_vco input on vctrl, band {band}: " + ", ".join(
+        f"{v:.2f} V {c * 1e15:.1f} fF" for v, c in zip(CIN_V, caps))
+        + f" (at {vctrl_load.LOOP_FREQ / 1e6:g} MHz, flat within {vctrl_load.FLAT:.0%} "
+        "from 0.1 to 10 MHz)")
+    return values, curves, (tuple(CIN_V), tuple(caps))
+
+
+def cin_band(curves):
+    """The band whose 0.85 V frequency lies nearest CIN_F."""
+    return min(curves, key=lambda b: abs(float(np.interp(V_MID, *curves[b])) - CIN_F))
 
 
 def jitter_point(plant, curves):
@@ -328,28 +394,37 @@ def jitter_point(plant, curves):
     return jitter.operating_point(band, *curves[band])
 
 
-def main():
+def main(argv=None):
+    import argparse
+    parser = argparse.ArgumentParser(description="model bench at one corner (signoff's, "
+                                     "else tt)")
+    parser.add_argument("--plot", default=None,
+                        help="at tt, also write the phase-noise plot (L(f) by source) here")
+    args = parser.parse_args(argv)
     start = time.time()
     corner = Corner()
     res, cap = rescap(corner)
     # two ngspice runs at once at most: the filter's and ring's in one thread, the
     # DTC's in another; the model's scans as soon as their runs are in; at tt the
     # jitter's runs (two at a time) once both threads are done
-    spur_ready = Future()
+    spur_ready, lock_ready = Future(), Future()
     with ThreadPoolExecutor(2) as pool, ThreadPoolExecutor(1) as later:
         ring_job = pool.submit(ring_runs, corner)
-        cal_job = pool.submit(dtc_runs, corner, spur_ready)
-        values, curves = ring_job.result()
+        cal_job = pool.submit(dtc_runs, corner, spur_ready, lock_ready)
+        values, curves, c_in = ring_job.result()
         r1, c1, c2 = values["r1"], values["c1"], values["c2"]
         log(f"{corner.name}: R1 {r1 / 1e3:.2f} kOhm, C1 {c1 * 1e12:.3f} pF, "
-            f"C2 {c2 * 1e12:.3f} pF (res {res}, cap {cap})")
-        plant = Plant(bands=curves, r1=r1, c1=c1, c2=c2, corner=corner.name)
+            f"C2 {c2 * 1e12:.3f} pF (res {res}, cap {cap}); ge_vco's input on vctrl "
+            f"{min(c_in[1]) * 1e12:.3f} to {max(c_in[1]) * 1e12:.3f} pF adds to C2")
+        plant = Plant(bands=curves, r1=r1, c1=c1, c2=c2, c_in=c_in, corner=corner.name)
         noise_job = None
         if corner.name == "tt":
             # the jitter row is set at 810 MHz, typical: an estimate from the ISF and .noise
-            noise_job = later.submit(jitter_after, cal_job, corner, jitter_point(plant, curves))
+            noise_job = later.submit(jitter_after, cal_job, corner, jitter_point(plant, curves),
+                                     plant, args.plot)
         figures = loop_figures(plant, res, cap)
         figures.update(spur_figures(plant, *spur_ready.result()))
+        figures.update(lock_figures(plant, *lock_ready.result()))
         amplitude, plant.dtc_delay = cal_job.result()
         figures["cal_fail"] = cal_fail(plant, amplitude)
         noise = noise_job.result() if noise_job else None
@@ -359,6 +434,7 @@ def main():
     print(f"pm_deg = {figures['pm_min']:.3f}")
     print(f"spur_dbc = {figures['spur_dbc']:.3f}")
     print(f"cal_fail_flag = {figures['cal_fail']}")
+    print(f"lock_error_ps = {figures['lock_error_s'] * 1e12:.3f}")
     if noise is not None:
         print(f"jitter_ps = {noise['jitter_ps']:.4f}")
         for name, value in noise.items():
@@ -369,13 +445,18 @@ def main():
     return 0
 
 
-def jitter_after(cal_job, corner, op):
-    """The jitter's figures, once the DTC's thread is done (None if it failed)."""
+def jitter_after(cal_job, corner, op, plant, plot=None):
+    """The jitter's figures, once the DTC's thread is done (None if it failed): at
+    the icp rule's code, with the plant's filter and ge_vco's input in C2. The
+    phase-noise plot goes to the run's folder and, if given, to plot as well."""
     wait([cal_job])
     if cal_job.exception() is not None:
         return None
-    return jitter.jitter_figures(corner, plot=corner.folder / "phase_noise_tt.png", op=op,
-                                 log=log)
+    path = corner.folder / "phase_noise_tt.png"
+    out = jitter.jitter_figures(corner, plot=path, op=op, log=log, plant=plant)
+    if plot:
+        Path(plot).write_bytes(path.read_bytes())
+    return out
 
 
 def loop_figures(plant, res, cap):
@@ -392,6 +473,26 @@ def loop_figures(plant, res, cap):
             f"f_c {row['bw_min'] / 1e6:.3f} to {row['bw_max'] / 1e6:.3f} MHz, "
             f"margin {row['pm_min']:.1f} deg")
     return {"bw_min": scan["bw_min"], "bw_max": scan["bw_max"], "pm_min": scan["pm_min"]}
+
+
+def lock_figures(plant, dtc, scans):
+    """The worst locked phase error over channels that walk every DTC code, on
+    the measured curves of both ranges (the pump's offset and the sign flop's
+    threshold at 0: not measured here)."""
+    lock_plant = dataclasses.replace(plant, dtc_delay=dtc)
+    out = analysis.lock_scan(lock_plant, analysis.LOCK_NS,
+                             lambda n: analysis.lock_trim(scans, n, F_REF),
+                             switch=lambda n, rng: analysis.lock_trim(scans, n, F_REF,
+                                                                      ranges=(1 - rng,)))
+    for row in out["rows"]:
+        log(f"lock at {row['f_out'] / 1e6:.3f} MHz (N {row['n']:.7g}, {row['codes']} codes): "
+            f"band {row['band']} icp {row['icp']} rng {row['rng']} trim {row['trim0']} to "
+            f"{row['trim']} ofs {row['ofs']}; worst |error| {row['worst_s'] * 1e12:.1f} ps, "
+            f"mean {row['mean_s'] * 1e12:.1f} ps over {analysis.LOCK_RECORD} cycles from cycle "
+            f"{row['record_from']} (drift {row['drift_s'] * 1e12:.2f} ps)"
+            + (", after the LMS railed in the other range" if row["switched"] else "")
+            + (", trim at its rail (cal_fail)" if row["cal_fail"] else ""))
+    return {"lock_error_s": out["lock_error_s"]}
 
 
 def spur_figures(plant, curve, trim_for):
