@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
 .PHONY: all setup test pytest signoff lock plots loop-whole loop-behavioural loop-timing div logic \
-	phase-noise sim clean
+	phase-noise tuning-plot spe-extras sim clean
 
 all: test
 
@@ -68,10 +68,25 @@ div: setup
 logic: setup
 	$(PYTHON) benches/logic.py
 
-# jitter by source at 810 MHz, typical: an estimate from the ISF and .noise
-# (about 9 minutes on two cores, 10 CPU-minutes); refreshes the committed plot
+# jitter by source at 810 MHz, typical, at the icp the rule picks: an estimate from
+# the ISF and .noise, drawn by the model bench's own run (about 4 minutes, 7 CPU-minutes);
+# refreshes the committed plot
 phase-noise: setup
-	$(PYTHON) -m ge.jitter --corner tt --check-nodes --plot doc/plots/phase_noise_tt.png
+	$(PYTHON) benches/model.py --plot doc/plots/phase_noise_tt.png
+
+# the tuning curves of every band at tt from band chains (about 3 minutes, 5 CPU-minutes);
+# refreshes the committed plot
+tuning-plot: setup
+	$(PYTHON) -m ge.plots tuning --corner tt --out doc/plots/tuning_tt.png
+
+# the spe bench's diagnostics (one-sided pulses, bleed step, sign threshold) at sample 1
+# of every corner (about 10 CPU-minutes)
+spe-extras: setup
+	@for c in tt ss_hot ff_cold sf_cold fs_hot; do \
+		echo "---- $$c"; \
+		$(PYTHON) benches/spe.py --corner $$c --seed 1 --extras \
+			--folder build/bench/spe_extras_$$c || exit 1; \
+	done
 
 # one bench at one corner while designing: make sim BENCH=dtc CORNER=ss_hot
 sim: setup
