@@ -5,7 +5,12 @@
 
 One transient steps the DTC through a schedule of (code, trim, rng), one
 reference cycle each, and returns the delay of every ref_dtc rising edge
-against the sine's ideal rising zero crossing.
+against the sine's ideal rising zero crossing (a full-sequence deck). A
+windowed deck instead starts each code in the trough strobe, from the state
+that a settle run left there, and simulates only up to its decision.
+
+Every deck runs at reltol RELTOL and a time step of MAX_STEP at most, with
+ge_bias feeding the DTC's ib (no source stands in for it).
 """
 import copy
 import sys
@@ -28,9 +33,12 @@ TRIMS = 256
 CODES = 128
 SAFE_CODE = 64
 WARMUP_CYCLES = 3
-# ib comes from ge_bias (pd low, psel 01) unless STAND_IN is set
-STAND_IN = False
-MAX_STEP = 200e-12
+# Solver: at the default reltol (1e-3) the first stage's nodes wander by about
+# 1 mV, 10 ps at the input, and the code delays by up to 27 ps; reltol 1e-4
+# and a 100 ps step hold them within a few ps of reltol 1e-5 and of a 50 ps
+# step (doc/runs.md, the dtc bench's solver comparison at tt).
+RELTOL = 1e-4
+MAX_STEP = 100e-12
 BIAS_NODESET = (".nodeset v(xbias.vpa)=1.05 v(xbias.na)=0.7 v(xbias.nb)=1.2 "
                 "v(xbias.gb)=0.7 v(xbias.cb)=0.5")
 
@@ -145,53 +153,38 @@ def pwl(levels, vdd, edge=100e-12):
     return " ".join(f"{t:.4e} {vdd if b else 0}" for t, b in points)
 
 
-def testbench(amplitude, schedule, vdd, wave, trough=False, ib=None, reltol=None,
-              max_step=MAX_STEP):
-    """The bench body: source, bias, bit drivers, DTC and its load.
+def _bench_lines(amplitude, vdd, source, bit_sources, reset):
+    """Source, ge_bias, reset, bit drivers, DTC and its load: the deck's circuit.
 
-    With trough set, the sine is held at its trough until 5 ns before the
-    first crossing, as the loop bench starts it. With ib (A) given, a DC
-    source at that current stands in for ge_bias; else ge_bias feeds ib
-    through a 0 V probe whose current is written beside ref_dtc. reltol, if
-    given, sets the solver's relative tolerance (default 1e-3); max_step (s)
-    bounds the time step.
+    source: the crystal oscillator's sine line (node src); bit_sources: per bit
+    the text after "V<bit> <bit>s 0 "; reset: the same for the reset's source.
     """
-    levels = bit_levels(schedule)
-    stop = FIRST_CROSSING + (len(schedule) - 1) * PERIOD + 0.4 * PERIOD
     lines = [
         "* supply",
         "VDD VDD 0 {vdd}",
         "* crystal oscillator: sine behind its output impedance",
-        (f"Vxo src 0 SIN(0 {amplitude:g} 50meg {FIRST_CROSSING - PERIOD / 4:.5e} 0 -90)"
-         if trough else f"Vxo src 0 SIN(0 {amplitude:g} 50meg 0 0 {START_DEGREES:g})"),
+        source,
         f"Rxo src xin {SOURCE_OHMS}",
+        "* ge_bias with pd low and psel 01 through kit buffers; its other",
+        "* outputs end in the blocks' diode loads; ib_dtc reaches the DTC",
+        "* through a 0 V probe",
+        "Vlo lo_in 0 0",
+        "Vhi hi_in 0 {vdd}",
+        "Xblo lo_in 0 0 VDD VDD lo sky130_fd_sc_hd__buf_2",
+        "Xbhi hi_in 0 0 VDD VDD hi sky130_fd_sc_hd__buf_2",
+        "XBIAS VDD 0 lo lo hi ib_out ib_cp ib_vco ib_buf ib_dcm vpre ge_bias",
+        "Vibm ib_out ib 0",
     ]
-    probe = ib is None and not STAND_IN
-    if not probe:
-        lines += ["* stands in for ge_bias's ib_dtc output, at the current it gave",
-                  f"Iib VDD ib {10e-6 if ib is None else ib:.6e}"]
-    else:
-        lines += [
-            "* ge_bias with pd low and psel 01 through kit buffers; its other",
-            "* outputs end in the blocks' diode loads",
-            "Vlo lo_in 0 0",
-            "Vhi hi_in 0 {vdd}",
-            "Xblo lo_in 0 0 VDD VDD lo sky130_fd_sc_hd__buf_2",
-            "Xbhi hi_in 0 0 VDD VDD hi sky130_fd_sc_hd__buf_2",
-            "XBIAS VDD 0 lo lo hi ib_out ib_cp ib_vco ib_buf ib_dcm vpre ge_bias",
-            "Vibm ib_out ib 0",
-            BIAS_NODESET,
-        ]
-        for name in ("ib_cp", "ib_vco", "ib_buf", "ib_dcm"):
-            lines.append(f"XL{name} {name} {name} 0 0 sky130_fd_pr__nfet_01v8 w=3 l=1 "
-                         "as=0.87 ad=0.87 ps=6.58 pd=6.58")
+    for name in ("ib_cp", "ib_vco", "ib_buf", "ib_dcm"):
+        lines.append(f"XL{name} {name} {name} 0 0 sky130_fd_pr__nfet_01v8 w=3 l=1 "
+                     "as=0.87 ad=0.87 ps=6.58 pd=6.58")
     lines += [
         "* reset through a kit buffer; bits through the logic's output resistance",
-        "Vrst rsts 0 PWL(0 {vdd} 2n {vdd} 2.1n 0)",
+        f"Vrst rsts 0 {reset}",
         "XBrst rsts 0 0 VDD VDD rst sky130_fd_sc_hd__buf_2",
     ]
     for name in BITS:
-        lines.append(f"V{name} {name}s 0 PWL({pwl(levels[name], vdd)})")
+        lines.append(f"V{name} {name}s 0 {bit_sources[name]}")
         lines.append(f"R{name} {name}s {name} 1k")
     ports = " ".join(BITS[:11]) + " " + " ".join(BITS[11:19])
     lines += [
@@ -201,49 +194,84 @@ def testbench(amplitude, schedule, vdd, wave, trough=False, ib=None, reltol=None
         "Cwref ref_dtc 0 20f  $ wire estimate, 200 um",
         "XLPFD ref_dtc 0 0 VDD VDD pfd_in sky130_fd_sc_hd__inv_2",
         "XLCLK ref_dtc 0 0 VDD VDD clk_ref sky130_fd_sc_hd__buf_2",
-        "* The default reltol (1e-3) lets the first stage's nodes wander by 1 mV,",
-        "* about 10 ps at the input (1e-4 holds edges within 3 ps); it is kept so",
-        "* that the 25 runs of the dtc rows fit CI, and INL reads 10 to 15 ps high.",
-        ".option method=trap klu" + ("" if reltol is None else f" reltol={reltol:g}"),
-        f".tran 20p {stop:.4e} 0 {max_step * 1e12:g}p",
+    ]
+    return lines
+
+
+def solver_line(reltol=RELTOL):
+    """The decks' options: trapezoidal, KLU, reltol (RELTOL unless given)."""
+    if not 0 < reltol <= 1e-3:
+        raise ValueError(f"reltol {reltol} outside (0, 1e-3]")
+    return f".option method=trap klu reltol={reltol:g}"
+
+
+def testbench(amplitude, schedule, vdd, wave, trough=False, reltol=RELTOL,
+              max_step=MAX_STEP, probes=(), stop=None, save_from=0.0):
+    """A full-sequence deck: one reference cycle for each schedule entry.
+
+    With trough set, the sine is held at its trough until 5 ns before the
+    first crossing, as the loop bench starts it. ge_bias feeds ib through a
+    0 V probe whose current is written beside ref_dtc, with probes (vector
+    names, or "all") after them. reltol sets the solver's relative tolerance,
+    max_step (s) bounds the time step; stop (s) ends the run (default 0.4
+    period past the last crossing) and save_from (s) starts the written data.
+    """
+    levels = bit_levels(schedule)
+    if stop is None:
+        stop = FIRST_CROSSING + (len(schedule) - 1) * PERIOD + 0.4 * PERIOD
+    source = (f"Vxo src 0 SIN(0 {amplitude:g} 50meg {FIRST_CROSSING - PERIOD / 4:.5e} 0 -90)"
+              if trough else f"Vxo src 0 SIN(0 {amplitude:g} 50meg 0 0 {START_DEGREES:g})")
+    bits = {name: f"PWL({pwl(levels[name], vdd)})" for name in BITS}
+    lines = _bench_lines(amplitude, vdd, source, bits, "PWL(0 {vdd} 2n {vdd} 2.1n 0)")
+    lines += [
+        BIAS_NODESET,
+        solver_line(reltol),
+        f".tran 20p {stop:.4e} {save_from:.4e} {max_step * 1e12:g}p",
         ".control",
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {wave} v(ref_dtc)" + (" i(Vibm)" if probe else ""),
+        f"wrdata {wave} v(ref_dtc) i(Vibm)" + "".join(f" {p}" for p in probes),
         ".endc",
     ]
     return "\n".join(lines)
 
 
-def run_schedule(corner, amplitude, schedule, folder=None, name="dtc", strict=True,
-                 warmup=WARMUP_CYCLES, trough=False, ib=None, info=None, reltol=None):
-    """Delays (s) of every cycle of a schedule; nan where no single edge came.
-
-    The first schedule entry is repeated for warmup cycles before it, which
-    are not returned. trough starts the sine held at its trough, and ib (A)
-    puts a DC source in place of ge_bias (testbench). A dict given as info
-    gets "ib", ge_bias's mean output current (A) over the run. reltol as in
-    testbench.
-    """
-    folder = Path(folder or corner.folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    full = [schedule[0]] * warmup + list(schedule)
-    wave = f"{name}.txt"
-    body = testbench(amplitude, full, corner.vdd, wave, trough, ib, reltol)
+def _deck_text(corner, folder, title, body):
+    """The deck around a body, with its kit cells in the run's own folder."""
     # The deck's kit-cell copy goes to the run's own folder, so that two runs
     # at once never share a file.
     local = copy.copy(corner)
     local.folder = folder
     netlist = Path(corner.netlist).read_text().lower()
-    if ib is None and not STAND_IN and ".subckt ge_bias " not in netlist:
+    if ".subckt ge_bias " not in netlist:
         raise spice.SimError("ge_bias is missing from the netlist: list it in the bench's cells")
-    text = spice.deck(f"ge_dtc at {amplitude:g} V peak", local, body)
+    return spice.deck(title, local, body)
+
+
+def run_schedule(corner, amplitude, schedule, folder=None, name="dtc", strict=True,
+                 warmup=WARMUP_CYCLES, trough=False, info=None, reltol=RELTOL,
+                 max_step=MAX_STEP):
+    """Delays (s) of every cycle of a schedule; nan where no single edge came.
+
+    The first schedule entry is repeated for warmup cycles before it, which
+    are not returned. trough starts the sine held at its trough (testbench).
+    A dict given as info gets "ib", ge_bias's mean output current (A) over the
+    run. reltol and max_step as in testbench.
+    """
+    folder = Path(folder or corner.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    full = [schedule[0]] * warmup + list(schedule)
+    wave = f"{name}.txt"
+    body = testbench(amplitude, full, corner.vdd, wave, trough, reltol, max_step)
+    text = _deck_text(corner, folder, f"ge_dtc at {amplitude:g} V peak", body)
     spice.run(text, folder, name)
     data = spice.read_wrdata(folder / wave)
     delays = edge_delays(data["time"], data["v(ref_dtc)"], corner.vdd, len(full), strict=strict)
     probe = [k for k in ("i(vibm)", "vibm#branch") if k in data]
-    if info is not None and probe:
+    if not probe:
+        raise MeasureError(f"{name}: ge_bias's current is missing from {wave}")
+    if info is not None:
         time = np.asarray(data["time"], dtype=float)
         late = time > FIRST_CROSSING
         current, time = np.abs(data[probe[0]][late]), time[late]
@@ -253,19 +281,226 @@ def run_schedule(corner, amplitude, schedule, folder=None, name="dtc", strict=Tr
 
 
 # ----------------------------------------------------------------------------
+# windowed code decks
+# ----------------------------------------------------------------------------
+# A code's delay is decided within about 2 ns of its crossing; the rest of a
+# cycle (its falling edge, the trough strobe) repeats alike for every code.
+# A windowed deck starts every code at the middle of the trough strobe, where
+# the DTC's own latches load it, from the state that a settle run at one code
+# left there, and stops WINDOW_AFTER past the crossing. Nodes that hold
+# charge longer than a few ns are started from that state (.ic); all others
+# (comparator, latches, bits, fingers) from the operating point with the new
+# code and the sine's value, which the open strobe loads into the latches.
+WINDOW_AFTER = 4e-9
+# the window must open this long before the crossing, or there is no window
+WINDOW_LEAD_MIN = 2e-9
+# the slow nodes: the input network (10 ns), the strobe's RC delays (3 and
+# 2.5 ns) and ge_bias (its 0.8 pF pole)
+SLOW_NODES = ("xin", "xdtc.vb", "xdtc.inp", "xdtc.inn", "xdtc.d1", "xdtc.d2")
+SLOW_PREFIXES = ("xbias.",)
+
+
+def slow_node(name):
+    """True for a node whose state a windowed deck takes from the settle run."""
+    name = name.lower()
+    if "#" in name or name == "time" or "(" in name:
+        return False
+    return name in SLOW_NODES or name.startswith(SLOW_PREFIXES)
+
+
+def strobe_middle(t, strobe, vdd, after=0.0):
+    """Middle (s) of the last whole opening of the trough strobe after `after`.
+
+    The strobe is open while high. Raises MeasureError when no opening both
+    starts and ends after `after`.
+    """
+    t = np.asarray(t, dtype=float)
+    strobe = np.asarray(strobe, dtype=float)
+    opens = crossings(t, strobe, 0.5 * vdd, "rise")
+    shuts = crossings(t, strobe, 0.5 * vdd, "fall")
+    pairs = [(a, min(shuts[shuts > a])) for a in opens if a > after and np.any(shuts > a)]
+    if not pairs:
+        raise MeasureError("no whole opening of the trough strobe in the settle run")
+    start, end = pairs[-1]
+    return 0.5 * (start + end), start, end
+
+
+def state_at(data, when):
+    """Each slow node's voltage at time `when`, interpolated from wrdata columns."""
+    time = np.asarray(data["time"], dtype=float)
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError(f"the settle run's data do not cover {when:.4e} s")
+    state = {name: float(np.interp(when, time, np.asarray(values, dtype=float)))
+             for name, values in data.items() if slow_node(name)}
+    missing = [n for n in SLOW_NODES if n not in state]
+    if missing or not any(n.startswith(SLOW_PREFIXES) for n in state):
+        raise MeasureError(f"the settle run did not write nodes {missing or list(SLOW_PREFIXES)}")
+    return state
+
+
+def window_delay(t, v, vdd, crossing, after=WINDOW_AFTER, strict=True):
+    """Delay (s) of the one rising edge of a window after its ideal crossing.
+
+    The output must be low at the window's start (its decision is still to
+    come) and the data must reach `after` past the crossing. No edge gives nan;
+    two or more edges are an error, or nan where strict is False.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size < 2 or t[-1] < crossing + after - 1e-12:
+        raise MeasureError("the window ends before its decision is read")
+    if not v[0] < 0.5 * vdd:
+        raise MeasureError("the output is high at the window's start")
+    edges = crossings(t, v, 0.5 * vdd, "rise")
+    if edges.size > 1:
+        if strict:
+            raise MeasureError(f"{edges.size} rising edges in one window")
+        return np.nan
+    return float(edges[0] - crossing) if edges.size else np.nan
+
+
+def window_testbench(amplitude, codes, trim, rng, vdd, state, start, reltol=RELTOL,
+                     max_step=MAX_STEP, after=WINDOW_AFTER):
+    """One deck that runs a window for each code in turn, each from the same state.
+
+    state: slow node voltages at time `start` (s, in the full sequence's time,
+    a trough strobe's middle); the sine's phase carries on from there. Each
+    window is written to win_<k>.txt; the crossing lies at crossing_in_window
+    (window_crossing) in each.
+    """
+    lead = window_crossing(start)
+    phase = (START_DEGREES + 360.0 * start / PERIOD) % 360.0
+    source = f"Vxo src 0 SIN(0 {amplitude:g} 50meg 0 0 {phase:.6f})"
+    levels = bit_levels([(c, trim, rng) for c in codes])
+    bits = {name: f"DC {vdd if levels[name][0] else 0}" for name in BITS}
+    lines = _bench_lines(amplitude, vdd, source, bits, "DC 0")
+    lines.append("* the slow nodes' state in the trough strobe, from the settle run")
+    names = sorted(state)
+    for k in range(0, len(names), 4):
+        lines.append(".ic " + " ".join(f"v({n})={state[n]:.9g}" for n in names[k:k + 4]))
+    lines += [
+        solver_line(reltol),
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(ref_dtc)",
+    ]
+    stop = lead + after + 0.1e-9
+    for k in range(len(codes)):
+        if k:
+            for name in BITS:
+                if levels[name][k] != levels[name][k - 1]:
+                    lines.append(f"alter V{name} = {vdd if levels[name][k] else 0}")
+        lines += [f"tran 20p {stop:.4e} 0 {max_step * 1e12:g}p",
+                  f"wrdata win_{k:03d}.txt v(ref_dtc)",
+                  "destroy all"]
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def window_crossing(start):
+    """Time (s) of the ideal crossing after `start`, counted from `start`."""
+    cycles = np.ceil((start - FIRST_CROSSING) / PERIOD)
+    crossing = FIRST_CROSSING + cycles * PERIOD
+    return float(crossing - start)
+
+
+def settle_state(corner, amplitude, trim, rng, folder, previous=None, reltol=RELTOL,
+                 max_step=MAX_STEP):
+    """Slow nodes' state at the middle of the trough strobe after a settle run.
+
+    The settle run plays `previous` (default SAFE_CODE) for WARMUP_CYCLES + 1
+    cycles from the same start as a full-sequence deck and stops before the
+    next crossing. Returns (state, start): start is the strobe's middle (s).
+    Raises DtcError when the strobe opens too late for a window.
+    """
+    previous = SAFE_CODE if previous is None else int(previous)
+    cycles = WARMUP_CYCLES + 1
+    schedule = [(previous, trim, rng)] * cycles
+    last = FIRST_CROSSING + (cycles - 1) * PERIOD
+    following = last + PERIOD
+    body = testbench(amplitude, schedule, corner.vdd, "settle.txt", reltol=reltol,
+                     max_step=max_step, probes=("all",), stop=following - 0.2e-9,
+                     save_from=last)
+    text = _deck_text(corner, folder, f"ge_dtc settle at {amplitude:g} V peak", body)
+    spice.run(text, folder, "settle")
+    data = _read_columns(folder / "settle.txt")
+    if "xdtc.strobe" not in data:
+        raise MeasureError("the settle run did not write the strobe")
+    middle, opened, shut = strobe_middle(data["time"], data["xdtc.strobe"], corner.vdd, last)
+    if following - middle < WINDOW_LEAD_MIN:
+        raise DtcError(f"the trough strobe ({opened * 1e9:.2f} to {shut * 1e9:.2f} ns) lies "
+                       f"within {WINDOW_LEAD_MIN * 1e9:g} ns of the crossing at "
+                       f"{following * 1e9:.2f} ns: no window")
+    return state_at(data, middle), middle
+
+
+def _read_columns(path):
+    """wrdata columns by name; a repeated name (wr_singlescale's time) keeps its first."""
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SimError(f"missing waveform file {path}")
+    with path.open() as handle:
+        names = [n.lower() for n in handle.readline().split()]
+        data = np.loadtxt(handle, ndmin=2)
+    if data.size == 0 or data.shape[1] != len(names):
+        raise spice.SimError(f"garbled waveform file {path}")
+    out = {}
+    for i, n in enumerate(names):
+        out.setdefault(n, data[:, i])
+    return out
+
+
+def measure_codes_windowed(corner, amplitude, trim, rng, codes, folder=None, previous=None,
+                           reltol=RELTOL, max_step=MAX_STEP, strict=True):
+    """Delay (s) of each code from windowed decks (see WINDOW_AFTER), in the order given.
+
+    Every window starts from one settle run's state at `previous` (default
+    SAFE_CODE): a memory of the previous code does not show (keep a
+    full-sequence deck, measure_codes, where it matters).
+    """
+    folder = Path(folder or corner.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    codes = [int(c) for c in codes]
+    state, start = settle_state(corner, amplitude, trim, rng, folder, previous, reltol,
+                                max_step)
+    lead = window_crossing(start)
+    body = window_testbench(amplitude, codes, trim, rng, corner.vdd, state, start, reltol,
+                            max_step)
+    text = _deck_text(corner, folder, f"ge_dtc windows at {amplitude:g} V peak", body)
+    spice.run(text, folder, "windows")
+    delays = np.full(len(codes), np.nan)
+    for k in range(len(codes)):
+        data = spice.read_wrdata(folder / f"win_{k:03d}.txt")
+        delays[k] = window_delay(data["time"], data["v(ref_dtc)"], corner.vdd, lead,
+                                 strict=strict)
+    np.savetxt(folder / "codes_delays_windowed.txt",
+               np.column_stack([[(c, trim, rng) for c in codes], delays]),
+               header=f"code trim rng delay_s (windows from {start * 1e9:.3f} ns, "
+                      f"crossing {lead * 1e9:.3f} ns into each)")
+    return delays
+
+
+# ----------------------------------------------------------------------------
 # reusable characterisation
 # ----------------------------------------------------------------------------
-def measure_codes(corner, amplitude, trim, rng, codes, folder=None, ib=None):
+def measure_codes(corner, amplitude, trim, rng, codes, folder=None, windowed=False,
+                  reltol=RELTOL, max_step=MAX_STEP):
     """Delay (s) of each code in the order given, at one trim and range.
 
-    The codes are taken as one period of a repeating sequence: the lead-in
-    cycles play its last codes, so every code follows the code it follows in
-    the loop, and the one-cycle memory of the input network counts alike.
-    ib (A), if given, stands a DC source in for ge_bias (testbench).
+    Full sequence (default): the codes are taken as one period of a repeating
+    sequence; the lead-in cycles play its last codes, so every code follows
+    the code it follows in the loop, and the one-cycle memory of the input
+    network and of the strobe's timing counts alike. windowed: each code in
+    its own window from one settle state (measure_codes_windowed).
     """
+    if windowed:
+        return measure_codes_windowed(corner, amplitude, trim, rng, codes, folder,
+                                      reltol=reltol, max_step=max_step)
     schedule = [(int(c), int(trim), int(rng)) for c in codes]
     lead = [schedule[(k - WARMUP_CYCLES) % len(schedule)] for k in range(WARMUP_CYCLES)]
-    delays = run_schedule(corner, amplitude, lead + schedule, folder, "codes", warmup=0, ib=ib)
+    delays = run_schedule(corner, amplitude, lead + schedule, folder, "codes", warmup=0,
+                          reltol=reltol, max_step=max_step)
     delays = delays[WARMUP_CYCLES:]
     # kept beside the run's log for fitting finger weights by hand
     np.savetxt(Path(folder or corner.folder) / "codes_delays.txt",
@@ -274,13 +509,13 @@ def measure_codes(corner, amplitude, trim, rng, codes, folder=None, ib=None):
 
 
 def sweep_full_scale(corner, amplitude, settings, folder=None, name="sweep", settle=1,
-                     info=None, ib=None, reltol=None):
+                     info=None, reltol=RELTOL, max_step=MAX_STEP):
     """Full scale (s) at each (trim, rng); nan where code 0 or 127 has no single edge.
 
     Each setting gets settle cycles at code 0 after its change, then one at
     code 0 and one at code 127, which are measured. Returns the full scales and
-    the measured delays, code 0 and 127 of each setting in turn. info, ib and
-    reltol as in run_schedule.
+    the measured delays, code 0 and 127 of each setting in turn. info, reltol
+    and max_step as in run_schedule.
     """
     if settle < 0:
         raise ValueError("settle must be zero or more")
@@ -288,7 +523,7 @@ def sweep_full_scale(corner, amplitude, settings, folder=None, name="sweep", set
     for trim, rng in settings:
         schedule += [(0, trim, rng)] * (settle + 1) + [(127, trim, rng)]
     delays = run_schedule(corner, amplitude, schedule, folder, name, strict=False, info=info,
-                          ib=ib, reltol=reltol)
+                          reltol=reltol, max_step=max_step)
     per = settle + 2
     low = delays[settle::per]
     high = delays[settle + 1::per]
@@ -328,13 +563,15 @@ def interpolate_trim(settings, scales, full_scale_s):
 
 
 COARSE = [0, 64, 128, 192, TRIMS - 1]
-# fine passes: five reads four trims apart (16 trims, about 100 ps near 1 ns,
-# against 2% scatter of the coarse reads), at reltol 1e-4: edges within 3 ps,
-# so a full scale within about 4 ps against 25 ps between reads
+# fine passes: five reads four trims apart (16 trims, about 100 ps near 1 ns),
+# at RELTOL as every deck: edges within a few ps, so a full scale within about
+# 4 ps against 25 ps between reads
 FINE_READS = 5
 FINE_SPACING = 4
-FINE_RELTOL = 1e-4
+FINE_RELTOL = RELTOL
 FINE_PASSES = 4
+# a target this near a range's coarse ends is left to the fine passes (the
+# coarse reads lie 64 trims apart and bow between them)
 COARSE_SCATTER = 0.02
 
 
@@ -375,8 +612,7 @@ def find_trim(corner, full_scale_s, amplitude=0.4, rng=None, folder=None, passes
     """Trim (and rng) whose full scale is nearest full_scale_s at this corner.
 
     A short transient measures five trims of a range (codes 0 and 127 only)
-    at the default tolerance and interpolates an estimate; fine passes at
-    reltol 1e-4 then read five trims four apart about it, and move on by a
+    and interpolates an estimate; fine passes then read five trims four apart about it, and move on by a
     pass's width towards the target until two neighbouring reads bracket it.
     The trim is interpolated inside that bracket, and its full scale with it.
     rng 0 is tried first; rng 1 where rng 0's trims 0 to 255 do not bracket
@@ -392,8 +628,7 @@ def find_trim(corner, full_scale_s, amplitude=0.4, rng=None, folder=None, passes
         if finite.size == 0:
             missed.append(f"rng {r}: every coarse trim lost an edge")
             continue
-        # the coarse reads scatter by up to 2% at the default tolerance: a target
-        # that near the range's ends is left to the fine passes
+        # a target near the range's ends is left to the fine passes
         low, high = float(np.min(finite)), float(np.max(finite))
         if not low * (1 - COARSE_SCATTER) <= full_scale_s <= high * (1 + COARSE_SCATTER):
             missed.append(f"rng {r}: coarse {np.round(got * 1e9, 4)} ns")

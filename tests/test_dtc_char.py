@@ -212,11 +212,19 @@ def test_testbench_trough_start_and_bias_probe():
     assert "Vibm ib_out ib 0" in text and "i(Vibm)" in text and "Iib" not in text
 
 
-def test_testbench_stand_in_current():
-    text = dtc_char.testbench(0.3, [(0, 0, 0)] * 2, 1.8, "w.txt", ib=11e-6)
-    assert "Iib VDD ib 1.100000e-05" in text
-    assert "XBIAS" not in text and "i(Vibm)" not in text
+def test_every_deck_has_ge_bias_and_the_honest_tolerance():
+    text = dtc_char.testbench(0.3, [(0, 0, 0)] * 2, 1.8, "w.txt")
+    assert "XBIAS VDD 0 lo lo hi ib_out" in text and "Vibm ib_out ib 0" in text
+    # no current source anywhere in place of ge_bias
+    assert not [line for line in text.splitlines() if line[:1].upper() == "I"]
     assert "SIN(0 0.3 50meg 0 0 -5)" in text
+    assert f".option method=trap klu reltol={dtc_char.RELTOL:g}" in text
+    assert dtc_char.RELTOL <= 1e-4
+    assert f" {dtc_char.MAX_STEP * 1e12:g}p" in text and dtc_char.MAX_STEP <= 100e-12
+    with pytest.raises(TypeError):
+        dtc_char.testbench(0.3, [(0, 0, 0)] * 2, 1.8, "w.txt", ib=10e-6)
+    with pytest.raises(ValueError):
+        dtc_char.solver_line(1e-2)
 
 
 # ----------------------------------------------------------------------------
@@ -251,8 +259,9 @@ def test_fine_trims_stay_inside_the_codes():
 def fake_dtc(monkeypatch, calls, scale):
     """sweep_full_scale from scale(trim, rng), recording each run's settings and reltol."""
     def sweep(corner, amplitude, settings, folder=None, name="sweep", settle=1, info=None,
-              ib=None, reltol=None):
-        calls.append((name, [t for t, _ in settings], [r for _, r in settings], reltol, ib))
+              reltol=dtc_char.RELTOL, max_step=dtc_char.MAX_STEP):
+        calls.append((name, [t for t, _ in settings], [r for _, r in settings], reltol,
+                      max_step))
         if info is not None:
             info["ib"] = 10e-6
         return np.array([scale(t, r) for t, r in settings]), None
@@ -279,11 +288,11 @@ def test_find_trim_brackets_its_target_between_two_read_trims(monkeypatch):
     step = curved(out["trim"] + 1, 0) - curved(out["trim"], 0)
     assert abs(curved(out["trim"], 0) - target) <= 0.5 * step + 1e-15
     assert out["full_scale_s"] == pytest.approx(curved(out["trim"], 0), rel=1e-3)
-    # both bracketing trims were read by fine passes, at the fine tolerance
+    # both bracketing trims were read by fine passes; every pass, coarse or
+    # fine, at the decks' tolerance and step
     fine = [c for c in calls if c[0].startswith("trim_fine")]
     assert fine and all(c[3] == dtc_char.FINE_RELTOL for c in fine)
-    # ge_bias feeds every pass: no DC source in its place
-    assert all(c[4] is None for c in calls)
+    assert all(c[3] == dtc_char.RELTOL and c[4] == dtc_char.MAX_STEP for c in calls)
     read = {t for c in fine for t in c[1]}
     assert {t_a, t_b} <= read
 
@@ -329,8 +338,7 @@ def test_find_trim_target_just_past_the_last_trim_fails_after_fine_passes(monkey
     assert any(c[0].startswith("trim_fine") and 255 in c[1] for c in calls)
 
 
-def test_fine_pass_decks_carry_the_fine_tolerance():
-    text = dtc_char.testbench(0.4, [(0, 0, 0)] * 2, 1.8, "w.txt", ib=10e-6, reltol=1e-4)
-    assert ".option method=trap klu reltol=0.0001" in text
-    text = dtc_char.testbench(0.4, [(0, 0, 0)] * 2, 1.8, "w.txt", ib=10e-6)
-    assert "reltol" not in text.split(".option method=trap klu")[1].splitlines()[0]
+def test_decks_carry_a_given_tolerance_and_step():
+    text = dtc_char.testbench(0.4, [(0, 0, 0)] * 2, 1.8, "w.txt", reltol=1e-5, max_step=50e-12)
+    assert ".option method=trap klu reltol=1e-05" in text
+    assert text.split(".tran ")[1].split()[3] == "50p"
