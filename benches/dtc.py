@@ -76,6 +76,9 @@ def inl_from(corner, amplitude, settings, scales, target, folder, codes=CODES, w
     log(f"{amplitude} V: trim {trim} rng {rng} ({'windowed' if windowed else 'full-sequence'} "
         f"decks) full scale {scale * 1e9:.3f} ns, slope {slope * 1e12:.2f} ps/code, "
         f"INL {inl * 1e12:.2f} ps over {len(codes)} codes")
+    if abs(scale - target) > 0.02 * target:
+        log(f"{amplitude} V: no trim reaches {target * 1e9:.3f} ns; the INL is that of the "
+            f"nearest trim's full scale")
     return inl
 
 

@@ -34,9 +34,12 @@ CODES = 128
 SAFE_CODE = 64
 WARMUP_CYCLES = 3
 # Solver: at the default reltol (1e-3) the first stage's nodes wander by about
-# 1 mV, 10 ps at the input, and the code delays by up to 27 ps; reltol 1e-4
-# and a 100 ps step hold them within a few ps of reltol 1e-5 and of a 50 ps
-# step (doc/runs.md, the dtc bench's solver comparison at tt).
+# 1 mV, 10 ps at the input, and the code delays by up to 27 ps. At reltol 1e-4
+# and 100 ps steps the 128 code delays (tt, 0.3 V, trim 16, full sequence)
+# lie within 3.3 ps of reltol 1e-5 and 3.9 ps of 50 ps steps (those two within
+# 1.1 ps of each other), INL 30.02 against 29.93 and 29.97 ps; 200 ps steps
+# move them by up to 10.9 ps and the INL to 24.7 ps (benches/dtc.py
+# --compare solver).
 RELTOL = 1e-4
 MAX_STEP = 100e-12
 BIAS_NODESET = (".nodeset v(xbias.vpa)=1.05 v(xbias.na)=0.7 v(xbias.nb)=1.2 "
