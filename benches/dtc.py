@@ -41,7 +41,9 @@ TOP = dtc_char.TRIMS - 1
 # trough strobe closes 1.1 ns before the crossing, so the latches' switching
 # and the previous code's falling edge reach the decision, and windows from one
 # settle state part from the full sequence by up to 18 ps at 0.3 V and 21 ps
-# at 0.5 V (doc/failures.md, "dtc bench: windowed code decks").
+# at 0.5 V; at sf_cold the strobe is still open at the crossing, and no window
+# can start (doc/failures.md, "dtc bench: windowed code decks part from the
+# full sequence").
 WINDOWED_CORNERS = ()
 WINDOW_AGREEMENT = 1e-12
 

@@ -418,6 +418,8 @@ def settle_state(corner, amplitude, trim, rng, folder, previous=None, reltol=REL
     Raises DtcError when the strobe opens too late for a window.
     """
     previous = SAFE_CODE if previous is None else int(previous)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     cycles = WARMUP_CYCLES + 1
     schedule = [(previous, trim, rng)] * cycles
     last = FIRST_CROSSING + (cycles - 1) * PERIOD
@@ -430,12 +432,28 @@ def settle_state(corner, amplitude, trim, rng, folder, previous=None, reltol=REL
     data = _read_columns(folder / "settle.txt")
     if "xdtc.strobe" not in data:
         raise MeasureError("the settle run did not write the strobe")
+    still_open(data["time"], data["xdtc.strobe"], corner.vdd, following)
     middle, opened, shut = strobe_middle(data["time"], data["xdtc.strobe"], corner.vdd, last)
     if following - middle < WINDOW_LEAD_MIN:
         raise DtcError(f"the trough strobe ({opened * 1e9:.2f} to {shut * 1e9:.2f} ns) lies "
                        f"within {WINDOW_LEAD_MIN * 1e9:g} ns of the crossing at "
                        f"{following * 1e9:.2f} ns: no window")
     return state_at(data, middle), middle
+
+
+def still_open(t, strobe, vdd, crossing):
+    """DtcError when the trough strobe is open at the end of the data, before `crossing`.
+
+    The latches then take the code while its decision is made (review C25):
+    no window can start before it from a settled state.
+    """
+    t = np.asarray(t, dtype=float)
+    strobe = np.asarray(strobe, dtype=float)
+    if strobe[-1] > 0.5 * vdd:
+        opens = crossings(t, strobe, 0.5 * vdd, "rise")
+        since = f"since {(crossing - opens[-1]) * 1e9:.2f} ns" if opens.size else "throughout"
+        raise DtcError(f"the trough strobe is open {since} before the crossing and still open "
+                       f"{(crossing - t[-1]) * 1e9:.2f} ns before it: no window")
 
 
 def _read_columns(path):

@@ -76,6 +76,16 @@ def test_strobe_middle_takes_the_last_whole_opening_after_a_time():
         dtc_char.strobe_middle(t, v, 1.8, after=40e-9)
 
 
+def test_a_strobe_open_at_the_crossing_leaves_no_window():
+    t, v = strobe_wave([(13e-9, 15.5e-9), (56.9e-9, 62e-9)])
+    keep = t <= 59.8e-9
+    # opened at 56.925 ns (the middle of its 50 ps ramp), 3.075 ns before the crossing
+    with pytest.raises(dtc_char.DtcError, match="open since 3.07 ns"):
+        dtc_char.still_open(t[keep], v[keep], 1.8, 60e-9)
+    # shut before the data end: no error
+    dtc_char.still_open(t[t <= 30e-9], v[t <= 30e-9], 1.8, 40e-9)
+
+
 def test_window_crossing_counts_from_the_window_start():
     assert dtc_char.window_crossing(FIRST + 3 * PERIOD + 14e-9) == pytest.approx(6e-9)
     assert dtc_char.window_crossing(FIRST + 3 * PERIOD - 2.5e-9) == pytest.approx(2.5e-9)

@@ -840,17 +840,19 @@ every corner (vco_band_bit, band_overlap) takes the block-row place.
 To win back the time of reltol 1e-4 and 100 ps steps, each code of an INL deck was run alone in a
 window started in the trough strobe, from the state that a settle run at code 64 left there (input
 network, the strobe's RC delays and ge_bias held by .ic; everything else from the operating point
-with the new code, which the open strobe loads into the latches), up to 4 ns past its crossing,
-all codes in one ngspice run (`python3 benches/dtc.py --compare window`, tt, no mismatch). Against
-the full-sequence deck at the same trim and solver the windows read up to 18.2 ps off (rms 7.1) at
-0.3 V, trim 16, and 21.4 ps (rms 13.4) at 0.5 V, trim 139, against the 1 ps sought; the difference
-steps by 8 ps (0.3 V) and 15 ps (0.5 V) where the previous code in accumulator order wraps from
-127 to 7. Cause: the strobe is timed from the previous code's falling edge and at tt already
-closes late: at 0.3 V and code 64, ref_dtc falls 11.3 ns after the crossing and the strobe is open
-from 4.2 ns after that to 1.1 ns before the next crossing, so the latches' switching and the
-previous code's timing reach the decision (review C25 and C35, seen here at tt, not only at
-sf_cold); a window from one settle state carries neither. (The windows' operating points also
-needed gmin stepping, 125 of 128, so a window cost about 0.7 of a full cycle.) Fix: none in the
-bench: the INL decks stay full sequences at every corner (benches/dtc.py WINDOWED_CORNERS is
-empty); the windowed decks and their check stay for the DTC's rework, whose strobe is to be timed
-away from the decision.
+with the new code, which the open strobe loads into the latches), up to 4 ns past its crossing, all
+codes in one ngspice run (`python3 benches/dtc.py --compare window`, tt, no mismatch). Against the
+full-sequence deck at the same trim and solver the windows read up to 18.2 ps off (rms 7.1) at 0.3
+V, trim 16, and 21.4 ps (rms 13.4) at 0.5 V, trim 139, against the 1 ps sought; the difference
+steps by 8 ps (0.3 V) and 15 ps (0.5 V) where the previous code in accumulator order wraps from 127
+to 7. Cause: the strobe is timed from the previous code's falling edge and at tt already closes
+late: at 0.3 V and code 64, ref_dtc falls 11.3 ns after the crossing and the strobe is open from
+4.2 ns after that to 1.1 ns before the next crossing, so the latches' switching and the previous
+code's timing reach the decision (review C25 and C35, seen here at tt, not only at sf_cold); a
+window from one settle state carries neither. At sf_cold, sample 1 (0.3 V, trim 147, code 64) no
+window can start at all: ref_dtc falls 11.1 ns after the crossing, the strobe opens 5.5 ns later,
+3.4 ns before the next crossing, and shuts only 1.0 ns after it, so the latches take the code while
+its decision is made. (The windows' operating points also needed gmin stepping, 125 of 128, so a
+window cost about 0.7 of a full cycle.) Fix: none in the bench: the INL decks stay full sequences
+at every corner (benches/dtc.py WINDOWED_CORNERS is empty); the windowed decks and their check stay
+for the DTC's rework, whose strobe is to be timed away from the decision.
