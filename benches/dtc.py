@@ -1,3 +1,4 @@
+#!/usr/bin/env python3
 # ============================================================================
 # dtc.py: ge_dtc range, INL and trim bench
 # ============================================================================
@@ -270,6 +271,10 @@ def compare(corner, kind, amplitude, reltol, max_step):
     print(f"{kind}_largest_ps = {largest * 1e12:.6g}")
     print(f"{kind}_rms_ps = {rms * 1e12:.6g}")
     print(f"{kind}_worst_code = {worst}")
+    if kind == "window":
+        verdict = "within" if largest <= WINDOW_AGREEMENT else "outside"
+        log(f"windows {verdict} {WINDOW_AGREEMENT * 1e12:g} ps of the full sequence at "
+            f"{corner.name}: {'may' if verdict == 'within' else 'may not'} join WINDOWED_CORNERS")
     for name in (a, b):
         print(f"inl_{name}_ps = {dtc_char.inl_best_line(CODES, delays[name])[0] * 1e12:.6g}")
         print(f"fs_{name}_ns = {dtc_char.full_scale(CODES, delays[name]) * 1e9:.6g}")
