@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
 .PHONY: all setup test pytest signoff lock plots loop-whole loop-behavioural loop-timing div logic \
-	phase-noise tuning-plot spe-extras sim clean
+	phase-noise tuning-plot spe-extras dtc-extras sim clean
 
 all: test
 
@@ -87,6 +87,11 @@ spe-extras: setup
 		$(PYTHON) benches/spe.py --corner $$c --seed 1 --extras \
 			--folder build/bench/spe_extras_$$c || exit 1; \
 	done
+
+# the dtc bench's figures that decide no row (0.4 V: least full scale, largest trim
+# step, INL at the 1 ns trim), at CORNER (about 1 CPU-minute)
+dtc-extras: setup
+	$(PYTHON) benches/dtc.py --extras --corner $(CORNER)
 
 # one bench at one corner while designing: make sim BENCH=dtc CORNER=ss_hot
 sim: setup
