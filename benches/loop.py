@@ -17,21 +17,23 @@ edge is placed by an alignment run against the divider's first whole count.
   accumulator's words, the sign of each correction, and power.
 - settle: the oscillator and divider as models fitted at this corner
   (d_osc on the measured tuning curve, a counting divider with the clk_out
-  to div delay of the band search's last oscillator run); DTC, PFD, pump,
-  filter, bias and the logic's buffers on transistors; the final channel
-  from its preset vctrl with the first reference edge 300 ps ahead, run
-  2.5 us: lock is read over its last 32 cycles, and the run fails unless
-  their mean error is within 10 ps of the 32 cycles' before (settled).
-- step: the settle run's blocks; the starting channel (N 0.2 below) from
-  its preset vctrl and phase, a step to the final channel after 0.15 us,
-  1.5 us more; the sampled model is compared with it (model_error_pct).
-  The three runs go side by side.
+  to div delay of the band search's last oscillator run, ge_vco's control
+  path on transistors as the load on vctrl); DTC, PFD, pump, filter, bias
+  and the logic's buffers on transistors. The loop starts as locked at the
+  starting channel (N 0.2 below: its vctrl, in phase) and counts the final
+  channel from its first cycle, a frequency step at t = 0; it runs
+  SETTLE_SPAN. The sampled model runs the same step from the run's own
+  first error (model_error_pct); lock is read over the last 32 cycles, and
+  the run fails unless their mean error is within 10 ps of the 32 cycles'
+  before (settled). The pump current is the logic's rule (ge_icp) on K_vco
+  counted as the logic counts it. The two runs go side by side.
 - whole (make target): the settle run with every block on transistors.
 The accumulator runs as RTL in d_cosim (Icarus) in every run. --behavioural
 swaps bias, DTC, PFD, pump and filter for the stand-ins of
 benches/behavioural (development only).
 """
 import argparse
+import json
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -52,20 +54,17 @@ CHANNEL = 990e6              # the specification's lock channel, N = 19.8
 CHANNELS = (600e6, 1000e6)
 AMPLITUDE = 0.4
 AMPLITUDES = (0.3, 0.5)
-N_STEP = 0.2                 # the step run's frequency step, in N
-T_STEP = 0.15e-6             # six reference cycles before the step
-T_AFTER = 1.5e-6             # vctrl within 4 % of its final value 1.5 us after the step (CI's
-                             # run of aedb28e at tt, ss_hot, ff_cold); the model's error over
-                             # 1.5 us reads 3.0 % at tt against 2.6 % over 2.0 us
-PHASE_SETTLE = 300e-12       # the settle run's start: first reference edge this far ahead
-SETTLE_SPAN = 2.5e-6         # the 300 ps start leaves a tail of 30 ps at 0.5 us falling with
-                             # R1 C1 (0.5 to 0.7 us): about 5 ps of drift by 2.4 us
+N_STEP = 0.2                 # the settling run's frequency step, in N
+T_STEP = 0.15e-6             # timing run: the accumulator's step
+SETTLE_LEAD = 0.0            # the settling run starts in phase at the starting channel
+SETTLE_SPAN = 5.0e-6         # the settling run's length (doc/runs.md, the loop's settling run)
 SETTLED_PS = 10.0            # lock window's mean error against the window before it
 CHECK_CYCLES = 10
 DISPLACE = 300e-12           # check run: reference displaced +300 ps, then -300 ps
 DISPLACE_EDGES = (1, 6)
 LEAST_JUDGED = 3             # judged cycles of each sign the check run must show
-ICP_CODE = 3                 # 18 uA: about 1.2 MHz at the bands' K_vco/N
+V_KVCO = (0.65, 1.05)        # ge_band counts K_vco at vpre of psel 0 and 2
+KVCO_WINDOW = 2 ** 8         # ge_band's K_vco window, reference cycles, divider at modulus 16
 PUMP_AMPS = tuple(ua * 1e-6 for ua in ge_model.ICP_UA)   # ge_cp per icp code
 PSEL_CODE = 1                # vpre 0.85 V
 C1, C2 = 17.7e-12, 1.37e-12   # ge_lpf, for the charge of each correction
@@ -94,9 +93,6 @@ MODELLED = ("vco", "obuf", "div", "dcm")
 BEHAVIOURAL = ROOT / "benches" / "behavioural" / "ge_behavioural.spice"
 
 SHELLS = {
-    "ge_vco": ".subckt ge_vco VDD VSS vctrl ib band3 band2 band1 band0 outp outn\n"
-              "* the settling run's oscillator is d_osc on vctrl\n"
-              "Cgate vctrl VSS 20f\nRib ib VSS 60k\n.ends ge_vco",
     "ge_obuf": ".subckt ge_obuf VDD VSS inp inn clk_out\n.ends ge_obuf",
     "ge_div": ".subckt ge_div VDD VSS clk mod4 mod3 mod2 mod1 mod0 div\n"
               "* the settling run's divider counts in the logic's d_cosim\n"
@@ -104,6 +100,39 @@ SHELLS = {
     "ge_dcm": ".subckt ge_dcm VDD VSS clk_in sel5 sel4 sel3 sel2 sel1 sel0 cclk cmp\n"
               "Rcmp cmp VSS 1meg\n.ends ge_dcm",
 }
+
+
+def vco_shell(settings):
+    """ge_vco as the settling run has it: d_osc stands in for the ring (oscillator_model),
+    and ge_vco's own control path on transistors loads vctrl (its input gate, 0.3 to
+    0.6 pF) and ib; a resistor stands in for the ring's load on vring at the lock point."""
+    return f""".subckt ge_vco VDD VSS vctrl ib band3 band2 band1 band0 outp outn
+* the settling run's oscillator is d_osc on vctrl; the V-to-I and header are ge_vco's
+XCTRL VDD VSS vctrl ib vring ge_vco_ctrl
+* ring supply decoupling, as in ge_vco
+XCR vring VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* the ring's load: vring over the ring supply's current at the lock point (oscillator run)
+Rring vring VSS {settings["ring_load"]:.5g}
+.ends ge_vco"""
+
+
+def pump_off_cells(text):
+    """Development only (the pump held off): ge_cp with its two steering switches'
+    drains moved from vctrl to a node of their own, so no pump charge reaches
+    the filter; written into the run's copy of the cells, never into ip/."""
+    lines, moved = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] in ("XMsu", "XMsd") and words[1] == "vctrl":
+            words[1] = "nopump"
+            line, moved = " ".join(words), moved + 1
+        elif line.strip().lower().startswith(".ends"):
+            lines += ["* development: the pump's output off vctrl",
+                      "Cnopump nopump VSS 10p", "Rnopump nopump vdum 1meg"]
+        lines.append(line)
+    if moved != 2:
+        raise SimError(f"pump off: {moved} steering switches on vctrl in ge_cp, not 2")
+    return "\n".join(lines)
 
 
 def log(text):
@@ -158,11 +187,18 @@ def strip_model_inputs(pll, modelled):
     return "\n".join(kept) + "\n"
 
 
-def loop_netlist(corner, modelled, behavioural, name):
-    """The corner's cells, the modelled blocks as shells, stand-ins where asked, and ge_pll."""
+def loop_netlist(corner, modelled, behavioural, name, settings=None):
+    """The corner's cells, the modelled blocks as shells, stand-ins where asked, and ge_pll.
+
+    settings["ring_load"] sizes the oscillator shell's ring load; settings["pump_off"]
+    (development) takes the pump's output off vctrl."""
+    settings = settings or {}
     cells = subckt_blocks(Path(corner.netlist).read_text())
     for block in modelled:
-        cells[f"ge_{block}"] = SHELLS[f"ge_{block}"]
+        cells[f"ge_{block}"] = (vco_shell(settings) if block == "vco"
+                                else SHELLS[f"ge_{block}"])
+    if settings.get("pump_off"):
+        cells["ge_cp"] = pump_off_cells(cells["ge_cp"])
     if behavioural:
         stand_ins = subckt_blocks(BEHAVIOURAL.read_text())
         for block in behavioural:
@@ -427,6 +463,8 @@ def find_trim(corner, plan):
     """DTC trim and range whose full scale spans 127/128 of the final channel's period."""
     found = dtc_char.find_trim(corner, (127 / 128) / plan.channel, plan.amplitude,
                                folder=corner.folder / "dtc")
+    log(f"loop: trim search: trim {found['trim']}, range {found['rng']}, full scale "
+        f"{found['full_scale_s'] * 1e9:.4f} ns")
     return found["trim"], found["rng"]
 
 
@@ -434,67 +472,145 @@ LOCK_TOLERANCE = 1e-4        # ring frequency at the check run's preset: 2 ps of
 
 
 def lock_vctrl(corner, band, f_target, v_start, kvco, folder):
-    """vctrl at which the transistor ring gives f_target within LOCK_TOLERANCE.
-
-    Secant steps on single oscillator runs (ring, buffer and their loads, as
-    the band search's check run), from the tuning curve's estimate. Returns
-    the measured (vctrl, freq) points, the last one within tolerance.
-    """
-    points, v = [], v_start
-    for _ in range(4):
-        f_now = vco_char.sweep(corner, band, [v], folder, start_ns=vco_char.BISECT_START_NS,
-                               measure_ns=vco_char.CHECK_MEASURE_NS)[0]["freq"]
-        points.append((v, f_now))
-        if abs(f_now / f_target - 1) <= LOCK_TOLERANCE:
-            return points
-        if len(points) > 1 and points[-1][0] != points[-2][0]:
-            slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
-            kvco = slope if slope > 0 else kvco
-        v = float(np.clip(v + (f_target - f_now) / kvco, 0.0, corner.vdd))
-    raise SimError(f"band {band}: no vctrl within {LOCK_TOLERANCE:.0e} of "
-                   f"{f_target / 1e6:.1f} MHz (last {points[-1][1] / 1e6:.3f} MHz)")
+    """vctrl at which the transistor ring gives f_target within LOCK_TOLERANCE
+    (vco_char.vctrl_search: single oscillator runs from DC, secant steps).
+    Returns the measured rows, the last one within tolerance."""
+    return vco_char.vctrl_search(corner, band, f_target, v_start, kvco, folder, LOCK_TOLERANCE,
+                                 progress=lambda text: log(f"loop: lock search: {text}"))
 
 
 POINT_SPACING = 5e-3         # closer tuning points would turn measurement noise into slope
+CONTRADICTION = 0.05         # a point further off the curve than this is a measuring fault
 
 
 def with_points(curve_v, curve_f, points):
-    """The tuning curve with measured (vctrl, freq) points added in order; a point
-    replaces any earlier one within POINT_SPACING of it."""
+    """The tuning curve with measured (vctrl, freq) points added in order.
+
+    A point replaces any earlier one within POINT_SPACING of it and any that
+    it contradicts (a lower vctrl at the same or a higher frequency, or a
+    higher vctrl at the same or a lower one): the later points are single runs
+    from DC, read over longer windows. A contradiction of more than
+    CONTRADICTION of the frequency is a fault, not a correction.
+    """
     merged = dict(zip(curve_v, curve_f))
     for v_new, f_new in points:
-        merged = {v: f for v, f in merged.items() if abs(v - v_new) >= POINT_SPACING}
-        merged[v_new] = f_new
+        kept = {}
+        for v, f in merged.items():
+            close = abs(v - v_new) < POINT_SPACING
+            against = (v < v_new and f >= f_new) or (v > v_new and f <= f_new)
+            if against and not close:
+                if abs(f / f_new - 1) > CONTRADICTION:
+                    raise SimError(f"measured tuning point {f_new / 1e6:.2f} MHz at "
+                                   f"{v_new:.4f} V contradicts {f / 1e6:.2f} MHz at "
+                                   f"{v:.4f} V by more than {CONTRADICTION:.0%}")
+                log(f"loop: tuning point {f / 1e6:.2f} MHz at {v:.4f} V replaced by "
+                    f"{f_new / 1e6:.2f} MHz at {v_new:.4f} V")
+            if not (close or against):
+                kept[v] = f
+        merged = {**kept, v_new: f_new}
     v = sorted(merged)
     f = [merged[x] for x in v]
-    if np.any(np.diff(f) <= 0):
+    if len(v) < 2 or np.any(np.diff(f) <= 0):
         raise SimError("measured tuning points do not rise with vctrl")
     return [float(x) for x in v], [float(x) for x in f]
 
 
+def kvco_counted(f_low, f_high, f_ref=F_REF, window=KVCO_WINDOW):
+    """K_vco as ge_band counts it: clk_div at modulus 16 over `window` reference
+    cycles at vpre V_KVCO[1] less that at V_KVCO[0]; one count is
+    16 f_ref / (window x 0.4 V) (7.8125 MHz/V). Returns (count, K_vco in Hz/V)."""
+    per_count = 16 * f_ref / window
+    count = int(np.floor(f_high / per_count)) - int(np.floor(f_low / per_count))
+    return count, count * per_count / (V_KVCO[1] - V_KVCO[0])
+
+
+AC_FREQ = 1e6                # input capacitance read at the loop's bandwidth
+
+
+def vctrl_capacitance(corner, settings, folder):
+    """Capacitance that ge_vco's control path puts on vctrl at the lock point (farads).
+
+    An .ac run of the settling run's oscillator shell (ge_vco_ctrl, the ring's
+    decoupling and its load) at the locked vctrl, ge_bias feeding ib: the
+    imaginary part of vctrl's admittance at AC_FREQ over 2 pi f.
+    """
+    shell = vco_shell(settings).replace(".subckt ge_vco ", ".subckt ge_vco_shell ") \
+        .replace(".ends ge_vco", ".ends ge_vco_shell")
+    body = "\n".join([
+        "VDDL VDDL 0 {vdd}",
+        *vco_char.bias(corner),
+        shell,
+        f"Vct vctrl 0 DC {settings['vctrl_final']:.5f} AC 1",
+        "XV VDDL 0 vctrl ib 0 0 0 0 outp outn ge_vco_shell",
+        "Rop outp 0 1meg", "Ron outn 0 1meg",
+        f".ac lin 1 {AC_FREQ:g} {AC_FREQ:g}",
+        ".control", "run",
+        "let cin0 = -imag(i(vct)) / (2 * pi * real(frequency))", "print cin0", ".endc"])
+    got = spice.run(spice.deck("gilded-edge loop: ge_vco's input on vctrl", corner, body),
+                    folder, "vctrl_ac")
+    if "cin0" not in got:
+        raise SimError("vctrl .ac run printed no capacitance")
+    return float(got["cin0"])
+
+
 def find_settings(corner, plan, behavioural):
-    """Band, tuning curve and DTC trim from the bench's own runs, side by side."""
-    settings = {"icp": ICP_CODE, "psel": PSEL_CODE, "trim": 128, "rng": 0,
-                "amplitude": plan.amplitude}
+    """Band, tuning curve, K_vco and icp, DTC trim and filter from the bench's own runs.
+
+    The band search runs at the starting channel; its band's K_vco is counted
+    as ge_band counts it (single runs at vctrl 0.65 and 1.05 V) and icp is the
+    logic's rule (ge_model.icp_code_for, as ge_icp) at the N of that search.
+    The locked vctrl of the final channel is found on the transistor ring;
+    every point measured joins the tuning curve.
+    """
+    settings = {"psel": PSEL_CODE, "trim": 128, "rng": 0, "amplitude": plan.amplitude}
     start = time.time()
+    osc = corner.folder / "osc"
+
+    def kvco_point(v):
+        freq = vco_char.point(corner, found["band"], v, osc)
+        log(f"loop: K_vco count: band {found['band']} at {v:.2f} V: {freq / 1e6:.2f} MHz")
+        return v, freq
+
     with ThreadPoolExecutor(max_workers=3) as pool:
-        band_search = pool.submit(vco_char.find_band, corner, plan.n_start * F_REF,
-                                  folder=corner.folder / "osc")
+        band_search = pool.submit(vco_char.find_band, corner, plan.n_start * F_REF, folder=osc,
+                                  progress=lambda text: log(f"loop: {text}"))
         trim_search = None if "dtc" in behavioural else pool.submit(find_trim, corner, plan)
         filter_values = pool.submit(lpf_char.filter_values, corner)
+        settings["filter"] = filter_values.result()
+        log("loop: filter .ac: " + ", ".join(f"{k} {v:.4g}"
+                                             for k, v in settings["filter"].items()))
         found = band_search.result()
+        log(f"loop: band search: band {found['band']}, {found['freq'] / 1e6:.2f} MHz at "
+            f"{found['vctrl']:.4f} V")
+        kvco_runs = [pool.submit(kvco_point, v) for v in V_KVCO]
         estimate = vco_char.vctrl_for(plan.channel, found["curve_v"], found["curve_f"])
         final = lock_vctrl(corner, found["band"], plan.channel, estimate,
-                           found["kvco_hz_per_v"], corner.folder / "osc")
-        settings["filter"] = filter_values.result()
+                           found["kvco_hz_per_v"], osc)
+        kvco_points = [run.result() for run in kvco_runs]
         if trim_search is not None:
             settings["trim"], settings["rng"] = trim_search.result()
+    count, kvco = kvco_counted(kvco_points[0][1], kvco_points[1][1])
+    if count <= 0:
+        raise SimError(f"K_vco count {count}: the band does not rise from {V_KVCO[0]} to "
+                       f"{V_KVCO[1]} V")
+    chord = (kvco_points[1][1] - kvco_points[0][1]) / (V_KVCO[1] - V_KVCO[0])
+    settings["icp"] = ge_model.icp_code_for(plan.n_start, kvco)
+    log(f"loop: K_vco count {count}: {kvco / 1e6:.2f} MHz/V (chord {chord / 1e6:.2f}); icp code "
+        f"{settings['icp']} ({ge_model.ICP_UA[settings['icp']]} uA) at N {plan.n_start:g}, "
+        f"code {ge_model.icp_code_for(plan.n_final, kvco)} at N {plan.n_final:g}")
     curve_v, curve_f = with_points(found["curve_v"], found["curve_f"],
-                                   [(found["vctrl"], found["freq"])] + final)
+                                   [(found["vctrl"], found["freq"])] + kvco_points
+                                   + [(row["vctrl"], row["freq"]) for row in final])
+    lock = final[-1]
     settings.update(band=found["band"], vctrl=vco_char.vctrl_for(plan.n_start * F_REF, curve_v,
                                                                  curve_f),
                     curve_v=curve_v, curve_f=curve_f, div_delay=found["div_delay"],
-                    vctrl_final=final[-1][0])
+                    vctrl_final=lock["vctrl"], kvco_count=count, kvco_hz_per_v=kvco,
+                    ring_load=lock["vring"] / (lock["p_vco"] / corner.vdd))
+    settings["vctrl_cap"] = vctrl_capacitance(corner, settings, corner.folder / "vctrl_ac")
+    log(f"loop: ge_vco's input on vctrl {settings['vctrl_cap'] * 1e12:.3f} pF at "
+        f"{settings['vctrl_final']:.4f} V (.ac at {AC_FREQ / 1e6:g} MHz); ring load "
+        f"{settings['ring_load']:.0f} Ohm")
     log(f"loop: settings {settings} in {time.time() - start:.0f} s")
     return settings
 
@@ -545,7 +661,7 @@ class Run:
         self.corner, self.plan, self.name = corner, plan, name
         self.lead, self.hold = lead, plan.hold
         self.settings = dict(settings, modelled=modelled, behavioural=behavioural)
-        self.netlist = loop_netlist(corner, modelled, behavioural, name)
+        self.netlist = loop_netlist(corner, modelled, behavioural, name, self.settings)
         self.folder = corner.folder / name
         self.logic = logic(self.folder, self.settings, modelled, n_a, n_b, t_step)
         if "vco" in modelled:
@@ -729,15 +845,32 @@ def check_run(run):
 
 
 def settle_figures(wave, vdd, plan):
-    """Lock figures over the settle run's last 32 cycles; fails unless it has settled."""
-    figures = loop_measure.lock_figures(wave["time"], wave["v(xpll.ref_dtc)"],
-                                        wave["v(xpll.div)"],
-                                        [wave[n + ")"] for n in MOD_WORD],
+    """Lock figures over the settling run's last 32 cycles; fails unless it has settled.
+
+    freq_error_ppm is printed first, so that it stands even where the phase
+    cannot be read (a run that has not locked); the first edges' errors and
+    the settling time are logged before any check.
+    """
+    t = wave["time"]
+    words = [wave[n + ")"] for n in MOD_WORD]
+    freq = loop_measure.lock_frequency(t, wave["v(xpll.ref_dtc)"], wave["v(xpll.div)"], words,
+                                       vdd, plan.channel)
+    print(f"freq_error_ppm = {freq['freq_error_ppm']:.6g}", flush=True)
+    ref = measure.crossings(t, wave["v(xpll.ref_dtc)"], vdd / 2, "rise")
+    div = measure.crossings(t, wave["v(xpll.div)"], vdd / 2, "rise")
+    start = [float(e * 1e12) for e in measure.pair_edges(ref[:3], div)]
+    log("loop: settling run's first reference edges' errors (ps, div - ref) "
+        + " ".join(f"{e:.0f}" for e in start))
+    settled = loop_measure.settling_time(ref, div, SETTLED_PS * 1e-12)
+    settled_us = None if settled is None else float((settled - ref[0]) * 1e6)
+    log("loop: settling run: " + (f"the 32-cycle mean error does not stay within {SETTLED_PS:g} "
+                                  "ps of the window before" if settled is None else
+                                  f"settled {settled_us:.2f} us after the first reference edge "
+                                  f"(32-cycle mean within {SETTLED_PS:g} ps of the window "
+                                  "before, to the end)"))
+    figures = loop_measure.lock_figures(t, wave["v(xpll.ref_dtc)"], wave["v(xpll.div)"], words,
                                         -wave["i(vdda)"], vdd, plan.channel)
-    ref = measure.crossings(wave["time"], wave["v(xpll.ref_dtc)"], vdd / 2, "rise")
-    div = measure.crossings(wave["time"], wave["v(xpll.div)"], vdd / 2, "rise")
-    start = measure.pair_edges(ref[:3], div)
-    figures["start_errors_ps"] = [float(e * 1e12) for e in start]
+    figures.update(start_errors_ps=start, settled_us=settled_us)
     drift = loop_measure.settled_drift(ref, div) * 1e12
     figures["settle_drift_ps"] = drift
     if abs(drift) > SETTLED_PS:
@@ -746,70 +879,73 @@ def settle_figures(wave, vdd, plan):
     return figures
 
 
-def model_agreement(wave, vdd, plan, settings, lead):
-    """The sampled model on the step run, against the transistors' vctrl.
-
-    The model takes this corner's tuning curve, filter values, pump current,
-    DTC settings and the run's own start (vctrl and phase error); both series
-    are vctrl averaged over each reference cycle from the first reference edge.
-    """
-    t = wave["time"]
-    ref = measure.crossings(t, wave["v(xpll.ref_dtc)"], vdd / 2, "rise")
-    if ref.size < 2:
-        raise SimError("settling run: too few reference edges for the model comparison")
-    cycles = int((t[-1] - ref[0]) * F_REF - 0.5)
-    step = int(np.sum(ref < T_STEP))
-    centres = ref[0] + np.arange(cycles) / F_REF
-    v_tran = loop_measure.cycle_average(t, wave["v(xpll.vctrl)"], centres)
-    plant = ge_model.Plant(
+def model_plant(settings, plan):
+    """The sampled model's plant at this corner: the band's tuning curve, the filter
+    with ge_vco's input capacitance beside C2, the pump's currents, an ideal DTC."""
+    filt = dict(settings["filter"])
+    filt["c2"] = filt["c2"] + settings.get("vctrl_cap", 0.0)
+    return ge_model.Plant(
         bands={settings["band"]: (np.asarray(settings["curve_v"]),
                                   np.asarray(settings["curve_f"]))},
         dtc_delay=ge_model.ideal_dtc((127 / 128) / plan.channel), icp_amps=PUMP_AMPS,
-        corner=settings.get("corner", ""), **settings["filter"])
-    model = ge_model.frequency_step(plant, settings["band"], settings["icp"], plan.n_start,
-                                    plan.n_final, step, cycles - step, vctrl0=settings["vctrl"],
-                                    phase0_s=-lead,
+        corner=settings.get("corner", ""), **filt)
+
+
+def model_agreement(wave, vdd, plan, settings):
+    """The sampled model on the settling run's frequency step, against the transistors' vctrl.
+
+    The model takes this corner's tuning curve, filter values (C2 with ge_vco's
+    input), pump current, DTC settings and the run's own start: the preset
+    vctrl and the first reference edge's measured error; N is the final
+    channel's from the first cycle. Both series are vctrl averaged over each
+    reference cycle from the first reference edge; the excursion is from the
+    preset vctrl to the last 32 cycles' mean.
+    """
+    t = wave["time"]
+    ref = measure.crossings(t, wave["v(xpll.ref_dtc)"], vdd / 2, "rise")
+    div = measure.crossings(t, wave["v(xpll.div)"], vdd / 2, "rise")
+    if ref.size < 2:
+        raise SimError("settling run: too few reference edges for the model comparison")
+    cycles = int((t[-1] - ref[0]) * F_REF - 0.5)
+    centres = ref[0] + np.arange(cycles) / F_REF
+    v_tran = loop_measure.cycle_average(t, wave["v(xpll.vctrl)"], centres)
+    first = measure.pair_edges(ref[:3], div)
+    model = ge_model.frequency_step(model_plant(settings, plan), settings["band"],
+                                    settings["icp"], plan.n_start, plan.n_final, 0, cycles,
+                                    vctrl0=settings["vctrl"], phase0_s=-float(first[0]),
                                     dtc={"trim": settings["trim"], "rng": settings["rng"]})
-    pct = loop_measure.model_error_pct(v_tran, model["vctrl_avg"], step)
-    log(f"loop: model against transistors over {cycles - step} cycles after the step: "
-        f"{pct:.2f} % (vctrl {v_tran[step - 1]:.4f} to {v_tran[-1]:.4f} V transistors, "
-        f"{model['vctrl_avg'][step - 1]:.4f} to {model['vctrl_avg'][-1]:.4f} V model)")
+    # the model's error is reference minus divider; the run's, divider minus reference
+    log("loop: settling run's first errors (ps), run against model: "
+        + ", ".join(f"{a * 1e12:.0f} / {-b * 1e12:.0f}"
+                    for a, b in zip(first, model["error_s"][:3])))
+    pct = loop_measure.model_error_pct(v_tran, model["vctrl_avg"], 0, start=settings["vctrl"])
+    log(f"loop: model against transistors over {cycles} cycles from the step: {pct:.2f} % "
+        f"(vctrl {settings['vctrl']:.4f} to {v_tran[-1]:.4f} V transistors, "
+        f"{model['vctrl_avg'][-1]:.4f} V model)")
     return pct
 
 
 def settle_setup(corner, plan, settings, behavioural, modelled=MODELLED, name="settle"):
-    """The final channel from its locked vctrl, the first reference edge PHASE_SETTLE ahead."""
-    locked = dict(settings, vctrl=settings["vctrl_final"])
-    return Run(corner, plan, locked, name, modelled, behavioural, plan.n_final, plan.n_final,
-               T_STEP, PHASE_SETTLE)
-
-
-STEP_LEAD = 0.0          # the step run starts in phase at the starting channel
-
-
-def step_setup(corner, plan, settings, behavioural):
-    """The starting channel from its vctrl, a step of N_STEP to the final channel at T_STEP."""
-    return Run(corner, plan, settings, "step", MODELLED, behavioural, plan.n_start,
-               plan.n_final, T_STEP, STEP_LEAD)
+    """The starting channel's vctrl, in phase, and the final channel's N from the first cycle."""
+    return Run(corner, plan, settings, name, modelled, behavioural, plan.n_final, plan.n_final,
+               1.0, SETTLE_LEAD)
 
 
 def model_runs(corner, plan, settings, behavioural, stop, check=None):
-    """The settle and step runs with the fitted models, and the check run on
-    transistors if given, side by side.
+    """The settling run with the fitted models, and the check run on transistors
+    if given, side by side.
 
     The divider model takes its clk_out to div delay from the band search's
     last oscillator run, whose ge_div loads clk_out as in the loop.
     """
-    log(f"loop: divider delay {settings['div_delay'] * 1e12:.1f} ps")
+    log(f"loop: divider delay {settings['div_delay'] * 1e12:.1f} ps; icp code {settings['icp']}")
     settle = settle_setup(corner, plan, settings, behavioural)
-    step = step_setup(corner, plan, settings, behavioural)
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         check_result = pool.submit(check_run, check) if check else None
         settle_wave = pool.submit(settle.simulate, stop)
-        step_wave = pool.submit(step.simulate, T_STEP + T_AFTER)
         result = check_result.result() if check else None
-        wave, stepped = settle_wave.result(), step_wave.result()
-    return result, settle_figures(wave, corner.vdd, plan), stepped, wave
+        wave = settle_wave.result()
+    return result, wave
 
 
 def timing_run(corner, plan, settings, span=100e-9):
@@ -841,17 +977,31 @@ def plot_title(run, corner):
 
 def print_settle(figures, run):
     print(f"phase_error_ps = {figures['phase_error_ps']:.6g}")
-    print(f"freq_error_ppm = {figures['freq_error_ppm']:.6g}")
-    log(f"loop: {run} run starts with errors (ps) "
-        + " ".join(f"{e:.0f}" for e in figures["start_errors_ps"]))
     for name in ("phase_error_mean_ps", "settle_drift_ps", "f_out_mhz"):
         log(f"loop: {run} {name} {figures[name]:.6g}")
 
 
+def characterisation(corner, plan, behavioural, path):
+    """Settings from the bench's own runs, or (development) from a file that an
+    earlier characterisation of the same corner, channel and amplitude wrote."""
+    key = {"corner": corner.name, "channel": plan.channel, "amplitude": plan.amplitude,
+           "behavioural": list(behavioural)}
+    if path and Path(path).is_file():
+        saved = json.loads(Path(path).read_text())
+        if saved.get("key") != key:
+            raise SimError(f"{path} holds the characterisation of {saved.get('key')}, not {key}")
+        log(f"loop: development: characterisation read from {path}")
+        return saved["settings"]
+    settings = find_settings(corner, plan, behavioural)
+    if path:
+        Path(path).write_text(json.dumps({"key": key, "settings": settings}, indent=1))
+    return settings
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--run", choices=("signoff", "settle", "check", "whole", "timing"),
-                        default="signoff")
+    parser.add_argument("--run", choices=("signoff", "settle", "check", "whole", "timing",
+                                          "characterise"), default="signoff")
     parser.add_argument("--behavioural", default="",
                         help="development: blocks kept as stand-ins (all, or e.g. dtc,pfd)")
     parser.add_argument("--corner", default=None, help="corner when run outside signoff")
@@ -860,8 +1010,13 @@ def main():
     parser.add_argument("--amplitude", type=float, default=AMPLITUDE,
                         help="crystal sine, V peak (0.3 to 0.5)")
     parser.add_argument("--stop", type=float, default=SETTLE_SPAN,
-                        help="settle (or whole) run's length, s")
+                        help="settling (or whole) run's length, s")
     parser.add_argument("--plot", default="", help="write a lock plot to this PNG")
+    parser.add_argument("--characterisation", default="",
+                        help="development: read the characterisation from this JSON file if "
+                             "it exists, else write it there")
+    parser.add_argument("--pump-off", action="store_true",
+                        help="development: the pump's output off vctrl in the settling run")
     args = parser.parse_args()
 
     plan = Plan(args.channel * 1e6, args.amplitude)
@@ -870,16 +1025,27 @@ def main():
         tuple(b for b in args.behavioural.split(",") if b)
     if set(behavioural) - set(stand_ins):
         raise SystemExit(f"stand-ins exist for {', '.join(stand_ins)} only")
+    if args.pump_off and (args.run != "settle" or "cp" in behavioural):
+        raise SystemExit("--pump-off is for the settling run with the pump on transistors")
     folder = None
-    if args.behavioural or args.channel * 1e6 != CHANNEL or args.amplitude != AMPLITUDE:
+    if args.behavioural or args.channel * 1e6 != CHANNEL or args.amplitude != AMPLITUDE \
+            or args.pump_off:
         tag = "_".join([args.corner or "tt", f"{args.channel:g}", f"{args.amplitude:g}",
-                        *behavioural])
+                        *behavioural] + (["pump_off"] if args.pump_off else []))
         folder = ROOT / "build" / "bench" / f"loop_{tag}"
     corner = Corner(folder=folder, corner=args.corner)
     log(f"loop: channel {plan.channel / 1e6:g} MHz (N {plan.n_start:g} to {plan.n_final:g}), "
         f"{plan.amplitude:g} V peak, corner {corner.name}")
-    settings = find_settings(corner, plan, behavioural)
+    settings = characterisation(corner, plan, behavioural, args.characterisation)
+    if args.pump_off:
+        log("loop: development: the pump is held off (ge_cp's steering switches off vctrl)")
+        settings = dict(settings, pump_off=True)
 
+    if args.run == "characterise":
+        print(f"band = {settings['band']:d}")
+        print(f"icp = {settings['icp']:d}")
+        print(f"vctrl_final = {settings['vctrl_final']:.6g}")
+        return
     if args.run == "timing":
         timing_run(corner, plan, settings)
         return
@@ -892,23 +1058,30 @@ def main():
         settled = settle_setup(corner, plan, settings, behavioural, (), "whole").simulate(args.stop)
         figures = settle_figures(settled, corner.vdd, plan)
         print(f"power_mw = {figures['power_mw']:.6g}")
-    elif args.run == "settle":
-        _, figures, stepped, settled = model_runs(corner, plan, settings, behavioural, args.stop)
+        print_settle(figures, args.run)
     else:
-        check, figures, stepped, settled = model_runs(
-            corner, plan, settings, behavioural, args.stop,
-            check_setup(corner, plan, settings, behavioural))
-        for name, value in check.items():
-            log(f"loop: check run {name} {value:.6g}")
-        print(f"power_mw = {check['power_mw']:.6g}")
-        print(f"count_errors = {check['count_errors']:d}")
-        print(f"correction_errors = {check['correction_errors']:d}")
-        print(f"judged_lagging = {check['judged_lagging']:d}")
-        print(f"judged_leading = {check['judged_leading']:d}")
-    print_settle(figures, args.run)
-    if args.run in ("signoff", "settle"):
-        print(f"model_error_pct = "
-              f"{model_agreement(stepped, corner.vdd, plan, settings, STEP_LEAD):.6g}")
+        check, settled = model_runs(corner, plan, settings, behavioural, args.stop,
+                                    check_setup(corner, plan, settings, behavioural)
+                                    if args.run == "signoff" else None)
+        if check is not None:
+            for name, value in check.items():
+                log(f"loop: check run {name} {value:.6g}")
+            print(f"power_mw = {check['power_mw']:.6g}")
+            print(f"count_errors = {check['count_errors']:d}")
+            print(f"correction_errors = {check['correction_errors']:d}")
+            print(f"judged_lagging = {check['judged_lagging']:d}")
+            print(f"judged_leading = {check['judged_leading']:d}")
+        # the model's comparison is kept until the lock figures are out, so that a
+        # run that did not settle still shows both
+        try:
+            agreement = model_agreement(settled, corner.vdd, plan, settings)
+        except (SimError, measure.MeasureError) as exc:
+            agreement = exc
+        figures = settle_figures(settled, corner.vdd, plan)
+        print_settle(figures, args.run)
+        if isinstance(agreement, Exception):
+            raise agreement
+        print(f"model_error_pct = {agreement:.6g}")
     if args.plot:
         from ge import plots
         plots.lock_plot(settled, corner.vdd, args.plot, plot_title(args.run, corner.name))

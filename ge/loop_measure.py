@@ -38,6 +38,31 @@ def settled_drift(ref_edges, div_edges, cycles=32):
     return float(np.mean(last) - np.mean(before))
 
 
+def settling_time(ref_edges, div_edges, limit, cycles=32):
+    """End of the first `cycles`-edge window from which on every window's mean error
+    (div minus ref) lies within `limit` of the window's before it, to the run's end.
+
+    The windows end at each reference edge in turn; settled_drift is the last
+    one. None when the last window does not meet it, or a reference edge has
+    no divider edge within half a cycle in the windows read.
+    """
+    ref = np.asarray(ref_edges, dtype=float)
+    if ref.size < 2 * cycles:
+        raise measure.MeasureError(f"need {2 * cycles} reference edges, got {ref.size}")
+    errors = measure.pair_edges(ref, div_edges)
+    sums = np.concatenate(([0.0], np.cumsum(errors)))
+    ends = np.arange(2 * cycles, ref.size + 1)           # window [end - cycles, end)
+    last = (sums[ends] - sums[ends - cycles]) / cycles
+    before = (sums[ends - cycles] - sums[ends - 2 * cycles]) / cycles
+    near = np.array([np.all(np.abs(errors[e - 2 * cycles:e]) <= 0.5 / F_REF) for e in ends])
+    good = (np.abs(last - before) <= limit) & near
+    if not good[-1]:
+        return None
+    bad = np.flatnonzero(~good)
+    first = 0 if bad.size == 0 else bad[-1] + 1
+    return float(ref[ends[first] - 1])
+
+
 def output_frequency(div_edges, words):
     """Output frequency from divider edges and the moduli that they counted.
 
@@ -54,6 +79,20 @@ def output_frequency(div_edges, words):
     cycles = np.concatenate(([0.0], np.cumsum(words)))
     slope, _ = np.polyfit(cycles, div_edges, 1)
     return 1.0 / slope
+
+
+def lock_frequency(t, ref, div, mod_bits, vdd, f_target, cycles=32):
+    """freq_error_ppm and f_out_mhz over the last reference cycles, from the divider's
+    edges and the moduli they counted; no phase pairing, so it reads an unlocked run too."""
+    level = vdd / 2
+    ref_edges = measure.crossings(t, ref, level, "rise")
+    div_edges = measure.crossings(t, div, level, "rise")
+    start, stop = lock_window(ref_edges, cycles)
+    window = div_edges[(div_edges >= start - 0.5 / F_REF) & (div_edges <= stop + 0.5 / F_REF)]
+    words = word_at(t, mod_bits, window[:-1] - 2e-9, vdd)
+    f_out = output_frequency(window, words)
+    return {"freq_error_ppm": float(abs(f_out / f_target - 1.0) * 1e6),
+            "f_out_mhz": float(f_out / 1e6)}
 
 
 def lock_figures(t, ref, div, mod_bits, current, vdd, f_target, cycles=32):
@@ -159,23 +198,27 @@ def cycle_average(t, v, centres, period=1.0 / F_REF):
             - np.interp(centres - period / 2, t, area)) / period
 
 
-def model_error_pct(v_tran, v_model, step, settled=32, before=4):
+def model_error_pct(v_tran, v_model, step, settled=32, before=4, start=None):
     """RMS of model minus transistors over the step, as a share of the step's excursion.
 
     v_tran and v_model hold vctrl averaged over each reference cycle from the
     same first edge; the step acts from cycle `step`. The excursion is the
     transistors' mean over the last `settled` cycles minus their mean over the
-    `before` cycles before the step.
+    `before` cycles before the step, or minus `start` (the preset vctrl) where
+    given, which lets the step act from cycle 0.
     """
     v_tran = np.asarray(v_tran, dtype=float)
     v_model = np.asarray(v_model, dtype=float)
     if v_tran.shape != v_model.shape or v_tran.ndim != 1:
         raise measure.MeasureError("transistor and model series differ in length")
+    if start is not None:
+        before = 0
     if not (before <= step <= v_tran.size - settled):
         raise measure.MeasureError(f"step at cycle {step} leaves too few cycles around it")
     if not (np.all(np.isfinite(v_tran)) and np.all(np.isfinite(v_model))):
         raise measure.MeasureError("a series holds nan or inf")
-    excursion = np.mean(v_tran[-settled:]) - np.mean(v_tran[step - before:step])
+    origin = float(start) if start is not None else np.mean(v_tran[step - before:step])
+    excursion = np.mean(v_tran[-settled:]) - origin
     if abs(excursion) < 1e-4:
         raise measure.MeasureError(f"the step moved vctrl by {excursion * 1e3:.3f} mV only")
     rms = np.sqrt(np.mean((v_model[step:] - v_tran[step:]) ** 2))

@@ -26,7 +26,9 @@ def lock_plot(wave, vdd, path, title):
     bottom.plot(ref * 1e6, errors * 1e12, ".", ms=2)
     bottom.set_ylabel("div - ref at PFD (ps)")
     bottom.set_xlabel("time (us)")
-    bottom.set_ylim(-600, 600)
+    # 600 ps, or wider where a frequency step's excursion passes it
+    span = max(600.0, 1.1 * float(np.max(np.abs(errors))) * 1e12)
+    bottom.set_ylim(-span, span)
     bottom.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(path)

@@ -584,25 +584,68 @@ def next_probes(lo, hi, measured, f_target):
     return sorted({int(round(lo + third)), int(round(lo + 2 * third))})
 
 
-def find_band(corner, f_target, folder=None, tolerance=0.005):
+def vctrl_search(corner, band, f_target, v_start, kvco, folder=None, tolerance=0.005,
+                 runs=4, progress=None):
+    """vctrl at which one band gives f_target within tolerance, on single runs from DC.
+
+    Each run is one vctrl of the band with ring, buffer and their loads
+    (ge_div among them), its own time step for f_target, BISECT_START_NS of
+    start-up and CHECK_MEASURE_NS of edges, so that the loading divider makes
+    whole counts and its clk_out to div delay is read too. Secant steps from
+    v_start, on kvco until two points give a rising slope. Returns the
+    measured rows in order (vctrl, freq, div_delay, vring, p_vco), the last one
+    within tolerance; SimError after `runs` runs without it.
+    """
+    cor = _corner(corner, folder)
+    points, v = [], float(v_start)
+    for _ in range(runs):
+        row = sweep(cor, band, [v], folder, step_for(f_target), BISECT_START_NS,
+                    CHECK_MEASURE_NS, div_delay=True)[0]
+        row = dict(row, vctrl=v)
+        points.append(row)
+        if progress:
+            progress(f"band {band} at {v:.4f} V: {row['freq'] / 1e6:.3f} MHz "
+                     f"({(row['freq'] / f_target - 1) * 1e6:+.0f} ppm from "
+                     f"{f_target / 1e6:.3f} MHz)")
+        if abs(row["freq"] / f_target - 1) <= tolerance:
+            return points
+        if len(points) > 1 and points[-1]["vctrl"] != points[-2]["vctrl"]:
+            slope = ((points[-1]["freq"] - points[-2]["freq"])
+                     / (points[-1]["vctrl"] - points[-2]["vctrl"]))
+            kvco = slope if slope > 0 else kvco
+        v = float(np.clip(v + (f_target - row["freq"]) / kvco, 0.0, cor.vdd))
+    raise SimError(f"band {band}: no vctrl within {tolerance:.1e} of {f_target / 1e6:.1f} MHz "
+                   f"(last {points[-1]['freq'] / 1e6:.3f} MHz)")
+
+
+def point(corner, band, vctrl, folder=None):
+    """One band's frequency at one vctrl, settled: its own run from DC (not a staircase
+    step, whose ring is still moving 5 ns after the step)."""
+    return sweep(corner, band, [float(vctrl)], folder, step_hint(band))[0]["freq"]
+
+
+def find_band(corner, f_target, folder=None, tolerance=0.005, progress=None):
     """Band and vctrl that give f_target, nearest mid-range of vctrl.
 
     Narrows the bands on their frequency at mid-range vctrl (bands fall
     monotonically with code), two bands a round side by side (next_probes),
-    to the two neighbouring bands either side of f_target; tunes those two at
-    the vctrl ends (side by side), interpolates on the three-point curve,
-    then checks by one run (refined by secant steps) to within tolerance.
-    Returns band, vctrl, kvco_hz_per_v, freq (the checked run) and the
-    chosen band's measured curve as curve_v (V) and curve_f (Hz).
+    to the two neighbouring bands either side of f_target; reads those two at
+    the vctrl ends, each end in its own run from DC (point), interpolates on
+    the three-point curve, then checks by one run (refined by secant steps,
+    vctrl_search) to within tolerance. Returns band, vctrl, kvco_hz_per_v,
+    freq (the checked run) and the chosen band's measured curve as curve_v
+    (V) and curve_f (Hz). progress(text), if given, hears of each run.
     """
     cor = _corner(corner, folder)
     mid_v = 0.5 * (VCTRL_LOW + VCTRL_HIGH)
     mid_f = {}
+    say = progress or (lambda text: None)
 
     def at_mid(band):
         if band not in mid_f:
             mid_f[band] = sweep(cor, band, [mid_v], folder, step_hint(band),
                                 BISECT_START_NS, BISECT_MEASURE_NS)[0]["freq"]
+            say(f"band search: band {band} at {mid_v:.2f} V: {mid_f[band] / 1e6:.1f} MHz")
         return mid_f[band]
 
     lo, hi = 0, BANDS - 1
@@ -615,26 +658,23 @@ def find_band(corner, f_target, folder=None, tolerance=0.005):
                 else:
                     hi = min(hi, band)
 
-    def curve(band):
-        ends = tune(cor, band, [VCTRL_LOW, VCTRL_HIGH], folder)
-        return band, ([VCTRL_LOW, mid_v, VCTRL_HIGH], [ends[0], at_mid(band), ends[1]])
+    def end(job):
+        band, v = job
+        freq = point(cor, band, v, folder)
+        say(f"band search: band {band} at {v:.2f} V: {freq / 1e6:.1f} MHz")
+        return freq
 
+    jobs = [(b, v) for b in (lo, hi) for v in (VCTRL_LOW, VCTRL_HIGH)]
     with ThreadPoolExecutor(2) as pool:
-        curves = dict(pool.map(curve, (lo, hi)))
+        ends = dict(zip(jobs, pool.map(end, jobs)))
+    curves = {b: ([VCTRL_LOW, mid_v, VCTRL_HIGH],
+                  [ends[(b, VCTRL_LOW)], at_mid(b), ends[(b, VCTRL_HIGH)]]) for b in (lo, hi)}
     band, v = pick_band(curves, f_target)
     vc, fr = curves[band]
     kvco = float(np.polyfit(vc, fr, 1)[0])
-    for _ in range(4):
-        # one vctrl near f_target: its own step, not the band's at 1.25 V
-        row = sweep(cor, band, [v], folder, step_for(f_target), BISECT_START_NS,
-                    CHECK_MEASURE_NS, div_delay=True)[0]
-        f_now = row["freq"]
-        if abs(f_now / f_target - 1) <= tolerance:
-            if row["div_delay"] is None:
-                raise SimError(f"band {band}: no whole divider count in the last oscillator run")
-            return {"band": band, "vctrl": v, "kvco_hz_per_v": kvco, "freq": f_now,
-                    "curve_v": [float(x) for x in vc], "curve_f": [float(x) for x in fr],
-                    "div_delay": row["div_delay"]}
-        v = float(np.clip(v + (f_target - f_now) / kvco, 0.0, cor.vdd))
-    raise SimError(f"band {band}: vctrl not found within {tolerance:.1%} of "
-                   f"{f_target / 1e6:.1f} MHz (last {f_now / 1e6:.2f} MHz)")
+    row = vctrl_search(cor, band, f_target, v, kvco, folder, tolerance, progress=progress)[-1]
+    if row["div_delay"] is None:
+        raise SimError(f"band {band}: no whole divider count in the last oscillator run")
+    return {"band": band, "vctrl": row["vctrl"], "kvco_hz_per_v": kvco, "freq": row["freq"],
+            "curve_v": [float(x) for x in vc], "curve_f": [float(x) for x in fr],
+            "div_delay": row["div_delay"]}

@@ -149,9 +149,47 @@ def test_tuning_points_merged_in_order():
                             [(1.02, 978e6), (1.05, 989e6)])
     assert v == [0.45, 0.85, 1.02, 1.05, 1.25]
     assert f == [800e6, 920e6, 978e6, 989e6, 1050e6]
+    # a point from DC above the staircase's 1.25 V end replaces it
+    v, f = loop.with_points([0.45, 0.85, 1.25], [800e6, 920e6, 1050e6], [(1.0, 1060e6)])
+    assert v == [0.45, 0.85, 1.0] and f == [800e6, 920e6, 1060e6]
+    # and one below a lower point replaces that one, whichever side it lies
+    v, f = loop.with_points([0.45, 0.85, 1.25], [800e6, 920e6, 1050e6], [(0.9, 915e6)])
+    assert v == [0.45, 0.9, 1.25] and f == [800e6, 915e6, 1050e6]
+    # a contradiction of more than 5 % is a measuring fault
     with pytest.raises(loop.SimError):
-        loop.with_points([0.45, 0.85, 1.25], [800e6, 920e6, 1050e6], [(1.0, 1060e6)])
+        loop.with_points([0.45, 0.85, 1.25], [800e6, 920e6, 1050e6], [(1.0, 1110e6)])
     # a later measurement within 5 mV replaces the earlier one
     v, f = loop.with_points([0.45, 0.85, 1.25], [800e6, 920e6, 1050e6],
                             [(1.0459, 989.9e6), (1.0463, 990.0e6)])
     assert v == [0.45, 0.85, 1.0463, 1.25] and f[2] == 990.0e6
+
+
+def test_kvco_counted_as_ge_band_counts():
+    # 7.8125 MHz/V a count: 980 and 1100 MHz count 313 and 352 (floor of f / 3.125 MHz)
+    count, kvco = loop.kvco_counted(980e6, 1100e6)
+    assert count == 352 - 313 and kvco == pytest.approx(39 * 7.8125e6)
+    # a slope twice as steep counts twice as many
+    count2, _ = loop.kvco_counted(980e6, 1220e6)
+    assert count2 == 390 - 313
+    # a falling band counts negative, which the bench refuses
+    assert loop.kvco_counted(1100e6, 980e6)[0] < 0
+
+
+def test_pump_off_moves_only_the_steering_switches():
+    cell = ("\n".join([".subckt ge_cp VDD VSS up upb dn dnb ib vdum vctrl",
+                       "XMsu vctrl upb p p sky130_fd_pr__pfet_01v8 w=3 l=0.15",
+                       "XMsd vctrl dn n VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15",
+                       "Xa2 VDD VSS vctrl vdum vdum a2tn a2tp ge_cp_ota",
+                       ".ends ge_cp"]))
+    text = loop.pump_off_cells(cell)
+    assert "XMsu nopump upb" in text and "XMsd nopump dn" in text
+    assert "Xa2 VDD VSS vctrl vdum" in text and text.rstrip().endswith(".ends ge_cp")
+    with pytest.raises(loop.SimError):
+        loop.pump_off_cells(cell.replace("XMsd vctrl", "XMsd other"))
+
+
+def test_oscillator_shell_carries_the_control_path():
+    shell = loop.vco_shell({"ring_load": 1834.2})
+    assert "XCTRL VDD VSS vctrl ib vring ge_vco_ctrl" in shell
+    assert "Rring vring VSS 1834.2" in shell
+    assert "Cgate" not in shell and "Rib" not in shell

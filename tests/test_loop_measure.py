@@ -261,3 +261,51 @@ def test_settled_drift_fails_on_short_or_unpaired_input():
     ref = np.arange(80) / 50e6
     with pytest.raises(measure.MeasureError):
         loop_measure.settled_drift(ref, ref[:10])
+
+
+def test_model_error_from_the_preset_with_the_step_at_cycle_0():
+    tran = step_series()[20:]          # the step acts from the first cycle
+    start = 0.9                        # the preset vctrl before it
+    assert loop_measure.model_error_pct(tran, tran.copy(), 0, start=start) == \
+        pytest.approx(0.0, abs=1e-9)
+    model = tran + 0.003               # 3 mV against an excursion of about 30 mV
+    excursion = np.mean(tran[-32:]) - start
+    assert loop_measure.model_error_pct(tran, model, 0, start=start) == \
+        pytest.approx(100 * 0.003 / excursion, rel=1e-9)
+    # without a start the step cannot sit at cycle 0
+    with pytest.raises(measure.MeasureError):
+        loop_measure.model_error_pct(tran, model, 0)
+    # a preset at the final value leaves no excursion
+    with pytest.raises(measure.MeasureError):
+        loop_measure.model_error_pct(tran, model, 0, start=float(np.mean(tran[-32:])))
+
+
+def test_settling_time_known_answer():
+    ref = np.arange(200) / 50e6 + 1e-9
+    # error decaying from 800 ps with a 20-cycle time constant: a 32-cycle mean
+    # from edge s is A e^(-s/20), A = 25 (1 - e^-1.6) / (1 - e^-0.05) = 409 ps, so
+    # the drift of the window ending at edge e - 1 is 409 (1 - e^-1.6) e^-((e-64)/20)
+    # = 326.6 e^-((e-64)/20) ps: within 10 ps from e = 64 + 20 ln(32.66) = 133.7
+    k = np.arange(200)
+    errors = 800e-12 * np.exp(-k / 20.0)
+    at = loop_measure.settling_time(ref, ref + errors, 10e-12)
+    end = int(round((at - 1e-9) * 50e6))
+    assert end == 133
+    # a limit twice as wide settles 20 ln 2 = 14 cycles sooner
+    end2 = int(round((loop_measure.settling_time(ref, ref + errors, 20e-12) - 1e-9) * 50e6))
+    assert end - end2 == 14
+    # a ramp that never settles: None
+    assert loop_measure.settling_time(ref, ref + k * 1e-12, 10e-12) is None
+    with pytest.raises(measure.MeasureError):
+        loop_measure.settling_time(ref[:40], ref[:40], 10e-12)
+
+
+def test_lock_frequency_reads_an_unlocked_run():
+    # output 1 % fast: the divider slips 0.2 ns a cycle, past half a cycle by the window
+    t, ref, div, bits, current = locked_run(f_scale=1.01, stop=1.2e-6)
+    got = loop_measure.lock_frequency(t, ref, div, bits, VDD, 990e6)
+    assert got["freq_error_ppm"] == pytest.approx(1e4, rel=1e-3)
+    assert got["f_out_mhz"] == pytest.approx(999.9, rel=1e-4)
+    # the phase, paired with the nearest divider edge, reads far outside lock
+    assert loop_measure.lock_figures(t, ref, div, bits, current, VDD,
+                                     990e6)["phase_error_ps"] > 5000

@@ -241,8 +241,27 @@ def test_find_band_picks_the_same_pair_as_a_plain_bisection(monkeypatch, target)
         mid = (lo + hi) // 2
         lo, hi = (mid, hi) if freq(mid, 0.85) > target else (lo, mid)
     out = vco_char.find_band(corner, target)
-    tuned = {b for b, v in calls if v == (vco_char.VCTRL_LOW, vco_char.VCTRL_HIGH)}
-    assert tuned == {lo, hi} and out["band"] in (lo, hi)
+    # each band end in its own run from DC, never a staircase step
+    assert all(len(v) == 1 for _, v in calls)
+    low = {b for b, v in calls if v == (vco_char.VCTRL_LOW,)}
+    high = {b for b, v in calls if v == (vco_char.VCTRL_HIGH,)}
+    assert low == high == {lo, hi} and out["band"] in (lo, hi)
+
+
+def test_vctrl_search_secant_steps_and_tolerance(monkeypatch):
+    calls, said = [], []
+    freq = fake_bands(monkeypatch, calls)
+    corner = type("C", (), {"vdd": 1.8})()
+    # a first slope guess twice the true 250 MHz/V: the secant takes over
+    rows = vco_char.vctrl_search(corner, 3, 800e6, 0.6, 500e6, tolerance=1e-4,
+                                 progress=said.append)
+    assert abs(rows[-1]["freq"] / 800e6 - 1) <= 1e-4
+    assert rows[-1]["vctrl"] == pytest.approx(0.77, abs=1e-4)
+    assert rows[0]["vctrl"] == 0.6 and rows[0]["freq"] == pytest.approx(freq(3, 0.6))
+    assert len(said) == len(rows) == len(calls) and "band 3" in said[0]
+    # too few runs for the tolerance: fails, never returns the last point
+    with pytest.raises(vco_char.SimError):
+        vco_char.vctrl_search(corner, 3, 800e6, 0.45, 50e6, tolerance=1e-6, runs=2)
 
 
 # ----------------------------------------------------------------------------
