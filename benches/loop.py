@@ -44,7 +44,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ge import cosim, dtc_char, loop_measure, lpf_char, measure, spice, vco_char  # noqa: E402
+from ge import (cosim, dtc_char, loop_measure, lpf_char, measure, spice, vco_char,  # noqa: E402
+                vctrl_load)
 from model import ge_model  # noqa: E402
 from ge.spice import Corner, SimError  # noqa: E402
 
@@ -524,7 +525,8 @@ def kvco_counted(f_low, f_high, f_ref=F_REF, window=KVCO_WINDOW):
     return count, count * per_count / (V_KVCO[1] - V_KVCO[0])
 
 
-AC_FREQ = 1e6                # input capacitance read at the loop's bandwidth
+AC_FREQ = vctrl_load.LOOP_FREQ   # input capacitance read at the loop's bandwidth
+SHELL_CAP_TOLERANCE = 0.10   # the shell's load on vctrl against ge_vco's own
 
 
 def vctrl_capacitance(corner, settings, folder):
@@ -583,7 +585,9 @@ def find_settings(corner, plan, behavioural):
         log(f"loop: band search: band {found['band']}, {found['freq'] / 1e6:.2f} MHz at "
             f"{found['vctrl']:.4f} V")
         kvco_runs = [pool.submit(kvco_point, v) for v in V_KVCO]
-        estimate = vco_char.vctrl_for(plan.channel, found["curve_v"], found["curve_f"])
+        # the search's own check point sits near the channel: the estimate from it
+        estimate = vco_char.vctrl_for(plan.channel, *with_points(
+            found["curve_v"], found["curve_f"], [(found["vctrl"], found["freq"])]))
         final = lock_vctrl(corner, found["band"], plan.channel, estimate,
                            found["kvco_hz_per_v"], osc)
         kvco_points = [run.result() for run in kvco_runs]
@@ -607,10 +611,18 @@ def find_settings(corner, plan, behavioural):
                     curve_v=curve_v, curve_f=curve_f, div_delay=found["div_delay"],
                     vctrl_final=lock["vctrl"], kvco_count=count, kvco_hz_per_v=kvco,
                     ring_load=lock["vring"] / (lock["p_vco"] / corner.vdd))
-    settings["vctrl_cap"] = vctrl_capacitance(corner, settings, corner.folder / "vctrl_ac")
-    log(f"loop: ge_vco's input on vctrl {settings['vctrl_cap'] * 1e12:.3f} pF at "
-        f"{settings['vctrl_final']:.4f} V (.ac at {AC_FREQ / 1e6:g} MHz); ring load "
-        f"{settings['ring_load']:.0f} Ohm")
+    # ge_vco's own input (ring, buffer and loads at the band) for the model's C2, and the
+    # oscillator shell's, which must carry the same load on vctrl
+    settings["vctrl_cap"] = vctrl_load.input_capacitance(corner, found["band"],
+                                                         settings["vctrl_final"],
+                                                         corner.folder / "vctrl_load")
+    shell_cap = vctrl_capacitance(corner, settings, corner.folder / "vctrl_ac")
+    log(f"loop: ge_vco's input on vctrl {settings['vctrl_cap'] * 1e12:.3f} pF, the oscillator "
+        f"shell's {shell_cap * 1e12:.3f} pF at {settings['vctrl_final']:.4f} V (.ac at "
+        f"{AC_FREQ / 1e6:g} MHz); ring load {settings['ring_load']:.0f} Ohm")
+    if abs(shell_cap / settings["vctrl_cap"] - 1) > SHELL_CAP_TOLERANCE:
+        raise SimError(f"the oscillator shell puts {shell_cap * 1e12:.3f} pF on vctrl, ge_vco "
+                       f"{settings['vctrl_cap'] * 1e12:.3f} pF")
     log(f"loop: settings {settings} in {time.time() - start:.0f} s")
     return settings
 

@@ -660,11 +660,15 @@ def find_band(corner, f_target, folder=None, tolerance=0.005, progress=None):
 
     def end(job):
         band, v = job
+        if v == mid_v:
+            return at_mid(band)
         freq = point(cor, band, v, folder)
         say(f"band search: band {band} at {v:.2f} V: {freq / 1e6:.1f} MHz")
         return freq
 
+    # the ends, and the middle of a band that the narrowing never ran (band 0 or 15)
     jobs = [(b, v) for b in (lo, hi) for v in (VCTRL_LOW, VCTRL_HIGH)]
+    jobs += [(b, mid_v) for b in (lo, hi) if b not in mid_f]
     with ThreadPoolExecutor(2) as pool:
         ends = dict(zip(jobs, pool.map(end, jobs)))
     curves = {b: ([VCTRL_LOW, mid_v, VCTRL_HIGH],

@@ -193,3 +193,14 @@ def test_oscillator_shell_carries_the_control_path():
     assert "XCTRL VDD VSS vctrl ib vring ge_vco_ctrl" in shell
     assert "Rring vring VSS 1834.2" in shell
     assert "Cgate" not in shell and "Rib" not in shell
+
+
+def test_model_plant_adds_the_vctrl_load_to_c2():
+    settings = {"band": 1, "curve_v": [0.45, 0.85, 1.25], "curve_f": [900e6, 1000e6, 1100e6],
+                "filter": {"r1": 33.4e3, "c1": 17.7e-12, "c2": 1.38e-12},
+                "vctrl_cap": 0.38e-12}
+    plant = loop.model_plant(settings, loop.Plan())
+    assert plant.c2 == pytest.approx(1.76e-12) and plant.c1 == pytest.approx(17.7e-12)
+    assert plant.r1 == pytest.approx(33.4e3)
+    # the settings' own filter is left as measured
+    assert settings["filter"]["c2"] == 1.38e-12
