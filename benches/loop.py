@@ -58,7 +58,10 @@ AMPLITUDES = (0.3, 0.5)
 N_STEP = 0.2                 # the settling run's frequency step, in N
 T_STEP = 0.15e-6             # timing run: the accumulator's step
 SETTLE_LEAD = 0.0            # the settling run starts in phase at the starting channel
-SETTLE_SPAN = 5.0e-6         # the settling run's length (doc/runs.md, the loop's settling run)
+SETTLE_SPAN = 5.0e-6         # 6 us runs at the rule's icp with ge_vco's input on vctrl settled
+                             # (32-cycle mean within 10 ps of the window before, to the end)
+                             # 3.18, 3.90 and 2.40 us after the first edge at tt, ss_hot and
+                             # ff_cold; stopped at 5.0 us they read -0.3, -1.4, -3.1 ps of drift
 SETTLED_PS = 10.0            # lock window's mean error against the window before it
 CHECK_CYCLES = 10
 DISPLACE = 300e-12           # check run: reference displaced +300 ps, then -300 ps
@@ -908,8 +911,8 @@ def model_agreement(wave, vdd, plan, settings):
 
     The model takes this corner's tuning curve, filter values (C2 with ge_vco's
     input), pump current, DTC settings and the run's own start: the preset
-    vctrl and the first reference edge's measured error; N is the final
-    channel's from the first cycle. Both series are vctrl averaged over each
+    vctrl (the starting channel's) and the first reference edge's measured
+    error; N is the final channel's from the first cycle, in both. Both series are vctrl averaged over each
     reference cycle from the first reference edge; the excursion is from the
     preset vctrl to the last 32 cycles' mean.
     """
@@ -922,8 +925,10 @@ def model_agreement(wave, vdd, plan, settings):
     centres = ref[0] + np.arange(cycles) / F_REF
     v_tran = loop_measure.cycle_average(t, wave["v(xpll.vctrl)"], centres)
     first = measure.pair_edges(ref[:3], div)
+    # the model's accumulator starts at the final channel, so that its two-edge pipeline
+    # holds the final channel's words from the first cycle, as the run's preloaded one does
     model = ge_model.frequency_step(model_plant(settings, plan), settings["band"],
-                                    settings["icp"], plan.n_start, plan.n_final, 0, cycles,
+                                    settings["icp"], plan.n_final, plan.n_final, 0, cycles,
                                     vctrl0=settings["vctrl"], phase0_s=-float(first[0]),
                                     dtc={"trim": settings["trim"], "rng": settings["rng"]})
     # the model's error is reference minus divider; the run's, divider minus reference

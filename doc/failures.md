@@ -835,3 +835,44 @@ it, but signoff judges a fault against its row, and the monitor row fails at sf_
 fault (1.83 points): CI's run of fcf5d81 ended SIGNOFF FAIL on that fault alone. Fix: the fault
 stays, listed as pending until the monitor's repair meets the row, and a fault on a row met at
 every corner (vco_band_bit, band_overlap) takes the block-row place.
+
+### Loop bench: a band end read 5 ns after a staircase step
+At a channel near 600 MHz at ss_hot the loop bench stopped in its characterisation ("measured
+tuning points do not rise with vctrl"): the band search read each band's 1.25 V point as the
+second step of a two-step staircase, 5 ns after the step, 3.9% low against a run from DC, and
+the lock search's own point (a run from DC) then lay above it. Fix: each band end in its own run
+from DC (vco_char.point, beside the others); a later measured point replaces the curve points
+that it contradicts (with_points; a contradiction over 5% of the frequency is a fault and stops
+the bench), and the band search's check and the lock search are one helper (vco_char.vctrl_search).
+
+### Loop bench: a pump current that the logic would not choose
+The loop bench ran icp code 3 (18 uA) at every corner, where ge_icp's rule picks from K_vco
+counted at vpre 0.65 and 1.05 V: 1.2 to 1.8 times the current the rule picks at tt, ss_hot and
+ff_cold, so the bench's loop was wider than the chip's. Fix: the bench
+reads its band at 0.65 and 1.05 V (single runs from DC), counts K_vco as ge_band does (clk_div at
+modulus 16 over 256 reference cycles, 7.8125 MHz/V a count) and takes icp from
+ge_model.icp_code_for at the band search's N: 52 counts and code 0 (10 uA) at tt, 37 and code 2
+(15 uA) at ss_hot, 60 and code 0 at ff_cold (development runs at 990 MHz).
+
+### Loop bench: the oscillator stand-in's 20 fF on vctrl
+The settle and step runs' ge_vco shell put 20 fF on vctrl where ge_vco's V-to-I gate puts 0.35 to
+0.38 pF at the lock point (21 to 28% of C2), and the model's C2 left it out. Fix: the shell
+carries ge_vco's own control path on transistors (ge_vco_ctrl fed by ge_bias, the ring's
+decoupling, a resistor for the ring's load at the lock point); the model's C2 adds ge_vco's input
+capacitance from an .ac run (ge/vctrl_load.py), and the bench stops unless the shell's own .ac
+agrees within 10% (0.382, 0.352 and 0.355 pF at tt, ss_hot and ff_cold, both within 0.01%).
+
+### Loop bench: a lock frequency row that could not fail
+freq_error_ppm read the settle run, which started at the final channel's locked vctrl found to
+1e-4: with the pump held off it still read 23 ppm (tt) against its 100 ppm limit. Fix: one
+settling run starts at the starting channel's vctrl (N 0.2 below, in phase) and counts the final
+channel from its first cycle, so the row measures the loop's acquisition of a 1% step; the
+frequency is read before the phase, so it is printed even when the loop has not locked.
+
+### Loop bench: the model's frequency step one cycle late
+The first settling run compared the model started at N = 19.6 with its step at cycle 0: the
+model's accumulator fills its two-edge pipeline at its start, so its first 19.8 word acted one
+cycle after the run's (first errors -8, 214, 537 ps in the run, -8, -2, 209 in the model at tt)
+and model_error_pct read 3.44% against 1.97% aligned. Fix: the model's accumulator starts at the
+final channel (N 19.8 from the first cycle, as the run's preloaded one) from the starting
+channel's vctrl and the run's first measured error.
