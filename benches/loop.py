@@ -532,6 +532,21 @@ AC_FREQ = vctrl_load.LOOP_FREQ   # input capacitance read at the loop's bandwidt
 SHELL_CAP_TOLERANCE = 0.10   # the shell's load on vctrl against ge_vco's own
 
 
+VCTRL_AC_SECONDS = 300       # ge_vco's .ac takes seconds; its operating point can stall
+
+
+def vco_input_capacitance(corner, band, vctrl, folder):
+    """ge_vco's input capacitance on vctrl (F) by ge/vctrl_load.py's deck and reading,
+    run with a time-out: a deck whose operating point stalls fails the bench in
+    VCTRL_AC_SECONDS instead of holding it (ss_hot, band 1 at 1.094 V, 900 MHz)."""
+    with vco_char._DECK_LOCK:
+        text = vctrl_load.ac_deck(corner, band, [vctrl])
+    name = f"vctrl_load_b{int(band):02d}"
+    got = spice.run(text, folder, name, timeout=VCTRL_AC_SECONDS)
+    vctrl_load.check_operating_point((Path(folder) / f"{name}.log").read_text(), name)
+    return vctrl_load.reading(*vctrl_load.parse(got, name, "_0"))["c"]
+
+
 def vctrl_capacitance(corner, settings, folder):
     """Capacitance that ge_vco's control path puts on vctrl at the lock point (farads).
 
@@ -616,9 +631,9 @@ def find_settings(corner, plan, behavioural):
                     ring_load=lock["vring"] / (lock["p_vco"] / corner.vdd))
     # ge_vco's own input (ring, buffer and loads at the band) for the model's C2, and the
     # oscillator shell's, which must carry the same load on vctrl
-    settings["vctrl_cap"] = vctrl_load.input_capacitance(corner, found["band"],
-                                                         settings["vctrl_final"],
-                                                         corner.folder / "vctrl_load")
+    settings["vctrl_cap"] = vco_input_capacitance(corner, found["band"],
+                                                  settings["vctrl_final"],
+                                                  corner.folder / "vctrl_load")
     shell_cap = vctrl_capacitance(corner, settings, corner.folder / "vctrl_ac")
     log(f"loop: ge_vco's input on vctrl {settings['vctrl_cap'] * 1e12:.3f} pF, the oscillator "
         f"shell's {shell_cap * 1e12:.3f} pF at {settings['vctrl_final']:.4f} V (.ac at "
@@ -876,7 +891,11 @@ def settle_figures(wave, vdd, plan):
     start = [float(e * 1e12) for e in measure.pair_edges(ref[:3], div)]
     log("loop: settling run's first reference edges' errors (ps, div - ref) "
         + " ".join(f"{e:.0f}" for e in start))
-    settled = loop_measure.settling_time(ref, div, SETTLED_PS * 1e-12)
+    try:
+        settled = loop_measure.settling_time(ref, div, SETTLED_PS * 1e-12)
+    except measure.MeasureError as exc:        # a short run: the drift check below fails it
+        log(f"loop: settling run: no settling time ({exc})")
+        settled = None
     settled_us = None if settled is None else float((settled - ref[0]) * 1e6)
     log("loop: settling run: " + (f"the 32-cycle mean error does not stay within {SETTLED_PS:g} "
                                   "ps of the window before" if settled is None else
@@ -988,8 +1007,8 @@ FREE_START = (0.0, -5.0)  # sine running from t = 0 near its rising crossing
 def plot_title(run, corner):
     if run == "whole":
         return f"whole run at {corner}: every block on transistors (schematic)"
-    return (f"settle run at {corner} (schematic): ring and divider as fitted models,\n"
-            "DTC, PFD, pump, filter, bias and logic buffers on transistors")
+    return (f"settling run at {corner} (schematic), N 0.2 up at t = 0: ring and divider as\n"
+            "fitted models, ring control path, DTC, PFD, pump, filter, bias on transistors")
 
 
 def print_settle(figures, run):

@@ -867,7 +867,9 @@ freq_error_ppm read the settle run, which started at the final channel's locked 
 1e-4: with the pump held off it still read 23 ppm (tt) against its 100 ppm limit. Fix: one
 settling run starts at the starting channel's vctrl (N 0.2 below, in phase) and counts the final
 channel from its first cycle, so the row measures the loop's acquisition of a 1% step; the
-frequency is read before the phase, so it is printed even when the loop has not locked.
+frequency is read before the phase, so it is printed even when the loop has not locked. With the
+pump held off (development option --pump-off: ge_cp's steering switches moved off vctrl in the
+run's copy of the cells) a 1 us settling run at tt reads 10128.5 ppm.
 
 ### Loop bench: the model's frequency step one cycle late
 The first settling run compared the model started at N = 19.6 with its step at cycle 0: the
