@@ -878,3 +878,11 @@ cycle after the run's (first errors -8, 214, 537 ps in the run, -8, -2, 209 in t
 and model_error_pct read 3.44% against 1.97% aligned. Fix: the model's accumulator starts at the
 final channel (N 19.8 from the first cycle, as the run's preloaded one) from the starting
 channel's vctrl and the run's first measured error.
+
+### Loop bench: ge_vco's .ac run stalls at ss_hot, 900 MHz
+The loop bench's characterisation at 900 MHz at ss_hot (band 1, locked vctrl 1.094 V) passed its
+band search, K_vco count and lock search, then held in ge/vctrl_load.py's .ac run of ge_vco's
+input (ring, buffer and loads at their operating point): 7 minutes without an end the first time,
+and stopped by the bench's 300 s time-out the second (the same run at 600, 700, 800 and 990 MHz,
+and at 990 MHz at tt and ff_cold, takes seconds). Fix, in part: the bench runs that deck with a
+time-out and fails there rather than holding; the operating point of that deck is open.
