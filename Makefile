@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
 
-.PHONY: all setup test pytest signoff lock plots loop-whole loop-behavioural loop-timing div logic \
+.PHONY: all setup test pytest signoff lock plots loop-whole loop-all-codes loop-behavioural loop-timing div logic \
 	phase-noise tuning-plot spe-extras dtc-extras sim clean
 
 all: test
@@ -49,6 +49,14 @@ loop-whole: setup
 	@mkdir -p build
 	$(PYTHON) benches/loop.py --run whole --corner $(CORNER) \
 		--plot build/loop_whole_$(CORNER).png 2>&1 | tee build/loop_whole_$(CORNER).log
+
+# the settling run on transistors (ring and divider modelled, as in sign-off) at 830.859375 MHz
+# (N = 16 + 79/128, whose fraction walks every DTC code once in 128 cycles) at ss_hot, beside the
+# model's lock_all_codes figure there; recorded in doc/runs.md
+loop-all-codes: setup
+	@mkdir -p build
+	$(PYTHON) benches/loop.py --run settle --corner ss_hot --channel 830.859375 \
+		2>&1 | tee build/loop_all_codes_ss_hot.log
 
 # development: the settling run with stand-ins for bias, DTC, PFD, pump and filter
 loop-behavioural: setup

@@ -5,7 +5,8 @@ gilded-edge: design review findings
 Each finding of the design review, with its severity, its fix, the test or run that covers it and
 its status on the current design. R1 to R20 come from the review of the plan, S1 to S3 from a
 second reading of the plan against the specification, L1 to L27 from the review of the first
-transistor loop. A row that is not met or whose part is not built stands in signoff/pending under
+transistor loop, C1 to C37 from the review of the loop over corners (C33 to C37 are faults found
+in the plan's changes before they were made). A row that is not met or whose part is not built stands in signoff/pending under
 the name given in its status.
 
 Severity: high, a row of the specification fails or the chip does not work; medium, a bench or test
@@ -321,6 +322,228 @@ that can't fail, can't pass or costs too much time; low, documentation.
      - size the cold range on the worst sample with margin; an edge at every trim at 0.3 V hot
      - dtc bench at sf_cold and fs_hot, five samples (with the DTC's rework and layout)
      - open
+   * - C1
+     - Band picked at -40 C, heated to 125 C at the same vctrl: 40 of 401 channels fall outside their band at tt, 62 at ss
+     - high
+     - finer bands where the channels lie, a tuning current with the fixed part's temperature slope, a search target that leaves room for drift
+     - project row band_hold on the oscillator bench at tt and ss_hot
+     - open (band_drift; the ring's rework over temperature)
+   * - C2
+     - fout_high at ss_hot 1089.7 MHz, 9% margin; 10 fF more a ring node gives 973 MHz
+     - high
+     - ring sized for 25% margin at ss_hot with 15 to 20 fF a node; estimates on every inner net
+     - osc bench fmax
+     - open (ring_layout_margin)
+   * - C3
+     - loop_bandwidth 0.741 to 1.503 MHz at ss_hot; out at four corners
+     - high
+     - finer icp steps from about 7 uA, or I_cp following 1/R; K from the segment holding the channel
+     - model bw_mhz at five corners
+     - open (loop_bandwidth)
+   * - C4
+     - ge_vco's input puts 0.29 to 0.60 pF on vctrl; the settle run's stand-in carries 20 fF, the model none
+     - high
+     - the stand-in and the model's C2 carry ge_vco's input capacitance, fitted per corner by .ac (ge/vctrl_load.py)
+     - ge/vctrl_load.py .ac; loop bench; model bench
+     - shown: ge/vctrl_load.py (.ac at 1 MHz, flat within 5% from 0.1 to 10 MHz): tt 595 to 291 fF over 0.45 to 1.25 V; the model's C2 adds it, the settling run's ring stand-in carries ge_vco's control path on transistors, the spe bench takes ge_vco_ctrl from the netlist
+   * - C5
+     - Jitter 4.32 ps at icp 22 uA and a chord K; 6.3 ps at the rule's icp with K at lock and the gate capacitance
+     - medium
+     - the estimate at the rule's icp
+     - model bench jitter_ps at tt
+     - shown: 5.99 ps at icp 10 uA (the rule's code), K_vco at lock 296 MHz/V, C2 1.38 + 0.35 pF (model bench at tt; estimate from ISF and .noise)
+   * - C6
+     - static_phase_error 62.7 to 96.2 ps at sf_cold, 80.3 at fs_hot; the PFD's kit flops, reset path and drivers dominate
+     - high
+     - a PFD of matched devices with dual-rail outputs; steering switches whose crossing levels do not move with vctrl
+     - spe bench at five corners, both-on printed
+     - open (static_phase_error, pump_both_on)
+   * - C7
+     - The spe bench reads the offset before its own drivers; three vctrl levels at tt, ff_cold, fs_hot
+     - medium
+     - offset at ref0/div0; 50 mV steps at every corner
+     - spe bench
+     - open (spe_offset_point)
+   * - C8
+     - model/analysis.py's LMS differs from ge_lms (trim ceiling, dead zones, failure rule, rng switch)
+     - high
+     - one constant source; the model steps as ge_lms; a test compares trim paths
+     - pytest with RTL and model on one sign sequence
+     - open (model_cal_fail)
+   * - C9
+     - The logic bench's plant is typed in; calibration_failure is met by the model's own LMS
+     - high
+     - the model bench runs ge_ctrl around the plant it measured at each corner
+     - model bench at five corners
+     - open (model_cal_fail, logic_plant)
+   * - C10
+     - pclk 25 MHz from the crystal: the reference-lost watchdog aliases and holds the start
+     - high
+     - toggle divided in the clk_ref domain; timeout sized at the slowest pclk; pclk range stated
+     - logic bench cases at 25 and 24.9 MHz
+     - open (watchdog_alias)
+   * - C11
+     - Band 6's top 0.5% under 990 MHz after lock: no loss-of-lock flag; the model held lock with vctrl at 1.254 V
+     - high
+     - loss of lock on a longer window or a run of one-sided signs; the model's ring voltage clamped
+     - logic bench case at 0.5% shortfall
+     - open (lol_window)
+   * - C12
+     - CTRL overrides never exercised; no case without a band; integer hold of 2,000 cycles
+     - medium
+     - override, no-band and 10^5-cycle integer cases
+     - logic bench
+     - open (logic_cases_more)
+   * - C13
+     - About 504 of 1,064 flops sit in two bus synchronisers
+     - medium
+     - request/acknowledge handshakes, one register a bit
+     - the flow's area
+     - open (flow)
+   * - C14
+     - The committed phase-noise plot reads 42.86 ps (the ring before its repair); the tuning plot shows the first ring
+     - low
+     - plots from their make targets on the current design
+     - make phase-noise, make tuning-plot; reading the plots
+     - shown: both plots redrawn from their make targets on the current design
+   * - C15
+     - CI 97 to 110 of 120 minutes, about 643 core-minutes, CPU-bound
+     - high
+     - one settling run for lock and the model's step; the divider preset; no diagnostics in CI; nice for block benches; faults on short rows; a CI budget
+     - doc/runs.md section 4 and the CI budget (section 10)
+     - STATUS_C15
+   * - C16
+     - dtc_inl 48.3 ps at reltol 1e-3, 27.5 at 1e-4; ib from a DC source in the INL decks
+     - high
+     - reltol 1e-4 and ge_bias in every deck
+     - dtc bench
+     - shown: every DTC deck at reltol 1e-4, 100 ps steps, ge_bias feeding ib (code delays within 3.3 ps of reltol 1e-5); the rows stay unmet (dtc_inl, dtc_range)
+   * - C17
+     - make lock silent for 14 minutes; make logic fails on a clean machine; osc deadlocks with one worker
+     - low
+     - a line a run; every target sets up; a table of targets and times
+     - a fresh clone with an empty HOME; README section 2
+     - shown: a log line a characterisation run; every make target sets up; the osc bench's scheduler (tests/test_osc_schedule.py, one to three workers); README section 2's table of targets
+   * - C18
+     - The loop bench stops in its characterisation near 600 MHz at ss_hot
+     - high
+     - band ends read settled; a measured point replaces the curve points it contradicts
+     - loop bench characterisation at channels across 600 to 1000 MHz at ss_hot
+     - STATUS_C18
+   * - C19
+     - At 990 MHz the DTC sees five codes; at a channel walking every code the lock error at ss_hot reads 94.2 ps
+     - high
+     - project row lock_all_codes from the model on the measured DTC curve; a transistor run at one such channel
+     - model bench lock_error_ps at five corners; make loop-all-codes
+     - STATUS_C19
+   * - C20
+     - The loop bench runs icp 18 uA where the rule picks 12 uA
+     - high
+     - icp from the logic's rule on the bench's measured K_vco
+     - loop bench log
+     - STATUS_C20
+   * - C21
+     - The stated start phases are not what the loop sees; the check run's +300 ps nets -80 ps by edge 5
+     - medium
+     - per-edge start errors printed; the check run's displacement sized so that each judged cycle clears the threshold
+     - loop bench log
+     - STATUS_C21
+   * - C22
+     - freq_error_ppm cannot fail on its own: 23 ppm with no pump current
+     - medium
+     - the frequency step at the settling run's start, so the row measures acquisition
+     - settling run with the pump held off
+     - STATUS_C22
+   * - C23
+     - The DTC's first stage lags 0.93 ns and the lag bows with code (the 16-code sawtooth)
+     - high
+     - a first stage of 0.2 ns lag or less, its common-mode load outside the signal path
+     - dtc bench; .dc and .ac at each code's threshold
+     - open (dtc_inl; the DTC's rework)
+   * - C24
+     - Static INL 32 ps from graded fingers; the carry 111 to 112 steps -19.7 ps
+     - high
+     - binary fingers from the thermometer's unit; an ungraded thermometer
+     - dtc bench at three corners
+     - open (dtc_inl; the DTC's rework)
+   * - C25
+     - sf_cold, 0.3 V: INL 104.5 ps; code 64 reads 1230 to 1341 ps after different codes
+     - high
+     - a strobe timed from the rising edge or a fixed phase of the sine
+     - dtc bench in accumulator order at sf_cold
+     - open (dtc_inl; the DTC's rework)
+   * - C26
+     - Cold range: static full scale at 0.5 V, trim 255, 1.505 ns at sf_cold; cascodes in deep triode
+     - high
+     - a cold tail about 1.45 times higher; cascodes out of triode
+     - dtc bench at sf_cold, five samples
+     - open (dtc_range)
+   * - C27
+     - INL of 10 ps is out of reach of today's stages: the bow alone is about 25 ps
+     - high
+     - stages 5 to 8 times faster, unit-built fingers, the strobe of C25
+     - the DTC's rework, recorded as attempts
+     - open (dtc_inl)
+   * - C28
+     - Monitor at sf_cold, 1 GHz, 40%: 1.83 points; an area reading, and ge_obuf's output never read
+     - high
+     - slice clk_out at VDD/2 and read it twice, inputs straight then swapped
+     - dcm bench at five corners with ge_obuf's settled output
+     - open (monitor)
+   * - C29
+     - Averaging clk and its complement reads the duty before the drivers: +8.03 points on an ideal pair
+     - high
+     - the swapped reading of C28 through one path
+     - scratch runs of both forms
+     - open (monitor)
+   * - C30
+     - The averager is still moving at the decisions (about 30 ns)
+     - medium
+     - decisions 65 ns or more apart and 180 ns after a start or a swap
+     - dcm bench; averager settling run
+     - open (dcm_settle)
+   * - C31
+     - Comparator offset sigma 5.6 mV, never sampled
+     - medium
+     - the swapped reading cancels it
+     - dcm bench with samples
+     - open (monitor)
+   * - C32
+     - Quantisation up to 0.26 points with six bits
+     - medium
+     - seven bits
+     - dcm bench
+     - open (monitor)
+   * - C33
+     - (plan) a 5-bit band bank proposed for C1 against the specification's 4-bit bank
+     - high
+     - a 4-bit bank with even steps, the unused slow bands moved up
+     - osc bench; band_hold
+     - open (band_drift)
+   * - C34
+     - (plan) one settling run counted as a CPU saving
+     - medium
+     - the step at t = 0, the run sized at the rule's icp, its cost recorded
+     - loop bench times (doc/runs.md)
+     - STATUS_C34
+   * - C35
+     - (plan) windowed DTC decks checked only at tt and sf_cold on today's circuit
+     - medium
+     - windows rebuilt from the new strobe and checked on the extracted netlist at five corners
+     - dtc bench; the flow's routed delays
+     - open (dtc_layout)
+   * - C36
+     - (plan) watchdog timeout sized at the slowest pclk trips at the fastest
+     - high
+     - count from the fastest pclk; cases at both ends of the pclk range
+     - logic bench
+     - open (watchdog_alias)
+   * - C37
+     - (plan) CI caps that did not cover their own benches
+     - medium
+     - a CI budget a bench, at most 90 minutes at the end
+     - .ci/run's time against the budget (doc/runs.md section 10)
+     - STATUS_C37
 
 Results on the current design
 =============================

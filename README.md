@@ -90,28 +90,27 @@ logic's bench. The loop bench takes any channel from 600 to 1000 MHz and any cry
 ## 3. The loop bench
 
 The whole transistor loop takes far over 30 minutes a corner in ngspice (doc/runs.md, section 1),
-so sign-off uses the specification's two-run form at tt, ss_hot and ff_cold. The runs take the
-band, tuning curve and DTC trim that the bench finds with its own oscillator and DTC runs at that
-corner; the locked vctrl is found on the transistor ring within 1e-4 of the channel. Both start in
-lock: the accumulator's RTL (in ngspice through d_cosim under Icarus) is preloaded with the state
-that a locked run has before its first edge, the DTC's code, trim and range latches hold the locked
-values, vctrl, the filter's inner node and the pump's dummy node sit at the locked voltage. The
-check run's every other node (ring, buffer, divider, PFD, pump, bias, DTC) starts as a lead-in run
-left it 4 ns before the divider's second edge, inside a count and with the PFD idle since the
-divider's power-up edge; the lead-in's vctrl preset is lowered by the PFD's start charge until
-vctrl at that time is within 0.3 mV of the locked voltage. An alignment run then places the first
-reference edge on the divider's first edge, after which every count is whole.
+so sign-off uses the specification's two-run form at tt, ss_hot and ff_cold. The bench first
+characterises the corner with its own runs (a line in the log as each ends): the band and tuning
+curve of the channel (each band end read in a run of its own from DC), the DTC trim whose full scale
+spans 127/128 of the channel's period, the filter by an .ac run, ge_vco's input capacitance on
+vctrl, and the locked vctrl on the transistor ring within 1e-4 of the channel. The pump current is
+the logic's rule (ge_icp, `ge_model.icp_code_for`) on K_vco counted as ge_band counts it (floor
+counts at vpre 0.65 and 1.05 V). Both runs start in lock: the accumulator's RTL (in ngspice through
+d_cosim under Icarus) is preloaded with the state that a locked run has before its first edge, the
+DTC's code, trim and range latches hold the locked values, vctrl, the filter's inner node and the
+pump's dummy node sit at their preset voltage, and an alignment run places the first reference edge
+on the divider's first edge.
 
 | run | what is on transistors | what it shows | figures |
 |---|---|---|---|
-| check | every analog block and the logic's kit buffers | ten reference cycles at N = 19.8; the reference is displaced by +300 ps from edge 1 and by -300 ps from edge 6, so that cycles of each sign pass the 60 ps from which a correction is judged (the run fails with fewer than three of either sign); the divider's count against the accumulator's words and the sign of the filter's charge in each cycle | power_mw, count_errors, correction_errors, judged_lagging, judged_leading |
-| settle | DTC, PFD, pump, filter, bias and the kit buffers; ring and divider as models fitted at that corner (d_osc on the measured tuning curve, a counting divider of XSPICE gates with ge_div's measured delay) | N = 19.8 from its locked vctrl (the transistor ring's, within 1e-4) with the first reference edge 300 ps ahead, 2.5 us; lock is read over the last 32 cycles, and the run fails unless their mean error lies within 10 ps of the 32 cycles' before (settled) | phase_error_ps, freq_error_ppm |
-| step | as the settle run | N = 19.6 from its vctrl in phase, a step to 19.8 after 0.15 us, 1.5 us more (vctrl within 4 % of its final value); the sampled model runs the same step with the corner's tuning curve, filter and pump | model_error_pct |
+| check | every analog block and the logic's kit buffers | ten reference cycles at N = 19.8, ge_div preset to a state of the locked count derived from its logic (9 clk edges before the end of a count of 20; the run fails unless the first divider edge comes after exactly that many), the PFD idle; the reference is displaced by +500 ps from edge 1 and by -500 ps from edge 6, so that cycles of each sign pass the 60 ps from which a correction is judged (the run fails with fewer than three of either sign); the divider's count against the accumulator's words from its first edge and the sign of the filter's charge in each cycle | power_mw, count_errors, correction_errors, judged_lagging, judged_leading |
+| settling | DTC, PFD, pump, filter, bias, ge_vco's control path (the load on vctrl) and the kit buffers; the ring's oscillation and the divider as models fitted at that corner (d_osc on the measured tuning curve, a counting divider of XSPICE gates with ge_div's measured delay) | the loop locked at N = 19.6 (its vctrl, in phase) counts N = 19.8 from its first cycle, a frequency step at t = 0, and runs 5.0 us; lock is read over the last 32 cycles, and the run fails unless their mean error lies within 10 ps of the 32 cycles' before (settled); the sampled model runs the same step from the run's own first error with the corner's tuning curve, filter, pump, ge_vco's input capacitance in C2 and DTC settings | phase_error_ps, freq_error_ppm, model_error_pct |
 
-In the lead-in run the PFD starts with up set, so that the divider's power-up edge clears it; until
-that edge (0.8 ns at tt, 11.5 ns at ff_cold) the pump raises vctrl by 10 to 112 mV, which the lowered
-preset takes back (doc/runs.md, section 6). The settle and step runs leave out the kit buffers
-that feed only the modelled ring, divider and monitor. The three runs go side by side.
+The two runs go side by side. freq_error_ppm measures acquisition: with the pump held off
+(`--pump-off`, development only) the settling run reads 10,128 ppm at tt (doc/failures.md). The
+settling run leaves out the kit buffers that feed only the modelled ring, divider and monitor.
+`python3 benches/loop.py --run characterise --channel F --corner C` runs the characterisation alone.
 
 ## 4. Control logic
 

@@ -248,3 +248,97 @@ first loop runs, so this run gave no verdict; the unpatched rows are those of CI
 minutes wall and 68.6 CPU-minutes (peak 1.3 GB) and printed the sign-off run's tt figures to the
 last digit (46.8904 ps, 3.33717 ppm, 0 and 0 of 4 + 5 judged, 4.13032 mW, 2.97613 %); its
 build/plots/lock_typical.png is byte for byte doc/plots/lock_typical.png.
+
+## 10. The loop bench reworked for CI's time and for the loop the chip runs (development runs)
+
+Runs of the reworked benches before they were merged, on the schematic without mismatch unless a
+sample is named, while up to five workers' runs shared the machine's 8 cores (load 6 to 11), so wall
+times are upper bounds. CPU is user time.
+
+### The check run from a divider preset (design review C15, C21)
+
+The check run no longer runs lead-in runs: ge_div starts from .ic lines on its flops' storage nodes
+(qb, the first stages, the tails' precharged y, the output flop and the word latches) in the state
+that the count ending at reference edge 0 has 9 clk edges before its end (12 for a count of 19),
+derived from the divider's logic (benches/loop.py, preset_words, divider_point, divider_start; 22
+known-answer tests in tests/test_loop_check.py); the PFD starts idle and the ring from RING_START
+with clk_out low. The reference is displaced by 500 ps (it was 300). `python3 benches/loop.py --run
+check --corner C` with the characterisation read from a file (trap, KLU, default reltol, 20 ps
+maximum step); each corner was run twice with figures equal to the picosecond:
+
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band; trim, rng; locked vctrl | 1; 129, 1; 0.73871 V | 0; 61, 1; 0.83639 V | 3; 8, 0; 0.81976 V |
+| first divider edge (predicted) | 8.754 ns (8.873) | 8.989 ns (8.967) | 8.604 ns (8.808) |
+| clk edges before it | 9 | 9 | 9 |
+| errors, edges 0 to 9 (ps) | -0 -411 -333 -315 -277 -248 654 735 690 601 | 1 -579 -517 -512 -493 -477 439 508 485 438 | -1 -347 -267 -260 -184 -131 742 847 743 625 |
+| counts | every count equal to its word (20 20 19 20 20 20 20 19 20 20) | the same | the same |
+| count_errors, correction_errors; judged lagging, leading | 0, 0; 4, 5 | 0, 0; 4, 5 | 0, 0; 4, 5 |
+| power_mw | 4.13 | 3.60 | 4.59 |
+| alignment and main run, wall; CPU | about 11 to 12 min; 10.3 and 12.0 min | 11.4 min; 10.0 min | 15.0 min; 13.6 min |
+| the same before (with 2 to 3 lead-ins; section 4) | 1,428 s | 1,203 s | 1,921 s |
+
+The smallest judged error is -131 ps (ff_cold, edge 5), 71 ps past the 60 ps threshold; with
++-300 ps the smallest had been 20 ps past it. A run at 960 MHz, tt (a count of 19, preset 12
+edges before its end) gave its first divider edge after 12 clk edges, 0 and 0, 4 and 5 judged,
+4.49 mW.
+
+### The DTC bench at reltol 1e-4 with ge_bias in every deck (design review C16, L7, L12)
+
+`signoff sim signoff/gilded_edge.toml dtc --corner C --samples 2 -j 1`; every deck at reltol 1e-4,
+100 ps maximum step, ge_bias feeding ib (the INL decks fed ib from a DC source before):
+
+| run | range_ns | inl_ps | CPU, wall a sample |
+|---|---|---|---|
+| tt, no mismatch, before (reltol 1e-3, 200 ps, DC-source ib, with the 0.4 V figures) | 2.181 | 48.3 (0.5 V 48.30, 0.3 V 39.99) | 2.86, 1.52 min |
+| tt, no mismatch, after | 2.189 | 30.02 (27.45, 30.02) | 4.98, 2.60 min |
+| tt samples 1, 2 | 2.176, 2.220 | 41.83, 29.49 | 5.93, 6.05 min CPU |
+| ss_hot samples 1, 2 | 2.939, 3.033 | 40.08, 45.36 | 6.42, 5.99 |
+| ff_cold samples 1, 2 | 1.862, 1.888 | 44.89, 32.15 | 4.97, 4.95 |
+| sf_cold samples 1, 2 | 1.293, 1.418 | 213.1, 177.8 | 6.76, 6.41 |
+| fs_hot samples 1, 2 | 2.881, 2.955 | not measured (no trim gives 600 MHz at 0.3 V) | 2.39, 2.43 |
+
+The solver's error (`python3 benches/dtc.py --compare solver --corner tt`, 0.3 V, trim 16, the
+full code sequence, against reltol 1e-4 at 100 ps): reltol 1e-5 moves the code delays by 3.31 ps
+at most (1.56 rms; INL 29.93 against 30.02 ps); a 50 ps step by 3.89 ps (INL 29.97); a 200 ps step
+by 8.61 ps (INL 24.66), so the bench keeps 100 ps. Windowed decks (`--compare window`) part from the
+full sequence by up to 18.2 ps (0.3 V) and 21.4 ps (0.5 V) at tt and cannot start at sf_cold, where
+the trough strobe is still open at the crossing: every INL deck stays a full sequence (dtc_windows
+in signoff/pending). The 0.4 V figures (`make dtc-extras`): tt least full scale 1.1265 ns, largest
+trim step 0.609 % (the carry 127 to 128), INL at the 1 ns trim 19.54 ps; ss_hot sample 1 1.438 ns,
+1.096 %, 26.39 ps.
+
+### The model at the loop the chip runs (design review C4, C5, C14, C19)
+
+`signoff sim signoff/gilded_edge.toml model --corner C` (schematic, default reltol): ge_vco's
+input capacitance (ge/vctrl_load.py: tt 595, 422, 349, 311, 291 fF at 0.45, 0.65, 0.85, 1.05,
+1.25 V) in C2 at each channel's locked vctrl; lock_error_ps the worst |error| over 512 cycles after
+the LMS has settled, over nine channels from 612 to 994 MHz that each walk all 128 codes, on the
+measured code sweeps of both ranges, with the pump's offset and the sign flop's threshold at 0 (not
+measured yet: model_pump_offset).
+
+| corner | bw_mhz | pm_deg | spur_dbc | cal_fail_flag | lock_error_ps | CPU, wall |
+|---|---|---|---|---|---|---|
+| tt, before | 0.7163 to 1.3897 | 55.72 | -32.71 | 1 | | 6.97, 3.9 min |
+| tt | 0.7017 to 1.3308 | 52.76 | -32.55 | 1 | 72.79 | 7.95, 4.9 min |
+| ss_hot | 0.7251 to 1.4177 | 49.67 | -32.04 | 1 | 81.50 | 6.88, 3.9 min |
+| ff_cold | 0.7440 to 1.3388 | 52.89 | -40.61 | 1 | 39.78 | 4.99, 2.8 min |
+| sf_cold | 0.8269 to 1.3974 | 51.82 | -36.50 | 1 | 82.45 | 6.95, 3.6 min |
+| fs_hot | 0.7029 to 1.4006 | 50.60 | -32.99 | 1 | 68.86 | 5.07, 2.9 min |
+
+The jitter estimate (ISF and .noise) at tt, at the rule's icp code 0 (10 uA, from the band search's
+K_vco of 308.5 MHz/V), K_vco at lock 296.2 MHz/V and C2 1.379 + 0.351 pF (f_c 0.889 MHz, 56.6 deg):
+5.99 ps, against 4.32 ps at 22 uA and a chord K before. The channel 830.859375 MHz (N = 16 + 79/128)
+visits every code once in 128 cycles; the model reads 31.1, 75.5, 28.2, 44.4 and 42.3 ps there at
+tt, ss_hot, ff_cold, sf_cold and fs_hot.
+
+### Block benches (design review C4, C15, C17)
+
+| run | figures | CPU, wall |
+|---|---|---|
+| spe tt samples 1, 2, before (typed copy of the former ge_vco input on vctrl) | 34.12, 43.26 ps | 77.6 and 50.5 s CPU |
+| spe tt samples 1, 2, after (ge_vco_ctrl from the netlist; one-sided, bleed and sign decks on tt's first sample only) | 34.26, 43.02 ps; vctrl's load 1024, 606, 603 fF at 0.45, 0.85, 1.25 V against 449, 268, 320 fF with the copy | 73.7 and 37.7 s CPU |
+| spe tt sample 1 with the whole ge_vco ring running (`--vco ring`) | 34.33 ps; load within 2 fF, zeros within 0.8 ps of ge_vco_ctrl's | 523 s CPU (6.6 times) |
+| spe sample 1 extras (`make spe-extras`) | ss_hot 39.53 ps, vdum 157.2 mV, centring ofs -18 to -5; ff_cold 43.02, 187.2, -5 to 7; sf_cold 62.94, 167.1, 0 to 17; fs_hot 80.61, 167.0, -27 to -5; ofs step 1.43 to 3.36 ps a code | 70 to 197 s CPU a corner |
+| osc tt, two workers and one (the scheduler rework) | fmin 301, fmax 1381 MHz, overlap 49.16 %, the same with one worker | 174 s CPU (two), 143 s (one) |
+| logic bench with the fault logic_band_nearer applied to a copy | 1 failing case of 14 (test_band_search_600 chose band 11, the nearest is 12); 0 of 14 without it | 168 and 164 s CPU |
