@@ -310,12 +310,7 @@ def corner_for(args):
     mode = "extras" if args.extras else (f"compare_{args.compare}" if args.compare else "bench")
     sample = "" if args.seed is None else f"_s{args.seed}"
     folder = spice.ROOT / "build" / "bench" / f"dtc_{name}{sample}_{mode}"
-    corner = spice.Corner(folder=folder, corner=name)
-    if args.seed is not None:
-        corner.header = spice.header_for(name, corner.folder, seed=args.seed)
-        corner.seed = str(args.seed)
-        corner.first_sample = args.seed == 1
-    return corner
+    return spice.Corner(folder=folder, corner=name, seed=args.seed)
 
 
 def main(argv=None):

@@ -255,21 +255,27 @@ def spur_dtc(corner):
     if finite.size < 2 or not finite.min() <= target <= finite.max():
         raise SimError(f"range 0 does not reach {target * 1e9:.3f} ns at {AMPLITUDE} V")
     trim, rng = dtc_char.interpolate_trim(settings, list(scales), target)
-    codes = dtc_char.accumulator_order()
-    delays = dtc_char.measure_codes(corner, AMPLITUDE, trim, rng, codes, corner.folder / "dtc")
-    if not np.all(np.isfinite(delays)):
-        raise SimError(f"code sweep at trim {trim}: a code gave no edge")
-    inl, _, _ = dtc_char.inl_best_line(codes, delays)
-    log(f"code sweep at trim {trim} rng {rng}: full scale "
-        f"{(delays[codes.index(127)] - delays[codes.index(0)]) * 1e9:.4f} ns, INL {inl * 1e12:.1f} ps")
     pairs = [(t, s) for (t, _), s in zip(settings, scales) if np.isfinite(s)]
-    curve = measured_dtc(codes, delays, trim, rng, scales=pairs)
+    curve = code_sweep(corner, trim, rng, pairs)
 
     def trim_for(n):
         want = 127 / 128 / (n * F_REF)
         t = float(np.interp(want, [s for _, s in pairs], [t for t, _ in pairs]))
         return int(round(t)), rng
     return curve, trim_for, pairs
+
+
+def code_sweep(corner, trim, rng, pairs):
+    """The DTC's measured curve: every code in accumulator order at one trim and range,
+    with the range's trim scan pairs [(trim, full scale)] for the other trims."""
+    codes = dtc_char.accumulator_order()
+    delays = dtc_char.measure_codes(corner, AMPLITUDE, trim, rng, codes, corner.folder / "dtc")
+    if not np.all(np.isfinite(delays)):
+        raise SimError(f"range {rng} code sweep at trim {trim}: a code gave no edge")
+    inl, _, _ = dtc_char.inl_best_line(codes, delays)
+    log(f"code sweep at trim {trim} rng {rng}: full scale "
+        f"{(delays[codes.index(127)] - delays[codes.index(0)]) * 1e9:.4f} ns, INL {inl * 1e12:.1f} ps")
+    return measured_dtc(codes, delays, trim, rng, scales=pairs)
 
 
 def lock_dtc(corner, curve0, pairs0):
@@ -286,14 +292,7 @@ def lock_dtc(corner, curve0, pairs0):
     want = 127 / 128 / (LOCK_SWEEP_N * F_REF)
     trim = int(round(np.interp(want, [s for _, s in pairs1], [t for t, _ in pairs1])))
     trim, rng = min(trim, analysis.TRIM_CEILING), 1
-    codes = dtc_char.accumulator_order()
-    delays = dtc_char.measure_codes(corner, AMPLITUDE, trim, rng, codes, corner.folder / "dtc")
-    if not np.all(np.isfinite(delays)):
-        raise SimError(f"range 1 code sweep at trim {trim}: a code gave no edge")
-    inl, _, _ = dtc_char.inl_best_line(codes, delays)
-    log(f"code sweep at trim {trim} rng {rng}: full scale "
-        f"{(delays[codes.index(127)] - delays[codes.index(0)]) * 1e9:.4f} ns, INL {inl * 1e12:.1f} ps")
-    curve1 = measured_dtc(codes, delays, trim, rng, scales=pairs1)
+    curve1 = code_sweep(corner, trim, rng, pairs1)
     return ranged_dtc({0: curve0, 1: curve1}), scans
 
 

@@ -554,12 +554,7 @@ def corner_of(args):
         if args.seed is not None:
             raise MeasureError("--seed is for runs outside signoff (signoff sets the sample)")
         return spice.Corner()
-    corner = spice.Corner(folder=args.folder, corner=args.corner or "tt")
-    if args.seed is not None:
-        corner.header = spice.header_for(corner.name, corner.folder, seed=args.seed)
-        corner.seed = str(args.seed)
-        corner.first_sample = args.seed == 1
-    return corner
+    return spice.Corner(folder=args.folder, corner=args.corner or "tt", seed=args.seed)
 
 
 def main(argv=None):

@@ -429,7 +429,7 @@ that can't fail, can't pass or costs too much time; low, documentation.
      - high
      - band ends read settled; a measured point replaces the curve points it contradicts
      - loop bench characterisation at channels across 600 to 1000 MHz at ss_hot
-     - STATUS_C18
+     - shown: band ends read in runs of their own from DC, a measured point replaces the curve points it contradicts (a contradiction over 5 % stops the bench); the characterisation at ss_hot ran at 600, 700, 800, 990 and 1000 MHz; at 900 MHz it stops in ge_vco's .ac run (loop_ss_hot_900)
    * - C19
      - At 990 MHz the DTC sees five codes; at a channel walking every code the lock error at ss_hot reads 94.2 ps
      - high
@@ -441,19 +441,19 @@ that can't fail, can't pass or costs too much time; low, documentation.
      - high
      - icp from the logic's rule on the bench's measured K_vco
      - loop bench log
-     - STATUS_C20
+     - shown: icp from ge_model.icp_code_for on K_vco counted at 0.65 and 1.05 V as ge_band counts it: code 0 (10 uA) at tt and ff_cold, code 2 (15 uA) at ss_hot at 990 MHz (loop bench log)
    * - C21
      - The stated start phases are not what the loop sees; the check run's +300 ps nets -80 ps by edge 5
      - medium
      - per-edge start errors printed; the check run's displacement sized so that each judged cycle clears the threshold
      - loop bench log
-     - STATUS_C21
+     - partly: the check run's displacement is 500 ps (smallest judged error 131 ps) and every edge's start error is logged; the settling run logs its first errors against the model's, and at ss_hot its second edge still reads 57 ps where the model has 199 (the crystal's start; start_phase in signoff/pending)
    * - C22
      - freq_error_ppm cannot fail on its own: 23 ppm with no pump current
      - medium
      - the frequency step at the settling run's start, so the row measures acquisition
      - settling run with the pump held off
-     - STATUS_C22
+     - shown: the frequency step at the settling run's start; with the pump held off (`--pump-off`, development) freq_error_ppm reads 10,128 ppm at tt
    * - C23
      - The DTC's first stage lags 0.93 ns and the lag bows with code (the 16-code sawtooth)
      - high
@@ -525,7 +525,7 @@ that can't fail, can't pass or costs too much time; low, documentation.
      - medium
      - the step at t = 0, the run sized at the rule's icp, its cost recorded
      - loop bench times (doc/runs.md)
-     - STATUS_C34
+     - shown: one 5.0 us settling run (settled 2.40 to 3.90 us after its first edge in 6 us runs) costs 16 to 19 CPU-minutes a corner against 25 to 30 for each of the former settle and step runs
    * - C35
      - (plan) windowed DTC decks checked only at tt and sf_cold on today's circuit
      - medium

@@ -85,7 +85,7 @@ def header_for(corner, folder, seed=None):
 class Corner:
     """The corner a bench runs at: from signoff's environment, or named."""
 
-    def __init__(self, folder=None, corner=None):
+    def __init__(self, folder=None, corner=None, seed=None):
         env = os.environ
         default = ROOT / "build" / "bench" / f"{Path(sys.argv[0]).stem}_{corner or 'tt'}"
         self.folder = Path(folder or env.get("SIGNOFF_DIR") or default).resolve()
@@ -98,12 +98,14 @@ class Corner:
             self.temp = float(env["SIGNOFF_TEMP"])
             self.seed = env.get("SIGNOFF_SEED") or None
         else:
+            # outside signoff: a named corner, and mismatch sample `seed` if given (the
+            # header signoff writes for that sample)
             self.name = corner or "tt"
-            self.header = header_for(self.name, self.folder)
+            self.header = header_for(self.name, self.folder, seed=seed)
             self.netlist = cells_netlist(self.folder)
             self.vdd = CORNERS[self.name][1]
             self.temp = CORNERS[self.name][2]
-            self.seed = None
+            self.seed = None if seed is None else str(seed)
         # the first mismatch sample of a corner (seed 1), or a run without samples
         self.first_sample = self.seed in (None, "", "1")
         for name, text in (("header", self.header), ("netlist", self.netlist)):

@@ -74,18 +74,31 @@ Two commands set up a fresh machine and run the work. Each installs the Python p
 
 | command | what it does | time on 8 cores |
 |---|---|---|
-| `make lock` | the main job: the typical lock at 990 MHz (band, locked vctrl and DTC trim found by the bench's own runs, the check run on transistors, the settle run and the step run with the model's step, side by side), printing its figures and writing build/plots/lock_typical.png (the settle run) | 33 minutes alone (69 CPU-minutes, three ngspice runs at once; commit ace6c64) |
-| `make test` | the tests: pytest on the measurement code, the model and the RTL, then `signoff run` on each configuration in signoff/, then the pending list | see doc/runs.md, section 4 |
+| `make lock` | the main job: the typical lock at 990 MHz (band, K_vco, icp, locked vctrl and DTC trim found by the bench's own runs, then the check run on transistors and the settling run with the model's frequency step, side by side), printing its figures and writing build/plots/lock_typical.png (the settling run) | TIME_LOCK |
+| `make test` | the tests: pytest on the measurement code, the model and the RTL, then `signoff run` on each configuration in signoff/, then the pending list | TIME_TEST |
 
-`make plots` refreshes the committed lock plot from `make lock`, `make phase-noise` the phase-noise
-plot. CI (.ci/run) installs what it uses, calls `make test` and prints signoff/pending.
+CI (.ci/run) installs what it uses, calls `make test` and prints signoff/pending.
 
-Other targets: `make sim BENCH=dtc CORNER=ss_hot` runs one bench at one corner through signoff;
-`make loop-whole` runs the whole settle run with every block on transistors; `make loop-behavioural`
-closes the loop with the development stand-ins; `make loop-timing` times 100 ns of the whole
-transistor deck at tt and ss_hot; `make div` runs the divider's own bench; `make logic` runs the
-logic's bench. The loop bench takes any channel from 600 to 1000 MHz and any crystal amplitude from
-0.3 to 0.5 V peak (`python3 benches/loop.py --channel 780 --amplitude 0.3 --corner tt`).
+The other targets, with their times on this machine (each sets itself up; the runs behind each time
+are in doc/runs.md):
+
+| target | what it runs | time |
+|---|---|---|
+| `make sim BENCH=dtc CORNER=ss_hot` | one bench at one corner through signoff | a block bench 1 to 8 minutes, the loop 25 to 35 |
+| `make plots` | `make lock`, then copies its plot to doc/plots/lock_typical.png | as `make lock` |
+| `make phase-noise` | the model bench at tt, drawing doc/plots/phase_noise_tt.png from its own jitter run (ISF and .noise estimate at the rule's icp) | about 4 minutes, 7 CPU-minutes |
+| `make tuning-plot` | the tuning curves of every band at tt from band chains: doc/plots/tuning_tt.png | about 3 minutes, 5 CPU-minutes |
+| `make dtc-extras CORNER=tt` | the dtc bench's 0.4 V figures that decide no row: least full scale, largest trim step, INL at the 1 ns trim | about 1 minute |
+| `make spe-extras` | the spe bench's one-sided pulses (vdum), bleed step and sign threshold at sample 1 of each corner | about 10 CPU-minutes |
+| `make loop-all-codes` | the settling run at 830.859375 MHz (a fraction that walks every DTC code) at ss_hot | TIME_ALLCODES |
+| `make loop-whole CORNER=tt` | the settling run with every block on transistors | about 12 hours a corner (estimate; not run to the end) |
+| `make loop-behavioural` | the loop closed with the development stand-ins | a few minutes |
+| `make loop-timing` | 100 ns of the whole transistor deck at tt and ss_hot, timed | about 30 minutes |
+| `make div CORNER=tt` | the divider's own bench | 12 to 16 minutes |
+| `make logic` | the logic's cocotb bench around the model | about 4 minutes |
+
+The loop bench takes any channel from 600 to 1000 MHz and any crystal amplitude from 0.3 to 0.5 V
+peak (`python3 benches/loop.py --channel 780 --amplitude 0.3 --corner tt`).
 
 ## 3. The loop bench
 
