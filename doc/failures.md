@@ -977,3 +977,11 @@ input (ring, buffer and loads at their operating point): 7 minutes without an en
 and stopped by the bench's 300 s time-out the second (the same run at 600, 700, 800 and 990 MHz,
 and at 990 MHz at tt and ff_cold, takes seconds). Fix, in part: the bench runs that deck with a
 time-out and fails there rather than holding; the operating point of that deck is open.
+
+### A planted fault that reran a long row
+vco_band_bit (the unit band capacitor's switch on band1, caught by band_overlap) made signoff rerun
+the osc bench at all five corners in the faults stage, about 6 minutes of CI for one catch. Fix: the
+fault left the configuration; logic_band_nearer (ge_band keeps the farther of its two neighbouring
+bands: a comparison turned round) is caught by the logic bench's one run (1 failing case of 14,
+test_band_search_600 choosing band 11 where 12 is nearer; 0 of 14 without it). The band_overlap row
+now has no planted fault of its own.
