@@ -342,3 +342,18 @@ tt, ss_hot, ff_cold, sf_cold and fs_hot.
 | spe sample 1 extras (`make spe-extras`) | ss_hot 39.53 ps, vdum 157.2 mV, centring ofs -18 to -5; ff_cold 43.02, 187.2, -5 to 7; sf_cold 62.94, 167.1, 0 to 17; fs_hot 80.61, 167.0, -27 to -5; ofs step 1.43 to 3.36 ps a code | 70 to 197 s CPU a corner |
 | osc tt, two workers and one (the scheduler rework) | fmin 301, fmax 1381 MHz, overlap 49.16 %, the same with one worker | 174 s CPU (two), 143 s (one) |
 | logic bench with the fault logic_band_nearer applied to a copy | 1 failing case of 14 (test_band_search_600 chose band 11, the nearest is 12); 0 of 14 without it | 168 and 164 s CPU |
+
+### The settling run at a channel that walks every DTC code (design review C19)
+
+`make loop-all-codes` (benches/loop.py --run settle --corner ss_hot --channel 830.859375, commit
+e2b541d's bench; schematic, no mismatch; trap, KLU, default reltol, 200 ps maximum step with the
+oscillator model), run under nice beside CI's sign-off run of commit f2f83c4 (section 4), 2.7
+minutes of characterisation and 1,014 s for the 5.0 us run: N 16.4172 to 16.6172 (16 + 79/128, so
+the DTC's code walks all 128 values once in 128 cycles), band 1, K_vco counted 257.8 MHz/V, icp code
+1 (12 uA), trim 107 rng 1; the loop settled 4.20 us after its first edge.
+
+| figure | transistor settling run | the model's lock scan at that channel (model.lock_error_ps's statistic) |
+|---|---|---|
+| phase_error_ps (worst of the last 32 cycles) | 74.3 ps (mean 55.9, drift -2.0 ps) | 75.5 ps |
+| freq_error_ppm | 3.57 | |
+| model_error_pct | 1.22 % | |
