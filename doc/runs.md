@@ -346,7 +346,7 @@ tt, ss_hot, ff_cold, sf_cold and fs_hot.
 ### The settling run at a channel that walks every DTC code (design review C19)
 
 `make loop-all-codes` (benches/loop.py --run settle --corner ss_hot --channel 830.859375, commit
-e2b541d's bench; schematic, no mismatch; trap, KLU, default reltol, 200 ps maximum step with the
+d113805; schematic, no mismatch; trap, KLU, default reltol, 200 ps maximum step with the
 oscillator model), run under nice beside CI's sign-off run of commit f2f83c4 (section 4), 2.7
 minutes of characterisation and 1,014 s for the 5.0 us run: N 16.4172 to 16.6172 (16 + 79/128, so
 the DTC's code walks all 128 values once in 128 cycles), band 1, K_vco counted 257.8 MHz/V, icp code
