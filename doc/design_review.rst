@@ -411,7 +411,7 @@ that can't fail, can't pass or costs too much time; low, documentation.
      - high
      - one settling run for lock and the model's step; the divider preset; no diagnostics in CI; nice for block benches; faults on short rows; a CI budget
      - doc/runs.md section 4 and the CI budget (section 10)
-     - STATUS_C15
+     - partly: .ci/run of commit f2f83c4 took 52 minutes on this machine (8 cores, AMD EPYC; 97 for fcf5d81 on the earlier Xeon, not comparable run for run), about 350 core-minutes; the check run without lead-ins, one settling run, the 0.4 V dtc figures and the spe diagnostics out of CI, block benches under nice, a logic fault in place of vco_band_bit; the specification's 30-minute aim is not met (ci_time)
    * - C16
      - dtc_inl 48.3 ps at reltol 1e-3, 27.5 at 1e-4; ib from a DC source in the INL decks
      - high
@@ -435,7 +435,7 @@ that can't fail, can't pass or costs too much time; low, documentation.
      - high
      - project row lock_all_codes from the model on the measured DTC curve; a transistor run at one such channel
      - model bench lock_error_ps at five corners; make loop-all-codes
-     - STATUS_C19
+     - shown: lock_all_codes 29.7 to 59.7 ps at five corners (model, sign-off run of f2f83c4); the transistor settling run at 830.859375 MHz, ss_hot, read 74.3 ps where the model reads 75.5 (make loop-all-codes)
    * - C20
      - The loop bench runs icp 18 uA where the rule picks 12 uA
      - high
@@ -543,7 +543,7 @@ that can't fail, can't pass or costs too much time; low, documentation.
      - medium
      - a CI budget a bench, at most 90 minutes at the end
      - .ci/run's time against the budget (doc/runs.md section 10)
-     - STATUS_C37
+     - shown: the budget in doc/runs.md section 11 (640 core-minutes and 8 minutes of faults at the end of the specification, 88 minutes on 8 cores)
 
 Results on the current design
 =============================

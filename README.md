@@ -30,32 +30,34 @@ The table lists every row of the specification with its limit, the figure of the
 run, where the figure comes from (schematic, model or extracted layout) and the run that made it.
 Rows not yet met, and parts not yet built, stand in signoff/pending with their reasons.
 
-"Sign-off run" means `.ci/run` in a clean clone of commit fcf5d81 with an empty HOME on this
-machine's 8 cores (schematic; the rows with samples over their five mismatch samples; 97 minutes,
+"Sign-off run" means `.ci/run` in a clean clone of commit f2f83c4 with an empty HOME on this
+machine's 8 cores (schematic; the rows with samples over their five mismatch samples; 52 minutes,
 doc/runs.md section 4). The loop bench ran at tt, ss_hot and ff_cold there. That run ended in
-SIGNOFF FAIL on one planted fault alone (dcm_ladder_leg, whose row fails without it; it is now
-listed as pending, and the fault vco_band_bit was added); its rows are the table's.
+SIGNOFF FAIL on one row alone that was not yet listed: fractional_spur at ss_hot, -29.8 dBc, since
+the model's DTC code sweep runs at the honest tolerance; it is now listed as pending. Its rows are
+the table's.
 
 | row | limit | figure | source | run |
 |---|---|---|---|---|
-| lock_typical, lock (loop.phase_error_ps) | <= 100 ps | 46.9 ps at tt (mean 39.2; doc/plots/lock_typical.png), 69.7 at ss_hot (mean 58.9), 45.4 at ff_cold (mean 24.1); the lock window's mean within 3.9, 3.9 and 1.9 ps of the window before | schematic, settle run | sign-off run |
-| lock_typical_freq, lock_freq (loop.freq_error_ppm) | <= 100 ppm | 3.3 ppm at tt; 4.4 (ss_hot), 5.5 (ff_cold) | schematic, settle run | sign-off run |
-| lock_check_count (loop.count_errors) | 0 | 0 of 10 at tt, ss_hot and ff_cold | schematic, check run started from the lead-in state | sign-off run |
-| lock_check_sign (loop.correction_errors) | 0 | 0 wrong at each corner, of 9 judged at tt and ss_hot (4 lagging, 5 leading) and 7 at ff_cold (4, 3) | schematic, check run | sign-off run |
-| power (loop.power_mw, tt) | <= 22 mW | 4.13 mW (analog supply, every block on transistors) | schematic, check run | sign-off run |
-| model_agreement (loop.model_error_pct) | <= 20 % | 2.98 % at tt; 1.86 (ss_hot), 5.04 (ff_cold) | model against schematic step run | sign-off run |
+| lock_typical, lock (loop.phase_error_ps) | <= 100 ps | 39.9 ps at tt (mean 32.6; doc/plots/lock_typical.png), 69.3 at ss_hot (mean 59.2), 31.7 at ff_cold (mean 12.0), after a frequency step from N = 19.6 at t = 0; the lock window's mean within 0.1, 1.3 and 3.1 ps of the window before | schematic, settling run (icp from the rule: 10, 15, 10 uA) | sign-off run |
+| lock_typical_freq, lock_freq (loop.freq_error_ppm) | <= 100 ppm | 0.21 ppm at tt; 2.29 (ss_hot), 1.06 (ff_cold); 10,128 ppm with the pump held off (tt, development run) | schematic, settling run | sign-off run |
+| lock_check_count (loop.count_errors) | 0 | 0 of 10 at tt, ss_hot and ff_cold, the first count included | schematic, check run from the divider preset | sign-off run |
+| lock_check_sign (loop.correction_errors) | 0 | 0 wrong at each corner, of 9 judged (4 lagging, 5 leading) | schematic, check run (+-500 ps) | sign-off run |
+| power (loop.power_mw, tt) | <= 22 mW | 4.07 mW (analog supply, every block on transistors, icp 10 uA) | schematic, check run | sign-off run |
+| model_agreement (loop.model_error_pct) | <= 20 % | 1.96 % at tt; 1.79 (ss_hot), 4.34 (ff_cold) | model against the schematic settling run's frequency step | sign-off run |
+| lock_all_codes (model.lock_error_ps; project row) | <= 100 ps | 29.7 (tt) to 59.7 ps (ss_hot) over nine channels whose fractions walk every code; the transistor settling run at 830.859375 MHz, ss_hot: 74.3 ps, where the model reads 75.5 | model on each corner's measured DTC curves, pump offset 0 (not measured yet); schematic for the transistor run | sign-off run, five corners; make loop-all-codes (doc/runs.md section 10) |
 | fout_low (osc.fmin_mhz) | <= 600 MHz | 242 (ss_hot) to 379 (ff_cold) | schematic | sign-off run, five corners |
 | fout_high (osc.fmax_mhz) | >= 1000 MHz | 1090 (ss_hot) to 1670 (ff_cold) | schematic | sign-off run, five corners |
 | band_overlap (osc.overlap_min_pct) | >= 5 % | 26.8 (ss_hot) to 60.7 (ff_cold) | schematic | sign-off run, five corners |
-| dtc_range (dtc.range_ns) | >= 1.75 ns | 1.29 to 1.61 at sf_cold (missed); 1.83 (ff_cold) to 3.05 (ss_hot) elsewhere | schematic | sign-off run, 25 samples; pending |
-| dtc_inl (dtc.inl_ps) | <= 20 ps | 39 to 57 at tt, ss_hot, ff_cold; 90 to 416 at sf_cold; not measured at fs_hot | schematic | sign-off run, 25 samples; pending |
-| static_phase_error (spe) | <= 60 ps | sign-off run: each point another chip (a bench fault since mended; signoff/pending); with a sample as one chip, samples 1 and 2: 34.1 and 43.3 ps at tt, 39.6 and 46.4 at ss_hot, 42.9 and 41.4 at ff_cold, 62.7 and 96.2 at sf_cold, 80.3 and 37.9 at fs_hot | schematic | development run of commit 9d17c66 (doc/runs.md, section 8); pending |
+| dtc_range (dtc.range_ns) | >= 1.75 ns | 1.29 to 1.59 at sf_cold (missed); 1.82 (ff_cold) to 3.03 (ss_hot) elsewhere | schematic, every deck at reltol 1e-4 with ge_bias | sign-off run, 25 samples; pending |
+| dtc_inl (dtc.inl_ps) | <= 20 ps | 29.5 to 45.4 at tt, ss_hot, ff_cold; 76.6 to 213.1 at sf_cold; not measured at fs_hot, ss_hot sample 3 and sf_cold sample 3 | schematic, reltol 1e-4 with ge_bias | sign-off run, 25 samples; pending |
+| static_phase_error (spe) | <= 60 ps | 16.4 to 69.5 at tt, ss_hot, ff_cold; 30.7 to 95.8 at sf_cold; 34.9 to 103.8 at fs_hot (nine of 25 samples over) | schematic, ge_vco's control path on vctrl | sign-off run, 25 samples; pending |
 | duty_cycle (duty.duty_pct) | 47 to 53 % | 47.84 (sf_cold sample 5, the duty trim at its rail) to 51.72 | schematic | sign-off run, 25 samples |
 | monitor (dcm.error_pts) | <= 1.5 points | 1.07 (fs_hot) to 1.83 (sf_cold, missed) | schematic | sign-off run, five corners; pending |
-| jitter (model.jitter_ps, 810 MHz, tt) | <= 15 ps rms (stretch 12) | 4.32 ps (ring's control path repaired: 40.6 ps before) | model (estimate from ISF and .noise on the schematic) | sign-off run |
-| fractional_spur (model.spur_dbc) | <= -30 dBc | -31.9 (ss_hot) to -40.7 (ff_cold), channels N = 12.04 to 12.96 at 0.4 V | model on each corner's measured DTC curve | sign-off run, five corners |
-| loop_bandwidth (model.bw_mhz) | 0.7 to 1.4 MHz | 0.716 (tt) to 1.503 (ss_hot); inside at tt (0.716 to 1.390) | model | sign-off run, five corners; pending |
-| phase_margin (model.pm_deg) | >= 45 deg | 54.3 (ss_hot) to 56.1 (ff_cold) | model | sign-off run, five corners |
+| jitter (model.jitter_ps, 810 MHz, tt) | <= 15 ps rms (stretch 12) | 5.99 ps at the rule's icp (10 uA), K_vco at lock and ge_vco's input in C2 (4.32 ps at 22 uA and a chord K before) | model (estimate from ISF and .noise on the schematic) | sign-off run |
+| fractional_spur (model.spur_dbc) | <= -30 dBc | -29.8 at ss_hot (N = 12.96, missed) to -43.1 (ff_cold), channels N = 12.04 to 12.96 at 0.4 V | model on each corner's measured DTC curve (reltol 1e-4) | sign-off run, five corners; pending |
+| loop_bandwidth (model.bw_mhz) | 0.7 to 1.4 MHz | 0.702 (tt) to 1.418 (ss_hot); inside at tt, ff_cold and sf_cold | model, ge_vco's input in C2 | sign-off run, five corners; pending |
+| phase_margin (model.pm_deg) | >= 45 deg | 49.7 (ss_hot) to 52.9 (ff_cold) | model | sign-off run, five corners |
 | calibration_failure (model.cal_fail_flag) | flag set | 1 at all five corners | model (the model's own LMS) | sign-off run, five corners |
 | lock_time (stretch) | <= 40 us | not built in the model; 113.5 us in the logic bench on its typed-in plant (61.4 us of it the wait for the ring's current) | logic | pending |
 | logic_bench, logic_cases, logic_reset | 0 fails, >= 8 cases, 0 unknown | 14 cases, 0 failures, 0 unknown outputs | logic (cocotb under Icarus) | sign-off run |
@@ -179,7 +181,8 @@ doc/plots/phase_noise_tt.png). model/README.md gives its equations.
 ## 7. Run times
 
 Every transient deck runs on ngspice's KLU solver (doc/runs.md, section 2). The whole transistor
-deck (about 1,600 MOSFETs) takes about 14 minutes for 100 ns at tt, so the whole settle run (2.5 us
-from a 300 ps phase error, every block on transistors) would take about 6 hours a corner:
-`make loop-whole` is the long run, and it has not been run to the end. The
-sign-off run's times, bench by bench, are in doc/runs.md, section 4.
+deck (about 1,600 MOSFETs) takes about 14 minutes for 100 ns at tt on the earlier machine, so the
+whole settling run (5.0 us from the frequency step, every block on transistors) would take about 12
+hours a corner: `make loop-whole` is the long run, and it has not been run to the end. The
+sign-off run's times, bench by bench, are in doc/runs.md, section 4, and CI's budget a bench in
+section 11.

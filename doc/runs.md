@@ -45,40 +45,45 @@ until the divider's edge reset both). An initial condition on the flops' outputs
 
 ## 4. The sign-off run's times
 
-`.ci/run` in a clean clone of commit fcf5d81 beside the project, with an empty HOME and CI=true,
-took 97 minutes for `make test` (pytest, then `signoff run`: the spec stage 85.5 minutes, then the
-faults 11; SIGNOFF FAIL on the one fault whose row fails without it, dcm_ladder_leg, since listed
-as pending) on this machine's 8 cores (Intel Xeon at 2.0 GHz); nothing else ran on the machine but
-a few short pytest runs.
-Each run's wall time, from its folder's first write to its last (signoff runs eight bench commands
-at a time; the loop's command runs three ngspice runs at once; the load was 12 to 19):
+`.ci/run` in a clean clone of commit f2f83c4 beside the project, with an empty HOME and CI=true,
+took 52 minutes for `make test` (pytest 0.6 minutes, 530 passed; `signoff run`: the spec stage
+46.5 minutes, the faults 5.5; SIGNOFF FAIL on one row not yet listed, fractional_spur at ss_hot,
+since listed as pending; every other failure was on the pending list) on this machine's 8 cores
+(AMD EPYC). Beside it ran, for its first 20 minutes, one development settling run (make
+loop-all-codes, about 20 CPU-minutes) and the last characterisation runs of the loop bench's
+rework.
 
-| bench | runs | shortest | longest | all runs | started, ended (minutes into the spec stage) | time-out a run |
-|---|---|---|---|---|---|---|
-| loop (tt, ss_hot, ff_cold) | 3 | 53.5 min | 85.5 min | 194 min | 0, 85.5 | 110 min |
-| osc | 5 | 8.4 min | 10.2 min | 45 min | 0, 10.2 | 40 min |
-| dtc | 25 | 4.4 min | 8.9 min | 159 min | 8.4, 41.1 | 30 min |
-| spe | 25 | 1.4 min | 6.2 min | 87 min | 40.2, 58.3 | 20 min |
-| duty | 25 | 1.8 min | 12.5 min | 89 min | 56.3, 74.5 | 20 min |
-| dcm | 5 | 5.9 min | 7.8 min | 33 min | 68.4, 76.4 | 20 min |
-| model | 5 | 7.9 min | 13.5 min | 49 min | 70.5, 84.7 | 45 min |
-| logic | 1 | 9.7 min | | 10 min | 75.4, 85.0 | 15 min |
-| faults (logic, dcm at five corners, model at tt) | 3 | | | | after the spec stage, 11 min | |
+This machine is not the one of the earlier records (8 cores of an Intel Xeon at 2.0 GHz): the
+duty and dcm benches, unchanged but for nice, took 27 and 7 run-minutes here against 89 and 33
+there, so most of the fall from 97 to 52 minutes is the machine, and the benches' own savings
+(below and section 10) are read from their CPU, not from the total.
 
-The block benches logged 460 run-minutes (488 in the run of aedb28e). What changed since that run:
-the loop's settling run became a settle run (2.5 us from the locked vctrl with a 300 ps start) and a
-step run (1.65 us), side by side with the check run (4.15 us of the fitted-model deck a corner
-against 4.5 before); the ring's control path was repaired (ge_vco); the model bench reads its
-tuning curves from band chains with its DTC decks in a second thread; the spe bench runs one pump a
-deck at reltol 1e-4; the logic bench waits for the ring's current at start-up; two faults run after
-the spec stage. The loop runs (tt, ss_hot, ff_cold): characterisation 852, 707 and 1,034 s;
-check runs (the main run after two, two and three lead-ins and the alignment) 1,428, 1,203 and
-1,921 s; settle runs 1,948, 1,903 and 1,991 s; step runs 1,557, 1,346 and 1,577 s. The ff_cold loop
-(85.5 minutes) ended the spec stage.
-The spec stage is CPU-bound: the block benches kept all eight cores busy until 85 minutes.
+Each run's wall time is from its folder's first write to its last; CPU is what each bench logs of
+its ngspice runs (dtc, model, spe, osc), else the sum over its ngspice and vvp processes sampled
+every 2 s from 10 minutes into the run (a lower bound: the loop's and the model's runs that ended
+in those 10 minutes are left out, and a process is read up to 2 s before its end). Block benches
+ran under nice 10, the loop at normal priority.
 
-The previous records: commit aedb28e 98 minutes (loop 203 run-minutes, block benches 488; the
-loop at ff_cold 81 minutes), commit 3fd7174 112 minutes.
+| bench | runs | shortest | longest | all runs | started, ended (minutes into the spec stage) | CPU (core-minutes) | time-out a run |
+|---|---|---|---|---|---|---|---|
+| loop (tt, ss_hot, ff_cold) | 3 | 23.1 min | 26.1 min | 74 min | 0, 26.1 | 84 sampled (about 100 with the first 10 minutes' characterisation) | 110 min |
+| model | 5 | 22.7 min | 24.8 min | 117 min | 0, 24.8 | 52.8 | 45 min |
+| dtc | 25 | 2.0 min | 5.0 min | 101 min | 22.7, 37.4 | 101.5 | 30 min |
+| logic | 1 | 2.0 min | | 2 min | 35.7, 37.7 | 6.1 sampled | 15 min |
+| spe | 25 | 0.4 min | 2.3 min | 27 min | 36.1, 40.8 | 25.6 | 20 min |
+| duty | 25 | 0.5 min | 3.9 min | 27 min | 39.1, 45.5 | 26.3 sampled | 20 min |
+| osc | 5 | 2.3 min | 2.7 min | 13 min | 42.9, 45.9 | 12.7 | 40 min |
+| dcm | 5 | 0.9 min | 2.0 min | 7 min | 43.4, 46.5 | 16.8 sampled | 20 min |
+| faults (logic twice, dcm at five corners, model at tt) | | | | | after the spec stage, 5.5 min | | |
+
+The loop runs (tt, ss_hot, ff_cold): characterisation 260, 264 and 292 s; check runs (alignment and
+main run, no lead-in) 718, 625 and 794 s; settling runs (5.0 us) 1,194, 1,107 and 1,249 s, beside
+the check runs. The model's runs share the first 25 minutes with the loop's under nice, two
+ngspice runs each. The spec stage is CPU-bound: about 350 core-minutes in 46.5 minutes on 8 cores.
+
+The previous records: commit fcf5d81 97 minutes (the spec stage 85.5, the faults 11; loop 194
+run-minutes, with two or three lead-in runs a check run and a separate step run; the block benches
+460 run-minutes), commit aedb28e 98 minutes, commit 3fd7174 112 minutes, all on the Xeon machine.
 
 ## 5. The divider bench at every corner (design review L16)
 
@@ -283,6 +288,34 @@ The smallest judged error is -131 ps (ff_cold, edge 5), 71 ps past the 60 ps thr
 edges before its end) gave its first divider edge after 12 clk edges, 0 and 0, 4 and 5 judged,
 4.49 mW.
 
+### One settling run with the frequency step at its start (design review C15, C18, C20, C22, C34)
+
+The settle and step runs became one settling run: the loop locked at N = 19.6 (its vctrl, in
+phase) counts N = 19.8 from its first cycle and runs 5.0 us; the pump current is the rule's code on
+K_vco counted as ge_band counts it; the ring's stand-in carries ge_vco's control path on
+transistors (its .ac capacitance on vctrl within 0.01 % of ge/vctrl_load.py's: 0.382, 0.352 and
+0.355 pF at tt, ss_hot and ff_cold). `python3 benches/loop.py --run settle --corner C` with the
+characterisation read from a file (trap, KLU, default reltol, 200 ps maximum step with the
+oscillator model), three runs side by side:
+
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| characterisation (`--run characterise`), wall; CPU | 3.5; 5.7 min | 3.6; 5.8 min | 4.3; 6.3 min |
+| icp code (rule) | 0 (10 uA) | 2 (15 uA) | 0 (10 uA) |
+| 6 us runs: settled after the first edge (32-cycle mean within 10 ps of the window before, to the end) | 3.18 us | 3.90 us | 2.40 us |
+| 6 us runs, wall; CPU | 32.0; 24.4 min | 29.1; 21.3 min | 34.6; 27.0 min |
+| 5.0 us runs: phase_error_ps (mean) | 40.1 (32.0) | 69.7 (59.4) | 31.7 (12.0) |
+| freq_error_ppm; model_error_pct; drift | 2.14; 1.97 %; -0.28 ps | 0.45; 1.81 %; -1.36 ps | 1.06; 4.34 %; -3.11 ps |
+| first three errors, run / model (ps) | -8/-8, 214/195, 537/398 | -4/-4, 57/199, 378/401 | 8/8, 271/211, 592/410 |
+| 5.0 us runs, wall; CPU | 16.9; 16.8 min | 15.9; 15.8 min | 19.3; 19.1 min |
+
+Stopped at 4.0 us, ss_hot drifted -8.8 ps, so the run is 5.0 us. One 5.0 us run costs 16 to 19
+CPU-minutes a corner against 25 to 30 for each of the former settle and step runs. With the pump
+held off (`--pump-off`, tt, 1.0 us) freq_error_ppm reads 10,128.5. The characterisation alone at
+ss_hot (`--run characterise --channel F`) ran at 600 (band 4, icp 1), 700 (band 2, icp 1), 800
+(band 1, icp 1), 990 and 1000 MHz (band 0, icp 2), 1.9 to 3.8 minutes each; at 900 MHz it stopped in
+ge_vco's .ac run (loop_ss_hot_900 in signoff/pending).
+
 ### The DTC bench at reltol 1e-4 with ge_bias in every deck (design review C16, L7, L12)
 
 `signoff sim signoff/gilded_edge.toml dtc --corner C --samples 2 -j 1`; every deck at reltol 1e-4,
@@ -357,3 +390,35 @@ the DTC's code walks all 128 values once in 128 cycles), band 1, K_vco counted 2
 | phase_error_ps (worst of the last 32 cycles) | 74.3 ps (mean 55.9, drift -2.0 ps) | 75.5 ps |
 | freq_error_ppm | 3.57 | |
 | model_error_pct | 1.22 % | |
+
+## 11. CI's budget
+
+Like a power budget: each bench's core-minutes in CI's sign-off run of commit f2f83c4 (section 4;
+this machine, 8 cores, AMD EPYC) and its allowance at the end of the specification, when the DTC is
+drawn and extracted, the logic goes through its flow and the monitor reads crossing duty. The
+allowances sum to 640 core-minutes, 80 minutes on 8 cores if the work packs, plus 8 minutes of
+faults: 88 minutes against the 90 this project allows itself and CI's 120. The specification aims
+at 30 minutes (ci_time in signoff/pending). Each change records what it spent against its line.
+
+| bench | today (core-minutes) | allowance | what the allowance has to cover |
+|---|---|---|---|
+| loop (three corners) | about 100 | 130 | the extracted DTC in every run (about 1.3 times the settling run's points a cycle, an estimate) |
+| dtc (25 samples) | 101.5 | 250 | the extracted DTC at reltol 1e-4 (about 2.9 times today's CPU by a scheduler model), won back in part by windowed decks once the strobe sets one state a cycle (dtc_windows) |
+| model (five corners) | 52.8 | 70 | the DTC's code sweeps on the extracted netlist; the logic around the measured plant |
+| duty (25 samples) | 26 | 30 | unchanged |
+| spe (25 samples) | 25.6 | 35 | the PFD's rework with 50 mV steps at every corner |
+| osc (five corners) | 12.7 | 25 | band_hold: the temperature swept inside the bench at tt and ss_hot |
+| dcm (five corners) | 17 | 50 | the monitor's swapped readings at four points a corner and a comparator-offset deck; the full grid as a make target |
+| logic | 6 | 10 | the duty monitor's controller and more cases |
+| flow | | 40 | the logic's OpenROAD run at its slow and fast corners (about 15 minutes, mostly one thread) |
+| sum | about 350 | 640 | |
+| faults (minutes) | 5.5 | 8 | a fault a row, aimed at short rows |
+
+Savings of this rework, per corner of the loop and per sample of the block benches, from their
+own CPU (sections 4, 8 and 10): the loop's check run without lead-ins 10 to 14 CPU-minutes against
+about 20 to 32 wall-minutes with two or three lead-in runs; one settling run of 16 to 19 CPU-minutes
+against a settle and a step run of 25 to 30 each; the dtc bench's 0.4 V figures out of CI (22 % of
+a sample) against the honest tolerance's 1.74 times (tt, no mismatch: 4.98 against 2.86
+CPU-minutes a sample); the spe bench's one-sided, bleed and sign decks on tt's first sample only;
+the fault vco_band_bit (five osc runs, about 6 minutes of the faults stage) replaced by a logic
+fault (one run of about 3 minutes).
