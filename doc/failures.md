@@ -985,3 +985,11 @@ fault left the configuration; logic_band_nearer (ge_band keeps the farther of it
 bands: a comparison turned round) is caught by the logic bench's one run (1 failing case of 14,
 test_band_search_600 choosing band 11 where 12 is nearer; 0 of 14 without it). The band_overlap row
 now has no planted fault of its own.
+
+### The fractional spur at ss_hot on the DTC's curve at the honest tolerance
+With every DTC deck at reltol 1e-4, 100 ps steps and ge_bias feeding ib (the dtc bench's rework),
+the model bench's code sweep at ss_hot reads an INL of 49.3 ps at trim 16, and the spur scan's
+N = 12.96 (2.0 MHz from the integer channel, where the loop passes the INL almost unfiltered,
+review R9) reads -29.8 dBc against -30; the former default-tolerance sweep had read -32.0 dBc
+there. Cause: the DTC's INL (dtc_inl), not the solver; the sweep's error is now 3.3 ps at most.
+Fix: none yet; fractional_spur is pending with dtc_inl until the DTC's rework.
