@@ -76,8 +76,8 @@ Two commands set up a fresh machine and run the work. Each installs the Python p
 
 | command | what it does | time on 8 cores |
 |---|---|---|
-| `make lock` | the main job: the typical lock at 990 MHz (band, K_vco, icp, locked vctrl and DTC trim found by the bench's own runs, then the check run on transistors and the settling run with the model's frequency step, side by side), printing its figures and writing build/plots/lock_typical.png (the settling run) | TIME_LOCK |
-| `make test` | the tests: pytest on the measurement code, the model and the RTL, then `signoff run` on each configuration in signoff/, then the pending list | TIME_TEST |
+| `make lock` | the main job: the typical lock at 990 MHz (band, K_vco, icp, locked vctrl and DTC trim found by the bench's own runs, then the check run on transistors and the settling run with the model's frequency step, side by side), printing its figures and writing build/plots/lock_typical.png (the settling run) | 22.5 minutes (beside a CI run; the sign-off run's tt figures to the last digit: 39.8926 ps, 0.214113 ppm, 4.07173 mW, 1.96153 %; commit 5c90a40) |
+| `make test` | the tests: pytest on the measurement code, the model and the RTL, then `signoff run` on each configuration in signoff/, then the pending list | 52 minutes (CI's run of f2f83c4; doc/runs.md, section 4) |
 
 CI (.ci/run) installs what it uses, calls `make test` and prints signoff/pending.
 
@@ -92,7 +92,7 @@ are in doc/runs.md):
 | `make tuning-plot` | the tuning curves of every band at tt from band chains: doc/plots/tuning_tt.png | about 3 minutes, 5 CPU-minutes |
 | `make dtc-extras CORNER=tt` | the dtc bench's 0.4 V figures that decide no row: least full scale, largest trim step, INL at the 1 ns trim | about 1 minute |
 | `make spe-extras` | the spe bench's one-sided pulses (vdum), bleed step and sign threshold at sample 1 of each corner | about 10 CPU-minutes |
-| `make loop-all-codes` | the settling run at 830.859375 MHz (a fraction that walks every DTC code) at ss_hot | TIME_ALLCODES |
+| `make loop-all-codes` | the settling run at 830.859375 MHz (a fraction that walks every DTC code) at ss_hot | about 20 minutes (2.7 minutes of characterisation, 17 for the 5.0 us run) |
 | `make loop-whole CORNER=tt` | the settling run with every block on transistors | about 12 hours a corner (estimate; not run to the end) |
 | `make loop-behavioural` | the loop closed with the development stand-ins | a few minutes |
 | `make loop-timing` | 100 ns of the whole transistor deck at tt and ss_hot, timed | about 30 minutes |
