@@ -139,7 +139,7 @@ that can't fail, can't pass or costs too much time; low, documentation.
    * - R20
      - Benches that can't fail or can't pass (lock window, model error, dcm, spe)
      - medium
-     - loop: settle run 2.5 us, checked settled, and a step run 1.5 us after its step; dcm at 600 and 1000 MHz; spe at every icp
+     - loop: one settling run of 5.0 us with the frequency step at its start, checked settled; dcm at 600 and 1000 MHz; spe at every icp
      - loop, dcm and spe benches
      - shown
    * - S1
@@ -165,7 +165,7 @@ that can't fail, can't pass or costs too much time; low, documentation.
      - high
      - start in lock with the pump's inner nodes set; A2 repaired (L3); rows lock_check_count and lock_check_sign
      - loop bench check run at tt, ss_hot, ff_cold; doc/runs.md section 6
-     - shown at tt, ss_hot and ff_cold in the sign-off runs of aedb28e and fcf5d81 (0 wrong of 9, 9 and 7 judged), the check run started from a lead-in run's whole state
+     - shown at tt, ss_hot and ff_cold in the sign-off run of f2f83c4 (0 wrong of 9 judged at each), the check run started from the divider preset (no lead-in run)
    * - L2
      - Static phase error 59 to 252 ps with mismatch against 60
      - high
@@ -295,9 +295,9 @@ that can't fail, can't pass or costs too much time; low, documentation.
    * - L23
      - Check run started in lock judges from 20 ps, where signs are random
      - high
-     - displace one edge +300 ps and a later one -300 ps; judge from 60 ps; at least three of each sign
-     - loop bench check run: +300 ps from edge 1, -300 ps from edge 6; judged from 60 ps
-     - shown at tt and ss_hot (4 lagging, 5 leading judged) and ff_cold (4, 3), sign-off runs of aedb28e and fcf5d81
+     - displace one edge and a later one the other way; judge from 60 ps; at least three of each sign
+     - loop bench check run: +500 ps from edge 1, -500 ps from edge 6 (300 before review C21); judged from 60 ps
+     - shown at tt, ss_hot and ff_cold (4 lagging, 5 leading judged at each), sign-off run of f2f83c4
    * - L24
      - icp windows of 10 and 20 uA overlap by 10%: bandwidth drifts out of 0.7 to 1.4 MHz
      - high
@@ -584,4 +584,4 @@ finding. Rows still unmet stand in signoff/pending.
    * - R17
      - ge_pfd retimes sign on the falling edge of ref; its latency is fixed at half a reference cycle.
    * - R20
-     - the loop's settle run runs 2.5 us from a 300 ps start and fails unless its lock window's mean error lies within 10 ps of the window before (3.9, 3.9 and 1.9 ps at tt, ss_hot and ff_cold, sign-off run of fcf5d81); the step run runs 1.5 us after its step; the dcm bench reads at 600 and 1000 MHz with clk_out's load; the spe bench covers every icp.
+     - the loop's settling run runs 5.0 us with the frequency step at its start and fails unless its lock window's mean error lies within 10 ps of the window before (0.1, 1.3 and 3.1 ps at tt, ss_hot and ff_cold, sign-off run of f2f83c4), so model_error_pct and freq_error_ppm are read on the step's acquisition; the dcm bench reads at 600 and 1000 MHz with clk_out's load; the spe bench covers every icp.

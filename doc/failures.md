@@ -934,7 +934,7 @@ second step of a two-step staircase, 5 ns after the step, 3.9% low against a run
 the lock search's own point (a run from DC) then lay above it. Fix: each band end in its own run
 from DC (vco_char.point, beside the others); a later measured point replaces the curve points
 that it contradicts (with_points; a contradiction over 5% of the frequency is a fault and stops
-the bench), and the band search's check and the lock search are one helper (vco_char.vctrl_search).
+the bench), and the band search's check and the lock search are one function (vco_char.vctrl_search).
 
 ### Loop bench: a pump current that the logic would not choose
 The loop bench ran icp code 3 (18 uA) at every corner, where ge_icp's rule picks from K_vco
