@@ -44,7 +44,7 @@ plots: lock
 	cp build/plots/lock_typical.png doc/plots/lock_typical.png
 
 # ---------------------------------------------------------------- long runs
-# every block on transistors for the whole settle run (about 6 hours a corner by make loop-timing)
+# every block on transistors for the whole settling run (5.0 us: about 12 hours a corner by make loop-timing)
 loop-whole: setup
 	@mkdir -p build
 	$(PYTHON) benches/loop.py --run whole --corner $(CORNER) \
