@@ -411,7 +411,7 @@ that can't fail, can't pass or costs too much time; low, documentation.
      - high
      - one settling run for lock and the model's step; the divider preset; no diagnostics in CI; nice for block benches; faults on short rows; a CI budget
      - doc/runs.md section 4 and the CI budget (section 10)
-     - partly: .ci/run of commit f2f83c4 took 52 minutes on this machine (8 cores, AMD EPYC; 97 for fcf5d81 on the earlier Xeon, not comparable run for run), about 350 core-minutes; the check run without lead-ins, one settling run, the 0.4 V dtc figures and the spe diagnostics out of CI, block benches under nice, a logic fault in place of vco_band_bit; the specification's 30-minute aim is not met (ci_time)
+     - partly: .ci/run of commit 5c90a40 took 42 minutes on this machine (8 cores, AMD EPYC; 97 for fcf5d81 on the earlier Xeon, not comparable run for run), about 350 core-minutes; the check run without lead-ins, one settling run, the 0.4 V dtc figures and the spe diagnostics out of CI, block benches under nice, a logic fault in place of vco_band_bit; the specification's 30-minute aim is not met (ci_time)
    * - C16
      - dtc_inl 48.3 ps at reltol 1e-3, 27.5 at 1e-4; ib from a DC source in the INL decks
      - high

@@ -30,12 +30,13 @@ The table lists every row of the specification with its limit, the figure of the
 run, where the figure comes from (schematic, model or extracted layout) and the run that made it.
 Rows not yet met, and parts not yet built, stand in signoff/pending with their reasons.
 
-"Sign-off run" means `.ci/run` in a clean clone of commit f2f83c4 with an empty HOME on this
-machine's 8 cores (schematic; the rows with samples over their five mismatch samples; 52 minutes,
-doc/runs.md section 4). The loop bench ran at tt, ss_hot and ff_cold there. That run ended in
-SIGNOFF FAIL on one row alone that was not yet listed: fractional_spur at ss_hot, -29.8 dBc, since
-the model's DTC code sweep runs at the honest tolerance; it is now listed as pending. Its rows are
-the table's.
+"Sign-off run" means `.ci/run` in a clean clone of commit 5c90a40 with an empty HOME on this
+machine's 8 cores (schematic; the rows with samples over their five mismatch samples; 42 minutes,
+SIGNOFF OPEN: every failure is on the pending list; doc/runs.md section 4). The loop bench ran at
+tt, ss_hot and ff_cold there. Its figures are those of the run of commit f2f83c4 to the last digit
+(the code is the same but for two refactors outside signoff's path); that earlier run ended in
+SIGNOFF FAIL on fractional_spur at ss_hot alone (-29.8 dBc, once the model's DTC code sweep ran at
+the honest tolerance), since listed as pending.
 
 | row | limit | figure | source | run |
 |---|---|---|---|---|
@@ -77,7 +78,7 @@ Two commands set up a fresh machine and run the work. Each installs the Python p
 | command | what it does | time on 8 cores |
 |---|---|---|
 | `make lock` | the main job: the typical lock at 990 MHz (band, K_vco, icp, locked vctrl and DTC trim found by the bench's own runs, then the check run on transistors and the settling run with the model's frequency step, side by side), printing its figures and writing build/plots/lock_typical.png (the settling run) | 22.5 minutes (beside a CI run; the sign-off run's tt figures to the last digit: 39.8926 ps, 0.214113 ppm, 4.07173 mW, 1.96153 %; commit fc3df00, whose code is the final code) |
-| `make test` | the tests: pytest on the measurement code, the model and the RTL, then `signoff run` on each configuration in signoff/, then the pending list | 52 minutes (CI's run of f2f83c4; doc/runs.md, section 4) |
+| `make test` | the tests: pytest on the measurement code, the model and the RTL, then `signoff run` on each configuration in signoff/, then the pending list | 42 minutes (CI's run of 5c90a40; doc/runs.md, section 4) |
 
 CI (.ci/run) installs what it uses, calls `make test` and prints signoff/pending.
 

@@ -81,6 +81,23 @@ main run, no lead-in) 718, 625 and 794 s; settling runs (5.0 us) 1,194, 1,107 an
 the check runs. The model's runs share the first 25 minutes with the loop's under nice, two
 ngspice runs each. The spec stage is CPU-bound: about 350 core-minutes in 46.5 minutes on 8 cores.
 
+`.ci/run` in a clean clone of commit 5c90a40 (the final code; the commits after it change records,
+plots and a Makefile comment), empty HOME, CI=true, with nothing else on the machine but the
+`make plots` run for its first 16 minutes: 42 minutes for `make test` (pytest 0.4 minutes, 530
+passed; the spec stage 36.8 minutes, the faults 5.1), SIGNOFF OPEN, every figure equal to the run
+of f2f83c4 (values.csv compared). Each bench's wall time there:
+
+| bench | runs | shortest | longest | all runs | started, ended (minutes into the spec stage) |
+|---|---|---|---|---|---|
+| loop | 3 | 13.6 min | 17.2 min | 47 min | 0, 17.2 |
+| model | 5 | 13.6 min | 15.7 min | 72 min | 0, 15.7 |
+| dtc | 25 | 1.9 min | 4.6 min | 93 min | 13.6, 27.3 |
+| logic | 1 | 2.0 min | | 2 min | 25.3, 27.4 |
+| spe | 25 | 0.5 min | 2.7 min | 28 min | 25.6, 31.0 |
+| duty | 25 | 0.5 min | 3.8 min | 31 min | 29.1, 35.8 |
+| osc | 5 | 2.1 min | 2.4 min | 11 min | 33.5, 36.1 |
+| dcm | 5 | 0.8 min | 1.8 min | 6 min | 33.9, 36.8 |
+
 The previous records: commit fcf5d81 97 minutes (the spec stage 85.5, the faults 11; loop 194
 run-minutes, with two or three lead-in runs a check run and a separate step run; the block benches
 460 run-minutes), commit aedb28e 98 minutes, commit 3fd7174 112 minutes, all on the Xeon machine.
