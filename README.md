@@ -33,8 +33,9 @@ Rows not yet met, and parts not yet built, stand in signoff/pending with their r
 "Sign-off run" means `.ci/run` in a clean clone of commit 5c90a40 with an empty HOME on this
 machine's 8 cores (schematic; the rows with samples over their five mismatch samples; 42 minutes,
 SIGNOFF OPEN: every failure is on the pending list; doc/runs.md section 4). The loop bench ran at
-tt, ss_hot and ff_cold there. Its figures are those of the run of commit f2f83c4 to the last digit
-(the code is the same but for two refactors outside signoff's path); that earlier run ended in
+tt, ss_hot and ff_cold there. An earlier run of commit f2f83c4 (before two refactors: a seeded
+corner for runs outside signoff and one code-sweep function in the model bench) gave the same
+figures to the last digit; it ended in
 SIGNOFF FAIL on fractional_spur at ss_hot alone (-29.8 dBc, once the model's DTC code sweep ran at
 the honest tolerance), since listed as pending.
 
