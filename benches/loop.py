@@ -520,21 +520,8 @@ def kvco_counted(f_low, f_high, f_ref=F_REF, window=KVCO_WINDOW):
 
 AC_FREQ = vctrl_load.LOOP_FREQ   # input capacitance read at the loop's bandwidth
 SHELL_CAP_TOLERANCE = 0.10   # the shell's load on vctrl against ge_vco's own
-
-
 VCTRL_AC_SECONDS = 300       # ge_vco's .ac takes seconds; its operating point can stall
-
-
-def vco_input_capacitance(corner, band, vctrl, folder):
-    """ge_vco's input capacitance on vctrl (F) by ge/vctrl_load.py's deck and reading,
-    run with a time-out: a deck whose operating point stalls fails the bench in
-    VCTRL_AC_SECONDS instead of holding it (ss_hot, band 1 at 1.094 V, 900 MHz)."""
-    with vco_char._DECK_LOCK:
-        text = vctrl_load.ac_deck(corner, band, [vctrl])
-    name = f"vctrl_load_b{int(band):02d}"
-    got = spice.run(text, folder, name, timeout=VCTRL_AC_SECONDS)
-    vctrl_load.check_operating_point((Path(folder) / f"{name}.log").read_text(), name)
-    return vctrl_load.reading(*vctrl_load.parse(got, name, "_0"))["c"]
+                             # (ss_hot, band 1 at 1.094 V, 900 MHz): the bench fails then
 
 
 def vctrl_capacitance(corner, settings, folder):
@@ -621,9 +608,10 @@ def find_settings(corner, plan, behavioural):
                     ring_load=lock["vring"] / (lock["p_vco"] / corner.vdd))
     # ge_vco's own input (ring, buffer and loads at the band) for the model's C2, and the
     # oscillator shell's, which must carry the same load on vctrl
-    settings["vctrl_cap"] = vco_input_capacitance(corner, found["band"],
-                                                  settings["vctrl_final"],
-                                                  corner.folder / "vctrl_load")
+    settings["vctrl_cap"] = vctrl_load.input_capacitance(corner, found["band"],
+                                                         settings["vctrl_final"],
+                                                         corner.folder / "vctrl_load",
+                                                         timeout=VCTRL_AC_SECONDS)
     shell_cap = vctrl_capacitance(corner, settings, corner.folder / "vctrl_ac")
     log(f"loop: ge_vco's input on vctrl {settings['vctrl_cap'] * 1e12:.3f} pF, the oscillator "
         f"shell's {shell_cap * 1e12:.3f} pF at {settings['vctrl_final']:.4f} V (.ac at "

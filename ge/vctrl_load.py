@@ -162,8 +162,11 @@ def parse(got, name="run", tag=""):
     return freqs, v_in, current
 
 
-def input_admittances(corner, band, vctrl_list, folder=None):
-    """One deck, an .ac run at each vctrl: [(frequencies, v(vctrl), current into vctrl)]."""
+def input_admittances(corner, band, vctrl_list, folder=None, timeout=None):
+    """One deck, an .ac run at each vctrl: [(frequencies, v(vctrl), current into vctrl)].
+
+    timeout (s): the run fails after it (an operating point that stalls, as at
+    ss_hot, band 1, 1.094 V); None waits for ngspice."""
     cor = _corner(corner, folder)
     volts = [float(v) for v in vctrl_list]
     if not volts:
@@ -175,7 +178,7 @@ def input_admittances(corner, band, vctrl_list, folder=None):
         name = f"vctrl_load_b{int(band):02d}_{zlib.crc32(name.encode()):08x}"
     with _LOCK, vco_char._DECK_LOCK:
         text = ac_deck(cor, band, volts)
-    got = spice.run(text, run_folder, name)
+    got = spice.run(text, run_folder, name, timeout=timeout)
     check_operating_point((run_folder / f"{name}.log").read_text(), name)
     return [parse(got, name, f"_{j}") for j in range(len(volts))]
 
@@ -187,20 +190,21 @@ def check_operating_point(log_text, name="run"):
         raise MeasureError(f"{name}: the operating point came from a transient (optran)")
 
 
-def input_capacitances(corner, band, vctrl_list, folder=None):
+def input_capacitances(corner, band, vctrl_list, folder=None, timeout=None):
     """ge_vco's input capacitance (F) at LOOP_FREQ at each DC vctrl of one band (one deck);
     each fails unless flat within FLAT from 100 kHz to 10 MHz."""
-    return [reading(*one)["c"] for one in input_admittances(corner, band, vctrl_list, folder)]
+    return [reading(*one)["c"]
+            for one in input_admittances(corner, band, vctrl_list, folder, timeout)]
 
 
-def input_capacitance(corner, band, vctrl, folder=None):
+def input_capacitance(corner, band, vctrl, folder=None, timeout=None):
     """ge_vco's input capacitance on vctrl (F) at LOOP_FREQ, at a band and DC vctrl.
 
     corner: a spice.Corner or a corner's name; folder: the run folder (the
     corner's folder/vctrl_load if None). Fails unless C is flat within FLAT
     from 100 kHz to 10 MHz.
     """
-    return input_capacitances(corner, band, [vctrl], folder)[0]
+    return input_capacitances(corner, band, [vctrl], folder, timeout)[0]
 
 
 def main():
