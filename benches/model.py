@@ -46,8 +46,8 @@ Accuracy of the figures (each a model figure on the measured Plant):
   runs (one a band, 12 ns after each vctrl step) read 0.01 to 0.39% low, the
   0.45 V points the most, K_vco within -0.0 to +1.3%. The loop model
   itself is exact between events (ge_model), 0.5 ns Gauss-Legendre phase steps.
-- spur_dbc, cal_fail_flag: the DTC runs of ge.dtc_char (default reltol,
-  200 ps step at most; its INL reads 10 to 15 ps high at that tolerance).
+- spur_dbc, cal_fail_flag: the DTC runs of ge.dtc_char (reltol 1e-4, 100 ps
+  step at most, ge_bias feeding ib: code delays within 3.3 ps of reltol 1e-5).
 - lock_error_ps: the worst |reference - divider| at the PFD over
   analysis.LOCK_NS (nine channels 612 to 994 MHz whose fractions walk all 128
   codes), each run as the chip runs it (its band, the icp rule, the lock-point
