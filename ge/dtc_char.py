@@ -429,7 +429,7 @@ def settle_state(corner, amplitude, trim, rng, folder, previous=None, reltol=REL
                      save_from=last)
     text = _deck_text(corner, folder, f"ge_dtc settle at {amplitude:g} V peak", body)
     spice.run(text, folder, "settle")
-    data = _read_columns(folder / "settle.txt")
+    data = spice.read_wrdata(folder / "settle.txt")
     if "xdtc.strobe" not in data:
         raise MeasureError("the settle run did not write the strobe")
     still_open(data["time"], data["xdtc.strobe"], corner.vdd, following)
@@ -454,22 +454,6 @@ def still_open(t, strobe, vdd, crossing):
         since = f"since {(crossing - opens[-1]) * 1e9:.2f} ns" if opens.size else "throughout"
         raise DtcError(f"the trough strobe is open {since} before the crossing and still open "
                        f"{(crossing - t[-1]) * 1e9:.2f} ns before it: no window")
-
-
-def _read_columns(path):
-    """wrdata columns by name; a repeated name (wr_singlescale's time) keeps its first."""
-    path = Path(path)
-    if not path.is_file():
-        raise spice.SimError(f"missing waveform file {path}")
-    with path.open() as handle:
-        names = [n.lower() for n in handle.readline().split()]
-        data = np.loadtxt(handle, ndmin=2)
-    if data.size == 0 or data.shape[1] != len(names):
-        raise spice.SimError(f"garbled waveform file {path}")
-    out = {}
-    for i, n in enumerate(names):
-        out.setdefault(n, data[:, i])
-    return out
 
 
 def measure_codes_windowed(corner, amplitude, trim, rng, codes, folder=None, previous=None,

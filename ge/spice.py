@@ -229,7 +229,9 @@ def parse_log(text, may_fail=(), where="log"):
 
 
 def read_wrdata(path):
-    """Read a file that ngspice's wrdata wrote with wr_singlescale and wr_vecnames."""
+    """Read a file that ngspice's wrdata wrote with wr_singlescale and wr_vecnames.
+
+    A name written twice (wrdata of "all" repeats the time scale) keeps its first column."""
     path = Path(path)
     if not path.is_file():
         raise SimError(f"missing waveform file {path}")
@@ -238,7 +240,10 @@ def read_wrdata(path):
         data = np.loadtxt(handle, ndmin=2)
     if data.size == 0 or data.shape[1] != len(names):
         raise SimError(f"garbled waveform file {path}")
-    return {n.lower(): data[:, i] for i, n in enumerate(names)}
+    out = {}
+    for i, n in enumerate(names):
+        out.setdefault(n.lower(), data[:, i])
+    return out
 
 
 KIT_NAME = re.compile(r"\bsky130_fd_sc_hd__\w+")

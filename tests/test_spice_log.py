@@ -49,6 +49,15 @@ def test_wrdata_missing_or_garbled(tmp_path):
     assert list(data["v(a)"]) == [1.0, 2.0]
 
 
+def test_wrdata_repeated_name_keeps_first(tmp_path):
+    # wrdata of "all" writes the time scale again among the vectors
+    path = tmp_path / "all.txt"
+    path.write_text("time v(a) TIME\n0 1 5\n1e-9 2 6\n")
+    data = spice.read_wrdata(path)
+    assert list(data["time"]) == [0.0, 1e-9]
+    assert list(data["v(a)"]) == [1.0, 2.0]
+
+
 def fake_corner(tmp_path):
     header = tmp_path / "header.spice"
     netlist = tmp_path / "cells.spice"
