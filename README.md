@@ -32,7 +32,8 @@ Rows not yet met, and parts not yet built, stand in signoff/pending with their r
 
 "Sign-off run" means `.ci/run` in a clean clone of commit 5c90a40 with an empty HOME on this
 machine's 8 cores (schematic; the rows with samples over their five mismatch samples; 42 minutes,
-SIGNOFF OPEN: every failure is on the pending list; doc/runs.md section 4). The loop bench ran at
+SIGNOFF OPEN: every failure is on the pending list; doc/runs.md section 4); a run of commit
+0432d15 after two refactors gave the same figures in 44 minutes. The loop bench ran at
 tt, ss_hot and ff_cold there. An earlier run of commit f2f83c4 (before two refactors: a seeded
 corner for runs outside signoff and one code-sweep function in the model bench) gave the same
 figures to the last digit; it ended in

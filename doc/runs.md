@@ -98,6 +98,12 @@ of f2f83c4 (values.csv compared). Each bench's wall time there:
 | osc | 5 | 2.1 min | 2.4 min | 11 min | 33.5, 36.1 |
 | dcm | 5 | 0.8 min | 1.8 min | 6 min | 33.9, 36.8 |
 
+After a review of the change (one copy of ge/vctrl_load.py's deck in the loop bench and one of
+spice.read_wrdata in ge/dtc_char.py replaced by calls), `.ci/run` in a fresh clone of commit
+0432d15 (empty HOME, CI=true, nothing else on the machine) took 44 minutes (the spec stage 38.2
+minutes, the faults 5.7), SIGNOFF OPEN, exit 0, every figure equal to the run of 5c90a40
+(values.csv compared).
+
 The previous records: commit fcf5d81 97 minutes (the spec stage 85.5, the faults 11; loop 194
 run-minutes, with two or three lead-in runs a check run and a separate step run; the block benches
 460 run-minutes), commit aedb28e 98 minutes, commit 3fd7174 112 minutes, all on the Xeon machine.
