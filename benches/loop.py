@@ -520,8 +520,8 @@ def kvco_counted(f_low, f_high, f_ref=F_REF, window=KVCO_WINDOW):
 
 AC_FREQ = vctrl_load.LOOP_FREQ   # input capacitance read at the loop's bandwidth
 SHELL_CAP_TOLERANCE = 0.10   # the shell's load on vctrl against ge_vco's own
-VCTRL_AC_SECONDS = 300       # ge_vco's .ac takes seconds; its operating point can stall
-                             # (ss_hot, band 1 at 1.094 V, 900 MHz): the bench fails then
+VCTRL_AC_SECONDS = 300       # ge_vco's .ac takes seconds; an operating point that does not
+                             # end (the sparse solver's at ss_hot, band 1, 1.0941 V) fails the bench
 
 
 def vctrl_capacitance(corner, settings, folder):

@@ -429,7 +429,7 @@ that can't fail, can't pass or costs too much time; low, documentation.
      - high
      - band ends read settled; a measured point replaces the curve points it contradicts
      - loop bench characterisation at channels across 600 to 1000 MHz at ss_hot
-     - shown: band ends read in runs of their own from DC, a measured point replaces the curve points it contradicts (a contradiction over 5 % stops the bench); the characterisation at ss_hot ran at 600, 700, 800, 990 and 1000 MHz; at 900 MHz it stops in ge_vco's .ac run (loop_ss_hot_900)
+     - shown: band ends read in runs of their own from DC, a measured point replaces the curve points it contradicts (a contradiction over 5 % stops the bench); the characterisation at ss_hot ran at 600, 700, 800, 900, 990 and 1000 MHz (900 MHz once ge_vco's .ac deck ran on KLU; development runs, doc/runs.md section 10)
    * - C19
      - At 990 MHz the DTC sees five codes; at a channel walking every code the lock error at ss_hot reads 94.2 ps
      - high

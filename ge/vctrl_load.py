@@ -23,8 +23,11 @@ The linearisation is about the deck's DC operating point, where the ring
 sits at its balance and not oscillating; the input device's bias depends on
 vctrl, XRV and the mirror's diode, not on the ring's state.
 
-Solver: the sparse solver (the kit's default tolerances), 5 points a decade;
-rshunt 10 GOhm on every node for the operating point (see ac_deck).
+Solver: KLU (the kit's default tolerances), 5 points a decade; rshunt 10 GOhm
+on every node for the operating point (see ac_deck). The sparse solver read
+the same capacitances to 0.01 fF at 0.45 to 1.25 V, band 1, at the five
+corners, but its operating point did not end at ss_hot, band 1, 1.0941 V
+(1.0940 V ended in 6 s): KLU's ends there (doc/failures.md).
 """
 import threading
 import zlib
@@ -140,7 +143,7 @@ def ac_deck(corner, band, vctrl_list):
     body.append(f".option rshunt={RSHUNT:g}")
     return spice.deck(f"gilded-edge: ge_vco input on vctrl, band {band}, "
                       + ", ".join(f"{v:.3f}" for v in volts) + " V",
-                      corner, "\n".join(body + ac_lines(volts)), solver="sparse")
+                      corner, "\n".join(body + ac_lines(volts)), solver="klu")
 
 
 def parse(got, name="run", tag=""):

@@ -73,7 +73,7 @@ def test_kit_capacitor_deck(tmp_path):
             "RCT vcs vctrl 1k",
             "XC vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20"]
     text = spice.deck("kit capacitor", cor, "\n".join(body + vctrl_load.ac_lines()),
-                      solver="sparse")
+                      solver="klu")
     got = vctrl_load.reading(*vctrl_load.parse(spice.run(text, tmp_path, "cap")))
     # the kit at tt: 2 fF/um2 on (w + 0.15 um) x (l + 0.15 um)
     assert got["c"] == pytest.approx(2e-15 * 20.15 ** 2, rel=1e-3)
@@ -89,7 +89,7 @@ def test_kit_capacitor_at_several_vctrl(tmp_path):
             "XR vctrl 0 0 sky130_fd_pr__res_high_po_0p35 l=20"]
     volts = [0.45, 0.85, 1.25]
     text = spice.deck("kit capacitor", cor, "\n".join(body + vctrl_load.ac_lines(volts)),
-                      solver="sparse")
+                      solver="klu")
     got = spice.run(text, tmp_path, "caps")
     for j, _ in enumerate(volts):
         one = vctrl_load.reading(*vctrl_load.parse(got, tag=f"_{j}"))

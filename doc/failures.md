@@ -976,7 +976,12 @@ band search, K_vco count and lock search, then held in ge/vctrl_load.py's .ac ru
 input (ring, buffer and loads at their operating point): 7 minutes without an end the first time,
 and stopped by the bench's 300 s time-out the second (the same run at 600, 700, 800 and 990 MHz,
 and at 990 MHz at tt and ff_cold, takes seconds). Fix, in part: the bench runs that deck with a
-time-out and fails there rather than holding; the operating point of that deck is open.
+time-out and fails there rather than holding. The deck ran on the sparse solver; its operating
+point ends at 1.0940 V in 6 s and not at 1.0941 V (the bench's locked vctrl), so Newton's path,
+not the circuit, was at fault. Fix: the deck runs on KLU, whose operating point ends there (band 1,
+1.0941 V: 311 fF, the shell's 311 fF), and whose capacitances equal the sparse solver's to 0.01 fF
+at 0.45 to 1.25 V, band 1, at the five corners (development runs of both solvers, 4 to 38 s a
+corner); the 900 MHz characterisation at ss_hot ends in 105 s.
 
 ### A planted fault that reran a long row
 vco_band_bit (the unit band capacitor's switch on band1, caught by band_overlap) made signoff rerun

@@ -336,8 +336,10 @@ Stopped at 4.0 us, ss_hot drifted -8.8 ps, so the run is 5.0 us. One 5.0 us run 
 CPU-minutes a corner against 25 to 30 for each of the former settle and step runs. With the pump
 held off (`--pump-off`, tt, 1.0 us) freq_error_ppm reads 10,128.5. The characterisation alone at
 ss_hot (`--run characterise --channel F`) ran at 600 (band 4, icp 1), 700 (band 2, icp 1), 800
-(band 1, icp 1), 990 and 1000 MHz (band 0, icp 2), 1.9 to 3.8 minutes each; at 900 MHz it stopped in
-ge_vco's .ac run (loop_ss_hot_900 in signoff/pending).
+(band 1, icp 1), 990 and 1000 MHz (band 0, icp 2), 1.9 to 3.8 minutes each; at 900 MHz it first stopped in
+ge_vco's .ac run (the sparse solver's operating point at 1.0941 V did not end); with that deck on
+KLU (ge/vctrl_load.py) it ran at 900 MHz too (band 1, icp 2, vctrl 1.0941 V, ge_vco's input 311 fF,
+the shell's 311 fF; 105 s wall).
 
 ### The DTC bench at reltol 1e-4 with ge_bias in every deck (design review C16, L7, L12)
 
