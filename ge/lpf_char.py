@@ -13,20 +13,15 @@ Two frequencies give C2 and C1 by least squares, then R1 from R1 C1.
 import numpy as np
 
 from ge import spice
-from ge.measure import MeasureError
+from ge.measure import MeasureError, ac_response
 
 FREQS = (1e5, 1e6, 1e7)
 
 
 def solve(freqs, v_x, current):
     """R1, C1, C2 from v(x) and the input current at each frequency (complex)."""
-    w = 2 * np.pi * np.asarray(freqs, dtype=float)
-    v_x = np.asarray(v_x, dtype=complex)
-    current = np.asarray(current, dtype=complex)
-    if w.size < 2 or v_x.shape != w.shape or current.shape != w.shape:
-        raise MeasureError("need v(x) and the current at two or more frequencies")
-    if not (np.all(np.isfinite(v_x)) and np.all(np.isfinite(current))) or np.any(v_x == 0):
-        raise MeasureError("v(x) or the current is not a finite, non-zero number")
+    freqs, v_x, current = ac_response(freqs, v_x, current, at_least=2, name="v(x)")
+    w = 2 * np.pi * freqs
     rc = ((1 - v_x) / v_x / (1j * w)).real
     rows = np.column_stack([np.ones_like(w), v_x.real])
     rows = np.vstack([rows, np.column_stack([np.zeros_like(w), v_x.imag])])

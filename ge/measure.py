@@ -20,6 +20,26 @@ def _check(t, v):
     return t, v
 
 
+def ac_response(freqs, voltage, current, at_least=1, name="voltage"):
+    """An .ac run's frequencies, node voltage and current as arrays.
+
+    Fails unless there are at_least frequencies, all positive, with a finite,
+    non-zero complex voltage and a finite complex current at each.
+    """
+    freqs = np.asarray(freqs, dtype=float)
+    voltage = np.asarray(voltage, dtype=complex)
+    current = np.asarray(current, dtype=complex)
+    if freqs.ndim != 1 or freqs.size < at_least or voltage.shape != freqs.shape \
+            or current.shape != freqs.shape:
+        raise MeasureError(f"need the {name} and the current at {at_least} or more frequencies")
+    if not (np.all(np.isfinite(voltage)) and np.all(np.isfinite(current))) \
+            or np.any(voltage == 0):
+        raise MeasureError(f"the {name} or the current is not a finite, non-zero number")
+    if np.any(freqs <= 0):
+        raise MeasureError("frequencies must be positive")
+    return freqs, voltage, current
+
+
 def crossings(t, v, level, edge="rise"):
     """Times where v crosses level, linearly interpolated; edge is rise or fall."""
     if edge not in ("rise", "fall"):

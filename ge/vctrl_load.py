@@ -36,7 +36,7 @@ from pathlib import Path
 import numpy as np
 
 from ge import spice, vco_char
-from ge.measure import MeasureError
+from ge.measure import MeasureError, ac_response
 
 LOOP_FREQ = 1e6              # the figure's frequency, Hz
 FREQS = (1e5, 1e7)           # flatness is checked over this span, Hz
@@ -59,15 +59,7 @@ def capacitance(freqs, v_in, current):
 
     v_in: the complex voltage at the pin; current: the complex current into it.
     """
-    freqs = np.asarray(freqs, dtype=float)
-    v_in = np.asarray(v_in, dtype=complex)
-    current = np.asarray(current, dtype=complex)
-    if freqs.size < 1 or v_in.shape != freqs.shape or current.shape != freqs.shape:
-        raise MeasureError("need the voltage and the current at each frequency")
-    if not (np.all(np.isfinite(v_in)) and np.all(np.isfinite(current))) or np.any(v_in == 0):
-        raise MeasureError("voltage or current is not a finite, non-zero number")
-    if np.any(freqs <= 0):
-        raise MeasureError("frequencies must be positive")
+    freqs, v_in, current = ac_response(freqs, v_in, current)
     return (current / v_in).imag / (2 * np.pi * freqs)
 
 

@@ -85,3 +85,23 @@ def test_pair_edges_sign_follows_divider_minus_reference():
 def test_pair_edges_rejects_empty():
     with pytest.raises(measure.MeasureError):
         measure.pair_edges([], [1.0])
+
+
+def test_ac_response_checks():
+    """An .ac run's arrays come back as given; a short, garbled or zero input fails."""
+    from ge.measure import MeasureError, ac_response
+    f = np.array([1e5, 1e6])
+    v = np.array([1 + 0.1j, 0.9 - 0.2j])
+    i = np.array([1e-6j, 2e-6j])
+    got_f, got_v, got_i = ac_response(f, v, i, at_least=2)
+    assert np.array_equal(got_f, f) and np.array_equal(got_v, v) and np.array_equal(got_i, i)
+    with pytest.raises(MeasureError):
+        ac_response(f[:1], v[:1], i[:1], at_least=2)      # one point where two are needed
+    with pytest.raises(MeasureError):
+        ac_response(f, v[:1], i)                           # unequal lengths
+    with pytest.raises(MeasureError):
+        ac_response(f, np.array([1, 0j]), i)               # a zero voltage
+    with pytest.raises(MeasureError):
+        ac_response(f, v, np.array([np.nan, 1j]))          # a garbled current
+    with pytest.raises(MeasureError):
+        ac_response(-f, v, i)                              # negative frequencies
