@@ -81,6 +81,16 @@ def output_frequency(div_edges, words):
     return 1.0 / slope
 
 
+def _window_frequency(t, div_edges, mod_bits, vdd, f_target, start, stop):
+    """freq_error_ppm and f_out_mhz from the divider's edges between start and stop
+    (half a reference cycle either side) and the moduli they counted."""
+    window = div_edges[(div_edges >= start - 0.5 / F_REF) & (div_edges <= stop + 0.5 / F_REF)]
+    words = word_at(t, mod_bits, window[:-1] - 2e-9, vdd)
+    f_out = output_frequency(window, words)
+    return {"freq_error_ppm": float(abs(f_out / f_target - 1.0) * 1e6),
+            "f_out_mhz": float(f_out / 1e6)}
+
+
 def lock_frequency(t, ref, div, mod_bits, vdd, f_target, cycles=32):
     """freq_error_ppm and f_out_mhz over the last reference cycles, from the divider's
     edges and the moduli they counted; no phase pairing, so it reads an unlocked run too."""
@@ -88,11 +98,7 @@ def lock_frequency(t, ref, div, mod_bits, vdd, f_target, cycles=32):
     ref_edges = measure.crossings(t, ref, level, "rise")
     div_edges = measure.crossings(t, div, level, "rise")
     start, stop = lock_window(ref_edges, cycles)
-    window = div_edges[(div_edges >= start - 0.5 / F_REF) & (div_edges <= stop + 0.5 / F_REF)]
-    words = word_at(t, mod_bits, window[:-1] - 2e-9, vdd)
-    f_out = output_frequency(window, words)
-    return {"freq_error_ppm": float(abs(f_out / f_target - 1.0) * 1e6),
-            "f_out_mhz": float(f_out / 1e6)}
+    return _window_frequency(t, div_edges, mod_bits, vdd, f_target, start, stop)
 
 
 def lock_figures(t, ref, div, mod_bits, current, vdd, f_target, cycles=32):
@@ -102,15 +108,11 @@ def lock_figures(t, ref, div, mod_bits, current, vdd, f_target, cycles=32):
     div_edges = measure.crossings(t, div, level, "rise")
     start, stop = lock_window(ref_edges, cycles)
     errors = phase_errors(ref_edges, div_edges, start, stop)
-    window = div_edges[(div_edges >= start - 0.5 / F_REF) & (div_edges <= stop + 0.5 / F_REF)]
-    words = word_at(t, mod_bits, window[:-1] - 2e-9, vdd)
-    f_out = output_frequency(window, words)
     power = measure.average_power(t, current, vdd, start, stop)
     return {
         "phase_error_ps": float(np.max(np.abs(errors)) * 1e12),
         "phase_error_mean_ps": float(np.mean(errors) * 1e12),
-        "freq_error_ppm": float(abs(f_out / f_target - 1.0) * 1e6),
-        "f_out_mhz": float(f_out / 1e6),
+        **_window_frequency(t, div_edges, mod_bits, vdd, f_target, start, stop),
         "power_mw": float(power * 1e3),
     }
 
