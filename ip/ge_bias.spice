@@ -1,11 +1,16 @@
 * ============================================================================
-* ge_bias.spice: temperature-flat 10 uA bias and precharge reference
+* ge_bias.spice: temperature-flat 10 uA bias, the pump's V/R bias and the
+* precharge reference
 * ============================================================================
 * Two self-biased cores of 5 uA each: a beta multiplier (current rises with
 * temperature, 1/(mu R^2)) and a Vsg/R loop (falls with temperature, the pfet
-* threshold). Every output sums one mirror of each, so the 10 uA is flat in
-* temperature and the resistor and threshold corners pull the two halves in
-* opposite directions. pd = 1 stops both cores, every output and the ladder.
+* threshold). ib_dtc, ib_vco, ib_buf and ib_dcm sum one mirror of each, so
+* their 10 uA is flat in temperature and the resistor and threshold corners
+* pull the two halves in opposite directions. ib_cp is core C's V/R current,
+* 13/36 VDD over a resistor of R1's type: 9.5 uA at tt, 7.5 (ss_hot) to 12.0
+* (ff_cold), with ib_cp x R1 held to 0.3 % over -40 to 125 C and the res
+* corners at tt (the loop's bandwidth goes as I_cp R1). pd = 1 stops the
+* cores, every output and the ladder.
 .subckt ge_bias VDD VSS pd psel1 psel0 ib_dtc ib_cp ib_vco ib_buf ib_dcm vpre
 
 * power-down inverter
@@ -40,6 +45,22 @@ XMsf stb cb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.5
 XMsg gb stb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XMsh stb pd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
+* core C: the pump's ib_cp = V(t065) / Rx, Rx of R1's type (res_high_po_1p41):
+* I_cp x R1 then holds over the res corners and temperature, and follows
+* VDD as the tap does (13/36 VDD), as the K_vco count's span does (0.65 and
+* 1.05 V taps are VDD fractions too), so that VDD cancels in the icp rule.
+* A pfet-input amplifier forces vx to t065 through the pass pfet Mx.
+XMcta sc vpa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ tail: copy of Ma2, 5 uA
+XMctb sc nb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ and of Mb1, 5 uA: 10 uA flat in temperature
+XMc1 dc1 vx sc VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ lvt, wide: sc about 0.45 V above the 0.62 V tap
+XMc2 gx t065 sc VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMc3 dc1 dc1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ mirror load: gx sits 0.31 (sf_cold) to 0.64 V (125 C)
+XMc4 gx dc1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XCc gx VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF: dominant pole of the V/R loop, below vx's (Rx with its own capacitance)
+XMx vx gx VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ W/L 4, Vsg about 1.2 V: gx stays inside the amplifier's range
+XRx vx VSS VSS sky130_fd_pr__res_high_po_1p41 l=292 $ Rx, R1's type and width: 67.5 kOhm at tt, 9.5 uA at the 0.648 V tap
+XMcf gx pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ pd: Mx and Moc off
+
 * power-down clamps
 XMca vpa pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XMcb na pd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -47,11 +68,10 @@ XMcc nb pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps
 XMcd gb pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XMce cb pd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* outputs: 5 uA of each core
+* outputs: 5 uA of each core (ib_cp: core C)
 XMo1a ib_dtc vpa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ copy of Ma2
 XMo1b ib_dtc nb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ copy of Mb1
-XMo2a ib_cp vpa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMo2b ib_cp nb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMoc ib_cp gx VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ copy of Mx: ib_cp = V(t065) / Rx
 XMo3a ib_vco vpa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMo3b ib_vco nb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMo4a ib_buf vpa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
