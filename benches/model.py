@@ -62,6 +62,7 @@ Accuracy of the figures (each a model figure on the measured Plant):
   code, K_vco of the band's segment at the lock's vctrl, and this bench's
   R1, C1 and C2 with ge_vco's input.
 """
+import copy
 import dataclasses
 import math
 import re
@@ -78,10 +79,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path = [p for p in sys.path if Path(p or ".").resolve() != Path(__file__).resolve().parent]
 sys.path.insert(0, str(ROOT))
 
-from ge import dtc_char, jitter, lpf_char, vco_char, vctrl_load  # noqa: E402
+from ge import dtc_char, jitter, lpf_char, spice, vco_char, vctrl_load  # noqa: E402
 from ge.measure import MeasureError  # noqa: E402
 from ge.spice import Corner, SimError  # noqa: E402
-from model import analysis  # noqa: E402
+from model import analysis, icp_table  # noqa: E402
 from model.ge_model import (ModelError, Plant, endpoint_dtc, measured_dtc,  # noqa: E402
                             ranged_dtc)
 
@@ -126,6 +127,72 @@ def rescap(corner):
     if not res or not cap or res.group(1) not in RES_SPREAD or cap.group(1) not in CAP_SPREAD:
         raise SimError(f"no res/cap corner found in {corner.header}")
     return res.group(1), cap.group(1)
+
+
+# ----------------------------------------------------------------------------
+# the pump's bias
+# ----------------------------------------------------------------------------
+PUMP_LOAD = ("XLcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=5 m=10 as=0.29 ad=0.29 "
+             "ps=2.58 pd=2.58 $ ge_cp's input diode (XMib)")
+
+
+def pump_bias(corner, res):
+    """ge_bias's ib_cp (A) into ge_cp's input diode, and the three vpre taps (V), from
+    one .op run at the corner with the res parameters of corner `res` (nom, low, high)."""
+    folder = corner.folder / "pump_bias"
+    folder.mkdir(parents=True, exist_ok=True)
+    text = Path(corner.header).read_text()
+    header = folder / f"header_res_{res}.spice"
+    header.write_text(re.sub(r"parameters_res_\w+\.spice", f"parameters_res_{res}.spice", text))
+    at = _with_header(corner, header, folder)
+    outs = ("ib_dtc", "ib_cp", "ib_vco", "ib_buf", "ib_dcm")
+    loads = "".join(f"XL{o} {o} {o} 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 "
+                    f"ps=16.58 pd=16.58\n" for o in outs if o != "ib_cp")
+    body = f"""VDD vdd 0 {corner.vdd}
+Vlo lo 0 0
+Vhi hi 0 {corner.vdd}
+Xpd lo 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
+Xp1 lo 0 0 vdd vdd psel1 sky130_fd_sc_hd__buf_2
+Xp0 hi 0 0 vdd vdd psel0 sky130_fd_sc_hd__buf_2
+Xb vdd 0 pd psel1 psel0 ib_dtc ib_cpo ib_vco ib_buf ib_dcm vpre ge_bias
+Vcp ib_cpo ib_cp 0
+{PUMP_LOAD}
+{loads}.option rshunt=1e12
+.nodeset v(xb.vpa)=1.05 v(xb.na)=0.7 v(xb.nb)=1.2 v(xb.gb)=0.7 v(xb.cb)=0.5
+.control
+op
+let ib_cp = i(vcp)
+let t065 = v(xb.t065)
+let t085 = v(xb.t085)
+let t105 = v(xb.t105)
+print ib_cp t065 t085 t105
+.endc
+"""
+    got = spice.run(spice.deck(f"ge_bias ib_cp, res {res}", at, body), folder, f"op_res_{res}")
+    missing = [k for k in ("ib_cp", "t065", "t085", "t105") if k not in got]
+    if missing:
+        raise SimError(f"pump bias at res {res}: no {missing}")
+    if not 1e-6 < got["ib_cp"] < 50e-6:
+        raise SimError(f"pump bias at res {res}: ib_cp {got['ib_cp']:.3g} A")
+    return got["ib_cp"], (got["t065"], got["t085"], got["t105"])
+
+
+def _with_header(corner, header, folder):
+    """The corner with another models header and run folder (same netlist and supply)."""
+    out = copy.copy(corner)
+    out.header, out.folder = header, folder
+    return out
+
+
+def pump_runs(corner, res):
+    """ib_cp at the corner and at the low, nominal and high res parameters (same
+    temperature, process and supply): {res: ib_cp}, and the corner's vpre taps."""
+    ib = {}
+    for name in ("low", "nom", "high"):
+        ib[name], taps = pump_bias(corner, name)
+        if name == res:
+            corner_taps = taps
+    return ib, corner_taps
 
 
 # ----------------------------------------------------------------------------
@@ -371,6 +438,7 @@ def ring_runs(corner):
     CIN_F takes (one deck, an .ac run at each vctrl; the band does not move it:
     bands 0 and 15 at tt read alike within 0.1 fF)."""
     values = lpf_char.filter_values(corner)
+    values["ib_cp"], values["vpre"] = pump_runs(corner, rescap(corner)[0])
     curves = Ring(corner).curves()
     band = cin_band(curves)
     caps = vctrl_load.input_capacitances(corner, band, CIN_V, corner.folder / "vctrl_load")
@@ -415,13 +483,20 @@ def main(argv=None):
         log(f"{corner.name}: R1 {r1 / 1e3:.2f} kOhm, C1 {c1 * 1e12:.3f} pF, "
             f"C2 {c2 * 1e12:.3f} pF (res {res}, cap {cap}); ge_vco's input on vctrl "
             f"{min(c_in[1]) * 1e12:.3f} to {max(c_in[1]) * 1e12:.3f} pF adds to C2")
-        plant = Plant(bands=curves, r1=r1, c1=c1, c2=c2, c_in=c_in, corner=corner.name)
+        ib = values["ib_cp"][res]
+        log(f"{corner.name}: ge_bias's ib_cp {ib * 1e6:.3f} uA (res {res}; "
+            + ", ".join(f"{k} {v * 1e6:.3f}" for k, v in values["ib_cp"].items())
+            + f" uA at the res corners), ib_cp x R1 {ib * r1:.4f} V; vpre taps "
+            + ", ".join(f"{v:.4f}" for v in values["vpre"]) + " V; pump "
+            + ", ".join(f"{a * 1e6:.2f}" for a in icp_table.pump_amps(ib)) + " uA")
+        plant = Plant(bands=curves, r1=r1, c1=c1, c2=c2, c_in=c_in, corner=corner.name,
+                      icp_amps=icp_table.pump_amps(ib), vpre=tuple(values["vpre"]))
         noise_job = None
         if corner.name == "tt":
             # the jitter row is set at 810 MHz, typical: an estimate from the ISF and .noise
             noise_job = later.submit(jitter_after, cal_job, corner, jitter_point(plant, curves),
                                      plant, args.plot)
-        figures = loop_figures(plant, res, cap)
+        figures = loop_figures(plant, res, cap, values["ib_cp"])
         figures.update(spur_figures(plant, *spur_ready.result()))
         figures.update(lock_figures(plant, *lock_ready.result()))
         amplitude, plant.dtc_delay = cal_job.result()
@@ -458,17 +533,28 @@ def jitter_after(cal_job, corner, op, plant, plot=None):
     return out
 
 
-def loop_figures(plant, res, cap):
-    """Least and greatest bandwidth and least margin over the channels."""
+def loop_figures(plant, res, cap, ib_cp):
+    """Least and greatest bandwidth and least margin over the channels.
+
+    ib_cp: {res corner: ge_bias's ib_cp} at this corner's process, temperature
+    and supply; the pump current follows it over the res spread (plant.icp_amps
+    holds the pump at this corner's own res)."""
     # bandwidth over the res/cap spread about the nominal res/cap at this temperature
     r_nom, c_nom = RES_SPREAD[res], CAP_SPREAD[cap]
-    res_factors = [f / r_nom for f in (RES_SPREAD["low"], 1.0, RES_SPREAD["high"])]
+    names = ("low", "nom", "high")
+    res_factors = [RES_SPREAD[k] / r_nom for k in names]
     cap_factors = [f / c_nom for f in (CAP_SPREAD["low"], 1.0, CAP_SPREAD["high"])]
+    pump_factors = [ib_cp[k] / ib_cp[res] for k in names]
+    log("pump current over the res spread: " + ", ".join(
+        f"R1 x {r:.3f}: I_cp x {p:.3f} (I_cp R1 x {r * p:.4f})"
+        for r, p in zip(res_factors, pump_factors)))
     scan = analysis.bw_pm_scan(plant, analysis.channels(CHANNEL_LOW, CHANNEL_HIGH),
-                               res_factors=res_factors, cap_factors=cap_factors)
+                               res_factors=res_factors, cap_factors=cap_factors,
+                               pump_factors=pump_factors)
     for row in scan["rows"]:
         log(f"{row['f_out'] / 1e6:6.1f} MHz band {row['band']:2d} vctrl {row['vctrl']:.3f} "
-            f"K_vco {row['kvco'] / 1e6:6.1f} MHz/V icp {row['icp']}: "
+            f"K_vco {row['kvco'] / 1e6:6.1f} MHz/V icp {row['icp']} "
+            f"({plant.icp_amps[row['icp']] * 1e6:.2f} uA): "
             f"f_c {row['bw_min'] / 1e6:.3f} to {row['bw_max'] / 1e6:.3f} MHz, "
             f"margin {row['pm_min']:.1f} deg")
     return {"bw_min": scan["bw_min"], "bw_max": scan["bw_max"], "pm_min": scan["pm_min"]}

@@ -967,7 +967,8 @@ def loop_plant(cor, op, plant=None, say=None):
 
 
 def icp_rule(plant, band):
-    """The logic's icp code at F_OUT: the rule on the K_vco that the band search counts."""
+    """The logic's icp code at F_OUT: the rule (model/icp_table.py) on the K_vco that the
+    band search counts between the plant's vpre taps of psel 0 and 2."""
     return ge_model.icp_code_for(F_OUT / F_REF, analysis.kvco_search(plant, band))
 
 
@@ -1004,7 +1005,10 @@ def estimate(corner, log=None, check_nodes=False, op=None, plant=None):
         ring_job = pool.submit(ring_noise, cor, op["band"], op["vctrl"], isf, folder)
         pump_job = pool.submit(pump_noise, cor, op["vctrl"], folder, code)
         freq, free, control_amps = ring_job.result()
-        pump_freq, vctrl_noise, icp = pump_job.result()
+        pump_freq, vctrl_noise, _ = pump_job.result()
+    # the loop's gain at the current the chip's pump runs: the plant's, from ge_bias's
+    # ib_cp at the corner (the pump deck itself runs on ge_bias)
+    icp = plant.icp_amps[code]
     dtc_freq, dtc_time = dtc_noise(cor, folder)
     say(f".noise done ({time.time() - started:.0f} s)")
     for other in (pump_freq, dtc_freq):
@@ -1015,7 +1019,7 @@ def estimate(corner, log=None, check_nodes=False, op=None, plant=None):
     result = combine(op, freq, free, control_amps, vctrl_noise, icp, dtc_time, lock)
     result.update({"icp_code": code, "c2_lpf": plant.c2, "c_vco": plant.c_vco(op["vctrl"]),
                    "kvco_search": analysis.kvco_search(plant, op["band"])})
-    say(f"loop at {F_OUT / 1e6:.0f} MHz: icp code {code} ({icp * 1e6:.0f} uA) by the rule "
+    say(f"loop at {F_OUT / 1e6:.0f} MHz: icp code {code} ({icp * 1e6:.2f} uA) by the rule "
         f"(N {F_OUT / F_REF:.2f}, K_vco at the band search {result['kvco_search'] / 1e6:.1f} "
         f"MHz/V); K_vco at the lock's vctrl {op['vctrl']:.4f} V {result['kvco'] / 1e6:.1f} "
         f"MHz/V (the segment's slope); R1 {lock.r1 / 1e3:.2f} kOhm, C1 {lock.c1 * 1e12:.3f} "

@@ -7,7 +7,7 @@ Offsets are div minus ref edge times (positive: ref leads, the pump sources
 charge into vctrl). Charges are into vctrl, in coulombs.
 """
 # icp[2:0] to the pump's nominal current (A) at ib = 10 uA
-ICP_UA = (10, 12, 15, 18, 22, 27, 33, 40)
+from model.icp_table import UNITS as ICP_UA  # noqa: E402  (the one table: units of ib / 10)
 # The charges come from node voltages with the pump's own 0.25 to 0.5 pF on
 # vctrl (read at 1 MHz) beside C2's 1.4 pF; a 25% band still fails a pump
 # that delivers 58% of I_cp, or twice it.

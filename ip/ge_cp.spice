@@ -4,7 +4,7 @@
 * One pfet source and one nfet sink, each with a steering pair (pfet for up,
 * nfet for dn): the off side of each pair feeds the dummy node vdum.
 * icp[2:0] sets the sink's bias through a thermometer DAC of 1 uA units
-* mirrored from ib: I_cp = 10, 12, 15, 18, 22, 27, 33, 40 uA (codes 0 to 7).
+* mirrored from ib: I_cp = 10 12 13 15 17 20 23 27 units of ib/10 (model/icp_table).
 * vbp, the pfet gate, is a quarter-size diode copy of the source fed a
 * quarter of I_cp; A1 trims it with its output current until a half-size
 * replica (same W/L, same switches held on) balances at vctrl: up equals dn
@@ -67,20 +67,20 @@ Cw_tp tp VSS 3f $ wire estimate, 30 um
 * bias: ib (10 uA) into ten 1 uA units
 XMib ib ib VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 m=10 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit W/L 0.2: Vov 0.2 V at 1 uA, long L for ratio
 XMfx ds ib VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 m=10 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ fixed 10 uA of every code
-* thermometer segments: 2 3 3 4 5 6 7 uA (10 12 15 18 22 27 33 40 uA)
+* thermometer segments: 2 1 2 2 3 3 4 units (10 12 13 15 17 20 23 27 units of ib / 10)
 XMs1 s1 ib VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 m=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMss1 ds t1 s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ static switch
-XMs2 s2 ib VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 m=3 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMs2 s2 ib VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 m=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMss2 ds t2 s2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMs3 s3 ib VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 m=3 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMs3 s3 ib VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 m=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMss3 ds t3 s3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMs4 s4 ib VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 m=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMs4 s4 ib VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 m=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMss4 ds t4 s4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMs5 s5 ib VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 m=5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMs5 s5 ib VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 m=3 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMss5 ds t5 s5 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMs6 s6 ib VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 m=6 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMs6 s6 ib VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 m=3 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMss6 ds t6 s6 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMs7 s7 ib VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 m=7 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMs7 s7 ib VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 m=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMss7 ds t7 s7 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * code to thermometer
 Xt1 icp2 icp1 icp0 VSS VSS VDD VDD t1 sky130_fd_sc_hd__or3_1

@@ -7,6 +7,7 @@ import math
 
 import numpy as np
 
+from model import icp_table
 from model.ge_model import (Accumulator, Controls, Loop, ModelError, bandwidth_pm, fcw,
                             icp_code_for)
 
@@ -14,7 +15,6 @@ KVCO_DRIFT = 0.12      # K_vco after the band search, over temperature
 RES_SPREAD = 0.14      # res_high_po over the res/cap corners
 CAP_SPREAD = 0.115     # cap_mim_m3_1 over the res/cap corners
 V_MID = 0.85           # band search's vpre (psel 1)
-V_KVCO = (0.65, 1.05)  # K_vco counts at psel 0 and 2
 TRIMS = 256
 OFS_LIMIT = (-64, 63)
 DECISIONS = 64         # signs summed before a trim or ofs step
@@ -69,25 +69,34 @@ def walk_bands(measure, first, f_low, f_high, count=16):
 
 
 def kvco_search(plant, band):
-    """K_vco (Hz/V) as the band search measures it: counts at vpre 0.65 and 1.05 V."""
-    low, high = plant.freq(band, np.array(V_KVCO))
-    return float((high - low) / (V_KVCO[1] - V_KVCO[0]))
+    """K_vco (Hz/V) as the logic counts it: the frequencies at the vpre taps of psel 0
+    and 2 (plant.vpre: 13/36 and 21/36 of VDD), scaled as if 0.4 V apart."""
+    low, high = plant.freq(band, np.array([plant.vpre[0], plant.vpre[2]]))
+    return float((high - low) / icp_table.KVCO_SPAN_V)
 
 
-def bw_pm_scan(plant, channel_list=None, sampled=True, res_factors=None, cap_factors=None):
+def bw_pm_scan(plant, channel_list=None, sampled=True, res_factors=None, cap_factors=None,
+               pump_factors=None):
     """Unity-gain frequency and phase margin over channels, K_vco drift and res/cap spread.
 
     Each channel takes its band and the icp that the logic's rule gives from
-    the K_vco measured at band search; the loop's own gain is the local slope
+    the K_vco counted at band search (kvco_search); the pump runs at
+    plant.icp_amps of that code; the loop's own gain is the local slope
     of the tuning curve at the locked vctrl, scaled by 1 - 12%, 1 and 1 + 12%,
     with R1 at 1 and 1 +- 14% and C1, C2 at 1 and 1 +- 11.5%; ge_vco's input
     capacitance at the locked vctrl (plant.c_vco) adds to C2. Returns the
     least and greatest bandwidth (Hz), the least phase margin (deg) and one row
     a channel with its extremes. res_factors and cap_factors replace the
-    spreads (for a plant measured at a res/cap corner).
+    spreads (for a plant measured at a res/cap corner); pump_factors, one a
+    res factor, scale the pump current with it (ge_bias's ib_cp measured at
+    those res corners over its value at the plant's; 1 if None: a pump
+    current that does not follow R).
     """
     res_factors = res_factors or (1 - RES_SPREAD, 1.0, 1 + RES_SPREAD)
     cap_factors = cap_factors or (1 - CAP_SPREAD, 1.0, 1 + CAP_SPREAD)
+    pump_factors = pump_factors or (1.0,) * len(res_factors)
+    if len(pump_factors) != len(res_factors):
+        raise ModelError("one pump factor a res factor")
     rows = []
     for f_out in channel_list or channels():
         band, v = band_for(plant, f_out)
@@ -96,12 +105,13 @@ def bw_pm_scan(plant, channel_list=None, sampled=True, res_factors=None, cap_fac
         kvco = plant.kvco(band, v)
         bws, pms = [], []
         for drift in (1 - KVCO_DRIFT, 1.0, 1 + KVCO_DRIFT):
-            for res in res_factors:
+            for res, pump in zip(res_factors, pump_factors):
                 for cap in cap_factors:
                     # the MIM spread scales ge_lpf's C1 and C2, not ge_vco's gate
                     p = dataclasses.replace(plant, r1=plant.r1 * res, c1=plant.c1 * cap,
                                             c2=plant.c2 * cap + plant.c_vco(v), c_in=())
-                    fc, pm = bandwidth_pm(p, n, plant.icp_amps[icp], kvco * drift, sampled)
+                    fc, pm = bandwidth_pm(p, n, plant.icp_amps[icp] * pump, kvco * drift,
+                                          sampled)
                     bws.append(fc)
                     pms.append(pm)
         rows.append(dict(f_out=f_out, band=band, vctrl=v, icp=icp, kvco=kvco,

@@ -34,9 +34,12 @@ from typing import Callable, Optional
 
 import numpy as np
 
-ICP_UA = (10, 12, 15, 18, 22, 27, 33, 40)
+from model import icp_table
 
-# icp rule: the design point of the filter
+# pump current (uA) of each icp[2:0] code at ge_bias's ib_cp at tt (model/icp_table.py)
+ICP_UA = icp_table.ICP_UA
+
+# the filter's design point (design_values)
 ICP_DESIGN_A = 20e-6
 KVCO_DESIGN = 200e6
 N_DESIGN = 19.8
@@ -54,22 +57,19 @@ class ModelError(RuntimeError):
 # the one icp rule
 # ----------------------------------------------------------------------------
 def icp_target_ua(n, kvco_hz_per_v):
-    """Pump current (uA) that puts f_c at the design value for this N and K_vco."""
-    if not (n > 0 and kvco_hz_per_v > 0):
-        raise ValueError(f"N {n} and K_vco {kvco_hz_per_v} must be positive")
-    return ICP_DESIGN_A * 1e6 * (KVCO_DESIGN / N_DESIGN) / (kvco_hz_per_v / n)
+    """The rule's pump current (uA at ib_cp of tt) for N and the counted K_vco."""
+    return icp_table.target_units(n, kvco_hz_per_v) * icp_table.IB_CP_TT * 1e5
 
 
 def icp_code_for(n: float, kvco_hz_per_v: float) -> int:
     """The one icp rule, used by the model and implemented identically in the logic:
-    the code whose ICP_UA is nearest (in ratio) to 20 uA x (200e6 / 19.8) / (kvco / n).
+    the code whose units (icp_table.UNITS) are nearest in ratio to
+    RULE_UNITS x N / (K_vco counted, MHz/V).
 
     Ties (the target exactly at the geometric mean of two codes) go to the
     lower code; targets beyond the table take its end codes.
     """
-    target = icp_target_ua(n, kvco_hz_per_v)
-    ratios = [abs(math.log(ua / target)) for ua in ICP_UA]
-    return int(min(range(len(ICP_UA)), key=lambda i: (ratios[i], i)))
+    return icp_table.code_for(n, kvco_hz_per_v)
 
 
 # ----------------------------------------------------------------------------
@@ -81,7 +81,8 @@ class Plant:
     bands: dict = field(default_factory=dict)   # band -> (vctrl V, f_out Hz), rising
     dtc_delay: Optional[Callable] = None         # (code, trim, rng) -> s, or None: no edge
     f_ref: float = 50e6
-    icp_amps: tuple = tuple(i * 1e-6 for i in ICP_UA)
+    # pump current (A) a code: icp_table.pump_amps of ge_bias's ib_cp at the corner
+    icp_amps: tuple = icp_table.pump_amps(icp_table.IB_CP_TT)
     r1: float = 33.5e3
     c1: float = 17.7e-12
     c2: float = 1.37e-12

@@ -11,6 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ge import jitter  # noqa: E402
+from model import analysis  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -265,8 +266,9 @@ def test_icp_code():
     two = ["vdd", "icp1", "icp0"]
     assert jitter.icp_code(two) == (1, pytest.approx(20e-6))
     three = ["vdd", "icp2", "icp1", "icp0"]
-    assert jitter.icp_code(three) == (4, pytest.approx(22e-6))
-    assert jitter.icp_code(three, 17e-6) == (3, pytest.approx(18e-6))
+    # the nominal table at ib_cp of tt (9.52 uA): 9.52 to 25.70 uA
+    assert jitter.icp_code(three) == (5, pytest.approx(19.04e-6))
+    assert jitter.icp_code(three, 17e-6) == (4, pytest.approx(16.184e-6))
     with pytest.raises(jitter.JitterError):
         jitter.icp_code(["vdd", "vss"])
 
@@ -378,13 +380,13 @@ R1 vctrl VSS 1k
 
 def test_pump_deck_reads_three_icp_bits(tmp_path):
     text, current = jitter.pump_deck(_Corner(tmp_path, PUMP3), 0.8)
-    assert current == pytest.approx(22e-6)
+    assert current == pytest.approx(19.04e-6)
     line = next(ln for ln in text.splitlines() if ln.startswith("XCP "))
     assert line.split()[1:-1] == ["VDDA", "0", "up", "upb", "dn", "dnb", "ib_cp", "icp2",
                                   "icp1", "icp0", "ofs1", "ofs0", "hold", "vpre", "vctrl"]
-    # code 4: icp2 high, icp1 and icp0 low
-    assert "Vicp2s icp2s 0 {vdd}" in text
-    assert "Vicp1s icp1s 0 0" in text and "Vicp0s icp0s 0 0" in text
+    # code 5: icp2 and icp0 high, icp1 low
+    assert "Vicp2s icp2s 0 {vdd}" in text and "Vicp0s icp0s 0 {vdd}" in text
+    assert "Vicp1s icp1s 0 0" in text
     assert "VHV vctrl 0 DC 0.80000" in text
 
 
@@ -513,13 +515,16 @@ def test_loop_plant_keeps_a_given_input_and_measures_a_missing_one(monkeypatch, 
 def test_icp_rule_takes_the_band_search_k():
     op, plant = _op_plant()
     plant.check()
-    # 300 MHz/V at N 16.2: the rule's target 10.9 uA, code 0 (10 uA)
-    assert jitter.icp_rule(plant, 3) == 0
+    # 300 MHz/V at N 16.2: the rule's target 12.2 units, code 1 (12 units)
+    assert jitter.icp_rule(plant, 3) == 1
+    # the count between the plant's own taps (13/36 and 21/36 of 1.71 V), scaled by 0.4 V
+    low = dataclasses.replace(plant, vpre=(0.6175, 0.8075, 0.9975))
+    assert analysis.kvco_search(low, 3) == pytest.approx(300e6 * 0.38 / 0.4)
     steep = dataclasses.replace(plant, bands={3: ([0.45, 0.85, 1.25], [810e6 - 60e6, 810e6,
                                                                         810e6 + 60e6])})
     steep.check()
-    # 150 MHz/V: 21.8 uA, code 4 (22 uA)
-    assert jitter.icp_rule(steep, 3) == 4
+    # 150 MHz/V: 24.4 units, code 6 (23 units)
+    assert jitter.icp_rule(steep, 3) == 6
 
 
 def test_combine_takes_the_plant_with_the_input_folded_in():

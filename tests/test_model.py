@@ -42,21 +42,28 @@ def run_channel(p, n, cycles, icp=4, ofs=0, code_rule=gm.dtc_code, phase0_s=0.0,
 
 # ---------------------------------------------------------------- icp rule
 @pytest.mark.parametrize("n, kvco, code", [
-    (19.8, 200e6, 4),          # 20 uA target: 22 is nearer in ratio than 18
-    (19.8, 100e6, 7),          # 40 uA
-    (19.8, 400e6, 0),          # 10 uA
-    (19.8, 800e6, 0),          # 5 uA: the table's end
-    (12.0, 50e6, 7),           # 48.5 uA: the table's end
+    (19.8, 200e6, 6),          # 22.4 units: 23 is nearer in ratio than 20
+    (19.8, 100e6, 7),          # 44.7 units: the table's end
+    (19.8, 400e6, 1),          # 11.2 units: 12 is nearer in ratio than 10
+    (19.8, 500e6, 0),          # 8.9 units
+    (16.2, 308.5e6, 1),        # tt's 810 MHz channel of the sign-off run: 11.9 units
+    (19.8, 800e6, 0),          # 5.6 units: the table's end
+    (12.0, 50e6, 7),           # 54 units: the table's end
 ])
 def test_icp_code_known_answers(n, kvco, code):
     assert gm.icp_code_for(n, kvco) == code
 
 
 def test_icp_code_splits_at_the_geometric_mean():
-    cut = math.sqrt(12 * 15)
-    scale = 20 * (200e6 / 19.8)
+    cut = math.sqrt(12 * 13)
+    scale = 226e6
     assert gm.icp_code_for(1.0, scale / (cut * 0.99)) == 1
     assert gm.icp_code_for(1.0, scale / (cut * 1.01)) == 2
+
+
+def test_icp_target_in_microamps_at_the_tt_bias():
+    # 22.4 units of ib_cp / 10 at 9.52 uA: 21.3 uA
+    assert gm.icp_target_ua(19.8, 200e6) == pytest.approx(226 * 19.8 / 200 * 0.952, rel=1e-9)
 
 
 def test_icp_code_rejects_nonsense():

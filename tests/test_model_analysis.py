@@ -118,14 +118,34 @@ def test_bandwidth_scan_holds_the_nominal_point_inside_its_spread():
     p = plant()
     scan = an.bw_pm_scan(p, [990e6])
     row = scan["rows"][0]
-    assert row["band"] == 0 and row["icp"] == 4
-    fc, pm = gm.bandwidth_pm(p, 19.8, 22e-6, 200e6)
+    # K counted 200 MHz/V at N 19.8: 22.4 units, code 6 (23 units)
+    assert row["band"] == 0 and row["icp"] == 6
+    icp = p.icp_amps[6]
+    assert icp == pytest.approx(23 * 0.952e-6)
+    fc, pm = gm.bandwidth_pm(p, 19.8, icp, 200e6)
     assert scan["bw_min"] < fc < scan["bw_max"]
     assert scan["pm_min"] < pm
     # K_vco 12% low with R1 14% low and C 11.5% high is the slowest loop
     slow = gm.Plant(bands=p.bands, r1=p.r1 * 0.86, c1=p.c1 * 1.115, c2=p.c2 * 1.115)
-    fc_slow, _ = gm.bandwidth_pm(slow, 19.8, 22e-6, 200e6 * 0.88)
+    fc_slow, _ = gm.bandwidth_pm(slow, 19.8, icp, 200e6 * 0.88)
     assert scan["bw_min"] == pytest.approx(fc_slow, rel=0.02)
+
+
+def test_bandwidth_scan_pump_follows_r1():
+    p = plant()
+    fixed = an.bw_pm_scan(p, [990e6], cap_factors=(1.0,))
+    # a pump current that goes as 1 / R1 takes R1's spread out of the product
+    follow = an.bw_pm_scan(p, [990e6], cap_factors=(1.0,),
+                           pump_factors=(1 / 0.86, 1.0, 1 / 1.14))
+    # K_vco's 1.12 / 0.88 alone is 1.27:1; with R1's spread on top about 1.53:1
+    assert follow["bw_max"] / follow["bw_min"] < 1.30
+    assert fixed["bw_max"] / fixed["bw_min"] > 1.45
+    # the nominal R1 row is the same in both; the slowest loop with the pump following
+    # is K 12 % low at the nominal pump and R1 within a few per cent
+    fc, _ = gm.bandwidth_pm(p, 19.8, p.icp_amps[6], 200e6 * 0.88)
+    assert follow["bw_min"] == pytest.approx(fc, rel=0.05)
+    with pytest.raises(gm.ModelError):
+        an.bw_pm_scan(p, [990e6], pump_factors=(1.0, 1.0))
 
 
 def test_bandwidth_scan_picks_the_band_nearest_mid_range():

@@ -119,8 +119,10 @@ def _fake_bench(monkeypatch, tmp_path, corner="tt", dtc_fails=False):
     monkeypatch.setattr(bench, "rescap", lambda c: ("nom", "nom"))
     curves = {b: (np.array(bench.TUNE_V), np.array(f) * 1e6) for b, f in TT.items()}
     c_in = ((0.45, 0.85, 1.25), (0.30e-12, 0.35e-12, 0.50e-12))
+    ib = {"low": 11.0e-6, "nom": 9.5e-6, "high": 8.4e-6}
     monkeypatch.setattr(bench, "ring_runs",
-                        lambda c: ({"r1": 33e3, "c1": 17e-12, "c2": 1.4e-12}, curves, c_in))
+                        lambda c: ({"r1": 33e3, "c1": 17e-12, "c2": 1.4e-12, "ib_cp": ib,
+                                    "vpre": (0.648, 0.848, 1.047)}, curves, c_in))
 
     def spur_dtc(c):
         if dtc_fails:
@@ -134,8 +136,11 @@ def _fake_bench(monkeypatch, tmp_path, corner="tt", dtc_fails=False):
         seen["lock"] = (dtc, scans, plant.c2_at(0.85))
         return {"lock_error_s": 61.5e-12}
     monkeypatch.setattr(bench, "lock_figures", lock_figures)
-    monkeypatch.setattr(bench, "loop_figures",
-                        lambda p, r, c: {"bw_min": 0.7e6, "bw_max": 1.3e6, "pm_min": 55.0})
+    def loop_figures(p, r, c, ib_cp):
+        # the pump at ge_bias's measured ib_cp, the rule on the measured taps
+        seen["loop"] = (p.icp_amps[0], p.vpre, ib_cp["high"])
+        return {"bw_min": 0.7e6, "bw_max": 1.3e6, "pm_min": 55.0}
+    monkeypatch.setattr(bench, "loop_figures", loop_figures)
     seen = {}
 
     def spur_figures(plant, curve, trim_for):
@@ -162,7 +167,8 @@ def test_main_prints_every_row(monkeypatch, tmp_path, capsys):
                  "cal_fail_flag = 1", "jitter_ps = 40.0000", "lock_error_ps = 61.500"):
         assert line in out
     assert seen == {"spur": ("curve", "trim_for"), "cal": ("cal_curve", 0.98),
-                    "lock": ("both", {0: [(255, 2.7e-9)]}, pytest.approx(1.75e-12))}
+                    "lock": ("both", {0: [(255, 2.7e-9)]}, pytest.approx(1.75e-12)),
+                    "loop": (pytest.approx(9.5e-6), (0.648, 0.848, 1.047), 8.4e-6)}
 
 
 def test_main_copies_the_phase_noise_plot(monkeypatch, tmp_path, capsys):

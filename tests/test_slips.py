@@ -37,7 +37,7 @@ CATCHERS = {
 # slips that the tests are known not to catch: slip -> reason
 EXPECTED_MISSES = {}
 
-COPIED = ("ge", "benches", "tests")
+COPIED = ("ge", "model", "benches", "tests")
 
 
 def copy_project(dest):

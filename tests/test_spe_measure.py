@@ -170,11 +170,13 @@ def test_unequal_up_and_down_in_both_orders():
 
 
 def test_icp_table_and_scaling():
-    assert ICP_UA == (10, 12, 15, 18, 22, 27, 33, 40)
-    assert all(b / a <= 1.25 for a, b in zip(ICP_UA, ICP_UA[1:]))
+    # the one table (model/icp_table.py): units of ib / 10, steps of 1.2 at most
+    assert ICP_UA == (10, 12, 13, 15, 17, 20, 23, 27)
+    assert all(b / a <= 1.2 for a, b in zip(ICP_UA, ICP_UA[1:]))
     assert icp_current(0) == pytest.approx(10e-6)
-    assert icp_current(7) == pytest.approx(40e-6)
-    assert icp_current(3, ib=11e-6) == pytest.approx(19.8e-6)
+    assert icp_current(7) == pytest.approx(27e-6)
+    assert icp_current(3, ib=11e-6) == pytest.approx(16.5e-6)
+    assert icp_current(7, ib=7.55e-6) == pytest.approx(20.385e-6)
     with pytest.raises(MeasureError):
         icp_current(8)
     with pytest.raises(MeasureError):
