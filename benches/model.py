@@ -8,6 +8,11 @@ jitter_ps at tt).
 Every parameter of the Plant comes from short transistor runs at this corner,
 through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
 - filter: one .ac run of ge_lpf gives R1, C1 and C2 (ge.lpf_char);
+- the pump's bias: ge_bias's ib_cp into ge_cp's input diode and the vpre taps,
+  one .op run at the corner and one at each other res parameter set (low,
+  nominal, high) at its process, temperature and supply; the pump current of
+  a code is icp_table.UNITS x ib_cp / 10, and follows ib_cp over R1's spread
+  in bw_mhz and pm_deg; the icp rule counts K_vco between the measured taps;
 - ge_vco's input on vctrl: one deck of the oscillator decks' circuit, an .ac
   run at each of five DC vctrl (0.45 to 1.25 V) on the band of 810 MHz
   (ge.vctrl_load), read at 1 MHz; it adds to C2 at each channel's locked
@@ -32,7 +37,8 @@ runs and the DTC's run side by side (two ngspice runs at once), then at tt
 the jitter's runs (two at a time) beside the model's scans.
 
 Accuracy of the figures (each a model figure on the measured Plant):
-- bw_mhz, pm_deg: K_vco from the tuning curves, default reltol (1e-3), trap,
+- bw_mhz, pm_deg: ib_cp and the taps from .op (default reltol 1e-3, rshunt
+  1e12); K_vco from the tuning curves, default reltol (1e-3), trap,
   a step of 50 a cycle at the fastest band of each chain (20 ps at most),
   each band's frequency by least squares over 3 periods after the 2 edges
   that follow its switch (a chain's first band: after 8 ns of start-up).

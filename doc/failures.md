@@ -993,3 +993,24 @@ N = 12.96 (2.0 MHz from the integer channel, where the loop passes the INL almos
 review R9) reads -29.8 dBc against -30; the former default-tolerance sweep had read -32.0 dBc
 there. Cause: the DTC's INL (dtc_inl), not the solver; the sweep's error is now 3.3 ps at most.
 Fix: none yet; fractional_spur is pending with dtc_inl until the DTC's rework.
+
+### The bandwidth over corners with a fixed pump table (loop_bandwidth, review C3)
+CI's sign-off run of f2f83c4 read loop_bandwidth 0.725 to 1.418 MHz at ss_hot and 0.703 to
+1.401 at fs_hot against 0.7 to 1.4. Cause: the model's pump ran at a fixed 10 to 40 uA table
+while R1 spread +-14 % and K_vco drifted 12 % (1.69:1 of the window's 2:1), the icp steps were
+1.25:1 (2.11:1 in all), and at tt the rule wanted 8.3 to 10.6 uA under the table's 10 uA floor.
+Finer steps alone (16 codes at 1.09:1 from 7 uA, pump fixed) still spanned 1.97:1 on the same
+curves. Fix: ge_bias's ib_cp is V(13/36 VDD) over a resistor of R1's type (I_cp R1 held within
+0.4 % over -40 to 125 C and the res corners at 1.8 V; the supply's part cancels in the K_vco
+count, which spans VDD-fraction taps), the table is 10 to 27 units of ib_cp/10 in steps of 1.2
+or less and the rule's constant centres the five corners: 0.862 to 1.265 MHz at tt and 0.777
+to 1.284 at ss_hot in the model bench (doc/icp_rule.md).
+
+### The pump bias's first pass device could not carry the current
+The first V/R core of ge_bias had a pass pfet of w 2, l 4: its gate sat at the amplifier's low
+rail (0.07 V at tt, 0.006 V at sf_cold), vx fell short of its tap (0.58 V against 0.65 at tt,
+0.43 against 0.62 at sf_cold) and ib_cp read 8.4 uA at tt and 6.4 at sf_cold, so I_cp R1 fell
+31 % from tt to sf_cold (.op at five corners). Cause: W/L 0.5 needs more than the 1.7 V supply
+less the amplifier's lowest output to carry 9.5 uA at slow, cold corners. Fix: w 8, l 2 (W/L 4):
+the gate sits at 0.31 (sf_cold) to 0.64 V (125 C), inside the amplifier's range, and vx within
+2 to 8.5 mV of the tap.

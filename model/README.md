@@ -18,9 +18,10 @@ The logic's bench and the benches use these names.
 
 | name | what |
 |---|---|
-| `ICP_UA` | pump current of each icp[2:0] code, uA |
-| `icp_code_for(n, kvco)` | the icp rule: the code nearest in ratio to 20 uA x (200 MHz/V / 19.8) / (K_vco / N) |
-| `Plant` | measured curves and values of one corner |
+| `ICP_UA` | pump current of each icp[2:0] code at ge_bias's ib_cp of tt, uA (model/icp_table.py) |
+| `icp_code_for(n, kvco)` | the icp rule: the code whose units of ib_cp/10 (icp_table.UNITS) are nearest in ratio to 226 x N / (K_vco counted, MHz/V) |
+| `icp_table` | the one pump-current table: UNITS, RULE_UNITS, pump_amps(ib_cp), vpre_taps(vdd), thresholds() for rtl/ge_icp.sv (written by model/gen_ge_icp.py) |
+| `Plant` | measured curves and values of one corner; icp_amps: the pump current a code at the corner's ib_cp; vpre: the taps of psel 0 to 2 |
 | `Controls` | the logic's outputs for one reference cycle |
 | `Result` | ref_edge, sign, error_s, div_period_s, vctrl, f_out, vctrl_avg, div_edges, t_ref, ring_cycles |
 | `Loop(plant, vctrl0, phase0_s, seed).cycle(controls)` | one reference cycle |
@@ -48,7 +49,7 @@ The ring's and the DTC's runs go side by side, two ngspice runs at once.
 
 | figure | how |
 |---|---|
-| bw_mhz (least, greatest), pm_deg | channels 600 to 1000 MHz in 10 MHz steps, icp from the rule with the K_vco that the band search measures, K_vco 12% either way, R1 +-14% and C1, C2 +-11.5% about the nominal res/cap; ge_vco's input at the locked vctrl adds to C2 (not scaled by the MIM spread) |
+| bw_mhz (least, greatest), pm_deg | channels 600 to 1000 MHz in 10 MHz steps, icp from the rule with the K_vco that the band search counts (the curve's frequencies at the measured vpre taps of psel 0 and 2, scaled as if 0.4 V apart), the pump at ge_bias's ib_cp measured at the corner (one .op run into ge_cp's input diode) and following it over R1's spread (ib_cp at the low, nominal and high res parameters of the corner), K_vco 12% either way, R1 +-14% and C1, C2 +-11.5% about the nominal res/cap; ge_vco's input at the locked vctrl adds to C2 (not scaled by the MIM spread) |
 | lock_error_ps | the worst \|reference - divider\| at the PFD over nine channels, 612 to 994 MHz, whose fractions walk all 128 codes (analysis.LOCK_NS), on the DTC's measured code sweeps of both ranges (0.4 V; range 1 from N = 18, the other range when the first does not reach 127/128 of T_out, as ge_lms at its rail), the lock-point loop and the LMS running until the trim parks, then 512 cycles read; the loop bench reads its last 32 cycles. Pump offset and sign threshold 0 (not measured here) |
 | jitter_ps (tt) | estimate from the ISF and .noise (ge/jitter.py) at 810 MHz, the loop at the icp rule's code (pump .noise at that code), K_vco of the band's segment at the lock's vctrl, the bench's R1, C1 and C2 with ge_vco's input |
 | spur_dbc | channels N = 12.04 to 12.96 at the measured DTC code curve (0.4 V), with the lock-point loop and the LMS running, flat-top FFT of the output phase |

@@ -1,0 +1,135 @@
+# The pump current and the bandwidth rule (loop_bandwidth, review C3)
+
+The row: loop_bandwidth 0.7 to 1.4 MHz over 600 to 1000 MHz, with the pump current set per
+channel, at every corner; phase_margin >= 45 deg. The model bench judges both on the measured
+Plant of each corner: channels 600 to 1000 MHz in 10 MHz steps, the icp rule on the K_vco that
+the band search counts, K_vco 12 % either way (drift after the search), R1 +-14 % and C1, C2
++-11.5 % about the nominal res/cap, ge_vco's input capacitance in C2. Every figure below is
+model (the sampled loop's gain on the Plant), from the run named beside it.
+
+## 1. What set the spread
+
+CI's sign-off run of commit f2f83c4 read 0.702 to 1.331 MHz at tt, 0.725 to 1.418 at ss_hot
+(missed), 0.744 to 1.339 at ff_cold, 0.827 to 1.397 at sf_cold, 0.703 to 1.401 at fs_hot (out
+by 0.0006). The loop's crossing goes as I_cp R1 K_vco / (2 pi N) (C1 / (C1 + C2) aside). The
+rule knew N and the counted K_vco, but:
+
+- the model's pump ran at a fixed 10 to 40 uA table while R1 spread +-14 % (res corners) on
+  top of K_vco's 12 % drift: 1.69:1 before any quantisation;
+- the icp steps were 1.25:1 (2.11:1 with the above, against the row's 2:1);
+- the rule's targets at tt lay at 8.3 to 10.6 uA, below the table's 10 uA floor.
+
+## 2. Analysis of the candidate repairs
+
+A study script (not committed; it reads the tuning curves, R1, C1, C2 and ge_vco's input of
+each corner from the model bench's logs of CI's sign-off run of f2f83c4, five corners, and
+runs model/analysis.py's bandwidth scan with the candidate rule) reproduces that run's
+figures to 0.001 MHz with today's rule, then gives, over the five corners together:
+
+| candidate | least to greatest f_c (MHz) | ratio |
+|---|---|---|
+| today: 10 to 40 uA at 1.25:1, pump fixed, counts at 0.65 and 1.05 V | 0.702 to 1.417 | 2.02:1 |
+| pump fixed, 16 codes at 1.09:1 from 7 uA (a 4-bit word), rule constant x 1.0 | 0.687 to 1.357 | 1.97:1 |
+| pump as 1/R1 and VDD (V/R of R1's type), today's table | 0.726 to 1.336 | 1.84:1 |
+| pump as V/R, 10 to 27 units at 1.08 to 1.20:1, constant 226 (chosen) | 0.776 to 1.283 | 1.65:1 |
+| pump as V/R, 10 to 25 units at 1.09 to 1.18:1 | 0.769 to 1.283 | 1.67:1 |
+| pump as V/R, 16 codes at 1.05:1 (a 4-bit word), constant 226 | 0.801 to 1.283 | 1.60:1 |
+
+A finer step alone (a 4-bit word with the pump fixed) still spans 1.97:1: R1's spread and
+K_vco's drift take 1.69:1 of the 2:1 before the step. A pump current that goes as 1/R of
+R1's resistor type takes R1's spread out of I_cp R1; what is left is K_vco's drift (1.27:1),
+the C spread and ge_vco's input in C2, and the step. With the pump as V/R, steps of 1.2 or
+less from 3 bits give 1.65:1, and a 4-bit word at 1.05:1 would give 1.60:1, not worth the
+word's width: the repair is the V/R pump current with the 3-bit table moved and made finer.
+
+Why the V/R current cancels VDD as well: the logic counts K_vco between the vpre taps of
+psel 0 and 2, which are 13/36 and 21/36 of VDD, but scales the count as if they were 0.4 V
+apart; the counted K_vco then goes as VDD (at 1.71 V it reads 5 % low), and the rule's code
+as 1/VDD. A pump current V(13/36 VDD) / R goes as VDD: the two cancel. model/analysis.py's
+kvco_search now counts between the Plant's own taps (measured in the same .op run as ib_cp).
+
+The chord's bias: K_vco at the lock point is 8 to 23 % above the count's chord on the ring's
+curves seen in the review (finer points than the model's). The model bench's tuning curves
+have three points (0.45, 0.85, 1.25 V), and the chord between 0.65 and 1.05 V is the mean of
+the two segments, so on the model's curves the local K sits within about +-4 % of the chord;
+the constant was not moved for a bias the model cannot show. K from the count segment that
+holds the channel needs ge_band (the logic) to count at the third tap (psel 1, 17/36 VDD) as
+well and ge_icp to take the segment on the lock's side; that is not built.
+
+## 3. ge_bias: the pump's bias (core C)
+
+ib_cp = V(t065) / Rx: a pfet-input amplifier (lvt pair, 10 uA tail from one mirror of each
+core, nfet mirror load) forces the top of Rx (res_high_po_1p41, l = 292 um, R1's type and
+width) to the ladder's 13/36 VDD tap through a pass pfet (w 8, l 2); a same-size pfet copies
+the current to ib_cp. A 0.8 pF MIM from the pass gate to VDD is the loop's dominant pole; a
+pfet clamp turns it off in pd. The other four outputs and vpre are untouched.
+
+.op runs (default reltol 1e-3, rshunt 1e12; ge_bias with ib_cp into a copy of ge_cp's input
+diode, the other outputs into diode nfets; R1 the same two legs as ge_lpf, read at DC, equal
+to lpf_char's r1 at tt and ss_hot):
+
+| case | ib_cp (uA) | R1 (kOhm) | ib_cp x R1 (V) | amplifier's offset vx - t065 (mV) |
+|---|---|---|---|---|
+| tt (1.8 V, 25 C) | 9.521 | 33.41 | 0.3181 | -5.1 |
+| ss_hot (1.71 V, 125 C) | 7.549 | 40.07 | 0.3025 | -3.6 |
+| ff_cold (1.89 V, -40 C) | 11.971 | 27.93 | 0.3344 | -5.1 |
+| sf_cold (1.71 V, -40 C) | 9.236 | 32.50 | 0.3002 | -8.5 |
+| fs_hot (1.71 V, 125 C) | 8.500 | 35.47 | 0.3015 | -5.5 |
+| tt at -40 C | 9.764 | 32.50 | 0.3173 | -6.7 |
+| tt at 125 C | 9.006 | 35.47 | 0.3195 | -2.0 |
+| tt, res low | 11.146 | 28.49 | 0.3175 | -5.9 |
+| tt, res high | 8.377 | 38.03 | 0.3186 | -4.4 |
+
+At tt's supply I_cp R1 holds within -0.3 to +0.4 % over -40 to 125 C and the res corners; the
+corners at 1.71 and 1.89 V read the supply's ratio (0.3002 to 0.3025 V at 1.71 V, 0.3344 at
+1.89 V), which the count cancels. Before, ib_cp x R1 read 0.2994 (sf_cold) to 0.3505 V
+(ss_hot), with no such cancellation. The other outputs read the same to 0.000 % and vpre the
+same to 0.000 mV at all seven cases (old and new cell side by side); the supply current rises
+by 18.4 uA at tt (33 uW). A transient (trap, 5 ns steps at most: supply ramp, pd high from 14
+to 18 us, then a 2 % supply step) starts at all five corners, ib_cp settles within 1 % 0.06 to
+0.11 us after pd falls, and follows the supply step by 2.1 % (as VDD / R should).
+
+ge_cp scales every current from ib: A2's tail (40 units of ib/10) stays 1.48 times the largest
+pump current (27 units) at any ib; A1's tail falls with ib_cp to 1.5 uA at ss_hot (1.75 before).
+
+## 4. The one table and the rule
+
+model/icp_table.py holds the table, from which the rest follows:
+
+- UNITS = 10 12 13 15 17 20 23 27 (units of ib_cp / 10; steps 1.08 to 1.20): ge_cp's fixed
+  10 units and segments of 2 1 2 2 3 3 4 (XMs1 to XMs7), checked by tests/test_icp_table.py;
+- the rule: the code whose units are nearest in ratio to 226 x N / (K_vco counted, MHz/V),
+  ties to the lower code (ge_model.icp_code_for, used by the model, ge/jitter.py and the
+  logic bench's check);
+- rtl/ge_icp.sv's thresholds, written by model/gen_ge_icp.py (the file says it is generated;
+  a test compares it with the generator's output and the RTL's integer arithmetic with the
+  rule over 4,000 random channels and counts);
+- the spe bench's current table (ge/spe_measure.py imports UNITS);
+- the model bench's pump: UNITS x ib_cp / 10 with ib_cp measured at the corner (one .op run
+  at each of the res parameter sets: the pump follows R1 over the res spread).
+
+At tt the rule's targets lie at 9.3 to 17.8 units over the five corners' channels; codes 0 to
+4 are used, and codes 5 to 7 leave 1.6 times headroom for a slower extracted ring (lower
+K_vco).
+
+Logic bench (`python3 benches/logic.py`, Icarus): 14 cases, 0 failures, 0 unknown outputs;
+test_icp_rule reads code 5 at N 19.8 (K counted 218.8 MHz/V) and code 4 at N 12.5 (171.9
+MHz/V), as the rule. 2.0 minutes wall, 2.0 CPU-minutes.
+
+## 5. Model bench
+
+`signoff sim signoff/gilded_edge.toml model --corner C` (schematic, default reltol for the
+tuning chains and the .op, reltol 1e-4 and 100 ps steps for the DTC decks, as the bench's
+docstring states), development runs on this branch:
+
+| corner | bw_mhz | pm_deg | spur_dbc | lock_error_ps | jitter_ps | ib_cp | CPU, wall (min) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.8621 to 1.2648 | 53.899 | -38.991 | 32.556 | 5.6262 | 9.521 uA | 8.8, 6.2 |
+| ss_hot | 0.7765 to 1.2842 | 51.644 | -33.828 | 61.575 | | 7.549 uA | 7.0, 4.8 |
+
+Before (CI's sign-off run of f2f83c4): tt 0.7017 to 1.3308, pm 52.762, spur -38.801, lock
+29.712, jitter 5.9887; ss_hot 0.7251 to 1.4177, pm 49.665, spur -29.785, lock 59.707; ff_cold
+0.7440 to 1.3388, pm 52.894, spur -43.110, lock 46.214; sf_cold 0.8269 to 1.3974, pm 51.822,
+spur -40.017, lock 50.000; fs_hot 0.7029 to 1.4006, pm 50.601, spur -32.899, lock 58.845. At ss_hot the lower, narrower bandwidth filters the 2 MHz fractional spur more
+(N 12.96). The jitter estimate (ISF and .noise at 810 MHz, tt) takes the loop at the rule's
+code 1 (11.43 uA at tt's ib_cp; f_c 0.997 MHz, margin 56.5 deg).
