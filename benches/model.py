@@ -142,15 +142,14 @@ PUMP_LOAD = ("XLcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=5 m=10 as=0.29 
              "ps=2.58 pd=2.58 $ ge_cp's input diode (XMib)")
 
 
-def pump_bias(corner, res):
+def pump_bias(corner, res, temp=None):
     """ge_bias's ib_cp (A) into ge_cp's input diode, and the three vpre taps (V), from
-    one .op run at the corner with the res parameters of corner `res` (nom, low, high)."""
+    one .op run at the corner with the res parameters of corner `res` (nom, low, high),
+    and at temperature temp (C) if given."""
+    name = f"res_{res}" + ("" if temp is None else f"_t{temp:g}")
     folder = corner.folder / "pump_bias"
     folder.mkdir(parents=True, exist_ok=True)
-    text = Path(corner.header).read_text()
-    header = folder / f"header_res_{res}.spice"
-    header.write_text(re.sub(r"parameters_res_\w+\.spice", f"parameters_res_{res}.spice", text))
-    at = _with_header(corner, header, folder)
+    at = variant(corner, res, temp, folder / f"header_{name}.spice")
     outs = ("ib_dtc", "ib_cp", "ib_vco", "ib_buf", "ib_dcm")
     loads = "".join(f"XL{o} {o} {o} 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 "
                     f"ps=16.58 pd=16.58\n" for o in outs if o != "ib_cp")
@@ -174,19 +173,53 @@ let t105 = v(xb.t105)
 print ib_cp t065 t085 t105
 .endc
 """
-    got = spice.run(spice.deck(f"ge_bias ib_cp, res {res}", at, body), folder, f"op_res_{res}")
+    got = spice.run(spice.deck(f"ge_bias ib_cp, {name}", at, body), folder, f"op_{name}")
     missing = [k for k in ("ib_cp", "t065", "t085", "t105") if k not in got]
     if missing:
-        raise SimError(f"pump bias at res {res}: no {missing}")
+        raise SimError(f"pump bias at {name}: no {missing}")
     if not 1e-6 < got["ib_cp"] < 50e-6:
-        raise SimError(f"pump bias at res {res}: ib_cp {got['ib_cp']:.3g} A")
+        raise SimError(f"pump bias at {name}: ib_cp {got['ib_cp']:.3g} A")
     return got["ib_cp"], (got["t065"], got["t085"], got["t105"])
+
+
+def variant(corner, res, temp, header):
+    """The corner with the res parameters of `res` and, if given, temperature temp (C):
+    its header written to `header`, runs in header's folder."""
+    text = Path(corner.header).read_text()
+    text, count = re.subn(r"parameters_res_\w+\.spice", f"parameters_res_{res}.spice", text)
+    if count != 1:
+        raise SimError(f"{corner.header}: {count} res parameter includes, not one")
+    if temp is not None:
+        text, count = re.subn(r"^\.temp .*$", f".temp {temp:g}", text, flags=re.M)
+        if count != 1:
+            raise SimError(f"{corner.header}: {count} .temp lines, not one")
+    header = Path(header)
+    header.parent.mkdir(parents=True, exist_ok=True)
+    header.write_text(text)
+    return _with_header(corner, header, header.parent)
+
+
+def pump_table(corner, temps=(-40, 125)):
+    """ib_cp against R1 (lpf_char's r1 in the same header) at the corner's own
+    temperature and at temps, each at the low, nominal and high res parameters:
+    rows (temperature or None, res, ib_cp A, r1 Ohm)."""
+    rows = []
+    for temp in (None, *temps):
+        for res in ("low", "nom", "high"):
+            ib, _ = pump_bias(corner, res, temp)
+            name = f"res_{res}" + ("" if temp is None else f"_t{temp:g}")
+            folder = corner.folder / "pump_bias" / f"lpf_{name}"
+            at = variant(corner, res, temp, folder / "header.spice")
+            r1 = lpf_char.filter_values(at, folder)["r1"]
+            rows.append((temp, res, ib, r1))
+    return rows
 
 
 def _with_header(corner, header, folder):
     """The corner with another models header and run folder (same netlist and supply)."""
     out = copy.copy(corner)
-    out.header, out.folder = header, folder
+    out.header, out.folder = Path(header), Path(folder)
+    out.folder.mkdir(parents=True, exist_ok=True)
     return out
 
 
@@ -473,9 +506,20 @@ def main(argv=None):
                                      "else tt)")
     parser.add_argument("--plot", default=None,
                         help="at tt, also write the phase-noise plot (L(f) by source) here")
+    parser.add_argument("--pump-bias", action="store_true",
+                        help="only ge_bias's ib_cp against R1 at the corner, at -40 and 125 C, "
+                             "each at the three res parameter sets (outside signoff: --corner)")
+    parser.add_argument("--corner", default=None, help="outside signoff: the corner (tt)")
     args = parser.parse_args(argv)
     start = time.time()
-    corner = Corner()
+    corner = Corner(corner=args.corner) if args.corner else Corner()
+    if args.pump_bias:
+        for temp, res, ib, r1 in pump_table(corner):
+            print(f"{corner.name} {'own' if temp is None else f'{temp:g} C'} res {res}: "
+                  f"ib_cp {ib * 1e6:.3f} uA, R1 {r1 / 1e3:.3f} kOhm, ib_cp x R1 {ib * r1:.4f} V")
+        log(f"pump bias at {corner.name}: {cpu_seconds() / 60:.2f} CPU-minutes, "
+            f"{(time.time() - start) / 60:.2f} minutes")
+        return 0
     res, cap = rescap(corner)
     # two ngspice runs at once at most: the filter's and ring's in one thread, the
     # DTC's in another; the model's scans as soon as their runs are in; at tt the

@@ -194,3 +194,25 @@ def test_main_fails_when_a_dtc_run_fails(monkeypatch, tmp_path, capsys):
     with pytest.raises(SimError):
         bench.main([])
     assert "spur_dbc" not in capsys.readouterr().out
+
+
+def test_pump_bias_variant_rewrites_res_and_temperature(tmp_path):
+    header = tmp_path / "h.spice"
+    header.write_text("* ss_hot\n.include /k/parameters_res_high.spice\n"
+                      ".include /k/parameters_cap_high.spice\n.temp 125\n.param vdd=1.71\n")
+
+    class C:
+        pass
+    c = C()
+    c.header, c.folder, c.netlist, c.vdd = header, tmp_path, tmp_path / "n.spice", 1.71
+    at = bench.variant(c, "low", -40, tmp_path / "v" / "h.spice")
+    text = at.header.read_text()
+    assert "parameters_res_low.spice" in text and "parameters_res_high" not in text
+    assert ".temp -40\n" in text and ".temp 125" not in text
+    assert "parameters_cap_high.spice" in text and at.folder == tmp_path / "v"
+    assert c.header == header        # the corner itself is left as it was
+    same = bench.variant(c, "nom", None, tmp_path / "w" / "h.spice").header.read_text()
+    assert ".temp 125\n" in same and "parameters_res_nom.spice" in same
+    header.write_text("* no res\n.temp 25\n")
+    with pytest.raises(SimError):
+        bench.variant(c, "low", None, tmp_path / "x" / "h.spice")

@@ -1001,7 +1001,7 @@ while R1 spread +-14 % and K_vco drifted 12 % (1.69:1 of the window's 2:1), the 
 1.25:1 (2.11:1 in all), and at tt the rule wanted 8.3 to 10.6 uA under the table's 10 uA floor.
 Finer steps alone (16 codes at 1.09:1 from 7 uA, pump fixed) still spanned 1.97:1 on the same
 curves. Fix: ge_bias's ib_cp is V(13/36 VDD) over a resistor of R1's type (I_cp R1 held within
-0.4 % over -40 to 125 C and the res corners at 1.8 V; the supply's part cancels in the K_vco
+0.5 % over -40 to 125 C and the res corners at 1.8 V; the supply's part cancels in the K_vco
 count, which spans VDD-fraction taps), the table is 10 to 27 units of ib_cp/10 in steps of 1.2
 or less and the rule's constant centres the five corners: 0.862 to 1.265 MHz at tt and 0.777
 to 1.284 at ss_hot in the model bench (doc/icp_rule.md).
