@@ -60,6 +60,8 @@ XCc gx VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF: dominant pole of the V
 XMx vx gx VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ W/L 4, Vsg about 1.2 V: gx stays inside the amplifier's range
 XRx vx VSS VSS sky130_fd_pr__res_high_po_1p41 l=292 $ Rx, R1's type and width: 67.5 kOhm at tt, 9.5 uA at the 0.648 V tap
 XMcf gx pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ pd: Mx and Moc off
+XMlk1 dc1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ 0.37 to 0.79 uA: dc1 and gx never float (the oscillator deck's .op stalled at sf_cold without)
+XMlk2 gx VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ the same into gx: the two cancel in the mirror (offset within 0.8 mV of none)
 
 * power-down clamps
 XMca vpa pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
