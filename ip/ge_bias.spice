@@ -8,7 +8,7 @@
 * their 10 uA is flat in temperature and the resistor and threshold corners
 * pull the two halves in opposite directions. ib_cp is core C's V/R current,
 * 13/36 VDD over a resistor of R1's type: 9.5 uA at tt, 7.5 (ss_hot) to 12.0
-* (ff_cold), with ib_cp x R1 held within 0.5 % over -40 to 125 C and the res
+* (ff_cold), with ib_cp x R1 within a 1.1 % span over -40 to 125 C and the res
 * corners at tt (the loop's bandwidth goes as I_cp R1). pd = 1 stops the
 * cores, every output and the ladder.
 .subckt ge_bias VDD VSS pd psel1 psel0 ib_dtc ib_cp ib_vco ib_buf ib_dcm vpre

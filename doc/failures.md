@@ -1014,3 +1014,15 @@ rail (0.07 V at tt, 0.006 V at sf_cold), vx fell short of its tap (0.58 V agains
 less the amplifier's lowest output to carry 9.5 uA at slow, cold corners. Fix: w 8, l 2 (W/L 4):
 the gate sits at 0.31 (sf_cold) to 0.64 V (125 C), inside the amplifier's range, and vx within
 2 to 8.5 mV of the tap.
+
+### The oscillator deck's operating point stalled at sf_cold with the pump's V/R core
+With ge_bias's core C as first built, the model bench at sf_cold held in ge/vctrl_load.py's
+.ac deck (ge_bias, ge_vco, ge_obuf and their loads; no .nodeset) for over 7 minutes: at vctrl
+1.05 V gmin stepping and source stepping both failed (a copy of the deck with a 100 s limit
+reached 3 of its 5 points; the same deck with the former ge_bias ran all 5 in 43 s; resizing
+the amplifier's mirror changed nothing). Cause: while the supply steps up from zero, the cores'
+tails are off and the amplifier's output gx (and dc1) float but for gmin. Fix: two matched
+weak pfets (w 0.42, l 20, gates at VSS: 0.37 to 0.79 uA) pull dc1 and gx up; being equal, they
+cancel in the nfet mirror (I_cp R1 within 0.1 % of before, the amplifier's offset within 0.8
+mV). The deck then ran all five points in 49 s at sf_cold, 8 to 30 s at tt, ss_hot and
+ff_cold.

@@ -62,30 +62,35 @@ ib_cp = V(t065) / Rx: a pfet-input amplifier (lvt pair, 10 uA tail from one mirr
 core, nfet mirror load) forces the top of Rx (res_high_po_1p41, l = 292 um, R1's type and
 width) to the ladder's 13/36 VDD tap through a pass pfet (w 8, l 2); a same-size pfet copies
 the current to ib_cp. A 0.8 pF MIM from the pass gate to VDD is the loop's dominant pole; a
-pfet clamp turns it off in pd. The other four outputs and vpre are untouched.
+pfet clamp turns it off in pd; two matched weak pfets (0.37 to 0.79 uA) pull the amplifier's
+mirror nodes up so that none floats while the supply steps (doc/failures.md: the oscillator
+deck's .op stalled at sf_cold without them). The other four outputs and vpre are untouched.
 
-.op runs (default reltol 1e-3, rshunt 1e12; ge_bias with ib_cp into a copy of ge_cp's input
-diode, the other outputs into diode nfets; R1 the same two legs as ge_lpf, read at DC, equal
-to lpf_char's r1 at tt and ss_hot):
+`python3 benches/model.py --pump-bias --corner C` (.op, default reltol 1e-3, rshunt 1e12;
+ge_bias with ib_cp into a copy of ge_cp's input diode, the other outputs into diode nfets; R1
+from lpf_char's .ac run under the same header), at each corner's supply and process, at its
+own temperature, -40 and 125 C, each at the low, nominal and high res parameters (0.1 CPU-minute
+a corner; the cell with its two pull-ups):
 
-| case | ib_cp (uA) | R1 (kOhm) | ib_cp x R1 (V) | amplifier's offset vx - t065 (mV) |
-|---|---|---|---|---|
-| tt (1.8 V, 25 C) | 9.521 | 33.41 | 0.3181 | -5.1 |
-| ss_hot (1.71 V, 125 C) | 7.549 | 40.07 | 0.3025 | -3.6 |
-| ff_cold (1.89 V, -40 C) | 11.971 | 27.93 | 0.3344 | -5.1 |
-| sf_cold (1.71 V, -40 C) | 9.236 | 32.50 | 0.3002 | -8.5 |
-| fs_hot (1.71 V, 125 C) | 8.500 | 35.47 | 0.3015 | -5.5 |
-| tt at -40 C | 9.764 | 32.50 | 0.3173 | -6.7 |
-| tt at 125 C | 9.006 | 35.47 | 0.3195 | -2.0 |
-| tt, res low | 11.146 | 28.49 | 0.3175 | -5.9 |
-| tt, res high | 8.377 | 38.03 | 0.3186 | -4.4 |
+| corner (supply) | ib_cp at its own temperature and res (uA) | R1 (kOhm) | ib_cp x R1 over 3 temperatures x 3 res sets (V) |
+|---|---|---|---|
+| tt (1.8 V) | 9.515 | 33.410 | 0.3167 to 0.3199 |
+| ss_hot (1.71 V) | 7.545 | 40.065 | 0.2991 to 0.3023 |
+| ff_cold (1.89 V) | 11.963 | 27.930 | 0.3341 to 0.3374 |
+| sf_cold (1.71 V) | 9.230 | 32.503 | 0.2995 to 0.3028 |
+| fs_hot (1.71 V) | 8.489 | 35.472 | 0.2995 to 0.3020 |
 
-At tt's supply I_cp R1 holds within -0.3 to +0.4 % over -40 to 125 C and the res corners; the
-corners at 1.71 and 1.89 V read the supply's ratio (0.3002 to 0.3025 V at 1.71 V, 0.3344 at
-1.89 V), which the count cancels. Before, ib_cp x R1 read 0.2994 (sf_cold) to 0.3505 V
+At tt, ib_cp runs from 7.92 uA (125 C, res high) to 11.43 uA (-40 C, res low) while I_cp R1
+spans 1.0 %. The amplifier's offset (vx less the tap) is -2.5 to -8.9 mV (.op runs of the same
+cell by a script in the build folder, not committed).
+
+At each supply I_cp R1 holds within a 1.1 % span over -40 to 125 C and the res corners; the
+supplies set its level (0.2991 to 0.3028 V at 1.71 V, 0.3167 to 0.3199 at 1.8 V, 0.3341 to
+0.3374 at 1.89 V, the supply's ratio), which the count cancels. Before, ib_cp x R1 read 0.2994 (sf_cold) to 0.3505 V
 (ss_hot), with no such cancellation. The other outputs read the same to 0.000 % and vpre the
-same to 0.000 mV at all seven cases (old and new cell side by side); the supply current rises
-by 18.4 uA at tt (33 uW). A transient (trap, 5 ns steps at most: supply ramp, pd high from 14
+same to 0.000 mV at the five corners and tt at -40 and 125 C (.op of the cell before and after
+side by side, psel 00, 01 and 10; a script in the build folder, not committed); the supply current rises
+by 18.4 uA at tt (33 uW). A transient (a build-folder script; trap, 5 ns steps at most: supply ramp, pd high from 14
 to 18 us, then a 2 % supply step) starts at all five corners, ib_cp settles within 1 % 0.06 to
 0.11 us after pd falls, and follows the supply step by 2.1 % (as VDD / R should).
 
@@ -126,6 +131,7 @@ docstring states), development runs on this branch:
 |---|---|---|---|---|---|---|---|
 | tt | 0.8621 to 1.2648 | 53.899 | -38.991 | 32.556 | 5.6262 | 9.521 uA | 8.8, 6.2 |
 | ss_hot | 0.7765 to 1.2842 | 51.644 | -33.828 | 61.575 | | 7.549 uA | 7.0, 4.8 |
+| ff_cold | 0.8298 to 1.2817 | 54.058 | -40.525 | 51.444 | | 11.971 uA | 6.8, 4.9 |
 
 Before (CI's sign-off run of f2f83c4): tt 0.7017 to 1.3308, pm 52.762, spur -38.801, lock
 29.712, jitter 5.9887; ss_hot 0.7251 to 1.4177, pm 49.665, spur -29.785, lock 59.707; ff_cold
@@ -133,3 +139,23 @@ Before (CI's sign-off run of f2f83c4): tt 0.7017 to 1.3308, pm 52.762, spur -38.
 spur -40.017, lock 50.000; fs_hot 0.7029 to 1.4006, pm 50.601, spur -32.899, lock 58.845. At ss_hot the lower, narrower bandwidth filters the 2 MHz fractional spur more
 (N 12.96). The jitter estimate (ISF and .noise at 810 MHz, tt) takes the loop at the rule's
 code 1 (11.43 uA at tt's ib_cp; f_c 0.997 MHz, margin 56.5 deg).
+
+## 6. The pump at the new currents (spe bench, tt, sample 1)
+
+`python3 benches/spe.py --corner tt --seed 1` (signoff's first tt sample, extras on; charge
+decks at reltol 1e-4, trtol 2, 1 ns steps at most), the final cell: static_phase_error_ps
+38.43 (against 60; zeros -38.43 to +25.28 ps), the pump at 9.70 to 26.19 uA from its ib_cp of
+9.698 uA with slopes 3 to 12 % above the table (the bench's check: 25 %), vdum within 118.7 mV
+of vctrl under 7 ns one-sided pulses at 27 units (157 to 187 mV at 40 uA before), sign
+threshold 14 ps, ofs centre codes -10 to -4 (49 s wall, 49 CPU-seconds). A2's tail (40 units)
+stays 1.48 times the largest pump current (27 units) at every ib_cp.
+
+The same run with the cell before its two pull-ups stopped in the sign sweep ("sign never
+changes over -24 to +24 ps"); the cells before this work read 10 ps there. Cause: ngspice
+draws mismatch in netlist order, so a ge_bias with other devices makes seed 1 another chip for
+every cell after it in the deck; that chip's sign flop switched at +26 ps (a copy of the bench
+in the build folder with the sweep widened to +-64 ps read +26 ps, static_phase_error_ps
+30.18). Shown by: the new ge_cp with the old ge_bias kept 10 ps, the new ge_bias with the old
+ge_cp stopped, the new cells without mismatch read 6 ps. Any change to a cell that comes
+before the PFD in that deck can redraw the sign flop out of the sweep; the bench's sweep
+(benches/spe.py) is outside this work.
