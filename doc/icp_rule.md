@@ -17,20 +17,21 @@ rule knew N and the counted K_vco, but:
 - the model's pump ran at a fixed 10 to 40 uA table while R1 spread +-14 % (res corners) on
   top of K_vco's 12 % drift: 1.69:1 before any quantisation;
 - the icp steps were 1.25:1 (2.11:1 with the above, against the row's 2:1);
-- the rule's targets at tt lay at 8.3 to 10.6 uA, below the table's 10 uA floor.
+- the rule's targets at tt lay at 9.6 to 10.6 uA (review C3), on the table's 10 uA floor.
 
 ## 2. Analysis of the candidate repairs
 
 A study script (not committed; it reads the tuning curves, R1, C1, C2 and ge_vco's input of
 each corner from the model bench's logs of CI's sign-off run of f2f83c4, five corners, and
 runs model/analysis.py's bandwidth scan with the candidate rule) reproduces that run's
-figures to 0.001 MHz with today's rule, then gives, over the five corners together:
+figures to 0.001 MHz with today's rule, then gives, over the five corners together (the V/R
+rows but the first take ib_cp x R1 as ge_bias's core C reads it at each corner in section 3):
 
 | candidate | least to greatest f_c (MHz) | ratio |
 |---|---|---|
 | today: 10 to 40 uA at 1.25:1, pump fixed, counts at 0.65 and 1.05 V | 0.702 to 1.417 | 2.02:1 |
 | pump fixed, 16 codes at 1.09:1 from 7 uA (a 4-bit word), rule constant x 1.0 | 0.687 to 1.357 | 1.97:1 |
-| pump as 1/R1 and VDD (V/R of R1's type), today's table | 0.726 to 1.336 | 1.84:1 |
+| pump as 1/R1 and VDD (V/R of R1's type, ideal scaling), today's table | 0.726 to 1.336 | 1.84:1 |
 | pump as V/R, 10 to 27 units at 1.08 to 1.20:1, constant 226 (chosen) | 0.776 to 1.283 | 1.65:1 |
 | pump as V/R, 10 to 25 units at 1.09 to 1.18:1 | 0.769 to 1.283 | 1.67:1 |
 | pump as V/R, 16 codes at 1.05:1 (a 4-bit word), constant 226 | 0.801 to 1.283 | 1.60:1 |
@@ -125,20 +126,29 @@ MHz/V), as the rule. 2.0 minutes wall, 2.0 CPU-minutes.
 
 `signoff sim signoff/gilded_edge.toml model --corner C` (schematic, default reltol for the
 tuning chains and the .op, reltol 1e-4 and 100 ps steps for the DTC decks, as the bench's
-docstring states), development runs on this branch:
+docstring states), development runs on this branch with the final cell (one run at a time,
+two ngspice runs at once inside it):
 
 | corner | bw_mhz | pm_deg | spur_dbc | lock_error_ps | jitter_ps | ib_cp | CPU, wall (min) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.8621 to 1.2648 | 53.899 | -38.991 | 32.556 | 5.6262 | 9.521 uA | 8.8, 6.2 |
-| ss_hot | 0.7765 to 1.2842 | 51.644 | -33.828 | 61.575 | | 7.549 uA | 7.0, 4.8 |
-| ff_cold | 0.8298 to 1.2817 | 54.058 | -40.525 | 51.444 | | 11.971 uA | 6.8, 4.9 |
+| tt | 0.8616 to 1.2642 | 53.905 | -38.990 | 32.583 | 5.6215 | 9.515 uA | 8.1, 5.6 |
+| ss_hot | 0.7761 to 1.2847 | 51.650 | -33.465 | 61.619 | | 7.545 uA | 5.8, 4.1 |
+| ff_cold | 0.8292 to 1.2817 | 54.060 | -43.122 | 51.382 | | 11.963 uA | 6.1, 4.4 |
+| sf_cold | 0.8545 to 1.3088 | 54.061 | -38.618 | 49.109 | | 9.230 uA | 6.6, 4.5 |
+| fs_hot | 0.7914 to 1.2240 | 52.936 | -32.050 | 58.823 | | 8.489 uA | 5.8, 4.1 |
+
+loop_bandwidth over the five corners: 0.7761 (ss_hot) to 1.3088 MHz (sf_cold), inside 0.7 to
+1.4 MHz by 10.9 % at the low end and 7.0 % at the top; phase_margin 51.650 deg at least. The
+cell before its two pull-ups (ib_cp within 0.1 %) read tt 0.8621 to 1.2648, ss_hot 0.7765 to
+1.2842 (spur -33.828), ff_cold 0.8298 to 1.2817 in the same bench.
 
 Before (CI's sign-off run of f2f83c4): tt 0.7017 to 1.3308, pm 52.762, spur -38.801, lock
 29.712, jitter 5.9887; ss_hot 0.7251 to 1.4177, pm 49.665, spur -29.785, lock 59.707; ff_cold
 0.7440 to 1.3388, pm 52.894, spur -43.110, lock 46.214; sf_cold 0.8269 to 1.3974, pm 51.822,
-spur -40.017, lock 50.000; fs_hot 0.7029 to 1.4006, pm 50.601, spur -32.899, lock 58.845. At ss_hot the lower, narrower bandwidth filters the 2 MHz fractional spur more
-(N 12.96). The jitter estimate (ISF and .noise at 810 MHz, tt) takes the loop at the rule's
-code 1 (11.43 uA at tt's ib_cp; f_c 0.997 MHz, margin 56.5 deg).
+spur -40.017, lock 50.000; fs_hot 0.7029 to 1.4006, pm 50.601, spur -32.899, lock 58.845.
+At ss_hot the lower, narrower bandwidth filters the 2 MHz fractional spur more (N 12.96:
+-33.465 dBc against -29.785). The jitter estimate (ISF and .noise at 810 MHz, tt) takes the
+loop at the rule's code 1 (11.42 uA at tt's ib_cp; f_c 0.997 MHz, margin 56.5 deg).
 
 ## 6. The pump at the new currents (spe bench, tt, sample 1)
 
@@ -159,3 +169,16 @@ in the build folder with the sweep widened to +-64 ps read +26 ps, static_phase_
 ge_cp stopped, the new cells without mismatch read 6 ps. Any change to a cell that comes
 before the PFD in that deck can redraw the sign flop out of the sweep; the bench's sweep
 (benches/spe.py) is outside this work.
+
+## 7. Not done here
+
+- The loop bench (benches/loop.py) still takes ge_model.ICP_UA (the table at tt's ib_cp) for
+  its model comparison while its transistor pump runs at the corner's ib_cp (7.55 uA at
+  ss_hot against 9.52), and counts K_vco at fixed 0.65 and 1.05 V rather than at the
+  VDD-fraction taps; it was not run on this branch.
+- K_vco from the count segment that holds the channel (section 2) is not built; the model's
+  three-point curves do not show the local slope's 8 to 23 % above the chord.
+- The band search's mid-range vpre stays 0.85 V in the model (analysis.V_MID), while the chip
+  searches at 17/36 VDD (0.805 V at 1.71 V).
+- Rx's match to R1 (two layouts of one resistor type) and the amplifier's offset under
+  mismatch are not simulated over samples; the model's bandwidth takes the nominal cell.
