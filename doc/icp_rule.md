@@ -160,6 +160,12 @@ of vctrl under 7 ns one-sided pulses at 27 units (157 to 187 mV at 40 uA before)
 threshold 14 ps, ofs centre codes -10 to -4 (49 s wall, 49 CPU-seconds). A2's tail (40 units)
 stays 1.48 times the largest pump current (27 units) at every ib_cp.
 
+At ss_hot and sf_cold, sample 1 (the same bench, 50 mV steps of vctrl): static_phase_error_ps
+39.16 and 71.68 (1.9 and 2.0 minutes wall, one ngspice run each, side by side). Without
+mismatch at sf_cold the bench reads 77.81 ps with this work's cells and 77.79 ps with the cells
+before it (+72.39 against +72.35 ps at 1.25 V, code 0): the row's sf_cold miss is the PFD's
+(pending static_phase_error), not the pump current's.
+
 The same run with the cell before its two pull-ups stopped in the sign sweep ("sign never
 changes over -24 to +24 ps"); the cells before this work read 10 ps there. Cause: ngspice
 draws mismatch in netlist order, so a ge_bias with other devices makes seed 1 another chip for
