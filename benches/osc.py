@@ -19,6 +19,15 @@ thread starts a run only once its bound is measured (schedule), so that no
 worker waits on another: any number of workers (--workers) ends.
 Outside signoff, --corner runs at a named corner without mismatch.
 
+At tt and ss_hot it prints channels_lost (project row band_hold) as well:
+every channel from 600 to 1000 MHz in 5 MHz steps, the band picked by
+ge_band's rule at -40 C and at 125 C, held at the other temperature when the
+channel lies inside that band's span over 0.45 to 1.25 V there
+(ge.osc_measure: the corner's process, supply and models, the header's
+.temp changed in decks of their own; band chains at the search's vctrl, 0.85
+V, over every band, and at 0.45 and 1.25 V over the bands some channel
+picks; the corner's own temperature reuses this bench's ends).
+
 Accuracy of each frequency (trap, ngspice's default reltol 1e-3, 50 to 115
 steps a cycle): against 5 or 10 ps runs (tt, 0.45 V) 50 steps a cycle read
 0.13% low (band 3 at 28 ps) and 0.12% (band 15 at 60 ps), 100 a cycle
@@ -46,7 +55,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from ge import vco_char  # noqa: E402
+from ge import osc_measure, vco_char  # noqa: E402
 from ge.spice import CORNERS, Corner, SimError  # noqa: E402
 
 VCTRL = [vco_char.VCTRL_LOW, vco_char.VCTRL_HIGH]
@@ -55,6 +64,7 @@ FIRST_STEP_PS = 11.0  # the fastest group at 1.25 V: 50 a cycle up to 1.78 GHz
 # bands of a transient; 3 and 8 balance the runs' start-up (8 ns and about
 # 10 s of set-up each) against steps too fine for a group's slow end
 GROUPS = ((0, 1, 2), (3, 4, 5, 6, 7), (8, 9, 10, 11, 12, 13, 14, 15))
+BAND_HOLD_CORNERS = ("tt", "ss_hot")   # the corners of project row band_hold
 
 
 def bound(group, vctrl, done):
@@ -172,6 +182,30 @@ def figures(table):
     }
 
 
+def band_hold(corner, table, workers=WORKERS):
+    """channels_lost at the corner (ge.osc_measure), this bench's ends reused
+    at the corner's own temperature."""
+    known = {b: dict(zip(VCTRL, (r["freq"] for r in rows))) for b, rows in table.items()}
+
+    def say(text):
+        print(f"band hold: {text} MHz", file=sys.stderr, flush=True)
+
+    curves = osc_measure.measure(corner, workers, known=known, progress=say)
+    lost, rows = osc_measure.hold(curves)
+    for f, t_pick, t_hold, band, why in rows:
+        print(f"band hold: {f / 1e6:.0f} MHz, band {band} picked at {t_pick:g} C, "
+              f"held at {t_hold:g} C: {why}", file=sys.stderr, flush=True)
+    room, f, t_pick, t_hold, band = osc_measure.least_margin(curves)
+    print(f"band hold: least room {100 * room:.2f} % of the channel, {f / 1e6:.0f} MHz on band "
+          f"{band} picked at {t_pick:g} C, held at {t_hold:g} C", file=sys.stderr, flush=True)
+    for temp in sorted(curves):
+        print(f"band hold at {temp:g} C (0.45/0.85/1.25 V): " + " ".join(
+            f"{b}:" + "/".join(f"{c[v] / 1e6:.0f}" if v in c else "-"
+                               for v in (osc_measure.LOW, osc_measure.VPRE, osc_measure.HIGH))
+            for b, c in sorted(curves[temp].items())) + " MHz", file=sys.stderr, flush=True)
+    return len(lost)
+
+
 def plot(table, corner, path):
     import matplotlib
     matplotlib.use("Agg")
@@ -207,6 +241,14 @@ def main(argv=None):
     try:
         table = characterise(corner, args.workers)
         values = figures(table)
+        if corner.name in BAND_HOLD_CORNERS:
+            ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+            cpu, wall = ru.ru_utime + ru.ru_stime, time.time()
+            values["channels_lost"] = band_hold(corner, table, args.workers)
+            ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+            print(f"band hold: {time.time() - wall:.1f} s wall, "
+                  f"{ru.ru_utime + ru.ru_stime - cpu:.1f} s CPU of the ngspice runs",
+                  file=sys.stderr, flush=True)
     except (SimError, ValueError) as exc:
         print(f"osc: {exc}", file=sys.stderr)
         return 1

@@ -126,3 +126,48 @@ def test_the_bench_takes_a_corner_and_a_worker_count(monkeypatch):
     monkeypatch.setattr(osc, "characterise", fake_characterise)
     assert osc.main(["--corner", "ss_hot", "--workers", "1"]) == 1
     assert seen == {"corner": "ss_hot", "workers": 1}
+
+
+def _bench_with(monkeypatch, corner_name, curves):
+    """osc.main at a corner with a stand-in table and band-hold curves."""
+    from ge import osc_measure as om
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setattr(osc, "Corner", lambda corner=None: type("C", (), {
+        "name": corner or "tt", "vdd": 1.8, "temp": 25, "seed": None, "folder": "."})())
+    ends = {b: (400e6 / 1.05 ** b, 1500e6 / 1.05 ** b) for b in range(16)}
+    table = {b: [{"freq": f, "p_vco": 3e-3, "p_buf": 1e-3} for f in ends[b]] for b in ends}
+    monkeypatch.setattr(osc, "characterise", lambda corner, workers: table)
+    calls = []
+
+    def fake_measure(corner, workers, known=None, progress=None):
+        calls.append(known)
+        return curves(om)
+    monkeypatch.setattr(osc.osc_measure, "measure", fake_measure)
+    return calls
+
+
+def _curves(om, drop=None):
+    one = {b: {om.LOW: 500e6 / 1.05 ** b, om.VPRE: 1000e6 / 1.05 ** b,
+               om.HIGH: 2000e6 / 1.05 ** b} for b in range(16)}
+    if drop is not None:
+        del one[drop][om.HIGH]
+    return {om.T_COLD: one, om.T_HOT: {b: dict(c) for b, c in one.items()}}
+
+
+def test_channels_lost_printed_at_tt_and_ss_hot_only(monkeypatch, capsys):
+    calls = _bench_with(monkeypatch, "tt", _curves)
+    assert osc.main(["--corner", "tt"]) == 0
+    assert "channels_lost = 0" in capsys.readouterr().out
+    # the bench's own ends reach the measurement
+    assert calls and calls[0][0][osc.VCTRL[0]] == pytest.approx(400e6)
+    calls = _bench_with(monkeypatch, "ff_cold", _curves)
+    assert osc.main(["--corner", "ff_cold"]) == 0
+    assert "channels_lost" not in capsys.readouterr().out
+    assert calls == []
+
+
+def test_a_missing_band_curve_fails_the_bench(monkeypatch, capsys):
+    # band 0 (1000 MHz at 0.85 V) is picked for 1000 MHz; its top end is missing
+    _bench_with(monkeypatch, "ss_hot", lambda om: _curves(om, drop=0))
+    assert osc.main(["--corner", "ss_hot"]) == 1
+    assert "channels_lost" not in capsys.readouterr().out
