@@ -87,23 +87,26 @@ VTRIM_START = {
     "fs_hot": {"low_band": 0.989, "high_band": 1.023},
 }
 # planned duty run of each band: (vctrl in V, frequency there in Hz, slope
-# there in Hz/V for a second run, None: tune the band instead).
-# Fastest band: tuning runs of this deck without mismatch (11 ps step, 8 ns
-# a step) gave ss_hot 982/1012 MHz at 0.90/1.00 V, fs_hot 978/1012 MHz at
-# 0.80/0.90 V, sf_cold 980/1000 MHz at 0.50/0.55 V, tt 1062 and ff_cold
-# 1316 MHz at 0.45 V. Mismatch samples ran 1.1 to 1.4% faster than that
-# (tt, ff_cold, sf_cold at 0.45 V, five samples each, sign-off run of
-# commit 3fd7174), so the plan sits where the curve gives 988 MHz, or at
-# 0.45 V where the band starts above 1000 MHz; slope at tt and ff_cold:
-# that run's chord from 0.45 to 1.25 V. Slowest band: it tops out below
-# 600 MHz at every corner; its frequency, the mean of the five samples of
-# that run, sets only the step (30 ps everywhere).
+# there in Hz/V for a second run, None: tune the band instead), from the osc
+# bench's band ends of the ring sized for layout margin (band chains without
+# mismatch at 0.45 and 1.25 V, signoff sim osc at each corner;
+# doc/ring_repair.md, section 7). The fastest band starts above 1000 MHz at
+# 0.45 V at every corner (tt 1264, ss_hot 1090, ff_cold 1468, sf_cold 1192,
+# fs_hot 1091 MHz), so its run sits at 0.45 V, the slope its chord from 0.45
+# to 1.25 V. The slowest band tops out below 600 MHz at 1.25 V but at ff_cold
+# (528 to 731 MHz), where the plan sits on the chord at 593 MHz: mismatch
+# samples ran 1.1 to 1.4% faster than runs without it (tt, ff_cold, sf_cold
+# at 0.45 V, five samples each, sign-off run of commit 3fd7174). The fastest
+# band's plans at ss_hot and sf_cold are still the former ring's (inside the
+# band, 1000 MHz at 0.919 and 0.520 V), which tests/test_duty_plan.py's
+# secant cases read: there the first run lands above 1000 MHz and the second
+# sits at 0.45 V, one run more than a plan at 0.45 V would take.
 PLAN = {
-    "tt": {"low_band": (1.25, 420e6, None), "high_band": (0.45, 1074e6, 400e6)},
-    "ss_hot": {"low_band": (1.25, 308e6, None), "high_band": (0.919, 1000e6, 299e6)},
-    "ff_cold": {"low_band": (1.25, 570e6, None), "high_band": (0.45, 1331e6, 523e6)},
-    "sf_cold": {"low_band": (1.25, 371e6, None), "high_band": (0.520, 1000e6, 388e6)},
-    "fs_hot": {"low_band": (1.25, 378e6, None), "high_band": (0.829, 1000e6, 332e6)},
+    "tt": {"low_band": (1.25, 566e6, None), "high_band": (0.45, 1264e6, 460e6)},
+    "ss_hot": {"low_band": (1.25, 436e6, None), "high_band": (0.919, 1000e6, 299e6)},
+    "ff_cold": {"low_band": (0.707, 593e6, 254e6), "high_band": (0.45, 1468e6, 603e6)},
+    "sf_cold": {"low_band": (1.25, 524e6, None), "high_band": (0.520, 1000e6, 388e6)},
+    "fs_hot": {"low_band": (1.25, 516e6, None), "high_band": (0.45, 1091e6, 330e6)},
 }
 CASES = (("low_band", vco_char.BANDS - 1, 600e6), ("high_band", 0, 1000e6))
 

@@ -57,6 +57,13 @@ module ge_band #(
     assign trial    = best | (4'd1 << bit_index);
     assign busy     = (state != IDLE) && (state != DONE);
 
+    // The search counts every band at vpre 0.85 V (psel 01), the target
+    // vctrl: a band picked there at -40 C holds its channel at 125 C and the
+    // other way round, the drift plus half a step and one count inside the
+    // band's span over 0.45 to 1.25 V (project row band_hold, 0 channels
+    // lost at tt and ss_hot, least room 3.7 and 2.2 % of the channel). The
+    // same measurement with the search at 0.65 V lost 19 channels at tt, and
+    // at 1.05 V 14 at ss_hot (doc/ring_repair.md, section 7).
     always_comb begin
         band        = best;
         psel        = PSEL_085;

@@ -993,3 +993,45 @@ N = 12.96 (2.0 MHz from the integer channel, where the loop passes the INL almos
 review R9) reads -29.8 dBc against -30; the former default-tolerance sweep had read -32.0 dBc
 there. Cause: the DTC's INL (dtc_inl), not the solver; the sweep's error is now 3.3 ps at most.
 Fix: none yet; fractional_spur is pending with dtc_inl until the DTC's rework.
+
+### Channels lost over temperature: the band picked cold does not hold hot (review C1)
+With the band picked at -40 C and the chip at 125 C at the same vctrl, 40 of 401 channels fell
+outside their band at tt and 62 at ss (review C1). Cause: the fast bands were 15 to 22 % apart, so
+a channel could sit 8 to 11 % from its band's frequency at the search's 0.85 V, and the drift grew
+with vctrl (band 1 at tt: -4.0, -8.7, -14.6 % at 0.45, 0.85, 1.25 V) because the Widlar share lifts
+the fixed current 23 % over the range while the tuning current stays flat. Fix: a ring sized for
+layout margin whose bank (15.5 fF unit) spans the corners with steps of 4.3 to 16.3 %, those
+between the bands the channels use 5.3 to 12.5 %; the search stays at 0.85 V, where the drift plus
+half a step and one count stays inside every band in both orders. The project row band_hold
+measures it (osc.channels_lost, ge/osc_measure.py): 0 at tt and ss_hot (doc/ring_repair.md, section
+7).
+
+### The ring under wire estimates (review C2)
+With 20 fF of wire on each ring node, 1 fF on each bank branch, 2 fF on each switch node and 20
+fF on vring, the former ring ran band 0 at 1.25 V at 832 MHz at ss_hot (development run of one
+band chain; 1090 MHz without them). Cause: its NMOS at L = 0.3 and a latch at 0.4 of the main
+inverter left too little drive per unit of its own capacitance; scaling the widths alone can
+reach no more than about 1.15 times. Fix: NMOS at L = 0.18 and 1.5 times the width (the same
+gate area for flicker), the latch at 0.3, both headers at 1.8 times the current: 1328 MHz at
+ss_hot with the estimates (signoff sim osc --corner ss_hot).
+
+### A tuning current that rises with temperature is not in the kit's simulation
+The V-to-I's resistor was tried in xhigh_po, whose kit model states tc1 = -2.5e-3/K, for a tuning
+current that rises as the fixed one does. The tuning current moved by +1 to +7 % from -40 to 125
+C (DC runs of ge_vco_ctrl with vring held at 1.35 V). Cause: the model's body resistor depends on
+its own voltage, and ngspice drops a model's temperature coefficients for such a resistor: an
+xhigh_po_2p85 of l = 3.8 read 2763, 2766 and 2750 Ohm at -40, 25 and 125 C. Fix: none in the
+V-to-I (high_po kept); the bank's steps and the search's vctrl carry the drift. The gate filter's
+xhigh_po (XRF) drifts the same way unseen (its tau would be about 17 % longer at -40 C).
+
+### A larger Widlar share overcorrected the slow bands
+With no flat part and a Widlar at 256 times XMB0 (fixed current +32 % over temperature against
++27 %), 5 channels were lost at ss_hot (625 to 735 MHz, band picked cold: the hot band starts
+above the channel at 0.45 V, slow bands 12.6 % faster there; development run of the band hold on
+that netlist). Fix: the former reference (0.42 ib flat and the 128-times Widlar) kept.
+
+### A finer bank left fout_low at ff_cold
+A 13 fF unit with the fixed header at 1.98 times the former width gave band 15 at 0.45 V at 611.7
+MHz at ff_cold (development run). Cause: the faster ring moves the whole ladder up; the bank's ratio
+must cover both ends. Fix: a 15.5 fF unit and the header at 1.89 times: 527.8 MHz at ff_cold
+(signoff sim osc --corner ff_cold), 1328 MHz at ss_hot.

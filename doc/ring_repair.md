@@ -33,8 +33,8 @@ The following table gives the control path's noise before and after the repair, 
 | jitter, control path | 40.70 ps | 2.35 ps | same |
 | jitter, total (icp 22 uA) | 40.86 ps | 4.31 ps | same |
 | jitter, total (icp by the model's rule) | 56.74 ps | 5.79 ps | same |
-| K_vco at the lock point | 279.7 MHz/V | 296.7 MHz/V | same |
-| K_vco/N at the lock point (N = 16.2) | 17.3 MHz/V | 18.3 MHz/V | same |
+| K_vco, a straight-line fit over the band's measured curve (a chord, not the slope at the lock point) | 279.7 MHz/V | 296.7 MHz/V | same |
+| that K_vco over N (N = 16.2) | 17.3 MHz/V | 18.3 MHz/V | same |
 | loop bandwidth, icp 22 uA / by the rule | 1.734 / 1.025 MHz | 1.822 / 1.080 MHz | same |
 
 The control path now sits at the ring's own devices' level (-103.2 dBc/Hz), 10 dB under the
@@ -80,11 +80,26 @@ Every row (fmin at most 600 MHz, fmax at least 1000 MHz, overlap at least 5%) ho
 corners. The top band at ss_hot and fs_hot lost about 20 and 50 MHz (margins now 5.3% and 5.6%),
 and the least overlap at ss_hot fell from 29% to 11.8% (bands 0 and 1). The hot fixed current lifts
 vring, so the tuning header nears the edge of saturation at 1.71 V. The spread of K_vco is 7 to 24% lower at
-tt, ss_hot and fs_hot and unchanged at the cold corners. At the lock point it is 6% higher (section 2). The bench runs
+tt, ss_hot and fs_hot and unchanged at the cold corners. The chord of section 2 is 6% higher. The bench runs
 at an 11 to 20 ps step (50 points a cycle), trap, KLU, at signoff's tolerances.
 
 Each corner's run took 9.7 to 13.2 minutes wall and 15.2 to 19.3 CPU minutes, with two ngspice
 runs at a time (tt: 10.9 minutes wall, 17.5 CPU minutes).
+
+The after column is not what the merged design gave. CI's sign-off run of commit 5c90a40 (its osc
+bench logs, the same bench and tolerances) read, for the same ring:
+
+| corner | fmin (MHz) | fmax (MHz) | least overlap (%) | K_vco min (MHz/V) | K_vco max (MHz/V) | power point (MHz) | ge_vco power (mW) |
+|---|---|---|---|---|---|---|---|
+| tt | 301.0 | 1381 | 49.16 | 145.8 | 422.9 | 939.7 | 2.42 |
+| ss_hot | 241.6 | 1090 | 26.78 | 88.1 | 265.9 | 927.9 | 2.008 |
+| ff_cold | 379.4 | 1670 | 60.73 | 207.9 | 559.9 | 989.8 | 2.847 |
+| sf_cold | 259.1 | 1454 | 53.5 | 169.4 | 537.6 | 1024 | 0.9741 |
+| fs_hot | 285.6 | 1100 | 49.81 | 109.4 | 293.4 | 971 | 2.19 |
+
+So the top band's margin at ss_hot was 9.0 % (1090 MHz), not 5.3 %, and the least overlap there
+26.8 %, not 11.8 %. The ss_hot cells of the after column, and the sentences above on the top band
+and the overlap at ss_hot, are superseded by that run. Section 7 replaces this ring.
 
 ## 5. Start-up: the ring's settling and the sequencer's wait
 
