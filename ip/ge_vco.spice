@@ -42,8 +42,8 @@ Cwon on VSS 20f
 * ---------------------------------------------------------------------------
 .subckt ge_vco_bank VSS node band3 band2 band1 band0
 * unit 15.5 fF (2.78 um square at 2 fF/um2): the least unit that keeps band
-* 15 under 600 MHz at 0.45 V at ff_cold (529 MHz); steps 10 % (band 0 to 1)
-* to 4 % (14 to 15) at tt
+* 15 under 600 MHz at 0.45 V at ff_cold (528 MHz); steps 11.7 % (band 0 to
+* 1) to 4.4 % (14 to 15) at tt, 1.25 V
 XC0 node s0 sky130_fd_pr__cap_mim_m3_1 w=2.78 l=2.78
 XC1 node s1 sky130_fd_pr__cap_mim_m3_1 w=3.94 l=3.94
 XC2 node s2 sky130_fd_pr__cap_mim_m3_1 w=5.57 l=5.57
@@ -72,7 +72,8 @@ XMS3 s3 band3 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 as=1.74 ad=1.16 ps
 * ---------------------------------------------------------------------------
 * The fixed header carries about 80% of the ring current at 0.85 V, so nothing but its
 * own device noise may reach it above a few tens of kHz (its gate RC); the
-* tuning path must stay fast (its pole about 10 to 35 MHz).
+* tuning path must stay fast (its pole, estimated from the former 16 to 52 MHz
+* with 1.53 times the mirror's gate width: 10 to 34 MHz; not measured).
 .subckt ge_vco_ctrl VDD VSS vctrl ib vring
 * ib termination
 * W/L = 0.5: dense, so that its Vgs falls slowly with temperature (Widlar reference)

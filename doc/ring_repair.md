@@ -226,3 +226,159 @@ about 25 % within a band at 0.85 V (band 3: 272.0 to 338.9 MHz/V), while the icp
 chord a band, so with the spreads the span passes the window's 2:1. The lowest code, icp 0
 (10 uA), is chosen at 33 of the 41 channels (7 before). The run took 20.1 minutes wall and
 20.4 CPU minutes (15.9 and 15.9 before).
+
+## 7. Band hold over temperature and margin for layout
+
+Review C1 found channels lost when the chip heats or cools after the band search, and review C2
+found no room for layout at ss_hot. This section redesigns the ring for both. Every figure is
+from the schematic. The osc bench runs band chains at trap, KLU, ngspice's default reltol
+(signoff's options) and 50 steps a cycle (9 to 29 ps); each frequency reads -0.25 to +0.1 % of a
+settled, finely stepped run (section 4 and the bench's docstring).
+
+### 7.1 The measurement: project row band_hold
+
+`band_hold` (osc.channels_lost, at most 0, at tt and ss_hot) counts the channels from 600 to 1000
+MHz in 5 MHz steps that a band picked at one end of the temperature range does not hold at the
+other (ge/osc_measure.py, called by benches/osc.py). At each corner the bench writes its own decks
+at -40 and 125 C (the corner's header with its .temp changed: the same process, supply and
+models). It picks the band as rtl/ge_band.sv does: successive approximation on the count at vpre
+0.85 V, then the nearer of that band and the next. Each of its six count windows may read the
+whole count below or above 4 f / f_ref (one count is 12.5 MHz), and every band that some reading
+leads to is judged. A channel is held when it lies inside the band's span over vctrl 0.45 to 1.25
+V at both temperatures. A channel lost in either order counts once. The runs are band chains at
+0.85 V over every band, then at 0.45 and 1.25 V over the bands that some channel picks. The
+corner's own temperature reuses the bench's ends. The tests are in tests/test_osc_measure.py.
+
+The measurement was checked on the ring before this repair at tt. This was a development run of
+ge.osc_measure's measure and hold, on the corner's netlist with the former ge_vco, and is not a
+committed command (235 CPU-seconds). It lost 10 channels: 860 to 870
+MHz on band 3 and 960 to 990 MHz on band 2, both picked cold. At 125 C band 2 tops out at 955.1
+MHz at 1.25 V. Review C1 gave 957 to 987 MHz on band 2 and 859 to 867 MHz on band 3 in 1 MHz steps,
+and 955.5 MHz for band 2's top.
+
+### 7.2 Design
+
+| part | before | after | why |
+|---|---|---|---|
+| ring NMOS (main, latch) | 5 / 0.3, 2 / 0.3 | 7.5 / 0.18, 2.25 / 0.18 | 1.7 times the drive for each um of gate; the same gate area for flicker |
+| ring PMOS LVT (main, latch) | 10 / 0.35, 4 / 0.35 | 15 / 0.35, 4.5 / 0.35 | twice the NMOS width |
+| latch share | 0.4 | 0.3 | 0.4 cost 8 % of band 0's speed at ss_hot |
+| wire estimate, each ring node | 5 fF | 20 fF, plus 4 x 1 fF of bank branches | review C2: 15 to 20 fF |
+| wire estimates, switch nodes and vring | none | 2 fF each switch node, 20 fF on vring | the MIM's bottom plate is not in the kit's model |
+| bank unit | 12 fF | 15.5 fF | the least unit that keeps fout_low at ff_cold |
+| fixed header XMPF1 | 1120 / 2 (1:17.5) | 2112 / 2 (1:33) | the ring's current for the wider stages |
+| gate filter XRF | l = 88 | l = 47 | the header's gate is 1.89 times larger; the same tau |
+| tuning mirror XMT1, V-to-I XRV | 320 / 2 (1:2), l = 1.2 | 576 / 2 (1:3.6), l = 1.5 | the tuning current 1.8 times; K_vco chords of 272 and 289 MHz/V on bands 7 and 6 around 810 MHz at tt (296.7 before, section 2) |
+| reference (flat part, Widlar) | 0.42 ib, 128 x | unchanged | a larger Widlar share lost 5 channels at ss_hot (doc/failures.md) |
+
+The fixed header's current rises 27 % from -40 to 125 C (1.02 to 1.29 mA with vring held at 1.4 V
+at tt, DC runs of ge_vco_ctrl). The tuning current at 0.85 V moves by 1 % (302 to 305 uA at the
+header). So the drift still changes with vctrl: at tt, band 4 moves +3.5, -1.3 and -7.5 % at
+0.45, 0.85 and 1.25 V from -40 to 125 C. A tuning current with the fixed part's slope was tried
+with xhigh_po in the V-to-I. The simulator leaves out that resistor's temperature coefficient
+(doc/failures.md), so the tuning current stays flat. The bank's finer steps and the search's
+vctrl carry the drift instead.
+
+The drift at 0.85 V also depends on the band. At tt it runs from -6.9 % (band 0) to +3.6 % (band
+15), and at ss_hot from -3.1 % to +8.9 %.
+
+### 7.3 Oscillator bench at the five corners
+
+Command: `signoff sim signoff/gilded_edge.toml osc --corner C` (fs_hot: `python3 benches/osc.py
+--corner fs_hot --workers 1`). The runs are without mismatch. The last column gives ge_vco's power
+at the power point.
+
+| corner | fmin (MHz) | fmax (MHz) | least overlap (%) | K_vco min / max (MHz/V) | power point (MHz) | ge_vco / ge_obuf (mW) | channels_lost |
+|---|---|---|---|---|---|---|---|
+| tt | 422.4 | 1632 | 58.33 | 179.8 / 459.9 | 1004 | 2.242 / 1.454 | 0 |
+| ss_hot | 346.0 | 1328 | 40.70 | 112.5 / 297.4 | 958.1 | 2.049 / 1.274 | 0 |
+| ff_cold | 527.8 | 1950 | 68.49 | 253.6 / 603.0 | 994.3 | 2.505 / 1.660 | |
+| sf_cold | 359.2 | 1647 | 62.61 | 205.5 / 568.7 | 965.1 | 3.315 / 1.110 | |
+| fs_hot | 405.9 | 1354 | 57.92 | 137.4 / 329.5 | 987.2 | 2.197 / 1.420 | |
+
+fout_high at ss_hot is 1328 MHz: 33 % over 1000 MHz and 6.2 % over the 1250 MHz asked for layout,
+with the wire estimates in place. fout_low at ff_cold is 527.8 MHz, 12 % under 600 MHz. The least
+overlap is 40.7 % (ss_hot). ge_vco takes 2.0 to 3.3 mW against the plan's 8 mW.
+
+The bank's steps at 0.85 V run from 4.3 % (band 14 to 15) to 16.3 % (band 0 to 1, ss_hot at -40
+C). Between the bands that the channels use (bands 3 to 11 at tt, 2 to 8 at ss_hot) they are 5.3
+to 12.5 %. With a binary bank the capacitance is linear in the code, so the steps in frequency
+cannot be even. Their ratio over the code is the bank's range, 2.9 to 1 at tt.
+
+The runs took these times. At tt: 3.4 minutes wall and 6.0 CPU minutes (signoff's process
+included). Of that, the band hold took 124 s wall and 240 s CPU of ngspice. At ss_hot: 2.9 minutes
+wall and 5.1 CPU minutes (band hold 94 s wall, 183 s CPU). At ff_cold: 1.7 minutes wall and 2.6
+CPU minutes; at sf_cold 1.2 and 1.9; at fs_hot 2.1 and 2.1 (one worker). Other runs shared the
+machine.
+
+### 7.4 The band hold and the search's vctrl
+
+The following table gives the band hold at tt and ss_hot (the osc runs above).
+
+| figure | tt | ss_hot |
+|---|---|---|
+| channels lost | 0 | 0 |
+| least room, as a share of the channel | 3.65 % (985 MHz, band 4, picked at -40 C, held at 125 C) | 2.17 % (600 MHz, band 6, picked at -40 C, held at 125 C) |
+| bands the channels pick | 3 to 11 | 2 to 8 |
+
+ge_band counts at vpre 0.85 V, and ge_bias offers 0.65, 0.85 and 1.05 V. The same measurement was
+run on this ring with the search at another vpre. These were development runs of ge.osc_measure
+with its VPRE changed, one worker each. At 0.65 V, tt lost 19 channels (600 to 895 MHz, least room -3.0 %; 249 CPU-seconds). At
+1.05 V, ss_hot lost 14 (605 to 990 MHz, least room -3.7 %; 237 CPU-seconds). So rtl/ge_band.sv
+keeps 0.85 V, and its comment gives these figures. The logic bench needs no change: `python3
+benches/logic.py` ran 14 cases with 0 failures and 0 unknown outputs (2.0 minutes wall).
+
+### 7.5 Start-up
+
+The header's gate filter was resized for the same time constant
+(`python3 -m ge.ring_start --corner C --filter-only`, about 13 CPU-seconds a corner):
+
+| corner | r (kOhm) | tau (us) | gm/Id (/V) | share | dv0 (V) | bound | settling (us) |
+|---|---|---|---|---|---|---|---|
+| tt | 349.5 | 6.51 | 8.49 | 0.751 | 0.469 | 2.99 | 44.7 |
+| ss_hot | 401.9 | 7.52 | 7.11 | 0.758 | 0.342 | 1.84 | 48.0 |
+| ff_cold | 297.1 | 5.66 | 9.76 | 0.742 | 0.501 | 3.63 | 39.9 |
+| sf_cold | 349.1 | 5.90 | 9.68 | 0.732 | 0.475 | 3.37 | 41.2 |
+| fs_hot | 350.2 | 6.91 | 6.80 | 0.756 | 0.183 | 0.94 | 39.4 |
+
+ge_seq's wait, 61.4 us, is 1.28 times the worst bound (ss_hot, 48.0 us; 47.0 before). The start
+run of section 5 was not repeated.
+
+### 7.6 The benches that use the ring
+
+The following runs check the blocks that use the ring. Each gives its command, figures and times.
+
+- The duty bench at tt, five mismatch samples (`signoff sim signoff/gilded_edge.toml duty --corner
+  tt`): duty_pct was 50.82 to 51.51 %, against 47 to 53 %. The low band was 50.41 to 51.13 %,
+  with band 15 at 1.25 V at 565.9 to 576.1 MHz. The high band was 50.82 to 51.51 %, with band 0 at
+  0.45 V at 1255.7 to 1291.3 MHz; it starts above 1000 MHz, so its run sits at 0.45 V.
+  benches/duty.py's new plans held at every sample, with no extra run. The run took 2.3 minutes
+  wall and 9.2 CPU minutes, with the samples side by side. The bench's step (50 a cycle, 12 to 30
+  ps) and tolerance (default reltol) are unchanged.
+- The loop bench's characterisation at 990 MHz (`python3 benches/loop.py --run characterise
+  --corner C --channel 990`):
+  - tt: band 4, lock vctrl 0.9538 V. The K_vco count read 46, 359.4 MHz/V (chord 356.2), so icp
+    code 1 (12 uA). ge_vco's input was 0.318 pF. The run took 1.6 minutes wall and 3.4 CPU
+    minutes.
+  - ss_hot: band 2, 0.9596 V. The K_vco count read 35, 273.4 MHz/V (chord 277.7), so icp code 2
+    (15 uA). The input was 0.319 pF. The run took 1.5 minutes wall and 3.1 CPU minutes.
+- Jitter at 810 MHz, tt (`python3 -m ge.jitter --corner tt`). This is an estimate from the ISF
+  (reltol 1e-4, 1/100 of a cycle) and .noise (default tolerances, 5 points a decade) on the
+  schematic. It gave 5.29 ps rms from 10 kHz to 25 MHz (5.99 in the sign-off run of 5c90a40).
+  Of that, the ring was 2.43 ps, the control path 3.53 and the pump 2.42. The other figures were
+  icp 12 uA (code 1), K_vco 274.8 MHz/V (the slope of the segment at 0.8342 V, band 6), f_c 0.976
+  MHz and a margin of 56.6 deg. L(1 MHz), free-running, was -105.0 dBc/Hz for the ring and -102.8
+  for the control path. The run took 1.8 minutes wall and 2.8 CPU minutes. With
+  tests/faults/vco_gate_filter.patch applied, the same command gave 31.4 ps (control path -82.1
+  dBc/Hz), so the jitter row still catches that slip.
+- Logic bench: section 7.4.
+
+### 7.7 Not done
+
+- The tuning current has no temperature slope of its own (7.2).
+- The tuning path's pole was not measured (ip/ge_vco.spice gives an estimate).
+- The wire estimates are estimates. No layout or extraction exists yet.
+- The model bench was not run, so loop_bandwidth, phase_margin, fractional_spur and lock_all_codes
+  on this ring are not measured. The jitter figure above is from ge.jitter alone.
+- The duty bench ran at tt, plus sf_cold (7.8). The spe and dcm benches were not run.
+- The tuning plot (doc/plots/tuning_tt.png) was not redrawn.
