@@ -1035,3 +1035,12 @@ A 13 fF unit with the fixed header at 1.98 times the former width gave band 15 a
 MHz at ff_cold (development run). Cause: the faster ring moves the whole ladder up; the bank's ratio
 must cover both ends. Fix: a 15.5 fF unit and the header at 1.89 times: 527.8 MHz at ff_cold
 (signoff sim osc --corner ff_cold), 1328 MHz at ss_hot.
+
+### Duty at sf_cold with a ring sized for layout margin
+With band 0 above 1250 MHz at 1.25 V at ss_hot, its floor at 0.45 V at sf_cold rose from about
+1010 to 1170 to 1218 MHz. The duty bench runs that band at the frequency nearest 1000 MHz, so it
+now runs it there. Sample 5 read 45.80 % against 47 %, with ge_obuf's trim at the bottom of its
+range (0.101 V); the former ring's worst sample there read 47.84 %. Cause: the duty loop's trim
+cannot reach this sample's offset (47.47 % with the trim at its rail on band 2 at 1032 MHz), and
+the offset grows with frequency. Fix: none yet. The trim's range belongs to ge_obuf, and the
+bench's choice of band is not this repair's; doc/ring_repair.md, section 7.7.

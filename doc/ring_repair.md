@@ -373,12 +373,36 @@ The following runs check the blocks that use the ring. Each gives its command, f
   dBc/Hz), so the jitter row still catches that slip.
 - Logic bench: section 7.4.
 
-### 7.7 Not done
+### 7.7 Duty at sf_cold: the fastest band no longer comes down to 1000 MHz
+
+The duty bench at sf_cold, five mismatch samples (`signoff sim signoff/gilded_edge.toml duty
+--corner sf_cold -j 1`), missed the row at sample 5: duty_pct was 45.80 to 51.87 %, against 47 to
+53 %. The low band was 50.50 to 51.49 %. The high band (band 0) ran at its floor, 0.45 V, at
+1170.2 to 1217.6 MHz. Its duty was 48.94, 51.37, 51.16, 51.87 and 45.80 %. The trim ended at 0.157
+V in sample 1 and at 0.101 V in sample 5, at the bottom of its range. The former ring's band 0 came
+down to 1006 to 1024 MHz there, and its worst sample read 47.84 % (duty_sf_cold_trim). The run
+took 7.8 minutes wall and 9.8 CPU minutes, one sample at a time. The stale plans (0.520 V) cost
+one run more a sample.
+
+Sample 5 was also run on band 2 at 1032.4 MHz (0.724 V). This was a development run of the
+bench's band_duty with that sample's header, and it gave 47.47 %, with the trim at its rail (0.130
+V). The same run on band 0 repeated the bench's 45.80 %. So the duty loop's trim cannot correct
+this sample's offset even at 1000 MHz, and at band 0's floor the offset is larger.
+
+Band 0 at ss_hot must stay above 1250 MHz at 1.25 V for layout (review C2). That puts its floor
+at 0.45 V at sf_cold near 1190 MHz, unless the band's tuning range grows by about 40 %, and K_vco
+with it. The bench runs band 0 at the frequency nearest 1000 MHz, which is now 1090 to 1470 MHz
+over the corners. That is above every channel, which bands 2 to 11 serve. The row stays missed
+until ge_obuf's trim reaches this offset, or until the bench judges the fastest band that a
+channel uses.
+
+### 7.8 Not done
 
 - The tuning current has no temperature slope of its own (7.2).
 - The tuning path's pole was not measured (ip/ge_vco.spice gives an estimate).
 - The wire estimates are estimates. No layout or extraction exists yet.
 - The model bench was not run, so loop_bandwidth, phase_margin, fractional_spur and lock_all_codes
   on this ring are not measured. The jitter figure above is from ge.jitter alone.
-- The duty bench ran at tt, plus sf_cold (7.8). The spe and dcm benches were not run.
+- The duty bench ran at tt and sf_cold (7.7), not at the other corners. The spe and dcm benches
+  were not run.
 - The tuning plot (doc/plots/tuning_tt.png) was not redrawn.
