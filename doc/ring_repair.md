@@ -372,6 +372,16 @@ The following runs check the blocks that use the ring. Each gives its command, f
   tests/faults/vco_gate_filter.patch applied, the same command gave 31.4 ps (control path -82.1
   dBc/Hz), so the jitter row still catches that slip.
 - Logic bench: section 7.4.
+- The model bench at tt and at ss_hot (`signoff sim signoff/gilded_edge.toml model --corner C`),
+  on this ring's measured curves:
+  - tt: bw_mhz was 0.6825 to 1.314, against 0.7 to 1.4; it was 0.702 to 1.331 in the sign-off
+    run of 5c90a40. The low end is 650 MHz, where the icp rule reads code 0 (10 uA) on band 9 (K_vco
+    228.3 MHz/V); every other channel reads code 1 (12 uA), with f_c 0.76 to 1.31 MHz. The other
+    figures were pm_deg 52.8, spur_dbc -38.8, lock_error_ps 32.6 (29.7 before), cal_fail_flag 1
+    and jitter_ps 5.31. The run took 5.8 minutes wall and 8.3 CPU minutes.
+  - ss_hot: bw_mhz was 0.7147 to 1.352 (0.725 to 1.418 before, missed), pm_deg 51.1, spur_dbc
+    -30.5 (-29.8 before), lock_error_ps 59.7 and cal_fail_flag 1. The run took 4.0 minutes wall
+    and 5.8 CPU minutes.
 
 ### 7.7 Duty at sf_cold: the fastest band no longer comes down to 1000 MHz
 
@@ -401,8 +411,7 @@ channel uses.
 - The tuning current has no temperature slope of its own (7.2).
 - The tuning path's pole was not measured (ip/ge_vco.spice gives an estimate).
 - The wire estimates are estimates. No layout or extraction exists yet.
-- The model bench was not run, so loop_bandwidth, phase_margin, fractional_spur and lock_all_codes
-  on this ring are not measured. The jitter figure above is from ge.jitter alone.
+- The model bench ran at tt and ss_hot only (7.6), not at ff_cold, sf_cold or fs_hot.
 - The duty bench ran at tt and sf_cold (7.7), not at the other corners. The spe and dcm benches
   were not run.
 - The tuning plot (doc/plots/tuning_tt.png) was not redrawn.
