@@ -12,9 +12,10 @@ run at a fixed vctrl (no vctrl step, so the header mirror never resettles),
 and each band's frequency is read by least squares on clk_out's rising edges
 over CHAIN_PERIODS (3) whole periods, after 2 edges that follow the band
 switch (a run's first band: after CHAIN_START_NS, 8 ns of start-up). The
-first group at 1.25 V takes 11 ps (50 steps a cycle up to 1.78 GHz); every
-other run 50 steps a cycle at a band measured before that bounds its bands
-(plan); a band found faster makes the run repeat at a finer step. The main
+first group at 1.25 V takes 9 ps (50 steps a cycle up to 2.2 GHz; band 0
+reaches 1.95 GHz at ff_cold); every other run 50 steps a cycle at a band
+measured before that bounds its bands (plan); a band found faster makes the
+run repeat at a finer step. The main
 thread starts a run only once its bound is measured (schedule), so that no
 worker waits on another: any number of workers (--workers) ends.
 Outside signoff, --corner runs at a named corner without mismatch.
@@ -60,7 +61,7 @@ from ge.spice import CORNERS, Corner, SimError  # noqa: E402
 
 VCTRL = [vco_char.VCTRL_LOW, vco_char.VCTRL_HIGH]
 WORKERS = 2  # the machine's cores are shared: two ngspice runs at once at most
-FIRST_STEP_PS = 11.0  # the fastest group at 1.25 V: 50 a cycle up to 1.78 GHz
+FIRST_STEP_PS = 9.0  # the fastest group at 1.25 V: 50 a cycle up to 2.2 GHz (ff_cold 1.95)
 # bands of a transient; 3 and 8 balance the runs' start-up (8 ns and about
 # 10 s of set-up each) against steps too fine for a group's slow end
 GROUPS = ((0, 1, 2), (3, 4, 5, 6, 7), (8, 9, 10, 11, 12, 13, 14, 15))

@@ -284,41 +284,42 @@ The drift at 0.85 V also depends on the band. At tt it runs from -6.9 % (band 0)
 
 ### 7.3 Oscillator bench at the five corners
 
-Command: `signoff sim signoff/gilded_edge.toml osc --corner C` (fs_hot: `python3 benches/osc.py
---corner fs_hot --workers 1`). The runs are without mismatch. The last column gives ge_vco's power
-at the power point.
+Command: `signoff sim signoff/gilded_edge.toml osc --corner C`, with the bench's first step at 9
+ps (the final code). The runs are without mismatch. The power column is at the power point.
 
 | corner | fmin (MHz) | fmax (MHz) | least overlap (%) | K_vco min / max (MHz/V) | power point (MHz) | ge_vco / ge_obuf (mW) | channels_lost |
 |---|---|---|---|---|---|---|---|
-| tt | 422.4 | 1632 | 58.33 | 179.8 / 459.9 | 1004 | 2.242 / 1.454 | 0 |
-| ss_hot | 346.0 | 1328 | 40.70 | 112.5 / 297.4 | 958.1 | 2.049 / 1.274 | 0 |
-| ff_cold | 527.8 | 1950 | 68.49 | 253.6 / 603.0 | 994.3 | 2.505 / 1.660 | |
-| sf_cold | 359.2 | 1647 | 62.61 | 205.5 / 568.7 | 965.1 | 3.315 / 1.110 | |
-| fs_hot | 405.9 | 1354 | 57.92 | 137.4 / 329.5 | 987.2 | 2.197 / 1.420 | |
+| tt | 422.4 | 1633 | 58.38 | 179.8 / 460.7 | 1004 | 2.242 / 1.454 | 0 |
+| ss_hot | 346.0 | 1328 | 40.77 | 112.5 / 297.8 | 958.1 | 2.049 / 1.274 | 0 |
+| ff_cold | 527.8 | 1951 | 68.51 | 253.6 / 603.7 | 994.3 | 2.505 / 1.660 | |
+| sf_cold | 359.2 | 1648 | 62.65 | 205.5 / 569.6 | 965.1 | 3.315 / 1.110 | |
+| fs_hot | 405.9 | 1355 | 57.96 | 137.4 / 329.8 | 987.2 | 2.197 / 1.420 | |
 
 fout_high at ss_hot is 1328 MHz: 33 % over 1000 MHz and 6.2 % over the 1250 MHz asked for layout,
 with the wire estimates in place. fout_low at ff_cold is 527.8 MHz, 12 % under 600 MHz. The least
-overlap is 40.7 % (ss_hot). ge_vco takes 2.0 to 3.3 mW against the plan's 8 mW.
+overlap is 40.8 % (ss_hot). ge_vco takes 2.0 to 3.3 mW against the plan's 8 mW.
 
 The bank's steps at 0.85 V run from 4.3 % (band 14 to 15) to 16.3 % (band 0 to 1, ss_hot at -40
 C). Between the bands that the channels use (bands 3 to 11 at tt, 2 to 8 at ss_hot) they are 5.3
 to 12.5 %. With a binary bank the capacitance is linear in the code, so the steps in frequency
 cannot be even. Their ratio over the code is the bank's range, 2.9 to 1 at tt.
 
-The runs took these times. At tt: 3.4 minutes wall and 6.0 CPU minutes (signoff's process
-included). Of that, the band hold took 124 s wall and 240 s CPU of ngspice. At ss_hot: 2.9 minutes
-wall and 5.1 CPU minutes (band hold 94 s wall, 183 s CPU). At ff_cold: 1.7 minutes wall and 2.6
-CPU minutes; at sf_cold 1.2 and 1.9; at fs_hot 2.1 and 2.1 (one worker). Other runs shared the
-machine.
+The runs took these times, each with two ngspice runs at a time and other runs sharing the
+machine. At tt: 3.1 minutes wall and 5.6 CPU minutes (signoff's process included), of which the
+band hold took 123 s wall and 230 s CPU of ngspice. At ss_hot: 2.4 and 4.3 (band hold 81 s wall,
+156 s CPU). At ff_cold: 1.3 and 2.0; at sf_cold 1.0 and 1.6; at fs_hot 1.2 and 1.9. An earlier
+run of the same ring with an 11 ps first step gave the same figures within 0.2 % (ff_cold's top
+group then ran twice).
 
 ### 7.4 The band hold and the search's vctrl
 
-The following table gives the band hold at tt and ss_hot (the osc runs above).
+The following table gives the band hold at tt and ss_hot (the osc runs above; the bench prints the
+least room).
 
 | figure | tt | ss_hot |
 |---|---|---|
 | channels lost | 0 | 0 |
-| least room, as a share of the channel | 3.65 % (985 MHz, band 4, picked at -40 C, held at 125 C) | 2.17 % (600 MHz, band 6, picked at -40 C, held at 125 C) |
+| least room, as a share of the channel | 3.67 % (985 MHz, band 4, picked at -40 C, held at 125 C) | 2.18 % (600 MHz, band 6, picked at -40 C, held at 125 C) |
 | bands the channels pick | 3 to 11 | 2 to 8 |
 
 ge_band counts at vpre 0.85 V, and ge_bias offers 0.65, 0.85 and 1.05 V. The same measurement was
