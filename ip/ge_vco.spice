@@ -84,8 +84,8 @@ XMB0 ib ib VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.
 XMF1 pf ib VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * Widlar, 31 uA: 128 times XMB0's W/L runs near weak inversion, so the drop
 * on XRW (0.34 V) and the current rise with temperature (+25%, -40 to 125 C);
-* a larger share (no flat part, 256 times) overcorrects the slow bands at
-* ss (hot faster at 0.45 V by 12 %)
+* a larger share (no flat part, 256 times: +32 %) with a 20 % smaller tuning
+* range lost 5 channels at ss_hot (doc/failures.md)
 XMW1 pf ib sw VSS sky130_fd_pr__nfet_01v8 w=128 l=2 nf=4 as=27.84 ad=18.56 ps=193.74 pd=129.16
 * high_po: the xhigh_po's voltage coefficient gives a false operating point
 XRW sw VSS VSS sky130_fd_pr__res_high_po_0p35 l=10

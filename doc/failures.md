@@ -1024,11 +1024,14 @@ xhigh_po_2p85 of l = 3.8 read 2763, 2766 and 2750 Ohm at -40, 25 and 125 C. Fix:
 V-to-I (high_po kept); the bank's steps and the search's vctrl carry the drift. The gate filter's
 xhigh_po (XRF) drifts the same way unseen (its tau would be about 17 % longer at -40 C).
 
-### A larger Widlar share overcorrected the slow bands
-With no flat part and a Widlar at 256 times XMB0 (fixed current +32 % over temperature against
-+27 %), 5 channels were lost at ss_hot (625 to 735 MHz, band picked cold: the hot band starts
-above the channel at 0.45 V, slow bands 12.6 % faster there; development run of the band hold on
-that netlist). Fix: the former reference (0.42 ib flat and the 128-times Widlar) kept.
+### A larger Widlar share with a smaller tuning range lost channels at ss_hot
+With no flat part, a Widlar at 256 times XMB0 (fixed current +32 % over temperature against +27 %)
+and XRV at l = 2.2 (a tuning range about 20 % smaller), 5 channels were lost at ss_hot: 625 to 735
+MHz, with the band picked cold. After heating, the band starts above the channel at 0.45 V (band 6
+is 12.6 % faster there). This was a development run of the band hold on that netlist. Cause: the
+slow bands run faster hot at low vctrl, and the smaller range left no room for that. Fix: the
+former reference (0.42 ib flat and the 128-times Widlar) kept, with XRV at l = 1.5. That netlist
+lost none, its least room 2.2 % at ss_hot.
 
 ### A finer bank left fout_low at ff_cold
 A 13 fF unit with the fixed header at 1.98 times the former width gave band 15 at 0.45 V at 611.7

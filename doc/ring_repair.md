@@ -269,7 +269,7 @@ and 955.5 MHz for band 2's top.
 | fixed header XMPF1 | 1120 / 2 (1:17.5) | 2112 / 2 (1:33) | the ring's current for the wider stages |
 | gate filter XRF | l = 88 | l = 47 | the header's gate is 1.89 times larger; the same tau |
 | tuning mirror XMT1, V-to-I XRV | 320 / 2 (1:2), l = 1.2 | 576 / 2 (1:3.6), l = 1.5 | the tuning current 1.8 times; K_vco chords of 272 and 289 MHz/V on bands 7 and 6 around 810 MHz at tt (296.7 before, section 2) |
-| reference (flat part, Widlar) | 0.42 ib, 128 x | unchanged | a larger Widlar share lost 5 channels at ss_hot (doc/failures.md) |
+| reference (flat part, Widlar) | 0.42 ib, 128 x | unchanged | a larger Widlar share, with a smaller tuning range, lost 5 channels at ss_hot (doc/failures.md) |
 
 The fixed header's current rises 27 % from -40 to 125 C (1.02 to 1.29 mA with vring held at 1.4 V
 at tt, DC runs of ge_vco_ctrl). The tuning current at 0.85 V moves by 1 % (302 to 305 uA at the
