@@ -399,6 +399,10 @@ Sample 5 was also run on band 2 at 1032.4 MHz (0.724 V). This was a development 
 bench's band_duty with that sample's header, and it gave 47.47 %, with the trim at its rail (0.130
 V). The same run on band 0 repeated the bench's 45.80 %. So the duty loop's trim cannot correct
 this sample's offset even at 1000 MHz, and at band 0's floor the offset is larger.
+With the latch at 0.4 of the main inverter, band 0 ran at 1105.9 MHz and the same sample read
+47.05 % (trim 0.122 V). With the main PMOS at 12 um it read 45.76 % at 1182.7 MHz. Both were
+development runs on variant netlists. The 0.4 latch costs 8 % of band 0's speed at ss_hot, below
+1250 MHz.
 
 Band 0 at ss_hot must stay above 1250 MHz at 1.25 V for layout (review C2). That puts its floor
 at 0.45 V at sf_cold near 1190 MHz, unless the band's tuning range grows by about 40 %, and K_vco
