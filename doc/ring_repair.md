@@ -33,8 +33,8 @@ The following table gives the control path's noise before and after the repair, 
 | jitter, control path | 40.70 ps | 2.35 ps | same |
 | jitter, total (icp 22 uA) | 40.86 ps | 4.31 ps | same |
 | jitter, total (icp by the model's rule) | 56.74 ps | 5.79 ps | same |
-| K_vco at the lock point | 279.7 MHz/V | 296.7 MHz/V | same |
-| K_vco/N at the lock point (N = 16.2) | 17.3 MHz/V | 18.3 MHz/V | same |
+| K_vco, a straight-line fit over the band's measured curve (a chord, not the slope at the lock point) | 279.7 MHz/V | 296.7 MHz/V | same |
+| that K_vco over N (N = 16.2) | 17.3 MHz/V | 18.3 MHz/V | same |
 | loop bandwidth, icp 22 uA / by the rule | 1.734 / 1.025 MHz | 1.822 / 1.080 MHz | same |
 
 The control path now sits at the ring's own devices' level (-103.2 dBc/Hz), 10 dB under the
@@ -80,11 +80,26 @@ Every row (fmin at most 600 MHz, fmax at least 1000 MHz, overlap at least 5%) ho
 corners. The top band at ss_hot and fs_hot lost about 20 and 50 MHz (margins now 5.3% and 5.6%),
 and the least overlap at ss_hot fell from 29% to 11.8% (bands 0 and 1). The hot fixed current lifts
 vring, so the tuning header nears the edge of saturation at 1.71 V. The spread of K_vco is 7 to 24% lower at
-tt, ss_hot and fs_hot and unchanged at the cold corners. At the lock point it is 6% higher (section 2). The bench runs
+tt, ss_hot and fs_hot and unchanged at the cold corners. The chord of section 2 is 6% higher. The bench runs
 at an 11 to 20 ps step (50 points a cycle), trap, KLU, at signoff's tolerances.
 
 Each corner's run took 9.7 to 13.2 minutes wall and 15.2 to 19.3 CPU minutes, with two ngspice
 runs at a time (tt: 10.9 minutes wall, 17.5 CPU minutes).
+
+The after column is not what the merged design gave. CI's sign-off run of commit 5c90a40 (its osc
+bench logs, the same bench and tolerances) read, for the same ring:
+
+| corner | fmin (MHz) | fmax (MHz) | least overlap (%) | K_vco min (MHz/V) | K_vco max (MHz/V) | power point (MHz) | ge_vco power (mW) |
+|---|---|---|---|---|---|---|---|
+| tt | 301.0 | 1381 | 49.16 | 145.8 | 422.9 | 939.7 | 2.42 |
+| ss_hot | 241.6 | 1090 | 26.78 | 88.1 | 265.9 | 927.9 | 2.008 |
+| ff_cold | 379.4 | 1670 | 60.73 | 207.9 | 559.9 | 989.8 | 2.847 |
+| sf_cold | 259.1 | 1454 | 53.5 | 169.4 | 537.6 | 1024 | 0.9741 |
+| fs_hot | 285.6 | 1100 | 49.81 | 109.4 | 293.4 | 971 | 2.19 |
+
+So the top band's margin at ss_hot was 9.0 % (1090 MHz), not 5.3 %, and the least overlap there
+26.8 %, not 11.8 %. The ss_hot cells of the after column, and the sentences above on the top band
+and the overlap at ss_hot, are superseded by that run. Section 7 replaces this ring.
 
 ## 5. Start-up: the ring's settling and the sequencer's wait
 
@@ -211,3 +226,197 @@ about 25 % within a band at 0.85 V (band 3: 272.0 to 338.9 MHz/V), while the icp
 chord a band, so with the spreads the span passes the window's 2:1. The lowest code, icp 0
 (10 uA), is chosen at 33 of the 41 channels (7 before). The run took 20.1 minutes wall and
 20.4 CPU minutes (15.9 and 15.9 before).
+
+## 7. Band hold over temperature and margin for layout
+
+Review C1 found channels lost when the chip heats or cools after the band search, and review C2
+found no room for layout at ss_hot. This section redesigns the ring for both. Every figure is
+from the schematic. The osc bench runs band chains at trap, KLU, ngspice's default reltol
+(signoff's options) and 50 steps a cycle (9 to 29 ps); each frequency reads -0.25 to +0.1 % of a
+settled, finely stepped run (section 4 and the bench's docstring).
+
+### 7.1 The measurement: project row band_hold
+
+`band_hold` (osc.channels_lost, at most 0, at tt and ss_hot) counts the channels from 600 to 1000
+MHz in 5 MHz steps that a band picked at one end of the temperature range does not hold at the
+other (ge/osc_measure.py, called by benches/osc.py). At each corner the bench writes its own decks
+at -40 and 125 C (the corner's header with its .temp changed: the same process, supply and
+models). It picks the band as rtl/ge_band.sv does: successive approximation on the count at vpre
+0.85 V, then the nearer of that band and the next. Each of its six count windows may read the
+whole count below or above 4 f / f_ref (one count is 12.5 MHz), and every band that some reading
+leads to is judged. A channel is held when it lies inside the band's span over vctrl 0.45 to 1.25
+V at both temperatures. A channel lost in either order counts once. The runs are band chains at
+0.85 V over every band, then at 0.45 and 1.25 V over the bands that some channel picks. The
+corner's own temperature reuses the bench's ends. The tests are in tests/test_osc_measure.py.
+
+The measurement was checked on the ring before this repair at tt. This was a development run of
+ge.osc_measure's measure and hold, on the corner's netlist with the former ge_vco, and is not a
+committed command (235 CPU-seconds). It lost 10 channels: 860 to 870
+MHz on band 3 and 960 to 990 MHz on band 2, both picked cold. At 125 C band 2 tops out at 955.1
+MHz at 1.25 V. Review C1 gave 957 to 987 MHz on band 2 and 859 to 867 MHz on band 3 in 1 MHz steps,
+and 955.5 MHz for band 2's top.
+
+### 7.2 Design
+
+| part | before | after | why |
+|---|---|---|---|
+| ring NMOS (main, latch) | 5 / 0.3, 2 / 0.3 | 7.5 / 0.18, 2.25 / 0.18 | 1.7 times the drive for each um of gate; the same gate area for flicker |
+| ring PMOS LVT (main, latch) | 10 / 0.35, 4 / 0.35 | 15 / 0.35, 4.5 / 0.35 | twice the NMOS width |
+| latch share | 0.4 | 0.3 | 0.4 cost 8 % of band 0's speed at ss_hot |
+| wire estimate, each ring node | 5 fF | 20 fF, plus 4 x 1 fF of bank branches | review C2: 15 to 20 fF |
+| wire estimates, switch nodes and vring | none | 2 fF each switch node, 20 fF on vring | the MIM's bottom plate is not in the kit's model |
+| bank unit | 12 fF | 15.5 fF | the least unit that keeps fout_low at ff_cold |
+| fixed header XMPF1 | 1120 / 2 (1:17.5) | 2112 / 2 (1:33) | the ring's current for the wider stages |
+| gate filter XRF | l = 88 | l = 47 | the header's gate is 1.89 times larger; the same tau |
+| tuning mirror XMT1, V-to-I XRV | 320 / 2 (1:2), l = 1.2 | 576 / 2 (1:3.6), l = 1.5 | the tuning current 1.8 times; K_vco chords of 272 and 289 MHz/V on bands 7 and 6 around 810 MHz at tt (296.7 before, section 2) |
+| reference (flat part, Widlar) | 0.42 ib, 128 x | unchanged | a larger Widlar share, with a smaller tuning range, lost 5 channels at ss_hot (doc/failures.md) |
+
+The fixed header's current rises 27 % from -40 to 125 C (1.02 to 1.29 mA with vring held at 1.4 V
+at tt, DC runs of ge_vco_ctrl). The tuning current at 0.85 V moves by 1 % (302 to 305 uA at the
+header). So the drift still changes with vctrl: at tt, band 4 moves +3.5, -1.3 and -7.5 % at
+0.45, 0.85 and 1.25 V from -40 to 125 C. A tuning current with the fixed part's slope was tried
+with xhigh_po in the V-to-I. The simulator leaves out that resistor's temperature coefficient
+(doc/failures.md), so the tuning current stays flat. The bank's finer steps and the search's
+vctrl carry the drift instead.
+
+The drift at 0.85 V also depends on the band. At tt it runs from -6.9 % (band 0) to +3.6 % (band
+15), and at ss_hot from -3.1 % to +8.9 %.
+
+### 7.3 Oscillator bench at the five corners
+
+Command: `signoff sim signoff/gilded_edge.toml osc --corner C`, with the bench's first step at 9
+ps (the final code). The runs are without mismatch. The power column is at the power point.
+
+| corner | fmin (MHz) | fmax (MHz) | least overlap (%) | K_vco min / max (MHz/V) | power point (MHz) | ge_vco / ge_obuf (mW) | channels_lost |
+|---|---|---|---|---|---|---|---|
+| tt | 422.4 | 1633 | 58.38 | 179.8 / 460.7 | 1004 | 2.242 / 1.454 | 0 |
+| ss_hot | 346.0 | 1328 | 40.77 | 112.5 / 297.8 | 958.1 | 2.049 / 1.274 | 0 |
+| ff_cold | 527.8 | 1951 | 68.51 | 253.6 / 603.7 | 994.3 | 2.505 / 1.660 | |
+| sf_cold | 359.2 | 1648 | 62.65 | 205.5 / 569.6 | 965.1 | 3.315 / 1.110 | |
+| fs_hot | 405.9 | 1355 | 57.96 | 137.4 / 329.8 | 987.2 | 2.197 / 1.420 | |
+
+fout_high at ss_hot is 1328 MHz: 33 % over 1000 MHz and 6.2 % over the 1250 MHz asked for layout,
+with the wire estimates in place. fout_low at ff_cold is 527.8 MHz, 12 % under 600 MHz. The least
+overlap is 40.8 % (ss_hot). ge_vco takes 2.0 to 3.3 mW against the plan's 8 mW.
+
+The bank's steps at 0.85 V run from 4.3 % (band 14 to 15) to 16.3 % (band 0 to 1, ss_hot at -40
+C). Between the bands that the channels use (bands 3 to 11 at tt, 2 to 8 at ss_hot) they are 5.3
+to 12.5 %. With a binary bank the capacitance is linear in the code, so the steps in frequency
+cannot be even. Their ratio over the code is the bank's range, 2.9 to 1 at tt.
+
+The runs took these times, each with two ngspice runs at a time and other runs sharing the
+machine. At tt: 3.1 minutes wall and 5.6 CPU minutes (signoff's process included), of which the
+band hold took 123 s wall and 230 s CPU of ngspice. At ss_hot: 2.4 and 4.3 (band hold 81 s wall,
+156 s CPU). At ff_cold: 1.3 and 2.0; at sf_cold 1.0 and 1.6; at fs_hot 1.2 and 1.9. An earlier
+run of the same ring with an 11 ps first step gave the same figures within 0.2 % (ff_cold's top
+group then ran twice).
+
+### 7.4 The band hold and the search's vctrl
+
+The following table gives the band hold at tt and ss_hot (the osc runs above; the bench prints the
+least room).
+
+| figure | tt | ss_hot |
+|---|---|---|
+| channels lost | 0 | 0 |
+| least room, as a share of the channel | 3.67 % (985 MHz, band 4, picked at -40 C, held at 125 C) | 2.18 % (600 MHz, band 6, picked at -40 C, held at 125 C) |
+| bands the channels pick | 3 to 11 | 2 to 8 |
+
+ge_band counts at vpre 0.85 V, and ge_bias offers 0.65, 0.85 and 1.05 V. The same measurement was
+run on this ring with the search at another vpre. These were development runs of ge.osc_measure
+with its VPRE changed, one worker each. At 0.65 V, tt lost 19 channels (600 to 895 MHz, least room -3.0 %; 249 CPU-seconds). At
+1.05 V, ss_hot lost 14 (605 to 990 MHz, least room -3.7 %; 237 CPU-seconds). So rtl/ge_band.sv
+keeps 0.85 V, and its comment gives these figures. The logic bench needs no change: `python3
+benches/logic.py` ran 14 cases with 0 failures and 0 unknown outputs (2.0 minutes wall).
+
+### 7.5 Start-up
+
+The header's gate filter was resized for the same time constant
+(`python3 -m ge.ring_start --corner C --filter-only`, about 13 CPU-seconds a corner):
+
+| corner | r (kOhm) | tau (us) | gm/Id (/V) | share | dv0 (V) | bound | settling (us) |
+|---|---|---|---|---|---|---|---|
+| tt | 349.5 | 6.51 | 8.49 | 0.751 | 0.469 | 2.99 | 44.7 |
+| ss_hot | 401.9 | 7.52 | 7.11 | 0.758 | 0.342 | 1.84 | 48.0 |
+| ff_cold | 297.1 | 5.66 | 9.76 | 0.742 | 0.501 | 3.63 | 39.9 |
+| sf_cold | 349.1 | 5.90 | 9.68 | 0.732 | 0.475 | 3.37 | 41.2 |
+| fs_hot | 350.2 | 6.91 | 6.80 | 0.756 | 0.183 | 0.94 | 39.4 |
+
+ge_seq's wait, 61.4 us, is 1.28 times the worst bound (ss_hot, 48.0 us; 47.0 before). The start
+run of section 5 was not repeated.
+
+### 7.6 The benches that use the ring
+
+The following runs check the blocks that use the ring. Each gives its command, figures and times.
+
+- The duty bench at tt, five mismatch samples (`signoff sim signoff/gilded_edge.toml duty --corner
+  tt`): duty_pct was 50.82 to 51.51 %, against 47 to 53 %. The low band was 50.41 to 51.13 %,
+  with band 15 at 1.25 V at 565.9 to 576.1 MHz. The high band was 50.82 to 51.51 %, with band 0 at
+  0.45 V at 1255.7 to 1291.3 MHz; it starts above 1000 MHz, so its run sits at 0.45 V.
+  benches/duty.py's new plans held at every sample, with no extra run. The run took 2.3 minutes
+  wall and 9.2 CPU minutes, with the samples side by side. The bench's step (50 a cycle, 12 to 30
+  ps) and tolerance (default reltol) are unchanged.
+- The loop bench's characterisation at 990 MHz (`python3 benches/loop.py --run characterise
+  --corner C --channel 990`):
+  - tt: band 4, lock vctrl 0.9538 V. The K_vco count read 46, 359.4 MHz/V (chord 356.2), so icp
+    code 1 (12 uA). ge_vco's input was 0.318 pF. The run took 1.6 minutes wall and 3.4 CPU
+    minutes.
+  - ss_hot: band 2, 0.9596 V. The K_vco count read 35, 273.4 MHz/V (chord 277.7), so icp code 2
+    (15 uA). The input was 0.319 pF. The run took 1.5 minutes wall and 3.1 CPU minutes.
+- Jitter at 810 MHz, tt (`python3 -m ge.jitter --corner tt`). This is an estimate from the ISF
+  (reltol 1e-4, 1/100 of a cycle) and .noise (default tolerances, 5 points a decade) on the
+  schematic. It gave 5.29 ps rms from 10 kHz to 25 MHz (5.99 in the sign-off run of 5c90a40).
+  Of that, the ring was 2.43 ps, the control path 3.53 and the pump 2.42. The other figures were
+  icp 12 uA (code 1), K_vco 274.8 MHz/V (the slope of the segment at 0.8342 V, band 6), f_c 0.976
+  MHz and a margin of 56.6 deg. L(1 MHz), free-running, was -105.0 dBc/Hz for the ring and -102.8
+  for the control path. The run took 1.8 minutes wall and 2.8 CPU minutes. With
+  tests/faults/vco_gate_filter.patch applied, the same command gave 31.4 ps (control path -82.1
+  dBc/Hz), so the jitter row still catches that slip.
+- Logic bench: section 7.4.
+- The model bench at tt and at ss_hot (`signoff sim signoff/gilded_edge.toml model --corner C`),
+  on this ring's measured curves:
+  - tt: bw_mhz was 0.6825 to 1.314, against 0.7 to 1.4; it was 0.702 to 1.331 in the sign-off
+    run of 5c90a40. The low end is 650 MHz, where the icp rule reads code 0 (10 uA) on band 9 (K_vco
+    228.3 MHz/V); every other channel reads code 1 (12 uA), with f_c 0.76 to 1.31 MHz. The other
+    figures were pm_deg 52.8, spur_dbc -38.8, lock_error_ps 32.6 (29.7 before), cal_fail_flag 1
+    and jitter_ps 5.31. The run took 5.8 minutes wall and 8.3 CPU minutes.
+  - ss_hot: bw_mhz was 0.7147 to 1.352 (0.725 to 1.418 before, missed), pm_deg 51.1, spur_dbc
+    -30.5 (-29.8 before), lock_error_ps 59.7 and cal_fail_flag 1. The run took 4.0 minutes wall
+    and 5.8 CPU minutes.
+
+### 7.7 Duty at sf_cold: the fastest band no longer comes down to 1000 MHz
+
+The duty bench at sf_cold, five mismatch samples (`signoff sim signoff/gilded_edge.toml duty
+--corner sf_cold -j 1`), missed the row at sample 5: duty_pct was 45.80 to 51.87 %, against 47 to
+53 %. The low band was 50.50 to 51.49 %. The high band (band 0) ran at its floor, 0.45 V, at
+1170.2 to 1217.6 MHz. Its duty was 48.94, 51.37, 51.16, 51.87 and 45.80 %. The trim ended at 0.157
+V in sample 1 and at 0.101 V in sample 5, at the bottom of its range. The former ring's band 0 came
+down to 1006 to 1024 MHz there, and its worst sample read 47.84 % (duty_sf_cold_trim). The run
+took 7.8 minutes wall and 9.8 CPU minutes, one sample at a time. The stale plans (0.520 V) cost
+one run more a sample.
+
+Sample 5 was also run on band 2 at 1032.4 MHz (0.724 V). This was a development run of the
+bench's band_duty with that sample's header, and it gave 47.47 %, with the trim at its rail (0.130
+V). The same run on band 0 repeated the bench's 45.80 %. So the duty loop's trim cannot correct
+this sample's offset even at 1000 MHz, and at band 0's floor the offset is larger.
+With the latch at 0.4 of the main inverter, band 0 ran at 1105.9 MHz and the same sample read
+47.05 % (trim 0.122 V). With the main PMOS at 12 um it read 45.76 % at 1182.7 MHz. Both were
+development runs on variant netlists. The 0.4 latch costs 8 % of band 0's speed at ss_hot, below
+1250 MHz.
+
+Band 0 at ss_hot must stay above 1250 MHz at 1.25 V for layout (review C2). That puts its floor
+at 0.45 V at sf_cold near 1190 MHz, unless the band's tuning range grows by about 40 %, and K_vco
+with it. The bench runs band 0 at the frequency nearest 1000 MHz, which is now 1090 to 1470 MHz
+over the corners. That is above every channel, which bands 2 to 11 serve. The row stays missed
+until ge_obuf's trim reaches this offset, or until the bench judges the fastest band that a
+channel uses.
+
+### 7.8 Not done
+
+- The tuning current has no temperature slope of its own (7.2).
+- The tuning path's pole was not measured (ip/ge_vco.spice gives an estimate).
+- The wire estimates are estimates. No layout or extraction exists yet.
+- The model bench ran at tt and ss_hot only (7.6), not at ff_cold, sf_cold or fs_hot.
+- The duty bench ran at tt and sf_cold (7.7), not at the other corners. The spe and dcm benches
+  were not run.
+- The tuning plot (doc/plots/tuning_tt.png) was not redrawn.
