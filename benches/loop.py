@@ -45,9 +45,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ge import (cosim, dtc_char, loop_measure, lpf_char, measure, spice, vco_char,  # noqa: E402
-                vctrl_load)
-from model import ge_model  # noqa: E402
+from ge import (cosim, dtc_char, loop_measure, lpf_char, measure, pump_bias, spice,  # noqa: E402
+                vco_char, vctrl_load)
+from model import ge_model, icp_table  # noqa: E402
 from ge.spice import Corner, SimError  # noqa: E402
 
 # ---------------------------------------------------------------- run plan
@@ -70,9 +70,9 @@ DISPLACE = 500e-12           # check run: reference displaced +500 ps, then -500
                              # up to about 220 ps (+300 ps netted -80 ps by edge 5)
 DISPLACE_EDGES = (1, 6)
 LEAST_JUDGED = 3             # judged cycles of each sign the check run must show
-V_KVCO = (0.65, 1.05)        # ge_band counts K_vco at vpre of psel 0 and 2
+KVCO_PSEL = (0, 2)           # ge_band counts K_vco at the vpre taps of psel 0 and 2
+                             # (13/36 and 21/36 of VDD: 0.65 and 1.05 V at 1.8 V)
 KVCO_WINDOW = 2 ** 8         # ge_band's K_vco window, reference cycles, divider at modulus 16
-PUMP_AMPS = tuple(ua * 1e-6 for ua in ge_model.ICP_UA)   # ge_cp per icp code
 PSEL_CODE = 1                # vpre 0.85 V
 C1, C2 = 17.7e-12, 1.37e-12   # ge_lpf, for the charge of each correction
 
@@ -511,11 +511,12 @@ def with_points(curve_v, curve_f, points):
 
 def kvco_counted(f_low, f_high, f_ref=F_REF, window=KVCO_WINDOW):
     """K_vco as ge_band counts it: clk_div at modulus 16 over `window` reference
-    cycles at vpre V_KVCO[1] less that at V_KVCO[0]; one count is
-    16 f_ref / (window x 0.4 V) (7.8125 MHz/V). Returns (count, K_vco in Hz/V)."""
+    cycles at the vpre tap of psel 2 less that at psel 0; one count is
+    16 f_ref / (window x 0.4 V) (7.8125 MHz/V), the logic's scale whatever the
+    taps' real span (icp_table.KVCO_SPAN_V). Returns (count, K_vco in Hz/V)."""
     per_count = 16 * f_ref / window
     count = int(np.floor(f_high / per_count)) - int(np.floor(f_low / per_count))
-    return count, count * per_count / (V_KVCO[1] - V_KVCO[0])
+    return count, count * per_count / icp_table.KVCO_SPAN_V
 
 
 AC_FREQ = vctrl_load.LOOP_FREQ   # input capacitance read at the loop's bandwidth
@@ -554,14 +555,19 @@ def find_settings(corner, plan, behavioural):
     """Band, tuning curve, K_vco and icp, DTC trim and filter from the bench's own runs.
 
     The band search runs at the starting channel; its band's K_vco is counted
-    as ge_band counts it (single runs at vctrl 0.65 and 1.05 V) and icp is the
-    logic's rule (ge_model.icp_code_for, as ge_icp) at the N of that search.
-    The locked vctrl of the final channel is found on the transistor ring;
-    every point measured joins the tuning curve.
+    as ge_band counts it (single runs at the vpre taps of psel 0 and 2, as
+    ge_bias sets them at the corner) and icp is the logic's rule
+    (ge_model.icp_code_for, as ge_icp) at the N of that search. The pump's
+    currents are icp_table's units of ge_bias's ib_cp at the corner (one .op
+    run, ge.pump_bias). The locked vctrl of the final channel is found on the
+    transistor ring; every point measured joins the tuning curve.
     """
     settings = {"psel": PSEL_CODE, "trim": 128, "rng": 0, "amplitude": plan.amplitude}
     start = time.time()
     osc = corner.folder / "osc"
+    settings["ib_cp"], taps = pump_bias.pump_bias(corner, pump_bias.corner_res(corner))
+    log(f"loop: ge_bias: ib_cp {settings['ib_cp'] * 1e6:.3f} uA, vpre taps "
+        + ", ".join(f"{v:.4f}" for v in taps) + " V (.op)")
 
     def kvco_point(v):
         freq = vco_char.point(corner, found["band"], v, osc)
@@ -579,7 +585,7 @@ def find_settings(corner, plan, behavioural):
         found = band_search.result()
         log(f"loop: band search: band {found['band']}, {found['freq'] / 1e6:.2f} MHz at "
             f"{found['vctrl']:.4f} V")
-        kvco_runs = [pool.submit(kvco_point, v) for v in V_KVCO]
+        kvco_runs = [pool.submit(kvco_point, taps[k]) for k in KVCO_PSEL]
         # the search's own check point sits near the channel: the estimate from it
         estimate = vco_char.vctrl_for(plan.channel, *with_points(
             found["curve_v"], found["curve_f"], [(found["vctrl"], found["freq"])]))
@@ -590,12 +596,13 @@ def find_settings(corner, plan, behavioural):
             settings["trim"], settings["rng"] = trim_search.result()
     count, kvco = kvco_counted(kvco_points[0][1], kvco_points[1][1])
     if count <= 0:
-        raise SimError(f"K_vco count {count}: the band does not rise from {V_KVCO[0]} to "
-                       f"{V_KVCO[1]} V")
-    chord = (kvco_points[1][1] - kvco_points[0][1]) / (V_KVCO[1] - V_KVCO[0])
+        raise SimError(f"K_vco count {count}: the band does not rise from "
+                       f"{kvco_points[0][0]:.3f} to {kvco_points[1][0]:.3f} V")
+    chord = (kvco_points[1][1] - kvco_points[0][1]) / (kvco_points[1][0] - kvco_points[0][0])
     settings["icp"] = ge_model.icp_code_for(plan.n_start, kvco)
     log(f"loop: K_vco count {count}: {kvco / 1e6:.2f} MHz/V (chord {chord / 1e6:.2f}); icp code "
-        f"{settings['icp']} ({ge_model.ICP_UA[settings['icp']]} uA) at N {plan.n_start:g}, "
+        f"{settings['icp']} ({icp_table.pump_amps(settings['ib_cp'])[settings['icp']] * 1e6:.2f} "
+        f"uA) at N {plan.n_start:g}, "
         f"code {ge_model.icp_code_for(plan.n_final, kvco)} at N {plan.n_final:g}")
     curve_v, curve_f = with_points(found["curve_v"], found["curve_f"],
                                    [(found["vctrl"], found["freq"])] + kvco_points
@@ -1023,7 +1030,8 @@ def model_plant(settings, plan):
     return ge_model.Plant(
         bands={settings["band"]: (np.asarray(settings["curve_v"]),
                                   np.asarray(settings["curve_f"]))},
-        dtc_delay=ge_model.ideal_dtc((127 / 128) / plan.channel), icp_amps=PUMP_AMPS,
+        dtc_delay=ge_model.ideal_dtc((127 / 128) / plan.channel),
+        icp_amps=icp_table.pump_amps(settings["ib_cp"]),
         corner=settings.get("corner", ""), **filt)
 
 

@@ -169,9 +169,12 @@ def test_oscillator_shell_carries_the_control_path():
 def test_model_plant_adds_the_vctrl_load_to_c2():
     settings = {"band": 1, "curve_v": [0.45, 0.85, 1.25], "curve_f": [900e6, 1000e6, 1100e6],
                 "filter": {"r1": 33.4e3, "c1": 17.7e-12, "c2": 1.38e-12},
-                "vctrl_cap": 0.38e-12}
+                "vctrl_cap": 0.38e-12, "ib_cp": 7.5e-6}
     plant = loop.model_plant(settings, loop.Plan())
     assert plant.c2 == pytest.approx(1.76e-12) and plant.c1 == pytest.approx(17.7e-12)
     assert plant.r1 == pytest.approx(33.4e3)
+    # the pump's currents are the table's units of the corner's ib_cp, not tt's
+    assert plant.icp_amps[0] == pytest.approx(7.5e-6)
+    assert plant.icp_amps[-1] == pytest.approx(27 * 7.5e-7)
     # the settings' own filter is left as measured
     assert settings["filter"]["c2"] == 1.38e-12

@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ge import vco_char  # noqa: E402
+from ge import pump_bias, vco_char  # noqa: E402
 
 # benches/model.py under another name: the model package holds the name "model"
 _spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
@@ -205,14 +205,14 @@ def test_pump_bias_variant_rewrites_res_and_temperature(tmp_path):
         pass
     c = C()
     c.header, c.folder, c.netlist, c.vdd = header, tmp_path, tmp_path / "n.spice", 1.71
-    at = bench.variant(c, "low", -40, tmp_path / "v" / "h.spice")
+    at = pump_bias.variant(c, "low", -40, tmp_path / "v" / "h.spice")
     text = at.header.read_text()
     assert "parameters_res_low.spice" in text and "parameters_res_high" not in text
     assert ".temp -40\n" in text and ".temp 125" not in text
     assert "parameters_cap_high.spice" in text and at.folder == tmp_path / "v"
     assert c.header == header        # the corner itself is left as it was
-    same = bench.variant(c, "nom", None, tmp_path / "w" / "h.spice").header.read_text()
+    same = pump_bias.variant(c, "nom", None, tmp_path / "w" / "h.spice").header.read_text()
     assert ".temp 125\n" in same and "parameters_res_nom.spice" in same
     header.write_text("* no res\n.temp 25\n")
     with pytest.raises(SimError):
-        bench.variant(c, "low", None, tmp_path / "x" / "h.spice")
+        pump_bias.variant(c, "low", None, tmp_path / "x" / "h.spice")
