@@ -368,18 +368,19 @@ def dtc_start(code, trim, rng):
     return "\n".join(".ic " + " ".join(nodes[i:i + 6]) for i in range(0, len(nodes), 6))
 
 
-# The PFD's state at t = 0. With ref and div low its flops (kit dfrtp_1) hold either state
-# at DC and the solver would choose; an initial condition on Q alone is undone at t = 0 by
-# the slave latch behind it, so the slave's nodes are set (a_1108_47# high and a_1283_21#,
-# Q's inverse, low for Q = 1). "idle": both low. "up": up set, so that the transistor
-# divider's power-up edge clears it instead of leaving dn on until the first reference edge.
+# The PFD's state at t = 0. Each of ge_pfd's flops is two static gates whose set node y is
+# high (and x high, its keeper's xb low) whenever its clock is low, so with ref and div low
+# the state is unique; with a clock high at t = 0 x and y form a latch that the solver would
+# settle either way, so both are set. "idle": both flops clear (y and x high). "up": the up
+# flop set (yu low, x high), so that the transistor divider's power-up edge clears it
+# instead of leaving dn on until the first reference edge (it holds only while ref is high).
 def pfd_start(state):
     if state not in ("idle", "up"):
         raise SimError(f"unknown PFD start state {state!r}")
-    ups = {"xfu": state == "up", "xfd": False}
-    return " ".join([".ic"] + [f"v(xpll.xpfd.{flop}.a_1108_47#)={'{vdd}' if q else 0} "
-                               f"v(xpll.xpfd.{flop}.a_1283_21#)={0 if q else '{vdd}'}"
-                               for flop, q in ups.items()])
+    sets = {"u": state == "up", "d": False}
+    return " ".join([".ic"] + [f"v(xpll.xpfd.xf{f}.x)={{vdd}} v(xpll.xpfd.xf{f}.xb)=0 "
+                               f"v(xpll.xpfd.y{f})={0 if q else '{vdd}'}"
+                               for f, q in sets.items()])
 
 
 def crystal(amplitude, start, shifts=()):

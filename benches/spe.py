@@ -22,9 +22,11 @@ sample is the same draw of the pump, the PFD and the bias, one chip over its
 icp codes and vctrl (five copies a deck made five chips of a sample; a seed a
 deck made each point another chip). vctrl and the filter's inner node are preset
 (.ic) and move a few mV in the run. ref and div come from PWL sources
-through kit inverters: edges at 3 and 23 ns, div - ref -40 then +40 ps,
-from the operating point with the PFD's flops preset cleared (.ic; up and
-dn must be low there). The charge of each 20 ns cycle (from t = 0, and
+through kit inverters: edges at 3 and 23 ns, div - ref -40 then +40 ps at
+the sources, from the operating point (ge_pfd's flops have one state while
+ref and div are low; up and dn must be low there). The offset of each cycle
+is read where the PFD sees it, at ref0 and div0 after the bench's own
+inverters (their mismatch moved it by 5.5 ps rms at the sources). The charge of each 20 ns cycle (from t = 0, and
 from 3 ns before the second edge) is read from the filter's nodes
 ((C2 + C_load) dv(vctrl) + C1 dv(x): C1 and C2 from a small-signal run of
 ge_lpf at the corner, C_load the capacitance that the pump and ge_vco's
@@ -34,10 +36,15 @@ must be the pump's current (the icp table scaled by the pump's own ib, read
 from its bias diode) within 25%, else the run fails.
 
 Points: every icp code at vctrl 0.85 V; codes 0 and 7 (10 and 40 uA) at
-0.45 to 1.25 V in 50 mV steps at sf_cold and ss_hot (where the amplifiers'
-input pairs run shortest of headroom), at 0.45 and 1.25 V elsewhere.
-The row's figure and its slope check come from these points in every
-sample. The figures that decide no row (extras) are read on the first
+0.45 to 1.25 V in 50 mV steps at every corner (the zero's peak lay at 1.05
+to 1.10 V at corners once read at three levels only). The row's figure and
+its slope check come from these points in every sample, which also print
+both_on_ps (the longest time up and dn are both above VDD/2, the mean of a
+point's two cycles). On each corner's first sample a pass without mismatch
+(the project's header for no sample) reads code 0 at every level and prints
+zero_nominal_ps, the largest zero without mismatch (the zero grows as 1/I,
+so the lowest code holds the largest); a run outside signoff without a seed
+prints it from its own zeros. The figures that decide no row (extras) are read on the first
 sample at tt only (or with --extras, at any corner and seed outside
 signoff, for a make target): one copy at 40 uA gets one-sided pulses of +7
 and -7 ns, and vdum must follow vctrl (figure vdum_error_mv); the ofs = +32
@@ -72,6 +79,7 @@ sign_threshold_minus_zero_ps, ofs_center_icp*: from the zeros above and the
 ib_min_ua, ib_max_ua, vpre_085: operating point at reltol 1e-3.
 """
 import argparse
+import copy as copying
 import os
 import re
 import resource
@@ -84,9 +92,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ge import spice  # noqa: E402
 from ge.measure import MeasureError  # noqa: E402
-from ge.spe_measure import (ICP_UA, bleed_zero, centre_code, filter_charges,  # noqa: E402
-                            icp_current, sign_threshold, worst_abs, worst_follow_error,
-                            zero_charge_offset)
+from ge.spe_measure import (ICP_UA, bleed_zero, both_on_time, centre_code,  # noqa: E402
+                            edge_offsets, filter_charges, icp_current, sign_threshold,
+                            worst_abs, worst_follow_error, zero_charge_offset)
 
 T_REF = 20e-9
 EDGE = 60e-12        # PWL edge into the driving inverters
@@ -94,7 +102,7 @@ SAMPLE = 3e-9        # charges are read this long before each ref edge
 VC_MID = 0.85
 CODES = tuple(range(8))
 EXTREMES = (0, 7)
-SWEPT = ("sf_cold", "ss_hot")        # vctrl in 50 mV steps at these corners
+VC_LEVELS = [round(0.45 + 0.05 * k, 2) for k in range(17)]   # 0.45 to 1.25 V
 CHARGE_OFFSETS = [-40e-12, 40e-12]
 ONE_SIDED = [7e-9, -7e-9]            # up only, then dn only, at 40 uA
 OFS_CODE = 32
@@ -138,10 +146,11 @@ def log(*args):
 
 
 def vctrl_levels(corner):
-    """vctrl levels of codes 0 and 7 at a corner."""
-    if corner in SWEPT:
-        return [round(0.45 + 0.05 * k, 2) for k in range(17)]
-    return [0.45, VC_MID, 1.25]
+    """vctrl levels of codes 0 and 7 at a corner: 0.45 to 1.25 V in 50 mV steps
+    at every corner (the zero's peak lies at 1.05 to 1.10 V at some)."""
+    if corner not in spice.CORNERS:
+        raise MeasureError(f"unknown corner {corner!r}")
+    return list(VC_LEVELS)
 
 
 def vctrl_points(corner):
@@ -284,12 +293,15 @@ def follow_windows():
     return [(max(0.0, e - 8e-9), e + 12e-9) for e in edge_times(2)]
 
 
-def clear_flops(j, vdd):
-    """The PFD's two flops cleared at the operating point, as a warm-up cycle
-    would leave them: each kit dfrtp's Q is the inverse of its node a_1283_21#
-    (without this the operating point held up at 1 in one draw, sf_cold
-    sample 2)."""
-    return (f".ic v(xp{j}.xfu.a_1283_21#)={vdd} v(xp{j}.xfd.a_1283_21#)={vdd}\n")
+def edge_windows():
+    """Windows that hold the PFD's input edges of the two measured cycles (the
+    PWL's edge plus the kit inverter's delay, offsets +-40 ps)."""
+    return [(e - 0.5e-9, e + 1.5e-9) for e in edge_times(2)]
+
+
+def pulse_windows():
+    """Windows that hold each measured cycle's up and dn pulses."""
+    return [(e - 0.5e-9, e + 4e-9) for e in edge_times(2)]
 
 
 def charge_deck(corner, name, code, ofs, vctrl, kind, vco="ctrl"):
@@ -308,11 +320,10 @@ def charge_deck(corner, name, code, ofs, vctrl, kind, vco="ctrl"):
     body = [f"VDD vdd 0 {vdd}", statics(vdd), bias_block(0),
             pwl_edges("r", "rsrc", times, [0.0, 0.0], vdd, ref_high),
             pwl_edges("d", "dsrc", times, delays, vdd, div_high),
-            copy(0, code, ofs & 0x7F, vctrl, f"ib0_{CP_OUT}", "dsrc"),
-            clear_flops(0, vdd)]
+            copy(0, code, ofs & 0x7F, vctrl, f"ib0_{CP_OUT}", "dsrc")]
     body += [diode_load(f"ib0_{k}") for k in range(PER_BIAS) if k not in (CP_OUT, VCO_OUT)]
     body.append(vco_load(0, f"ib0_{VCO_OUT}", vco, vdd))
-    probes = ["v(vc0)", "v(xf0.x)", "v(up0)", "v(dn0)", IB_PROBE]
+    probes = ["v(vc0)", "v(xf0.x)", "v(up0)", "v(dn0)", "v(ref0)", "v(div0)", IB_PROBE]
     if kind == "one_sided":
         probes.append("v(xc0.vdum)")
     # the run ends at the last sample, past the last pulse's settling
@@ -323,7 +334,7 @@ def charge_deck(corner, name, code, ofs, vctrl, kind, vco="ctrl"):
 def check_start(name, w, vdd):
     """The pump's own ib (A); up and dn must be low at the operating point
     (no warm-up cycle clears them)."""
-    for key in ("v(up0)", "v(dn0)", "v(vc0)", "v(xf0.x)", IB_PROBE):
+    for key in ("v(up0)", "v(dn0)", "v(ref0)", "v(div0)", "v(vc0)", "v(xf0.x)", IB_PROBE):
         if key not in w:
             raise spice.SimError(f"{name}: no {key} in the waveform file")
     for key in ("v(up0)", "v(dn0)"):
@@ -333,6 +344,19 @@ def check_start(name, w, vdd):
     if not 0 < ib < 100e-6:
         raise MeasureError(f"{name}: the pump's ib is {ib:.3e} A")
     return ib
+
+
+def read_offsets(w, vdd):
+    """div - ref (s) of the two measured cycles at the PFD's inputs (ref0 and
+    div0, after the bench's own kit inverters), at half the supply."""
+    return edge_offsets(w["time"], w["v(ref0)"], w["v(div0)"], vdd / 2, edge_windows())
+
+
+def read_both_on(w, vdd):
+    """The PFD's both-on time (s): up and dn both above half the supply, the
+    mean of the two measured cycles (at +-40 ps each is the later pulse's width)."""
+    return float(np.mean([both_on_time(w["time"], w["v(up0)"], w["v(dn0)"], vdd / 2, a, b)
+                          for a, b in pulse_windows()]))
 
 
 def read_charges(w, caps, load):
@@ -557,14 +581,65 @@ def corner_of(args):
     return spice.Corner(folder=args.folder, corner=args.corner or "tt", seed=args.seed)
 
 
+def nominal_corner(corner):
+    """The corner without mismatch: the sample's own corner when it has no
+    sample, else the same corner with the project's header for no sample
+    (spice.header_for, in a folder of its own)."""
+    if not corner.seed:
+        return corner
+    nominal = copying.copy(corner)
+    folder = Path(corner.folder) / "nominal"
+    folder.mkdir(parents=True, exist_ok=True)
+    nominal.header = spice.header_for(corner.name, folder, seed=None)
+    nominal.seed = None
+    return nominal
+
+
+def nominal_due(corner):
+    """Whether a run reads the zero without mismatch (zero_nominal_ps) in a pass
+    of its own: on each corner's first sample (a run without a sample reads it
+    from its own zeros)."""
+    return bool(corner.seed) and corner.first_sample
+
+
+def run_points(corner, jobs, prefix, caps, loads, vco):
+    """Charge and one-sided decks of jobs, one at a time; zeros (s) and slopes
+    (A) by (code, vctrl), both-on times (s) and the one-sided follow error (V)."""
+    decks = [charge_deck(corner, f"{prefix}{n}", *job, vco=vco) for n, job in enumerate(jobs)]
+    zeros, slopes, both_on, follow = {}, {}, {}, None
+    for (name, deck), (code, ofs, vctrl, kind) in zip(decks, jobs):
+        w = run_deck(corner, name, deck)
+        ib_own = check_start(name, w, corner.vdd)
+        q = read_charges(w, caps, load_at(loads, code, vctrl))
+        if kind == "one_sided":
+            if "v(xc0.vdum)" not in w:
+                raise spice.SimError(f"{name}: no v(xc0.vdum) in the waveform file")
+            follow = worst_follow_error(w["time"], w["v(xc0.vdum)"], w["v(vc0)"], follow_windows())
+            log(f"  one-sided at {ICP_UA[code]} uA: charges {np.round(q * 1e15, 1)} fC, "
+                f"worst |vdum - vctrl| {follow * 1e3:.2f} mV")
+            continue
+        offsets = read_offsets(w, corner.vdd)
+        current = icp_current(code, ib_own)
+        z, slope = zero_charge_offset(offsets, q, current=current)
+        on = read_both_on(w, corner.vdd)
+        log(f"  {prefix} vctrl {vctrl:.2f} icp {ICP_UA[code]} uA: zero {z * 1e12:+.2f} ps, "
+            f"slope {slope * 1e6:.2f} uA of {current * 1e6:.2f} (ib {ib_own * 1e6:.3f} uA), "
+            f"offsets at the PFD {np.round(offsets * 1e12, 2)} ps, both-on {on * 1e12:.1f} ps, "
+            f"charges {np.round(q * 1e15, 3)} fC")
+        zeros[(code, vctrl)], slopes[(code, vctrl)], both_on[(code, vctrl)] = z, slope, on
+    return zeros, slopes, both_on, follow
+
+
 def main(argv=None):
     args = parse_args(argv)
     start = time.time()
     corner = corner_of(args)
     require_vco(corner)
     extras = extras_due(corner, args.extras)
+    nominal = nominal_due(corner)
     log(f"corner {corner.name}, vdd {corner.vdd}, temp {corner.temp}, seed {corner.seed}, "
-        f"folder {corner.folder}, ge_vco load {args.vco}, extras {'on' if extras else 'off'}")
+        f"folder {corner.folder}, ge_vco load {args.vco}, extras {'on' if extras else 'off'}, "
+        f"pass without mismatch {'on' if nominal else 'off'}")
     ib, vpre, caps = bias_run(corner)
     if np.any(ib <= 0):
         raise MeasureError(f"bias outputs not sourcing: {ib}")
@@ -575,35 +650,31 @@ def main(argv=None):
     log("  load on vctrl: " + ", ".join(f"{c}/{v:.2f} V {x * 1e15:.0f} fF"
                                         for (c, v), x in sorted(loads.items())))
     bleed = bleed_run(corner) if extras else None
-    decks = [charge_deck(corner, f"charge{n}", *job, vco=args.vco) for n, job in enumerate(jobs)]
-    if extras:
-        decks.append(sign_deck(corner, args.vco))
     # one run at a time: a run's peak memory is then the bench's
-    waves = [run_deck(corner, *nd) for nd in decks]
-    zeros, slopes, follow = {}, {}, None
-    for n, (code, ofs, vctrl, kind) in enumerate(jobs):
-        name, w = decks[n][0], waves[n]
-        ib_own = check_start(name, w, corner.vdd)
-        q = read_charges(w, caps, load_at(loads, code, vctrl))
-        if kind == "one_sided":
-            if "v(xc0.vdum)" not in w:
-                raise spice.SimError(f"{name}: no v(xc0.vdum) in the waveform file")
-            follow = worst_follow_error(w["time"], w["v(xc0.vdum)"], w["v(vc0)"], follow_windows())
-            log(f"  one-sided at {ICP_UA[code]} uA: charges {np.round(q * 1e15, 1)} fC, "
-                f"worst |vdum - vctrl| {follow * 1e3:.2f} mV")
-            continue
-        current = icp_current(code, ib_own)
-        z, slope = zero_charge_offset(CHARGE_OFFSETS, q, current=current)
-        log(f"  vctrl {vctrl:.2f} icp {ICP_UA[code]} uA: zero {z * 1e12:+.2f} ps, "
-            f"slope {slope * 1e6:.2f} uA of {current * 1e6:.2f} (ib {ib_own * 1e6:.3f} uA), "
-            f"charges {np.round(q * 1e15, 3)} fC")
-        zeros[(code, vctrl)], slopes[(code, vctrl)] = z, slope
+    zeros, slopes, both_on, follow = run_points(corner, jobs, "charge", caps, loads, args.vco)
+    if nominal:
+        # code 0 at every level: the zero grows as 1/I, so the lowest code holds the
+        # largest; C1, C2 and vctrl's load are the sample's (mismatch moves them by
+        # nothing that counts)
+        nominal_jobs = [(0, 0, v, "charge") for v in vctrl_levels(corner.name)]
+        zeros_nominal = run_points(nominal_corner(corner), nominal_jobs, "nominal", caps, loads,
+                                   args.vco)[0]
+    elif not corner.seed:
+        zeros_nominal = zeros
+    else:
+        zeros_nominal = None
     figures = {"static_phase_error_ps": worst_abs(list(zeros.values())) * 1e12}
+    figures["both_on_ps"] = max(both_on.values()) * 1e12
+    log(f"  both-on {min(both_on.values()) * 1e12:.1f} to {figures['both_on_ps']:.1f} ps")
+    if zeros_nominal is not None:
+        figures["zero_nominal_ps"] = worst_abs(list(zeros_nominal.values())) * 1e12
+        log("  zero without mismatch: " + ", ".join(f"{ICP_UA[c]} uA/{v:.2f} V {z * 1e12:+.1f}"
+                                                    for (c, v), z in sorted(zeros_nominal.items())))
     if extras:
         if follow is None:
             raise MeasureError("no one-sided run")
         figures["vdum_error_mv"] = follow * 1e3
-        threshold = sign_result(waves[-1], corner.vdd)
+        threshold = sign_result(run_deck(corner, *sign_deck(corner, args.vco)), corner.vdd)
         log(f"  sign threshold {threshold * 1e12:+.1f} ps")
         figures["sign_threshold_minus_zero_ps"] = \
             worst_abs([threshold - z for z in zeros.values()]) * 1e12

@@ -172,3 +172,47 @@ def bleed_zero(zero0, bleed, slope, period):
     if not period > 0:
         raise MeasureError("period must be positive")
     return zero0 - bleed * period / slope
+
+
+def _crossing(t, v, level, rising, start, stop):
+    """Time (s) of the first crossing of level in [start, stop], linearly
+    interpolated; rising or falling."""
+    inside = np.where((t[:-1] >= start) & (t[:-1] < stop))[0]
+    a, b = v[inside] - level, v[inside + 1] - level
+    hits = inside[(a < 0) & (b >= 0)] if rising else inside[(a > 0) & (b <= 0)]
+    if hits.size == 0:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:.3g} V "
+                           f"in {start:.4e}..{stop:.4e} s")
+    i = hits[0]
+    tc = t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+    if tc > stop:
+        raise MeasureError(f"crossing of {level:.3g} V after {stop:.4e} s")
+    return float(tc)
+
+
+def edge_offsets(t, ref, div, level, windows):
+    """div minus ref (s): the first rising crossings of level by div and ref in
+    each window (start, stop), read at the PFD's own inputs."""
+    t, ref = _check(t, ref)
+    _, div = _check(t, div)
+    if len(windows) == 0:
+        raise MeasureError("no windows")
+    out = []
+    for start, stop in windows:
+        if not (t[0] <= start < stop <= t[-1]):
+            raise MeasureError(f"window {start:.3e}..{stop:.3e} s outside the waveform")
+        out.append(_crossing(t, div, level, True, start, stop)
+                   - _crossing(t, ref, level, True, start, stop))
+    return np.array(out)
+
+
+def both_on_time(t, up, dn, level, start, stop):
+    """Time (s) that up and dn are both above level in one PFD cycle: from the
+    later of their rises to the earlier of their falls after it."""
+    t, up = _check(t, up)
+    _, dn = _check(t, dn)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError(f"window {start:.3e}..{stop:.3e} s outside the waveform")
+    on = max(_crossing(t, up, level, True, start, stop), _crossing(t, dn, level, True, start, stop))
+    off = min(_crossing(t, up, level, False, on, stop), _crossing(t, dn, level, False, on, stop))
+    return off - on

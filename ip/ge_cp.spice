@@ -30,8 +30,8 @@ XM3 d1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 as=5.8 ad=2.9 ps=41.
 XM4 out d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 as=5.8 ad=2.9 ps=41.16 pd=20.58 $ Vov 0.26 V: gm a third of M1's, 0.9 mV sigma
 XM6 e1 inp tp VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16 $ 80 um2 lvt: 1.7 mV sigma (A_VT 10.9 mV um)
 XM7 out inn tp VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16
-XM8 e1 e1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ W/L 1, Vov 0.4 V: low gm, 0.8 mV sigma
-XM9 out e1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XM8 e1 e1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=3 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ W/L 4, Vov 0.2 V: M9 stays saturated down to out = 0.45 V (W/L 1 left it at the edge of triode there: vdum 26 mV over vctrl at fs_hot); 1.6 mV sigma
+XM9 out e1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=3 as=3.48 ad=3.48 ps=24.58 pd=24.58
 Cw1 d1 VSS 3f $ wire estimate, 30 um
 Cw2 e1 VSS 3f $ wire estimate, 30 um
 Cw3 tn VSS 3f $ wire estimate, 30 um
@@ -93,7 +93,7 @@ Xt7 icp2 icp1 icp0 VSS VSS VDD VDD t7 sky130_fd_sc_hd__and3_1
 * the sum, turned round to the sink's diode
 XMdp ds ds VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ W/L 16: Vov 0.3 V at 40 uA
 XMdq gn ds VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMgn gn gn VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 as=4.64 ad=2.32 ps=33.16 pd=16.58 $ the sink's W/L: gn sets I_cp
+XMgn gn gn VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 as=4.64 ad=2.32 ps=33.16 pd=16.58 $ the sink's W/L and L: gn sets I_cp
 
 * amplifier tails: 2 uA (A1) and 40 uA (A2) each side
 XMt1n a1tn ib VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 m=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 2 uA: A1 only trims vbp
@@ -113,23 +113,23 @@ XMgnp gnm hold gn VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58
 XMgno gnm hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * source and sink
-XMp p gp VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 as=6.96 ad=4.64 ps=49.74 pd=33.16 $ 32 um2: 0.5 % sigma; W/L 32: Vov 0.2 V at 40 uA
-XMsu vctrl upb p p sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ own n-well at p: no body effect; 0.1 to 0.2 V at 40 uA
-XMsud vdum up p p sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XMn n gnm VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 as=4.64 ad=2.32 ps=33.16 pd=16.58 $ 32 um2; W/L 8: Vov 0.2 V at 40 uA
+XMp p gp VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 as=6.96 ad=4.64 ps=49.74 pd=33.16 $ 64 um2, W/L 16: Vov 0.28 V at 40 uA, 0.14 at 10 uA (gm/I a third under W/L 32's, where Mp and its replica differed by 4 % sigma at 10 uA)
+XMsu vctrl upb p p sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ own n-well at p; lvt (L 0.35, its least): the plain pfet's |Vt| is 0.95 V at sf_cold, -40 C, so it barely opened (p 0.25 V over vctrl)
+XMsud vdum up p p sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMn n gnm VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 as=4.64 ad=2.32 ps=33.16 pd=16.58 $ 64 um2, W/L 4: Vov 0.28 V at 40 uA; n stays 0.4 V or more
 XMsd vctrl dn n VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ lvt: on with n at 1.2 V, 1.71 V, slow n, -40 C
 XMsdd vdum dnb n VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * replica at half size, switches held on
-XMpr pr vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 as=4.64 ad=2.32 ps=33.16 pd=16.58 $ half of Mp, same W/L
-XMspr rep VSS pr pr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ half of Msu, own n-well
+XMpr pr vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 as=4.64 ad=2.32 ps=33.16 pd=16.58 $ half of Mp, same W/L and L
+XMspr rep VSS pr pr sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ half of Msu, own n-well
 XMsnr rep VDD nr VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ half of Msd
-XMnr nr gn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ half of Mn, same W/L
+XMnr nr gn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ half of Mn, same W/L and L
 
 * vbp: a quarter-size copy of the source as a diode, fed a quarter of I_cp;
 * A1's output current trims it until rep sits at vctrl
-XMnd vbp gn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ a quarter of Mn, same L
-XMpd vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ a quarter of Mp: vbp low-impedance, its pole above the loop's crossing
+XMnd vbp gn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ a quarter of Mn, same L
+XMpd vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ a quarter of Mp: vbp low-impedance, its pole above the loop's crossing
 Xa1 VDD VSS rep vctrl vbp a1tn a1tp ge_cp_sym
 XCa1 rep VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF: dominant pole of the replica loop (crossing near 4 MHz)
 

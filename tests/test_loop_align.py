@@ -52,9 +52,13 @@ def test_no_divider_edge_after_the_power_up_one_fails():
 
 
 def test_pfd_start_states():
-    assert "xfu.a_1283_21#)=0" in loop.pfd_start("up")
-    assert "xfu.a_1283_21#)={vdd}" in loop.pfd_start("idle")
-    assert "xfd.a_1283_21#)={vdd}" in loop.pfd_start("up")
+    assert "v(xpll.xpfd.yu)=0" in loop.pfd_start("up")
+    assert "v(xpll.xpfd.yu)={vdd}" in loop.pfd_start("idle")
+    assert "v(xpll.xpfd.yd)={vdd}" in loop.pfd_start("up")
+    for state in ("idle", "up"):
+        text = loop.pfd_start(state)
+        assert "v(xpll.xpfd.xfu.x)={vdd}" in text and "v(xpll.xpfd.xfd.x)={vdd}" in text
+        assert "a_1283_21#" not in text
     with pytest.raises(loop.SimError):
         loop.pfd_start("down")
 

@@ -23,6 +23,7 @@ class _Corner:
         self.header = folder / "header.spice"
         self.header.write_text("* header\n.option seed=1\n")
         self.vdd = 1.8
+        self.first_sample = seed in (None, "", "1")
 
 
 def lines_of(text, kind):
@@ -122,6 +123,7 @@ def test_unknown_copy_kind_fails(tmp_path):
 def _wave(up0=0.0, ib=10e-6, drop=None):
     w = {"time": np.array([0.0, 1e-9]), "v(up0)": np.array([up0, 0.0]),
          "v(dn0)": np.array([0.0, 0.0]), "v(vc0)": np.array([0.85, 0.85]),
+         "v(ref0)": np.array([0.0, 0.0]), "v(div0)": np.array([0.0, 0.0]),
          "v(xf0.x)": np.array([0.85, 0.85]), spe.IB_PROBE: np.array([ib, ib])}
     if drop:
         del w[drop]
@@ -195,8 +197,25 @@ def test_bleed_deck_switches_ofs5_of_every_code_between_two_points(tmp_path):
     assert ctl.index("op\n") < ctl.index("alter vofs") < ctl.rindex("op\n")
 
 
-def test_charge_decks_preset_the_pfd_flops_cleared_and_the_sign_deck_does_not(tmp_path):
+def test_charge_decks_preset_nothing_in_the_pfd_and_probe_its_inputs(tmp_path):
+    # ge_pfd's flops are static gates with a single state while ref and div are low
     corner = _Corner(tmp_path)
     for name, text in charge_decks(corner):
-        assert ".ic v(xp0.xfu.a_1283_21#)=1.8 v(xp0.xfd.a_1283_21#)=1.8" in text, name
-    assert "a_1283_21#" not in spe.sign_deck(corner)[1]
+        assert "xp0." not in text, name
+        assert "save v(vc0) v(xf0.x) v(up0) v(dn0) v(ref0) v(div0)" in text, name
+
+
+def test_every_corner_steps_vctrl_by_50_mv():
+    for corner in spe.spice.CORNERS:
+        levels = spe.vctrl_levels(corner)
+        assert levels[0] == 0.45 and levels[-1] == 1.25 and len(levels) == 17
+        assert np.allclose(np.diff(levels), 0.05)
+        assert len(spe.vctrl_points(corner)) == 8 + 2 * 16
+    with pytest.raises(MeasureError):
+        spe.vctrl_levels("typical")
+
+
+def test_nominal_pass_on_each_corners_first_sample_only(tmp_path):
+    assert spe.nominal_due(_Corner(tmp_path, "sf_cold", "1"))
+    assert not spe.nominal_due(_Corner(tmp_path, "sf_cold", "2"))
+    assert not spe.nominal_due(_Corner(tmp_path, "sf_cold", None))
