@@ -41,7 +41,7 @@ to 1.10 V at corners once read at three levels only). The row's figure and
 its slope check come from these points in every sample, which also print
 both_on_ps (the longest time up and dn are both above VDD/2, the mean of a
 point's two cycles). On each corner's first sample a pass without mismatch
-(the project's header for no sample) reads code 0 at every level and prints
+(the project's header for no sample) reads code 0 in 100 mV steps and prints
 zero_nominal_ps, the largest zero without mismatch (the zero grows as 1/I,
 so the lowest code holds the largest); a run outside signoff without a seed
 prints it from its own zeros. The figures that decide no row (extras) are read on the first
@@ -595,6 +595,13 @@ def nominal_corner(corner):
     return nominal
 
 
+def nominal_levels(corner):
+    """vctrl levels of the pass without mismatch: every other level of the grid
+    (100 mV steps; the zero without mismatch moved by 3 ps at most between 50 mV
+    steps at tt), a figure that decides no row."""
+    return vctrl_levels(corner)[::2]
+
+
 def nominal_due(corner):
     """Whether a run reads the zero without mismatch (zero_nominal_ps) in a pass
     of its own: on each corner's first sample (a run without a sample reads it
@@ -656,7 +663,7 @@ def main(argv=None):
         # code 0 at every level: the zero grows as 1/I, so the lowest code holds the
         # largest; C1, C2 and vctrl's load are the sample's (mismatch moves them by
         # nothing that counts)
-        nominal_jobs = [(0, 0, v, "charge") for v in vctrl_levels(corner.name)]
+        nominal_jobs = [(0, 0, v, "charge") for v in nominal_levels(corner.name)]
         zeros_nominal = run_points(nominal_corner(corner), nominal_jobs, "nominal", caps, loads,
                                    args.vco)[0]
     elif not corner.seed:

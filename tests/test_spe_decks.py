@@ -215,6 +215,12 @@ def test_every_corner_steps_vctrl_by_50_mv():
         spe.vctrl_levels("typical")
 
 
+def test_nominal_pass_steps_by_100_mv_from_end_to_end():
+    levels = spe.nominal_levels("sf_cold")
+    assert levels[0] == 0.45 and levels[-1] == 1.25 and len(levels) == 9
+    assert np.allclose(np.diff(levels), 0.1)
+
+
 def test_nominal_pass_on_each_corners_first_sample_only(tmp_path):
     assert spe.nominal_due(_Corner(tmp_path, "sf_cold", "1"))
     assert not spe.nominal_due(_Corner(tmp_path, "sf_cold", "2"))
