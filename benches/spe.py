@@ -58,11 +58,13 @@ the bleed deck's (eight pumps) at 0.9 GB, the bench's peak. Each deck keeps
 only the vectors that it writes.
 
 Accuracy (charge decks at reltol 1e-4, trtol 2, 1 ns steps at most):
-static_phase_error_ps: each zero within 0.8 ps, each slope within 1 point,
-  of a run at reltol 1e-5 and 10 ps steps (sf_cold sample 3, code 0 at
-  0.80 to 1.05 V, five copies), and within 1.5 ps of trtol 1 (tt sample 1,
-  twelve points); at reltol 1e-3 zeros moved by up to 13 ps and slopes by
-  up to 18 points. Starting from the operating point in place
+static_phase_error_ps: each zero within 0.9 ps, each slope within 3.1
+  points, of a run at reltol 1e-5 and 10 ps steps (the present PFD and pump
+  without mismatch: code 0 at tt 0.45 and 1.25 V, sf_cold 0.45 V, fs_hot
+  0.85 V, code 7 at tt 0.85 V); with the former kit-cell PFD within 0.8 ps
+  and 1 point (sf_cold sample 3, code 0 at 0.80 to 1.05 V), and within 1.5
+  ps of trtol 1 (tt sample 1, twelve points); at reltol 1e-3 zeros moved by
+  up to 13 ps and slopes by up to 18 points. Starting from the operating point in place
   of a warm-up pulse 10 ns before the first cycle moves the zeros by up to
   2.1 ps (the same copies); ref and div's duty does not move them (0.01 ps).
   The vctrl grid: on one pump (one draw, ss_hot, 50 mV steps) the zero

@@ -138,7 +138,7 @@ Xa2 VDD VSS vctrl vdum vdum a2tn a2tp ge_cp_ota
 XCa2 vdum VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF: dominant pole, holds vdum at a pulse's edge
 
 * bleed reference: 64 LSB = 0.0064 I_cp, copies of the sink's bias
-XMbr bd gn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ W/L 1/19 of Mgn's 8: 64 LSB
+XMbr bd gn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ W/L 1/38 against Mgn's 4: 64 LSB
 XMbd bd bd VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 m=64 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 64 units of Mo0
 * ofs5..ofs0: pfet sources of 32..1 LSB, steered to vctrl or to vdum
 * (so no open switch ever has VDD behind it on vctrl)
@@ -167,7 +167,7 @@ XMo0 o0 bd VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.
 XMos0 vctrl ofsb0 o0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XMosd0 vdum ofs0 o0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * ofs6: the sign, an nfet sink of 64 LSB
-XMbs bs gn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as Mbr
+XMbs bs gn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ as Mbr
 Xoi6 ofs6 VSS VSS VDD VDD ofsb6 sky130_fd_sc_hd__inv_1
 XMss vctrl ofs6 bs VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XMssd vdum ofsb6 bs VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42

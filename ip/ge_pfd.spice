@@ -10,16 +10,18 @@
 * at c's rising edge and rises from rst. Each y drives a dual-rail output
 * (ge_pfd_out): o through three inverters, ob through two, the two chains tied
 * by cross-coupled pairs so that up and upb (dn and dnb) cross together and
-* upb's low pulse is as wide as up's high one. Timing devices are W 1 to 6 um
-* at L 0.15 um (3.5 to 14 times the area of the kit's inv_1 devices) or W/L
-* of the kit's at L 0.3, so a stage's delay mismatch stays near 0.5 ps; the up
-* and dn halves are one layout mirrored, with the same wire on each net.
+* upb's low pulse is as wide as up's high one. Timing devices are W 0.6 to 6
+* um at L 0.15 um (up to 14 times the area of the kit's inv_1 devices); the
+* cross-coupled a2/b1 pair keeps the kit's size (larger ones loaded a2 and b1
+* and parted upb from up). The PFD's mismatch moved the zero by 8.4 ps rms
+* (sf_cold, 10 uA, four draws, doc/pfd_repair.md). The up and dn halves are
+* one layout mirrored, with the same wire on each net.
 * Timing (no mismatch, the spe bench's copy at vctrl 0.85 V, icp 10 uA,
-* reltol 1e-4): ref to up 171 ps at tt and 201 ps at sf_cold; both-on 198 to
-* 206 ps at tt, 239 to 265 ps at sf_cold. The reset is not made shorter: with
-* both-on near 165 ps at tt the pump's charge rose 1.26 times its current
-* within +-40 ps of the zero (its switches' nodes p and n do not settle inside
-* a shorter pulse), against 1.13 at 200 ps.
+* reltol 1e-4): see doc/pfd_repair.md. The reset is not made shorter: with
+* both-on near 160 ps at tt the pump's charge rose 1.16 to 1.19 times its
+* current within +-40 ps of the zero (its switches' nodes p and n do not
+* settle inside a shorter pulse), and a sample's mismatch would fail the
+* spe bench's slope check.
 * sign = 1 when ref leads div: a StrongARM latch clocked by the first of the
 * two edges compares ref and div while the later one is still rising; an SR
 * latch holds the decision and a flop on the falling edge of ref retimes it

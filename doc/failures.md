@@ -993,3 +993,41 @@ N = 12.96 (2.0 MHz from the integer channel, where the loop passes the INL almos
 review R9) reads -29.8 dBc against -30; the former default-tolerance sweep had read -32.0 dBc
 there. Cause: the DTC's INL (dtc_inl), not the solver; the sweep's error is now 3.3 ps at most.
 Fix: none yet; fractional_spur is pending with dtc_inl until the DTC's rework.
+
+### ge_pfd of its own: L 0.3 gates on a fan-out of five
+The first PFD of its own devices (L 0.3 um throughout) took 508 ps from ref to up at tt: its set
+node drove the output stages, the reset's nor and a keeper, about 35 fF of L 0.3 gates, through two
+stacked 2 um nfets. Fix: L 0.15 at W 1 to 6 um (still up to 14 times the kit cells' area), 167 ps
+at tt.
+
+### ge_pfd: a keeper that fought the set
+The flop's x node was held low after a reset by an nfet pair gated by (c and y); at the clock's rise
+y is still high, so the pair pulled x down until y fell, and x then recovered through a 0.5 um pfet
+for a few hundred ps. A flop set long before the reset therefore cleared 2 to 6 ps later than one
+set just before it: the charge near the zero rose 1.24 to 1.27 times the pump's current, and tt
+sample 1 failed the spe bench's slope check. Fix: a half latch (x's own inverter on a weak nfet)
+that is off while x is high, and 2 and 3 um pull-ups on x: 1.13 at tt.
+
+### ge_pfd: dual rails that did not cross together
+Feeding upb one stage earlier than up (from the first inverter) left upb's low pulse 46 ps wider
+than up's high one, and the zero moved to +55 ps at sf_cold. Fix: the three- and two-inverter
+chains tied by cross-coupled pairs, the two-inverter chain's first stage at fan-out 5.
+
+### ge_cp: the source switch barely on at sf_cold
+The plain pfet_01v8 switch has |Vt| 0.95 V at sf_cold, -40 C: with its gate at 0 V it needed p 0.25
+V over vctrl, the node p absorbed the leading up pulse (3.4 uA for each ps of extra width instead of
+9.7) and the zero rose to +20 ps at 1.25 V. Fix: pfet_01v8_lvt at L 0.35 for both source switches
+and the replica's: +7.8 ps there.
+
+### ge_cp: A2's nfet mirror at the edge of triode
+A2's nfet mirror ran at W/L 1 (Vov 0.4 V) so that its output device sat at the edge of triode when
+vdum is 0.45 V: vdum stood 26 mV over vctrl at fs_hot and the zero there was -38.5 ps. Fix: W/L 4
+(Vov 0.2 V): 6 mV and +6.3 ps.
+
+### ge_cp: switched cascodes and make-before-break drivers
+Two forms for switches whose crossing does not move with vctrl failed at 10 uA. Switches whose on
+level is a bias (gates between vcp and VDD) work as their own cascodes, but their gate coupling
+pulled p down 0.2 V, which came back at I/C_p in about 600 ps (zero -133 ps at tt). Make-before-
+break drivers (cross-coupled nor and nand) at full swing lost the cancellation of each switch's
+gate coupling by its partner's opposite edge: p fell 0.16 V at each turn-on (zero +45.7 ps, slope
+1.40). Neither was kept; the steering pairs stay as they were, driven by the PFD's dual rails.
