@@ -20,25 +20,29 @@ Development runs used scripts under build/ (not committed) built on the bench's 
   corner's first sample; known-answer tests in tests/test_spe_edges.py.
 - loop bench: pfd_start presets the new flops' x, xb and y.
 
-## Sign-off runs (commit after 9955d46, `signoff sim signoff/gilded_edge.toml spe --corner
-tt,ss_hot,ff_cold,sf_cold,fs_hot --samples 5 -j 3`, build/so_all; 44.4 CPU-min, 15.8 min wall,
-the machine shared with two other workers)
+## Sign-off runs (commit 4bbc06b, `signoff sim signoff/gilded_edge.toml spe --corner
+tt,ss_hot,ff_cold,sf_cold,fs_hot --samples 5 -j 3`, build/so_all; 45.1 CPU-min (user and system),
+15.8 min wall, the machine shared with two other workers)
 
-| corner | static_phase_error_ps, samples 1 to 5 | both-on (ps) | zero without mismatch, code 0 (ps) |
+| corner | static_phase_error_ps, samples 1 to 5 | both_on_ps | zero without mismatch, code 0 |
 |---|---|---|---|
-| tt | 6.07, 25.78, 32.07, 21.63, 12.68 | 182 to 189 | -9.5 to +13.3 |
-| ss_hot | 5.59, 22.55, 42.80, 23.38, 14.92 | 230 to 239 | -16.7 to +9.4 |
-| ff_cold | 11.84, 27.82, 31.94, 22.93, 17.13 | 144 to 149 | -14.2 to +16.4 |
-| sf_cold | 17.63, 41.18, 23.13, 37.51, 14.24 | 218 to 227 | +6.8 to +25.0 |
-| fs_hot | 21.25, 14.58, 38.26, 25.26, 22.21 | 200 to 207 | -23.4 to -12.3 |
+| tt | 6.09, 25.84, 32.08, 21.66, 12.67 | 181.7 to 188.5 | -9.5 to +13.3 ps |
+| ss_hot | 5.60, 22.63, 42.81, 23.36, 14.90 | 230.2 to 239.0 | -16.7 to +9.4 ps |
+| ff_cold | 11.86, 27.87, 31.96, 22.52, 17.13 | 143.5 to 148.6 | -14.2 to +16.4 ps |
+| sf_cold | 17.59, 41.21, 23.15, 37.53, 14.17 | 217.7 to 226.6 | +6.8 to +25.0 ps |
+| fs_hot | 21.26, 14.52, 38.27, 25.25, 22.16 | 199.8 to 206.8 | -23.4 to -12.3 ps |
 
-All 25 within 60 ps (worst 42.8 ps, ss_hot sample 3); the slope check passed at every point.
+All 25 within 60 ps (worst 42.81 ps, ss_hot sample 3); the slope check passed at every point. The
+same run on commit 9955d46's netlist (its bleed reference twice too strong, ofs = 0) gave every
+figure within 0.5 ps of these. tt sample 1's extras: vdum_error_mv 171.2, sign threshold +6 ps,
+threshold minus zero 12.08 ps at most, ofs step -1.53 to -2.03 ps a code, centre codes -7 to -3.
 Before (CI's run of f2f83c4): tt 16.4 to 64.9, ss_hot 19.5 to 65.5, ff_cold 17.0 to 69.5, sf_cold
 30.7 to 95.8, fs_hot 34.9 to 103.8, nine of 25 over 60.
 
 Spread of the zero over the five samples at each point (sample standard deviation, five draws, so
-itself uncertain by about a third): at 10 uA 9.0 to 15.6 ps at tt, 9.4 to 17.1 at ss_hot, 8.8 to
-14.4 at ff_cold, 16.1 to 24.9 at sf_cold, 8.2 to 16.3 at fs_hot; at 40 uA 4.3 to 10.9 ps.
+itself uncertain by about a third): at 10 uA 9.0 to 15.6 ps at tt, 9.4 to 17.2 at ss_hot, 8.8 to
+14.4 at ff_cold, 16.1 to 24.9 at sf_cold, 8.2 to 16.3 at fs_hot; codes 1 to 6 (0.85 V) 4.7 to
+15.7; at 40 uA 4.3 to 10.9 ps.
 
 Targets: the zero without mismatch at most 20 ps is met at tt, ss_hot and ff_cold and missed at
 sf_cold (+25.0 ps, 0.45 V) and fs_hot (-23.4 ps, 0.75 V); sigma at most 12 ps is missed at 10 uA
@@ -46,9 +50,10 @@ at every corner (met at 40 uA but for sf_cold's 10.9 ps peak).
 
 vdum_error_mv (tt sample 1, the one-sided copy): 171.2 mV; A2's output stage was not reworked.
 
-CPU of the bench: tt sample 2 108.6 s (this branch, 40 charge decks) against 37.7 s at 0432d15
-(12 charge decks; doc/runs.md section 10); the 25 samples 44.4 core-minutes (sum of the runs'
-user and system time) against CI's 25.6. A charge deck costs 2.3 s, of which 1.3 s is reading
+CPU of the bench: tt sample 2 108.6 s of ngspice (`signoff sim ... --corner tt --samples 2 -j 2`,
+40 charge decks) against 37.7 s at 0432d15 (12 charge decks; doc/runs.md section 10); tt sample
+1 (with the extras and the pass without mismatch) 133 to 141 s against 73.7 s; the 25 samples
+45.1 core-minutes against CI's 25.6 and the allowance's 35. A charge deck costs 2.3 s, of which 1.3 s is reading
 and expanding the netlist and models: points share no session today.
 
 ## Development runs: the PFD alone in the bench's copy (tt and sf_cold, code 0, vctrl 0.85 V)
@@ -80,6 +85,7 @@ The target of 150 ps to each output and a both-on near 170 ps at sf_cold is not 
 | A2's nfet mirror W/L 1 -> 4: at vctrl 0.45 V its output device sat at the edge of triode | vdum over vctrl 26 -> 6 mV at fs_hot; zero there -38.5 -> +6.3 ps | yes |
 | pfet switches lvt (L 0.35): the plain pfet (|Vt| 0.95 V at sf_cold) left p 0.25 V over vctrl and the leading up pulse gave 3.4 uA for each ps of extra width instead of 9.7 | sf_cold 1.25 V +19.7 -> +7.8 ps; fs_hot and ss_hot moved 5 to 15 ps negative | yes |
 | source and sink W/L 32 and 8 -> 16 and 4 at L 2 and 4 (twice the area, a third less gm/I) | Mp against Mn at sf_cold 10 uA, nine draws: -6.3 to +10 % -> -5.0 to +6.0 % (3.4 % sigma) | yes |
+| source, sink and replicas at four times the area again (Mp W 64 L 4) | current mismatch 3.4 -> 1.6 % sigma; zeros' spread 15.5 -> 14.4 ps, mean +13.6 -> +21.7 ps (sf_cold 0.85 V, nine draws) | no |
 | sink switches W 4 L 0.3 (four times the area) | slope rose to 1.19 at sf_cold 0.45 V, zeros within 4 ps | no |
 | both-on 160 ps at tt (reset devices 5, 5, 2.5 um) | slope 1.16 to 1.19 | no |
 
@@ -134,14 +140,25 @@ The bench's settings against reltol 1e-5 and 10 ps steps: tt code 0 0.45 V +13.2
   with the switch gates' coupling cancelled by a complementary edge.
 - Sigma at 10 uA: 8 to 25 ps (five samples a corner) against 12. Contributors at sf_cold (four
   draws): PFD 8.4 ps rms, switches 7.3, source and sink 9.9 before their resize (their current
-  mismatch now 3.4 % sigma, which flows for the whole both-on time), A1 and A2 3.1. Next: a shorter
-  both-on once the pump's nodes settle faster, and four times the source and sink area with the
-  replica loop's vbp pole kept above its crossing.
+  mismatch now 3.4 % sigma, which flows for the whole both-on time), A1 and A2 3.1. Four times
+  that area again (Mp 256 um2) took the current mismatch to 1.6 % sigma but left the zeros' spread
+  as it was (nine draws, sf_cold 0.85 V: 14.4 against 15.5 ps, the mean 8 ps higher), so the PFD
+  and the switches now set it. Next: the PFD's rails and reset at larger area, and a shorter
+  both-on once the pump's nodes settle faster.
 - Both-on 144 to 239 ps over the corners (182 to 189 at tt) against about 170; ref to up 167 ps
   at tt against 150 at sf_cold (not met there).
 - A2 (vdum_error_mv 171.2 at tt, one-sided 7 ns pulses at 40 uA): not reworked.
-- CPU: 44.4 core-minutes for the 25 samples against the allowance's 35 (doc/runs.md section 11).
+- CPU: 45.1 core-minutes for the 25 samples against the allowance's 35 (doc/runs.md section 11);
+  reading the netlist and models is 1.3 s of a charge deck's 2.3 s, so one session a sample (one
+  read for all its points) would save about half (an estimate, not tried).
 
 ## The loop bench's check run at tt
 
-See the end (added after the run).
+`python3 benches/loop.py --run check --corner tt` (trap, KLU, default reltol, 20 ps maximum step;
+pfd_start presets the new flops idle), with ge_cp before its bleed fix (commit 9955d46's netlist:
+ofs = 0 throughout, so the bleed only moved A2's load): 9.9 min wall, 12.0 CPU-min (user and system). It holds: every
+count equal to its word, count_errors 0, correction_errors 0, 4 edges judged lagging and 5
+leading, power 4.106 mW. Errors at edges 0 to 9: -0, -409, -338, -335, -321, -320, +555, +626,
++596, +546 ps (doc/runs.md section 10 before: -0, -411, -333, -315, -277, -248, +654, +735, +690,
++601; 4.13 mW): each displaced edge is corrected by less than before (charges -3.0 and +3.6 to
++5.4 fC a cycle at code 0).
