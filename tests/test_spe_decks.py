@@ -225,3 +225,13 @@ def test_nominal_pass_on_each_corners_first_sample_only(tmp_path):
     assert spe.nominal_due(_Corner(tmp_path, "sf_cold", "1"))
     assert not spe.nominal_due(_Corner(tmp_path, "sf_cold", "2"))
     assert not spe.nominal_due(_Corner(tmp_path, "sf_cold", None))
+
+
+def test_edge_and_pulse_windows_hold_each_cycles_edges_and_pulses():
+    for (a, b), (c, d), e in zip(spe.edge_windows(), spe.pulse_windows(), spe.edge_times(2)):
+        for off in spe.CHARGE_OFFSETS + [0.0]:
+            assert a < e + off < e + off + 200e-12 < b     # the input edge and a driver's delay
+        assert c <= a and d >= e + 3e-9                     # both pulses (up to about 500 ps)
+    # the windows of the two cycles do not overlap, and each ends before the next sample time
+    (a0, b0), (a1, b1) = spe.pulse_windows()
+    assert b0 < a1 and b1 < spe.sample_times()[-1]
