@@ -131,7 +131,7 @@ XMnr nr gn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=1
 XMnd vbp gn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ a quarter of Mn, same L
 XMpd vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ a quarter of Mp: vbp low-impedance, its pole above the loop's crossing
 Xa1 VDD VSS rep vctrl vbp a1tn a1tp ge_cp_sym
-XCa1 rep VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF: dominant pole of the replica loop (crossing near 4 MHz)
+XCa1 rep VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF: dominant pole of the replica loop (2 pF left 32 % overshoot once vbp carried twice the gate area)
 
 * A2 holds vdum at vctrl
 Xa2 VDD VSS vctrl vdum vdum a2tn a2tp ge_cp_ota
