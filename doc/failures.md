@@ -1031,3 +1031,9 @@ pulled p down 0.2 V, which came back at I/C_p in about 600 ps (zero -133 ps at t
 break drivers (cross-coupled nor and nand) at full swing lost the cancellation of each switch's
 gate coupling by its partner's opposite edge: p fell 0.16 V at each turn-on (zero +45.7 ps, slope
 1.40). Neither was kept; the steering pairs stay as they were, driven by the PFD's dual rails.
+
+### ge_cp: the replica loop's margin after the source's resize
+Twice the source's gate area on vbp (Mp at W/L 16 on 64 um2, its replica and vbp's diode with it)
+lowered the vbp pole under the replica loop's crossing: a 20 mV step of vctrl (pump idle, code 0)
+overshot by 32 % at tt and 23 % at sf_cold, against 17 and 9 % before the resize. Fix: the loop's
+capacitor on rep 2 -> 3.2 pF: 14 % at tt, 8 to 13 % at sf_cold, ss_hot and fs_hot, 5 % at 40 uA.

@@ -20,28 +20,29 @@ Development runs used scripts under build/ (not committed) built on the bench's 
   corner's first sample; known-answer tests in tests/test_spe_edges.py.
 - loop bench: pfd_start presets the new flops' x, xb and y.
 
-## Sign-off runs (commit 4bbc06b, `signoff sim signoff/gilded_edge.toml spe --corner
-tt,ss_hot,ff_cold,sf_cold,fs_hot --samples 5 -j 3`, build/so_all; 45.1 CPU-min (user and system),
-15.8 min wall, the machine shared with two other workers)
+## Sign-off runs (commit fa1e9cd, `signoff sim signoff/gilded_edge.toml spe --corner
+tt,ss_hot,ff_cold,sf_cold,fs_hot --samples 5 -j 3`; 41.0 CPU-min (user and system),
+14.4 min wall, the machine shared with two other workers)
 
 | corner | static_phase_error_ps, samples 1 to 5 | both_on_ps | zero without mismatch, code 0 |
 |---|---|---|---|
-| tt | 6.09, 25.84, 32.08, 21.66, 12.67 | 181.7 to 188.5 | -9.5 to +13.3 ps |
-| ss_hot | 5.60, 22.63, 42.81, 23.36, 14.90 | 230.2 to 239.0 | -16.7 to +9.4 ps |
-| ff_cold | 11.86, 27.87, 31.96, 22.52, 17.13 | 143.5 to 148.6 | -14.2 to +16.4 ps |
-| sf_cold | 17.59, 41.21, 23.15, 37.53, 14.17 | 217.7 to 226.6 | +6.8 to +25.0 ps |
-| fs_hot | 21.26, 14.52, 38.27, 25.25, 22.16 | 199.8 to 206.8 | -23.4 to -12.3 ps |
+| tt | 6.08, 25.86, 32.08, 21.68, 12.67 | 181.7 to 188.5 | -9.5 to +13.3 ps |
+| ss_hot | 5.59, 22.65, 42.81, 23.36, 14.90 | 230.2 to 239.0 | -16.7 to +9.4 ps |
+| ff_cold | 11.85, 27.90, 31.96, 21.93, 17.12 | 143.5 to 148.6 | -14.2 to +16.4 ps |
+| sf_cold | 17.62, 41.23, 23.14, 37.55, 14.17 | 217.7 to 226.6 | +6.8 to +25.0 ps |
+| fs_hot | 21.25, 14.52, 38.26, 25.24, 22.16 | 199.8 to 206.8 | -23.4 to -12.3 ps |
 
 All 25 within 60 ps (worst 42.81 ps, ss_hot sample 3); the slope check passed at every point. The
-same run on commit 9955d46's netlist (its bleed reference twice too strong, ofs = 0) gave every
-figure within 0.5 ps of these. tt sample 1's extras: vdum_error_mv 171.2, sign threshold +6 ps,
-threshold minus zero 12.08 ps at most, ofs step -1.53 to -2.03 ps a code, centre codes -7 to -3.
+same run on commits 9955d46 (bleed reference twice too strong) and 4bbc06b (replica capacitor 2
+pF) gave every figure within 1.0 and 0.6 ps of these (44.4 and
+45.1 CPU-min). tt sample 1's extras: vdum_error_mv 171.2, sign threshold +6 ps, threshold minus
+zero 12.08 ps at most, ofs step -1.53 to -2.04 ps a code, centre codes -7 to -3.
 Before (CI's run of f2f83c4): tt 16.4 to 64.9, ss_hot 19.5 to 65.5, ff_cold 17.0 to 69.5, sf_cold
 30.7 to 95.8, fs_hot 34.9 to 103.8, nine of 25 over 60.
 
 Spread of the zero over the five samples at each point (sample standard deviation, five draws, so
-itself uncertain by about a third): at 10 uA 9.0 to 15.6 ps at tt, 9.4 to 17.2 at ss_hot, 8.8 to
-14.4 at ff_cold, 16.1 to 24.9 at sf_cold, 8.2 to 16.3 at fs_hot; codes 1 to 6 (0.85 V) 4.7 to
+itself uncertain by about a third): at 10 uA 9.0 to 15.7 ps at tt, 9.4 to 17.2 at ss_hot, 8.8 to
+14.2 at ff_cold, 16.1 to 24.9 at sf_cold, 8.2 to 16.3 at fs_hot; codes 1 to 6 (0.85 V) 4.7 to
 15.7; at 40 uA 4.3 to 10.9 ps.
 
 Targets: the zero without mismatch at most 20 ps is met at tt, ss_hot and ff_cold and missed at
@@ -52,8 +53,8 @@ vdum_error_mv (tt sample 1, the one-sided copy): 171.2 mV; A2's output stage was
 
 CPU of the bench: tt sample 2 108.6 s of ngspice (`signoff sim ... --corner tt --samples 2 -j 2`,
 40 charge decks) against 37.7 s at 0432d15 (12 charge decks; doc/runs.md section 10); tt sample
-1 (with the extras and the pass without mismatch) 133 to 141 s against 73.7 s; the 25 samples
-45.1 core-minutes against CI's 25.6 and the allowance's 35. A charge deck costs 2.3 s, of which 1.3 s is reading
+1 (with the extras and the pass without mismatch) 124 to 141 s against 73.7 s; the 25 samples
+41.0 to 45.1 core-minutes (three runs) against CI's 25.6 and the allowance's 35. A charge deck costs 2.3 s, of which 1.3 s is reading
 and expanding the netlist and models: points share no session today.
 
 ## Development runs: the PFD alone in the bench's copy (tt and sf_cold, code 0, vctrl 0.85 V)
@@ -92,6 +93,15 @@ The target of 150 ps to each output and a both-on near 170 ps at sf_cold is not 
 The zero's dependence on vctrl left at tt is +13.3 ps at 0.45 V to -9.5 at 1.0 V (nominal, 10 uA):
 about 8 ps of it follows A2's own offset (vdum - vctrl +4.5 mV at 0.45 V, -3.5 mV at 1.25 V;
 longer mirrors in A2 moved it by 0.5 mV only, so it sits in the input pair's Vds mismatch).
+
+## The replica loop after the source's resize (development runs)
+
+An idle pump (code 0, up = dn = 0) on ge_bias with vctrl stepped 0.85 -> 0.87 V by a source in 2
+ns; the overshoot of rep - vctrl past its final value against the 20 mV step (reltol 1e-4, 2 ns
+steps at most): main's pump 17 % at tt, 9 % at sf_cold; after the resize with the 2 pF capacitor
+32 % and 23 %; with 3.2 pF 14 % at tt, 8 % at sf_cold, 8 % at ss_hot, 13 % at fs_hot, 5 % at tt
+40 uA. 10 % settling 56 to 108 ns before, 88 to 160 ns now. A1's own offset leaves rep 6.4 mV
+(tt) and 8.5 mV (sf_cold) under vctrl, against 8.8 and 11.3 mV before.
 
 ## Mismatch by source (sf_cold, 10 uA, 0.85 V, four draws, seeds 2, 4, 7, 9)
 
@@ -148,7 +158,7 @@ The bench's settings against reltol 1e-5 and 10 ps steps: tt code 0 0.45 V +13.2
 - Both-on 144 to 239 ps over the corners (182 to 189 at tt) against about 170; ref to up 167 ps
   at tt against 150 at sf_cold (not met there).
 - A2 (vdum_error_mv 171.2 at tt, one-sided 7 ns pulses at 40 uA): not reworked.
-- CPU: 45.1 core-minutes for the 25 samples against the allowance's 35 (doc/runs.md section 11);
+- CPU: 41.0 to 45.1 core-minutes for the 25 samples against the allowance's 35 (doc/runs.md section 11);
   reading the netlist and models is 1.3 s of a charge deck's 2.3 s, so one session a sample (one
   read for all its points) would save about half (an estimate, not tried).
 
