@@ -165,11 +165,11 @@ The bench's settings against reltol 1e-5 and 10 ps steps: tt code 0 0.45 V +13.2
 ## The loop bench's check run at tt
 
 `python3 benches/loop.py --run check --corner tt` (trap, KLU, default reltol, 20 ps maximum step;
-pfd_start presets the new flops idle), on commit 4bbc06b's netlist: 8.4 min wall, 10.4 CPU-min
+pfd_start presets the new flops idle), on commit fa1e9cd's netlist: 7.2 min wall, 8.8 CPU-min
 (user and system). It holds: every count equal to its word, count_errors 0, correction_errors 0,
 4 edges judged lagging and 5 leading, power 4.106 mW. Errors at edges 0 to 9: -0, -409, -337,
--335, -321, -319, +555, +627, +597, +547 ps (doc/runs.md section 10 before: -0, -411, -333, -315,
+-335, -321, -319, +556, +627, +598, +549 ps (doc/runs.md section 10 before: -0, -411, -333, -315,
 -277, -248, +654, +735, +690, +601; 4.13 mW): each displaced edge is corrected by less than
-before (charges -3.0 and +3.6 to +5.4 fC a cycle at code 0). The same run on commit 9955d46's
-netlist (its bleed reference twice too strong, ofs = 0): the same counts and judgements, errors
-within 1 ps, 9.9 min wall, 12.0 CPU-min.
+before (charges -3.0 and +3.5 to +5.4 fC a cycle at code 0). The same run on commits 9955d46 and
+4bbc06b: the same counts and judgements, errors within 2 ps (9.9 and 8.4 min wall, 12.0 and 10.4
+CPU-min).
