@@ -114,7 +114,7 @@ alignment as much as with their widths (the rails' zero alone: 5 ps rms).
 
 ## The lowest current at 0.8 times today's (development run)
 
-The pump's ib cut to 0.8 times by a diode of 2.5 units beside its bias diode's ten (the bench's
+On commit 4bbc06b's netlist (the replica capacitor at 2 pF; it sets no DC level). The pump's ib cut to 0.8 times by a diode of 2.5 units beside its bias diode's ten (the bench's
 copy otherwise unchanged; its slope check takes the pump's own ib), code 0 (about 8 uA), no
 mismatch, vctrl 0.45, 0.65, 0.85, 1.05, 1.25 V:
 
@@ -171,5 +171,5 @@ pfd_start presets the new flops idle), on commit fa1e9cd's netlist: 7.2 min wall
 -335, -321, -319, +556, +627, +598, +549 ps (doc/runs.md section 10 before: -0, -411, -333, -315,
 -277, -248, +654, +735, +690, +601; 4.13 mW): each displaced edge is corrected by less than
 before (charges -3.0 and +3.5 to +5.4 fC a cycle at code 0). The same run on commits 9955d46 and
-4bbc06b: the same counts and judgements, errors within 2 ps (9.9 and 8.4 min wall, 12.0 and 10.4
+4bbc06b: the same counts and judgements, errors within 3 ps (9.9 and 8.4 min wall, 12.0 and 10.4
 CPU-min).
