@@ -114,7 +114,8 @@ alignment as much as with their widths (the rails' zero alone: 5 ps rms).
 
 ## The lowest current at 0.8 times today's (development run)
 
-On commit 4bbc06b's netlist (the replica capacitor at 2 pF; it sets no DC level). The pump's ib cut to 0.8 times by a diode of 2.5 units beside its bias diode's ten (the bench's
+On commit 9955d46's netlist (its bleed reference twice too strong, with ofs = 0 a few tens of nA
+into vdum each way; the replica capacitor at 2 pF). The pump's ib cut to 0.8 times by a diode of 2.5 units beside its bias diode's ten (the bench's
 copy otherwise unchanged; its slope check takes the pump's own ib), code 0 (about 8 uA), no
 mismatch, vctrl 0.45, 0.65, 0.85, 1.05, 1.25 V:
 
@@ -131,7 +132,7 @@ about 0.2 fC a cycle: the p and n nodes' gaps at the steering pairs' crossings),
 at 0.45 V (sf_cold) barely moves (a time: the PFD's rails). At 8 uA the zero without mismatch
 leaves 20 ps at ss_hot, sf_cold and fs_hot.
 
-## Solver check (this design, no mismatch)
+## Solver check (commit 9955d46's netlist, no mismatch)
 
 The bench's settings against reltol 1e-5 and 10 ps steps: tt code 0 0.45 V +13.27 / +13.18 ps,
 1.25 V -8.07 / -7.43 ps; sf_cold code 0 0.45 V +25.02 / +24.22 ps; fs_hot code 0 0.85 V -22.30 /
