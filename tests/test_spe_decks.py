@@ -23,6 +23,7 @@ class _Corner:
         self.header = folder / "header.spice"
         self.header.write_text("* header\n.option seed=1\n")
         self.vdd = 1.8
+        self.first_sample = seed in (None, "", "1")
 
 
 def lines_of(text, kind):
@@ -122,6 +123,7 @@ def test_unknown_copy_kind_fails(tmp_path):
 def _wave(up0=0.0, ib=10e-6, drop=None):
     w = {"time": np.array([0.0, 1e-9]), "v(up0)": np.array([up0, 0.0]),
          "v(dn0)": np.array([0.0, 0.0]), "v(vc0)": np.array([0.85, 0.85]),
+         "v(ref0)": np.array([0.0, 0.0]), "v(div0)": np.array([0.0, 0.0]),
          "v(xf0.x)": np.array([0.85, 0.85]), spe.IB_PROBE: np.array([ib, ib])}
     if drop:
         del w[drop]
@@ -195,8 +197,41 @@ def test_bleed_deck_switches_ofs5_of_every_code_between_two_points(tmp_path):
     assert ctl.index("op\n") < ctl.index("alter vofs") < ctl.rindex("op\n")
 
 
-def test_charge_decks_preset_the_pfd_flops_cleared_and_the_sign_deck_does_not(tmp_path):
+def test_charge_decks_preset_nothing_in_the_pfd_and_probe_its_inputs(tmp_path):
+    # ge_pfd's flops are static gates with a single state while ref and div are low
     corner = _Corner(tmp_path)
     for name, text in charge_decks(corner):
-        assert ".ic v(xp0.xfu.a_1283_21#)=1.8 v(xp0.xfd.a_1283_21#)=1.8" in text, name
-    assert "a_1283_21#" not in spe.sign_deck(corner)[1]
+        assert "xp0." not in text, name
+        assert "save v(vc0) v(xf0.x) v(up0) v(dn0) v(ref0) v(div0)" in text, name
+
+
+def test_every_corner_steps_vctrl_by_50_mv():
+    for corner in spe.spice.CORNERS:
+        levels = spe.vctrl_levels(corner)
+        assert levels[0] == 0.45 and levels[-1] == 1.25 and len(levels) == 17
+        assert np.allclose(np.diff(levels), 0.05)
+        assert len(spe.vctrl_points(corner)) == 8 + 2 * 16
+    with pytest.raises(MeasureError):
+        spe.vctrl_levels("typical")
+
+
+def test_nominal_pass_steps_by_100_mv_from_end_to_end():
+    levels = spe.nominal_levels("sf_cold")
+    assert levels[0] == 0.45 and levels[-1] == 1.25 and len(levels) == 9
+    assert np.allclose(np.diff(levels), 0.1)
+
+
+def test_nominal_pass_on_each_corners_first_sample_only(tmp_path):
+    assert spe.nominal_due(_Corner(tmp_path, "sf_cold", "1"))
+    assert not spe.nominal_due(_Corner(tmp_path, "sf_cold", "2"))
+    assert not spe.nominal_due(_Corner(tmp_path, "sf_cold", None))
+
+
+def test_edge_and_pulse_windows_hold_each_cycles_edges_and_pulses():
+    for (a, b), (c, d), e in zip(spe.edge_windows(), spe.pulse_windows(), spe.edge_times(2)):
+        for off in spe.CHARGE_OFFSETS + [0.0]:
+            assert a < e + off < e + off + 200e-12 < b     # the input edge and a driver's delay
+        assert c <= a and d >= e + 3e-9                     # both pulses (up to about 500 ps)
+    # the windows of the two cycles do not overlap, and each ends before the next sample time
+    (a0, b0), (a1, b1) = spe.pulse_windows()
+    assert b0 < a1 and b1 < spe.sample_times()[-1]
