@@ -3,14 +3,15 @@
 * ============================================================================
 * One pfet source and one nfet sink, each with a steering pair (pfet for up,
 * nfet for dn): the off side of each pair feeds the dummy node vdum.
-* icp[2:0] sets the sink's bias through a thermometer DAC of 1 uA units
-* mirrored from ib: I_cp = 10 12 13 15 17 20 23 27 units of ib/10 (model/icp_table).
+* icp[2:0] sets the sink's bias through a thermometer DAC of units of
+* ib / 10 mirrored from ib (ge_bias's ib_cp, 7.5 to 12 uA over the corners):
+* I_cp = 10 12 13 15 17 20 23 27 units of ib / 10 (model/icp_table.py).
 * vbp, the pfet gate, is a quarter-size diode copy of the source fed a
 * quarter of I_cp; A1 trims it with its output current until a half-size
 * replica (same W/L, same switches held on) balances at vctrl: up equals dn
 * at any vctrl and icp (A1's offset enters only through the devices' gds).
 * A2 holds vdum at vctrl, so the steering nodes do not move when a pulse
-* starts; it carries a one-sided pump current (up to 40 uA) during a pulse.
+* starts; it carries a one-sided pump current (up to 27 units) during a pulse.
 * Both are rail-to-rail: an nfet-input and a pfet-input LVT pair in
 * parallel, whose ranges overlap over vctrl 0.45 to 1.25 V at every corner;
 * A2 is a follower (its output sits at its inputs' level), A1 folds both
@@ -64,9 +65,9 @@ Cw_tp tp VSS 3f $ wire estimate, 30 um
 
 .subckt ge_cp VDD VSS up upb dn dnb ib icp2 icp1 icp0 ofs6 ofs5 ofs4 ofs3 ofs2 ofs1 ofs0 hold vpre vctrl
 
-* bias: ib (10 uA) into ten 1 uA units
-XMib ib ib VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 m=10 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit W/L 0.2: Vov 0.2 V at 1 uA, long L for ratio
-XMfx ds ib VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 m=10 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ fixed 10 uA of every code
+* bias: ib (ib_cp, 9.5 uA at tt) into ten units of ib / 10
+XMib ib ib VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 m=10 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ unit W/L 0.2: Vov 0.2 V at a unit, long L for ratio
+XMfx ds ib VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 m=10 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ fixed 10 units of every code
 * thermometer segments: 2 1 2 2 3 3 4 units (10 12 13 15 17 20 23 27 units of ib / 10)
 XMs1 s1 ib VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 m=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMss1 ds t1 s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ static switch
@@ -95,13 +96,13 @@ XMdp ds ds VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=8 as=1.16 ad=1.16 ps=8.58 p
 XMdq gn ds VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMgn gn gn VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 as=4.64 ad=2.32 ps=33.16 pd=16.58 $ the sink's W/L and L: gn sets I_cp
 
-* amplifier tails: 2 uA (A1) and 40 uA (A2) each side
-XMt1n a1tn ib VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 m=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 2 uA: A1 only trims vbp
-XMt2n a2tn ib VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 m=40 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 40 uA: A2 sinks a one-sided pump current
+* amplifier tails: 2 units (A1) and 40 units (A2) each side
+XMt1n a1tn ib VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 m=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 2 units: A1 only trims vbp
+XMt2n a2tn ib VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 m=40 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 40 units, 1.48 times the largest code: A2 sinks a one-sided pump current
 XMtb vbt ib VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=5 m=10 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMtbp vbt vbt VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ W/L 4 a 10 uA: Vov 0.3 V
-XMt1p a1tp vbt VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=2 as=0.464 ad=0.464 ps=3.78 pd=3.78 $ 2 uA
-XMt2p a2tp vbt VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 40 uA: A2 sources a one-sided pump current
+XMtbp vbt vbt VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ W/L 4 a 10 units: Vov 0.3 V
+XMt1p a1tp vbt VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=2 as=0.464 ad=0.464 ps=3.78 pd=3.78 $ 2 units
+XMt2p a2tp vbt VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m=8 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 40 units: A2 sources a one-sided pump current
 
 * hold: gates parked, source off, sink off
 Xh0 hold VSS VSS VDD VDD en sky130_fd_sc_hd__inv_1
