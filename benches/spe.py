@@ -133,7 +133,9 @@ CHARGE_OPTIONS = ".option method=trap reltol=1e-4 rshunt=1e12 trtol=2 vntol=1e-7
 # through 1 ns and 0.5 ns steps)
 T0_SIGN = 2e-9       # warm-up edge
 T_WARM = 10e-9       # warm-up cycle (clears the flops' power-up state)
-SIGN_OFFSETS = list(np.arange(-24e-12, 24.1e-12, 4e-12))
+# +-64 ps: a sample's threshold lay at +26 ps once (tt, sample 1, with ge_bias's
+# pump core before its pull-ups), outside the former +-24 ps, and the bench stopped
+SIGN_OFFSETS = list(np.arange(-64e-12, 64.1e-12, 4e-12))
 SIGN_OPTIONS = ".option method=trap rshunt=1e12 trtol=1 vntol=1e-7 abstol=1e-13 noopiter"
 PER_BIAS = 5                         # outputs of a ge_bias
 BIAS_OUTS = ("ib_dtc", "ib_cp", "ib_vco", "ib_buf", "ib_dcm")
