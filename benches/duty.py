@@ -1,24 +1,36 @@
 # ============================================================================
 # duty.py: clk_out duty cycle driven by the ring itself
 # ============================================================================
-"""ge_obuf driven by ge_vco at its slowest and fastest bands, loaded with
-ge_div's clk, ge_dcm's clk_in and the SoC load (clkbuf_16 + 100 fF).
+"""ge_obuf driven by ge_vco at the two ends of the row's range, 600 and
+1000 MHz, loaded with ge_div's clk, ge_dcm's clk_in and the SoC load
+(clkbuf_16 + 100 fF).
 
-The duty run sits at the vctrl giving 600 MHz (slowest band) or 1000 MHz
-(fastest band) where the band reaches it, else at the band's end nearest
-it. Each band's run starts at its corner's planned vctrl (PLAN, from
-tuning runs without mismatch); the run is kept where its own frequency
-shows that the plan held: within FREQ_TOL of the target, or at a band end
-that lies beyond the target. Else one more run sits a secant step away on
-the planned slope, and where that misses too the band is tuned at its
-vctrl ends (one short run) and the duty run made again where it reaches
-the target (or at the nearest end), as this bench did for every fastest
-band before. The buffer's duty loop starts from its settled trim of a
-run without mismatch (VTRIM_START) and settles DUTY_SETTLE_NS; the duty is
-measured in two windows that must agree within DUTY_DRIFT, else the run is
-repeated from the trim it ended at, settling twice as long. The two bands
-run side by side. Prints the worst duty cycle (farthest from 50%) and each
-band's.
+The two cases: 1000 MHz on the fastest band that reaches 1000 MHz inside
+vctrl 0.45 to 1.25 V at the corner (the lowest ring supply for that
+frequency: the slowest edges), and 600 MHz on the slowest band that reaches
+600 MHz (the highest ring supply for it). Each corner's PLAN names the band
+and the vctrl (from the osc bench's band ends without mismatch). A run
+counts only within FREQ_TOL of its target: the row is 600 to 1000 MHz, and a
+band end beyond the target is outside it. The first run sits at the planned
+vctrl; where it misses, one more run sits a secant step away on the planned
+slope; where that misses too, the band is tuned at its vctrl ends (one short
+run) and the duty run made on the chord at the target, with one secant step
+on the chord's slope. Where this sample's band does not reach the target
+(mismatch), its neighbour toward the target is tuned instead. No run within
+FREQ_TOL fails the bench. Each case prints its band and how it was chosen.
+The buffer's duty loop starts from its settled trim of a run without
+mismatch (VTRIM_START) and settles DUTY_SETTLE_NS; the duty is measured in
+two windows that must agree within DUTY_DRIFT, else the run is repeated from
+the trim it ended at, settling twice as long. The two cases run side by
+side. Prints the worst duty cycle (farthest from 50%) and each case's.
+
+The former cases ran band 0 (the fastest) at 1000 MHz or at its end nearest
+it, and band 15 (the slowest) at 600 MHz or at its end nearest it. On the
+ring sized for layout margin (doc/ring_repair.md, section 7) band 0 starts
+at 1090 to 1470 MHz at 0.45 V over the corners and band 15 tops out at 524
+to 576 MHz at 1.25 V but at ff_cold, so both ran outside 600 to 1000 MHz.
+At sf_cold sample 5 band 0 at 0.45 V, about 1190 MHz, read 45.80 % with
+ge_obuf's trim at its rail; band 2 near 1000 MHz (1032 MHz) read 47.47 %.
 
 The deck is the oscillator bench's (vco_char.tune_deck: ring, buffer, the
 loop's loads on clk_out, ge_bias for the ring's tail, each static control
@@ -35,10 +47,10 @@ mismatch the two decks gave the same waveform, frequency and duty within 1e-4):
   duty 0.025 points below a run at 10 ps (tt; 20 ps: 0.01 below) and
   0.036 below a run at 20 ps (sf_cold): within 0.05 points;
 - settling: the two windows agree within DUTY_DRIFT (0.1 points);
-- operating point: within FREQ_TOL (1%) of 600 or 1000 MHz, or a band
-  end beyond them (after a tuning run, as interpolated, unchecked); the
-  two-point tuning used before for every run placed the fastest band
-  1.4% below to 1.6% above 1000 MHz.
+- operating point: within FREQ_TOL (1%) of 600 or 1000 MHz, checked on
+  each run's own frequency; the two-point tuning used before for every run
+  placed the fastest band 1.4% below to 1.6% above 1000 MHz, so a run on
+  the chord is followed by a secant step where it misses.
 """
 import sys
 import time
@@ -77,8 +89,10 @@ TUNE_STEP_PS = {"low_band": 20.0, "high_band": 11.0}
 # 1046 MHz, 49.66% at 1014.5 MHz, sample 1), so 1% is 0.13 points there
 FREQ_TOL = 0.01
 
-# settled trim (V) of each band without mismatch, from duty bench runs at
-# each corner; a start near it saves about 100 ns of settling. None: VDD/2
+# settled trim (V) of each case without mismatch, from duty bench runs at
+# each corner of the former cases (band 15 at 420 to 730 MHz, band 0 at 1000
+# to 1470 MHz); a start near it saves about 100 ns of settling, and a run
+# whose windows still drift runs again from its end. None: VDD/2
 VTRIM_START = {
     "tt": {"low_band": 0.841, "high_band": 0.884},
     "ss_hot": {"low_band": 0.877, "high_band": 0.902},
@@ -86,29 +100,39 @@ VTRIM_START = {
     "sf_cold": {"low_band": 0.407, "high_band": 0.506},
     "fs_hot": {"low_band": 0.989, "high_band": 1.023},
 }
-# planned duty run of each band: (vctrl in V, frequency there in Hz, slope
-# there in Hz/V for a second run, None: tune the band instead), from the osc
-# bench's band ends of the ring sized for layout margin (band chains without
-# mismatch at 0.45 and 1.25 V, signoff sim osc at each corner;
-# doc/ring_repair.md, section 7). The fastest band starts above 1000 MHz at
-# 0.45 V at every corner (tt 1264, ss_hot 1090, ff_cold 1468, sf_cold 1192,
-# fs_hot 1091 MHz), so its run sits at 0.45 V, the slope its chord from 0.45
-# to 1.25 V. The slowest band tops out below 600 MHz at 1.25 V but at ff_cold
-# (528 to 731 MHz), where the plan sits on the chord at 593 MHz: mismatch
-# samples ran 1.1 to 1.4% faster than runs without it (tt, ff_cold, sf_cold
-# at 0.45 V, five samples each, sign-off run of commit 3fd7174). The fastest
-# band's plans at ss_hot and sf_cold are still the former ring's (inside the
-# band, 1000 MHz at 0.919 and 0.520 V), which tests/test_duty_plan.py's
-# secant cases read: there the first run lands above 1000 MHz and the second
-# sits at 0.45 V, one run more than a plan at 0.45 V would take.
+# planned duty run of each case: (band, vctrl in V, frequency there in Hz,
+# slope there in Hz/V for a second run). The band is the case's extreme band
+# at the corner: for 1000 MHz the fastest band whose span over vctrl 0.45 to
+# 1.25 V holds 1000 MHz, for 600 MHz the slowest band whose span holds 600
+# MHz. Spans from the osc bench's band ends without mismatch of the ring
+# sized for layout margin (python3 benches/osc.py --corner C, band chains at
+# 0.45 and 1.25 V; doc/ring_repair.md, section 7):
+#   corner   1000 MHz: band, span (MHz)   600 MHz: band, span (MHz)
+#   tt       3,  911.3 to 1200.2           13, 463.2 to 620.2
+#   ss_hot   1,  958.1 to 1180.4            9, 478.3 to 600.8
+#   ff_cold  4,  994.3 to 1352.5           15, 527.8 to 730.7
+#   sf_cold  2,  913.0 to 1286.3           12, 416.6 to 605.3
+#   fs_hot   1,  987.2 to 1233.7           11, 488.8 to 620.2
+# (the next faster band's floor at 1000 MHz: tt 1004.1, ss_hot 1089.8,
+# ff_cold 1097.2, sf_cold 1037.9, fs_hot 1090.8 MHz; the next slower band's
+# top at 600 MHz: tt 591.3, ss_hot 565.2, ff_cold none, sf_cold 575.8,
+# fs_hot 587.8 MHz). The vctrl sits on the band's chord at 1.2% below the
+# target, as mismatch samples ran 1.1 to 1.4% faster than runs without it
+# (tt, ff_cold, sf_cold at 0.45 V, five samples each, sign-off run of commit
+# 3fd7174), or at 0.45 V where the chord's floor lies above that (ff_cold);
+# the slope is the chord's.
 PLAN = {
-    "tt": {"low_band": (1.25, 566e6, None), "high_band": (0.45, 1264e6, 460e6)},
-    "ss_hot": {"low_band": (1.25, 436e6, None), "high_band": (0.919, 1000e6, 299e6)},
-    "ff_cold": {"low_band": (0.707, 593e6, 254e6), "high_band": (0.45, 1468e6, 603e6)},
-    "sf_cold": {"low_band": (1.25, 524e6, None), "high_band": (0.520, 1000e6, 388e6)},
-    "fs_hot": {"low_band": (1.25, 516e6, None), "high_band": (0.45, 1091e6, 330e6)},
+    "tt": {"high_band": (3, 0.662, 988e6, 361e6), "low_band": (13, 1.110, 593e6, 196e6)},
+    "ss_hot": {"high_band": (1, 0.558, 988e6, 278e6), "low_band": (9, 1.198, 593e6, 153e6)},
+    "ff_cold": {"high_band": (4, 0.450, 994e6, 448e6), "low_band": (15, 0.706, 593e6, 254e6)},
+    "sf_cold": {"high_band": (2, 0.611, 988e6, 467e6), "low_band": (12, 1.197, 593e6, 236e6)},
+    "fs_hot": {"high_band": (1, 0.453, 988e6, 308e6), "low_band": (11, 1.083, 593e6, 164e6)},
 }
-CASES = (("low_band", vco_char.BANDS - 1, 600e6), ("high_band", 0, 1000e6))
+# the two cases: the row's range ends, each on its extreme band
+CASES = (("low_band", 600e6), ("high_band", 1000e6))
+PLAN_ROLE = {"low_band": "slowest band reaching 600 MHz",
+             "high_band": "fastest band reaching 1000 MHz"}
+
 
 def duty_step_ps(freq):
     """Largest whole-ps step giving 50 a cycle at freq (+2%), at most DUTY_STEP_MAX_PS."""
@@ -143,88 +167,107 @@ def tune_freqs(corner, label, band, vctrl_list):
     return [row["freq"] for row in rows]
 
 
-def operating_vctrl(corner, label, band, target):
-    """vctrl giving target in this band, else the band's end nearest it (one short run).
+def plan_holds(freq, target):
+    """True where a run at freq serves for target: within FREQ_TOL of it.
 
-    Returns (vctrl, frequency there, {vctrl: freq} at the two ends).
+    A band end beyond the target does not serve: the row's range is 600 to
+    1000 MHz, and a run outside it does not count.
+    """
+    if not (np.isfinite(freq) and freq > 0 and target > 0):
+        raise ValueError(f"frequencies must be positive: {freq}, {target}")
+    return abs(freq / target - 1) <= FREQ_TOL
+
+
+def runs_toward(corner, label, band, target, vctrl, slope, vtrim):
+    """Duty run at vctrl, and one more a secant step away where it misses target.
+
+    The second run sits at vctrl + (target - f) / slope (held to the vctrl
+    range) and starts from the trim the first ended at. A run counts only
+    within FREQ_TOL of target (plan_holds). Returns (row or None, {vctrl:
+    freq} of the runs made).
+    """
+    row = settled_duty(corner, label, band, vctrl, vtrim, STEP_MARGIN * target)
+    tried = {vctrl: row["freq"]}
+    if plan_holds(row["freq"], target):
+        return row, tried
+    low, high = vco_char.VCTRL_LOW, vco_char.VCTRL_HIGH
+    again = float(np.clip(vctrl + (target - row["freq"]) / slope, low, high)) if slope else vctrl
+    print(f"{label}: band {band} gives {row['freq'] / 1e6:.1f} MHz at {vctrl:.3f} V, "
+          f"missing {target / 1e6:.0f} MHz" + (f"; next {again:.3f} V" if again != vctrl else ""),
+          file=sys.stderr, flush=True)
+    if again == vctrl:
+        return None, tried
+    row = settled_duty(corner, label, band, again, row["vtrim_end"], STEP_MARGIN * target)
+    tried[again] = row["freq"]
+    return (row if plan_holds(row["freq"], target) else None), tried
+
+
+def tuned_runs(corner, label, band, target, vtrim):
+    """Duty row on a band tuned at its vctrl ends (one short run), else None.
+
+    Where the band reaches target between its ends the duty run sits on
+    the chord there, with one secant step on the chord's slope where it
+    misses (runs_toward). Returns (row or None, {vctrl: freq} at the two
+    ends).
     """
     low, high = vco_char.VCTRL_LOW, vco_char.VCTRL_HIGH
     freq = tune_freqs(corner, label, band, [low, high])
     ends = {low: freq[0], high: freq[1]}
-    if freq[0] <= target <= freq[1]:
-        return vco_char.vctrl_for(target, [low, high], freq), target, ends
-    if target < freq[0]:
-        return low, freq[0], ends
-    return high, freq[1], ends
+    if not freq[0] <= target <= freq[1]:
+        return None, ends
+    vctrl = vco_char.vctrl_for(target, [low, high], freq)
+    row, _ = runs_toward(corner, label, band, target, vctrl,
+                         (freq[1] - freq[0]) / (high - low), vtrim)
+    return row, ends
 
 
-def plan_holds(vctrl, freq, target):
-    """True where a run at vctrl and freq serves for target.
+def band_duty(corner, label, target):
+    """Duty at target on the corner's planned band (PLAN), tuned where the plan misses.
 
-    Within FREQ_TOL of target, or at a vctrl end where the band lies
-    beyond target (its nearest end).
-    """
-    if not (np.isfinite(freq) and freq > 0 and target > 0):
-        raise ValueError(f"frequencies must be positive: {freq}, {target}")
-    if abs(freq / target - 1) <= FREQ_TOL:
-        return True
-    if vctrl <= vco_char.VCTRL_LOW and freq > target:
-        return True
-    return vctrl >= vco_char.VCTRL_HIGH and freq < target
-
-
-def planned_runs(corner, label, band, target, vtrim):
-    """Duty row from the corner's PLAN, or None where the plan did not hold.
-
-    The first run sits at the planned vctrl. Where its frequency misses
-    (plan_holds), one more run sits a secant step away on the planned
-    slope (within the vctrl range), starting from the trim the first
-    ended at. Returns (row or None, {vctrl: freq} of the runs made).
-    """
-    plan = PLAN.get(corner.name, {}).get(label)
-    if plan is None:
-        return None, {}
-    vctrl, f_plan, slope = plan
-    row = settled_duty(corner, label, band, vctrl, vtrim, STEP_MARGIN * f_plan)
-    tried = {vctrl: row["freq"]}
-    if plan_holds(vctrl, row["freq"], target):
-        return row, tried
-    low, high = vco_char.VCTRL_LOW, vco_char.VCTRL_HIGH
-    again = float(np.clip(vctrl + (target - row["freq"]) / slope, low, high)) if slope else vctrl
-    print(f"{label}: {row['freq'] / 1e6:.1f} MHz at the planned {vctrl:.3f} V misses "
-          f"{target / 1e6:.0f} MHz" + (f"; next {again:.3f} V" if again != vctrl else ""),
-          file=sys.stderr, flush=True)
-    if again == vctrl:
-        return None, tried
-    f_next = max(target, row["freq"] + slope * (again - vctrl))
-    row = settled_duty(corner, label, band, again, row["vtrim_end"], STEP_MARGIN * f_next)
-    tried[again] = row["freq"]
-    return (row if plan_holds(again, row["freq"], target) else None), tried
-
-
-def band_duty(corner, label, band, target):
-    """Duty at the vctrl giving target in this band, else at the band's end nearest it.
-
-    Runs from the corner's PLAN (planned_runs); where that did not hold,
-    and at a corner without a plan, the band is tuned at its ends and the
-    duty run made where it reaches target (or at the nearest end).
+    The plan's run and one secant step come first (runs_toward). Where
+    neither lands within FREQ_TOL of target the band is tuned at its ends
+    (tuned_runs). Where this sample's band does not reach target (mismatch)
+    its neighbour toward target is tuned instead: the next slower band
+    where the floor lies above target, the next faster where the top lies
+    below. A run that does not land within FREQ_TOL of target fails the
+    bench; it is never taken at a band end beyond the range.
     """
     began = time.time()
+    plan = PLAN.get(corner.name, {}).get(label)
+    if plan is None:
+        raise SimError(f"{label}: no planned band for corner {corner.name}")
+    band, vctrl, f_plan, slope = plan
     vtrim = VTRIM_START.get(corner.name, {}).get(label)
-    row, ends = planned_runs(corner, label, band, target, vtrim)
+    print(f"{label}: band {band}, the {PLAN_ROLE[label]} at {corner.name} in the plan "
+          f"({f_plan / 1e6:.1f} MHz at {vctrl:.3f} V)", file=sys.stderr, flush=True)
+    row, spans = runs_toward(corner, label, band, target, vctrl, slope, vtrim)
+    kind = "runs"
     if row is None:
-        if ends:
-            print(f"{label}: the plan did not hold; tuning the band", file=sys.stderr,
-                  flush=True)
-        vctrl, f_op, ends = operating_vctrl(corner, label, band, target)
-        row = settled_duty(corner, label, band, vctrl, vtrim, f_op)
-    spans = " and ".join(f"{f / 1e6:.1f} MHz at {v:.3f} V" for v, f in sorted(ends.items()))
-    print(f"{label}: band {band} gives {spans}; "
+        kind = "ends"
+        print(f"{label}: the plan did not hold; tuning band {band}", file=sys.stderr, flush=True)
+        for neighbours in range(2):     # the planned band, then one neighbour at most
+            row, spans = tuned_runs(corner, label, band, target, vtrim)
+            floor, top = spans[vco_char.VCTRL_LOW], spans[vco_char.VCTRL_HIGH]
+            step = 1 if floor > target else -1
+            if row is not None or floor <= target <= top or neighbours == 1 \
+                    or not 0 <= band + step < vco_char.BANDS:
+                break
+            print(f"{label}: band {band} spans {floor / 1e6:.1f} to {top / 1e6:.1f} MHz, "
+                  f"missing {target / 1e6:.0f} MHz; tuning band {band + step}",
+                  file=sys.stderr, flush=True)
+            band += step
+        if row is None:
+            raise SimError(f"{label}: no run within {100 * FREQ_TOL:g}% of "
+                           f"{target / 1e6:.0f} MHz (band {band}: " + ", ".join(
+                               f"{f / 1e6:.1f} MHz at {v:.3f} V"
+                               for v, f in sorted(spans.items())) + ")")
+    spans_text = " and ".join(f"{f / 1e6:.1f} MHz at {v:.3f} V" for v, f in sorted(spans.items()))
+    print(f"{label}: band {band} ({kind} {spans_text}); "
           f"vctrl {row['vctrl']:.3f} V, {row['freq'] / 1e6:.1f} MHz, "
           f"duty {100 * row['duty']:.3f}% (windows differ {100 * row['drift']:+.3f}), "
           f"trim {row['vtrim_start'] or 0:.3f} -> {row['vtrim_end']:.3f} V, "
           f"{time.time() - began:.0f} s", file=sys.stderr, flush=True)
-    return row
+    return dict(row, band=band)
 
 
 def duty_figure(values):
@@ -236,8 +279,8 @@ def main():
     corner = Corner()
     try:
         with ThreadPoolExecutor(WORKERS) as pool:
-            jobs = {label: pool.submit(band_duty, corner, label, *case)
-                    for label, *case in CASES}
+            jobs = {label: pool.submit(band_duty, corner, label, target)
+                    for label, target in CASES}
             values = {f"duty_{label}_pct": 100 * job.result()["duty"]
                       for label, job in jobs.items()}
         worst = duty_figure(values)

@@ -10,71 +10,67 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import duty  # noqa: E402
+from ge import vco_char  # noqa: E402
 from ge.spice import SimError  # noqa: E402
 
 LOW, HIGH = 0.45, 1.25
 
 
-def fake_ends(monkeypatch, curve, calls):
+def fake_ends(monkeypatch, curves, calls):
+    """tune_freqs from {band: {vctrl: freq}} (or one curve for every band)."""
     def tune_freqs(corner, label, band, vctrl_list):
-        calls.append(tuple(vctrl_list))
+        calls.append((band, tuple(vctrl_list)))
+        curve = curves[band] if band in curves else curves
         return [curve[v] for v in vctrl_list]
     monkeypatch.setattr(duty, "tune_freqs", tune_freqs)
 
 
-@pytest.mark.parametrize("label", ["low_band", "high_band"])
-def test_target_inside_the_band_is_interpolated(monkeypatch, label):
-    calls = []
-    fake_ends(monkeypatch, {LOW: 500e6, HIGH: 1300e6}, calls)
-    target = 600e6 if label == "low_band" else 1000e6
-    vctrl, freq, ends = duty.operating_vctrl(None, label, 0, target)
-    assert vctrl == pytest.approx(LOW + (target - 500e6) / 800e6 * 0.8)
-    assert freq == target and ends == {LOW: 500e6, HIGH: 1300e6}
-    assert calls == [(LOW, HIGH)]
-
-
-def test_target_beyond_the_band_takes_the_nearest_end(monkeypatch):
-    fake_ends(monkeypatch, {LOW: 1062e6, HIGH: 1379e6}, [])
-    assert duty.operating_vctrl(None, "high_band", 0, 1000e6)[:2] == (LOW, 1062e6)
-    fake_ends(monkeypatch, {LOW: 300e6, HIGH: 520e6}, [])
-    assert duty.operating_vctrl(None, "low_band", 15, 600e6)[:2] == (HIGH, 520e6)
-
-
-def test_plan_holds_near_target_or_at_an_end_beyond_it():
-    # within 1% either side, anywhere in the band
-    assert duty.plan_holds(0.9, 1009e6, 1000e6) and duty.plan_holds(0.9, 991e6, 1000e6)
-    assert not duty.plan_holds(0.9, 1011e6, 1000e6)
-    assert not duty.plan_holds(0.9, 989e6, 1000e6)
-    # band floor above the target: its lowest end is the nearest point
-    assert duty.plan_holds(LOW, 1075e6, 1000e6)
-    # swapped: floor below the target means the band reaches it higher up
-    assert not duty.plan_holds(LOW, 950e6, 1000e6)
-    # band top below the target: its highest end is the nearest point
-    assert duty.plan_holds(HIGH, 420e6, 600e6)
-    assert not duty.plan_holds(HIGH, 650e6, 600e6)
+def test_plan_holds_only_within_tolerance_of_the_target():
+    # within 1% either side
+    assert duty.plan_holds(1009e6, 1000e6) and duty.plan_holds(991e6, 1000e6)
+    assert duty.plan_holds(605e6, 600e6) and duty.plan_holds(595e6, 600e6)
+    assert not duty.plan_holds(1011e6, 1000e6)
+    assert not duty.plan_holds(989e6, 1000e6)
+    # a band end beyond the row's range does not count: above 1000, below 600 MHz
+    assert not duty.plan_holds(1075e6, 1000e6)
+    assert not duty.plan_holds(1190e6, 1000e6)
+    assert not duty.plan_holds(570e6, 600e6)
+    assert not duty.plan_holds(420e6, 600e6)
 
 
 def test_plan_holds_garbled_frequency_fails():
     for freq in (np.nan, 0.0, -1e9):
         with pytest.raises(ValueError):
-            duty.plan_holds(0.9, freq, 1000e6)
+            duty.plan_holds(freq, 1000e6)
 
 
-def test_step_is_fifty_a_cycle_above_the_plan_and_30_ps_at_most():
-    assert duty.duty_step_ps(duty.STEP_MARGIN * 570e6) == 30.0
+def test_step_is_fifty_a_cycle_above_the_target_and_30_ps_at_most():
+    assert duty.duty_step_ps(duty.STEP_MARGIN * 600e6) == 30.0
     assert duty.duty_step_ps(duty.STEP_MARGIN * 1074e6) == 17.0
     assert duty.duty_step_ps(duty.STEP_MARGIN * 1331e6) == 14.0
     assert duty.duty_step_ps(duty.STEP_MARGIN * 1000e6) == 19.0
-    for f_plan in [plan[1] for bands in duty.PLAN.values() for plan in bands.values()]:
-        step = duty.duty_step_ps(duty.STEP_MARGIN * f_plan)
-        # 50 steps a cycle hold up to 5% above the planned frequency
-        assert 1.05 * f_plan * 50 * step * 1e-12 <= 1.0
+    for target in (600e6, 1000e6):
+        step = duty.duty_step_ps(duty.STEP_MARGIN * target)
+        # 50 steps a cycle hold up to 5% above the target
+        assert 1.05 * target * 50 * step * 1e-12 <= 1.0
+
+
+def test_every_corner_plans_a_band_inside_the_range():
+    for name, cases in duty.PLAN.items():
+        assert set(cases) == {"low_band", "high_band"}, name
+        low, high = cases["low_band"], cases["high_band"]
+        # the slowest band reaching 600 MHz is slower than the fastest reaching 1000 MHz
+        assert 0 <= high[0] < low[0] < vco_char.BANDS, name
+        for band, vctrl, freq, slope in (low, high):
+            assert LOW <= vctrl <= HIGH and slope > 0, name
+        # planned near the targets (the chord, 1.2% low for mismatch)
+        assert abs(low[2] / 600e6 - 1) < 0.02 and abs(high[2] / 1000e6 - 1) < 0.02, name
 
 
 def settled_fake(runs, freq_at):
     def settled(corner, label, band, vctrl, vtrim, freq):
-        runs.append((label, vctrl, freq, vtrim))
-        return {"freq": freq_at(vctrl), "duty": 0.5, "drift": 0.0, "vtrim_start": vtrim,
+        runs.append((label, band, vctrl, freq, vtrim))
+        return {"freq": freq_at(band, vctrl), "duty": 0.5, "drift": 0.0, "vtrim_start": vtrim,
                 "vtrim_end": 0.8, "vctrl": vctrl}
     return settled
 
@@ -83,85 +79,114 @@ def corner_named(name):
     return type("C", (), {"name": name})()
 
 
-def test_slow_band_runs_once_at_its_plan_where_its_top_is_below_target(monkeypatch):
+# a plan of one's own: band 3 at 0.7 V for 1000 MHz, 300 MHz/V; band 12 at 1.1 V for 600 MHz
+OWN_PLAN = {"xx": {"high_band": (3, 0.7, 1000e6, 300e6), "low_band": (12, 1.1, 600e6, 200e6)}}
+OWN_TRIM = {"xx": {"high_band": 0.9, "low_band": 0.85}}
+
+
+@pytest.fixture
+def own_plan(monkeypatch):
+    monkeypatch.setattr(duty, "PLAN", OWN_PLAN)
+    monkeypatch.setattr(duty, "VTRIM_START", OWN_TRIM)
+    return corner_named("xx")
+
+
+@pytest.mark.parametrize("label,target,freq", [("high_band", 1000e6, 1008e6),
+                                                ("high_band", 1000e6, 992e6),
+                                                ("low_band", 600e6, 604e6)])
+def test_plan_within_tolerance_runs_once_on_the_planned_band(monkeypatch, own_plan, label,
+                                                            target, freq):
     runs, calls = [], []
-    monkeypatch.setattr(duty, "settled_duty", settled_fake(runs, lambda v: 520e6))
-    fake_ends(monkeypatch, {LOW: 300e6, HIGH: 520e6}, calls)
-    row = duty.band_duty(corner_named("tt"), "low_band", 15, 600e6)
-    vctrl, f_plan, _ = duty.PLAN["tt"]["low_band"]
-    assert vctrl == HIGH and calls == [] and row["vctrl"] == HIGH
-    assert runs == [("low_band", HIGH, duty.STEP_MARGIN * f_plan,
-                     duty.VTRIM_START["tt"]["low_band"])]
-
-
-def test_slow_band_is_tuned_where_it_passes_the_target(monkeypatch):
-    # top at 700 MHz: the band reaches 600 MHz, so it is tuned and run again there
-    runs, calls = [], []
-    monkeypatch.setattr(duty, "settled_duty",
-                        settled_fake(runs, lambda v: 700e6 if v == HIGH else 600e6))
-    fake_ends(monkeypatch, {LOW: 400e6, HIGH: 700e6}, calls)
-    row = duty.band_duty(corner_named("tt"), "low_band", 15, 600e6)
-    assert calls == [(LOW, HIGH)] and len(runs) == 2
-    assert runs[1][1] == pytest.approx(LOW + 200 / 300 * 0.8) and runs[1][2] == 600e6
-    assert row["vctrl"] == pytest.approx(LOW + 200 / 300 * 0.8)
-
-
-def test_fast_band_at_its_floor_needs_no_tuning(monkeypatch):
-    runs, calls = [], []
-    monkeypatch.setattr(duty, "settled_duty", settled_fake(runs, lambda v: 1062e6))
-    fake_ends(monkeypatch, {LOW: 1062e6, HIGH: 1379e6}, calls)
-    duty.band_duty(corner_named("tt"), "high_band", 0, 1000e6)
-    assert calls == [] and [r[1] for r in runs] == [LOW]
-
-
-@pytest.mark.parametrize("freq", [1008e6, 992e6])
-def test_fast_band_inside_is_kept_within_tolerance(monkeypatch, freq):
-    runs, calls = [], []
-    monkeypatch.setattr(duty, "settled_duty", settled_fake(runs, lambda v: freq))
+    monkeypatch.setattr(duty, "settled_duty", settled_fake(runs, lambda b, v: freq))
     fake_ends(monkeypatch, {LOW: 860e6, HIGH: 1070e6}, calls)
-    row = duty.band_duty(corner_named("ss_hot"), "high_band", 0, 1000e6)
-    assert calls == [] and len(runs) == 1 and row["freq"] == freq
+    row = duty.band_duty(own_plan, label, target)
+    band, vctrl, _, _ = OWN_PLAN["xx"][label]
+    assert calls == [] and row["freq"] == freq and row["band"] == band
+    assert runs == [(label, band, vctrl, duty.STEP_MARGIN * target, OWN_TRIM["xx"][label])]
 
 
 @pytest.mark.parametrize("first", [1045e6, 955e6])
-def test_fast_band_missing_takes_one_secant_step(monkeypatch, first):
+def test_plan_missing_takes_one_secant_step(monkeypatch, own_plan, first):
     runs, calls = [], []
-    plan_v, _, slope = duty.PLAN["ss_hot"]["high_band"]
     monkeypatch.setattr(duty, "settled_duty",
-                        settled_fake(runs, lambda v: first if v == plan_v else 1003e6))
+                        settled_fake(runs, lambda b, v: first if v == 0.7 else 1003e6))
     fake_ends(monkeypatch, {LOW: 860e6, HIGH: 1070e6}, calls)
-    row = duty.band_duty(corner_named("ss_hot"), "high_band", 0, 1000e6)
+    row = duty.band_duty(own_plan, "high_band", 1000e6)
     assert calls == [] and len(runs) == 2 and row["freq"] == 1003e6
     # the second run sits on the planned slope and starts from the first's trim
-    assert runs[1][1] == pytest.approx(plan_v + (1000e6 - first) / slope)
-    assert runs[1][3] == 0.8
+    assert runs[1][2] == pytest.approx(0.7 + (1000e6 - first) / 300e6)
+    assert runs[1][4] == 0.8 and runs[1][1] == 3
 
 
-def test_secant_step_is_held_to_the_vctrl_range(monkeypatch):
-    # sf_cold, sample 1: 1046 MHz at the plan; the floor, 1014.5 MHz, is the nearest point
+def test_a_run_above_1000_mhz_at_the_band_floor_does_not_count(monkeypatch, own_plan):
+    # the plan and its secant step both run at 1062 MHz (the band's floor): the band is
+    # tuned, its floor lies above 1000 MHz, so the next slower band is tuned and run
     runs, calls = [], []
-    plan_v = duty.PLAN["sf_cold"]["high_band"][0]
+    curves = {3: {LOW: 1062e6, HIGH: 1379e6}, 4: {LOW: 900e6, HIGH: 1220e6}}
     monkeypatch.setattr(duty, "settled_duty",
-                        settled_fake(runs, lambda v: 1046e6 if v == plan_v else 1014.5e6))
-    fake_ends(monkeypatch, {LOW: 1018e6, HIGH: 1403e6}, calls)
-    row = duty.band_duty(corner_named("sf_cold"), "high_band", 0, 1000e6)
-    assert calls == [] and [r[1] for r in runs] == [plan_v, LOW] and row["vctrl"] == LOW
+                        settled_fake(runs, lambda b, v: 1062e6 if b == 3 else 1001e6))
+    fake_ends(monkeypatch, curves, calls)
+    row = duty.band_duty(own_plan, "high_band", 1000e6)
+    assert [r[1:3] for r in runs[:2]] == [(3, 0.7), (3, pytest.approx(0.7 - 62 / 300))]
+    assert calls == [(3, (LOW, HIGH)), (4, (LOW, HIGH))]
+    assert row["band"] == 4 and row["freq"] == 1001e6
+    assert runs[2][1] == 4 and runs[2][2] == pytest.approx(LOW + 100 / 320 * 0.8)
 
 
-def test_fast_band_missing_twice_is_tuned(monkeypatch):
+def test_a_run_below_600_mhz_at_the_band_top_does_not_count(monkeypatch, own_plan):
+    # band 12 tops out at 570 MHz in this sample: the next faster band, 11, is run
     runs, calls = [], []
-    plan_v = duty.PLAN["ss_hot"]["high_band"][0]
+    curves = {12: {LOW: 420e6, HIGH: 570e6}, 11: {LOW: 450e6, HIGH: 650e6}}
     monkeypatch.setattr(duty, "settled_duty",
-                        settled_fake(runs, lambda v: 1045e6 if v == plan_v else 1030e6))
-    fake_ends(monkeypatch, {LOW: 860e6, HIGH: 1070e6}, calls)
-    duty.band_duty(corner_named("ss_hot"), "high_band", 0, 1000e6)
-    assert calls == [(LOW, HIGH)] and len(runs) == 3
-    assert runs[2][1] == pytest.approx(LOW + 140 / 210 * 0.8)
+                        settled_fake(runs, lambda b, v: 570e6 if b == 12 else 598e6))
+    fake_ends(monkeypatch, curves, calls)
+    row = duty.band_duty(own_plan, "low_band", 600e6)
+    assert [r[1:3] for r in runs[:2]] == [(12, 1.1), (12, HIGH)]
+    assert calls == [(12, (LOW, HIGH)), (11, (LOW, HIGH))]
+    assert row["band"] == 11 and row["freq"] == 598e6
+    assert runs[2][2] == pytest.approx(LOW + 150 / 200 * 0.8)
 
 
-def test_corner_without_a_plan_is_tuned_first(monkeypatch):
+def test_no_band_within_tolerance_fails(monkeypatch, own_plan):
+    # every band runs above 1000 MHz, even at its floor: no run counts, the bench fails
     runs, calls = [], []
-    monkeypatch.setattr(duty, "settled_duty", settled_fake(runs, lambda v: 1062e6))
+    monkeypatch.setattr(duty, "settled_duty", settled_fake(runs, lambda b, v: 1062e6))
     fake_ends(monkeypatch, {LOW: 1062e6, HIGH: 1379e6}, calls)
-    duty.band_duty(corner_named("other"), "high_band", 0, 1000e6)
-    assert calls == [(LOW, HIGH)] and [r[:3] for r in runs] == [("high_band", LOW, 1062e6)]
+    with pytest.raises(SimError):
+        duty.band_duty(own_plan, "high_band", 1000e6)
+    assert all(abs(r[3] / 1000e6 - 1) < 0.05 for r in runs)
+
+
+def test_plan_missing_twice_is_tuned_on_the_chord(monkeypatch, own_plan):
+    runs, calls = [], []
+    freq = {0.7: 1045e6, 0.55: 1030e6}
+    monkeypatch.setattr(duty, "settled_duty",
+                        settled_fake(runs, lambda b, v: freq.get(round(v, 6), 998e6)))
+    fake_ends(monkeypatch, {LOW: 860e6, HIGH: 1070e6}, calls)
+    row = duty.band_duty(own_plan, "high_band", 1000e6)
+    assert calls == [(3, (LOW, HIGH))] and len(runs) == 3 and row["freq"] == 998e6
+    assert runs[2][2] == pytest.approx(LOW + 140 / 210 * 0.8)
+
+
+def test_tuned_run_missing_takes_a_secant_step_on_the_chord(monkeypatch, own_plan):
+    # plan misses twice; the run on the chord lands 1.5% high, the chord's step fixes it
+    runs, calls = [], []
+    v_chord = LOW + 140 / 210 * 0.8
+    def freq_at(b, v):
+        if round(v, 6) in (0.7, 0.55):
+            return {0.7: 1045e6, 0.55: 1030e6}[round(v, 6)]
+        return 1015e6 if v == pytest.approx(v_chord) else 1002e6
+    monkeypatch.setattr(duty, "settled_duty", settled_fake(runs, freq_at))
+    fake_ends(monkeypatch, {LOW: 860e6, HIGH: 1070e6}, calls)
+    row = duty.band_duty(own_plan, "high_band", 1000e6)
+    assert len(runs) == 4 and row["freq"] == 1002e6
+    assert runs[3][2] == pytest.approx(v_chord - 15e6 / (210e6 / 0.8))
+
+
+def test_corner_without_a_plan_fails(monkeypatch, own_plan):
+    runs, calls = [], []
+    monkeypatch.setattr(duty, "settled_duty", settled_fake(runs, lambda b, v: 1000e6))
+    fake_ends(monkeypatch, {LOW: 860e6, HIGH: 1070e6}, calls)
+    with pytest.raises(SimError):
+        duty.band_duty(corner_named("other"), "high_band", 1000e6)
+    assert runs == [] and calls == []
