@@ -9,13 +9,14 @@ The two cases: 1000 MHz on the fastest band that reaches 1000 MHz inside
 vctrl 0.45 to 1.25 V at the corner (the lowest ring supply for that
 frequency: the slowest edges), and 600 MHz on the slowest band that reaches
 600 MHz (the highest ring supply for it). Each corner's PLAN names the band
-and the vctrl (from the osc bench's band ends without mismatch). A run
-counts only within FREQ_TOL of its target: the row is 600 to 1000 MHz, and a
-band end beyond the target is outside it. The first run sits at the planned
-vctrl; where it misses, one more run sits a secant step away on the planned
-slope; where that misses too, the band is tuned at its vctrl ends (one short
-run) and the duty run made on the chord at the target, with one secant step
-on the chord's slope. Where this sample's band does not reach the target
+and the vctrl (from the osc bench's band ends and single-vctrl runs without
+mismatch). A run counts only within FREQ_TOL of its target: the row is 600
+to 1000 MHz, and a band end beyond the target is outside it. The first run
+sits at the planned vctrl; where it misses, secant steps follow (the planned
+slope, then the secant of the last two runs; RUNS_TOWARD runs in all);
+where those miss too, the band is tuned at its vctrl ends (a short run from
+DC at each) and the duty runs made the same way from the chord at the
+target. Where this sample's band does not reach the target
 (mismatch), its neighbour toward the target is tuned instead. No run within
 FREQ_TOL fails the bench. Each case prints its band and how it was chosen.
 The buffer's duty loop starts from its settled trim of a run without
@@ -77,10 +78,9 @@ STEP_MARGIN = 1.03        # over the planned frequency, for mismatch (samples ra
                           # to 3.6% above it); with duty_step_ps's 2%: 50 a cycle
                           # up to 5% above the plan, else the run is made again
 WORKERS = 2               # one ngspice run a band, two at once at most
-# band ends: 4 to 10 cycles a step are enough to place 600 or 1000 MHz
-# (the slowest band runs near 250 MHz at 0.45 V)
+# band ends, a run from DC at each: 4 to 10 cycles are enough to place 600
+# or 1000 MHz on the chord (the slowest band runs near 350 MHz at 0.45 V)
 TUNE_START_NS = 8.0
-TUNE_SETTLE_NS = 4.0
 TUNE_MEASURE_NS = {"low_band": 16.0, "high_band": 8.0}
 # 50 steps a cycle up to 1 GHz and 1.8 GHz (the fastest band at 1.25 V, ff_cold)
 TUNE_STEP_PS = {"low_band": 20.0, "high_band": 11.0}
@@ -88,6 +88,9 @@ TUNE_STEP_PS = {"low_band": 20.0, "high_band": 11.0}
 # sits at its end (sf_cold) the duty moves 0.013 points a MHz (49.24% at
 # 1046 MHz, 49.66% at 1014.5 MHz, sample 1), so 1% is 0.13 points there
 FREQ_TOL = 0.01
+# duty runs on one band toward its target: the plan (or the tuned chord) and
+# two secant steps at most
+RUNS_TOWARD = 3
 
 # settled trim (V) of each case without mismatch, from duty bench runs at
 # each corner of the former cases (band 15 at 420 to 730 MHz, band 0 at 1000
@@ -116,17 +119,26 @@ VTRIM_START = {
 # (the next faster band's floor at 1000 MHz: tt 1004.1, ss_hot 1089.8,
 # ff_cold 1097.2, sf_cold 1037.9, fs_hot 1090.8 MHz; the next slower band's
 # top at 600 MHz: tt 591.3, ss_hot 565.2, ff_cold none, sf_cold 575.8,
-# fs_hot 587.8 MHz). The vctrl sits on the band's chord at 1.2% below the
-# target, as mismatch samples ran 1.1 to 1.4% faster than runs without it
-# (tt, ff_cold, sf_cold at 0.45 V, five samples each, sign-off run of commit
-# 3fd7174), or at 0.45 V where the chord's floor lies above that (ff_cold);
-# the slope is the chord's.
+# fs_hot 587.8 MHz). The vctrl is where the band reads the target without
+# mismatch, the slope the band's there: two single-vctrl runs (vco_char.point)
+# a band, the first on the chord at 1.2 % below the target (0.45 V at
+# ff_cold), the second a chord step on, and the secant of the two to the
+# target (MHz at V):
+#   tt       band 3: 976.5 at 0.662, 1001.3 at 0.727; band 13: 592.7 at 1.110, 600.2 at 1.147
+#   ss_hot   band 1: 985.6 at 0.558, 1001.0 at 0.610; band 9: 595.2 at 1.198, 598.9 at 1.229
+#   ff_cold  band 4: 994.4 at 0.450, 996.7 at 0.463; band 15: 581.8 at 0.706, 601.3 at 0.778
+#   sf_cold  band 2: 974.4 at 0.611, 1001.5 at 0.666; band 12: 595.0 at 1.197, 599.7 at 1.218
+#   fs_hot   band 1: 987.9 at 0.453, 997.2 at 0.492; band 11: 595.9 at 1.083, 599.8 at 1.108
+# The fast bands bow below their chords near the floor (tt: 976.5 MHz where
+# the chord reads 988). Mismatch samples of the plan's first version (the
+# chord points) read -1.2 to +2.6 % of these runs at the same vctrl (tt,
+# ss_hot, ff_cold, sf_cold; the first runs of the duty bench).
 PLAN = {
-    "tt": {"high_band": (3, 0.662, 988e6, 361e6), "low_band": (13, 1.110, 593e6, 196e6)},
-    "ss_hot": {"high_band": (1, 0.558, 988e6, 278e6), "low_band": (9, 1.198, 593e6, 153e6)},
-    "ff_cold": {"high_band": (4, 0.450, 994e6, 448e6), "low_band": (15, 0.706, 593e6, 254e6)},
-    "sf_cold": {"high_band": (2, 0.611, 988e6, 467e6), "low_band": (12, 1.197, 593e6, 236e6)},
-    "fs_hot": {"high_band": (1, 0.453, 988e6, 308e6), "low_band": (11, 1.083, 593e6, 164e6)},
+    "tt": {"high_band": (3, 0.724, 1000e6, 382e6), "low_band": (13, 1.146, 600e6, 203e6)},
+    "ss_hot": {"high_band": (1, 0.607, 1000e6, 296e6), "low_band": (9, 1.238, 600e6, 119e6)},
+    "ff_cold": {"high_band": (4, 0.482, 1000e6, 177e6), "low_band": (15, 0.773, 600e6, 271e6)},
+    "sf_cold": {"high_band": (2, 0.663, 1000e6, 493e6), "low_band": (12, 1.219, 600e6, 224e6)},
+    "fs_hot": {"high_band": (1, 0.504, 1000e6, 238e6), "low_band": (11, 1.109, 600e6, 156e6)},
 }
 # the two cases: the row's range ends, each on its extreme band
 CASES = (("low_band", 600e6), ("high_band", 1000e6))
@@ -161,10 +173,16 @@ def settled_duty(corner, label, band, vctrl, vtrim, freq):
 
 
 def tune_freqs(corner, label, band, vctrl_list):
-    """clk_out's frequencies at a staircase of vctrl values: one short run."""
-    rows = vco_char.sweep(corner, band, vctrl_list, corner.folder, TUNE_STEP_PS[label],
-                          TUNE_START_NS, TUNE_MEASURE_NS[label], TUNE_SETTLE_NS)
-    return [row["freq"] for row in rows]
+    """clk_out's frequency at each vctrl, each a short run of its own from DC.
+
+    A vctrl step inside one run read band 4's and 5's tops at 1.25 V 9 to
+    10 % low at ff_cold (sample 4: 1232.6 and 1140.8 MHz against 1352.5 and
+    1265.5 without mismatch): 4 ns after the step the tuning path is still
+    settling.
+    """
+    return [vco_char.sweep(corner, band, [v], corner.folder, TUNE_STEP_PS[label],
+                           TUNE_START_NS, TUNE_MEASURE_NS[label])[0]["freq"]
+            for v in vctrl_list]
 
 
 def plan_holds(freq, target):
@@ -179,35 +197,42 @@ def plan_holds(freq, target):
 
 
 def runs_toward(corner, label, band, target, vctrl, slope, vtrim):
-    """Duty run at vctrl, and one more a secant step away where it misses target.
+    """Duty runs at vctrl and, while they miss target, secant steps: RUNS_TOWARD at most.
 
-    The second run sits at vctrl + (target - f) / slope (held to the vctrl
-    range) and starts from the trim the first ended at. A run counts only
-    within FREQ_TOL of target (plan_holds). Returns (row or None, {vctrl:
-    freq} of the runs made).
+    The first step takes the given slope, later ones the secant through the
+    last two runs (where it rises). Each step is held to the vctrl range and
+    starts from the trim the run before ended at. A run counts only within
+    FREQ_TOL of target (plan_holds). Returns (row or None, {vctrl: freq} of
+    the runs made).
     """
-    row = settled_duty(corner, label, band, vctrl, vtrim, STEP_MARGIN * target)
-    tried = {vctrl: row["freq"]}
-    if plan_holds(row["freq"], target):
-        return row, tried
     low, high = vco_char.VCTRL_LOW, vco_char.VCTRL_HIGH
-    again = float(np.clip(vctrl + (target - row["freq"]) / slope, low, high)) if slope else vctrl
-    print(f"{label}: band {band} gives {row['freq'] / 1e6:.1f} MHz at {vctrl:.3f} V, "
-          f"missing {target / 1e6:.0f} MHz" + (f"; next {again:.3f} V" if again != vctrl else ""),
-          file=sys.stderr, flush=True)
-    if again == vctrl:
-        return None, tried
-    row = settled_duty(corner, label, band, again, row["vtrim_end"], STEP_MARGIN * target)
-    tried[again] = row["freq"]
-    return (row if plan_holds(row["freq"], target) else None), tried
+    tried = {}
+    for _ in range(RUNS_TOWARD):
+        row = settled_duty(corner, label, band, vctrl, vtrim, STEP_MARGIN * target)
+        if tried:
+            v_prev, f_prev = list(tried.items())[-1]
+            if (row["freq"] - f_prev) / (vctrl - v_prev) > 0:
+                slope = (row["freq"] - f_prev) / (vctrl - v_prev)
+        tried[vctrl] = row["freq"]
+        if plan_holds(row["freq"], target):
+            return row, tried
+        again = float(np.clip(vctrl + (target - row["freq"]) / slope, low, high))
+        print(f"{label}: band {band} gives {row['freq'] / 1e6:.1f} MHz at {vctrl:.3f} V, "
+              f"missing {target / 1e6:.0f} MHz" + (
+                  f"; next {again:.3f} V" if again not in tried else ""),
+              file=sys.stderr, flush=True)
+        if again in tried:
+            break
+        vctrl, vtrim = again, row["vtrim_end"]
+    return None, tried
 
 
 def tuned_runs(corner, label, band, target, vtrim):
     """Duty row on a band tuned at its vctrl ends (one short run), else None.
 
-    Where the band reaches target between its ends the duty run sits on
-    the chord there, with one secant step on the chord's slope where it
-    misses (runs_toward). Returns (row or None, {vctrl: freq} at the two
+    Where the band reaches target between its ends the duty runs start on
+    the chord there, with secant steps from the chord's slope where they
+    miss (runs_toward). Returns (row or None, {vctrl: freq} at the two
     ends).
     """
     low, high = vco_char.VCTRL_LOW, vco_char.VCTRL_HIGH
@@ -224,8 +249,8 @@ def tuned_runs(corner, label, band, target, vtrim):
 def band_duty(corner, label, target):
     """Duty at target on the corner's planned band (PLAN), tuned where the plan misses.
 
-    The plan's run and one secant step come first (runs_toward). Where
-    neither lands within FREQ_TOL of target the band is tuned at its ends
+    The plan's run and its secant steps come first (runs_toward). Where
+    none lands within FREQ_TOL of target the band is tuned at its ends
     (tuned_runs). Where this sample's band does not reach target (mismatch)
     its neighbour toward target is tuned instead: the next slower band
     where the floor lies above target, the next faster where the top lies

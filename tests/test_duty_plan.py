@@ -119,18 +119,20 @@ def test_plan_missing_takes_one_secant_step(monkeypatch, own_plan, first):
 
 
 def test_a_run_above_1000_mhz_at_the_band_floor_does_not_count(monkeypatch, own_plan):
-    # the plan and its secant step both run at 1062 MHz (the band's floor): the band is
-    # tuned, its floor lies above 1000 MHz, so the next slower band is tuned and run
+    # the plan and its secant steps (down to 0.45 V) all run at 1062 MHz, above the
+    # range: the band is tuned, its floor lies above 1000 MHz, so the next slower band
+    # is tuned and run
     runs, calls = [], []
     curves = {3: {LOW: 1062e6, HIGH: 1379e6}, 4: {LOW: 900e6, HIGH: 1220e6}}
     monkeypatch.setattr(duty, "settled_duty",
                         settled_fake(runs, lambda b, v: 1062e6 if b == 3 else 1001e6))
     fake_ends(monkeypatch, curves, calls)
     row = duty.band_duty(own_plan, "high_band", 1000e6)
-    assert [r[1:3] for r in runs[:2]] == [(3, 0.7), (3, pytest.approx(0.7 - 62 / 300))]
+    assert [r[1:3] for r in runs[:3]] == [(3, 0.7), (3, pytest.approx(0.7 - 62 / 300)),
+                                          (3, LOW)]
     assert calls == [(3, (LOW, HIGH)), (4, (LOW, HIGH))]
     assert row["band"] == 4 and row["freq"] == 1001e6
-    assert runs[2][1] == 4 and runs[2][2] == pytest.approx(LOW + 100 / 320 * 0.8)
+    assert runs[3][1] == 4 and runs[3][2] == pytest.approx(LOW + 100 / 320 * 0.8)
 
 
 def test_a_run_below_600_mhz_at_the_band_top_does_not_count(monkeypatch, own_plan):
@@ -157,30 +159,66 @@ def test_no_band_within_tolerance_fails(monkeypatch, own_plan):
     assert all(abs(r[3] / 1000e6 - 1) < 0.05 for r in runs)
 
 
-def test_plan_missing_twice_is_tuned_on_the_chord(monkeypatch, own_plan):
+def test_third_run_takes_the_secant_through_the_first_two(monkeypatch, own_plan):
+    # 960 MHz at the plan, 980 MHz a planned-slope step on: the curve is flatter than
+    # planned, so the third run takes the secant of the two (150 MHz/V)
     runs, calls = [], []
-    freq = {0.7: 1045e6, 0.55: 1030e6}
-    monkeypatch.setattr(duty, "settled_duty",
-                        settled_fake(runs, lambda b, v: freq.get(round(v, 6), 998e6)))
-    fake_ends(monkeypatch, {LOW: 860e6, HIGH: 1070e6}, calls)
-    row = duty.band_duty(own_plan, "high_band", 1000e6)
-    assert calls == [(3, (LOW, HIGH))] and len(runs) == 3 and row["freq"] == 998e6
-    assert runs[2][2] == pytest.approx(LOW + 140 / 210 * 0.8)
-
-
-def test_tuned_run_missing_takes_a_secant_step_on_the_chord(monkeypatch, own_plan):
-    # plan misses twice; the run on the chord lands 1.5% high, the chord's step fixes it
-    runs, calls = [], []
-    v_chord = LOW + 140 / 210 * 0.8
+    v2 = 0.7 + 40 / 300
     def freq_at(b, v):
-        if round(v, 6) in (0.7, 0.55):
-            return {0.7: 1045e6, 0.55: 1030e6}[round(v, 6)]
-        return 1015e6 if v == pytest.approx(v_chord) else 1002e6
+        if v == pytest.approx(0.7):
+            return 960e6
+        return 980e6 if v == pytest.approx(v2) else 1001e6
     monkeypatch.setattr(duty, "settled_duty", settled_fake(runs, freq_at))
     fake_ends(monkeypatch, {LOW: 860e6, HIGH: 1070e6}, calls)
     row = duty.band_duty(own_plan, "high_band", 1000e6)
-    assert len(runs) == 4 and row["freq"] == 1002e6
-    assert runs[3][2] == pytest.approx(v_chord - 15e6 / (210e6 / 0.8))
+    assert calls == [] and len(runs) == 3 and row["freq"] == 1001e6
+    assert runs[1][2] == pytest.approx(v2)
+    assert runs[2][2] == pytest.approx(v2 + 20e6 / (20e6 / (40 / 300)))
+    assert runs[2][4] == 0.8
+
+
+def test_plan_missing_three_times_is_tuned_on_the_chord(monkeypatch, own_plan):
+    # the band reads 1045 MHz wherever the plan's runs go (0.7, 0.55 and 0.45 V):
+    # the band is tuned and run on the chord at 1000 MHz
+    runs, calls = [], []
+    v_chord = LOW + 140 / 210 * 0.8
+    monkeypatch.setattr(duty, "settled_duty", settled_fake(
+        runs, lambda b, v: 998e6 if v == pytest.approx(v_chord) else 1045e6))
+    fake_ends(monkeypatch, {LOW: 860e6, HIGH: 1070e6}, calls)
+    row = duty.band_duty(own_plan, "high_band", 1000e6)
+    assert [r[2] for r in runs[:3]] == [0.7, pytest.approx(0.55), LOW]
+    assert calls == [(3, (LOW, HIGH))] and len(runs) == 4 and row["freq"] == 998e6
+    assert runs[3][2] == pytest.approx(v_chord)
+
+
+def test_tuned_run_missing_takes_a_secant_step_on_the_chord(monkeypatch, own_plan):
+    # the plan misses three times; the run on the chord lands 1.5% high, the chord's
+    # step fixes it
+    runs, calls = [], []
+    v_chord = LOW + 140 / 210 * 0.8
+    v_next = v_chord - 15e6 / (210e6 / 0.8)
+    def freq_at(b, v):
+        if v == pytest.approx(v_chord):
+            return 1015e6
+        return 1002e6 if v == pytest.approx(v_next) else 1045e6
+    monkeypatch.setattr(duty, "settled_duty", settled_fake(runs, freq_at))
+    fake_ends(monkeypatch, {LOW: 860e6, HIGH: 1070e6}, calls)
+    row = duty.band_duty(own_plan, "high_band", 1000e6)
+    assert len(runs) == 5 and row["freq"] == 1002e6
+    assert runs[4][2] == pytest.approx(v_next)
+
+
+def test_band_ends_are_runs_of_their_own(monkeypatch):
+    # a vctrl step inside one run reads the band's top low: each end starts from DC
+    sweeps = []
+    def sweep(corner, band, vctrl_list, folder, step_ps, start_ns, measure_ns):
+        sweeps.append((band, tuple(vctrl_list), step_ps))
+        return [{"freq": 1e9 * (1 + v)} for v in vctrl_list]
+    monkeypatch.setattr(duty.vco_char, "sweep", sweep)
+    corner = type("C", (), {"name": "tt", "folder": "x"})()
+    assert duty.tune_freqs(corner, "high_band", 4, [LOW, HIGH]) == [1.45e9, 2.25e9]
+    assert sweeps == [(4, (LOW,), duty.TUNE_STEP_PS["high_band"]),
+                      (4, (HIGH,), duty.TUNE_STEP_PS["high_band"])]
 
 
 def test_corner_without_a_plan_fails(monkeypatch, own_plan):
