@@ -41,12 +41,14 @@ Accuracy of the figures (runs at tt, mismatch seed 1, of this deck with its
 static bits tied to their rails in place of their kit buffers; without
 mismatch the two decks gave the same waveform, frequency and duty within 1e-4):
 - solver: ngspice's default reltol 1e-3 (2e-3 saved no time), trap, KLU;
-- fastest band: step for 50 a cycle at 5% above the planned frequency,
-  14 to 19 ps: duty 0.022 points below a run at half the step (tt, 18
-  and 9 ps; frequency 0.1% low): within 0.03 points;
-- slowest band (300 to 580 MHz): 30 ps step (50 a cycle up to 650 MHz):
-  duty 0.025 points below a run at 10 ps (tt; 20 ps: 0.01 below) and
-  0.036 below a run at 20 ps (sf_cold): within 0.05 points;
+- 1000 MHz case: 19 ps step (50 a cycle at 3% above the target, with
+  duty_step_ps's 2%); on the former fastest-band case at 18 ps the duty
+  read 0.022 points below a run at half the step (tt, 18 and 9 ps;
+  frequency 0.1% low): within 0.03 points;
+- 600 MHz case: 30 ps step (50 a cycle up to 650 MHz); on the former
+  slowest-band case (420 to 580 MHz) it read 0.025 points below a run at
+  10 ps (tt; 20 ps: 0.01 below) and 0.036 below a run at 20 ps (sf_cold):
+  within 0.05 points; the step was not checked again on the new bands;
 - settling: the two windows agree within DUTY_DRIFT (0.1 points);
 - operating point: within FREQ_TOL (1%) of 600 or 1000 MHz, checked on
   each run's own frequency; the two-point tuning used before for every run

@@ -1047,3 +1047,21 @@ range (0.101 V); the former ring's worst sample there read 47.84 %. Cause: the d
 cannot reach this sample's offset (47.47 % with the trim at its rail on band 2 at 1032 MHz), and
 the offset grows with frequency. Fix: none yet. The trim's range belongs to ge_obuf, and the
 bench's choice of band is not this repair's; doc/ring_repair.md, section 7.7.
+
+### The duty bench judged bands outside 600 to 1000 MHz
+The duty bench ran band 0 at 1000 MHz or at its end nearest it, and band 15 at 600 MHz or at its
+end nearest it. On the ring sized for layout margin band 0 starts at 1090 to 1470 MHz at 0.45 V
+and band 15 tops out at 436 to 576 MHz at 1.25 V (but at ff_cold), so both cases ran outside the
+row's range, and sf_cold sample 5 read 45.80 % on band 0 at about 1190 MHz. Cause: the bench
+took a band end beyond the target as the nearest point instead of a band that reaches the target.
+Fix: each case runs on the extreme band that reaches its target at the corner (1000 MHz on the
+fastest such band, 600 MHz on the slowest), planned from runs without mismatch, and a run counts
+only within 1 % of its target; a sample whose band misses the target tunes the neighbouring band.
+
+### Band ends read in one run with a vctrl step read the top low
+The duty bench tuned a band with one run, vctrl stepped from 0.45 to 1.25 V and 4 ns to settle.
+At ff_cold sample 4 it read band 4's and band 5's tops at 1232.6 and 1140.8 MHz, 9 to 10 % below
+the osc bench's 1352.5 and 1265.5 MHz without mismatch, so the chord placed the duty run too high
+and its secant step missed: the sample failed. Cause: the tuning path is still settling 4 ns after
+the step. Fix: each end is a short run of its own from DC (band 4's top then read 1380.2 MHz), and
+the duty runs take up to two secant steps, the second on the secant of the last two runs.

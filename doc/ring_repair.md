@@ -420,3 +420,33 @@ channel uses.
 - The duty bench ran at tt and sf_cold (7.7), not at the other corners. The spe and dcm benches
   were not run.
 - The tuning plot (doc/plots/tuning_tt.png) was not redrawn.
+
+### 7.9 The duty bench at the ends of the range
+
+The duty bench now runs its two cases at the ends of the duty_cycle row's range, each on the
+extreme band that reaches it inside vctrl 0.45 to 1.25 V: 1000 MHz on the fastest band that
+reaches 1000 MHz (the lowest ring supply there, so the slowest edges), and 600 MHz on the slowest
+band that reaches 600 MHz. A run counts only within 1 % of its target. A band end beyond the
+target no longer counts (7.7: band 0 at about 1190 MHz). The plan of each corner comes from the
+osc bench's band ends without mismatch (`python3 benches/osc.py --corner C`) and from two
+single-vctrl runs a band (vco_char.point, without mismatch). Where a sample's band does not reach
+the target, the bench tunes the neighbouring band toward it. benches/duty.py gives the plan and
+the band ends.
+
+| corner | 1000 MHz band | 600 MHz band | duty_pct, five samples (%) | worst sample |
+|---|---|---|---|---|
+| tt | 3 | 13 | 50.65 to 51.34 | 4: 51.34 on band 3 at 999.8 MHz |
+| ss_hot | 1 | 9 | 50.50 to 51.42 | 4: 51.42 on band 1 at 1000.0 MHz |
+| ff_cold | 4 (sample 4: 5) | 15 | 50.69 to 51.31 | 4: 51.31 on band 5 at 998.6 MHz |
+| sf_cold | 2 | 12 | 47.96 to 51.69 | 5: 47.96 on band 2 at 1000.1 MHz, trim 0.140 V |
+| fs_hot | 1 | 11 | 50.36 to 51.16 | 4: 51.16 on band 1 at 1002.2 MHz (0.45 V) |
+
+Command: `signoff sim signoff/gilded_edge.toml duty --corner C -j 1`, five mismatch samples, one
+sample at a time with the two cases side by side (two ngspice runs). Settings were default
+reltol, trap, KLU, and steps of 19 ps (1000 MHz) and 30 ps (600 MHz). Every run kept was within 1
+% of its target (997.2 to 1009.0 MHz, 596.5 to 604.4 MHz). 14 of the 50 cases took a second run. At ff_cold sample 4, band 4's floor was 1019.5
+MHz, so the run went to band 5 (949.3 to 1289.0 MHz there). The row is met at every corner. Its
+least margin is sf_cold sample 5, 0.96 points above 47 %, with ge_obuf's trim at 0.140 V near
+the bottom of its range. Times, in wall and CPU minutes, were 3.3 and 5.8 at tt, 2.7 and 4.4 at
+ss_hot, 5.1 and 7.7 at ff_cold, 4.2 and 6.4 at sf_cold, and 2.4 and 4.6 at fs_hot. These figures
+are from the schematic. The steps were checked on the former cases only (the bench's docstring).
