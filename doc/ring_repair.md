@@ -442,11 +442,12 @@ the band ends.
 | fs_hot | 1 | 11 | 50.36 to 51.16 | 4: 51.16 on band 1 at 1002.2 MHz (0.45 V) |
 
 Command: `signoff sim signoff/gilded_edge.toml duty --corner C -j 1`, five mismatch samples, one
-sample at a time with the two cases side by side (two ngspice runs). Settings were default
-reltol, trap, KLU, and steps of 19 ps (1000 MHz) and 30 ps (600 MHz). Every run kept was within 1
-% of its target (997.2 to 1009.0 MHz, 596.5 to 604.4 MHz). 14 of the 50 cases took a second run. At ff_cold sample 4, band 4's floor was 1019.5
-MHz, so the run went to band 5 (949.3 to 1289.0 MHz there). The row is met at every corner. Its
-least margin is sf_cold sample 5, 0.96 points above 47 %, with ge_obuf's trim at 0.140 V near
-the bottom of its range. Times, in wall and CPU minutes, were 3.3 and 5.8 at tt, 2.7 and 4.4 at
-ss_hot, 5.1 and 7.7 at ff_cold, 4.2 and 6.4 at sf_cold, and 2.4 and 4.6 at fs_hot. These figures
-are from the schematic. The steps were checked on the former cases only (the bench's docstring).
+sample at a time with the two cases side by side (two ngspice runs). Settings were default reltol,
+trap, KLU, and steps of 19 ps (1000 MHz) and 30 ps (600 MHz). Every run kept was within 1 % of its
+target (997.2 to 1009.0 MHz, 596.5 to 604.4 MHz). 14 of the 50 cases took a second run. At ff_cold
+sample 4, band 4's floor was 1019.5 MHz, so the run went to band 5 (949.3 to 1289.0 MHz there). The
+row is met at every corner. Its least margin is sf_cold sample 5, 0.96 points above 47 %, with
+ge_obuf's trim at 0.140 V near the bottom of its range. Times, in wall and CPU minutes, were 3.3 and
+5.8 at tt, 2.7 and 4.4 at ss_hot, 5.1 and 7.7 at ff_cold, 4.2 and 6.4 at sf_cold, and 2.4 and 4.6 at
+fs_hot. These figures are from the schematic. The steps were checked on the former cases only (the
+bench's docstring).
