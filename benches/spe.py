@@ -94,7 +94,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ge import spice  # noqa: E402
 from ge.measure import MeasureError  # noqa: E402
-from ge.spe_measure import (ICP_UA, bleed_zero, both_on_time, centre_code,  # noqa: E402
+from ge.spe_measure import (ICP_UNITS, bleed_zero, both_on_time, centre_code,  # noqa: E402
                             edge_offsets, filter_charges, icp_current, sign_threshold,
                             worst_abs, worst_follow_error, zero_charge_offset)
 
@@ -626,14 +626,14 @@ def run_points(corner, jobs, prefix, caps, loads, vco):
             if "v(xc0.vdum)" not in w:
                 raise spice.SimError(f"{name}: no v(xc0.vdum) in the waveform file")
             follow = worst_follow_error(w["time"], w["v(xc0.vdum)"], w["v(vc0)"], follow_windows())
-            log(f"  one-sided at {ICP_UA[code]} uA: charges {np.round(q * 1e15, 1)} fC, "
+            log(f"  one-sided at {ICP_UNITS[code]} units: charges {np.round(q * 1e15, 1)} fC, "
                 f"worst |vdum - vctrl| {follow * 1e3:.2f} mV")
             continue
         offsets = read_offsets(w, corner.vdd)
         current = icp_current(code, ib_own)
         z, slope = zero_charge_offset(offsets, q, current=current)
         on = read_both_on(w, corner.vdd)
-        log(f"  {prefix} vctrl {vctrl:.2f} icp {ICP_UA[code]} uA: zero {z * 1e12:+.2f} ps, "
+        log(f"  {prefix} vctrl {vctrl:.2f} icp {ICP_UNITS[code]} units: zero {z * 1e12:+.2f} ps, "
             f"slope {slope * 1e6:.2f} uA of {current * 1e6:.2f} (ib {ib_own * 1e6:.3f} uA), "
             f"offsets at the PFD {np.round(offsets * 1e12, 2)} ps, both-on {on * 1e12:.1f} ps, "
             f"charges {np.round(q * 1e15, 3)} fC")
@@ -679,7 +679,7 @@ def main(argv=None):
     log(f"  both-on {min(both_on.values()) * 1e12:.1f} to {figures['both_on_ps']:.1f} ps")
     if zeros_nominal is not None:
         figures["zero_nominal_ps"] = worst_abs(list(zeros_nominal.values())) * 1e12
-        log("  zero without mismatch: " + ", ".join(f"{ICP_UA[c]} uA/{v:.2f} V {z * 1e12:+.1f}"
+        log("  zero without mismatch: " + ", ".join(f"{ICP_UNITS[c]} units/{v:.2f} V {z * 1e12:+.1f}"
                                                     for (c, v), z in sorted(zeros_nominal.items())))
     if extras:
         if follow is None:
@@ -693,10 +693,10 @@ def main(argv=None):
             z0, slope = zeros[(code, VC_MID)], slopes[(code, VC_MID)]
             z32 = bleed_zero(z0, bleed[code], slope, T_REF)
             c, step = centre_code(z0, z32, OFS_CODE, threshold)
-            log(f"  icp {ICP_UA[code]} uA: zero {z0 * 1e12:+.2f} ps, threshold - zero "
+            log(f"  icp {ICP_UNITS[code]} units: zero {z0 * 1e12:+.2f} ps, threshold - zero "
                 f"{(threshold - z0) * 1e12:+.2f} ps, ofs bleed {bleed[code] * 1e9:+.2f} nA, "
                 f"ofs step {step * 1e12:+.3f} ps, centre code {c}")
-            figures[f"ofs_center_icp{ICP_UA[code]}"] = c
+            figures[f"ofs_center_icp{ICP_UNITS[code]}"] = c
         figures["sign_threshold_ps"] = threshold * 1e12
     figures["ib_min_ua"] = float(ib.min()) * 1e6
     figures["ib_max_ua"] = float(ib.max()) * 1e6

@@ -7,7 +7,7 @@ Offsets are div minus ref edge times (positive: ref leads, the pump sources
 charge into vctrl). Charges are into vctrl, in coulombs.
 """
 # icp[2:0] to the pump's nominal current (A) at ib = 10 uA
-from model.icp_table import UNITS as ICP_UA  # noqa: E402  (the one table: units of ib / 10)
+from model.icp_table import UNITS as ICP_UNITS  # noqa: E402  (the one table: units of ib / 10)
 # The charges come from node voltages with the pump's own 0.25 to 0.5 pF on
 # vctrl (read at 1 MHz) beside C2's 1.4 pF; a 25% band still fails a pump
 # that delivers 58% of I_cp, or twice it.
@@ -78,11 +78,11 @@ def worst_follow_error(t, v_a, v_b, windows):
 
 def icp_current(code, ib=10e-6):
     """Nominal pump current (A) of icp code 0..7, scaled by the bias current ib."""
-    if not (isinstance(code, (int, np.integer)) and 0 <= code < len(ICP_UA)):
+    if not (isinstance(code, (int, np.integer)) and 0 <= code < len(ICP_UNITS)):
         raise MeasureError(f"icp code {code!r} is not 0..7")
     if not ib > 0:
         raise MeasureError("bias current must be positive")
-    return ICP_UA[code] * 1e-6 * ib / 10e-6
+    return ICP_UNITS[code] * ib / 10
 
 
 def zero_charge_offset(offsets, charges, current=None, tolerance=SLOPE_TOLERANCE):

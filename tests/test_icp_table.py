@@ -93,4 +93,4 @@ def test_generated_rtl_is_current():
 
 
 def test_spe_bench_table_is_the_one_table():
-    assert spe_measure.ICP_UA == icp_table.UNITS
+    assert spe_measure.ICP_UNITS == icp_table.UNITS

@@ -9,7 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ge.measure import MeasureError  # noqa: E402
-from ge.spe_measure import (ICP_UA, bleed_zero, centre_code, cycle_charges, filter_charges,  # noqa: E402
+from ge.spe_measure import (ICP_UNITS, bleed_zero, centre_code, cycle_charges, filter_charges,  # noqa: E402
                             icp_current, sign_threshold, worst_abs, worst_follow_error,
                             zero_charge_offset)
 
@@ -171,8 +171,8 @@ def test_unequal_up_and_down_in_both_orders():
 
 def test_icp_table_and_scaling():
     # the one table (model/icp_table.py): units of ib / 10, steps of 1.2 at most
-    assert ICP_UA == (10, 12, 13, 15, 17, 20, 23, 27)
-    assert all(b / a <= 1.2 for a, b in zip(ICP_UA, ICP_UA[1:]))
+    assert ICP_UNITS == (10, 12, 13, 15, 17, 20, 23, 27)
+    assert all(b / a <= 1.2 for a, b in zip(ICP_UNITS, ICP_UNITS[1:]))
     assert icp_current(0) == pytest.approx(10e-6)
     assert icp_current(7) == pytest.approx(27e-6)
     assert icp_current(3, ib=11e-6) == pytest.approx(16.5e-6)
