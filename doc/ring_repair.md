@@ -417,8 +417,9 @@ channel uses.
 - The tuning path's pole was not measured (ip/ge_vco.spice gives an estimate).
 - The wire estimates are estimates. No layout or extraction exists yet.
 - The model bench ran at tt and ss_hot only (7.6), not at ff_cold, sf_cold or fs_hot.
-- The duty bench ran at tt and sf_cold (7.7), not at the other corners. The spe and dcm benches
-  were not run.
+- On the ring's own branch the duty bench ran at tt and sf_cold only (7.7); with its cases moved to
+  the ends of the range it ran at all five corners (7.9). The spe and dcm benches were not run on
+  the ring's branch (CI's sign-off run covers them on the merged design, doc/runs.md section 4).
 - The tuning plot (doc/plots/tuning_tt.png) was not redrawn.
 
 ### 7.9 The duty bench at the ends of the range

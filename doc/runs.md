@@ -447,3 +447,74 @@ a sample) against the honest tolerance's 1.74 times (tt, no mismatch: 4.98 again
 CPU-minutes a sample); the spe bench's one-sided, bleed and sign decks on tt's first sample only;
 the fault vco_band_bit (five osc runs, about 6 minutes of the faults stage) replaced by a logic
 fault (one run of about 3 minutes).
+
+## 12. The ring over temperature, a PFD of its own and the pump current (development runs)
+
+Design review C1 to C3, C6 and C7. Each block was reworked on its own branch and its benches run
+there; the merged design was then run as below before CI. Schematic throughout. The full records:
+doc/ring_repair.md section 7 (ring and duty), doc/pfd_repair.md (PFD and pump switches: the third
+attempt at static_phase_error), doc/icp_rule.md (pump current and bandwidth rule).
+
+### The ring (ge_vco) and band_hold
+
+`signoff sim signoff/gilded_edge.toml osc --corner C` on the redesigned ring (20 fF wire a ring node,
+estimates on the bank branches, switch nodes and vring; bank unit 15.5 fF; trap, KLU, ngspice's
+default reltol, 50 steps a cycle):
+
+| corner | fmin (MHz) | fmax (MHz) | least overlap (%) | ge_vco (mW) | channels_lost | wall / CPU (min) |
+|---|---|---|---|---|---|---|
+| tt | 422.4 | 1633 | 58.38 | 2.24 | 0 | 3.1 / 5.6 |
+| ss_hot | 346.0 | 1328 | 40.77 | 2.05 | 0 | 2.4 / 4.3 |
+| ff_cold | 527.8 | 1951 | 68.51 | 2.51 | | 1.3 / 2.0 |
+| sf_cold | 359.2 | 1648 | 62.65 | 3.32 | | 1.0 / 1.6 |
+| fs_hot | 405.9 | 1355 | 57.96 | 2.20 | | 1.2 / 1.9 |
+
+fout_high at ss_hot is 1328 MHz with the wire estimates, 33 % over 1000 and 6.2 % over the 1250 MHz
+that 25 % of margin asks; fout_low at ff_cold 527.8 MHz. The band hold alone (decks of the corner at
+-40 and 125 C) took 230 CPU-seconds at tt and 156 at ss_hot. On the former ring the same measurement
+lost 10 channels at tt (860 to 870 MHz on band 3, 960 to 990 on band 2; review C1 found 40 of 401
+in 1 MHz steps).
+
+### The duty bench at 600 and 1000 MHz
+
+`signoff sim signoff/gilded_edge.toml duty --corner C -j 1` (five samples; commit 7d6b693 of the
+duty bench's rework): each case on the extreme band that reaches its frequency at the corner, each
+run within 1 % of it: tt 50.65 to 51.34 %, ss_hot 50.50 to 51.42, ff_cold 50.69 to 51.31, sf_cold
+47.96 to 51.69 (sample 5 on band 2 at 1000.1 MHz, ge_obuf's trim at 0.140 V), fs_hot 50.36 to
+51.16; 2.4 to 5.1 wall-minutes and 4.4 to 7.7 CPU-minutes a corner. Before, the fastest band's run
+sat at its floor above 1000 MHz on the redesigned ring and read 45.80 % at sf_cold sample 5 (about
+1190 MHz).
+
+### The PFD and the pump (static_phase_error, third attempt)
+
+On the PFD's branch (commit fa1e9cd, the pump at the former 10 to 40 uA table), `signoff sim
+signoff/gilded_edge.toml spe --corner tt,ss_hot,ff_cold,sf_cold,fs_hot --samples 5 -j 3`
+(reltol 1e-4, trtol 2, 1 ns steps; 41.0 CPU-minutes, 14.4 wall): static_phase_error 6.1 to 32.1 ps
+(tt), 5.6 to 42.8 (ss_hot), 11.9 to 32.0 (ff_cold), 14.2 to 41.2 (sf_cold), 14.5 to 38.3 (fs_hot),
+all 25 under 60; both-on 144 to 239 ps. On the merged design (the pump's lowest code at ge_bias's
+V/R ib_cp: 7.4 to 7.7 uA at ss_hot), `signoff sim signoff/gilded_edge.toml spe --corner
+ss_hot,fs_hot,sf_cold -j 3` at commit 070a637: ss_hot 6.9 to 72.1 ps (sample 1: code 0
+at vctrl 1.25 V, -72.1 ps; the zero moves from -6.7 to -72.1 ps over 0.45 to 1.25 V at that code),
+fs_hot 15.3 to 60.9, sf_cold 10.2 to 53.7: two of 15 over 60. The steering switches' crossing
+levels still move with vctrl (three forms tried, doc/pfd_repair.md), and the error grows as 1/I.
+
+### The pump current and the bandwidth rule (loop_bandwidth)
+
+On the pump current's branch, `signoff sim signoff/gilded_edge.toml model --corner C` (one corner at
+a time, 5.8 to 8.1 CPU-minutes each; the former ring): bw 0.8616 to 1.2642 MHz (tt), 0.7761 to
+1.2847 (ss_hot), 0.8292 to 1.2817 (ff_cold), 0.8545 to 1.3088 (sf_cold), 0.7914 to 1.2240 (fs_hot);
+phase margin 51.65 deg at least; fractional_spur -33.47 dBc at ss_hot. On a trial merge of the branches at tt (commit 52e5c46, below)
+(`signoff sim ... model --corner tt`): bw 0.8272 to 1.2681 MHz, pm 53.87 deg, spur -38.76 dBc,
+lock_error 32.6 ps, jitter 5.08 ps (estimate from ISF and .noise).
+
+### The loop on the merged design
+
+`python3 benches/loop.py --corner tt` on a trial merge of the three branches part way through their
+work (commit 52e5c46, not on main: its cells differ from main's only in ge_cp's replica-loop
+capacitor, 2 pF there and 3.2 pF on main, and in comments), and before the loop bench took the
+pump's currents from ge_bias at the corner: phase_error 23.7 ps (mean
+15.5), freq_error 1.69 ppm, model_error 1.82 %, power 5.73 mW (4.07 before the ring's and the
+bias's rework), check run 0 count and 0 correction errors with 4 lagging and 5 leading judged;
+check run 362 s, settling run 541 s (wall, beside the helpers' runs). The characterisation on the
+final loop bench at ss_hot, 990 MHz (`--run characterise`): ib_cp 7.545 uA, vpre taps 0.6156,
+0.8049, 0.9942 V, K_vco counted at the taps 265.6 MHz/V (chord 282.8), icp code 4 (12.83 uA).
