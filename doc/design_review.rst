@@ -327,19 +327,19 @@ that can't fail, can't pass or costs too much time; low, documentation.
      - high
      - finer bands where the channels lie, a tuning current with the fixed part's temperature slope, a search target that leaves room for drift
      - project row band_hold on the oscillator bench at tt and ss_hot
-     - open (band_drift; the ring's rework over temperature)
+     - shown: band_hold 0 channels lost at tt and ss_hot (osc bench, decks at -40 and 125 C; the former ring lost 10 at tt by the same measurement); the bank stays binary, so its steps are not even (bank_even_steps), and the tuning current has no temperature slope in simulation (band_drift_ring); drift over supply not measured (band_drift); doc/ring_repair.md section 7
    * - C2
      - fout_high at ss_hot 1089.7 MHz, 9% margin; 10 fF more a ring node gives 973 MHz
      - high
      - ring sized for 25% margin at ss_hot with 15 to 20 fF a node; estimates on every inner net
      - osc bench fmax
-     - open (ring_layout_margin)
+     - shown: fout_high 1328 MHz at ss_hot with 20 fF of wire a ring node and estimates on every inner net (33 % over 1000, 6.2 % over the 1250 that 25 % margin asks); fout_low 527.8 MHz at ff_cold; least overlap 40.8 % (osc bench at five corners, doc/runs.md section 12); no layout yet
    * - C3
      - loop_bandwidth 0.741 to 1.503 MHz at ss_hot; out at four corners
      - high
      - finer icp steps from about 7 uA, or I_cp following 1/R; K from the segment holding the channel
      - model bw_mhz at five corners
-     - open (loop_bandwidth)
+     - shown: ge_bias's ib_cp is VDD/R on R1's resistor type (I_cp R1 within a 1.1 % span over res corners and -40 to 125 C), one table of eight codes in steps of 1.08 to 1.20 (model/icp_table.py; ge_icp generated from it): bw 0.776 to 1.309 MHz at five corners on the pump current's branch (doc/icp_rule.md); the segment K is not built (kvco_segment)
    * - C4
      - ge_vco's input puts 0.29 to 0.60 pF on vctrl; the settle run's stand-in carries 20 fF, the model none
      - high
@@ -357,13 +357,13 @@ that can't fail, can't pass or costs too much time; low, documentation.
      - high
      - a PFD of matched devices with dual-rail outputs; steering switches whose crossing levels do not move with vctrl
      - spe bench at five corners, both-on printed
-     - open (static_phase_error, pump_both_on)
+     - third attempt: a PFD of its own devices with dual-rail outputs (doc/pfd_repair.md): 5.6 to 42.8 ps over 25 samples at the former 10 uA floor; with the V/R pump's floor (7.4 to 7.7 uA at ss_hot) two of 15 samples over 60 (ss_hot 72.1, fs_hot 60.9); the switches' crossing levels still move with vctrl; open (static_phase_error, pump_both_on, pump_vdum)
    * - C7
      - The spe bench reads the offset before its own drivers; three vctrl levels at tt, ff_cold, fs_hot
      - medium
      - offset at ref0/div0; 50 mV steps at every corner
      - spe bench
-     - open (spe_offset_point)
+     - shown: offsets read at ref0 and div0; codes 0 and 7 in 50 mV steps at every corner; both_on_ps and zero_nominal_ps printed with known-answer tests (spe bench)
    * - C8
      - model/analysis.py's LMS differs from ge_lms (trim ceiling, dead zones, failure rule, rng switch)
      - high
