@@ -30,37 +30,36 @@ The table lists every row of the specification with its limit, the figure of the
 run, where the figure comes from (schematic, model or extracted layout) and the run that made it.
 Rows not yet met, and parts not yet built, stand in signoff/pending with their reasons.
 
-"Sign-off run" means `.ci/run` in a clean clone of commit 5c90a40 with an empty HOME on this
-machine's 8 cores (schematic; the rows with samples over their five mismatch samples; 42 minutes,
-SIGNOFF OPEN: every failure is on the pending list; doc/runs.md section 4); a run of commit
-0432d15 after two refactors gave the same figures in 44 minutes. The loop bench ran at
-tt, ss_hot and ff_cold there. An earlier run of commit f2f83c4 (before two refactors: a seeded
-corner for runs outside signoff and one code-sweep function in the model bench) gave the same
-figures to the last digit; it ended in
-SIGNOFF FAIL on fractional_spur at ss_hot alone (-29.8 dBc, once the model's DTC code sweep ran at
-the honest tolerance), since listed as pending.
+"Sign-off run" means `.ci/run` in a clean clone of commit a9701d8 with an empty HOME on this
+machine's 8 cores (schematic; the rows with samples over their five mismatch samples; 57 minutes;
+doc/runs.md section 4). It ended in SIGNOFF FAIL only because two pending rows, fractional_spur
+and loop_bandwidth, were met there and signoff asks for a met row to leave the list; commit
+f8458ea removed them and changed nothing else but records (its own `.ci/run`: doc/runs.md section
+4). The loop bench ran at tt, ss_hot and ff_cold. The ring, the PFD, the pump's bias and its
+current table changed since the previous sign-off run (commit 0432d15; doc/runs.md section 12).
 
 | row | limit | figure | source | run |
 |---|---|---|---|---|
-| lock_typical, lock (loop.phase_error_ps) | <= 100 ps | 39.9 ps at tt (mean 32.6; doc/plots/lock_typical.png), 69.3 at ss_hot (mean 59.2), 31.7 at ff_cold (mean 12.0), after a frequency step from N = 19.6 at t = 0; the lock window's mean within 0.1, 1.3 and 3.1 ps of the window before | schematic, settling run (icp from the rule: 10, 15, 10 uA) | sign-off run |
-| lock_typical_freq, lock_freq (loop.freq_error_ppm) | <= 100 ppm | 0.21 ppm at tt; 2.29 (ss_hot), 1.06 (ff_cold); 10,128 ppm with the pump held off (tt, development run) | schematic, settling run | sign-off run |
+| lock_typical, lock (loop.phase_error_ps) | <= 100 ps | 24.8 ps at tt (mean 15.8; doc/plots/lock_typical.png), 38.3 at ss_hot (mean 30.7), 25.8 at ff_cold (mean 6.8), after a frequency step from N = 19.6 at t = 0; the lock window's mean within 0.4, 1.5 and 0.3 ps of the window before | schematic, settling run (icp from the rule: 11.4, 12.8, 12.0 uA) | sign-off run |
+| lock_typical_freq, lock_freq (loop.freq_error_ppm) | <= 100 ppm | 1.66 ppm at tt; 2.13 (ss_hot), 6.74 (ff_cold); 10,128 ppm with the pump held off (tt, development run of commit 0432d15's design) | schematic, settling run | sign-off run |
 | lock_check_count (loop.count_errors) | 0 | 0 of 10 at tt, ss_hot and ff_cold, the first count included | schematic, check run from the divider preset | sign-off run |
 | lock_check_sign (loop.correction_errors) | 0 | 0 wrong at each corner, of 9 judged (4 lagging, 5 leading) | schematic, check run (+-500 ps) | sign-off run |
-| power (loop.power_mw, tt) | <= 22 mW | 4.07 mW (analog supply, every block on transistors, icp 10 uA) | schematic, check run | sign-off run |
-| model_agreement (loop.model_error_pct) | <= 20 % | 1.96 % at tt; 1.79 (ss_hot), 4.34 (ff_cold) | model against the schematic settling run's frequency step | sign-off run |
-| lock_all_codes (model.lock_error_ps; project row) | <= 100 ps | 29.7 (tt) to 59.7 ps (ss_hot) over nine channels whose fractions walk every code; the transistor settling run at 830.859375 MHz, ss_hot: 74.3 ps, where the model reads 75.5 | model on each corner's measured DTC curves, pump offset 0 (not measured yet); schematic for the transistor run | sign-off run, five corners; make loop-all-codes (doc/runs.md section 10) |
-| fout_low (osc.fmin_mhz) | <= 600 MHz | 242 (ss_hot) to 379 (ff_cold) | schematic | sign-off run, five corners |
-| fout_high (osc.fmax_mhz) | >= 1000 MHz | 1090 (ss_hot) to 1670 (ff_cold) | schematic | sign-off run, five corners |
-| band_overlap (osc.overlap_min_pct) | >= 5 % | 26.8 (ss_hot) to 60.7 (ff_cold) | schematic | sign-off run, five corners |
-| dtc_range (dtc.range_ns) | >= 1.75 ns | 1.29 to 1.59 at sf_cold (missed); 1.82 (ff_cold) to 3.03 (ss_hot) elsewhere | schematic, every deck at reltol 1e-4 with ge_bias | sign-off run, 25 samples; pending |
-| dtc_inl (dtc.inl_ps) | <= 20 ps | 29.5 to 45.4 at tt, ss_hot, ff_cold; 76.6 to 213.1 at sf_cold; not measured at fs_hot, ss_hot sample 3 and sf_cold sample 3 | schematic, reltol 1e-4 with ge_bias | sign-off run, 25 samples; pending |
-| static_phase_error (spe) | <= 60 ps | 16.4 to 69.5 at tt, ss_hot, ff_cold; 30.7 to 95.8 at sf_cold; 34.9 to 103.8 at fs_hot (nine of 25 samples over) | schematic, ge_vco's control path on vctrl | sign-off run, 25 samples; pending |
-| duty_cycle (duty.duty_pct) | 47 to 53 % | 47.84 (sf_cold sample 5, the duty trim at its rail) to 51.72 | schematic | sign-off run, 25 samples |
+| power (loop.power_mw, tt) | <= 22 mW | 5.73 mW (analog supply, every block on transistors, icp 11.4 uA) | schematic, check run | sign-off run |
+| model_agreement (loop.model_error_pct) | <= 20 % | 2.25 % at tt; 1.68 (ss_hot), 2.41 (ff_cold) | model against the schematic settling run's frequency step | sign-off run |
+| lock_all_codes (model.lock_error_ps; project row) | <= 100 ps | 32.6 (tt) to 61.6 ps (ss_hot) over nine channels whose fractions walk every code (on commit 0432d15's design the transistor settling run at 830.859375 MHz, ss_hot, read 74.3 ps where the model read 75.5) | model on each corner's measured DTC curves, pump offset 0 (not measured yet); schematic for the transistor run | sign-off run, five corners; make loop-all-codes (doc/runs.md section 10) |
+| band_hold (osc.channels_lost; project row) | 0 | 0 at tt and ss_hot: every 5 MHz channel from 600 to 1000 MHz holds its band from -40 to 125 C, picked at either end | schematic, the oscillator bench's decks at -40 and 125 C | sign-off run |
+| fout_low (osc.fmin_mhz) | <= 600 MHz | 346 (ss_hot) to 528 (ff_cold) | schematic, 20 fF of wire a ring node | sign-off run, five corners |
+| fout_high (osc.fmax_mhz) | >= 1000 MHz | 1328 (ss_hot, 33 % margin) to 1951 (ff_cold) | schematic, 20 fF of wire a ring node | sign-off run, five corners |
+| band_overlap (osc.overlap_min_pct) | >= 5 % | 40.7 (ss_hot) to 68.5 (ff_cold) | schematic | sign-off run, five corners |
+| dtc_range (dtc.range_ns) | >= 1.75 ns | 1.16 to 1.63 at sf_cold (missed); 1.80 (ff_cold) to 2.98 (ss_hot) elsewhere | schematic, every deck at reltol 1e-4 with ge_bias | sign-off run, 25 samples; pending |
+| dtc_inl (dtc.inl_ps) | <= 20 ps | 24.6 to 46.4 at tt, ss_hot, ff_cold; 117.6 to 912.5 at sf_cold; not measured at fs_hot, ss_hot sample 2 and sf_cold sample 2 | schematic, reltol 1e-4 with ge_bias | sign-off run, 25 samples; pending |
+| static_phase_error (spe) | <= 60 ps | 4.4 to 47.4 at tt, 8.2 to 35.0 at ff_cold, 10.2 to 53.7 at sf_cold; 6.9 to 72.1 at ss_hot and 15.3 to 60.9 at fs_hot (two of 25 samples over, at the lowest code, 7.4 to 8.5 uA there) | schematic, the PFD of its own devices, ge_vco's control path on vctrl | sign-off run, 25 samples; pending |
+| duty_cycle (duty.duty_pct) | 47 to 53 % | 50.11 (fs_hot) to 51.16 (sf_cold), at 600 and 1000 MHz on the extreme bands that reach them | schematic | sign-off run, 25 samples |
 | monitor (dcm.error_pts) | <= 1.5 points | 1.07 (fs_hot) to 1.83 (sf_cold, missed) | schematic | sign-off run, five corners; pending |
-| jitter (model.jitter_ps, 810 MHz, tt) | <= 15 ps rms (stretch 12) | 5.99 ps at the rule's icp (10 uA), K_vco at lock and ge_vco's input in C2 (4.32 ps at 22 uA and a chord K before) | model (estimate from ISF and .noise on the schematic) | sign-off run |
-| fractional_spur (model.spur_dbc) | <= -30 dBc | -29.8 at ss_hot (N = 12.96, missed) to -43.1 (ff_cold), channels N = 12.04 to 12.96 at 0.4 V | model on each corner's measured DTC curve (reltol 1e-4) | sign-off run, five corners; pending |
-| loop_bandwidth (model.bw_mhz) | 0.7 to 1.4 MHz | 0.702 (tt) to 1.418 (ss_hot); inside at tt, ff_cold and sf_cold | model, ge_vco's input in C2 | sign-off run, five corners; pending |
-| phase_margin (model.pm_deg) | >= 45 deg | 49.7 (ss_hot) to 52.9 (ff_cold) | model | sign-off run, five corners |
+| jitter (model.jitter_ps, 810 MHz, tt) | <= 15 ps rms (stretch 12) | 5.14 ps at the rule's icp (12 units of ib_cp / 10), K_vco at lock and ge_vco's input in C2 (doc/plots/phase_noise_tt.png) | model (estimate from ISF and .noise on the schematic) | sign-off run |
+| fractional_spur (model.spur_dbc) | <= -30 dBc | -30.3 (fs_hot) to -40.6 (ff_cold); -32.6 at ss_hot; channels N = 12.04 to 12.96 at 0.4 V | model on each corner's measured DTC curve (reltol 1e-4) | sign-off run, five corners |
+| loop_bandwidth (model.bw_mhz) | 0.7 to 1.4 MHz | 0.772 (ss_hot) to 1.345 (ff_cold) over 600 to 1000 MHz, with ge_bias's ib_cp at the corner and its res corners, K_vco 12 % either way and ge_vco's input in C2 | model | sign-off run, five corners |
+| phase_margin (model.pm_deg) | >= 45 deg | 52.9 (fs_hot) to 53.9 (sf_cold) | model | sign-off run, five corners |
 | calibration_failure (model.cal_fail_flag) | flag set | 1 at all five corners | model (the model's own LMS) | sign-off run, five corners |
 | lock_time (stretch) | <= 40 us | not built in the model; 113.5 us in the logic bench on its typed-in plant (61.4 us of it the wait for the ring's current) | logic | pending |
 | logic_bench, logic_cases, logic_reset | 0 fails, >= 8 cases, 0 unknown | 14 cases, 0 failures, 0 unknown outputs | logic (cocotb under Icarus) | sign-off run |

@@ -104,6 +104,35 @@ spice.read_wrdata in ge/dtc_char.py replaced by calls), `.ci/run` in a fresh clo
 minutes, the faults 5.7), SIGNOFF OPEN, exit 0, every figure equal to the run of 5c90a40
 (values.csv compared).
 
+### The run of commit a9701d8: the ring, the PFD and the pump current reworked (sections 12)
+
+`.ci/run` in a fresh clone of commit a9701d8 (empty HOME, CI=true; beside it for its first 30
+minutes the make targets tuning-plot and phase-noise, about 15 CPU-minutes, and the tail of a
+development spe run): 56.7 minutes (the spec stage 50.2, the faults 5.8), pytest 575 passed,
+SIGNOFF FAIL: every failed row was on the pending list, but two pending rows, fractional_spur and
+loop_bandwidth, were met, and signoff fails a pending row under which nothing fails ("remove the
+row"). The faults stage caught three of four planted faults (dcm_ladder_leg pending, as before).
+Each bench's wall time from its folders, and its CPU where the bench logs it:
+
+| bench | runs | shortest | longest | all runs | started, ended (minutes into the spec stage) | CPU (core-minutes) |
+|---|---|---|---|---|---|---|
+| loop | 3 | 14.5 min | 17.4 min | 48 min | 0, 17.4 | not sampled |
+| model | 5 | 19.4 min | 22.8 min | 103 min | 0, 22.8 | 50.9 |
+| dtc | 25 | 3.4 min | 6.7 min | 125 min | 14.5, 35.0 | 129.2 |
+| logic | 1 | 2.7 min | | 3 min | 32.9, 35.6 | |
+| spe | 25 | 1.7 min | 2.6 min | 53 min | 34.0, 42.9 | 50.8 |
+| duty | 25 | 0.7 min | 5.8 min | 36 min | 40.6, 48.2 | not logged |
+| osc | 5 | 2.2 min | 5.3 min | 17 min | 44.8, 50.2 | 20.6 (band_hold 7.7 of it) |
+| dcm | 5 | 1.4 min | 2.1 min | 8 min | 45.7, 49.6 | not logged |
+
+Against the run of 0432d15 (38.2 minutes of spec stage): the spe bench doubled (25.6 to 50.8
+core-minutes: the 50 mV grid at every corner for codes 0 and 7), the dtc bench grew from 101.5 to
+129.2 (its decks carry ge_bias, which gained the pump's V/R core; the decks are otherwise
+unchanged, and the machine was more loaded, up to 13 runnable processes on 8 cores), osc from 12.7
+to 20.6 (band_hold and the wider ring's finer steps), duty from 31 to 36 run-minutes (the plan's
+second runs). The critical chain is still the loop and model (0 to 23 minutes) and then the block
+benches, which pack behind them.
+
 The previous records: commit fcf5d81 97 minutes (the spec stage 85.5, the faults 11; loop 194
 run-minutes, with two or three lead-in runs a check run and a separate step run; the block benches
 460 run-minutes), commit aedb28e 98 minutes, commit 3fd7174 112 minutes, all on the Xeon machine.
@@ -423,16 +452,18 @@ this machine, 8 cores, AMD EPYC) and its allowance at the end of the specificati
 drawn and extracted, the logic goes through its flow and the monitor reads crossing duty. The
 allowances sum to 640 core-minutes, 80 minutes on 8 cores if the work packs, plus 8 minutes of
 faults: 88 minutes against the 90 this project allows itself and CI's 120. The specification aims
-at 30 minutes (ci_time in signoff/pending). Each change records what it spent against its line.
+at 30 minutes (ci_time in signoff/pending). Each change records what it spent against its line. The second column gives CI's run of commit a9701d8
+(section 4), with f2f83c4's in brackets; the sum is about 410 core-minutes there, the spec stage 50.2
+minutes.
 
 | bench | today (core-minutes) | allowance | what the allowance has to cover |
 |---|---|---|---|
 | loop (three corners) | about 100 | 130 | the extracted DTC in every run (about 1.3 times the settling run's points a cycle, an estimate) |
-| dtc (25 samples) | 101.5 | 250 | the extracted DTC at reltol 1e-4 (about 2.9 times today's CPU by a scheduler model), won back in part by windowed decks once the strobe sets one state a cycle (dtc_windows) |
-| model (five corners) | 52.8 | 70 | the DTC's code sweeps on the extracted netlist; the logic around the measured plant |
+| dtc (25 samples) | 129.2 (101.5 at f2f83c4) | 250 | the extracted DTC at reltol 1e-4 (about 2.9 times today's CPU by a scheduler model), won back in part by windowed decks once the strobe sets one state a cycle (dtc_windows) |
+| model (five corners) | 50.9 (52.8) | 70 | the DTC's code sweeps on the extracted netlist; the logic around the measured plant |
 | duty (25 samples) | 26 | 30 | unchanged |
-| spe (25 samples) | 25.6 | 35 | the PFD's rework with 50 mV steps at every corner |
-| osc (five corners) | 12.7 | 25 | band_hold: the temperature swept inside the bench at tt and ss_hot |
+| spe (25 samples) | 50.8 (25.6): over its allowance (spe_cpu) | 35 | the PFD's rework with 50 mV steps at every corner; one ngspice session a sample could halve it (an estimate) |
+| osc (five corners) | 20.6 (12.7) | 25 | band_hold: the temperature swept inside the bench at tt and ss_hot |
 | dcm (five corners) | 17 | 50 | the monitor's swapped readings at four points a corner and a comparator-offset deck; the full grid as a make target |
 | logic | 6 | 10 | the duty monitor's controller and more cases |
 | flow | | 40 | the logic's OpenROAD run at its slow and fast corners (about 15 minutes, mostly one thread) |
