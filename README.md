@@ -78,7 +78,7 @@ Two commands set up a fresh machine and run the work. Each installs the Python p
 
 | command | what it does | time on 8 cores |
 |---|---|---|
-| `make lock` | the main job: the typical lock at 990 MHz (band, K_vco, icp, locked vctrl and DTC trim found by the bench's own runs, then the check run on transistors and the settling run with the model's frequency step, side by side), printing its figures and writing build/plots/lock_typical.png (the settling run) | 22.5 minutes (beside a CI run; the sign-off run's tt figures to the last digit: 39.8926 ps, 0.214113 ppm, 4.07173 mW, 1.96153 %; commit fc3df00, whose code is the final code) |
+| `make lock` | the main job: the typical lock at 990 MHz (band, K_vco, icp, locked vctrl and DTC trim found by the bench's own runs, then the check run on transistors and the settling run with the model's frequency step, side by side), printing its figures and writing build/plots/lock_typical.png (the settling run) | 24 minutes (`make plots` beside a CI run; the sign-off run's tt figures to the last digit: 24.7918 ps, 1.663 ppm, 5.73424 mW, 2.24983 %; commit f8458ea) |
 | `make test` | the tests: pytest on the measurement code, the model and the RTL, then `signoff run` on each configuration in signoff/, then the pending list | 42 minutes (CI's run of 5c90a40; doc/runs.md, section 4) |
 
 CI (.ci/run) installs what it uses, calls `make test` and prints signoff/pending.
