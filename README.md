@@ -34,8 +34,9 @@ Rows not yet met, and parts not yet built, stand in signoff/pending with their r
 machine's 8 cores (schematic; the rows with samples over their five mismatch samples; 57 minutes;
 doc/runs.md section 4). It ended in SIGNOFF FAIL only because two pending rows, fractional_spur
 and loop_bandwidth, were met there and signoff asks for a met row to leave the list; commit
-f8458ea removed them and changed nothing else but records (its own `.ci/run`: doc/runs.md section
-4). The loop bench ran at tt, ss_hot and ff_cold. The ring, the PFD, the pump's bias and its
+f8458ea removed them and changed nothing else but records: its own `.ci/run` (clean clone,
+empty HOME, 59 minutes beside `make plots`) ended in SIGNOFF OPEN, exit 0, every figure equal to
+the run of a9701d8 (doc/runs.md section 4). The loop bench ran at tt, ss_hot and ff_cold. The ring, the PFD, the pump's bias and its
 current table changed since the previous sign-off run (commit 0432d15; doc/runs.md section 12).
 
 | row | limit | figure | source | run |

@@ -125,6 +125,11 @@ Each bench's wall time from its folders, and its CPU where the bench logs it:
 | osc | 5 | 2.2 min | 5.3 min | 17 min | 44.8, 50.2 | 20.6 (band_hold 7.7 of it) |
 | dcm | 5 | 1.4 min | 2.1 min | 8 min | 45.7, 49.6 | not logged |
 
+`.ci/run` in a fresh clone of commit f8458ea (the two met rows off the pending list, nothing else
+changed but records; empty HOME, CI=true; beside it for its first 24 minutes `make plots`, a
+loop bench run of three ngspice): 59.3 minutes (pytest 575 passed in 0.4 minutes, the spec stage
+52.6, the faults 6.3), SIGNOFF OPEN, exit 0, every printed figure equal to the run of a9701d8.
+
 Against the run of 0432d15 (38.2 minutes of spec stage): the spe bench doubled (25.6 to 50.8
 core-minutes: the 50 mV grid at every corner for codes 0 and 7), the dtc bench grew from 101.5 to
 129.2 (its decks carry ge_bias, which gained the pump's V/R core; the decks are otherwise
