@@ -87,7 +87,7 @@ sys.path.insert(0, str(ROOT))
 from ge import dtc_char, jitter, lpf_char, spice, vco_char, vctrl_load  # noqa: E402
 from ge.measure import MeasureError  # noqa: E402
 from ge.spice import Corner, SimError  # noqa: E402
-from ge.pump_bias import pump_bias, variant  # noqa: E402
+from ge.pump_bias import corner_res, pump_bias, variant  # noqa: E402
 from model import analysis, icp_table  # noqa: E402
 from model.ge_model import (ModelError, Plant, endpoint_dtc, measured_dtc,  # noqa: E402
                             ranged_dtc)
@@ -127,12 +127,11 @@ def log(text):
 # ----------------------------------------------------------------------------
 def rescap(corner):
     """The res and cap corners that this corner's header includes."""
-    text = Path(corner.header).read_text()
-    res = re.search(r"parameters_res_(\w+)\.spice", text)
-    cap = re.search(r"parameters_cap_(\w+)\.spice", text)
-    if not res or not cap or res.group(1) not in RES_SPREAD or cap.group(1) not in CAP_SPREAD:
-        raise SimError(f"no res/cap corner found in {corner.header}")
-    return res.group(1), cap.group(1)
+    res = corner_res(corner)
+    cap = re.search(r"parameters_cap_(\w+)\.spice", Path(corner.header).read_text())
+    if not cap or cap.group(1) not in CAP_SPREAD:
+        raise SimError(f"no cap corner found in {corner.header}")
+    return res, cap.group(1)
 
 
 # ----------------------------------------------------------------------------
