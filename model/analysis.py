@@ -7,7 +7,7 @@ import math
 
 import numpy as np
 
-from model import icp_table
+from model import icp_table, lms_rule
 from model.ge_model import (Accumulator, Controls, Loop, ModelError, bandwidth_pm, fcw,
                             icp_code_for)
 
@@ -16,8 +16,10 @@ RES_SPREAD = 0.14      # res_high_po over the res/cap corners
 CAP_SPREAD = 0.115     # cap_mim_m3_1 over the res/cap corners
 V_MID = 0.85           # band search's vpre (psel 1)
 TRIMS = 256
-OFS_LIMIT = (-64, 63)
-DECISIONS = 64         # signs summed before a trim or ofs step
+OFS_LIMIT = (lms_rule.OFS_MIN, lms_rule.OFS_MAX)
+DECISIONS = lms_rule.BLOCK          # signs summed before a trim or ofs step (ge_lms's block)
+RNG_START_N = lms_rule.RNG_START_N  # the logic starts in range 1 from N = 18 (ge_ctrl: fcw[28:24] >= 18)
+TRIM_CEILING = lms_rule.TRIM_CEILING  # ge_lms's highest trim, in both ranges
 
 
 def channels(low=600e6, high=1000e6, step=10e6):
@@ -159,26 +161,37 @@ def spur_from_phase(phase_cycles, f_ref, guard_bins=6):
 
 
 def calibrate(plant, n, trim0, rng, cycles, band=None, icp=None, ofs0=None, lms_from=0,
-              record=0, seed=1, settle_max=0, trim_max=TRIMS - 1):
-    """Run the loop at N with the lock-point loop and the trim LMS; the LMS mirrors the logic.
+              record=0, seed=1, settle_max=0, trim_max=TRIM_CEILING, switched=None):
+    """Run the loop at N with ge_lms's lock-point loop and trim LMS (lms_rule.LmsRule).
 
-    Every 64 decisions the lock-point loop steps ofs by one towards an even
-    count of ones (ofs moves the lock point by ofs_step_s a code) and, from
-    cycle lms_from on, the sign-sign LMS steps trim by one against the sign of
-    the sum of (2 sign - 1) x (+1 if r >= 1/2, else -1) over the same 64
-    decisions, r being the residue of the same PFD edge (its top bit, so that
-    at fraction 1/2 the regressor still has zero mean) (a short reference delay, 1 - r, means a
-    full scale too small, which a higher trim raises). cal_fail is set when
-    trim sits at a rail and the last sum still pushes beyond it. The last
-    `record` cycles' phase error (cycles of the output) is returned for
-    spurs, with the PFD's error (reference minus divider, s) of the same
-    cycles as errors. ofs0 defaults to the code that centres the plant's lock point on
-    the sign threshold, as the lock-point loop would find it.
+    The rule is ge_lms edge for edge (tests/test_lms_paths.py): blocks of 64
+    decisions, dead zones of +-12 on ofs and trim, trim frozen while r[23]
+    has no spread, a step of one a block, the ceiling TRIM_CEILING in both
+    ranges, four blocks at a rail still pushing, then the other range once
+    where it helps (range 1 too short -> range 0, range 0 too long -> range 1)
+    at SAFE_TRIM, else cal_fail, holding the rail. Each model cycle clocks the
+    rule once with the residue of that cycle's PFD edge and the sign of the
+    edge two cycles before (the RTL's pairing: its sign comes two edges
+    after the residue); trim, rng and ofs apply from the next cycle.
+
+    The run starts with the rule's state after load, except that trim0, rng
+    and ofs0 start it where the logic's search would be: the state as if the
+    LMS had walked there. switched: the range switch already taken; None
+    takes it as taken when rng is not the range ge_ctrl starts N in
+    (lms_rule.start_range), the only way the logic reaches it. ofs0 defaults
+    to the code that centres the plant's lock point on the sign threshold, as
+    the lock-point loop would find it. The LMS runs from cycle lms_from on
+    (lms_enable). The last `record` cycles' phase error (cycles of the
+    output) is returned for spurs, with the PFD's error (reference minus
+    divider, s) of the same cycles as errors.
 
     With settle_max, `cycles` is ignored: the run goes on until the trim has
     parked (its last eight steps lie within three codes) or settle_max cycles
     have passed, and then records `record` cycles (record_from in the result).
-    trim_max: the LMS's highest trim (its rail).
+    trim_max: the rule's ceiling (ge_lms's TRIM_CEILING unless a test asks).
+    The result's trim, rng and ofs are the rule's at the end; cal_fail and
+    cal_done its flags; switched whether it took the other range; trims the
+    trim after each block.
     """
     if band is None:
         band, v0 = _band(plant, n)
@@ -189,17 +202,26 @@ def calibrate(plant, n, trim0, rng, cycles, band=None, icp=None, ofs0=None, lms_
     if icp is None:
         icp = icp_code_for(n, kvco_search(plant, band))
     step = plant.ofs_step_s
-    direction = 1 if step > 0 else -1
+    if not step < 0:
+        # ge_lms steps ofs up on more ones (the reference leading): that centres
+        # the lock point only if a higher code brings the divider's edge earlier
+        raise ModelError(f"ofs_step_s {step * 1e12:.3g} ps: ge_lms's lock-point loop needs a "
+                         f"negative step (a higher ofs brings the divider's edge earlier)")
     if ofs0 is None:
         ofs0 = int(np.clip(round((plant.sign_offset_s - plant.pump_offset_s) / step), *OFS_LIMIT))
+    if not 0 <= int(trim0) <= trim_max or rng not in (0, 1):
+        raise ModelError(f"start trim {trim0}, rng {rng}: the LMS reaches trims 0 to {trim_max} "
+                         f"of ranges 0 and 1")
+    if switched is None:
+        switched = rng != lms_rule.start_range(n)
     whole, frac = fcw(n)
     n_exact = whole + frac / (1 << 24)
     lock = -(plant.pump_offset_s + ofs0 * step)
     loop = Loop(plant, v0, lock, seed)
     acc = Accumulator(n)
-    trim, ofs = int(trim0), int(ofs0)
-    ones = corr = 0
-    cal_fail = False
+    rule = lms_rule.LmsRule(trim_ceiling=trim_max)
+    rule.start(rng, trim=int(trim0), ofs=int(ofs0), switched=switched)
+    signs = [0, 0]           # the signs of the two cycles before, oldest first
     trims, phase, errors = [], [], []
     period = 1.0 / plant.f_ref
     start = None if settle_max else max(cycles - record, 0)
@@ -209,30 +231,22 @@ def calibrate(plant, n, trim0, rng, cycles, band=None, icp=None, ofs0=None, lms_
             start = k
             continue
         mod, code, residue = acc.step()
-        r = loop.cycle(Controls(band=band, icp=icp, trim=trim, rng=rng, ofs=ofs, code=code,
-                                mod=mod))
+        r = loop.cycle(Controls(band=band, icp=icp, trim=rule.trim, rng=rule.rng, ofs=rule.ofs,
+                                code=code, mod=mod))
         if not r.ref_edge:
-            raise ModelError(f"no DTC edge at code {code}, trim {trim}, rng {rng}")
-        ones += r.sign
-        # regressor from the residue's top bit: +1 for r >= 1/2, -1 below
-        corr += (2 * r.sign - 1) * (1 if residue >> 23 else -1)
-        if (k + 1) % DECISIONS == 0:
-            # more ones: the lock point sits above the sign threshold
-            if 2 * ones != DECISIONS:
-                move = -direction if 2 * ones > DECISIONS else direction
-                ofs = int(np.clip(ofs + move, *OFS_LIMIT))
-            if k >= lms_from and corr != 0:
-                push = -1 if corr > 0 else 1
-                cal_fail = (trim == 0 and push < 0) or (trim >= trim_max and push > 0)
-                trim = int(np.clip(trim + push, 0, trim_max))
-            trims.append(trim)
-            ones = corr = 0
+            raise ModelError(f"no DTC edge at code {code}, trim {rule.trim}, rng {rule.rng}")
+        rule.lms_enable = k >= lms_from
+        if rule.edge(signs[0], residue >> 23):
+            trims.append(rule.trim)
+        signs = [signs[1], r.sign]
         if start is not None and k >= start:
             phase.append(r.ring_cycles - n_exact * plant.f_ref * (k + 1) * period)
             errors.append(r.error_s)
         k += 1
-    return dict(trim=trim, ofs=ofs, cal_fail=cal_fail, trims=trims, phase=np.array(phase),
-                errors=np.array(errors), band=band, icp=icp, record_from=start)
+    return dict(trim=rule.trim, rng=rule.rng, ofs=rule.ofs, cal_fail=rule.cal_fail,
+                cal_done=rule.cal_done, switched=rule.rng_switched, trims=trims,
+                phase=np.array(phase), errors=np.array(errors), band=band, icp=icp,
+                record_from=start)
 
 
 def parked(trims, steps=8, span=3):
@@ -266,17 +280,22 @@ def _band(plant, n):
 def spur_scan(plant, channel_ns, trim_for, settle=64 * 100, record=2048):
     """Worst spur (dBc) over channels with the LMS running, and one row a channel.
 
-    trim_for(n) -> (trim, rng): the starting trim. The LMS moves it from
-    there until it parks (or for settle cycles at most) before the record
-    starts, and goes on during the record.
+    trim_for(n) -> (trim, rng): the starting trim. ge_lms's LMS (calibrate)
+    moves it from there until it parks (or for settle cycles at most) before
+    the record starts, and goes on during the record. A channel that ends in
+    cal_fail fails the scan: its spur is not that of a calibrated loop.
     """
     rows = []
     for n in channel_ns:
         trim, rng = trim_for(n)
         out = calibrate(plant, n, trim, rng, 0, record=record, settle_max=settle)
+        if out["cal_fail"]:
+            raise ModelError(f"N {n}: cal_fail, the trim at its rail ({out['trim']}, range "
+                             f"{out['rng']}) from trim {trim}, range {rng}")
         dbc, at = spur_from_phase(out["phase"], plant.f_ref)
-        rows.append(dict(n=n, dbc=dbc, offset_hz=at, trim0=trim, trim=out["trim"], rng=rng,
-                         cal_fail=out["cal_fail"], record_from=out["record_from"],
+        rows.append(dict(n=n, dbc=dbc, offset_hz=at, trim0=trim, trim=out["trim"], rng0=rng,
+                         rng=out["rng"], cal_fail=out["cal_fail"], cal_done=out["cal_done"],
+                         record_from=out["record_from"],
                          parked=parked(out["trims"][:out["record_from"] // DECISIONS])))
     worst = max(rows, key=lambda r: r["dbc"])
     return dict(spur_dbc=worst["dbc"], worst=worst, rows=rows)
@@ -303,36 +322,62 @@ LOCK_RECORD = 512        # cycles read after settling: every code twice or more
 LOCK_SETTLED_S = 10e-12  # the loop bench's SETTLED_PS: record's halves' mean errors
 
 
-RNG_START_N = 18        # the logic starts in range 1 from N = 18 (ge_ctrl: fcw[28:24] >= 18)
-TRIM_CEILING = 191      # ge_lms's highest trim: the LMS rails there and takes the other range
-
-
 def lock_trim(scans, n, f_ref=50e6, ranges=None):
     """(trim, rng) of a channel as the logic ends its search: full scale 127/128 of T_out.
 
     scans: {rng: [(trim, full scale s), ...]} measured at the corner. The
     logic starts in range 1 from N = RNG_START_N, else in range 0, and takes
-    the other range once when the first one's trims 0 to TRIM_CEILING do not
-    reach the full scale (ge_lms: the rail, then the other range); the trim
-    is interpolated in the range whose measured full scales bracket the
-    target below the ceiling. Fails when neither does. ranges: the ranges to
-    try, in order (the logic's order if None).
+    the other range once, only where it helps (ge_lms, lms_rule.LmsRule):
+    range 1's full scale at TRIM_CEILING still too short -> range 0; range
+    0's full scale at trim 0 still too long -> range 1. The trim is
+    interpolated in the range whose measured full scales bracket the target
+    at or below the ceiling. Fails when that range does not, or the first
+    range misses on the side that the other range cannot help. ranges: the
+    ranges to try, in order, each on its own (no switch rule) if given.
     """
     want = 127 / 128 / (n * f_ref)
-    first = 1 if n >= RNG_START_N else 0
-    for rng in ranges if ranges is not None else (first, 1 - first):
+
+    def reach(rng):
+        """-1 when range rng is too long at trim 0, +1 too short at the ceiling,
+        0 with the trim that reaches want; None without two measured trims."""
         pairs = sorted((int(t), float(s)) for t, s in scans.get(rng, ()) if np.isfinite(s))
         if len(pairs) < 2:
-            continue
+            return None
         trims = np.array([t for t, _ in pairs], float)
         scales = np.array([s for _, s in pairs])
         if np.any(np.diff(scales) <= 0):
             raise ModelError(f"full scale does not rise with trim in range {rng}")
         top = float(np.interp(TRIM_CEILING, trims, scales)) if trims[-1] >= TRIM_CEILING \
             else scales[-1]
-        if scales[0] <= want <= top:
-            return int(round(np.interp(want, scales, trims))), rng
-    raise ModelError(f"no range reaches a full scale of {want * 1e9:.4f} ns (N {n})")
+        if want < scales[0]:
+            return -1, None
+        if want > top:
+            return 1, None
+        return 0, int(round(np.interp(want, scales, trims)))
+
+    if ranges is not None:
+        for rng in ranges:
+            found = reach(rng)
+            if found is not None and found[0] == 0:
+                return found[1], rng
+        raise ModelError(f"no range of {tuple(ranges)} reaches a full scale of "
+                         f"{want * 1e9:.4f} ns (N {n})")
+    first = lms_rule.start_range(n)
+    found = reach(first)
+    if found is None:
+        raise ModelError(f"range {first} (N {n}) has fewer than two measured trims")
+    if found[0] == 0:
+        return found[1], first
+    side = "short" if found[0] > 0 else "long"
+    if (found[0] > 0) == (first == 1):
+        other = reach(1 - first)
+        if other is not None and other[0] == 0:
+            return other[1], 1 - first
+        why = f"range {1 - first} does not reach it either"
+    else:
+        why = f"range {1 - first} lies further off (no switch)"
+    raise ModelError(f"N {n}: range {first} is too {side} for {want * 1e9:.4f} ns and {why} "
+                     f"(ge_lms: cal_fail)")
 
 
 def codes_walked(n, cycles):
@@ -345,41 +390,40 @@ def lock_scan(plant, channel_ns, trim_for, settle=64 * 100, record=LOCK_RECORD, 
     """Worst locked phase error over channels, the DTC on its measured curve.
 
     Each channel runs as the chip runs it: its band, the icp rule, the
-    lock-point loop (ofs) and the trim LMS (up to TRIM_CEILING) from
-    trim_for(n) -> (trim, rng), until the trim has parked (at most `settle` cycles); then `record`
+    lock-point loop (ofs) and the trim LMS of ge_lms (lms_rule.LmsRule, up to
+    TRIM_CEILING, its range switch included) from trim_for(n) -> (trim, rng),
+    until the trim has parked (at most `settle` cycles); then `record`
     cycles are read. A channel's figure is the largest |error| (reference
     minus divider at the PFD) over the record, which holds every code that
     the channel walks; the loop bench reads the same statistic over its
     last 32 cycles. Fails unless every channel's trim parked and the mean
-    error of the record's second half lies within LOCK_SETTLED_S of its first.
-    switch(n, rng) -> (trim, rng): the other range's start, taken once when the
-    LMS ends at a rail still pushing (ge_lms: four blocks at a rail, then the
-    other range); a channel that ends at a rail after it fails the scan.
+    error of the record's second half lies within LOCK_SETTLED_S of its first,
+    and when a channel ends in cal_fail (the LMS at a rail in the range it
+    ends in, the other range taken or of no help).
+    switch: not called. The range switch is the rule's own (range 1 too
+    short -> range 0, range 0 too long -> range 1, at SAFE_TRIM, as ge_lms);
+    the argument stays so that callers written for the former restart in the
+    other range still run.
     """
     rows = []
     for n in channel_ns:
         trim, rng = trim_for(n)
-        out = calibrate(plant, n, trim, rng, 0, record=record, settle_max=settle,
-                        trim_max=TRIM_CEILING)
-        switched = False
-        if out["cal_fail"] and switch is not None:
-            trim, rng = switch(n, rng)
-            out = calibrate(plant, n, trim, rng, 0, record=record, settle_max=settle,
-                            trim_max=TRIM_CEILING)
-            switched = True
-        if out["cal_fail"] and switch is not None:
-            raise ModelError(f"N {n}: the trim ends at a rail in both ranges")
+        out = calibrate(plant, n, trim, rng, 0, record=record, settle_max=settle)
+        if out["cal_fail"]:
+            raise ModelError(f"N {n}: cal_fail, the trim at its rail ({out['trim']}, range "
+                             f"{out['rng']}) from trim {trim}, range {rng}")
         errors = out["errors"]
         if errors.size != record or not np.all(np.isfinite(errors)):
             raise ModelError(f"N {n}: {errors.size} finite errors, not {record}")
         half = record // 2
         drift = float(np.mean(errors[half:]) - np.mean(errors[:half]))
         rows.append(dict(n=n, f_out=n * plant.f_ref, band=out["band"], icp=out["icp"],
-                         trim0=trim, trim=out["trim"], rng=rng, ofs=out["ofs"],
+                         trim0=trim, rng0=rng, trim=out["trim"], rng=out["rng"], ofs=out["ofs"],
                          record_from=out["record_from"],
                          worst_s=float(np.max(np.abs(errors))), mean_s=float(np.mean(errors)),
                          drift_s=drift, codes=len(codes_walked(n, record)),
-                         cal_fail=out["cal_fail"], switched=switched,
+                         cal_fail=out["cal_fail"], cal_done=out["cal_done"],
+                         switched=out["rng"] != rng,
                          parked=parked(out["trims"][:out["record_from"] // DECISIONS])))
     bad = [r["n"] for r in rows if not r["parked"] or abs(r["drift_s"]) > LOCK_SETTLED_S]
     if bad:

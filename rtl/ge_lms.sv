@@ -5,21 +5,23 @@
 
 // Decisions are summed over blocks of 64 reference cycles. The lock-point
 // loop steps ofs until sign has zero mean; the LMS steps trim on the sum of
-// sign x h, h = +1 for r >= 1/2 (the residue's top bit r[23]) and -1 below,
-// the model's rule (model/analysis.py, calibrate): at a fraction of 1/2 the
-// residue alternates 0 and 1/2 and h has zero mean. The DTC code is
-// 127 - r[23:17], so with full scale
+// sign x h, h = +1 for r >= 1/2 (the residue's top bit r[23]) and -1 below:
+// at a fraction of 1/2 the residue alternates 0 and 1/2 and h has zero mean.
+// The DTC code is 127 - r[23:17], so with full scale
 // above T_out the reference leads more often for large r: a positive
 // correlation means full scale is too large, and trim steps down.
+// The constants come from ge_lms_pkg (rtl/ge_lms_pkg.sv), which
+// model/gen_ge_lms.py writes from model/lms_rule.py; the model's LMS
+// (lms_rule.LmsRule) is this module edge for edge (tests/test_lms_paths.py).
 module ge_lms #(
-    parameter int         BLOCK_LOG2     = 6,
-    parameter int         OFS_THRESHOLD  = 12,
-    parameter int         LMS_THRESHOLD  = 12,
-    parameter int         MIN_SPREAD     = 16,
-    parameter int         RAIL_BLOCKS    = 4,
-    parameter int         SETTLED_BLOCKS = 8,
-    parameter logic [7:0] TRIM_CEILING   = 8'd191,
-    parameter logic [7:0] SAFE_TRIM      = 8'd128
+    parameter int         BLOCK_LOG2     = ge_lms_pkg::BLOCK_LOG2,
+    parameter int         OFS_THRESHOLD  = ge_lms_pkg::OFS_THRESHOLD,
+    parameter int         LMS_THRESHOLD  = ge_lms_pkg::LMS_THRESHOLD,
+    parameter int         MIN_SPREAD     = ge_lms_pkg::MIN_SPREAD,
+    parameter int         RAIL_BLOCKS    = ge_lms_pkg::RAIL_BLOCKS,
+    parameter int         SETTLED_BLOCKS = ge_lms_pkg::SETTLED_BLOCKS,
+    parameter logic [7:0] TRIM_CEILING   = ge_lms_pkg::TRIM_CEILING,
+    parameter logic [7:0] SAFE_TRIM      = ge_lms_pkg::SAFE_TRIM
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -45,8 +47,8 @@ module ge_lms #(
 
     localparam int BLOCK = 1 << BLOCK_LOG2;
 
-    localparam logic signed [6:0] OFS_MAX = 7'sd63;
-    localparam logic signed [6:0] OFS_MIN = -7'sd64;
+    localparam logic signed [6:0] OFS_MAX = ge_lms_pkg::OFS_MAX;
+    localparam logic signed [6:0] OFS_MIN = ge_lms_pkg::OFS_MIN;
 
     // sign, two flops
     // ge_pfd retimes sign on ref_dtc's falling edge, so the first flop here
@@ -114,6 +116,11 @@ module ge_lms #(
     logic [3:0]        quiet_blocks;
     logic              pushed_up;
     logic              pushed_down;
+    logic              switch_helps;
+
+    // the other range moves full scale the way the sum pushes: up from
+    // range 1 (half scale), down from range 0 (full scale)
+    assign switch_helps = trim_up ? rng_state : !rng_state;
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
@@ -209,12 +216,24 @@ module ge_lms #(
                             quiet_blocks <= quiet_blocks + 4'd1;
                     end else if (trim_up && trim_state >= TRIM_CEILING
                                  || trim_down && trim_state == 8'd0) begin
-                        // at a rail with the correlation still pushing:
-                        // the other range once, then a flagged failure
+                        // At a rail with the correlation still pushing: the
+                        // other range once, only where it moves full scale
+                        // the way the sum pushes (switch_helps), else a
+                        // flagged failure. Range 0 is full scale, range 1
+                        // half: range 0 helps range 1 too short at its
+                        // ceiling, range 1 helps range 0 too long at trim 0;
+                        // nothing helps range 0 too short or range 1 too
+                        // long, where the other range lies further off. The
+                        // failure holds the rail it was found at: as the
+                        // switch only goes the helping way, that is range
+                        // 0's ceiling when too short and range 1's trim 0
+                        // when too long, the longest and the shortest full
+                        // scale the register reaches (or, were the ranges
+                        // to leave a gap, the second range's side of it).
                         quiet_blocks <= '0;
                         if (rail_blocks == 3'(RAIL_BLOCKS - 1)) begin
                             rail_blocks <= '0;
-                            if (!rng_switched) begin
+                            if (!rng_switched && switch_helps) begin
                                 rng_switched <= 1'b1;
                                 rng_state    <= !rng_state;
                                 trim_state   <= SAFE_TRIM;

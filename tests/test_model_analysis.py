@@ -106,11 +106,48 @@ def test_lms_converges_with_offsets_centred_by_ofs():
     assert abs(out["trim"] - trim_for(n)) <= 2
 
 
+def too_short_plant():
+    """N = 12.04 (1.661 ns) against full scales of 0.3 to 1.3 ns (range 0) and half
+    of that (range 1): too short at every trim of both ranges."""
+    return plant(full_scale=lambda trim, rng: (0.3e-9 + 1.0e-9 * trim / 255) / (1 + rng),
+                 bands={0: linear_band(602e6)})
+
+
 def test_full_scale_too_short_ends_at_the_rail_with_the_flag():
-    n = 12.04
-    p = plant(full_scale=trimmed(0.3e-9, 1.0e-9), bands={0: linear_band(602e6)})
-    out = an.calibrate(p, n, 230, 0, 64 * 40)
-    assert out["trim"] == 255 and out["cal_fail"]
+    # from reset in range 0 (N < 18): 63 steps to the ceiling, four blocks there, cal_fail;
+    # range 1 (half scale) would be further off: no switch
+    out = an.calibrate(too_short_plant(), 12.04, 128, 0, 64 * 140)
+    assert out["trim"] == an.TRIM_CEILING and out["rng"] == 0 and out["cal_fail"]
+    assert not out["switched"]
+    first = out["trims"].index(an.TRIM_CEILING)
+    assert first == an.TRIM_CEILING - 128 - 1
+    assert out["trims"][first:] == [an.TRIM_CEILING] * (len(out["trims"]) - first)
+    # the flag four blocks after the ceiling, not at it
+    short = an.calibrate(too_short_plant(), 12.04, 128, 0, 64 * (first + 1 + 3))
+    assert short["trim"] == an.TRIM_CEILING and not short["cal_fail"]
+    assert an.calibrate(too_short_plant(), 12.04, 128, 0, 64 * (first + 1 + 4))["cal_fail"]
+
+
+def test_too_short_in_range_1_takes_range_0_and_parks_at_its_ceiling():
+    # started in range 1 with the switch not yet taken (as from N >= 18): range 1
+    # rails, range 0 at SAFE_TRIM rails too, cal_fail at range 0's ceiling, within
+    # the 140 blocks of the model bench's calibration case
+    out = an.calibrate(too_short_plant(), 12.04, 128, 1, 64 * 140, switched=False)
+    assert out["switched"] and out["cal_fail"]
+    assert out["trim"] == an.TRIM_CEILING and out["rng"] == 0
+    trims = out["trims"]
+    # range 1's ceiling after block 62, four rail blocks, range 0 at SAFE_TRIM after block 66
+    assert trims[62] == an.TRIM_CEILING and trims[66] == 128 and trims[67] == 129
+    # started there as the logic's search would be (the switch taken): fails at once
+    again = an.calibrate(too_short_plant(), 12.04, 128, 1, 64 * 80)
+    assert again["cal_fail"] and again["rng"] == 1 and not again["trim"] > an.TRIM_CEILING
+
+
+def test_calibrate_refuses_what_the_logic_cannot_do():
+    with pytest.raises(gm.ModelError):
+        an.calibrate(plant(), 19.3, an.TRIM_CEILING + 1, 0, 64)
+    with pytest.raises(gm.ModelError):
+        an.calibrate(plant(ofs_step_s=2e-12), 19.3, 128, 0, 64)
 
 
 # ---------------------------------------------------------------- bandwidth scan

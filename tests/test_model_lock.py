@@ -168,18 +168,51 @@ def test_unparked_trim_fails():
 
 
 def test_a_railed_range_switches_once():
-    """Range 0 needs trim 240 (the LMS rails at 191); range 1 reaches the full scale."""
-    def delay(code, trim, rng):
-        full = (0.2e-9 + 1e-9 * trim / 255) if rng == 0 else (LOW + SPAN * trim / 255)
+    """N 18.4142 starts in range 1, which needs trim 240 (the LMS rails at 191):
+    ge_lms takes range 0 at SAFE_TRIM, which reaches the full scale at trim 98."""
+    def delay(code, trim, rng, short=(0.2e-9, 1e-9)):
+        full = (LOW + SPAN * trim / 255) if rng == 0 else (short[0] + short[1] * trim / 255)
         return 1e-9 + code / 127 * full
+    n = 18.4142
     p = gm.Plant(bands=BANDS, dtc_delay=delay)
-    scans = {0: [(0, 0.2e-9), (255, 1.2e-9)], 1: SCANS[0]}
-    start = lambda n: (185, 0)  # noqa: E731
-    other = lambda n, rng: an.lock_trim(scans, n, ranges=(1 - rng,))  # noqa: E731
-    out = an.lock_scan(p, [16.6171875], start, switch=other)
+    start = lambda n: (185, 1)  # noqa: E731
+    out = an.lock_scan(p, [n], start, settle=64 * 120)
     row = out["rows"][0]
-    assert row["switched"] and row["rng"] == 1 and not row["cal_fail"]
-    assert out["lock_error_s"] < 8e-12
-    # railing in both ranges fails the scan
-    with pytest.raises(gm.ModelError):
-        an.lock_scan(p, [16.6171875], start, switch=lambda n, rng: (185, 0))
+    assert row["switched"] and row["rng0"] == 1 and row["rng"] == 0 and not row["cal_fail"]
+    right = round((127 / 128 / (n * F_REF) - LOW) / SPAN * 255)
+    assert abs(row["trim"] - right) <= 2
+    # the same locked error as a run started at the right trim of range 0
+    direct = an.lock_scan(p, [n], lambda n: (right, 0), settle=64 * 120)
+    assert not direct["rows"][0]["switched"]
+    assert out["lock_error_s"] == pytest.approx(direct["lock_error_s"], abs=1e-12)
+    assert out["lock_error_s"] < 12e-12
+    # range 0 too short as well: cal_fail at range 0's ceiling fails the scan
+    p = gm.Plant(bands=BANDS, dtc_delay=lambda c, t, r: delay(c, t, r) if r else
+                 1e-9 + c / 127 * (0.2e-9 + 1e-9 * t / 255))
+    with pytest.raises(gm.ModelError, match="cal_fail"):
+        an.lock_scan(p, [n], start, settle=64 * 120)
+
+
+def test_no_switch_where_the_other_range_is_further_off():
+    """N 16.6 starts in range 0; too short there, range 1 (half scale) cannot help:
+    cal_fail at range 0's ceiling, no switch, however range 1 is measured."""
+    p = gm.Plant(bands=BANDS, dtc_delay=lambda c, t, r: 1e-9 + c / 127 * (
+        (0.2e-9 + 1e-9 * t / 255) if r == 0 else (LOW + SPAN * t / 255)))
+    out = an.calibrate(p, 16.6171875, 185, 0, 64 * 30)
+    assert out["cal_fail"] and out["rng"] == 0 and out["trim"] == an.TRIM_CEILING
+    assert not out["switched"]
+    with pytest.raises(gm.ModelError, match="cal_fail"):
+        an.lock_scan(p, [16.6171875], lambda n: (185, 0))
+
+
+def test_lock_trim_switches_only_where_it_helps():
+    # N 12.5 (1.5875 ns): range 0 tops out at 1.5 ns at the ceiling; range 1 is no help
+    short = {0: [(0, 0.9e-9), (255, 1.7e-9)], 1: [(0, 1.2e-9), (255, 2.0e-9)]}
+    with pytest.raises(gm.ModelError, match="further off"):
+        an.lock_trim(short, 12.5)
+    # N 19 (1.0444 ns): range 1 starts at 1.1 ns, too long; range 0 is no help
+    long = {0: [(0, 0.5e-9), (255, 1.5e-9)], 1: [(0, 1.1e-9), (255, 1.6e-9)]}
+    with pytest.raises(gm.ModelError, match="further off"):
+        an.lock_trim(long, 19.0)
+    # with the ranges named, each is tried on its own
+    assert an.lock_trim(long, 19.0, ranges=(0,))[1] == 0

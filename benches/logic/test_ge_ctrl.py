@@ -259,19 +259,30 @@ async def test_integer_channel(dut):
 # ----------------------------------------------------------------------------
 @cocotb.test()
 async def test_cal_fail_large_reference(dut):
-    """602 MHz with full scale 0.3 of typical: both ranges rail, then cal_fail."""
+    """602 MHz with full scale 0.3 of typical: range 0 (N < 18) too short at its
+    ceiling, range 1 (half scale) further off: no switch, cal_fail four blocks
+    after the ceiling, parked at range 0, trim 191."""
     factor = load_case()["large_reference"]["full_scale_factor"]
     bus, driver, case = await bring_up(dut, 12.04, fs_factor=factor)
     assert await wait_state(bus, driver, STATE_ACQUIRE, RING_WAIT + SEARCH_CYCLES)
     released = driver.loop.k
     assert await wait_status(bus, driver, apb.CAL_FAIL, 24000, every=32), "no cal_fail"
+    flagged = driver.loop.k
+    await driver.cycles(6 * 64)
     after = history_since(driver, released)
-    ranges = [s.controls.rng for s in after]
-    assert ranges[0] == 0 and 1 in ranges, "cal_fail before both rng settings were tried"
-    first_switch = ranges.index(1)
-    assert max(s.controls.trim for s in after[:first_switch]) == 191
+    assert all(s.controls.rng == 0 for s in after), "rng left range 0"
+    trims = [s.controls.trim for s in after]
+    steps = [(s.cycle, b - a) for s, a, b in zip(after[1:], trims, trims[1:]) if b != a]
+    assert all(step == 1 for _, step in steps), "trim moved other than up by one"
+    assert all(b - a >= 64 for (a, _), (b, _) in zip(steps, steps[1:])), "two steps in a block"
+    ceiling = next(s.cycle for s in after if s.controls.trim == 191)
+    assert max(trims) == 191 and all(s.controls.trim == 191 for s in after if s.cycle >= ceiling)
+    # four blocks at the ceiling, then the flag (read through the status path, polled
+    # every 32 cycles); a switch and a second rail would take 67 blocks more
+    dut._log.info(f"trim 191 from cycle {ceiling}, cal_fail read {flagged - ceiling} cycles on")
+    assert 4 * 64 <= flagged - ceiling <= 6 * 64, f"cal_fail {flagged - ceiling} after the ceiling"
     value, _ = await bus.read(apb.TRIM)
-    assert value & 0xFF == 191 and value >> 8 & 1 == 1
+    assert value & 0xFF == 191 and value >> 8 & 1 == 0
     driver.stop()
 
 
