@@ -1147,3 +1147,20 @@ the osc bench's 1352.5 and 1265.5 MHz without mismatch, so the chord placed the 
 and its secant step missed: the sample failed. Cause: the tuning path is still settling 4 ns after
 the step. Fix: each end is a short run of its own from DC (band 4's top then read 1380.2 MHz), and
 the duty runs take up to two secant steps, the second on the secant of the last two runs.
+
+### Two implementations of the LMS: the model's figures on trims the chip cannot reach
+model/analysis.py's calibrate said it mirrored ge_lms and did not: it stepped trim 0 to 255
+against the register's ceiling of 191, had no dead zones (ge_lms: +-12 of 64 on ofs and trim),
+no spread gate, no rail count and no range switch, and flagged cal_fail at trim 255, where
+ge_lms counts four blocks at its rail, takes the other range, and four more. The spur,
+lock-error and calibration-failure figures could therefore rest on trims and paths the chip
+never takes, and the only check that the two agreed was a comment. ge_lms itself switched range
+at whichever rail it met: at N < 18 with a full scale too short it tried range 1 (half scale),
+which can only be shorter, and after cal_fail parked there at trim 191. Cause: the rule was
+written twice, from one description, with nothing to compare them. Fix: one source
+(model/lms_rule.py; rtl/ge_lms_pkg.sv generated from it), the model's LMS stepping ge_lms's
+rule edge for edge (lms_rule.LmsRule, used by calibrate, and through it by spur_scan and
+lock_scan), the range switch only where it helps (range 1 too short -> range 0, range 0 too
+long -> range 1; else cal_fail, held at the rail), and tests/test_lms_paths.py, which runs the
+RTL under Icarus and the rule on the same inputs and compares every output at every edge
+(doc/lms_rule.md).

@@ -50,17 +50,37 @@ The ring's and the DTC's runs go side by side, two ngspice runs at once.
 | figure | how |
 |---|---|
 | bw_mhz (least, greatest), pm_deg | channels 600 to 1000 MHz in 10 MHz steps, icp from the rule with the K_vco that the band search counts (the curve's frequencies at the measured vpre taps of psel 0 and 2, scaled as if 0.4 V apart), the pump at ge_bias's ib_cp measured at the corner (one .op run into ge_cp's input diode) and following it over R1's spread (ib_cp at the low, nominal and high res parameters of the corner), K_vco 12% either way, R1 +-14% and C1, C2 +-11.5% about the nominal res/cap; ge_vco's input at the locked vctrl adds to C2 (not scaled by the MIM spread) |
-| lock_error_ps | the worst \|reference - divider\| at the PFD over nine channels, 612 to 994 MHz, whose fractions walk all 128 codes (analysis.LOCK_NS), on the DTC's measured code sweeps of both ranges (0.4 V; range 1 from N = 18, the other range when the first does not reach 127/128 of T_out, as ge_lms at its rail), the lock-point loop and the LMS running until the trim parks, then 512 cycles read; the loop bench reads its last 32 cycles. Pump offset and sign threshold 0 (not measured here) |
+| lock_error_ps | the worst \|reference - divider\| at the PFD over nine channels, 612 to 994 MHz, whose fractions walk all 128 codes (analysis.LOCK_NS), on the DTC's measured code sweeps of both ranges (0.4 V; range 1 from N = 18, range 0 when range 1 at trim 191 is still too short, range 1 when range 0 at trim 0 is still too long, as ge_lms at its rail), the lock-point loop and ge_lms's LMS (section 3) running until the trim parks; a channel that ends in cal_fail fails the figure, then 512 cycles read; the loop bench reads its last 32 cycles. Pump offset and sign threshold 0 (not measured here) |
 | jitter_ps (tt) | estimate from the ISF and .noise (ge/jitter.py) at 810 MHz, the loop at the icp rule's code (pump .noise at that code), K_vco of the band's segment at the lock's vctrl, the bench's R1, C1 and C2 with ge_vco's input |
-| spur_dbc | channels N = 12.04 to 12.96 at the measured DTC code curve (0.4 V), with the lock-point loop and the LMS running, flat-top FFT of the output phase |
-| (LMS) | every 64 decisions, trim steps against the sign of the sum of (2 sign - 1) x (+1 if r[23] else -1); ofs steps towards an even count of ones |
-| cal_fail_flag | N = 12.04 at 1.5 times the amplitude at which trim 255 spans one period; 1 when the LMS ends at the rail, flagged, in both ranges |
+| spur_dbc | channels N = 12.04 to 12.96 at the measured DTC code curve (0.4 V), with the lock-point loop and ge_lms's LMS (section 3) running, flat-top FFT of the output phase; a channel that ends in cal_fail fails the figure |
+| cal_fail_flag | N = 12.04 at 1.5 times the amplitude at which trim 255 spans one period; ge_lms's LMS from trim 128 in range 0 (N < 18): 1 when it ends in cal_fail at range 0's ceiling (trim 191); range 1, half scale, is never tried there |
 
 The loop gain is that of the sampled loop: the continuous gain summed over the aliases
 of the reference frequency. A reference phase wobble run through `Loop` follows
 1 / (1 + L) of it within 1% (tests/test_model.py).
 
-## 3. Plots
+## 3. The LMS: one rule for the logic and the model
+
+model/lms_rule.py holds ge_lms's constants (blocks of 64 decisions, dead zones of +-12 on
+ofs and trim, the spread gate of 16 to 48 highs of r[23] a block, 4 blocks at a rail, 8
+quiet blocks for cal_done, the trim ceiling 191 in both ranges, SAFE_TRIM 128, range 1 from
+N = 18, ofs -64 to 63) and `LmsRule`, which is ge_lms edge for edge: the two sign flops,
+the four-edge delay of r[23], the block sums, the lock-point loop (ofs, centred, ofs_rail),
+the gain loop (trim, the spread gate, the rail count, the range switch, cal_fail, cal_done)
+and the override muxes. rtl/ge_lms_pkg.sv is written from the same constants by
+model/gen_ge_lms.py (`--check` compares); ge_lms takes its parameter defaults from it.
+`analysis.calibrate` clocks `LmsRule` once a model cycle with the residue of that cycle's
+PFD edge and the sign of the edge two cycles before (ge_lms's pairing); its trim, rng and
+ofs drive the next cycle. A start trim, range and ofs stand for the state the logic's
+search would have reached (the range switch counted as taken when the range is not the
+one N starts in); a start trim above the ceiling is refused. The range switch goes only
+the helping way: range 1 too short at its ceiling -> range 0, range 0 too long at trim 0
+-> range 1, each at trim 128, once; otherwise cal_fail at the rail, which is then range
+0's ceiling (too short) or range 1's trim 0 (too long). tests/test_lms_paths.py runs
+ge_lms under Icarus and `LmsRule` on the same inputs and compares every output at every
+edge (doc/lms_rule.md).
+
+## 4. Plots
 
 `python3 benches/model.py --plot doc/plots/phase_noise_tt.png` (outside signoff: tt) writes
 the phase-noise plot of the bench's own jitter run, so that the plot carries the jitter_ps that
