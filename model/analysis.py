@@ -17,9 +17,10 @@ CAP_SPREAD = 0.115     # cap_mim_m3_1 over the res/cap corners
 V_MID = 0.85           # band search's vpre (psel 1)
 TRIMS = 256
 OFS_LIMIT = (lms_rule.OFS_MIN, lms_rule.OFS_MAX)
-DECISIONS = lms_rule.BLOCK          # signs summed before a trim or ofs step (ge_lms's block)
-RNG_START_N = lms_rule.RNG_START_N  # the logic starts in range 1 from N = 18 (ge_ctrl: fcw[28:24] >= 18)
-TRIM_CEILING = lms_rule.TRIM_CEILING  # ge_lms's highest trim, in both ranges
+# ge_lms's constants, from the one source (model/lms_rule.py)
+DECISIONS = lms_rule.BLOCK              # signs summed before a trim or ofs step
+RNG_START_N = lms_rule.RNG_START_N      # range 1 after load from N = 18 (ge_ctrl: fcw[28:24])
+TRIM_CEILING = lms_rule.TRIM_CEILING    # the LMS's highest trim, in both ranges
 
 
 def channels(low=600e6, high=1000e6, step=10e6):
@@ -234,7 +235,8 @@ def calibrate(plant, n, trim0, rng, cycles, band=None, icp=None, ofs0=None, lms_
         r = loop.cycle(Controls(band=band, icp=icp, trim=rule.trim, rng=rule.rng, ofs=rule.ofs,
                                 code=code, mod=mod))
         if not r.ref_edge:
-            raise ModelError(f"no DTC edge at code {code}, trim {rule.trim}, rng {rule.rng}")
+            raise ModelError(f"no DTC edge at code {code}, trim {rule.trim}, rng {rule.rng}"
+                             + (" (the range the LMS switched to)" if rule.rng != rng else ""))
         rule.lms_enable = k >= lms_from
         if rule.edge(signs[0], residue >> 23):
             trims.append(rule.trim)

@@ -34,7 +34,8 @@ LMS_THRESHOLD = 12      # LMS dead zone: |sum of sign x h| <= 12 of 64 holds tri
 MIN_SPREAD = 16         # h must be high 16 to 48 times in 64, else trim is frozen
 RAIL_BLOCKS = 4         # blocks at a rail, still pushing, before a switch or cal_fail
 SETTLED_BLOCKS = 8      # quiet blocks in a row before cal_done
-TRIM_CEILING = 191      # highest trim the LMS steps to (ge_dtc's edges hold below it)
+TRIM_CEILING = 191      # highest trim the LMS steps to: ge_dtc lost edges from 192 at 0.3 V
+                        # (ss_hot); 128 to 192 not measured (doc/lms_rule.md, section 4)
 SAFE_TRIM = 128         # trim after load and after a range switch
 RNG_START_N = 18        # ge_ctrl starts in range 1 (half scale) from N = 18 (fcw[28:24] >= 18)
 OFS_MIN = -64           # ofs[6:0], two's complement

@@ -101,7 +101,9 @@ and fuzz at 40,228.
 The logic bench's case test_cal_fail_large_reference (602 MHz, full scale 0.3 of the typed-in
 plant's) now asks for what the fixed rule does: range 0 throughout, trim up by one a block at
 most, 191 from its first arrival on, cal_fail read 4 to 6 blocks after it, the TRIM register
-at 191 in range 0.
+at 191 in range 0. `python3 benches/logic.py` (Icarus, seed 1): 14 cases, 0 failures, trim 191
+from cycle 63,496 and cal_fail read 262 cycles later (2.0 wall minutes, 2.0 CPU minutes).
+With the former ge_lms the same bench fails this case alone ("rng left range 0").
 
 ## 4. The trim ceiling against the dtc bench's runs
 
