@@ -76,6 +76,24 @@ div: setup
 logic: setup
 	$(PYTHON) benches/logic.py
 
+# ge_ctrl's logic area: yosys (read_slang) maps it to sky130_fd_sc_hd at tt, without the flow's
+# dont-use cells (lpflow, probe); prints cells, flops and cell area, no placement (a few seconds)
+LIBERTY ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+.PHONY: logic-area
+logic-area:
+	@test -f "$(LIBERTY)" || { echo "logic-area: no Liberty file $(LIBERTY)" >&2; exit 1; }
+	@mkdir -p build
+	@rm -f build/logic_area.txt
+	yosys -q -l build/logic_area.log -p "read_slang --top ge_ctrl $(wildcard rtl/*.sv); \
+		synth -top ge_ctrl -flatten; dfflibmap -dont_use *lpflow* -liberty $(LIBERTY); \
+		abc -dont_use *lpflow* -dont_use *probe* -liberty $(LIBERTY); opt_clean; \
+		tee -q -o build/logic_area.txt stat -liberty $(LIBERTY)"
+	@awk '$$3 == "cells" { cells = $$1 } \
+		$$NF ~ /^sky130_fd_sc_hd__[se]?d(f|l[^y])/ { flops += $$1 } \
+		/Chip area for module/ { area = $$NF } \
+		END { if (cells == "" || area == "" || flops == 0) { print "logic-area: stat not read" > "/dev/stderr"; exit 1 } \
+		      printf "cells = %d\nflops = %d\narea_um2 = %.1f\n", cells, flops, area }' build/logic_area.txt
+
 # jitter by source at 810 MHz, typical, at the icp the rule picks: an estimate from
 # the ISF and .noise, drawn by the model bench's own run (about 4 minutes, 7 CPU-minutes);
 # refreshes the committed plot

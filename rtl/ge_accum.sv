@@ -5,7 +5,8 @@
 
 module ge_accum (
     input  logic        clk_ref,
-    input  logic        rst_n,
+    input  logic        arst_n,     // the clk_ref domain's reset (the clock may be stopped)
+    input  logic        rst_n,      // holds the accumulator at its start, released in step
     input  logic [4:0]  fcw_int,
     input  logic [23:0] fcw_frac,
     output logic [4:0]  mod,
@@ -16,12 +17,12 @@ module ge_accum (
 );
 
     localparam logic [4:0] MOD_IDLE    = 5'd20;
+    localparam logic [4:0] MOD_LOWEST  = 5'd12;
     localparam logic [6:0] CODE_CENTRE = 7'd64;
 
     // reset synchroniser
-    // An asynchronous reset cannot load fcw_int, so mod is cleared to 20 and
-    // leaves reset one edge before the rest: the falling edge in between
-    // loads fcw_int, and no output is unknown once rst_n has been low.
+    // mod leaves the hold one falling edge before the rest, with mod_next
+    // loaded with fcw_int, and no output is unknown once rst_n has been low.
     logic [2:0] reset_stage;
     logic       mod_reset_n;
     logic       reset_n;
@@ -59,9 +60,21 @@ module ge_accum (
 
     // modulus launch, falling edge after k
     // ge_div latches it near edge k+1, for the cycle ending at edge k+2.
-    always_ff @(negedge clk_ref or negedge mod_reset_n) begin
-        if (!mod_reset_n)
+    // While the accumulator is held the word is the channel's integer part,
+    // launched on every falling edge, so the divider runs at the channel's
+    // rate up to and from the release (not at 20 for the three edges of the
+    // release). Only the domain's reset, which cannot load fcw_int and may
+    // come with the clock stopped, clears it to MOD_IDLE; so does a channel
+    // below 12, the sequencer's cleared channel before its first start.
+    logic [4:0] mod_hold;
+
+    assign mod_hold = (fcw_int < MOD_LOWEST) ? MOD_IDLE : fcw_int;
+
+    always_ff @(negedge clk_ref or negedge arst_n) begin
+        if (!arst_n)
             mod <= MOD_IDLE;
+        else if (!mod_reset_n)
+            mod <= mod_hold;
         else
             mod <= mod_next;
     end

@@ -194,14 +194,31 @@ module ge_ctrl #(
     assign config_pclk = {start_reg, icp_override, band_override, trim_override, ofs_override,
                           fcw_reg, icp_value, band_value, trim_value, rng_value, ofs_value};
 
-    ge_sync_bus #(
+    // Crossing: configuration, pclk -> clk_ref, 57 bits
+    //   scheme        two-phase request/acknowledge (ge_handshake), free-running
+    //   held stable   config_sync.hold (57 flops, pclk): written when a request
+    //                 is raised, unchanged until its acknowledge is back in pclk
+    //   synchronisers config_sync.req_meta/req_sync (clk_ref) on req,
+    //                 config_sync.ack_meta/ack_sync (pclk) on ack
+    //   destination   config_sync.q (57 flops, clk_ref), loaded when req_sync
+    //                 differs from ack
+    //   latency       a register write reaches clk_ref 2.5 to 7.5 clk_ref cycles
+    //                 (50 to 150 ns) after the pclk edge that wrote it
+    //   reset         clk_ref side by ref_rst_n (q to the registers' reset words);
+    //                 while ref_hold_n holds that domain in reset the pclk side
+    //                 raises no request, so the first word after it is fresh
+    ge_handshake #(
         .WIDTH       (CONFIG_BITS),
         .RESET_VALUE ({5'd0, 5'd20, 24'd0, 3'd3, 4'd8, SAFE_TRIM, 1'b0, 7'd0})
     ) config_sync (
-        .clk   (clk_ref),
-        .rst_n (ref_rst_n),
-        .d     (config_pclk),
-        .q     (config_ref)
+        .src_clk   (pclk),
+        .src_rst_n (prst_n),
+        .src_clear (!ref_hold_n),
+        .d         (config_pclk),
+        .dst_clk   (clk_ref),
+        .dst_rst_n (ref_rst_n),
+        .dst_clear (1'b0),
+        .q         (config_ref)
     );
 
     assign {run, icp_override_ref, band_override_ref, trim_override_ref, ofs_override_ref,
@@ -348,6 +365,7 @@ module ge_ctrl #(
 
     ge_accum accumulator (
         .clk_ref  (clk_ref),
+        .arst_n   (ref_rst_n),
         .rst_n    (accum_rst_n),
         .fcw_int  (fcw_used[28:24]),
         .fcw_frac (fcw_used[23:0]),
@@ -444,11 +462,38 @@ module ge_ctrl #(
     assign status_ref = {icp, band, trim, rng, ofs, locked, freq_lock, lol_seen, cal_fail,
                          ofs_rail, band_done, state_code, count, window_log2, kvco_count};
 
-    ge_sync_bus #(.WIDTH(STATUS_BITS)) status_sync (
-        .clk   (pclk),
-        .rst_n (prst_n),
-        .d     (status_ref),
-        .q     (status_pclk)
+    // Crossing: status, clk_ref -> pclk, 69 bits
+    //   scheme        two-phase request/acknowledge (ge_handshake), free-running
+    //   held stable   status_sync.hold (69 flops, clk_ref): one clk_ref edge's
+    //                 snapshot, unchanged until its acknowledge is back in clk_ref
+    //   synchronisers status_sync.req_meta/req_sync (pclk) on req,
+    //                 status_sync.ack_meta/ack_sync (clk_ref) on ack
+    //   destination   status_sync.q (69 flops, pclk), loaded when req_sync
+    //                 differs from ack
+    //   latency       a change in clk_ref reaches pclk 4 to 12 pclk cycles
+    //                 (40 to 120 ns) after the clk_ref edge that made it; a
+    //                 state shorter than one handshake (60 to 90 ns), such as
+    //                 the sequencer's one-cycle RELEASE, may be skipped in the
+    //                 read-back; the flags are levels held a band search or longer
+    //   reset         clk_ref side by ref_rst_n; while ref_hold_n holds that
+    //                 domain in reset (pd, a stopped reference) the pclk side
+    //                 shows its reset state, STATUS_RESET, without a clk_ref edge
+    localparam logic [STATUS_BITS-1:0] STATUS_RESET =
+        {3'd3, 4'd8, SAFE_TRIM, 1'b0, 7'd0, 1'b0, 1'b0, 1'b0, 1'b0,
+         1'b0, 1'b0, 4'd0, 16'd0, 4'(LOCK_LOG2), 16'd0};
+
+    ge_handshake #(
+        .WIDTH       (STATUS_BITS),
+        .RESET_VALUE (STATUS_RESET)
+    ) status_sync (
+        .src_clk   (clk_ref),
+        .src_rst_n (ref_rst_n),
+        .src_clear (1'b0),
+        .d         (status_ref),
+        .dst_clk   (pclk),
+        .dst_rst_n (prst_n),
+        .dst_clear (!ref_hold_n),
+        .q         (status_pclk)
     );
 
     assign {icp_live, band_live, trim_live, rng_live, ofs_live, locked_live, freq_lock_live,

@@ -49,10 +49,12 @@ endmodule
 # ----------------------------------------------------------------------------
 # running the testbench
 # ----------------------------------------------------------------------------
-def simulate(folder, n_value, rtl=cosim.RTL, cycles=CYCLES):
-    """Run accum_tb on an RTL file; return {(edge, phase): (rst_n, mod, th, bin, code)}."""
+def simulate(folder, n_value, rtl=cosim.RTL, cycles=CYCLES, words=None):
+    """Run accum_tb on an RTL file; return {(edge, phase): (rst_n, mod, th, bin, code)}.
+
+    words, an (integer, fraction) pair, replaces the channel n_value."""
     folder = Path(folder)
-    integer, fraction = cosim.fcw_words(n_value)
+    integer, fraction = words or cosim.fcw_words(n_value)
     vvp = folder / "accum_tb.vvp"
     log = folder / "accum_tb.txt"
     subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "accum_tb", "-o", str(vvp),
@@ -140,8 +142,14 @@ def test_reset_values(runs, n_value):
     held = [value for (edge, _), value in samples.items() if edge <= cosim.RESET_EDGES]
     assert len(held) > 8 and any(v[0] == 0 for v in held)
     assert all(v[2:] == (0b0001111, 0, cosim.CODE_RESET) for v in held)
+    # the domain's reset (1 to 3 ns) clears mod to 20, which holds up to the first falling edge
     assert samples[(-3, 0)][1] == cosim.MOD_IDLE
-    # the synchronised release: mod takes fcw_int one falling edge before the accumulator starts
+    assert samples[(-2, 5)][1] == cosim.MOD_IDLE
+    # held, from the first falling edge (20 ns) on: the channel's integer part, up to and
+    # through the release, where mod takes fcw_int one falling edge before the accumulator starts
+    held_mods = [value[1] for (edge, phase), value in samples.items()
+                 if (edge, phase) >= (-2, 15) and edge <= cosim.RESET_EDGES - 1]
+    assert len(held_mods) > 8 and set(held_mods) == {integer}
     assert samples[(cosim.RESET_EDGES - 1, 15)][1] == integer
     assert samples[(cosim.RESET_EDGES, 5)][4] == cosim.CODE_RESET
     assert samples[(cosim.RESET_EDGES, 15)][4] == cosim.CODE_RESET
@@ -171,6 +179,19 @@ def test_wrong_polarity_is_caught(tmp_path):
     spread = np.ptp(cosim.residue_time_error(mods, codes, 19.8))
     assert spread > 1.0, f"the reversed DTC code left only {spread:.3f} T_out of spread"
     assert codes != [pair[1] for pair in expected_pairs(19.8)]
+
+
+def test_idle_word_of_20_is_caught(tmp_path):
+    samples = simulate(tmp_path, 12.04, patched(tmp_path, "mod <= mod_hold;", "mod <= MOD_IDLE;"))
+    with pytest.raises(AssertionError):
+        test_reset_values({12.04: samples}, 12.04)
+
+
+def test_cleared_channel_holds_mod_idle(tmp_path):
+    """The sequencer's channel reads 0 before its first start: mod stays 20 while held."""
+    samples = simulate(tmp_path, None, cycles=20, words=(0, 0))
+    held = [value[1] for key, value in samples.items() if key < (cosim.RESET_EDGES - 1, 15)]
+    assert len(held) > 8 and set(held) == {cosim.MOD_IDLE}
 
 
 def test_code_a_cycle_early_is_caught(tmp_path):

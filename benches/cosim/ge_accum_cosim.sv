@@ -39,8 +39,11 @@ module ge_accum_cosim #(
     assign fcw_int  = step ? 5'(FCW_B_INT)   : 5'(FCW_A_INT);
     assign fcw_frac = step ? 24'(FCW_B_FRAC) : 24'(FCW_A_FRAC);
 
+    // the bridge's one reset is the domain's: mod reads 20 while it is low,
+    // as before the hold word, so the decks' reset checks are unchanged
     ge_accum accumulator (
         .clk_ref  (clk),
+        .arst_n   (rst_n),
         .rst_n    (rst_n),
         .fcw_int  (fcw_int),
         .fcw_frac (fcw_frac),

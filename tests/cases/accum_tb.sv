@@ -8,6 +8,7 @@ module accum_tb;
     localparam real PERIOD = 20.0;
 
     logic        clk_ref = 1'b0;
+    logic        arst_n  = 1'b1;
     logic        rst_n   = 1'b1;
     logic [4:0]  fcw_int;
     logic [23:0] fcw_frac;
@@ -33,8 +34,12 @@ module accum_tb;
             $finish;
         end
         log_file = $fopen(log_name, "w");
-        #1 rst_n = 1'b0;
-        #52 rst_n = 1'b1;
+        // the domain's reset for 2 ns, before the first falling edge (20 ns);
+        // the accumulator held until 53 ns
+        #1 arst_n = 1'b0;
+        rst_n = 1'b0;
+        #2 arst_n = 1'b1;
+        #50 rst_n = 1'b1;
     end
 
     // samples: 5 ns after each rising edge and 5 ns after each falling edge
