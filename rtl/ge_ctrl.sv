@@ -472,9 +472,10 @@ module ge_ctrl #(
     //                 differs from ack
     //   latency       a change in clk_ref reaches pclk 4 to 12 pclk cycles
     //                 (40 to 120 ns) after the clk_ref edge that made it; a
-    //                 state shorter than one handshake (60 to 90 ns), such as
-    //                 the sequencer's one-cycle RELEASE, may be skipped in the
-    //                 read-back; the flags are levels held a band search or longer
+    //                 value held for less than one handshake (60 to 90 ns),
+    //                 such as the sequencer's one-cycle RELEASE, may be missed;
+    //                 lol_seen, which ge_regs keeps sticky, is held from the
+    //                 restart to the next frequency lock (a band search or more)
     //   reset         clk_ref side by ref_rst_n; while ref_hold_n holds that
     //                 domain in reset (pd, a stopped reference) the pclk side
     //                 shows its reset state, STATUS_RESET, without a clk_ref edge

@@ -1147,3 +1147,33 @@ the osc bench's 1352.5 and 1265.5 MHz without mismatch, so the chord placed the 
 and its secant step missed: the sample failed. Cause: the tuning path is still settling 4 ns after
 the step. Fix: each end is a short run of its own from DC (band 4's top then read 1380.2 MHz), and
 the duty runs take up to two secant steps, the second on the secant of the last two runs.
+
+## Design failures: the logic's crossings and the accumulator's held word
+
+### ge_ctrl: four flops a bit in the register crossings (review C13)
+The configuration (57 bits, pclk to clk_ref) and status (69 bits, clk_ref to pclk) words crossed
+through ge_sync_bus: a two-flop synchroniser on every bit, a third sample, and an output register
+loaded when two samples agreed. That is four flops a bit, 504 of the logic's 1,064 flops (yosys with
+read_slang on sky130_fd_sc_hd, tt: 3,608 cells, 42,851 um2). Cause: each bit was synchronised on its
+own where the word needs one coherent transfer. Fix: a two-phase request/acknowledge handshake
+(rtl/ge_handshake.sv): a source register written when a request is raised and held until its
+acknowledge is back, two-flop synchronisers on req and ack only, one destination register a bit
+loaded when the synchronised request toggles. 264 flops for both crossings; ge_ctrl 826 flops, 3,411
+cells, 36,875 um2 (doc/logic_area.md). Writes now reach clk_ref in 2.5 to 7.5 clk_ref cycles and
+status reaches pclk in 4 to 12 pclk cycles (about 3 to 4 before); the logic bench passes unchanged.
+The source register stays: the APB registers change at any write and the status at any clk_ref edge.
+A domain held in reset while the other runs is signalled in the running domain's own clock
+(ref_hold_n), so no request from before the reset survives it and the status read-back shows the
+reset state while the reference is stopped.
+
+### ge_accum: the divider at modulus 20 after each release (review L21)
+The accumulator's modulus word was cleared to 20 for as long as the accumulator was held and left it
+only on the falling edge after its synchronised release, so after every band search the divider ran
+three cycles at 20 whatever the channel (the logic bench's plant at N = 12.3: 16, 16, 20, 20, 20, 12,
+...). The loop bench hid it by preloading the accumulator. Cause: one asynchronous reset served both
+the domain's reset, where the clock may be stopped and fcw_int cannot be loaded, and the hold with the
+clock running. Fix: the domain's reset (arst_n) alone clears the word to 20; while held the word is the
+channel's integer part, launched on every falling edge, so the divider runs at the channel's rate up
+to and from the release (16, 16, 12, 12, ...). A channel below 12, the sequencer's cleared channel
+before its first start, keeps 20, inside ge_div's 8 to 31. The d_cosim wrapper's single reset stays
+the domain's, so the decks that use it see the words they did.
