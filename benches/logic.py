@@ -19,8 +19,7 @@ from ge.logic_results import read_cases, read_unknown_outputs  # noqa: E402
 from ge.measure import MeasureError  # noqa: E402
 
 SOURCES = ("ge_lms_pkg", "ge_sync_bit", "ge_handshake", "ge_reset_sync", "ge_regs", "ge_watchdog",
-           "ge_freq",
-           "ge_band", "ge_icp", "ge_lock", "ge_lms", "ge_seq", "ge_accum", "ge_ctrl")
+           "ge_freq", "ge_band", "ge_icp", "ge_lock", "ge_lms", "ge_seq", "ge_accum", "ge_ctrl")
 SEED = 1
 
 
