@@ -3,8 +3,11 @@
 # logic.py: ge_ctrl's cocotb bench under Icarus
 # ============================================================================
 """Builds ge_ctrl, runs every case of benches/logic around the loop model and
-prints cases, failures and unknown_outputs. Exits non-zero, with no figure,
-when the simulator or cocotb does not run or the results cannot be read."""
+prints cases, failures and unknown_outputs. A failed case listed in
+cases.MISSES is printed on stderr with its reason and is not counted in
+failures; a listed case that passes is printed too. Exits non-zero, with no
+figure, when the simulator or cocotb does not run or the results cannot be
+read."""
 import os
 import shutil
 import sys
@@ -14,8 +17,8 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "logic"
 sys.path[:0] = [str(ROOT), str(BENCH)]
 
-from cases import CASES, UNKNOWN_FILE  # noqa: E402
-from ge.logic_results import read_cases, read_unknown_outputs  # noqa: E402
+from cases import CASES, MISSES, UNKNOWN_FILE  # noqa: E402
+from ge.logic_results import read_cases, read_unknown_outputs, split_misses  # noqa: E402
 from ge.measure import MeasureError  # noqa: E402
 
 SOURCES = ("ge_sync_bit", "ge_sync_bus", "ge_reset_sync", "ge_regs", "ge_watchdog", "ge_freq",
@@ -52,15 +55,21 @@ def main():
 
     try:
         cases, failed = read_cases(results, CASES)
+        failures, missed, passed = split_misses(failed, CASES, MISSES)
         unknown = read_unknown_outputs(record)
     except MeasureError as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
 
-    for name in failed:
+    for name in failures:
         print(f"logic: failed case {name}", file=sys.stderr)
+    for name in missed:
+        print(f"logic: listed miss {name} failed, not counted: {MISSES[name]}", file=sys.stderr)
+    for name in passed:
+        print(f"logic: listed miss {name} now passes, to be removed from the list: "
+              f"{MISSES[name]}", file=sys.stderr)
     print(f"cases = {cases}")
-    print(f"failures = {len(failed)}")
+    print(f"failures = {len(failures)}")
     print(f"unknown_outputs = {unknown}")
     return 0
 

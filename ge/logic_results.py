@@ -5,7 +5,8 @@
 
 Every defined case must appear exactly once; a case counts as failed when it
 has a failure or error element, or was skipped. A missing, unreadable or
-short file is an error, never a figure.
+short file is an error, never a figure. A listed miss (a case that fails for
+a recorded reason, benches/logic/cases.py) is kept apart from the failures.
 """
 import json
 import xml.etree.ElementTree as ElementTree
@@ -47,6 +48,25 @@ def read_cases(results_xml, defined):
     if unknown:
         raise MeasureError(f"cases not defined: {', '.join(unknown)}")
     return len(seen), sorted(failed)
+
+
+def split_misses(failed, defined, misses):
+    """(failures, listed misses that failed, listed misses that passed).
+
+    failed: the failed case names; misses: {case: reason}, each a defined case
+    with a reason in words. A failed case not listed is a failure; a listed
+    case that passed is returned so that its row can be removed.
+    """
+    for name, reason in misses.items():
+        if name not in defined:
+            raise MeasureError(f"listed miss {name} is no defined case")
+        if not isinstance(reason, str) or not reason.strip():
+            raise MeasureError(f"listed miss {name} has no reason")
+    failed = set(failed)
+    failures = sorted(name for name in failed if name not in misses)
+    missed = sorted(name for name in failed if name in misses)
+    passed = sorted(name for name in misses if name not in failed)
+    return failures, missed, passed
 
 
 def read_unknown_outputs(record):

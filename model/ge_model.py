@@ -269,6 +269,17 @@ class Loop:
         self._missed = None        # the last span that _time_to found short
 
     # ---------------------------------------------------------------- ring
+    def _ring(self, band, vctrl):
+        """Ring frequency (Hz) at vctrl clipped to the pump's output range.
+
+        The pump cannot drive vctrl past [v_low, v_high]; the filter's state
+        is stopped there only at a cycle's start (_current), so within a cycle
+        the capacitor voltage may run a little past the range, and the ring
+        must not follow it there.
+        """
+        p = self.plant
+        return p.freq(band, np.clip(vctrl, p.v_low, p.v_high))
+
     def _cycles(self, band, h, i):
         """Sub-interval edges over [0, h] and the ring cycles gained in each, under current i."""
         m = max(1, int(math.ceil(h / SUBSTEP)))
@@ -278,7 +289,7 @@ class Loop:
         half = 0.5 * (edges[1] - edges[0])
         mids = 0.5 * (edges[1:] + edges[:-1])
         t = (mids[:, None] + half * _GL_X[None, :]).ravel()
-        f = self.plant.freq(band, self.filter.at(t, i))
+        f = self._ring(band, self.filter.at(t, i))
         return edges, half * np.sum(f.reshape(m, -1) * _GL_W[None, :], axis=1)
 
     def _phase(self, band, h, i):
@@ -301,12 +312,12 @@ class Loop:
         start = edges[j]
         need = cycles - (total[j - 1] if j > 0 else 0.0)
         # Newton on the phase within the sub-interval
-        guess = start + need / float(self.plant.freq(band, self.filter.at(start, i)))
+        guess = start + need / float(self._ring(band, self.filter.at(start, i)))
         for _ in range(4):
             span = guess - start
             x = start + 0.5 * span * (_GL_X + 1.0)
-            gained = 0.5 * span * float(np.sum(self.plant.freq(band, self.filter.at(x, i)) * _GL_W))
-            rate = float(self.plant.freq(band, self.filter.at(guess, i)))
+            gained = 0.5 * span * float(np.sum(self._ring(band, self.filter.at(x, i)) * _GL_W))
+            rate = float(self._ring(band, self.filter.at(guess, i)))
             step = (need - gained) / rate
             guess += step
             if abs(step) < 1e-16:
@@ -359,7 +370,7 @@ class Loop:
                 raise ModelError("phase0_s puts the first divider edge outside the first cycle")
             gained = self._phase(c.band, target - start, self._current(c, 0))
             self.count = c.mod - gained
-            self.last_div = target - c.mod / float(p.freq(c.band, self.filter.vctrl))
+            self.last_div = target - c.mod / float(self._ring(c.band, self.filter.vctrl))
 
         t = start
         area = 0.0
@@ -404,7 +415,7 @@ class Loop:
             if divs:
                 t_div = min(divs, key=lambda x: abs(x - ref_time))
             elif not c.pd:
-                f_now = float(p.freq(c.band, self.filter.vctrl))
+                f_now = float(self._ring(c.band, self.filter.vctrl))
                 t_div = stop + (c.mod - self.count) / f_now
             else:
                 t_div = float("nan")
@@ -412,7 +423,7 @@ class Loop:
             lead = -error + (self.rng.normal(0.0, p.sign_noise_s) if p.sign_noise_s else 0.0)
             self.sign = 1 if lead > p.sign_offset_s else 0
             self.last_ref = ref_time
-        f_out = 0.0 if c.pd else float(p.freq(c.band, self.filter.vctrl))
+        f_out = 0.0 if c.pd else float(self._ring(c.band, self.filter.vctrl))
         if divs:
             period = divs[-1] - (divs[-2] if len(divs) > 1 else self.last_div)
             self.last_div = divs[-1]

@@ -24,7 +24,8 @@ module ge_band #(
     output logic        busy,
     output logic        band_done,
     output logic [15:0] kvco_count,
-    output logic        kvco_valid
+    output logic        kvco_valid,
+    output logic        at_end
 );
 
     typedef enum logic [2:0] {
@@ -95,6 +96,7 @@ module ge_band #(
             kvco_valid     <= 1'b0;
             restart        <= 1'b0;
             band_done      <= 1'b0;
+            at_end         <= 1'b0;
         end else begin
             restart    <= 1'b0;
             kvco_valid <= 1'b0;
@@ -106,6 +108,7 @@ module ge_band #(
                 bit_index <= 2'd3;
                 best      <= '0;
                 band_done <= 1'b0;
+                at_end    <= 1'b0;
             end else if (busy && !counting && state != PRECHARGE) begin
                 if (timer == 0) begin
                     restart  <= 1'b1;
@@ -126,7 +129,10 @@ module ge_band #(
                             bit_index <= bit_index - 2'd1;
                     end
                     NEAR_LOW: begin
+                        // the fastest band still slow, or the slowest still
+                        // fast, at 0.85 V: the search ends at the bank's end
                         count_low <= count;
+                        at_end    <= (best == 4'd0) && !too_fast || (best == 4'd15) && too_fast;
                         if (best == 4'd15)
                             state <= KVCO_LOW;
                         else

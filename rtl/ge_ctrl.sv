@@ -84,6 +84,8 @@ module ge_ctrl #(
     logic [15:0] kvco_live;
     logic        cmp_sync;
     logic        starved;
+    logic        lol_fine_live;
+    logic        no_band_live;
 
     ge_regs #(.TRIM_CEILING(TRIM_CEILING)) registers (
         .pclk          (pclk),
@@ -126,29 +128,21 @@ module ge_ctrl #(
         .fcount_log2   (fcount_log2_live),
         .kvco_count    (kvco_live),
         .duty_cmp      (cmp_sync),
-        .starved       (starved)
+        .starved       (starved),
+        .lol_fine      (lol_fine_live),
+        .no_band       (no_band_live)
     );
 
     ge_sync_bit cmp_sync_bit (.clk(pclk), .rst_n(prst_n), .d(cmp), .q(cmp_sync));
 
-    // reference watchdog
-    // The toggle runs on every clk_ref edge and is cleared only by presetn,
-    // so edges are seen while the clk_ref domain is held in reset.
-    logic ref_toggle;
-
-    always_ff @(posedge clk_ref or negedge presetn) begin
-        if (!presetn)
-            ref_toggle <= 1'b0;
-        else
-            ref_toggle <= !ref_toggle;
-    end
-
+    // reference watchdog: a toggle divided in clk_ref, on its own reset
     ge_watchdog #(.TIMEOUT_CYCLES(WATCHDOG)) watchdog (
-        .pclk       (pclk),
-        .prst_n     (prst_n),
-        .armed      (!pd_reg),
-        .ref_toggle (ref_toggle),
-        .starved    (starved)
+        .clk_ref (clk_ref),
+        .presetn (presetn),
+        .pclk    (pclk),
+        .prst_n  (prst_n),
+        .armed   (!pd_reg),
+        .starved (starved)
     );
 
     // bias, slicer and the other domains' resets
@@ -223,9 +217,14 @@ module ge_ctrl #(
     logic        lms_enable;
     logic        lms_load;
     logic        lol_seen;
+    logic        lol_fine;
+    logic        no_band;
     logic        band_done;
     logic        freq_lock;
     logic        lost;
+    logic        slip;
+    logic        lost_fine;
+    logic        band_at_end;
     logic        centred;
     logic        ofs_rail;
     logic        cal_done;
@@ -239,6 +238,8 @@ module ge_ctrl #(
         .band_done     (band_done),
         .freq_lock     (freq_lock),
         .lost          (lost),
+        .lost_fine       (lost_fine),
+        .band_at_end   (band_at_end && !band_override_ref),
         .centred       (centred),
         .cal_done      (cal_done),
         .cal_fail      (cal_fail),
@@ -255,8 +256,14 @@ module ge_ctrl #(
         .lockpt_enable (lockpt_enable),
         .lms_enable    (lms_enable),
         .lms_load      (lms_load),
-        .lol_seen      (lol_seen)
+        .lol_seen      (lol_seen),
+        .lol_fine      (lol_fine),
+        .no_band       (no_band)
     );
+
+    // the two reasons, levels held from the restart to the next lock
+    ge_sync_bit lol_fine_sync (.clk(pclk), .rst_n(prst_n), .d(lol_fine), .q(lol_fine_live));
+    ge_sync_bit no_band_sync (.clk(pclk), .rst_n(prst_n), .d(no_band), .q(no_band_live));
 
     // frequency counter, shared by the band search and the lock detector
     logic [15:0] count;
@@ -282,7 +289,8 @@ module ge_ctrl #(
         .window_log2 (window_log2),
         .restart     (count_restart),
         .count       (count),
-        .done        (count_done)
+        .done        (count_done),
+        .slip        (slip)
     );
 
     ge_band band_search_unit (
@@ -299,7 +307,8 @@ module ge_ctrl #(
         .busy        (band_busy),
         .band_done   (band_done),
         .kvco_count  (kvco_count),
-        .kvco_valid  (kvco_valid)
+        .kvco_valid  (kvco_valid),
+        .at_end      (band_at_end)
     );
 
     ge_lock #(.LOCK_LOG2(LOCK_LOG2)) lock_detector (
@@ -308,8 +317,12 @@ module ge_ctrl #(
         .enable     (lock_enable),
         .count      (count),
         .count_done (count_done),
+        .slip       (slip),
+        .sign       (sign),
+        .tracking   (lms_enable),
         .freq_lock  (freq_lock),
-        .lost       (lost)
+        .lost       (lost),
+        .lost_fine    (lost_fine)
     );
 
     // pump current rule

@@ -13,7 +13,8 @@ module ge_freq #(
     input  logic [3:0]            window_log2,
     input  logic                  restart,
     output logic [COUNT_BITS-1:0] count,
-    output logic                  done
+    output logic                  done,
+    output logic                  slip
 );
 
     // divided-clock counter, Gray coded
@@ -35,19 +36,29 @@ module ge_freq #(
 
     // Gray word into clk_ref
     // One bit changes per clk_div edge, so every sample is a count that
-    // really occurred, however many edges pass between samples.
+    // really occurred, however many edges pass between samples. The first
+    // flop samples on clk_ref's falling edge, half a period from the rising
+    // edge that the PFD aligns the divider's edge to in lock: the count then
+    // steps by exactly one a reference cycle while the divider's edge lies
+    // within half a reference period of its reference edge (the slip check
+    // below), and the flop has half a period (10 ns) to settle before the
+    // second takes it.
     logic [COUNT_BITS-1:0] gray_meta;
     logic [COUNT_BITS-1:0] gray_sync;
     logic [COUNT_BITS-1:0] sampled;
 
-    always_ff @(posedge clk_ref or negedge ref_rst_n) begin
-        if (!ref_rst_n) begin
+    always_ff @(negedge clk_ref or negedge ref_rst_n) begin
+        if (!ref_rst_n)
             gray_meta <= '0;
-            gray_sync <= '0;
-        end else begin
+        else
             gray_meta <= div_gray;
+    end
+
+    always_ff @(posedge clk_ref or negedge ref_rst_n) begin
+        if (!ref_rst_n)
+            gray_sync <= '0;
+        else
             gray_sync <= gray_meta;
-        end
     end
 
     function automatic logic [COUNT_BITS-1:0] gray_to_binary(input logic [COUNT_BITS-1:0] gray);
@@ -59,6 +70,20 @@ module ge_freq #(
     endfunction
 
     assign sampled = gray_to_binary(gray_sync);
+
+    // cycle slip: a reference cycle whose count did not step by one, that is
+    // a divider edge more than half a reference period from its reference
+    // edge (two bits suffice: a step of 0, 2 or 3 differs from 1 modulo 4)
+    logic [1:0] sampled_last;
+
+    always_ff @(posedge clk_ref or negedge ref_rst_n) begin
+        if (!ref_rst_n)
+            sampled_last <= '0;
+        else
+            sampled_last <= sampled[1:0];
+    end
+
+    assign slip = (sampled[1:0] - sampled_last != 2'd1);
 
     // window of 2^window_log2 reference cycles
     logic [15:0]           cycles;

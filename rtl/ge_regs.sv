@@ -3,6 +3,18 @@
 // ============================================================================
 `timescale 1ns / 1ps
 
+// pclk runs at 10 to 100 MHz, from any source (the reference's crystal
+// included: the watchdog sees a divided toggle, ge_watchdog). The watchdog's
+// count of 100 pclk cycles is sized at the fastest pclk; at the slowest,
+// STATUS.ref_lost rises 9.7 to 10.4 us after the reference's last edge
+// (0.41 to 1.04 us at 100 MHz).
+//
+// STATUS: [0] locked, [1] lol (sticky, W1C), [2] cal_fail, [3] ofs_rail,
+// [4] ref_lost (sticky, W1C), [5] band_done, [6] error (sticky, W1C),
+// [7] freq_lock, [11:8] state, [12] no_band (the last acquire timed out in
+// an end band beyond the channel: no band reaches it; clears at frequency
+// lock), [13] lol_fine (sticky, W1C: a loss of lock seen while the window
+// count stayed within +-1, by cycle slips or one-sided signs, ge_lock).
 module ge_regs #(
     parameter logic [7:0] TRIM_CEILING = 8'd191
 ) (
@@ -52,7 +64,9 @@ module ge_regs #(
     input  logic [3:0]  fcount_log2,
     input  logic [15:0] kvco_count,
     input  logic        duty_cmp,
-    input  logic        starved
+    input  logic        starved,
+    input  logic        lol_fine,
+    input  logic        no_band
 );
 
     // addresses
@@ -98,6 +112,7 @@ module ge_regs #(
 
     // writes
     logic lol_sticky;
+    logic fine_sticky;
     logic ref_lost;
     logic error;
 
@@ -118,6 +133,7 @@ module ge_regs #(
             duty_sel      <= '0;
             duty_cclk     <= 1'b0;
             lol_sticky    <= 1'b0;
+            fine_sticky   <= 1'b0;
             ref_lost      <= 1'b0;
             error         <= 1'b0;
         end else begin
@@ -153,6 +169,11 @@ module ge_regs #(
             if (lol_seen)
                 lol_sticky <= 1'b1;
 
+            if (write && paddr == ADDR_STATUS && pwdata[13])
+                fine_sticky <= 1'b0;
+            if (lol_fine)
+                fine_sticky <= 1'b1;
+
             if (write && paddr == ADDR_STATUS && pwdata[4])
                 ref_lost <= 1'b0;
             if (starved)
@@ -176,8 +197,8 @@ module ge_regs #(
             ADDR_BAND:   prdata = {28'd0, band_live};
             ADDR_TRIM:   prdata = {23'd0, rng_live, trim_live};
             ADDR_OFS:    prdata = {25'd0, ofs_live};
-            ADDR_STATUS: prdata = {20'd0, state_code, freq_lock, error, band_done,
-                                   ref_lost, ofs_rail, cal_fail, lol_sticky, locked};
+            ADDR_STATUS: prdata = {18'd0, fine_sticky, no_band, state_code, freq_lock, error,
+                                   band_done, ref_lost, ofs_rail, cal_fail, lol_sticky, locked};
             ADDR_FCOUNT: prdata = {12'd0, fcount_log2, fcount};
             ADDR_DUTY:   prdata = {15'd0, duty_cmp, 7'd0, duty_cclk, 2'd0, duty_sel};
             ADDR_KVCO:   prdata = {16'd0, kvco_count};

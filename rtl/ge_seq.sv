@@ -6,7 +6,11 @@
 // Bias and slicer are started by CTRL.pd in the pclk domain; this domain
 // exists only once they run. The first start waits for the ring's current
 // (RING_WAIT); the band changes only through a restart from the band search,
-// after a channel change or a flagged loss of lock.
+// after a channel change or a flagged loss of lock. An acquire that times
+// out restarts the search too, for ever: no_band says when the search had
+// ended at the bank's end with that band beyond the channel (no band
+// reaches it), lol_fine when the loss of lock was seen as cycle slips
+// (ge_lock); both clear at the next frequency lock.
 module ge_seq #(
     parameter int DTC_RESET_CYCLES = 4,
     parameter int ACQUIRE_CYCLES   = 8192,
@@ -20,6 +24,8 @@ module ge_seq #(
     input  logic        band_done,
     input  logic        freq_lock,
     input  logic        lost,
+    input  logic        lost_fine,
+    input  logic        band_at_end,
     input  logic        centred,
     input  logic        cal_done,
     input  logic        cal_fail,
@@ -36,7 +42,9 @@ module ge_seq #(
     output logic        lockpt_enable,
     output logic        lms_enable,
     output logic        lms_load,
-    output logic        lol_seen
+    output logic        lol_seen,
+    output logic        lol_fine,
+    output logic        no_band
 );
 
     typedef enum logic [3:0] {
@@ -107,6 +115,8 @@ module ge_seq #(
             lock_restart <= 1'b0;
             lms_load     <= 1'b0;
             lol_seen     <= 1'b0;
+            lol_fine     <= 1'b0;
+            no_band      <= 1'b0;
         end else begin
             band_start   <= 1'b0;
             icp_load     <= 1'b0;
@@ -128,8 +138,13 @@ module ge_seq #(
             end else if (channel_change || operating && lost
                          || state == ACQUIRE && timer == 0) begin
                 // restart from the band search; a loss of lock is flagged first
-                if (!channel_change)
+                if (!channel_change) begin
                     lol_seen <= 1'b1;
+                    if (operating && lost && lost_fine)
+                        lol_fine <= 1'b1;
+                    if (state == ACQUIRE && timer == 0)
+                        no_band <= band_at_end;
+                end
                 state      <= SEARCH;
                 fcw_used   <= fcw;
                 band_start <= 1'b1;
@@ -160,6 +175,8 @@ module ge_seq #(
                         if (freq_lock) begin
                             state    <= LOCK_POINT;
                             lol_seen <= 1'b0;
+                            lol_fine <= 1'b0;
+                            no_band  <= 1'b0;
                         end
                     end
                     LOCK_POINT: begin

@@ -5,7 +5,7 @@ import json
 
 import pytest
 
-from ge.logic_results import read_cases, read_unknown_outputs
+from ge.logic_results import read_cases, read_unknown_outputs, split_misses
 from ge.measure import MeasureError
 from ge.spice import ROOT
 
@@ -77,3 +77,33 @@ def test_unknown_outputs_record(tmp_path):
         record.write_text(bad)
         with pytest.raises(MeasureError):
             read_unknown_outputs(record)
+
+
+def test_listed_miss_is_no_failure():
+    _, failed = read_cases(KNOWN, DEFINED)
+    failures, missed, passed = split_misses(failed, DEFINED, {"test_gamma": "a reason"})
+    assert failures == ["test_beta"]
+    assert missed == ["test_gamma"]
+    assert passed == []
+
+
+def test_listed_miss_that_passes_is_returned():
+    _, failed = read_cases(KNOWN, DEFINED)
+    misses = {"test_beta": "one reason", "test_delta": "another"}
+    failures, missed, passed = split_misses(failed, DEFINED, misses)
+    assert failures == ["test_gamma"]
+    assert missed == ["test_beta"]
+    assert passed == ["test_delta"]
+
+
+def test_no_misses_counts_every_failure():
+    assert split_misses(["test_gamma", "test_beta"], DEFINED, {}) == (
+        ["test_beta", "test_gamma"], [], [])
+
+
+def test_bad_miss_lists_fail():
+    with pytest.raises(MeasureError, match="test_epsilon"):
+        split_misses([], DEFINED, {"test_epsilon": "not a case"})
+    for reason in ("", "  ", None):
+        with pytest.raises(MeasureError):
+            split_misses([], DEFINED, {"test_beta": reason})

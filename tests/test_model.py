@@ -166,6 +166,65 @@ def test_power_down_stops_both_clocks():
     assert not r.ref_edge and r.div_edges == () and r.vctrl == pytest.approx(0.8)
 
 
+# ---------------------------------------------------------------- the pump's range
+def test_ring_frequency_clamped_to_the_pump_range():
+    # vctrl held 0.15 V above v_high with no pump current: the ring runs at f(v_high)
+    p = plant(icp_amps=(0.0,) * 8)
+    loop = gm.Loop(p, 1.40)
+    edges = []
+    for _ in range(60):
+        r = loop.cycle(gm.Controls(band=0, icp=4, trim=0, rng=0, ofs=0, code=64, mod=20))
+        edges += r.div_edges
+        assert r.f_out == pytest.approx(float(p.freq(0, p.v_high)), rel=1e-12)
+    assert r.vctrl == pytest.approx(1.40)
+    rate = (len(edges) - 1) / (edges[-1] - edges[0])
+    assert rate == pytest.approx(float(p.freq(0, p.v_high)) / 20, rel=1e-6)
+    # and below v_low at f(v_low)
+    loop = gm.Loop(p, 0.30)
+    r = loop.cycle(gm.Controls(band=0, icp=4, trim=0, rng=0, ofs=0, code=64, mod=20))
+    assert r.f_out == pytest.approx(float(p.freq(0, p.v_low)), rel=1e-12)
+
+
+def run_at_the_top(n, top, cycles=3000):
+    """The loop from 1.24 V on a band whose top (f at v_high) is `top` x the channel."""
+    v = np.array([0.45, 0.85, 1.25])
+    f_top = top * n * F_REF
+    p = plant(bands={0: (v, f_top + (v - 1.25) * 200e6)})
+    loop = gm.Loop(p, 1.24)
+    acc = gm.Accumulator(n)
+    out = []
+    for _ in range(cycles):
+        mod, code, _ = acc.step()
+        out.append(loop.cycle(gm.Controls(band=0, icp=4, trim=0, rng=0, ofs=0, code=code,
+                                          mod=mod)))
+    return f_top, out
+
+
+@pytest.mark.parametrize("n", [20.0, 19.8])
+def test_no_lock_beyond_the_pump_range(n):
+    # the band's top 0.5 % over the channel: lock, one divider edge a cycle
+    f_top, out = run_at_the_top(n, 1.005)
+    assert sum(len(r.div_edges) for r in out) == 3000
+    assert max(abs(r.error_s) for r in out[-1000:]) < 0.01e-9
+    # 0.5 % under: the ring stays at its top however far the filter's voltage runs
+    f_top, out = run_at_the_top(n, 0.995)
+    assert max(r.vctrl for r in out) > 1.26
+    assert all(r.f_out <= f_top * (1 + 1e-12) for r in out)
+    assert out[-1].f_out == pytest.approx(f_top, rel=1e-12)
+    errors = np.array([r.error_s for r in out[-1000:]])
+    edges = sum(len(r.div_edges) for r in out)
+    if n == 20.0:
+        # the integer channel's divider slips one edge in 200 cycles: 3000 x 0.995
+        assert edges == 2985
+    else:
+        # the fractional channel's divider parks its edges where the modulus word
+        # changes and reads the lower modulus more often: every edge is there, the
+        # reference 4 ns ahead on average (ge_lock's one-sided signs)
+        assert abs(edges - 3000) <= 1
+        assert np.mean(errors) < -3e-9
+    assert np.ptp(errors) > 15e-9
+
+
 # ---------------------------------------------------------------- frequency step
 def test_frequency_step_settles_within_100_ppm_in_4_us():
     p = plant()

@@ -31,6 +31,8 @@ REF_LOST = 1 << 4
 BAND_DONE = 1 << 5
 ERROR = 1 << 6
 FREQ_LOCK = 1 << 7
+NO_BAND = 1 << 12
+LOL_FINE = 1 << 13
 
 
 def state_of(status):

@@ -14,9 +14,23 @@ CASES = (
     "test_cal_fail_large_reference",
     "test_ofs_rail",
     "test_reference_loss",
+    "test_watchdog_pclk_10mhz",
+    "test_watchdog_pclk_25mhz",
+    "test_watchdog_pclk_24p9mhz",
     "test_loss_of_lock",
+    "test_loss_of_lock_small",
+    "test_loss_of_lock_small_integer",
+    "test_no_band",
+    "test_ctrl_overrides",
+    "test_trim_release",
     "test_register_refusal",
     "test_icp_rule",
 )
+
+# Listed misses: a case that fails for a recorded reason, {case: reason}. It
+# is run and reported (benches/logic.py prints it on stderr), but is not
+# counted in failures; once it passes, it is printed so that its row goes.
+# A case is listed only when its fault is recorded in signoff/pending.
+MISSES = {}
 
 UNKNOWN_FILE = "unknown_outputs.json"

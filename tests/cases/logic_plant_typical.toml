@@ -55,6 +55,16 @@ full_scale_factor = 0.3
 [slow_ring]
 frequency_factor = 0.85
 
+# the small loss-of-lock case: every band slowed, once locked, so that the
+# locked band's top (f at 1.25 V, the pump's rail) is this share of the channel
+[small_shortfall]
+band_top = 0.995
+
+# the no-band case: every band slowed by this factor from the start, so that
+# band 0 (the fastest) tops out under the channel
+[no_band]
+frequency_factor = 0.55
+
 # the lock-point range case: a static pump offset beyond ofs's +-128 ps
 [ofs_range]
 pump_offset_ps = 200.0

@@ -142,7 +142,10 @@ self-checking cocotb bench (benches/logic/) closes the logic around the sampled 
 (model/ge_model.py) on a typed-in plant (tests/cases/logic_plant_typical.toml).
 
 The registers are listed below; addresses are bytes of paddr[7:0], an unmapped address reads 0
-with pslverr.
+with pslverr. pclk runs at 10 to 100 MHz from any source, the reference's crystal included (the
+reference watchdog sees a toggle divided by 32 in clk_ref); its timeout of 100 pclk cycles is sized
+at 100 MHz, and STATUS.ref_lost rises 0.41 to 1.04 us after the reference's last edge at 100 MHz,
+9.7 to 10.4 us at 10 MHz.
 
 | address | register | bits | access | reset | meaning |
 |---|---|---|---|---|---|
@@ -152,7 +155,7 @@ with pslverr.
 | 0x0C | BAND | [3:0] | W override, R in use | 8 | ring band (a higher code is slower) |
 | 0x10 | TRIM | [7:0] trim, [8] rng | W override, R in use | 128, 0 | DTC trim and range; a trim above 191 is refused |
 | 0x14 | OFS | [6:0], two's complement | W override, R in use | 0 | lock-point bleed |
-| 0x18 | STATUS | [0] locked, [1] lol, [2] cal_fail, [3] ofs_rail, [4] ref_lost, [5] band_done, [6] error, [7] freq_lock, [11:8] state | RO; lol, ref_lost, error W1C | 0 | lol, ref_lost and error are sticky; state 0 idle to 7 tracking, 8 waiting for the ring's current (61.4 us from pd's fall, before the first band search) |
+| 0x18 | STATUS | [0] locked, [1] lol, [2] cal_fail, [3] ofs_rail, [4] ref_lost, [5] band_done, [6] error, [7] freq_lock, [11:8] state, [12] no_band, [13] lol_fine | RO; lol, ref_lost, error, lol_fine W1C | 0 | lol, ref_lost, error and lol_fine are sticky; state 0 idle to 7 tracking, 8 waiting for the ring's current (61.4 us from pd's fall, before the first band search); no_band: the last acquire timed out in an end band beyond the channel (no band reaches it; the search repeats; clears at frequency lock); lol_fine: a loss of lock seen while the count of 128 cycles stayed within +-1, by cycle slips or by signs one-sided for 128 blocks of 64 cycles |
 | 0x1C | FCOUNT | [15:0] count, [19:16] window log2 | RO | 0 | clk_div cycles in 2^k reference cycles |
 | 0x20 | DUTY | [5:0] sel, [8] cclk, [16] cmp | RW, cmp RO | 0 | direct drive of the duty monitor |
 | 0x24 | KVCO | [15:0] | RO | 0 | count at psel 2 less psel 0: K_vco = count x 7.8125 MHz/V |

@@ -1147,3 +1147,34 @@ the osc bench's 1352.5 and 1265.5 MHz without mismatch, so the chord placed the 
 and its secant step missed: the sample failed. Cause: the tuning path is still settling 4 ns after
 the step. Fix: each end is a short run of its own from DC (band 4's top then read 1380.2 MHz), and
 the duty runs take up to two secant steps, the second on the secant of the last two runs.
+
+### ge_watchdog: the reference toggle aliased with a pclk from the crystal
+With pclk at 25 MHz from the reference's crystal, starved rose once and stayed: the DTC and the
+clk_ref domain were held in reset and the loop never started; at 24.90 MHz the watchdog tripped and
+the loop never locked (logic bench, the new pclk cases on the old RTL). Cause: the toggle changed
+on every clk_ref edge, a 25 MHz square wave that pclk sampled at one phase for any pclk near 25/k
+MHz. Fix: the toggle changes every 32 clk_ref edges (640 ns), counted by a divider on presetn
+synchronised into clk_ref (not the domain's reset that starved holds, so returning edges release
+it); the timeout, a count of pclk cycles, stays 100, sized at the fastest pclk (670 ns needed at
+100 MHz); pclk is stated as 10 to 100 MHz, ref_lost 9.7 to 10.4 us after the last edge at 10 MHz.
+
+### ge_lock: a ring short of the channel kept frequency lock
+With the locked band's top 0.5 % under 990 MHz, FCOUNT read 128, freq_lock held and lol stayed 0,
+while the model held lock with vctrl at 1.254 V. Causes: (1) the model clipped only the filter
+capacitor's voltage at a cycle's start, so the ring ran above its top within the cycle; (2) the
+window of 128 cycles with +-1 cannot see 0.5 %; (3) on a fractional channel no longer window sees
+it either: once the ring is at its top the divider's edges park where the accumulator's word
+changes and read the lower modulus more often than the fraction asks, so the divided clock counts
+exactly f_ref while the output runs 0.5 % slow (model: every edge kept over 3,000 cycles, the
+reference about 8 ns ahead, sign 1 in about four cycles of five). A check on cycle slips alone,
+tried first, saw none in that case. Fix: the model's ring sees vctrl clipped to [v_low, v_high];
+ge_lock ends a frequency lock on cycle slips (two within 4,096 cycles; the integer channel's case)
+or on the sign's block sum beyond +-12 on one side for 128 blocks of 64 cycles in tracking (the
+fractional channel's case), each only while the window count is within +-1, and flags lol with
+STATUS.lol_fine.
+
+### ge_seq: no band reaching the channel cycled without saying why
+With every band 45 % slow the sequencer ran band search, acquire, time-out and restart forever and
+only lol showed. Fix: ge_band marks a search that ends at the bank's end with that band still beyond
+the channel at 0.85 V, and an acquire that times out after such a search sets STATUS.no_band
+(cleared at frequency lock); the search still repeats.
