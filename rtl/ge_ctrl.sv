@@ -238,7 +238,7 @@ module ge_ctrl #(
         .band_done     (band_done),
         .freq_lock     (freq_lock),
         .lost          (lost),
-        .lost_fine       (lost_fine),
+        .lost_fine     (lost_fine),
         .band_at_end   (band_at_end && !band_override_ref),
         .centred       (centred),
         .cal_done      (cal_done),
@@ -322,7 +322,7 @@ module ge_ctrl #(
         .tracking   (lms_enable),
         .freq_lock  (freq_lock),
         .lost       (lost),
-        .lost_fine    (lost_fine)
+        .lost_fine  (lost_fine)
     );
 
     // pump current rule

@@ -116,10 +116,10 @@ module ge_lock #(
     // slips: the span runs from a slip; a second within it marks the window
     logic second_slip;
     logic marked;
-    logic slip_marked;
+    logic fine_marked;
 
     assign second_slip = enable && freq_lock && slip && (slip_timer != '0);
-    assign slip_marked = marked || second_slip || one_sided;
+    assign fine_marked = marked || second_slip || one_sided;
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
@@ -146,22 +146,22 @@ module ge_lock #(
             bad_run   <= '0;
             freq_lock <= 1'b0;
             lost      <= 1'b0;
-            lost_fine   <= 1'b0;
+            lost_fine <= 1'b0;
         end else begin
-            lost    <= 1'b0;
+            lost      <= 1'b0;
             lost_fine <= 1'b0;
             if (!enable) begin
                 good_run  <= '0;
                 bad_run   <= '0;
                 freq_lock <= 1'b0;
             end else if (count_done) begin
-                if (in_window && freq_lock && slip_marked) begin
+                if (in_window && freq_lock && fine_marked) begin
                     // slips or one-sided signs with the count inside +-1
                     good_run  <= '0;
                     bad_run   <= '0;
                     freq_lock <= 1'b0;
                     lost      <= 1'b1;
-                    lost_fine   <= 1'b1;
+                    lost_fine <= 1'b1;
                 end else if (in_window) begin
                     bad_run <= '0;
                     if (good_run < 3'(LOCK_WINDOWS))

@@ -9,8 +9,9 @@
 // after a channel change or a flagged loss of lock. An acquire that times
 // out restarts the search too, for ever: no_band says when the search had
 // ended at the bank's end with that band beyond the channel (no band
-// reaches it), lol_fine when the loss of lock was seen as cycle slips
-// (ge_lock); both clear at the next frequency lock.
+// reaches it), lol_fine when the loss of lock was seen by ge_lock's finer
+// checks (cycle slips, one-sided signs) with the window count within +-1;
+// both clear at the next frequency lock.
 module ge_seq #(
     parameter int DTC_RESET_CYCLES = 4,
     parameter int ACQUIRE_CYCLES   = 8192,

@@ -71,6 +71,21 @@ def test_words_from_the_dut():
     assert plant.signed7(0x40) == -64 and plant.signed7(63) == 63 and plant.signed7(0x7F) == -1
 
 
+class _Signal:
+    def __init__(self, text):
+        self.value = text
+        self._name = "probe"
+
+
+def test_word_reads_bits_and_refuses_unknowns():
+    assert plant.word(_Signal("0101")) == 5
+    assert plant.word(_Signal("1")) == 1 and plant.word(_Signal("0")) == 0
+    assert plant.word(_Signal("10000000")) == 128
+    for bad in ("01X1", "Z", "U", "-", "", "0 1"):
+        with pytest.raises(plant.BenchError):
+            plant.word(_Signal(bad))
+
+
 def test_ring_start_known_answers():
     case = {"ring_start": {"first_deficit": 0.5, "bound": 2.0, "tau_us": 10.0}}
     assert plant.ring_start_factor(case, -1.0) == pytest.approx(0.5)

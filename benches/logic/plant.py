@@ -122,10 +122,14 @@ def kvco_of(plant, band):
 # reading the DUT
 # ----------------------------------------------------------------------------
 def word(signal):
-    value = signal.value
-    if not value.is_resolvable:
-        raise BenchError(f"{signal._name} is {value}")
-    return int(value)
+    """An output's value as an integer; any bit other than 0 or 1 is an error.
+
+    Read from the value's bit string: the per-bit check of is_resolvable cost
+    a fifth of the bench's time."""
+    text = str(signal.value)
+    if not text or text.strip("01"):
+        raise BenchError(f"{signal._name} is {text}")
+    return int(text, 2)
 
 
 def signed7(value):

@@ -303,59 +303,6 @@ async def test_lms_fraction_0p8(dut):
 
 
 # ----------------------------------------------------------------------------
-# integer channel
-# ----------------------------------------------------------------------------
-class Changes:
-    """Every value a signal takes, from now on, watched in the background."""
-
-    def __init__(self, signal):
-        self.signal = signal
-        self.values = {int(signal.value)}
-        self.count = 0
-        self.task = cocotb.start_soon(self._watch())
-
-    async def _watch(self):
-        while True:
-            await self.signal.value_change
-            self.count += 1
-            self.values.add(int(self.signal.value))
-
-    def stop(self):
-        self.task.cancel()
-
-
-# reference cycles of the integer channel's hold in lock
-INTEGER_HOLD_CYCLES = 100_000
-
-
-@cocotb.test()
-async def test_integer_channel(dut):
-    """N = 20.0: locked holds and trim stays at its safe value for 10^5 cycles, the residue
-    having no spread."""
-    bus, driver, case = await bring_up(dut, 20.0)
-    assert await wait_status(bus, driver, apb.LOCKED, RING_WAIT + LOCK_CYCLES), "never locked"
-    trim = Changes(dut.trim)
-    rng = Changes(dut.rng)
-    held_from = driver.loop.k
-    reads = 0
-    while driver.loop.k - held_from < INTEGER_HOLD_CYCLES:
-        await driver.cycles(5000)
-        del driver.history[:-64]                 # the hold's history is not kept
-        value = await status(bus)
-        reads += 1
-        assert value & apb.LOCKED and not value & (apb.CAL_FAIL | apb.LOL | apb.LOL_FINE), \
-            f"STATUS {value:#x} {driver.loop.k - held_from} cycles into the hold"
-    dut._log.info("integer hold: %d cycles, %d reads, trim values %s, %d changes",
-                  driver.loop.k - held_from, reads, sorted(trim.values), trim.count)
-    assert trim.values == {case["dtc"]["safe_trim"]} and trim.count == 0, \
-        f"trim moved: {sorted(trim.values)}"
-    assert rng.count == 0
-    trim.stop()
-    rng.stop()
-    driver.stop()
-
-
-# ----------------------------------------------------------------------------
 # calibration failure
 # ----------------------------------------------------------------------------
 @cocotb.test()
@@ -765,3 +712,56 @@ async def test_icp_rule(dut):
         assert icp_code_for(n_value, true_kvco) in (icp - 1, icp, icp + 1)
     driver.stop()
 
+
+# ----------------------------------------------------------------------------
+# integer channel, last: its 10^5 cycles slow the cases run after it in the
+# same simulator (about two times, a cause not found)
+# ----------------------------------------------------------------------------
+class Changes:
+    """Every value a signal takes, from now on, watched in the background."""
+
+    def __init__(self, signal):
+        self.signal = signal
+        self.values = {int(signal.value)}
+        self.count = 0
+        self.task = cocotb.start_soon(self._watch())
+
+    async def _watch(self):
+        while True:
+            await self.signal.value_change
+            self.count += 1
+            self.values.add(int(self.signal.value))
+
+    def stop(self):
+        self.task.cancel()
+
+
+# reference cycles of the integer channel's hold in lock
+INTEGER_HOLD_CYCLES = 100_000
+
+
+@cocotb.test()
+async def test_integer_channel(dut):
+    """N = 20.0: locked holds and trim stays at its safe value for 10^5 cycles, the residue
+    having no spread."""
+    bus, driver, case = await bring_up(dut, 20.0)
+    assert await wait_status(bus, driver, apb.LOCKED, RING_WAIT + LOCK_CYCLES), "never locked"
+    trim = Changes(dut.trim)
+    rng = Changes(dut.rng)
+    held_from = driver.loop.k
+    reads = 0
+    while driver.loop.k - held_from < INTEGER_HOLD_CYCLES:
+        await driver.cycles(5000)
+        del driver.history[:-64]                 # the hold's history is not kept
+        value = await status(bus)
+        reads += 1
+        assert value & apb.LOCKED and not value & (apb.CAL_FAIL | apb.LOL | apb.LOL_FINE), \
+            f"STATUS {value:#x} {driver.loop.k - held_from} cycles into the hold"
+    dut._log.info("integer hold: %d cycles, %d reads, trim values %s, %d changes",
+                  driver.loop.k - held_from, reads, sorted(trim.values), trim.count)
+    assert trim.values == {case["dtc"]["safe_trim"]} and trim.count == 0, \
+        f"trim moved: {sorted(trim.values)}"
+    assert rng.count == 0
+    trim.stop()
+    rng.stop()
+    driver.stop()

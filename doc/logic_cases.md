@@ -1,0 +1,54 @@
+# The logic bench's cases for the watchdog, loss of lock and the bench's gaps
+
+Review findings C10, C11, C12 and C36. The bench is `python3 benches/logic.py`: ge_ctrl's RTL in
+Icarus 13.0 under cocotb 2.0.1 (seed 1), closed around the sampled loop model (model/ge_model.py)
+on the typed-in plant tests/cases/logic_plant_typical.toml. Every figure below is a model figure
+(RTL around the sampled model, no transistor run): the model integrates the ring's phase by
+four-point Gauss-Legendre on sub-intervals of at most 0.5 ns and places each divider edge by
+Newton steps to 1e-16 s; the simulator's step is 1 ps. The figures are those of the run of commit
+b607bbb (22 cases, failures = 0, unknown_outputs = 0).
+
+## Cases added or changed
+
+| case | what it checks | result |
+|---|---|---|
+| test_watchdog_pclk_10mhz | pclk at 10 MHz (the slowest stated): no watchdog trip from the start to 2,000 cycles (40 us) after lock; with the reference stopped, starved within (100 + 2) pclk periods less 31 reference periods and (100 + 3) pclk periods of the last edge; the returning edges clear starved and release the clk_ref domain (state 8, the ring's wait) | 0 trips; starved 9,788 ns after the last edge (window 9,578 to 10,302 ns) |
+| test_watchdog_pclk_25mhz | the same at 25.000 MHz, a pclk from the reference's crystal | 0 trips; starved 3,669 ns (3,458 to 4,122) |
+| test_watchdog_pclk_24p9mhz | the same at 24.90 MHz (40.160 ns) | 0 trips; starved 3,646 ns (3,474 to 4,138) |
+| test_reference_loss | now at the fastest stated pclk (100 MHz): no trip over 40 us in lock, starved in its window, then as before (DTC at code 64 and the safe trim, relock after the ring's wait, ref_lost sticky and W1C) | 0 trips; starved 442 ns (398 to 1,032) |
+| test_loss_of_lock | as before; lol_fine must stay clear (the count sees a 15 % loss) | passes |
+| test_loss_of_lock_small | N 19.8 locked in band 6; every band slowed in 6 steps of under 1 % (256 cycles apart) until band 6's top is 0.5 % under 990 MHz; lol and lol_fine within 8,192 + 2,000 cycles of the last step; from the model's divider edges, every window of 128 cycles at every start within +-1 until the loop is held; relock in a faster band; lol_fine sticky and W1C | lol 8,343 cycles after the last step (the one-sided signs); windows off by 1 at most; relock in band 5 |
+| test_loss_of_lock_small_integer | the same at N 20.0 (band 5, 13 steps); lol within 4,096 cycles | lol 336 cycles after the last step (two cycle slips); windows off by 1 at most |
+| test_no_band | every band 45 % slow from the start (band 0's top 913 MHz against 990): the search ends at band 0, the acquire runs 8,192 cycles, then no_band and lol set, locked and freq_lock clear, a new search, the next release again at band 0 with no_band held | no_band 8,211 cycles after the release |
+| test_ctrl_overrides | BAND 5 forced from the start (the search counts the forced band, so its own result is band 15): band 5 on the output from 16 cycles after the start, BAND reads 5, lock at band 5's vctrl; in lock ICP and OFS forced (icp 0, ofs 20 codes above its value): on the outputs for 256 cycles, read back, freq_lock held; released: icp back to the rule's code, ofs from the forced value (within 1) walking back; band released: the output shows the search's band, lol, a new search and relock in the nearest band | icp 5 forced 0; ofs 7 forced 27, 21 to 27 over 512 cycles after the release; relock |
+| test_trim_release | N 19.8 in tracking; TRIM 191 forced with the range in use: 191 on the output for 256 cycles and read back; released: the first trim after the release is 191, never below the settled value less 3, never rising, and back within 2 of it | settled 151.1; back within 2 in 2,432 cycles, 153 to 191, locked |
+| test_integer_channel | N 20.0: 10^5 cycles in lock (was 2,000) with STATUS read every 5,000: locked, no cal_fail, lol or lol_fine; trim and rng never change | 100,030 cycles, 20 reads, trim 128 throughout, 0 changes |
+| test_startup_from_reset | also no_band and lol_fine clear after lock | passes |
+| lms cases | also lol and lol_fine clear in tracking | pass |
+
+## The model's ring voltage
+
+model/ge_model.py: the ring sees vctrl clipped to the pump's range [v_low, v_high] wherever the
+Loop reads its frequency (the cycle's phase, the edge's Newton steps, the first edge, the pairing's
+extrapolation and f_out). tests/test_model.py: with vctrl held at 1.40 V and no pump current the
+ring runs at f(1.25 V) (f_out to 1e-12, the divider's rate to 1e-6); with a band whose top is 0.5 %
+over the channel the loop locks at N 20.0 and 19.8 (3,000 edges in 3,000 cycles, error under
+10 ps); 0.5 % under, the capacitor's voltage passes 1.26 V while f_out never exceeds the top, the
+integer channel's divider keeps 2,985 of 3,000 edges and the fractional channel's keeps all of them
+with the reference 3 ns or more ahead on average (the case that ge_lock's one-sided signs catch).
+All three tests fail on the model before the clamp.
+
+## Listed misses
+
+benches/logic/cases.py holds MISSES = {case: reason}; benches/logic.py counts in failures only the
+failed cases not listed, prints a listed miss that failed on stderr with its reason, and prints a
+listed miss that passes so that its row is removed (ge.logic_results.split_misses, four tests in
+tests/test_logic_results.py). The list is empty: every case passes.
+
+## Cost
+
+The bench ran 22 cases, 5.83 ms of simulated time, in 504 s CPU (8.4 CPU-minutes) and 8.4 minutes
+wall, twice (the machine shared with three other bench runs the first time and with other work the
+second); before these cases, 14 cases took 124 s CPU. The 10^5-cycle integer hold alone takes 92 to
+97 s (about 1,050 reference cycles a second); a case run alone goes at 1,100 to 1,300 cycles a
+second, and the cases after the hold run 2 to 3 times slower than alone in the same process.
