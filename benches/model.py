@@ -2,8 +2,8 @@
 # ============================================================================
 # model.py: loop model figures from block runs at one corner
 # ============================================================================
-"""Model bench (figures model.bw_mhz, pm_deg, spur_dbc, cal_fail_flag, lock_error_ps;
-jitter_ps at tt).
+"""Model bench (figures model.bw_mhz, pm_deg, spur_dbc, lock_error_ps, and from
+ge_ctrl around the measured plant cal_fail_flag and lock_time_us; jitter_ps at tt).
 
 Every parameter of the Plant comes from short transistor runs at this corner,
 through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
@@ -19,7 +19,8 @@ through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
   vctrl in bw_mhz, pm_deg, the model's runs and the jitter's loop;
 - ring: three-point tuning curves (0.45, 0.85, 1.25 V) of the bands that the
   channels 600 to 1000 MHz choose, walked out from a middle band on their
-  0.85 V frequencies, in band chains of the oscillator bench's deck
+  0.85 V frequencies, and every band that ge_ctrl drives at the logic's two
+  channels (search_bands: band 0 in the ring's wait, the search's), in band chains of the oscillator bench's deck
   (vco_char.chain: ge_bias, ge_vco, ge_obuf and its loads: ge_div, ge_dcm and
   the SoC's clock load; one transient at a fixed vctrl steps the band bits
   through their kit buffers): chains at 0.85 V as the walk asks for bands
@@ -31,10 +32,25 @@ through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
 - calibration-failure case: full scale at the largest trim at a second
   amplitude, then five trims of both ranges at 1.5 times the amplitude at
   which the largest trim spans one period at N = 12.04.
-The pump's offset and the sign flop's threshold are not measured here (the
-spe bench measures them): the Plant keeps 0 for both. The filter's and ring's
-runs and the DTC's run side by side (two ngspice runs at once), then at tt
-the jitter's runs (two at a time) beside the model's scans.
+- pump and sign flop (ge.pump_zero, the spe bench's decks at the corner's
+  nominal devices): the pump's zero-charge offset at each channel's
+  operating point (the icp rule's code and the locked vctrl on its band; the
+  logic's two channels at the codes either side too), the ofs step of each
+  code, and the sign flop's threshold; every model figure below takes them
+  at its channel's point.
+The filter's and ring's runs and the DTC's run side by side (two ngspice runs
+at once); the pump's decks follow the ring's in its thread; at tt the
+jitter's runs (two at a time) beside the model's scans.
+
+The measured plant goes to plant.json in the run folder (ge.plant_io), and
+ge_ctrl runs under Icarus around the loop model on it (benches/model_logic,
+one child process a case, after the model's scans): lock from reset at N =
+19.8 (990 MHz, the lock row's channel) gives lock_time_us, from the CTRL
+write that clears pd and starts to STATUS.locked (the ring's wait, the band
+search and the LMS included); the calibration-failure DTC at N = 12.04 gives
+cal_fail_flag = STATUS.cal_fail, accepted only when both ranges' trims sat at
+the ceiling before it. A case that fails or runs out of its cycles prints no
+figure, and the bench exits non-zero.
 
 Accuracy of the figures (each a model figure on the measured Plant):
 - bw_mhz, pm_deg: ib_cp and the taps from .op (default reltol 1e-3, rshunt
@@ -52,15 +68,27 @@ Accuracy of the figures (each a model figure on the measured Plant):
   runs (one a band, 12 ns after each vctrl step) read 0.01 to 0.39% low, the
   0.45 V points the most, K_vco within -0.0 to +1.3%. The loop model
   itself is exact between events (ge_model), 0.5 ns Gauss-Legendre phase steps.
-- spur_dbc, cal_fail_flag: the DTC runs of ge.dtc_char (reltol 1e-4, 100 ps
-  step at most, ge_bias feeding ib: code delays within 3.3 ps of reltol 1e-5).
+- spur_dbc (12.x on range 0's code sweep, 19.x on range 1's), cal_fail_flag:
+  the DTC runs of ge.dtc_char (reltol 1e-4, 100 ps step at most, ge_bias
+  feeding ib: code delays within 3.3 ps of reltol 1e-5); the spur at 0.3 and
+  0.5 V is not run (a trim scan and a range-0 code sweep an amplitude, about
+  14.5 minutes wall each in CI beside the loop bench: the bench would pass its
+  45 minutes).
+- the pump's zeros: charge decks at reltol 1e-4, trtol 2, 1 ns steps at most
+  (within 0.9 ps of reltol 1e-5 and 10 ps steps, spe bench); the sign
+  threshold on a 4 ps grid (+-2 ps), default reltol 1e-3, 1 ns steps at most;
+  the ofs step from operating points at reltol 1e-4 (vctrl 0.85 V).
 - lock_error_ps: the worst |reference - divider| at the PFD over
   analysis.LOCK_NS (nine channels 612 to 994 MHz whose fractions walk all 128
   codes), each run as the chip runs it (its band, the icp rule, the lock-point
   loop and the trim LMS from the trim whose measured full scale is 127/128 of
   T_out) until the trim parks, then read over 512 cycles; the loop bench reads
-  the same statistic over its last 32 cycles. The pump's offset and the sign
-  flop's threshold are 0 (not measured here).
+  the same statistic over its last 32 cycles; the pump's zero and ofs step
+  at each channel's point and the sign flop's threshold (measured here).
+- lock_time_us: STATUS read every 4 reference cycles (the time is late by at
+  most 4 cycles and one APB read, 0.12 us); the model as above, the sign's
+  noise 0 (not measured), the ring's start after pd falls the typed-in
+  case's (ss_hot's bound and tau, benches/logic).
 - jitter_ps (tt): an estimate from the ISF and .noise (ge.jitter: reltol 1e-4,
   1/100 of a cycle, 2 fC against 5 fC kicks as its linearity check), at the
   band and vctrl that this bench's curve of the band gives for 810 MHz, the
@@ -70,8 +98,10 @@ Accuracy of the figures (each a model figure on the measured Plant):
 """
 import dataclasses
 import math
+import os
 import re
 import resource
+import subprocess
 import sys
 import time
 from concurrent.futures import Future, ThreadPoolExecutor, wait
@@ -84,7 +114,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path = [p for p in sys.path if Path(p or ".").resolve() != Path(__file__).resolve().parent]
 sys.path.insert(0, str(ROOT))
 
-from ge import dtc_char, jitter, lpf_char, spice, vco_char, vctrl_load  # noqa: E402
+from ge import dtc_char, jitter, lpf_char, plant_io, pump_zero, spice, vco_char  # noqa: E402
+from ge import vctrl_load  # noqa: E402
 from ge.measure import MeasureError  # noqa: E402
 from ge.spice import Corner, SimError  # noqa: E402
 from ge.pump_bias import corner_res, pump_bias, variant  # noqa: E402
@@ -110,10 +141,17 @@ CIN_F = 810e6                      # ge_vco's input read on the band of this cha
 CIN_V = (0.45, 0.65, 0.85, 1.05, 1.25)  # and at these vctrl: 0.60 to 0.29 pF at tt, bowed
 SPUR_N = [12.04, 12.1, 12.2, 12.3, 12.33, 12.34, 12.4, 12.5, 12.6, 12.66, 12.67, 12.7,
           12.8, 12.9, 12.96]
+# the spur's channels in range 1 (analysis.spur_channels' 19.x), on range 1's code sweep
+SPUR_N_RANGE1 = [19.04, 19.33, 19.34, 19.5, 19.66, 19.67, 19.8, 19.96]
 CAL_N = 12.04
 CAL_RATIO = 1.5
-CAL_START_TRIM = 128
-CAL_CYCLES = 64 * 140              # 127 trim steps from the start to the rail, and more
+# ge_ctrl around the measured plant (benches/model_logic): the lock case's channel
+# (990 MHz, the lock row's and the logic bench's start-up channel, range 1) and the
+# calibration case's; the band search's bands of both are measured
+LOCK_LOGIC_N = 19.8
+LOGIC_N = (LOCK_LOGIC_N, CAL_N)
+LOGIC_RUN = ROOT / "benches" / "model_logic" / "run.py"
+SEARCH_MARGIN = 0.01               # a band this close to a channel may go either way in the search
 RES_SPREAD = {"nom": 1.0, "high": 1.14, "low": 0.86}
 CAP_SPREAD = {"nom": 1.0, "high": 1.115, "low": 0.885}
 
@@ -202,11 +240,21 @@ class Ring:
             self.mid.update(self._run(bands, V_MID, step))
         return self.mid[band]
 
-    def curves(self):
-        """{band: (vctrl array, frequency array)} of the walked bands."""
+    def curves(self, search_n=()):
+        """{band: (vctrl array, frequency array)} of the walked bands, and of every
+        band that ge_band's search visits at the channels search_n (search_bands)."""
         walked = analysis.walk_bands(lambda b: (np.array([V_MID]), np.array([self.mid_freq(b)])),
                                      FIRST_BAND, CHANNEL_LOW, CHANNEL_HIGH, vco_char.BANDS)
-        bands = sorted(walked)
+        searched = search_bands(self.mid_freq, search_n, F_REF)
+        extra = sorted(searched - set(walked))
+        if extra:
+            log(f"bands {extra} beyond the walk: ge_band's search visits them at N = "
+                + ", ".join(f"{n:g}" for n in search_n))
+        # every band between the ends (all measured at V_MID: the chains are contiguous)
+        ends = set(walked) | searched
+        bands = [b for b in sorted(self.mid) if min(ends) <= b <= max(ends)]
+        if bands != list(range(min(ends), max(ends) + 1)):
+            raise SimError(f"bands {min(ends)} to {max(ends)} not all measured at {V_MID} V")
         top = self.mid[bands[0]]
         # the fastest band bounds the others; 0.45 V runs slower than 0.85 V,
         # and 1.25 V about 1.15 times faster (1.2 as the bound; finer reruns if not)
@@ -218,6 +266,35 @@ class Ring:
             log(f"band {b:2d}: " + " ".join(f"{f / 1e6:7.1f}" for f in freq) + " MHz")
             out[b] = (np.array(TUNE_V), freq)
         return out
+
+
+def search_bands(mid_freq, n_values, f_ref, count=16, margin=SEARCH_MARGIN):
+    """Every band that ge_ctrl drives at the channels n_values: band 0, ge_band's
+    reset value, from pd's fall through the ring's wait (the ring runs on it,
+    vctrl held at the search's vpre), and the bands of the search: the
+    successive approximation from bit 3 (a trial band faster than the channel
+    keeps its bit), then the result and the next slower band. mid_freq(band):
+    the band's frequency at the search's vpre (measured when asked); a trial
+    within margin of the channel is followed both ways. None without channels."""
+    if not n_values:
+        return set()
+    seen = {0}
+    mid_freq(0)
+
+    def visit(best, bit, target):
+        if bit < 0:
+            seen.update(b for b in (best, best + 1) if b < count)
+            return
+        trial = best | (1 << bit)
+        seen.add(trial)
+        f = mid_freq(trial)
+        if f >= target * (1 - margin):
+            visit(trial, bit - 1, target)
+        if f <= target * (1 + margin):
+            visit(best, bit - 1, target)
+    for n in n_values:
+        visit(0, 3, n * f_ref)
+    return seen
 
 
 def plan_extension(mid, band):
@@ -281,8 +358,8 @@ def full_scales(corner, amplitude, settings, name):
 def spur_dtc(corner):
     """DTC at the nominal amplitude: trim scan of range 0 and a code sweep at N = 12.5.
 
-    Returns the measured curve, the trim rule of each channel and the range-0
-    scan's (trim, full scale) pairs.
+    Returns the measured curve, the trim rule of each channel, the range-0
+    scan's (trim, full scale) pairs and the sweep's record (plant_io.sweep_record).
     """
     settings = [(t, 0) for t in dtc_char.COARSE]
     scales, _ = full_scales(corner, AMPLITUDE, settings, "trims_r0")
@@ -292,18 +369,19 @@ def spur_dtc(corner):
         raise SimError(f"range 0 does not reach {target * 1e9:.3f} ns at {AMPLITUDE} V")
     trim, rng = dtc_char.interpolate_trim(settings, list(scales), target)
     pairs = [(t, s) for (t, _), s in zip(settings, scales) if np.isfinite(s)]
-    curve = code_sweep(corner, trim, rng, pairs)
+    curve, record = code_sweep(corner, trim, rng, pairs)
 
     def trim_for(n):
         want = 127 / 128 / (n * F_REF)
         t = float(np.interp(want, [s for _, s in pairs], [t for t, _ in pairs]))
         return int(round(t)), rng
-    return curve, trim_for, pairs
+    return curve, trim_for, pairs, record
 
 
 def code_sweep(corner, trim, rng, pairs):
     """The DTC's measured curve: every code in accumulator order at one trim and range,
-    with the range's trim scan pairs [(trim, full scale)] for the other trims."""
+    with the range's trim scan pairs [(trim, full scale)] for the other trims; and
+    its record for the plant file."""
     codes = dtc_char.accumulator_order()
     delays = dtc_char.measure_codes(corner, AMPLITUDE, trim, rng, codes, corner.folder / "dtc")
     if not np.all(np.isfinite(delays)):
@@ -311,13 +389,15 @@ def code_sweep(corner, trim, rng, pairs):
     inl, _, _ = dtc_char.inl_best_line(codes, delays)
     log(f"code sweep at trim {trim} rng {rng}: full scale "
         f"{(delays[codes.index(127)] - delays[codes.index(0)]) * 1e9:.4f} ns, INL {inl * 1e12:.1f} ps")
-    return measured_dtc(codes, delays, trim, rng, scales=pairs)
+    return (measured_dtc(codes, delays, trim, rng, scales=pairs),
+            plant_io.sweep_record(codes, delays, trim, rng, pairs))
 
 
-def lock_dtc(corner, curve0, pairs0):
+def lock_dtc(corner, curve0, pairs0, record0):
     """Range 1 at the nominal amplitude for the lock scan: its trim scan and a
     code sweep at the trim of N = LOCK_SWEEP_N. Returns the curve of both
-    ranges (range 0: the spur's sweep) and the scans {rng: [(trim, full scale)]}."""
+    ranges (range 0: the spur's sweep), the scans {rng: [(trim, full scale)]}
+    and both sweeps' records {rng: plant_io.sweep_record}."""
     settings = [(t, 1) for t in dtc_char.COARSE]
     scales, _ = full_scales(corner, AMPLITUDE, settings, "trims_r1")
     pairs1 = [(t, s) for (t, _), s in zip(settings, scales) if np.isfinite(s)]
@@ -328,8 +408,8 @@ def lock_dtc(corner, curve0, pairs0):
     want = 127 / 128 / (LOCK_SWEEP_N * F_REF)
     trim = int(round(np.interp(want, [s for _, s in pairs1], [t for t, _ in pairs1])))
     trim, rng = min(trim, analysis.TRIM_CEILING), 1
-    curve1 = code_sweep(corner, trim, rng, pairs1)
-    return ranged_dtc({0: curve0, 1: curve1}), scans
+    curve1, record1 = code_sweep(corner, trim, rng, pairs1)
+    return ranged_dtc({0: curve0, 1: curve1}), scans, {0: record0, 1: record1}
 
 
 def cal_amplitude(corner, scale_top):
@@ -354,11 +434,13 @@ def cal_amplitude(corner, scale_top):
 def cal_dtc(corner, scale_top):
     """The calibration-failure case's DTC: five trims of both ranges at 1.5 times
     the amplitude at which the largest trim spans one period at N = 12.04.
-    Returns the amplitude and the endpoint curve."""
+    Returns the amplitude and the record (settings, delays of codes 0 and 127,
+    amplitude) whose endpoint curve (endpoint_dtc) the calibration case runs."""
     amplitude = CAL_RATIO * cal_amplitude(corner, scale_top)
     settings = [(t, r) for r in (0, 1) for t in dtc_char.COARSE]
     _, measured = full_scales(corner, amplitude, settings, "cal_trims")
-    return amplitude, endpoint_dtc(settings, measured)
+    endpoint_dtc(settings, measured)          # the curve must build
+    return amplitude, (settings, [float(m) for m in measured], amplitude)
 
 
 def dtc_runs(corner, spur_ready, lock_ready):
@@ -366,30 +448,18 @@ def dtc_runs(corner, spur_ready, lock_ready):
     Future spur_ready as soon as they are in, range 1's for the lock scan
     (lock_ready), then the calibration case's (returned: amplitude, curve)."""
     try:
-        curve, trim_for, pairs = spur_dtc(corner)
+        curve, trim_for, pairs, record0 = spur_dtc(corner)
     except BaseException as exc:
         spur_ready.set_exception(exc)
         lock_ready.set_exception(exc)
         raise
     spur_ready.set_result((curve, trim_for))
     try:
-        lock_ready.set_result(lock_dtc(corner, curve, pairs))
+        lock_ready.set_result(lock_dtc(corner, curve, pairs, record0))
     except BaseException as exc:
         lock_ready.set_exception(exc)
         raise
     return cal_dtc(corner, dict(pairs)[255])
-
-
-def cal_fail(plant, amplitude):
-    """Flag 1 when the LMS ends at the rail, flagged, in both ranges (plant.dtc_delay:
-    the calibration case's curve)."""
-    flags = []
-    for rng in (0, 1):
-        out = analysis.calibrate(plant, CAL_N, CAL_START_TRIM, rng, CAL_CYCLES)
-        log(f"calibration at {amplitude:.3f} V, rng {rng}: trim {out['trim']}, "
-            f"cal_fail {int(out['cal_fail'])}")
-        flags.append(out["trim"] == dtc_char.TRIMS - 1 and out["cal_fail"])
-    return int(all(flags))
 
 
 # ----------------------------------------------------------------------------
@@ -408,7 +478,7 @@ def ring_runs(corner):
     bands 0 and 15 at tt read alike within 0.1 fF)."""
     values = lpf_char.filter_values(corner)
     values["ib_cp"], values["vpre"] = pump_runs(corner, rescap(corner)[0])
-    curves = Ring(corner).curves()
+    curves = Ring(corner).curves(search_n=LOGIC_N)
     band = cin_band(curves)
     caps = vctrl_load.input_capacitances(corner, band, CIN_V, corner.folder / "vctrl_load")
     log(f"ge_vco input on vctrl, band {band}: " + ", ".join(
@@ -471,31 +541,49 @@ def main(argv=None):
             + ", ".join(f"{a * 1e6:.2f}" for a in icp_table.pump_amps(ib)) + " uA")
         plant = Plant(bands=curves, r1=r1, c1=c1, c2=c2, c_in=c_in, corner=corner.name,
                       icp_amps=icp_table.pump_amps(ib), vpre=tuple(values["vpre"]))
+        # the pump's zero at every channel's operating point, its ofs step and the
+        # sign flop's threshold: in the ring's thread, now free
+        points = pump_zero.points_for(plant, [*analysis.LOCK_NS, *SPUR_N, *SPUR_N_RANGE1,
+                                              *LOGIC_N], neighbours=LOGIC_N)
+        pump_job = pool.submit(pump_runs_timed, corner, points)
         noise_job = None
         if corner.name == "tt":
             # the jitter row is set at 810 MHz, typical: an estimate from the ISF and .noise
             noise_job = later.submit(jitter_after, cal_job, corner, jitter_point(plant, curves),
                                      plant, args.plot)
         figures = loop_figures(plant, res, cap, values["ib_cp"])
-        figures.update(spur_figures(plant, *spur_ready.result()))
-        figures.update(lock_figures(plant, *lock_ready.result()))
-        amplitude, plant.dtc_delay = cal_job.result()
-        figures["cal_fail"] = cal_fail(plant, amplitude)
+        pump = pump_job.result()
+        spur_curve, spur_trim_for = spur_ready.result()
+        lock_curve, scans, sweeps = lock_ready.result()
+        figures.update(spur_figures(plant, pump, spur_curve, spur_trim_for, lock_curve, scans))
+        figures.update(lock_figures(plant, pump, lock_curve, scans))
+        _, cal = cal_job.result()
+        path = write_plant_file(corner, plant, sweeps, cal, pump)
+        logic = logic_runs(corner, path)
         noise = noise_job.result() if noise_job else None
 
     print(f"bw_mhz = {figures['bw_min'] / 1e6:.4f}")
     print(f"bw_mhz = {figures['bw_max'] / 1e6:.4f}")
     print(f"pm_deg = {figures['pm_min']:.3f}")
     print(f"spur_dbc = {figures['spur_dbc']:.3f}")
-    print(f"cal_fail_flag = {figures['cal_fail']}")
     print(f"lock_error_ps = {figures['lock_error_s'] * 1e12:.3f}")
+    # ge_ctrl around the measured plant: a case that did not run prints nothing
+    for name in ("lock", "cal"):
+        if logic[name]["line"]:
+            print(logic[name]["line"])
     if noise is not None:
         print(f"jitter_ps = {noise['jitter_ps']:.4f}")
         for name, value in noise.items():
             if name != "jitter_ps":
                 log(f"jitter: {name} {value:.4g}")
-    log(f"model bench at {corner.name}: {cpu_seconds() / 60:.2f} CPU-minutes, "
+    log(f"model bench at {corner.name}: {cpu_seconds() / 60:.2f} CPU-minutes "
+        f"(ge_ctrl's runs {sum(r['cpu_s'] for r in logic.values()) / 60:.2f} of them), "
         f"{(time.time() - start) / 60:.2f} minutes")
+    failed = [name for name in ("lock", "cal") if not logic[name]["line"]]
+    if failed:
+        raise SimError("ge_ctrl around the measured plant: case "
+                       + ", ".join(f"{n} ({logic[n]['error']})" for n in failed)
+                       + " gave no figure")
     return 0
 
 
@@ -540,38 +628,125 @@ def loop_figures(plant, res, cap, ib_cp):
     return {"bw_min": scan["bw_min"], "bw_max": scan["bw_max"], "pm_min": scan["pm_min"]}
 
 
-def lock_figures(plant, dtc, scans):
+def with_pump(plant, pump, n):
+    """The plant with the pump's zero and ofs step at channel n's operating point
+    (its icp code by the rule and its vctrl) and the sign flop's threshold."""
+    code, vctrl = pump_zero.operating_point(plant, n)
+    return plant_io.with_pump(plant, {"pump": pump}, code, vctrl), code, vctrl
+
+
+def lock_figures(plant, pump, dtc, scans):
     """The worst locked phase error over channels that walk every DTC code, on
-    the measured curves of both ranges (the pump's offset and the sign flop's
-    threshold at 0: not measured here)."""
+    the measured curves of both ranges, each channel with the pump's zero and
+    ofs step at its operating point and the sign flop's threshold."""
     lock_plant = dataclasses.replace(plant, dtc_delay=dtc)
-    out = analysis.lock_scan(lock_plant, analysis.LOCK_NS,
-                             lambda n: analysis.lock_trim(scans, n, F_REF),
-                             switch=lambda n, rng: analysis.lock_trim(scans, n, F_REF,
-                                                                      ranges=(1 - rng,)))
-    for row in out["rows"]:
+    rows = []
+    for n in analysis.LOCK_NS:
+        at, code, vctrl = with_pump(lock_plant, pump, n)
+        out = analysis.lock_scan(at, [n], lambda n: analysis.lock_trim(scans, n, F_REF),
+                                 switch=lambda n, rng: analysis.lock_trim(scans, n, F_REF,
+                                                                          ranges=(1 - rng,)))
+        row = out["rows"][0]
+        rows.append(row)
         log(f"lock at {row['f_out'] / 1e6:.3f} MHz (N {row['n']:.7g}, {row['codes']} codes): "
             f"band {row['band']} icp {row['icp']} rng {row['rng']} trim {row['trim0']} to "
-            f"{row['trim']} ofs {row['ofs']}; worst |error| {row['worst_s'] * 1e12:.1f} ps, "
-            f"mean {row['mean_s'] * 1e12:.1f} ps over {analysis.LOCK_RECORD} cycles from cycle "
-            f"{row['record_from']} (drift {row['drift_s'] * 1e12:.2f} ps)"
+            f"{row['trim']} ofs {row['ofs']}; pump zero {at.pump_offset_s * 1e12:+.2f} ps "
+            f"(icp {code}, {vctrl:.3f} V), ofs step {at.ofs_step_s * 1e12:+.3f} ps, sign "
+            f"threshold {at.sign_offset_s * 1e12:+.1f} ps; worst |error| "
+            f"{row['worst_s'] * 1e12:.1f} ps, mean {row['mean_s'] * 1e12:.1f} ps over "
+            f"{analysis.LOCK_RECORD} cycles from cycle {row['record_from']} (drift "
+            f"{row['drift_s'] * 1e12:.2f} ps)"
             + (", after the LMS railed in the other range" if row["switched"] else "")
             + (", trim at its rail (cal_fail)" if row["cal_fail"] else ""))
-    return {"lock_error_s": out["lock_error_s"]}
+    return {"lock_error_s": max(row["worst_s"] for row in rows)}
 
 
-def spur_figures(plant, curve, trim_for):
-    """The worst spur over SPUR_N after the LMS parks, on the code sweep's curve."""
-    plant.dtc_delay = curve
-    spurs = analysis.spur_scan(plant, SPUR_N, trim_for)
-    for row in spurs["rows"]:
+def spur_figures(plant, pump, curve, trim_for, ranged, scans):
+    """The worst spur after the LMS parks: SPUR_N on range 0's code sweep from
+    trim_for's trims, SPUR_N_RANGE1 on both ranges' curves from the trims of the
+    lock's rule (range 1 from N = 18); each channel with the pump's zero and
+    ofs step at its operating point and the sign flop's threshold."""
+    rows = []
+    for n in [*SPUR_N, *SPUR_N_RANGE1]:
+        if n in SPUR_N:
+            base, rule = dataclasses.replace(plant, dtc_delay=curve), trim_for
+        else:
+            base = dataclasses.replace(plant, dtc_delay=ranged)
+            rule = lambda n: analysis.lock_trim(scans, n, F_REF)  # noqa: E731
+        at, code, vctrl = with_pump(base, pump, n)
+        row = analysis.spur_scan(at, [n], rule)["rows"][0]
+        rows.append(row)
         log(f"N {row['n']:.2f}: spur {row['dbc']:.1f} dBc at {row['offset_hz'] / 1e6:.3f} MHz, "
-            f"trim {row['trim0']} to {row['trim']}, record from cycle {row['record_from']}"
+            f"rng {row['rng']} trim {row['trim0']} to {row['trim']}, record from cycle "
+            f"{row['record_from']}; pump zero {at.pump_offset_s * 1e12:+.2f} ps (icp {code}, "
+            f"{vctrl:.3f} V)"
             + (", trim at its rail (cal_fail)" if row["cal_fail"] else ""))
-    unsettled = [row["n"] for row in spurs["rows"] if not row["parked"]]
+    unsettled = [row["n"] for row in rows if not row["parked"]]
     if unsettled:
         raise ModelError(f"the LMS did not park before the spur record at N = {unsettled}")
-    return {"spur_dbc": spurs["spur_dbc"]}
+    return {"spur_dbc": max(row["dbc"] for row in rows)}
+
+
+# ----------------------------------------------------------------------------
+# the pump's zero, the plant file and ge_ctrl around it
+# ----------------------------------------------------------------------------
+def pump_runs_timed(corner, points):
+    """pump_zero.measure at points in the run folder's pump_zero, as the plant
+    file's pump record; logs its CPU (its ngspice runs are this thread's only)."""
+    start = time.time()
+    out = pump_zero.measure(corner, points, corner.folder / "pump_zero", log=log)
+    log(f"pump zero and sign threshold: {len(points)} points, "
+        f"{(time.time() - start) / 60:.2f} minutes")
+    return plant_io.pump_record(out["points"], out["sign_offset_s"], out["ofs_step_s"])
+
+
+def write_plant_file(corner, plant, sweeps, cal, pump):
+    """The measured plant as JSON in the run folder (ge.plant_io), the DTC's reset
+    state from ge_dtc's latches in the corner's netlist."""
+    reset = plant_io.dtc_reset_state(Path(corner.netlist).read_text())
+    data = plant_io.plant_record(plant, sweeps, cal, pump, reset,
+                                 extra={"sign_noise": "not measured (0)",
+                                        "ring_start": "the typed-in case's (benches/logic)"})
+    path = plant_io.write_plant(corner.folder / "plant.json", data)
+    plant_io.read_plant(path)
+    log(f"plant file {path}: bands {sorted(plant.bands)}, DTC reset code {reset[0]} trim "
+        f"{reset[1]} rng {reset[2]}, sign threshold {pump['sign_offset_s'] * 1e12:+.1f} ps, "
+        f"{len(pump['points'])} pump points")
+    return path
+
+
+def logic_case(case, plant_path, folder):
+    """One case of ge_ctrl around the plant (benches/model_logic/run.py) as a child
+    process: {"line": its figure line or None, "error", "cpu_s", "wall_s"}."""
+    start = time.time()
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "run.log", "w") as err:
+        child = subprocess.Popen([sys.executable, str(LOGIC_RUN), case, "--plant",
+                                  str(plant_path), "--folder", str(folder)],
+                                 stdout=subprocess.PIPE, stderr=err, text=True)
+        out = child.stdout.read()
+        _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    wall = time.time() - start
+    want = "lock_time_us" if case == "lock" else "cal_fail_flag"
+    lines = [line for line in out.splitlines() if line.startswith(f"{want} = ")]
+    line, error = None, None
+    if child.returncode != 0 or len(lines) != 1:
+        tail = (folder / "run.log").read_text().strip().splitlines()
+        error = tail[-1] if tail else f"exit {child.returncode}"
+    else:
+        line = lines[0]
+    log(f"ge_ctrl around the plant, case {case}: {line or 'no figure: ' + error} "
+        f"({cpu / 60:.2f} CPU-minutes, {wall / 60:.2f} minutes)")
+    return {"line": line, "error": error, "cpu_s": cpu, "wall_s": wall}
+
+
+def logic_runs(corner, plant_path):
+    """Both cases, one after the other: lock from reset at LOCK_LOGIC_N and the
+    calibration-failure reference at CAL_N."""
+    return {case: logic_case(case, plant_path, corner.folder / "model_logic" / case)
+            for case in ("lock", "cal")}
 
 
 if __name__ == "__main__":

@@ -110,7 +110,11 @@ def test_ring_at_a_fast_corner_walks_slower_only():
     assert all(c[0][0] >= 3 for c in calls)
 
 
-def _fake_bench(monkeypatch, tmp_path, corner="tt", dtc_fails=False):
+PUMP = {"points": [[0, 0.85, -7e-12, 10e-6]], "sign_offset_s": 6e-12,
+        "ofs_step_s": {"0": -1.8e-12}, "sign_noise_s": 0.0}
+
+
+def _fake_bench(monkeypatch, tmp_path, corner="tt", dtc_fails=False, logic_fails=False):
     """main() with every run and scan replaced: the threads' plumbing only."""
     class Corner:
         name = corner
@@ -127,13 +131,19 @@ def _fake_bench(monkeypatch, tmp_path, corner="tt", dtc_fails=False):
     def spur_dtc(c):
         if dtc_fails:
             raise SimError("no edge")
-        return "curve", "trim_for", [(255, 2.7e-9)]
+        return "curve", "trim_for", [(255, 2.7e-9)], "rec0"
     monkeypatch.setattr(bench, "spur_dtc", spur_dtc)
-    monkeypatch.setattr(bench, "cal_dtc", lambda c, top: (0.98, "cal_curve"))
-    monkeypatch.setattr(bench, "lock_dtc", lambda c, curve, pairs: ("both", {0: pairs}))
+    monkeypatch.setattr(bench, "cal_dtc", lambda c, top: (0.98, ("settings", "delays", 0.98)))
+    monkeypatch.setattr(bench, "lock_dtc",
+                        lambda c, curve, pairs, rec0: ("both", {0: pairs}, {0: rec0, 1: "rec1"}))
 
-    def lock_figures(plant, dtc, scans):
-        seen["lock"] = (dtc, scans, plant.c2_at(0.85))
+    def pump_runs(c, points):
+        seen["points"] = points
+        return PUMP
+    monkeypatch.setattr(bench, "pump_runs_timed", pump_runs)
+
+    def lock_figures(plant, pump, dtc, scans):
+        seen["lock"] = (pump, dtc, scans, plant.c2_at(0.85))
         return {"lock_error_s": 61.5e-12}
     monkeypatch.setattr(bench, "lock_figures", lock_figures)
     def loop_figures(p, r, c, ib_cp):
@@ -143,15 +153,24 @@ def _fake_bench(monkeypatch, tmp_path, corner="tt", dtc_fails=False):
     monkeypatch.setattr(bench, "loop_figures", loop_figures)
     seen = {}
 
-    def spur_figures(plant, curve, trim_for):
-        seen["spur"] = (curve, trim_for)
+    def spur_figures(plant, pump, curve, trim_for, ranged, scans):
+        seen["spur"] = (pump, curve, trim_for, ranged, scans)
         return {"spur_dbc": -33.0}
     monkeypatch.setattr(bench, "spur_figures", spur_figures)
 
-    def cal_fail(plant, amplitude):
-        seen["cal"] = (plant.dtc_delay, amplitude)
-        return 1
-    monkeypatch.setattr(bench, "cal_fail", cal_fail)
+    def write_plant_file(c, plant, sweeps, cal, pump):
+        seen["plant"] = (sweeps, cal, pump)
+        return tmp_path / "plant.json"
+    monkeypatch.setattr(bench, "write_plant_file", write_plant_file)
+
+    def logic_runs(c, path):
+        seen["logic"] = path
+        cal = {"line": None, "error": "case cal: failure", "cpu_s": 20.0, "wall_s": 21.0} \
+            if logic_fails else {"line": "cal_fail_flag = 1", "error": None, "cpu_s": 20.0,
+                                 "wall_s": 21.0}
+        return {"lock": {"line": "lock_time_us = 117.430", "error": None, "cpu_s": 10.0,
+                         "wall_s": 11.0}, "cal": cal}
+    monkeypatch.setattr(bench, "logic_runs", logic_runs)
     monkeypatch.setattr(bench.jitter, "jitter_figures",
                         lambda c, plot, op, log, plant: {"jitter_ps": 40.0,
                                                          "vctrl_v": op["vctrl"],
@@ -164,11 +183,68 @@ def test_main_prints_every_row(monkeypatch, tmp_path, capsys):
     assert bench.main([]) == 0
     out = capsys.readouterr().out
     for line in ("bw_mhz = 0.7000", "bw_mhz = 1.3000", "pm_deg = 55.000", "spur_dbc = -33.000",
-                 "cal_fail_flag = 1", "jitter_ps = 40.0000", "lock_error_ps = 61.500"):
+                 "cal_fail_flag = 1", "jitter_ps = 40.0000", "lock_error_ps = 61.500",
+                 "lock_time_us = 117.430"):
         assert line in out
-    assert seen == {"spur": ("curve", "trim_for"), "cal": ("cal_curve", 0.98),
-                    "lock": ("both", {0: [(255, 2.7e-9)]}, pytest.approx(1.75e-12)),
-                    "loop": (pytest.approx(9.5e-6), (0.648, 0.848, 1.047), 8.4e-6)}
+    points = seen.pop("points")
+    assert seen == {"spur": (PUMP, "curve", "trim_for", "both", {0: [(255, 2.7e-9)]}),
+                    "lock": (PUMP, "both", {0: [(255, 2.7e-9)]}, pytest.approx(1.75e-12)),
+                    "loop": (pytest.approx(9.5e-6), (0.648, 0.848, 1.047), 8.4e-6),
+                    "plant": ({0: "rec0", 1: "rec1"}, ("settings", "delays", 0.98), PUMP),
+                    "logic": tmp_path / "plant.json"}
+    # every model channel's operating point, and the logic's channels at codes either side
+    codes = {c for c, _ in points}
+    assert all(0 <= c <= 7 for c in codes) and len(points) == len(set(points))
+    for n in bench.LOGIC_N:
+        code, vctrl = bench.pump_zero.operating_point(
+            bench.Plant(bands=dict((b, (np.array(bench.TUNE_V), np.array(f) * 1e6))
+                                   for b, f in TT.items()), vpre=(0.648, 0.848, 1.047)), n)
+        v = round(vctrl, 2)
+        assert {(c, v) for c in (code - 1, code, code + 1) if 0 <= c <= 7} <= set(points)
+
+
+def test_main_fails_without_a_logic_figure(monkeypatch, tmp_path, capsys):
+    _fake_bench(monkeypatch, tmp_path, logic_fails=True)
+    with pytest.raises(SimError, match="cal"):
+        bench.main([])
+    out = capsys.readouterr().out
+    # the case that ran prints its figure; the failed one none, never a zero
+    assert "lock_time_us = 117.430" in out and "cal_fail_flag" not in out
+
+
+def test_search_bands_follows_ge_band():
+    mid = {b: 1400e6 / 1.1 ** b for b in range(16)}
+    asked = []
+
+    def freq(b):
+        asked.append(b)
+        return mid[b]
+    # band 0 (the reset band of the ring's wait); 990 MHz: band 3 (1052 MHz) is the
+    # slowest faster band; trials 8, 4, 2, 3, then 3 and 4
+    assert bench.search_bands(freq, [19.8], 50e6) == {0, 8, 4, 2, 3}
+    assert asked == [0, 8, 4, 2, 3]
+    assert bench.search_bands(freq, [], 50e6) == set()
+    # a trial within the margin is followed both ways
+    near = dict(mid)
+    near[4] = 990e6 * 1.005
+    both = bench.search_bands(near.__getitem__, [19.8], 50e6)
+    assert {8, 4, 6, 5, 2, 3} <= both
+    # 602 MHz: trials 8 (653 MHz, faster), 12, 10, 9, then 9 and 10
+    assert bench.search_bands(mid.__getitem__, [12.04], 50e6) == {0, 8, 12, 10, 9}
+
+
+def test_ring_measures_the_search_bands_beyond_the_walk():
+    calls = []
+    # tt of the CI run: the walk takes bands 3 to 11; the ring's wait runs band 0,
+    # the search at 990 MHz visits band 2 and at 602 MHz band 12
+    tt = {3: (911.4, 1049.5, 1200.1), 4: (825.3, 951.5, 1089.5), 11: (514.8, 597.0, 688.0)}
+    table = ladder(tt, 1.08)
+    curves = bench.Ring(_Corner(), fake_chain(table, calls)).curves(search_n=bench.LOGIC_N)
+    assert sorted(curves) == list(range(13))
+    walked = bench.Ring(_Corner(), fake_chain(table, [])).curves()
+    assert sorted(walked) == list(range(3, 12))
+    low, high = calls[-2], calls[-1]
+    assert low[0] == sorted(curves) == high[0]
 
 
 def test_main_copies_the_phase_noise_plot(monkeypatch, tmp_path, capsys):
@@ -216,3 +292,21 @@ def test_pump_bias_variant_rewrites_res_and_temperature(tmp_path):
     header.write_text("* no res\n.temp 25\n")
     with pytest.raises(SimError):
         pump_bias.variant(c, "low", None, tmp_path / "x" / "h.spice")
+
+
+def test_logic_case_child_process(monkeypatch, tmp_path):
+    """The bench reads a case's one figure line from its child, else no figure."""
+    script = tmp_path / "run.py"
+    monkeypatch.setattr(bench, "LOGIC_RUN", script)
+    script.write_text("import sys\nprint('lock_time_us = 117.430')\n")
+    out = bench.logic_case("lock", tmp_path / "plant.json", tmp_path / "lock")
+    assert out["line"] == "lock_time_us = 117.430" and out["error"] is None
+    assert out["cpu_s"] >= 0 and out["wall_s"] > 0
+    # a child that fails, or prints the other case's figure or none, gives nothing
+    script.write_text("import sys\nprint('model_logic: no lock', file=sys.stderr)\nsys.exit(1)\n")
+    out = bench.logic_case("lock", tmp_path / "plant.json", tmp_path / "lock")
+    assert out["line"] is None and "no lock" in out["error"]
+    script.write_text("print('cal_fail_flag = 1')\n")
+    assert bench.logic_case("lock", tmp_path / "p.json", tmp_path / "l")["line"] is None
+    script.write_text("print('lock_time_us = 1')\nprint('lock_time_us = 2')\n")
+    assert bench.logic_case("lock", tmp_path / "p.json", tmp_path / "l")["line"] is None

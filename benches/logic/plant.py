@@ -3,6 +3,11 @@
 # ============================================================================
 """Drives ge_ctrl's clocks and sign from model.ge_model.Loop.
 
+The logic bench (benches/logic.py) runs it on the typed-in plant of
+tests/cases/logic_plant_typical.toml: case values shaped like the typical
+corner, not measurements. The model bench (benches/model.py) runs it on the
+plant that it measured at its corner (benches/model_logic, ge.plant_io).
+
 From the cycle where pd falls, every band runs at ring_start_factor of its
 curve: the ring's current settles behind ge_vco's gate filter after ge_bias
 starts (the case's [ring_start]).
@@ -43,7 +48,7 @@ class BenchError(RuntimeError):
 
 
 # ----------------------------------------------------------------------------
-# the typed-in plant
+# the typed-in plant (tests/cases/logic_plant_typical.toml: not measured)
 # ----------------------------------------------------------------------------
 def load_case(path=CASE_FILE):
     with open(path, "rb") as handle:
@@ -153,9 +158,12 @@ class Sample:
 class LoopDriver:
     """One model cycle per reference cycle, played into the simulator."""
 
-    def __init__(self, dut, plant, seed=1, vctrl0=None):
+    def __init__(self, dut, plant, seed=1, vctrl0=None, case=None):
+        """case: the DTC's reset state (dtc.centre_code, dtc.safe_trim) and the
+        ring's start ([ring_start]); the typed-in TOML when None, else e.g. a
+        measured plant's (ge.plant_io.driver_case)."""
         self.dut = dut
-        self.case = load_case()
+        self.case = load_case() if case is None else case
         self.plant = plant
         self.loop = Loop(plant, vctrl0=vctrl0, seed=seed)
         self.period = 1.0 / plant.f_ref

@@ -1,7 +1,9 @@
 # ============================================================================
 # logic_plant_typical.toml: typed-in plant for the logic's bench
 # ============================================================================
-# Typed-in case values shaped like the typical corner, not measurements:
+# Typed in, not measured: case values shaped like the typical corner, for the
+# logic bench's cases (the model bench closes ge_ctrl around the plant that it
+# measures at each corner instead: benches/model_logic, doc/model_logic.md):
 # sixteen bands over about 400 to 1700 MHz across 0.45 to 1.25 V with K_vco
 # from 150 to 300 MHz/V, and a linear DTC of 14 ps a code at trim 128 whose
 # full scale doubles every 128 trim steps (half of it with rng set).

@@ -1,0 +1,235 @@
+# ============================================================================
+# test_model_logic.py: ge_ctrl closed around the plant measured at one corner
+# ============================================================================
+"""Two cases of ge_ctrl under Icarus around model.ge_model.Loop on the plant
+that the model bench measured at its corner (MODEL_PLANT, a ge.plant_io file).
+
+test_lock_from_reset: from reset with pd set, one CTRL write clears pd and
+  sets START at LOCK_N; the lock time runs from that write to the first
+  STATUS read with locked set (bias start, the ring's wait, DTC reset, band
+  search, K_vco count, precharge, acquisition and the LMS). STATUS is read
+  every POLL reference cycles, so the time is late by at most POLL cycles and
+  one read.
+test_cal_fail_reference: N = 12.04 on the calibration case's DTC (the
+  reference amplitude 1.5 times the one at which the largest trim spans one
+  period); the case passes only when STATUS.cal_fail comes from the LMS's
+  rail: range 0's trim at TRIM_CEILING, then range 1's trim at TRIM_CEILING
+  for the blocks before the flag, with no other flag.
+
+Each case writes its record (MODEL_LOGIC_RECORD, JSON) only once every check
+has passed; the runner (run.py) reads the figure from it.
+
+The pump's zero and ofs step are the plant file's at the operating point
+that the icp rule and the band give at the case's channel; the sign flop's
+threshold is the file's; the sign's noise is 0 (not measured). The ring's
+start after pd falls ([ring_start]) is the typed-in case's
+(tests/cases/logic_plant_typical.toml: the bound and tau of ss_hot from
+doc/ring_repair.md), at every corner.
+"""
+import json
+import os
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import ClockCycles
+from cocotb.utils import get_sim_time
+
+import apb
+from apb import Apb
+from plant import LoopDriver, StartingPlant, load_case, signed7
+from ge import plant_io
+from ge.pump_zero import operating_point
+from model.ge_model import fcw
+
+LOCK_N = 19.8            # 990 MHz: the lock row's channel, range 1 (N >= 18)
+CAL_N = 12.04            # 602 MHz: the calibration-failure channel
+RING_WAIT = 3072         # ge_ctrl's RING_WAIT (reference cycles)
+TRIM_CEILING = 191       # ge_ctrl's TRIM_CEILING
+LOCK_CYCLES = 12000      # after the ring's wait: search, count, precharge, acquisition, LMS
+SEARCH_CYCLES = 3000
+CAL_CYCLES = 24000       # two ranges of 63 trim steps of 64 decisions, and their rails
+RAIL_BLOCKS = 4          # ge_lms: blocks at a rail before it acts
+POLL = 4                 # reference cycles between STATUS reads
+STATE_ACQUIRE = 4
+FLAGS = apb.LOL | apb.REF_LOST | apb.ERROR
+
+
+def plant_file():
+    return plant_io.read_plant(os.environ["MODEL_PLANT"])
+
+
+def record(values):
+    Path(os.environ["MODEL_LOGIC_RECORD"]).write_text(json.dumps(values, indent=1) + "\n")
+
+
+def plant_at(data, dtc, n_value):
+    """The file's plant with the pump's zero and ofs step at the channel's operating point."""
+    bare = plant_io.make_plant(data, dtc="lock", cls=StartingPlant)
+    code, vctrl = operating_point(bare, n_value)
+    plant = plant_io.make_plant(data, dtc=dtc, code=code, vctrl=vctrl, cls=StartingPlant)
+    return plant, code, vctrl
+
+
+async def reset(dut):
+    dut.presetn.value = 0
+    bus = Apb(dut)
+    dut.clk_ref.value = 0
+    dut.clk_div.value = 0
+    dut.sign.value = 0
+    dut.cmp.value = 0
+    cocotb.start_soon(Clock(dut.pclk, 10, unit="ns").start())
+    await ClockCycles(dut.pclk, 5)
+    dut.presetn.value = 1
+    await ClockCycles(dut.pclk, 5)
+    return bus
+
+
+async def status(bus):
+    value, _ = await bus.read(apb.STATUS)
+    return value
+
+
+async def start(dut, data, plant, n_value):
+    """Reset, the plant on (pd set: no reference), FCW, then one write clearing pd
+    with START; returns the bus, the driver and the write's time (s)."""
+    bus = await reset(dut)
+    driver = LoopDriver(dut, plant, case=plant_io.driver_case(data, load_case().get("ring_start")))
+    driver.start()
+    await driver.cycles(20)
+    assert driver.ref_edges == 0, "reference edges while pd was set"
+    assert int(dut.pd.value) == 1 and int(dut.rst.value) == 1
+    integer, fraction = fcw(n_value)
+    assert await bus.write(apb.FCW, apb.fcw_word(integer, fraction)) == 0
+    began = get_sim_time("ps") * 1e-12
+    assert await bus.write(apb.CTRL, apb.START) == 0
+    return bus, driver, began
+
+
+async def poll(bus, driver, mask, max_cycles, every=POLL):
+    """Sim time (s) of the first STATUS read with a bit of mask set; None at the limit."""
+    found = {}
+
+    async def met():
+        value = await status(bus)
+        if value & mask:
+            found["t"] = get_sim_time("ps") * 1e-12
+            found["status"] = value
+            return True
+        return False
+    if await driver.wait_for(met, max_cycles, every):
+        return found["t"], found["status"]
+    return None, None
+
+
+@cocotb.test()
+async def test_lock_from_reset(dut):
+    """Lock from reset at LOCK_N on the measured plant: the time from the CTRL
+    write that clears pd and starts, to STATUS.locked."""
+    data = plant_file()
+    plant, code, vctrl = plant_at(data, "lock", LOCK_N)
+    dut._log.info("plant %s: pump zero %.2f ps at icp %d, %.3f V; ofs step %.3f ps; sign "
+                  "threshold %.2f ps", plant.corner, plant.pump_offset_s * 1e12, code, vctrl,
+                  plant.ofs_step_s * 1e12, plant.sign_offset_s * 1e12)
+    bus, driver, began = await start(dut, data, plant, LOCK_N)
+    t_lock, value = await poll(bus, driver, apb.LOCKED, RING_WAIT + LOCK_CYCLES)
+    assert t_lock is not None, f"no lock within {RING_WAIT + LOCK_CYCLES} cycles"
+    assert value & apb.BAND_DONE and value & apb.FREQ_LOCK, f"STATUS {value:#x}"
+    assert not value & (apb.CAL_FAIL | FLAGS), f"STATUS {value:#x} at lock"
+    band, _ = await bus.read(apb.BAND)
+    icp, _ = await bus.read(apb.ICP)
+    trim_word, _ = await bus.read(apb.TRIM)
+    ofs_word, _ = await bus.read(apb.OFS)
+    ofs = signed7(ofs_word & 0x7F)
+    kvco, _ = await bus.read(apb.KVCO)
+    history = driver.history
+    search = [s.cycle for s in history if s.controls.mod == 16]
+    assert search, "no band search (modulus 16) before lock"
+    assert band in plant.bands, f"band {band} is not in the measured plant"
+    target = LOCK_N * plant.f_ref
+    errors = [abs(s.result.error_s) for s in history[-256:]]
+    period = 1.0 / target
+    assert max(errors) < 0.1 * period, f"PFD error up to {max(errors) * 1e12:.0f} ps at lock"
+    # the lock window must be the loop's, not the chip's start-up: hold released
+    assert not history[-1].controls.hold and not history[-1].controls.pd
+    lock_s = t_lock - began
+    dut._log.info("locked %.3f us after the start write: band %d, icp %d (rule on the plant %d), "
+                  "trim %d rng %d, ofs %d; search from cycle %d", lock_s * 1e6, band, icp, code,
+                  trim_word & 0xFF, trim_word >> 8 & 1, ofs, search[0] - history[0].cycle)
+    record({"case": "lock", "n": LOCK_N, "corner": data["corner"],
+            "lock_time_us": lock_s * 1e6, "poll_cycles": POLL,
+            "from": "the CTRL write that clears pd and sets START, after reset",
+            "band": band, "icp": icp, "icp_rule_on_plant": code, "vctrl_lock": vctrl,
+            "trim": trim_word & 0xFF, "rng": trim_word >> 8 & 1, "ofs": ofs,
+            "kvco_count": kvco, "pump_offset_ps": plant.pump_offset_s * 1e12,
+            "sign_offset_ps": plant.sign_offset_s * 1e12, "ofs_step_ps": plant.ofs_step_s * 1e12,
+            "search_cycle": search[0] - history[0].cycle,
+            "worst_error_ps_last256": max(errors) * 1e12, "status": value})
+    driver.stop()
+
+
+@cocotb.test()
+async def test_cal_fail_reference(dut):
+    """N = 12.04 on the calibration case's DTC: STATUS.cal_fail from the rail of both ranges."""
+    data = plant_file()
+    plant, code, vctrl = plant_at(data, "cal", CAL_N)
+    period = 1.0 / (CAL_N * plant.f_ref)
+    # the premise, on the measured curve: at the ceiling neither range spans a period
+    spans = {}
+    for rng in (0, 1):
+        low, high = plant.dtc_delay(0, TRIM_CEILING, rng), plant.dtc_delay(127, TRIM_CEILING, rng)
+        assert low is not None and high is not None, f"no DTC edge at the ceiling, range {rng}"
+        spans[rng] = (high - low) * 128 / 127
+        assert spans[rng] < period, f"range {rng} spans {spans[rng] * 1e9:.3f} ns at the ceiling"
+    bus, driver, began = await start(dut, data, plant, CAL_N)
+    assert await driver.wait_for(lambda: any(s.controls.mod == 16 for s in driver.history),
+                                 RING_WAIT + 64, 16), "no band search"
+    released = None
+    for _ in range(SEARCH_CYCLES // 16):
+        if apb.state_of(await status(bus)) >= STATE_ACQUIRE:
+            released = driver.loop.k
+            break
+        await driver.cycles(16)
+    assert released is not None, "the loop was never released"
+    t_flag, value = await poll(bus, driver, apb.CAL_FAIL, CAL_CYCLES, every=32)
+    assert t_flag is not None, f"no cal_fail within {CAL_CYCLES} cycles"
+    assert not value & FLAGS, f"STATUS {value:#x} with cal_fail"
+    flagged = driver.loop.k
+    after = [s for s in driver.history if released <= s.cycle < flagged]
+    ranges = [s.controls.rng for s in after]
+    assert ranges[0] == 0, "N 12.04 did not start in range 0"
+    assert 1 in ranges, "cal_fail before range 1 was tried"
+    switch = ranges.index(1)
+    first = after[:switch]
+    second = after[switch:]
+    assert all(s.controls.rng == 1 for s in second), "range went back to 0"
+    trims0 = [s.controls.trim for s in first]
+    trims1 = [s.controls.trim for s in second]
+    # range 0 rose to the ceiling and sat there for the rail's blocks before the
+    # switch (one block's margin for where the driver samples the block edge)
+    assert trims0[-1] == TRIM_CEILING and max(trims0) == TRIM_CEILING, \
+        f"range 0 left at trim {trims0[-1]}"
+    assert all(t == TRIM_CEILING for t in trims0[-(RAIL_BLOCKS - 1) * 64:]), \
+        "range 0 not at the ceiling for the rail's blocks before the switch"
+    # range 1 at the ceiling for the rail's blocks before the flag, never below it
+    # once it got there (a rail, not a passing visit)
+    top = trims1.index(TRIM_CEILING) if TRIM_CEILING in trims1 else None
+    assert top is not None, f"range 1 never reached the ceiling (last {trims1[-1]})"
+    assert all(t == TRIM_CEILING for t in trims1[top:]), "range 1 left the ceiling"
+    assert len(trims1) - top >= RAIL_BLOCKS * 64, \
+        f"range 1 at the ceiling only {len(trims1) - top} cycles before cal_fail"
+    word, _ = await bus.read(apb.TRIM)
+    assert word & 0xFF == TRIM_CEILING and word >> 8 & 1 == 1, f"TRIM {word:#x}"
+    dut._log.info("cal_fail %.3f us after the start write; range 0 at the ceiling from cycle %d, "
+                  "range 1 from cycle %d, flag at cycle %d", (t_flag - began) * 1e6,
+                  first[trims0.index(TRIM_CEILING)].cycle, second[top].cycle, flagged)
+    record({"case": "cal", "n": CAL_N, "corner": data["corner"], "cal_fail_flag": 1,
+            "cal_fail_us": (t_flag - began) * 1e6, "released_cycle": released,
+            "range0_ceiling_cycle": first[trims0.index(TRIM_CEILING)].cycle,
+            "switch_cycle": second[0].cycle, "range1_ceiling_cycle": second[top].cycle,
+            "flag_cycle": flagged, "trim_register": word,
+            "span_at_ceiling_ns": {str(r): s * 1e9 for r, s in spans.items()},
+            "period_ns": period * 1e9, "amplitude_v": data["cal_dtc"]["amplitude_v"],
+            "pump_offset_ps": plant.pump_offset_s * 1e12, "icp_rule_on_plant": code,
+            "locked_with_cal_fail": bool(value & apb.LOCKED), "status": value})
+    driver.stop()
