@@ -4,7 +4,9 @@
 """Writes and reads the plant that the model bench measures at one corner.
 
 The file holds the measurements themselves, not the model's closures: the
-bands' three-point curves (their slopes are K_vco), the vpre taps, the pump
+bands' three-point curves (their slopes are K_vco; each band also carries
+the K_vco that the logic counts between the vpre taps, derived and not read
+back), the vpre taps, the pump
 current of each icp code, R1, C1, C2, ge_vco's input on vctrl, the DTC's code
 sweeps and trim scans of both ranges, the calibration-failure case's trim
 scans (codes 0 and 127 at each trim and range), the pump's zero-charge
@@ -23,6 +25,7 @@ from pathlib import Path
 import numpy as np
 
 from ge.measure import MeasureError
+from model import icp_table
 from model.ge_model import Plant, endpoint_dtc, measured_dtc, ranged_dtc
 
 VERSION = 1
@@ -119,6 +122,13 @@ def sweep_record(codes, delays, trim, rng, scans):
             "scan": [[int(t), float(s)] for t, s in scans]}
 
 
+def kvco_taps(plant, band):
+    """K_vco (Hz/V) as the logic counts it: the curve's frequencies at the vpre
+    taps of psel 0 and 2, as if 0.4 V apart (a derived value, not read back)."""
+    low, high = plant.freq(band, np.array([plant.vpre[0], plant.vpre[2]]))
+    return float((high - low) / icp_table.KVCO_SPAN_V)
+
+
 def plant_record(plant, sweeps, cal, pump, dtc_reset, extra=None):
     """The file's dict from a measured Plant (bands, filter, pump, vpre, c_in),
     the code sweeps {rng: sweep_record}, the calibration case (settings
@@ -130,7 +140,8 @@ def plant_record(plant, sweeps, cal, pump, dtc_reset, extra=None):
         "version": VERSION,
         "corner": plant.corner,
         "f_ref": plant.f_ref,
-        "bands": {str(b): {"vctrl_v": [float(v) for v in vc], "f_hz": [float(f) for f in fc]}
+        "bands": {str(b): {"vctrl_v": [float(v) for v in vc], "f_hz": [float(f) for f in fc],
+                           "kvco_taps_hz_per_v": kvco_taps(plant, b)}
                   for b, (vc, fc) in sorted(plant.bands.items())},
         "vpre": [float(v) for v in plant.vpre],
         "icp_amps": [float(a) for a in plant.icp_amps],

@@ -63,17 +63,24 @@ def operating_point(plant, n):
     return icp_code_for(n, analysis.kvco_search(plant, band)), float(vctrl)
 
 
+def grid(vctrl):
+    return round(round(vctrl / VCTRL_GRID) * VCTRL_GRID, 4)
+
+
 def points_for(plant, ns, neighbours=()):
     """Sorted unique (icp code, vctrl rounded to VCTRL_GRID) of the channels ns;
-    for the channels in neighbours, the codes one either side too (the logic
-    counts K_vco, which may pick the next code)."""
+    for the channels in neighbours, the codes one either side too, on every
+    band that reaches the channel (the logic counts K_vco and the band's
+    frequency, and may pick the next code or band)."""
     out = set()
     for n in ns:
         code, vctrl = operating_point(plant, n)
-        v = round(round(vctrl / VCTRL_GRID) * VCTRL_GRID, 4)
-        out.add((code, v))
+        out.add((code, grid(vctrl)))
         if n in neighbours:
-            out.update((c, v) for c in (code - 1, code + 1) if 0 <= c <= 7)
+            levels = {grid(v) for v in (plant.vctrl_for(b, n * plant.f_ref)
+                                        for b in plant.bands) if v is not None}
+            out.update((c, v) for c in (code - 1, code, code + 1) if 0 <= c <= 7
+                       for v in levels)
     return sorted(out)
 
 

@@ -202,5 +202,7 @@ def test_written_numbers_are_the_measured_ones(tmp_path):
     path = plant_io.write_plant(tmp_path / "p.json", data)
     raw = json.loads(path.read_text())
     assert raw["pump"]["points"][0] == [2, 0.8, -10e-12, 13e-6]
+    # K_vco between the taps 0.648 and 1.047 V on band 3's 250 MHz/V, scaled to 0.4 V
+    assert raw["bands"]["3"]["kvco_taps_hz_per_v"] == pytest.approx(250e6 * 0.399 / 0.4)
     assert raw["dtc"]["0"]["trim"] == 61 and raw["dtc"]["0"]["codes"][0] == 127
     assert math.isclose(raw["dtc"]["0"]["delays_s"][0], 1e-9 + 1.6e-9)

@@ -39,7 +39,9 @@ def test_points_are_rounded_unique_and_widened():
     # 880 and 880.5 MHz: 0.770 and 0.772 V, both 0.77 on the 10 mV grid
     assert pts == [(code, 0.77)]
     wide = pump_zero.points_for(p, [17.6], neighbours=(17.6,))
-    assert wide == sorted((c, 0.77) for c in (code - 1, code, code + 1) if 0 <= c <= 7)
+    # band 4 at 0.77 V and band 5 at 1.17 V both reach 880 MHz
+    assert wide == sorted((c, v) for c in (code - 1, code, code + 1) if 0 <= c <= 7
+                          for v in (0.77, 1.17))
 
 
 def test_ofs_steps_known_answer():

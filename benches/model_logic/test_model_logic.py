@@ -19,8 +19,10 @@ test_cal_fail_reference: N = 12.04 on the calibration case's DTC (the
 Each case writes its record (MODEL_LOGIC_RECORD, JSON) only once every check
 has passed; the runner (run.py) reads the figure from it.
 
-The pump's zero and ofs step are the plant file's at the operating point
-that the icp rule and the band give at the case's channel; the sign flop's
+The pump's zero and ofs step are the plant file's at the channel's locked
+vctrl and the icp code that ge_ctrl drives, followed each reference cycle
+(the file holds the codes either side of the rule's at the logic's
+channels; a code without a measured zero fails the case); the sign flop's
 threshold is the file's; the sign's noise is 0 (not measured). The ring's
 start after pd falls ([ring_start]) is the typed-in case's
 (tests/cases/logic_plant_typical.toml: the bound and tau of ss_hot from
@@ -40,6 +42,7 @@ from apb import Apb
 from plant import LoopDriver, StartingPlant, load_case, signed7
 from ge import plant_io
 from ge.pump_zero import operating_point
+from model import analysis
 from model.ge_model import fcw
 
 LOCK_N = 19.8            # 990 MHz: the lock row's channel, range 1 (N >= 18)
@@ -71,6 +74,25 @@ def plant_at(data, dtc, n_value):
     return plant, code, vctrl
 
 
+async def follow_icp(dut, driver, data, n_value, used):
+    """Each reference cycle, the plant's pump zero and ofs step at the icp code
+    that ge_ctrl drives and the channel's vctrl on the band it drives, while the
+    pump runs (pd and hold low: held, the model's pump is off); the (code, band)
+    pairs used go to `used`."""
+    plant, last = driver.plant, None
+    while True:
+        now = (int(dut.icp.value), int(dut.band.value))
+        running = not int(dut.hold.value) and not int(dut.pd.value)
+        if running and now != last:
+            vctrl = plant.vctrl_for(now[1], n_value * plant.f_ref)
+            assert vctrl is not None, f"band {now[1]} does not reach N {n_value}"
+            plant.pump_offset_s = plant_io.pump_zero(data, now[0], vctrl)
+            plant.ofs_step_s = plant_io.ofs_step(data, now[0])
+            used.append(now)
+            last = now
+        await driver.cycles(1)
+
+
 async def reset(dut):
     dut.presetn.value = 0
     bus = Apb(dut)
@@ -81,8 +103,9 @@ async def reset(dut):
     cocotb.start_soon(Clock(dut.pclk, 10, unit="ns").start())
     await ClockCycles(dut.pclk, 5)
     dut.presetn.value = 1
+    released = get_sim_time("ps") * 1e-12
     await ClockCycles(dut.pclk, 5)
-    return bus
+    return bus, released
 
 
 async def status(bus):
@@ -92,8 +115,8 @@ async def status(bus):
 
 async def start(dut, data, plant, n_value):
     """Reset, the plant on (pd set: no reference), FCW, then one write clearing pd
-    with START; returns the bus, the driver and the write's time (s)."""
-    bus = await reset(dut)
+    with START; returns the bus, the driver, the write's time and presetn's release (s)."""
+    bus, released = await reset(dut)
     driver = LoopDriver(dut, plant, case=plant_io.driver_case(data, load_case().get("ring_start")))
     driver.start()
     await driver.cycles(20)
@@ -103,7 +126,7 @@ async def start(dut, data, plant, n_value):
     assert await bus.write(apb.FCW, apb.fcw_word(integer, fraction)) == 0
     began = get_sim_time("ps") * 1e-12
     assert await bus.write(apb.CTRL, apb.START) == 0
-    return bus, driver, began
+    return bus, driver, began, released
 
 
 async def poll(bus, driver, mask, max_cycles, every=POLL):
@@ -131,7 +154,9 @@ async def test_lock_from_reset(dut):
     dut._log.info("plant %s: pump zero %.2f ps at icp %d, %.3f V; ofs step %.3f ps; sign "
                   "threshold %.2f ps", plant.corner, plant.pump_offset_s * 1e12, code, vctrl,
                   plant.ofs_step_s * 1e12, plant.sign_offset_s * 1e12)
-    bus, driver, began = await start(dut, data, plant, LOCK_N)
+    bus, driver, began, released = await start(dut, data, plant, LOCK_N)
+    used = []
+    follower = cocotb.start_soon(follow_icp(dut, driver, data, LOCK_N, used))
     t_lock, value = await poll(bus, driver, apb.LOCKED, RING_WAIT + LOCK_CYCLES)
     assert t_lock is not None, f"no lock within {RING_WAIT + LOCK_CYCLES} cycles"
     assert value & apb.BAND_DONE and value & apb.FREQ_LOCK, f"STATUS {value:#x}"
@@ -146,22 +171,28 @@ async def test_lock_from_reset(dut):
     search = [s.cycle for s in history if s.controls.mod == 16]
     assert search, "no band search (modulus 16) before lock"
     assert band in plant.bands, f"band {band} is not in the measured plant"
+    nearest = analysis.band_for(plant, LOCK_N * plant.f_ref)[0]
     target = LOCK_N * plant.f_ref
     errors = [abs(s.result.error_s) for s in history[-256:]]
     period = 1.0 / target
     assert max(errors) < 0.1 * period, f"PFD error up to {max(errors) * 1e12:.0f} ps at lock"
     # the lock window must be the loop's, not the chip's start-up: hold released
     assert not history[-1].controls.hold and not history[-1].controls.pd
+    follower.cancel()
+    assert used[-1] == (icp, band), f"the plant's pump zero at {used[-1]}, ge_ctrl drives " \
+        f"icp {icp} on band {band}"
     lock_s = t_lock - began
     dut._log.info("locked %.3f us after the start write: band %d, icp %d (rule on the plant %d), "
                   "trim %d rng %d, ofs %d; search from cycle %d", lock_s * 1e6, band, icp, code,
                   trim_word & 0xFF, trim_word >> 8 & 1, ofs, search[0] - history[0].cycle)
     record({"case": "lock", "n": LOCK_N, "corner": data["corner"],
             "lock_time_us": lock_s * 1e6, "poll_cycles": POLL,
+            "from_presetn_us": (t_lock - released) * 1e6,
             "from": "the CTRL write that clears pd and sets START, after reset",
-            "band": band, "icp": icp, "icp_rule_on_plant": code, "vctrl_lock": vctrl,
+            "band": band, "band_nearest_on_plant": nearest, "icp": icp, "icp_rule_on_plant": code, "vctrl_lock": vctrl,
             "trim": trim_word & 0xFF, "rng": trim_word >> 8 & 1, "ofs": ofs,
-            "kvco_count": kvco, "pump_offset_ps": plant.pump_offset_s * 1e12,
+            "kvco_count": kvco, "icp_codes_followed": used,
+            "pump_offset_ps": plant.pump_offset_s * 1e12,
             "sign_offset_ps": plant.sign_offset_s * 1e12, "ofs_step_ps": plant.ofs_step_s * 1e12,
             "search_cycle": search[0] - history[0].cycle,
             "worst_error_ps_last256": max(errors) * 1e12, "status": value})
@@ -181,7 +212,9 @@ async def test_cal_fail_reference(dut):
         assert low is not None and high is not None, f"no DTC edge at the ceiling, range {rng}"
         spans[rng] = (high - low) * 128 / 127
         assert spans[rng] < period, f"range {rng} spans {spans[rng] * 1e9:.3f} ns at the ceiling"
-    bus, driver, began = await start(dut, data, plant, CAL_N)
+    bus, driver, began, _ = await start(dut, data, plant, CAL_N)
+    used = []
+    follower = cocotb.start_soon(follow_icp(dut, driver, data, CAL_N, used))
     assert await driver.wait_for(lambda: any(s.controls.mod == 16 for s in driver.history),
                                  RING_WAIT + 64, 16), "no band search"
     released = None
@@ -218,6 +251,7 @@ async def test_cal_fail_reference(dut):
     assert all(t == TRIM_CEILING for t in trims1[top:]), "range 1 left the ceiling"
     assert len(trims1) - top >= RAIL_BLOCKS * 64, \
         f"range 1 at the ceiling only {len(trims1) - top} cycles before cal_fail"
+    follower.cancel()
     word, _ = await bus.read(apb.TRIM)
     assert word & 0xFF == TRIM_CEILING and word >> 8 & 1 == 1, f"TRIM {word:#x}"
     dut._log.info("cal_fail %.3f us after the start write; range 0 at the ceiling from cycle %d, "
@@ -231,5 +265,5 @@ async def test_cal_fail_reference(dut):
             "span_at_ceiling_ns": {str(r): s * 1e9 for r, s in spans.items()},
             "period_ns": period * 1e9, "amplitude_v": data["cal_dtc"]["amplitude_v"],
             "pump_offset_ps": plant.pump_offset_s * 1e12, "icp_rule_on_plant": code,
-            "locked_with_cal_fail": bool(value & apb.LOCKED), "status": value})
+            "icp_codes_followed": used, "locked_with_cal_fail": bool(value & apb.LOCKED), "status": value})
     driver.stop()

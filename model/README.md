@@ -43,18 +43,31 @@ capacitance on vctrl (.ac of the oscillator decks' circuit at 0.45, 0.65, 0.85, 
 tuning curves and the DTC at its corner, then computes the rows below. The tuning curves (0.45, 0.85,
 1.25 V) come from band chains of the oscillator bench's deck (ge_bias + ge_vco + ge_obuf
 loaded by ge_div, ge_dcm and the SoC load; one transient at a fixed vctrl steps the band
-bits): chains at 0.85 V as the band walk asks for bands, then one at 0.45 V and one at
-1.25 V of the walked bands; the jitter estimate at tt takes its band and vctrl from them.
-The ring's and the DTC's runs go side by side, two ngspice runs at once.
+bits): chains at 0.85 V as the band walk asks for bands and for the bands that ge_ctrl drives
+at its two channels (band 0 through the ring's wait, the band search's trials), then one at
+0.45 V and one at 1.25 V of all of them; the jitter estimate at tt takes its band and vctrl
+from them. The pump's zero-charge offset at each channel's operating point (the icp rule's
+code, the locked vctrl; the logic's channels at the codes either side too), the ofs step of
+each code and the sign flop's threshold come from the spe bench's decks at the corner's
+nominal devices (ge/pump_zero.py), in the ring's thread after its chains. The ring's and the
+DTC's runs go side by side, two ngspice runs at once.
+
+The measured plant goes to plant.json in the run folder (ge/plant_io.py: bands' curves, vpre
+taps, pump currents, R1, C1, C2, ge_vco's input, both ranges' code sweeps and trim scans, the
+calibration case's trim scans, the pump's zeros and ofs steps, the sign threshold, and ge_dtc's
+reset state read from its latches), and ge_ctrl runs under Icarus around `Loop` on it
+(benches/model_logic: cocotb, the logic bench's LoopDriver and APB master), one child process a
+case, after the model's scans.
 
 | figure | how |
 |---|---|
 | bw_mhz (least, greatest), pm_deg | channels 600 to 1000 MHz in 10 MHz steps, icp from the rule with the K_vco that the band search counts (the curve's frequencies at the measured vpre taps of psel 0 and 2, scaled as if 0.4 V apart), the pump at ge_bias's ib_cp measured at the corner (one .op run into ge_cp's input diode) and following it over R1's spread (ib_cp at the low, nominal and high res parameters of the corner), K_vco 12% either way, R1 +-14% and C1, C2 +-11.5% about the nominal res/cap; ge_vco's input at the locked vctrl adds to C2 (not scaled by the MIM spread) |
-| lock_error_ps | the worst \|reference - divider\| at the PFD over nine channels, 612 to 994 MHz, whose fractions walk all 128 codes (analysis.LOCK_NS), on the DTC's measured code sweeps of both ranges (0.4 V; range 1 from N = 18, the other range when the first does not reach 127/128 of T_out, as ge_lms at its rail), the lock-point loop and the LMS running until the trim parks, then 512 cycles read; the loop bench reads its last 32 cycles. Pump offset and sign threshold 0 (not measured here) |
+| lock_error_ps | the worst \|reference - divider\| at the PFD over nine channels, 612 to 994 MHz, whose fractions walk all 128 codes (analysis.LOCK_NS), on the DTC's measured code sweeps of both ranges (0.4 V; range 1 from N = 18, the other range when the first does not reach 127/128 of T_out, as ge_lms at its rail), the lock-point loop and the LMS running until the trim parks, then 512 cycles read; the loop bench reads its last 32 cycles. Each channel with the pump's zero and ofs step at its operating point and the sign flop's threshold, measured at the corner |
 | jitter_ps (tt) | estimate from the ISF and .noise (ge/jitter.py) at 810 MHz, the loop at the icp rule's code (pump .noise at that code), K_vco of the band's segment at the lock's vctrl, the bench's R1, C1 and C2 with ge_vco's input |
-| spur_dbc | channels N = 12.04 to 12.96 at the measured DTC code curve (0.4 V), with the lock-point loop and the LMS running, flat-top FFT of the output phase |
+| spur_dbc | channels N = 12.04 to 12.96 on range 0's code sweep and N = 19.04 to 19.96 on range 1's (0.4 V; the 19.x channels from the lock rule's trim in range 1), with the lock-point loop and the LMS running, each channel at its pump zero and the sign threshold, flat-top FFT of the output phase. 0.3 and 0.5 V not run (a trim scan and a range-0 code sweep an amplitude, about 14.5 minutes wall each in CI) |
 | (LMS) | every 64 decisions, trim steps against the sign of the sum of (2 sign - 1) x (+1 if r[23] else -1); ofs steps towards an even count of ones |
-| cal_fail_flag | N = 12.04 at 1.5 times the amplitude at which trim 255 spans one period; 1 when the LMS ends at the rail, flagged, in both ranges |
+| cal_fail_flag | ge_ctrl around the measured plant (benches/model_logic, case cal): N = 12.04 on the DTC measured at 1.5 times the amplitude at which trim 255 spans one period (codes 0 and 127 at five trims of each range, linear in code); STATUS.cal_fail read over APB, accepted only when range 0's trim sat at ge_lms's ceiling (191) before the switch and range 1's for the rail's four blocks before the flag, with no ref_lost, lol or error. No figure when the case fails or runs out of its cycles |
+| lock_time_us (stretch) | ge_ctrl around the measured plant (case lock): N = 19.8 (990 MHz) from reset, the time from the CTRL write that clears pd and sets START to the first STATUS read with locked (read every 4 reference cycles), the ring's wait (RING_WAIT, 3,072 cycles), the band search, the K_vco count, the precharge and the LMS included; the ring's start after pd the typed-in case's (ss_hot's bound and tau) |
 
 The loop gain is that of the sampled loop: the continuous gain summed over the aliases
 of the reference frequency. A reference phase wobble run through `Loop` follows
