@@ -48,8 +48,9 @@ one child process a case, after the model's scans): lock from reset at N =
 19.8 (990 MHz, the lock row's channel) gives lock_time_us, from the CTRL
 write that clears pd and starts to STATUS.locked (the ring's wait, the band
 search and the LMS included); the calibration-failure DTC at N = 12.04 gives
-cal_fail_flag = STATUS.cal_fail, accepted only when both ranges' trims sat at
-the ceiling before it. A case that fails or runs out of its cycles prints no
+cal_fail_flag = STATUS.cal_fail, accepted only when range 0's trim sat at
+ge_lms's ceiling for its rail's blocks before it (range 1, half scale, cannot
+help a full scale that is too short, and ge_lms does not try it). A case that fails or runs out of its cycles prints no
 figure, and the bench exits non-zero.
 
 Accuracy of the figures (each a model figure on the measured Plant):

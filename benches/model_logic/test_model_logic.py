@@ -13,8 +13,10 @@ test_lock_from_reset: from reset with pd set, one CTRL write clears pd and
 test_cal_fail_reference: N = 12.04 on the calibration case's DTC (the
   reference amplitude 1.5 times the one at which the largest trim spans one
   period); the case passes only when STATUS.cal_fail comes from the LMS's
-  rail: range 0's trim at TRIM_CEILING, then range 1's trim at TRIM_CEILING
-  for the blocks before the flag, with no other flag.
+  rail: range 0's trim at TRIM_CEILING for the rail's blocks before the flag,
+  with no other flag. Range 1 (half scale) cannot help a full scale that is
+  too short, so ge_lms does not try it (model/lms_rule.py) and parks at
+  range 0's ceiling.
 
 Each case writes its record (MODEL_LOGIC_RECORD, JSON) only once every check
 has passed; the runner (run.py) reads the figure from it.
@@ -44,15 +46,14 @@ from ge import plant_io
 from ge.pump_zero import operating_point
 from model import analysis
 from model.ge_model import fcw
+from model.lms_rule import RAIL_BLOCKS, TRIM_CEILING
 
 LOCK_N = 19.8            # 990 MHz: the lock row's channel, range 1 (N >= 18)
 CAL_N = 12.04            # 602 MHz: the calibration-failure channel
 RING_WAIT = 3072         # ge_ctrl's RING_WAIT (reference cycles)
-TRIM_CEILING = 191       # ge_ctrl's TRIM_CEILING
 LOCK_CYCLES = 12000      # after the ring's wait: search, count, precharge, acquisition, LMS
 SEARCH_CYCLES = 3000
-CAL_CYCLES = 24000       # two ranges of 63 trim steps of 64 decisions, and their rails
-RAIL_BLOCKS = 4          # ge_lms: blocks at a rail before it acts
+CAL_CYCLES = 24000       # 63 trim steps of 64 decisions to the ceiling and the rail, with room
 POLL = 4                 # reference cycles between STATUS reads
 LOCK_CHECK = 256         # reference cycles before the flag in which the lock is checked
 STATE_ACQUIRE = 4
@@ -214,7 +215,7 @@ async def test_lock_from_reset(dut):
 
 @cocotb.test()
 async def test_cal_fail_reference(dut):
-    """N = 12.04 on the calibration case's DTC: STATUS.cal_fail from the rail of both ranges."""
+    """N = 12.04 on the calibration case's DTC: STATUS.cal_fail from range 0's rail."""
     data = plant_file()
     plant, code, vctrl = plant_at(data, "cal", CAL_N)
     period = 1.0 / (CAL_N * plant.f_ref)
@@ -242,38 +243,26 @@ async def test_cal_fail_reference(dut):
     assert not value & FLAGS, f"STATUS {value:#x} with cal_fail"
     flagged = driver.loop.k
     after = [s for s in driver.history if released <= s.cycle < flagged]
-    ranges = [s.controls.rng for s in after]
-    assert ranges[0] == 0, "N 12.04 did not start in range 0"
-    assert 1 in ranges, "cal_fail before range 1 was tried"
-    switch = ranges.index(1)
-    first = after[:switch]
-    second = after[switch:]
-    assert all(s.controls.rng == 1 for s in second), "range went back to 0"
-    trims0 = [s.controls.trim for s in first]
-    trims1 = [s.controls.trim for s in second]
+    assert after and all(s.controls.rng == 0 for s in after), \
+        "range 1 tried where half scale cannot help"
+    trims0 = [s.controls.trim for s in after]
     # range 0 rose to the ceiling and sat there for the rail's blocks before the
-    # switch (one block's margin for where the driver samples the block edge)
-    assert trims0[-1] == TRIM_CEILING and max(trims0) == TRIM_CEILING, \
-        f"range 0 left at trim {trims0[-1]}"
-    assert all(t == TRIM_CEILING for t in trims0[-(RAIL_BLOCKS - 1) * 64:]), \
-        "range 0 not at the ceiling for the rail's blocks before the switch"
-    # range 1 at the ceiling for the rail's blocks before the flag, never below it
-    # once it got there (a rail, not a passing visit)
-    top = trims1.index(TRIM_CEILING) if TRIM_CEILING in trims1 else None
-    assert top is not None, f"range 1 never reached the ceiling (last {trims1[-1]})"
-    assert all(t == TRIM_CEILING for t in trims1[top:]), "range 1 left the ceiling"
-    assert len(trims1) - top >= RAIL_BLOCKS * 64, \
-        f"range 1 at the ceiling only {len(trims1) - top} cycles before cal_fail"
+    # flag (one block's margin for where the driver samples the block edge), never
+    # below it once it got there (a rail, not a passing visit)
+    assert max(trims0) == TRIM_CEILING, f"range 0 rose only to trim {max(trims0)}"
+    top = trims0.index(TRIM_CEILING)
+    assert all(t == TRIM_CEILING for t in trims0[top:]), "range 0 left the ceiling"
+    assert len(trims0) - top >= (RAIL_BLOCKS - 1) * 64, \
+        f"range 0 at the ceiling only {len(trims0) - top} cycles before cal_fail"
     follower.cancel()
+    await driver.cycles(128)
     word, _ = await bus.read(apb.TRIM)
-    assert word & 0xFF == TRIM_CEILING and word >> 8 & 1 == 1, f"TRIM {word:#x}"
+    assert word & 0xFF == TRIM_CEILING and word >> 8 & 1 == 0, f"TRIM {word:#x} after cal_fail"
     dut._log.info("cal_fail %.3f us after the start write; range 0 at the ceiling from cycle %d, "
-                  "range 1 from cycle %d, flag at cycle %d", (t_flag - began) * 1e6,
-                  first[trims0.index(TRIM_CEILING)].cycle, second[top].cycle, flagged)
+                  "flag at cycle %d", (t_flag - began) * 1e6, after[top].cycle, flagged)
     record({"case": "cal", "n": CAL_N, "corner": data["corner"], "cal_fail_flag": 1,
             "cal_fail_us": (t_flag - began) * 1e6, "released_cycle": released,
-            "range0_ceiling_cycle": first[trims0.index(TRIM_CEILING)].cycle,
-            "switch_cycle": second[0].cycle, "range1_ceiling_cycle": second[top].cycle,
+            "range0_ceiling_cycle": after[top].cycle,
             "flag_cycle": flagged, "trim_register": word,
             "span_at_ceiling_ns": {str(r): s * 1e9 for r, s in spans.items()},
             "period_ns": period * 1e9, "amplitude_v": data["cal_dtc"]["amplitude_v"],
