@@ -4,8 +4,8 @@
 `timescale 1ns / 1ps
 
 module ge_ctrl #(
-    parameter logic [7:0] TRIM_CEILING = 8'd191,
-    parameter logic [7:0] SAFE_TRIM    = 8'd128,
+    parameter logic [7:0] TRIM_CEILING = ge_lms_pkg::TRIM_CEILING,
+    parameter logic [7:0] SAFE_TRIM    = ge_lms_pkg::SAFE_TRIM,
     parameter int         LOCK_LOG2    = 7,
     parameter int         WATCHDOG     = 100,
     // reference cycles before the first band search, for the ring's current (ge_seq)
@@ -410,7 +410,7 @@ module ge_ctrl #(
     logic       rng_start;
 
     // half scale for periods of 1.11 ns and less
-    assign rng_start = (fcw_used[28:24] >= 5'd18);
+    assign rng_start = (fcw_used[28:24] >= ge_lms_pkg::RNG_START_N);
 
     ge_lms #(.TRIM_CEILING(TRIM_CEILING), .SAFE_TRIM(SAFE_TRIM)) calibration (
         .clk_ref          (clk_ref),
