@@ -1147,3 +1147,31 @@ the osc bench's 1352.5 and 1265.5 MHz without mismatch, so the chord placed the 
 and its secant step missed: the sample failed. Cause: the tuning path is still settling 4 ns after
 the step. Fix: each end is a short run of its own from DC (band 4's top then read 1380.2 MHz), and
 the duty runs take up to two secant steps, the second on the secant of the last two runs.
+
+## Design failures: ge_ctrl around the model bench's measured plant
+
+### The measured plant lacked the bands that ge_ctrl drives
+The first run of ge_ctrl around a plant of the walked bands (3 to 11 at tt, the model bench's
+chains) stopped 608 ns after the start write with "band 0 not measured": ge_band's reset value is
+band 0, on which the ring runs through the ring's wait, and its successive approximation visits
+band 2 at 990 MHz and band 12 at 602 MHz at tt. Cause: the walk measures only the bands that the
+channels' nearest-band rule needs. Fix: the model bench measures every band from 0 to the slowest
+that ge_band's search may visit at the logic's channels (a trial within 1 % of the channel is
+followed both ways), in the same chains (tt: bands 0 to 12, 13.09 CPU-minutes against 11.78).
+
+### The pump's zero at the rule's code, not at ge_ctrl's
+At tt the plant took the pump's zero at icp 2, the rule's code on the plant's curve (K_vco between
+the taps), while ge_ctrl counted 41 (320 MHz/V) and drove icp 3: -7.02 against -5.56 ps at 0.96 V,
+lock time 107.2 against 105.9 us. Cause: the plant's offset was fixed before the run. Fix: the
+case follows the icp code and band that ge_ctrl drives each reference cycle, on zeros measured at
+the codes either side of the rule's on every band that reaches the logic's two channels; a code
+or band without a measured zero fails the case.
+
+### Lock judged by the PFD's cycle-to-cycle error at the flag
+The lock case first required every PFD error of the 256 cycles before STATUS.locked under a
+tenth of an output period (101 ps, as the logic bench's LMS cases after the LMS has settled). At
+ss_hot it failed at 116 ps: locked rises while the DTC's trim is still the reset 128, whose full
+scale in range 1 is far from one period (the LMS later takes it to about 67), so each cycle's
+error carries the DTC's gain error. Fix: the case judges lock by the mean PFD error (within a
+tenth of a period) and the ring's slip (within one cycle in 256 reference cycles) before the flag,
+and records the worst cycle's error (ss_hot 116.5 ps, mean 4.6 ps, slip -0.004 cycles).
