@@ -20,12 +20,13 @@ through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
 - ring: three-point tuning curves (0.45, 0.85, 1.25 V) of the bands that the
   channels 600 to 1000 MHz choose, walked out from a middle band on their
   0.85 V frequencies, and every band that ge_ctrl drives at the logic's two
-  channels (search_bands: band 0 in the ring's wait, the search's), in band chains of the oscillator bench's deck
-  (vco_char.chain: ge_bias, ge_vco, ge_obuf and its loads: ge_div, ge_dcm and
-  the SoC's clock load; one transient at a fixed vctrl steps the band bits
-  through their kit buffers): chains at 0.85 V as the walk asks for bands
-  (Ring, plan_extension), then one at 0.45 V and one at 1.25 V of the walked
-  bands;
+  channels (search_bands: band 0 in the ring's wait, the search's trials), in
+  band chains of the oscillator bench's deck (vco_char.chain: ge_bias,
+  ge_vco, ge_obuf and its loads: ge_div, ge_dcm and the SoC's clock load;
+  one transient at a fixed vctrl steps the band bits through their kit
+  buffers): chains at 0.85 V as the walk and the search ask for bands (Ring,
+  plan_extension), then one at 0.45 V and one at 1.25 V of every band from
+  the fastest to the slowest of them;
 - DTC at 0.4 V: full scale at five trims of range 0, a code sweep in
   accumulator order at the trim of N = 12.5; the same in range 1 at the trim
   of N = 19 for the lock scan (channels from N = 18 start in range 1);
@@ -47,10 +48,12 @@ ge_ctrl runs under Icarus around the loop model on it (benches/model_logic,
 one child process a case, after the model's scans): lock from reset at N =
 19.8 (990 MHz, the lock row's channel) gives lock_time_us, from the CTRL
 write that clears pd and starts to STATUS.locked (the ring's wait, the band
-search and the LMS included); the calibration-failure DTC at N = 12.04 gives
+search, the K_vco count, the precharge and the acquisition); the calibration-failure DTC at N = 12.04 gives
 cal_fail_flag = STATUS.cal_fail, accepted only when both ranges' trims sat at
-the ceiling before it. A case that fails or runs out of its cycles prints no
-figure, and the bench exits non-zero.
+the ceiling before it. While the pump runs, the plant's pump zero and ofs
+step follow the icp code and band that ge_ctrl drives. A case that fails or
+runs out of its cycles prints no figure, and the bench exits non-zero after
+printing the others. doc/model_logic.md holds the runs.
 
 Accuracy of the figures (each a model figure on the measured Plant):
 - bw_mhz, pm_deg: ib_cp and the taps from .op (default reltol 1e-3, rshunt

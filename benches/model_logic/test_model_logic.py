@@ -7,7 +7,8 @@ that the model bench measured at its corner (MODEL_PLANT, a ge.plant_io file).
 test_lock_from_reset: from reset with pd set, one CTRL write clears pd and
   sets START at LOCK_N; the lock time runs from that write to the first
   STATUS read with locked set (bias start, the ring's wait, DTC reset, band
-  search, K_vco count, precharge, acquisition and the LMS). STATUS is read
+  search, K_vco count, precharge and acquisition; locked rises before the
+  LMS has moved the trim). STATUS is read
   every POLL reference cycles, so the time is late by at most POLL cycles and
   one read.
 test_cal_fail_reference: N = 12.04 on the calibration case's DTC (the
@@ -19,10 +20,11 @@ test_cal_fail_reference: N = 12.04 on the calibration case's DTC (the
 Each case writes its record (MODEL_LOGIC_RECORD, JSON) only once every check
 has passed; the runner (run.py) reads the figure from it.
 
-The pump's zero and ofs step are the plant file's at the channel's locked
-vctrl and the icp code that ge_ctrl drives, followed each reference cycle
-(the file holds the codes either side of the rule's at the logic's
-channels; a code without a measured zero fails the case); the sign flop's
+The pump's zero and ofs step are the plant file's at the icp code and the
+channel's vctrl on the band that ge_ctrl drives, followed each reference
+cycle while the pump runs (the file holds the codes either side of the
+rule's on every band reaching the logic's channels; a code or band without a
+measured zero fails the case); the sign flop's
 threshold is the file's; the sign's noise is 0 (not measured). The ring's
 start after pd falls ([ring_start]) is the typed-in case's
 (tests/cases/logic_plant_typical.toml: the bound and tau of ss_hot from
@@ -201,7 +203,8 @@ async def test_lock_from_reset(dut):
             "lock_time_us": lock_s * 1e6, "poll_cycles": POLL,
             "from_presetn_us": (t_lock - released) * 1e6,
             "from": "the CTRL write that clears pd and sets START, after reset",
-            "band": band, "band_nearest_on_plant": nearest, "icp": icp, "icp_rule_on_plant": code, "vctrl_lock": vctrl,
+            "band": band, "band_nearest_on_plant": nearest, "icp": icp,
+            "icp_rule_on_plant": code, "vctrl_lock": vctrl,
             "trim": trim_word & 0xFF, "rng": trim_word >> 8 & 1, "ofs": ofs,
             "kvco_count": kvco, "icp_codes_followed": used,
             "pump_offset_ps": plant.pump_offset_s * 1e12,
@@ -278,5 +281,6 @@ async def test_cal_fail_reference(dut):
             "span_at_ceiling_ns": {str(r): s * 1e9 for r, s in spans.items()},
             "period_ns": period * 1e9, "amplitude_v": data["cal_dtc"]["amplitude_v"],
             "pump_offset_ps": plant.pump_offset_s * 1e12, "icp_rule_on_plant": code,
-            "icp_codes_followed": used, "locked_with_cal_fail": bool(value & apb.LOCKED), "status": value})
+            "icp_codes_followed": used, "locked_with_cal_fail": bool(value & apb.LOCKED),
+            "status": value})
     driver.stop()

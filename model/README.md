@@ -67,7 +67,7 @@ case, after the model's scans.
 | spur_dbc | channels N = 12.04 to 12.96 on range 0's code sweep and N = 19.04 to 19.96 on range 1's (0.4 V; the 19.x channels from the lock rule's trim in range 1), with the lock-point loop and the LMS running, each channel at its pump zero and the sign threshold, flat-top FFT of the output phase. 0.3 and 0.5 V not run (a trim scan and a range-0 code sweep an amplitude, about 14.5 minutes wall each in CI) |
 | (LMS) | every 64 decisions, trim steps against the sign of the sum of (2 sign - 1) x (+1 if r[23] else -1); ofs steps towards an even count of ones |
 | cal_fail_flag | ge_ctrl around the measured plant (benches/model_logic, case cal): N = 12.04 on the DTC measured at 1.5 times the amplitude at which trim 255 spans one period (codes 0 and 127 at five trims of each range, linear in code); STATUS.cal_fail read over APB, accepted only when range 0's trim sat at ge_lms's ceiling (191) before the switch and range 1's for the rail's four blocks before the flag, with no ref_lost, lol or error. No figure when the case fails or runs out of its cycles |
-| lock_time_us (stretch) | ge_ctrl around the measured plant (case lock): N = 19.8 (990 MHz) from reset, the time from the CTRL write that clears pd and sets START to the first STATUS read with locked (read every 4 reference cycles), the ring's wait (RING_WAIT, 3,072 cycles), the band search, the K_vco count, the precharge and the LMS included; the ring's start after pd the typed-in case's (ss_hot's bound and tau) |
+| lock_time_us (stretch) | ge_ctrl around the measured plant (case lock): N = 19.8 (990 MHz) from reset, the time from the CTRL write that clears pd and sets START to the first STATUS read with locked (read every 4 reference cycles), the ring's wait (RING_WAIT, 3,072 cycles), the band search, the K_vco count, the precharge and the acquisition included (locked rises before the LMS has moved the trim); the pump's zero follows the icp code and band that ge_ctrl drives; the ring's start after pd the typed-in case's (ss_hot's bound and tau) |
 
 The loop gain is that of the sampled loop: the continuous gain summed over the aliases
 of the reference frequency. A reference phase wobble run through `Loop` follows
