@@ -123,6 +123,11 @@ ss_hot (-32.6) and fs_hot (-30.7), 19.96 at ff_cold (-34.6) and 19.33 at sf_cold
 lock scan's worst channel is 670.71 MHz at tt, ss_hot and sf_cold, 612.11 MHz at ff_cold and
 fs_hot.
 
+At commit 41b95c7 (comments only since 63c73dc) tt ran again with the same figures to the last
+digit: 12.22 CPU-minutes (the logic's 0.29), 5.85 minutes. The logic bench on its typed-in plant
+(`python3 benches/logic.py`, the LoopDriver with its new optional case argument unused) ran its 14
+cases with 0 failures and 0 unknown outputs: 120 s CPU, 119 s wall.
+
 Earlier runs of this work, kept for the record: at commit b5435af tt gave the same figures but
 lock_error_ps 38.044 and lock_time_us 107.2 (the pump's zero at the rule's code, icp 2, where
 ge_ctrl drove 3), 13.09 CPU-minutes, 6.6 minutes; at commit ec6ee2f ss_hot's lock case failed
