@@ -18,10 +18,10 @@ At each corner, from short transistor runs through the corner's header and netli
 | filter, pump bias, vctrl load | .ac of ge_lpf (R1, C1, C2); .op of ge_bias into ge_cp's input diode (ib_cp, the vpre taps); .ac of ge_vco's input on vctrl at five levels | default reltol | bw_mhz, pm_deg, the loop model |
 | DTC at 0.4 V | five trims of each range; a code sweep (128 codes in accumulator order) in range 0 at the trim of N = 12.5 and in range 1 at the trim of N = 19 | reltol 1e-4, 100 ps steps at most | spur_dbc, lock_error_ps, ge_ctrl's lock case |
 | calibration case's DTC | full scale at trim 255 at a second amplitude; five trims of both ranges (codes 0 and 127) at 1.5 times the amplitude at which trim 255 spans one period at N = 12.04 | reltol 1e-4 | ge_ctrl's calibration case |
-| pump and sign flop (ge/pump_zero.py) | the spe bench's decks (benches/spe.py by import) at the corner's nominal devices: one charge deck (ref and div 40 ps either way, read at the PFD's inputs) a point at the icp rule's code and the locked vctrl of every channel of the lock scan and the spur scan and of the logic's two channels, and for these two the codes either side on every band that reaches them (22 to 39 points, vctrl on a 10 mV grid); the ofs = +32 bleed of every code at 0.85 V (.op); the sign flop's sweep of div - ref from -64 to +64 ps | charge decks reltol 1e-4, trtol 2, 1 ns steps at most (each zero within 0.9 ps of reltol 1e-5 and 10 ps steps, spe bench); sign sweep default reltol 1e-3, 1 ns steps, a 4 ps grid (+-2 ps); bleed .op at reltol 1e-4 | every model figure at its channel's point; ge_ctrl's cases at the code and band that it drives |
+| pump and sign flop (ge/pump_zero.py) | the spe bench's decks (benches/spe.py by import) at the corner's nominal devices: one charge deck (ref and div 40 ps either way, read at the PFD's inputs) a point at the icp rule's code and the locked vctrl of every channel of the lock scan and the spur scan and of the logic's two channels, and for these two the codes either side on every band that reaches them (29 to 41 points, vctrl on a 10 mV grid); the ofs = +32 bleed of every code at 0.85 V (.op); the sign flop's sweep of div - ref from -64 to +64 ps | charge decks reltol 1e-4, trtol 2, 1 ns steps at most (each zero within 0.9 ps of reltol 1e-5 and 10 ps steps, spe bench); sign sweep default reltol 1e-3, 1 ns steps, a 4 ps grid (+-2 ps); bleed .op at reltol 1e-4 | every model figure at its channel's point; ge_ctrl's cases at the code and band that it drives |
 
 The pump's decks run in the ring's thread after its chains (1 ngspice run at a time there, 2 in
-the bench): 2.3 to 2.6 minutes a corner, one core.
+the bench): 2.15 to 2.52 minutes a corner, one core.
 
 ## 2. The plant file
 
