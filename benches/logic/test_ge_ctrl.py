@@ -142,7 +142,7 @@ async def stop_reference(dut, driver, pclk_ns):
     """
     driver.reference_on = False
     limit = (WATCHDOG + 4) * pclk_ns + TOGGLE_EDGES * driver.period * 1e9
-    fired = await First(RisingEdge(dut.starved), Timer(round(limit * 1000), unit="ps"))
+    await First(RisingEdge(dut.starved), Timer(round(limit * 1000), unit="ps"))
     assert int(dut.starved.value) == 1, f"no starved {limit:.0f} ns after the reference stopped"
     now = get_sim_time("ns")
     last = max(s.result.t_ref for s in driver.history if s.result.ref_edge)
@@ -152,7 +152,7 @@ async def stop_reference(dut, driver, pclk_ns):
     high = (WATCHDOG + 3) * pclk_ns + 2
     dut._log.info("pclk %.3f ns: starved %.1f ns after the last reference edge (%.0f to %.0f)",
                   pclk_ns, delay, low, high)
-    assert fired is not None and low <= delay <= high, \
+    assert low <= delay <= high, \
         f"starved {delay:.1f} ns after the last edge, outside {low:.0f} to {high:.0f} ns"
     await ClockCycles(dut.pclk, 2)
     assert int(dut.rst.value) == 1, "watchdog did not reset the DTC"

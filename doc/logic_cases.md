@@ -6,16 +6,17 @@ on the typed-in plant tests/cases/logic_plant_typical.toml. Every figure below i
 (RTL around the sampled model, no transistor run): the model integrates the ring's phase by
 four-point Gauss-Legendre on sub-intervals of at most 0.5 ns and places each divider edge by
 Newton steps to 1e-16 s; the simulator's step is 1 ps. The figures are those of the run of commit
-b607bbb (22 cases, failures = 0, unknown_outputs = 0).
+f5a1f1a (22 cases, failures = 0, unknown_outputs = 0); a case's cycle counts move by a few with the
+cases' order, since each case's model starts from the simulator's time at its start.
 
 ## Cases added or changed
 
 | case | what it checks | result |
 |---|---|---|
-| test_watchdog_pclk_10mhz | pclk at 10 MHz (the slowest stated): no watchdog trip from the start to 2,000 cycles (40 us) after lock; with the reference stopped, starved within (100 + 2) pclk periods less 31 reference periods and (100 + 3) pclk periods of the last edge; the returning edges clear starved and release the clk_ref domain (state 8, the ring's wait) | 0 trips; starved 9,788 ns after the last edge (window 9,578 to 10,302 ns) |
-| test_watchdog_pclk_25mhz | the same at 25.000 MHz, a pclk from the reference's crystal | 0 trips; starved 3,669 ns (3,458 to 4,122) |
-| test_watchdog_pclk_24p9mhz | the same at 24.90 MHz (40.160 ns) | 0 trips; starved 3,646 ns (3,474 to 4,138) |
-| test_reference_loss | now at the fastest stated pclk (100 MHz): no trip over 40 us in lock, starved in its window, then as before (DTC at code 64 and the safe trim, relock after the ring's wait, ref_lost sticky and W1C) | 0 trips; starved 442 ns (398 to 1,032) |
+| test_watchdog_pclk_10mhz | pclk at 10 MHz (the slowest stated): no watchdog trip from the start to 2,000 cycles (40 us) after lock; with the reference stopped, starved within (100 + 2) pclk periods less 31 reference periods and (100 + 3) pclk periods of the last edge; the returning edges clear starved and release the clk_ref domain (state 8, the ring's wait) | 0 trips; starved 9,797 ns after the last edge (window 9,578 to 10,302 ns) |
+| test_watchdog_pclk_25mhz | the same at 25.000 MHz, a pclk from the reference's crystal | 0 trips; starved 3,678 ns (3,458 to 4,122) |
+| test_watchdog_pclk_24p9mhz | the same at 24.90 MHz (40.160 ns) | 0 trips; starved 3,655 ns (3,474 to 4,138) |
+| test_reference_loss | now at the fastest stated pclk (100 MHz): no trip over 40 us in lock, starved in its window, then as before (DTC at code 64 and the safe trim, relock after the ring's wait, ref_lost sticky and W1C) | 0 trips; starved 441 ns (398 to 1,032) |
 | test_loss_of_lock | as before; lol_fine must stay clear (the count sees a 15 % loss) | passes |
 | test_loss_of_lock_small | N 19.8 locked in band 6; every band slowed in 6 steps of under 1 % (256 cycles apart) until band 6's top is 0.5 % under 990 MHz; lol and lol_fine within 8,192 + 2,000 cycles of the last step; from the model's divider edges, every window of 128 cycles at every start within +-1 until the loop is held; relock in a faster band; lol_fine sticky and W1C | lol 8,343 cycles after the last step (the one-sided signs); windows off by 1 at most; relock in band 5 |
 | test_loss_of_lock_small_integer | the same at N 20.0 (band 5, 13 steps); lol within 4,096 cycles | lol 336 cycles after the last step (two cycle slips); windows off by 1 at most |
@@ -45,10 +46,20 @@ failed cases not listed, prints a listed miss that failed on stderr with its rea
 listed miss that passes so that its row is removed (ge.logic_results.split_misses, four tests in
 tests/test_logic_results.py). The list is empty: every case passes.
 
+## The planted faults
+
+On copies of f5a1f1a with each patch applied (`git apply --check` passes; the patches' context is
+unchanged), one run each: logic_lms_latency fails 4 cases (the three LMS cases and
+test_trim_release; 360 s CPU), logic_band_nearer fails 3 (test_band_search_600, test_ctrl_overrides
+and test_no_band, where the farther band 1 is kept; 347 s CPU); failures = 0 without them.
+
 ## Cost
 
-The bench ran 22 cases, 5.83 ms of simulated time, in 504 s CPU (8.4 CPU-minutes) and 8.4 minutes
-wall, twice (the machine shared with three other bench runs the first time and with other work the
-second); before these cases, 14 cases took 124 s CPU. The 10^5-cycle integer hold alone takes 92 to
-97 s (about 1,050 reference cycles a second); a case run alone goes at 1,100 to 1,300 cycles a
-second, and the cases after the hold run 2 to 3 times slower than alone in the same process.
+The run of f5a1f1a took 305.6 s CPU (5.1 CPU-minutes) and 5.1 minutes wall for 22 cases and
+5.83 ms of simulated time; before these cases, 14 cases took 124 s CPU. The 10^5-cycle integer
+hold alone takes 93.5 s (about 1,140 reference cycles a second); the other cases run at 470 to
+1,270 cycles a second (simulated time over wall time, the CPU busy throughout), the slower the
+later they run in the simulator (cause not found; the drivers' histories are not it). Two changes
+kept the total near 5 minutes: the plant reads the DUT's outputs from their bit strings (cocotb's
+per-bit check took a fifth of the time; the run before it took 504 s CPU), and the integer hold
+runs last, since the cases after it ran about two times slower.
