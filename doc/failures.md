@@ -1165,8 +1165,8 @@ capacitor's voltage at a cycle's start, so the ring ran above its top within the
 window of 128 cycles with +-1 cannot see 0.5 %; (3) on a fractional channel no longer window sees
 it either: once the ring is at its top the divider's edges park where the accumulator's word
 changes and read the lower modulus more often than the fraction asks, so the divided clock counts
-exactly f_ref while the output runs 0.5 % slow (model: every edge kept over 3,000 cycles, the
-reference about 8 ns ahead, sign 1 in about four cycles of five). A check on cycle slips alone,
+exactly f_ref while the output runs 0.5 % slow (model at N 19.8: 2,999 divider edges in 3,000
+cycles; logic bench: the reference about 8 ns ahead, sign 1 in about four cycles of five). A check on cycle slips alone,
 tried first, saw none in that case. Fix: the model's ring sees vctrl clipped to [v_low, v_high];
 ge_lock ends a frequency lock on cycle slips (two within 4,096 cycles; the integer channel's case)
 or on the sign's block sum beyond +-12 on one side for 128 blocks of 64 cycles in tracking (the
