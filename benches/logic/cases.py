@@ -21,6 +21,7 @@ CASES = (
     "test_loss_of_lock_small",
     "test_loss_of_lock_small_integer",
     "test_no_band",
+    "test_no_band_fast",
     "test_ctrl_overrides",
     "test_trim_release",
     "test_register_refusal",

@@ -504,15 +504,15 @@ async def test_loss_of_lock_small_integer(dut):
 ACQUIRE_CYCLES = 8192      # ge_seq: the acquire's time-out
 
 
-@cocotb.test()
-async def test_no_band(dut):
-    """Every band 45 % slow: the search ends at band 0, the acquire times out, no_band and lol
-    say why, and the sequencer tries again."""
+async def no_band_case(dut, n_value, factor, end_band):
+    """Every band scaled by factor: the search ends at end_band, the acquire times out,
+    no_band and lol say why, and the sequencer tries again."""
     case = load_case()
-    plant = make_plant(case, f_factor=case["no_band"]["frequency_factor"])
-    target = 19.8 * case["f_ref_hz"]
-    assert float(plant.freq(0, plant.v_high)) < target
-    bus, driver, case = await bring_up(dut, 19.8, plant=plant)
+    plant = make_plant(case, f_factor=factor)
+    target = n_value * case["f_ref_hz"]
+    reach = [float(plant.freq(end_band, v)) for v in (plant.v_low, plant.v_high)]
+    assert not reach[0] <= target <= reach[1], f"band {end_band} reaches the channel"
+    bus, driver, case = await bring_up(dut, n_value, plant=plant)
     assert await wait_state(bus, driver, STATE_ACQUIRE, RING_WAIT + SEARCH_CYCLES), "no release"
     released = driver.loop.k
     assert not await status(bus) & apb.NO_BAND
@@ -520,16 +520,29 @@ async def test_no_band(dut):
         "no_band never set"
     waited = driver.loop.k - released
     value = await status(bus)
-    band, _ = await bus.read(apb.BAND)
-    dut._log.info("no_band %d cycles after the release, band %d, STATUS %#x", waited, band, value)
+    dut._log.info("N %.2f, bands x %.2f: no_band %d cycles after the release, STATUS %#x",
+                  n_value, factor, waited, value)
     assert waited >= ACQUIRE_CYCLES - 64, "no_band before the acquire's time-out"
     assert value & apb.LOL and not value & (apb.LOCKED | apb.FREQ_LOCK)
     assert apb.state_of(value) < STATE_ACQUIRE, "no new search"
-    assert all(s.controls.band == 0 for s in history_since(driver, released)[:ACQUIRE_CYCLES - 64])
-    # the next search ends at band 0 again
+    assert all(s.controls.band == end_band
+               for s in history_since(driver, released)[:ACQUIRE_CYCLES - 64])
+    # the next search ends at the same band again, no_band held
     assert await wait_state(bus, driver, STATE_ACQUIRE, SEARCH_CYCLES), "no second release"
-    assert int(dut.band.value) == 0 and await status(bus) & apb.NO_BAND
+    assert int(dut.band.value) == end_band and await status(bus) & apb.NO_BAND
     driver.stop()
+
+
+@cocotb.test()
+async def test_no_band(dut):
+    """Every band 45 % slow at 990 MHz: the fastest band, 0, tops out under the channel."""
+    await no_band_case(dut, 19.8, load_case()["no_band"]["frequency_factor"], 0)
+
+
+@cocotb.test()
+async def test_no_band_fast(dut):
+    """Every band 60 % fast at 600 MHz: the slowest band, 15, starts above the channel."""
+    await no_band_case(dut, 12.0, load_case()["no_band"]["fast_factor"], 15)
 
 
 # ----------------------------------------------------------------------------

@@ -60,10 +60,12 @@ frequency_factor = 0.85
 [small_shortfall]
 band_top = 0.995
 
-# the no-band case: every band slowed by this factor from the start, so that
-# band 0 (the fastest) tops out under the channel
+# the no-band cases: every band slowed by this factor from the start, so that
+# band 0 (the fastest) tops out under 990 MHz, or sped up by the fast factor,
+# so that band 15 (the slowest) starts above 600 MHz
 [no_band]
 frequency_factor = 0.55
+fast_factor      = 1.6
 
 # the lock-point range case: a static pump offset beyond ofs's +-128 ps
 [ofs_range]
