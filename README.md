@@ -145,7 +145,7 @@ The registers are listed below; addresses are bytes of paddr[7:0], an unmapped a
 with pslverr. pclk runs at 10 to 100 MHz from any source, the reference's crystal included (the
 reference watchdog sees a toggle divided by 32 in clk_ref); its timeout of 100 pclk cycles is sized
 at 100 MHz, and STATUS.ref_lost rises 0.41 to 1.04 us after the reference's last edge at 100 MHz,
-9.7 to 10.4 us at 10 MHz (bounds from the count; the logic bench's run of f5a1f1a, RTL around the
+9.7 to 10.4 us at 10 MHz (bounds from the count; the logic bench's run of 183fc42, RTL around the
 sampled model, saw starved 0.44 and 9.80 us after the last edge).
 
 | address | register | bits | access | reset | meaning |

@@ -6,7 +6,7 @@ on the typed-in plant tests/cases/logic_plant_typical.toml. Every figure below i
 (RTL around the sampled model, no transistor run): the model integrates the ring's phase by
 four-point Gauss-Legendre on sub-intervals of at most 0.5 ns and places each divider edge by
 Newton steps to 1e-16 s; the simulator's step is 1 ps. The figures are those of the run of commit
-f5a1f1a (22 cases, failures = 0, unknown_outputs = 0); a case's cycle counts move by a few with the
+183fc42 (23 cases, failures = 0, unknown_outputs = 0; the run of f5a1f1a gave the same figures); a case's cycle counts move by a few with the
 cases' order, since each case's model starts from the simulator's time at its start.
 
 ## Cases added or changed
@@ -21,7 +21,7 @@ cases' order, since each case's model starts from the simulator's time at its st
 | test_loss_of_lock_small | N 19.8 locked in band 6; every band slowed in 6 steps of under 1 % (256 cycles apart) until band 6's top is 0.5 % under 990 MHz; lol and lol_fine within 8,192 + 2,000 cycles of the last step; from the model's divider edges, every window of 128 cycles at every start within +-1 until the loop is held; relock in a faster band; lol_fine sticky and W1C | lol 8,343 cycles after the last step (the one-sided signs); windows off by 1 at most; relock in band 5 |
 | test_loss_of_lock_small_integer | the same at N 20.0 (band 5, 13 steps); lol within 4,096 cycles | lol 336 cycles after the last step (two cycle slips); windows off by 1 at most |
 | test_no_band | every band 45 % slow from the start (band 0's top 913 MHz against 990): the search ends at band 0, the acquire runs 8,192 cycles, then no_band and lol set, locked and freq_lock clear, a new search, the next release again at band 0 with no_band held | no_band 8,211 cycles after the release |
-| test_no_band_fast | the other end: every band 60 % fast at N 12.0 (band 15 starts at 640 MHz against 600): the search ends at band 15, the same checks | no_band 8,211 cycles after the release |
+| test_no_band_fast | the other end: every band 60 % fast at N 12.0 (band 15 starts at 640 MHz against 600): the search ends at band 15, the same checks | no_band 8,210 cycles after the release |
 | test_ctrl_overrides | BAND 5 forced from the start (the search counts the forced band, so its own result is band 15): band 5 on the output from 16 cycles after the start, BAND reads 5, lock at band 5's vctrl; in lock ICP and OFS forced (icp 0, ofs 20 codes above its value): on the outputs for 256 cycles, read back, freq_lock held; released: icp back to the rule's code, ofs from the forced value (within 1) walking back; band released: the output shows the search's band, lol, a new search and relock in the nearest band | icp 5 forced 0; ofs 7 forced 27, 21 to 27 over 512 cycles after the release; relock |
 | test_trim_release | N 19.8 in tracking; TRIM 191 forced with the range in use: 191 on the output for 256 cycles and read back; released: the first trim after the release is 191, never below the settled value less 3, never rising, and back within 2 of it | settled 151.1; back within 2 in 2,432 cycles, 153 to 191, locked |
 | test_integer_channel | N 20.0: 10^5 cycles in lock (was 2,000) with STATUS read every 5,000: locked, no cal_fail, lol or lol_fine; trim and rng never change | 100,030 cycles, 20 reads, trim 128 throughout, 0 changes |
@@ -49,16 +49,17 @@ tests/test_logic_results.py). The list is empty: every case passes.
 
 ## The planted faults
 
-On copies of f5a1f1a with each patch applied (`git apply --check` passes; the patches' context is
-unchanged), one run each: logic_lms_latency fails 4 cases (the three LMS cases and
-test_trim_release; 360 s CPU), logic_band_nearer fails 3 (test_band_search_600, test_ctrl_overrides
-and test_no_band, where the farther band 1 is kept; 347 s CPU); failures = 0 without them.
+On copies of 183fc42 with each patch applied (`git apply --check` passes; the patches' context is
+unchanged), one run each: logic_lms_latency fails 4 cases of 23 (the three LMS cases and
+test_trim_release; 328 s CPU), logic_band_nearer fails 3 (test_band_search_600, test_ctrl_overrides
+and test_no_band, where the farther band 1 is kept; 305 s CPU); failures = 0 without them. The
+same held on f5a1f1a (22 cases).
 
 ## Cost
 
-The run of f5a1f1a took 305.6 s CPU (5.1 CPU-minutes) and 5.1 minutes wall for 22 cases and
-5.83 ms of simulated time; before these cases, 14 cases took 124 s CPU. The 10^5-cycle integer
-hold alone takes 93.5 s (about 1,140 reference cycles a second); the other cases run at 470 to
+The run of 183fc42 took 320.2 s CPU (5.3 CPU-minutes) and 5.3 minutes wall for 23 cases and
+6.11 ms of simulated time; before these cases, 14 cases took 124 s CPU. The 10^5-cycle integer
+hold alone takes 93 to 95 s (about 1,120 reference cycles a second); the other cases run at 470 to
 1,270 cycles a second (simulated time over wall time, the CPU busy throughout), the slower the
 later they run in the simulator (cause not found; the drivers' histories are not it). Two changes
 kept the total near 5 minutes: the plant reads the DUT's outputs from their bit strings (cocotb's
