@@ -365,7 +365,8 @@ def driver_case(data, ring_start):
     the file; ring_start as given (the typed-in case's, doc/ring_repair.md)."""
     reset = data["dtc_reset"]
     case = {"f_ref_hz": float(data["f_ref"]),
-            "dtc": {"centre_code": reset["code"], "safe_trim": reset["trim"]}}
+            "dtc": {"centre_code": reset["code"], "safe_trim": reset["trim"],
+                    "reset_rng": reset["rng"]}}
     if ring_start is not None:
         case["ring_start"] = dict(ring_start)
     return case

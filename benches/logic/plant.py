@@ -196,10 +196,12 @@ class LoopDriver:
         dut = self.dut
         rst = bool(word(dut.rst))
         code = thermometer_code(word(dut.th), word(dut.bin))
-        trim = word(dut.trim)
+        trim, rng = word(dut.trim), word(dut.rng)
         if rst:
-            code, trim = self.case["dtc"]["centre_code"], self.case["dtc"]["safe_trim"]
-        c = Controls(band=word(dut.band), icp=word(dut.icp), trim=trim, rng=word(dut.rng),
+            # ge_dtc's latches reset to the centre code, the safe trim and range 0
+            dtc = self.case["dtc"]
+            code, trim, rng = dtc["centre_code"], dtc["safe_trim"], dtc["reset_rng"]
+        c = Controls(band=word(dut.band), icp=word(dut.icp), trim=trim, rng=rng,
                      ofs=signed7(word(dut.ofs)), code=code, mod=word(dut.mod),
                      hold=bool(word(dut.hold)), psel=word(dut.psel), pd=bool(word(dut.pd)))
         if c.psel > 2:

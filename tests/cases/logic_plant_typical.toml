@@ -17,6 +17,7 @@ trim_doubling    = 128
 rng_scale        = 0.5
 safe_trim        = 128
 centre_code      = 64
+reset_rng        = 0
 
 # Offsets in div minus ref. Positive ofs codes source current into vctrl
 # (ip/ge_cp.spice), so they move the lock point towards the divider leading.
