@@ -94,7 +94,7 @@ def test_pump_at_an_operating_point():
     other = plant_io.with_pump(plant, data, 1, 0.9)
     assert other.pump_offset_s == pytest.approx(-9e-12) and other.ofs_step_s == -1.7e-12
     case = plant_io.driver_case(data, {"first_deficit": 0.5, "bound": 1.8, "tau_us": 7.4})
-    assert case["dtc"] == {"centre_code": 64, "safe_trim": 128}
+    assert case["dtc"] == {"centre_code": 64, "safe_trim": 128, "reset_rng": 0}
     assert case["ring_start"]["tau_us"] == 7.4 and case["f_ref_hz"] == 50e6
 
 
