@@ -369,37 +369,37 @@ that can't fail, can't pass or costs too much time; low, documentation.
      - high
      - one constant source; the model steps as ge_lms; a test compares trim paths
      - pytest with RTL and model on one sign sequence
-     - open (model_cal_fail)
+     - shown: one source of the constants (model/lms_rule.py, generated into rtl/ge_lms_pkg.sv by model/gen_ge_lms.py); model/analysis.py's calibrate steps LmsRule, ge_lms's rule edge for edge (dead zones, spread gate, four rail blocks, the one-direction range switch, park at the rail); tests/test_lms_paths.py runs ge_lms under Icarus and the rule on eight sign and residue sequences and compares trim, rng, ofs and the flags at every edge (it fails with LMS_THRESHOLD 11, RAIL_BLOCKS 3, MIN_SPREAD 15 or a ceiling of 190 in the model only, and against the former ge_lms); doc/lms_rule.md
    * - C9
      - The logic bench's plant is typed in; calibration_failure is met by the model's own LMS
      - high
      - the model bench runs ge_ctrl around the plant it measured at each corner
      - model bench at five corners
-     - open (model_cal_fail, logic_plant)
+     - shown: the model bench measures the pump's zero, ofs step and sign threshold at the corner (ge/pump_zero.py), writes the measured plant (ge/plant_io.py) and runs ge_ctrl under Icarus around it (benches/model_logic): lock from reset at N 19.8, 100.8 to 105.9 us, and the calibration failure at N 12.04, cal_fail_flag 1 from range 0's rail at all five corners (development runs, doc/model_logic.md; the sign-off run in doc/runs.md); the functional cases stay on the typed-in plant, which says so (logic_plant)
    * - C10
      - pclk 25 MHz from the crystal: the reference-lost watchdog aliases and holds the start
      - high
      - toggle divided in the clk_ref domain; timeout sized at the slowest pclk; pclk range stated
      - logic bench cases at 25 and 24.9 MHz
-     - open (watchdog_alias)
+     - shown: the toggle divided by 32 in clk_ref on presetn's synchronised reset, so returning edges still release the domain; cases at pclk 10, 24.9, 25 and 100 MHz: no trip in 40 us of lock, a real loss caught within its window at each (logic bench, doc/logic_cases.md)
    * - C11
      - Band 6's top 0.5% under 990 MHz after lock: no loss-of-lock flag; the model held lock with vctrl at 1.254 V
      - high
      - loss of lock on a longer window or a run of one-sided signs; the model's ring voltage clamped
      - logic bench case at 0.5% shortfall
-     - open (lol_window)
+     - shown in the logic bench on the sampled model: the model's ring sees vctrl clipped to the pump's range (tests/test_model.py); ge_lock ends the lock on two cycle slips in 4,096 cycles or signs one-sided for 128 blocks, with the count within +-1, and sets lol and STATUS.lol_fine: a 0.5 % shortfall caught at N 19.8 (8,343 cycles) and 20.0 (336 cycles); not shown on transistors (lol_fine_transistor)
    * - C12
      - CTRL overrides never exercised; no case without a band; integer hold of 2,000 cycles
      - medium
      - override, no-band and 10^5-cycle integer cases
      - logic bench
-     - open (logic_cases_more)
+     - shown: cases for the icp, band and ofs overrides, the trim release from 191 (walks back to 153, never 128), no band at either end of the bank (STATUS.no_band) and a 10^5-cycle integer hold (trim 128, no change); 23 cases, about 5.3 CPU-minutes (logic bench)
    * - C13
      - About 504 of 1,064 flops sit in two bus synchronisers
      - medium
      - request/acknowledge handshakes, one register a bit
      - the flow's area
-     - open (flow)
+     - shown at synthesis: a two-phase request/acknowledge handshake (rtl/ge_handshake.sv), held source register, two-flop synchronisers on req and ack, one destination register a bit: the two crossings 264 flops against 504, ge_ctrl 826 flops, 3,411 cells, 36,875 um2 against 1,064, 3,608, 42,851 (make logic-area, yosys read_slang, sky130_fd_sc_hd tt, before the detectors of C10 to C12 were added; doc/logic_area.md); the source register stays because the registers change at any write, so the saving is 238 flops, not 380; the idle modulus is the channel's integer part; the flow's area is open (flow)
    * - C14
      - The committed phase-noise plot reads 42.86 ps (the ring before its repair); the tuning plot shows the first ring
      - low
@@ -537,7 +537,7 @@ that can't fail, can't pass or costs too much time; low, documentation.
      - high
      - count from the fastest pclk; cases at both ends of the pclk range
      - logic bench
-     - open (watchdog_alias)
+     - shown: the count of 100 pclk cycles against 67 needed at 100 MHz; pclk 10 to 100 MHz stated in the register section; ref_lost 9.7 to 10.4 us after the last edge at 10 MHz; cases at both ends (logic bench)
    * - C37
      - (plan) CI caps that did not cover their own benches
      - medium
