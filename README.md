@@ -100,7 +100,8 @@ are in doc/runs.md):
 | `make loop-behavioural` | the loop closed with the development stand-ins | a few minutes |
 | `make loop-timing` | 100 ns of the whole transistor deck at tt and ss_hot, timed | about 30 minutes |
 | `make div CORNER=tt` | the divider's own bench | 12 to 16 minutes |
-| `make logic` | the logic's cocotb bench around the model | about 4 minutes |
+| `make logic` | the logic's cocotb bench around the model (typed-in plant, 23 cases) | about 5 minutes |
+| `make logic-area` | ge_ctrl's cells, flops and area on sky130_fd_sc_hd tt (yosys with read_slang, synthesis only, no placement or timing) | a few seconds |
 
 The loop bench takes any channel from 600 to 1000 MHz and any crystal amplitude from 0.3 to 0.5 V
 peak (`python3 benches/loop.py --channel 780 --amplitude 0.3 --corner tt`).

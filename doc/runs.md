@@ -554,3 +554,23 @@ bias's rework), check run 0 count and 0 correction errors with 4 lagging and 5 l
 check run 362 s, settling run 541 s (wall, beside the helpers' runs). The characterisation on the
 final loop bench at ss_hot, 990 MHz (`--run characterise`): ib_cp 7.545 uA, vpre taps 0.6156,
 0.8049, 0.9942 V, K_vco counted at the taps 265.6 MHz/V (chord 282.8), icp code 4 (12.83 uA).
+
+## 13. One LMS, ge_ctrl around the measured plant, the watchdog and loss of lock (development runs)
+
+Runs made while ge_lms and the model's LMS became one rule (doc/lms_rule.md), the model bench came
+to run ge_ctrl around the plant it measures (doc/model_logic.md), and the logic gained its divided
+watchdog toggle, finer loss of lock, new cases (doc/logic_cases.md) and handshake crossings
+(doc/logic_area.md). Each line names its commit; the model bench's figures are model figures on
+the plant measured on the schematic at the corner, the logic bench's come from the RTL in Icarus
+around the sampled model on its typed-in plant. CPU from each bench's own log or /usr/bin/time.
+
+| run | commit | figures | CPU, wall |
+|---|---|---|---|
+| logic bench (`python3 benches/logic.py`) | fe575c7 (before) | 14 cases, 0 failures | 124 s, 2.1 min |
+| logic bench, the one-direction range switch | 9a5346e | 14 cases, 0 failures; trim 191 from cycle 63,496, cal_fail 262 cycles later | 121 s, 2.0 min |
+| tests/test_lms_paths.py | 9a5346e | 21 passed; fails with LMS_THRESHOLD 11, RAIL_BLOCKS 3, MIN_SPREAD 15 or a ceiling of 190 in the model only, and against the former ge_lms | 4 s |
+| logic bench, handshake crossings and the held modulus | e561388 | 14 cases, 0 failures; lock cycles, bands, trims and gain errors equal to fe575c7's | 2.2 CPU-min |
+| make logic-area | fe575c7 / e561388 | 3,608 cells, 1,064 flops, 42,851 um2 / 3,411 cells, 826 flops, 36,875 um2 (synthesis only, sky130_fd_sc_hd tt) | seconds |
+| logic bench, watchdog, loss of lock, new cases | 183fc42 | 23 cases, 0 failures, 0 unknown outputs | 320 s, 5.3 min |
+| fault logic_lms_latency / logic_band_nearer on it | 183fc42 | 4 / 3 cases failing (caught) | 328 / 305 s |
+| model bench, ge_ctrl around the measured plant, five corners one at a time | 63c73dc | lock_time_us 100.8 to 105.9, cal_fail_flag 1 at each; spur -30.7 (fs_hot) to -38.3 dBc; lock_error 38.0 to 55.9 ps; bw 0.771 to 1.335 MHz; pm 52.99 deg least; jitter 5.139 ps (tt) | 59.8 CPU-min in all; 5.6 to 8.0 min a corner; the logic's two cases 0.26 to 0.36 CPU-min a corner |
