@@ -12,9 +12,9 @@ error, never a figure.
 """
 import json
 import math
-import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+from ge.logic_results import junit_cases
 from ge.measure import MeasureError
 
 CASES = {"lock": "test_lock_from_reset", "cal": "test_cal_fail_reference"}
@@ -22,16 +22,9 @@ CASES = {"lock": "test_lock_from_reset", "cal": "test_cal_fail_reference"}
 
 def case_passed(results_xml, name):
     """Fail unless the results file holds the test case `name` once, passed."""
-    path = Path(results_xml)
-    if not path.is_file():
-        raise MeasureError(f"no results file {path}")
-    try:
-        root = ElementTree.parse(path).getroot()
-    except ElementTree.ParseError as error:
-        raise MeasureError(f"results file {path} unreadable: {error}") from error
-    found = [c for c in root.findall(".//testcase") if c.get("name") == name]
+    found = [c for c in junit_cases(results_xml) if c.get("name") == name]
     if len(found) != 1:
-        raise MeasureError(f"results file {path}: case {name} found {len(found)} times")
+        raise MeasureError(f"results file {results_xml}: case {name} found {len(found)} times")
     for tag in ("failure", "error", "skipped"):
         element = found[0].find(tag)
         if element is not None:

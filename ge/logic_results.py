@@ -15,8 +15,8 @@ from pathlib import Path
 from ge.measure import MeasureError
 
 
-def read_cases(results_xml, defined):
-    """(cases run, failed case names) from a results file, every defined case required."""
+def junit_cases(results_xml):
+    """The testcase elements of a JUnit results file; no file or an unreadable one fails."""
     path = Path(results_xml)
     if not path.is_file():
         raise MeasureError(f"no results file {path}")
@@ -24,9 +24,14 @@ def read_cases(results_xml, defined):
         root = ElementTree.parse(path).getroot()
     except ElementTree.ParseError as error:
         raise MeasureError(f"results file {path} unreadable: {error}") from error
-    cases = root.findall(".//testcase")
+    return root.findall(".//testcase")
+
+
+def read_cases(results_xml, defined):
+    """(cases run, failed case names) from a results file, every defined case required."""
+    cases = junit_cases(results_xml)
     if not cases:
-        raise MeasureError(f"results file {path} holds no test case")
+        raise MeasureError(f"results file {results_xml} holds no test case")
 
     seen = {}
     failed = set()
