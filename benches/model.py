@@ -54,7 +54,10 @@ ge_lms's ceiling for its rail's blocks before it (range 1, half scale, cannot
 help a full scale that is too short, and ge_lms does not try it). While the
 pump runs, the plant's pump zero and ofs step follow the icp code and band
 that ge_ctrl drives. A case that fails or runs out of its cycles prints no
-figure, and the bench exits non-zero after printing the others.
+figure; so does a spur or lock scan whose LMS does not park or ends in
+cal_fail. The bench then ends normally with that line missing, so that
+signoff fails the row as not measured while the other rows keep their
+figures (a non-zero exit voids every figure of the run).
 doc/model_logic.md holds the runs.
 
 Accuracy of the figures (each a model figure on the measured Plant):
@@ -560,8 +563,11 @@ def main(argv=None):
         pump = pump_job.result()
         spur_curve, spur_trim_for = spur_ready.result()
         lock_curve, scans, sweeps = lock_ready.result()
-        figures.update(spur_figures(plant, pump, spur_curve, spur_trim_for, lock_curve, scans))
-        figures.update(lock_figures(plant, pump, lock_curve, scans))
+        # a scan that cannot give its figure prints no line (signoff fails that row)
+        # and leaves the bench's other figures standing
+        figures.update(attempt("spur", spur_figures, plant, pump, spur_curve, spur_trim_for,
+                               lock_curve, scans))
+        figures.update(attempt("lock scan", lock_figures, plant, pump, lock_curve, scans))
         _, cal = cal_job.result()
         path = write_plant_file(corner, plant, sweeps, cal, pump)
         logic = logic_runs(corner, path)
@@ -570,8 +576,10 @@ def main(argv=None):
     print(f"bw_mhz = {figures['bw_min'] / 1e6:.4f}")
     print(f"bw_mhz = {figures['bw_max'] / 1e6:.4f}")
     print(f"pm_deg = {figures['pm_min']:.3f}")
-    print(f"spur_dbc = {figures['spur_dbc']:.3f}")
-    print(f"lock_error_ps = {figures['lock_error_s'] * 1e12:.3f}")
+    if "spur_dbc" in figures:
+        print(f"spur_dbc = {figures['spur_dbc']:.3f}")
+    if "lock_error_s" in figures:
+        print(f"lock_error_ps = {figures['lock_error_s'] * 1e12:.3f}")
     # ge_ctrl around the measured plant: a case that did not run prints nothing
     for name in ("lock", "cal"):
         if logic[name]["line"]:
@@ -584,12 +592,22 @@ def main(argv=None):
     log(f"model bench at {corner.name}: {cpu_seconds() / 60:.2f} CPU-minutes "
         f"(ge_ctrl's runs {sum(r['cpu_s'] for r in logic.values()) / 60:.2f} of them), "
         f"{(time.time() - start) / 60:.2f} minutes")
-    failed = [name for name in ("lock", "cal") if not logic[name]["line"]]
-    if failed:
-        raise SimError("ge_ctrl around the measured plant: case "
-                       + ", ".join(f"{n} ({logic[n]['error']})" for n in failed)
-                       + " gave no figure")
+    # a case that gave no figure prints no line, so signoff fails its row; the
+    # bench's other figures stand (a non-zero exit would void them all)
+    for name in ("lock", "cal"):
+        if not logic[name]["line"]:
+            log(f"model: ge_ctrl around the measured plant, case {name}: no figure "
+                f"({logic[name]['error']})")
     return 0
+
+
+def attempt(name, scan, *args):
+    """The scan's figures, or none (logged) when the model cannot give them."""
+    try:
+        return scan(*args)
+    except ModelError as exc:
+        log(f"model: {name}: no figure: {exc}")
+        return {}
 
 
 def jitter_after(cal_job, corner, op, plant, plot=None):
@@ -667,16 +685,18 @@ def lock_figures(plant, pump, dtc, scans):
 
 
 def spur_figures(plant, pump, curve, trim_for, ranged, scans):
-    """The worst spur after the LMS parks: SPUR_N on range 0's code sweep from
-    trim_for's trims, SPUR_N_RANGE1 on both ranges' curves from the trims of the
-    lock's rule (range 1 from N = 18); each channel with the pump's zero and
-    ofs step at its operating point and the sign flop's threshold."""
+    """The worst spur after the LMS parks: SPUR_N from trim_for's trims in range 0
+    (its code sweep, curve), SPUR_N_RANGE1 from the trims of the lock's rule
+    (range 1 from N = 18); every channel on both ranges' curves (ranged: range
+    0's is curve), since ge_lms may switch range at a rail; each channel with
+    the pump's zero and ofs step at its operating point and the sign flop's
+    threshold."""
     rows = []
+    base = dataclasses.replace(plant, dtc_delay=ranged)
     for n in [*SPUR_N, *SPUR_N_RANGE1]:
         if n in SPUR_N:
-            base, rule = dataclasses.replace(plant, dtc_delay=curve), trim_for
+            rule = trim_for
         else:
-            base = dataclasses.replace(plant, dtc_delay=ranged)
             rule = lambda n: analysis.lock_trim(scans, n, F_REF)  # noqa: E731
         at, code, vctrl = with_pump(base, pump, n)
         row = analysis.spur_scan(at, [n], rule)["rows"][0]

@@ -279,7 +279,15 @@ def _band(plant, n):
     return band_for(plant, n * plant.f_ref)
 
 
-def spur_scan(plant, channel_ns, trim_for, settle=64 * 100, record=2048):
+# cycles the LMS may take to park before a record: from trim 0 to the ceiling,
+# the rail's blocks, the range switch and the walk from the safe trim to the
+# other rail, and the eight steps that show it parked (ge_lms's worst path);
+# a channel that parks earlier stops earlier
+SETTLE_CYCLES = lms_rule.BLOCK * (lms_rule.TRIM_CEILING + lms_rule.RAIL_BLOCKS
+                                  + lms_rule.SAFE_TRIM + 16)
+
+
+def spur_scan(plant, channel_ns, trim_for, settle=SETTLE_CYCLES, record=2048):
     """Worst spur (dBc) over channels with the LMS running, and one row a channel.
 
     trim_for(n) -> (trim, rng): the starting trim. ge_lms's LMS (calibrate)
@@ -388,7 +396,8 @@ def codes_walked(n, cycles):
     return {acc.step()[1] for _ in range(int(cycles))}
 
 
-def lock_scan(plant, channel_ns, trim_for, settle=64 * 100, record=LOCK_RECORD, switch=None):
+def lock_scan(plant, channel_ns, trim_for, settle=SETTLE_CYCLES, record=LOCK_RECORD,
+              switch=None):
     """Worst locked phase error over channels, the DTC on its measured curve.
 
     Each channel runs as the chip runs it: its band, the icp rule, the

@@ -203,13 +203,23 @@ def test_main_prints_every_row(monkeypatch, tmp_path, capsys):
         assert {(c, v) for c in (code - 1, code, code + 1) if 0 <= c <= 7} <= set(points)
 
 
-def test_main_fails_without_a_logic_figure(monkeypatch, tmp_path, capsys):
+def test_main_prints_no_figure_for_a_failed_logic_case(monkeypatch, tmp_path, capsys):
     _fake_bench(monkeypatch, tmp_path, logic_fails=True)
-    with pytest.raises(SimError, match="cal"):
-        bench.main([])
-    out = capsys.readouterr().out
+    # a non-zero exit would void every figure of the run in signoff: the bench
+    # ends normally and the failed case's row goes unmeasured, which fails it
+    assert bench.main([]) == 0
+    captured = capsys.readouterr()
     # the case that ran prints its figure; the failed one none, never a zero
-    assert "lock_time_us = 117.430" in out and "cal_fail_flag" not in out
+    assert "lock_time_us = 117.430" in captured.out and "cal_fail_flag" not in captured.out
+    assert "case cal: no figure" in captured.err
+
+
+def test_attempt_gives_no_figure_on_a_model_error(capsys):
+    def broken():
+        raise bench.ModelError("the LMS did not park")
+    assert bench.attempt("spur", broken) == {}
+    assert "spur: no figure: the LMS did not park" in capsys.readouterr().err
+    assert bench.attempt("spur", lambda: {"spur_dbc": -40.0}) == {"spur_dbc": -40.0}
 
 
 def test_search_bands_follows_ge_band():
