@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path = [p for p in sys.path if Path(p or ".").resolve() != Path(__file__).resolve().parent]
 sys.path.insert(0, str(ROOT))
 
-from model import icp_table  # noqa: E402
+from model import generated, icp_table  # noqa: E402
 
 OUT = ROOT / "rtl" / "ge_icp.sv"
 COUNT_MHZ_PER_V = 7.8125     # one count: 16 x 50 MHz / (2^8 x 0.4 V)
@@ -124,17 +124,7 @@ def text():
 
 
 def main(argv):
-    if argv[1:] == ["--check"]:
-        if OUT.read_text() != text():
-            print(f"{OUT} differs from model/icp_table.py: run python3 model/gen_ge_icp.py",
-                  file=sys.stderr)
-            return 1
-        return 0
-    if argv[1:]:
-        print(__doc__, file=sys.stderr)
-        return 2
-    OUT.write_text(text())
-    return 0
+    return generated.main(argv, OUT, text(), "model/icp_table.py", "model/gen_ge_icp.py", __doc__)
 
 
 if __name__ == "__main__":

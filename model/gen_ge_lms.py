@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path = [p for p in sys.path if Path(p or ".").resolve() != Path(__file__).resolve().parent]
 sys.path.insert(0, str(ROOT))
 
-from model import lms_rule  # noqa: E402
+from model import generated, lms_rule  # noqa: E402
 
 OUT = ROOT / "rtl" / "ge_lms_pkg.sv"
 
@@ -68,17 +68,7 @@ def text():
 
 
 def main(argv):
-    if argv[1:] == ["--check"]:
-        if not OUT.exists() or OUT.read_text() != text():
-            print(f"{OUT} differs from model/lms_rule.py: run python3 model/gen_ge_lms.py",
-                  file=sys.stderr)
-            return 1
-        return 0
-    if argv[1:]:
-        print(__doc__, file=sys.stderr)
-        return 2
-    OUT.write_text(text())
-    return 0
+    return generated.main(argv, OUT, text(), "model/lms_rule.py", "model/gen_ge_lms.py", __doc__)
 
 
 if __name__ == "__main__":

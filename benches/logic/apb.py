@@ -1,7 +1,10 @@
 # ============================================================================
 # apb.py: APB3 master and register map of ge_ctrl for cocotb
 # ============================================================================
-from cocotb.triggers import RisingEdge, Timer
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import ClockCycles, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 CTRL = 0x00
 FCW = 0x04
@@ -87,3 +90,28 @@ class Apb:
         if not read.is_resolvable:
             raise AssertionError(f"prdata at {address:#04x} is {read}")
         return int(read), error
+
+
+async def reset(dut, period_ps):
+    """presetn held for five cycles of pclk, which starts at a period of
+    period_ps (even, to 1 ps), with the bus idle and clk_ref, clk_div, sign
+    and cmp low; returns the bus and presetn's release (s), five pclk cycles
+    after which it returns."""
+    assert period_ps % 2 == 0, f"pclk period {period_ps} ps is not even"
+    dut.presetn.value = 0
+    bus = Apb(dut)
+    dut.clk_ref.value = 0
+    dut.clk_div.value = 0
+    dut.sign.value = 0
+    dut.cmp.value = 0
+    cocotb.start_soon(Clock(dut.pclk, period_ps, unit="ps").start())
+    await ClockCycles(dut.pclk, 5)
+    dut.presetn.value = 1
+    released = get_sim_time("ps") * 1e-12
+    await ClockCycles(dut.pclk, 5)
+    return bus, released
+
+
+async def status(bus):
+    value, _ = await bus.read(STATUS)
+    return value

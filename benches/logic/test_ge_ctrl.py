@@ -8,12 +8,11 @@ from pathlib import Path
 
 import cocotb
 import numpy as np
-from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, First, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 import apb
-from apb import Apb
+from apb import status
 from cases import UNKNOWN_FILE
 from plant import (START_S, LoopDriver, gain_error, ideal_trim, kvco_of, load_case,
                    make_plant, ring_start_factor, signed7, thermometer_code)
@@ -59,24 +58,8 @@ WATCHDOG_HOLD_CYCLES = 2000
 # ----------------------------------------------------------------------------
 async def reset(dut, pclk_ns=PCLK_FASTEST_NS):
     """presetn pulsed with pclk running at a period of pclk_ns (to 1 ps)."""
-    dut.presetn.value = 0
-    bus = Apb(dut)
-    dut.clk_ref.value = 0
-    dut.clk_div.value = 0
-    dut.sign.value = 0
-    dut.cmp.value = 0
-    period_ps = round(pclk_ns * 1000)
-    assert period_ps % 2 == 0, f"pclk period {period_ps} ps is not even"
-    cocotb.start_soon(Clock(dut.pclk, period_ps, unit="ps").start())
-    await ClockCycles(dut.pclk, 5)
-    dut.presetn.value = 1
-    await ClockCycles(dut.pclk, 5)
+    bus, _ = await apb.reset(dut, round(pclk_ns * 1000))
     return bus
-
-
-async def status(bus):
-    value, _ = await bus.read(apb.STATUS)
-    return value
 
 
 async def bring_up(dut, n_value, fs_factor=1.0, case=None, pclk_ns=PCLK_FASTEST_NS,

@@ -37,12 +37,9 @@ import os
 from pathlib import Path
 
 import cocotb
-from cocotb.clock import Clock
-from cocotb.triggers import ClockCycles
 from cocotb.utils import get_sim_time
 
 import apb
-from apb import Apb
 from plant import LoopDriver, StartingPlant, load_case, signed7
 from ge import plant_io
 from ge.pump_zero import operating_point
@@ -56,6 +53,7 @@ RING_WAIT = 3072         # ge_ctrl's RING_WAIT (reference cycles)
 LOCK_CYCLES = 12000      # after the ring's wait: search, count, precharge, acquisition, LMS
 SEARCH_CYCLES = 3000
 CAL_CYCLES = 24000       # 63 trim steps of 64 decisions to the ceiling and the rail, with room
+PCLK_PS = 10_000          # pclk at 100 MHz, the fastest of the register section's range
 POLL = 4                 # reference cycles between STATUS reads
 LOCK_CHECK = 256         # reference cycles before the flag in which the lock is checked
 STATE_ACQUIRE = 4
@@ -97,30 +95,10 @@ async def follow_icp(dut, driver, data, n_value, used):
         await driver.cycles(1)
 
 
-async def reset(dut):
-    dut.presetn.value = 0
-    bus = Apb(dut)
-    dut.clk_ref.value = 0
-    dut.clk_div.value = 0
-    dut.sign.value = 0
-    dut.cmp.value = 0
-    cocotb.start_soon(Clock(dut.pclk, 10, unit="ns").start())
-    await ClockCycles(dut.pclk, 5)
-    dut.presetn.value = 1
-    released = get_sim_time("ps") * 1e-12
-    await ClockCycles(dut.pclk, 5)
-    return bus, released
-
-
-async def status(bus):
-    value, _ = await bus.read(apb.STATUS)
-    return value
-
-
 async def start(dut, data, plant, n_value):
     """Reset, the plant on (pd set: no reference), FCW, then one write clearing pd
     with START; returns the bus, the driver, the write's time and presetn's release (s)."""
-    bus, released = await reset(dut)
+    bus, released = await apb.reset(dut, PCLK_PS)
     driver = LoopDriver(dut, plant, case=plant_io.driver_case(data, load_case().get("ring_start")))
     driver.start()
     await driver.cycles(20)
@@ -138,7 +116,7 @@ async def poll(bus, driver, mask, max_cycles, every=POLL):
     found = {}
 
     async def met():
-        value = await status(bus)
+        value = await apb.status(bus)
         if value & mask:
             found["t"] = get_sim_time("ps") * 1e-12
             found["status"] = value
@@ -236,7 +214,7 @@ async def test_cal_fail_reference(dut):
                                  RING_WAIT + 64, 16), "no band search"
     released = None
     for _ in range(SEARCH_CYCLES // 16):
-        if apb.state_of(await status(bus)) >= STATE_ACQUIRE:
+        if apb.state_of(await apb.status(bus)) >= STATE_ACQUIRE:
             released = driver.loop.k
             break
         await driver.cycles(16)

@@ -30,14 +30,13 @@ The table lists every row of the specification with its limit, the figure of the
 run, where the figure comes from (schematic, model or extracted layout) and the run that made it.
 Rows not yet met, and parts not yet built, stand in signoff/pending with their reasons.
 
-"Sign-off run" means `.ci/run` in a clean clone of commit a9701d8 with an empty HOME on this
-machine's 8 cores (schematic; the rows with samples over their five mismatch samples; 57 minutes;
-doc/runs.md section 4). It ended in SIGNOFF FAIL only because two pending rows, fractional_spur
-and loop_bandwidth, were met there and signoff asks for a met row to leave the list; commit
-f8458ea removed them and changed nothing else but records: its own `.ci/run` (clean clone,
-empty HOME, 59 minutes beside `make plots`) ended in SIGNOFF OPEN, exit 0, every figure equal to
-the run of a9701d8 (doc/runs.md section 4). The loop bench ran at tt, ss_hot and ff_cold. The ring, the PFD, the pump's bias and its
-current table changed since the previous sign-off run (commit 0432d15; doc/runs.md section 12).
+"Sign-off run" means `.ci/run` in a clean clone of commit 3d7b9f6 with an empty HOME on this
+machine's 8 cores (schematic; the rows with samples over their five mismatch samples; 50 minutes;
+SIGNOFF OPEN, exit 0: every failed row is on the pending list; doc/runs.md section 4). The loop
+bench ran at tt, ss_hot and ff_cold. Since the previous sign-off run (commit a9701d8) the analog
+blocks are unchanged and every schematic figure is equal; the model's rows moved: the model steps
+as ge_lms does, takes the pump's zero and the sign flop's threshold from its own decks, and runs
+ge_ctrl under Icarus around that plant (doc/model_logic.md, doc/runs.md section 13).
 
 | row | limit | figure | source | run |
 |---|---|---|---|---|
@@ -47,7 +46,7 @@ current table changed since the previous sign-off run (commit 0432d15; doc/runs.
 | lock_check_sign (loop.correction_errors) | 0 | 0 wrong at each corner, of 9 judged (4 lagging, 5 leading) | schematic, check run (+-500 ps) | sign-off run |
 | power (loop.power_mw, tt) | <= 22 mW | 5.73 mW (analog supply, every block on transistors, icp 11.4 uA) | schematic, check run | sign-off run |
 | model_agreement (loop.model_error_pct) | <= 20 % | 2.25 % at tt; 1.68 (ss_hot), 2.41 (ff_cold) | model against the schematic settling run's frequency step | sign-off run |
-| lock_all_codes (model.lock_error_ps; project row) | <= 100 ps | 32.6 (tt) to 61.6 ps (ss_hot) over nine channels whose fractions walk every code (on commit 0432d15's design the transistor settling run at 830.859375 MHz, ss_hot, read 74.3 ps where the model read 75.5) | model on each corner's measured DTC curves, pump offset 0 (not measured yet); schematic for the transistor run | sign-off run, five corners; make loop-all-codes (doc/runs.md section 10) |
+| lock_all_codes (model.lock_error_ps; project row) | <= 100 ps | 40.1 (tt) to 54.1 ps (ss_hot) over nine channels whose fractions walk every code, with ge_lms's rule (model/lms_rule.py) and the pump's zero, ofs step and sign threshold measured at the corner (on commit 0432d15's design the transistor settling run at 830.859375 MHz, ss_hot, read 74.3 ps where the model read 75.5) | model on each corner's measured DTC curves and pump; schematic for the transistor run | sign-off run, five corners; make loop-all-codes (doc/runs.md section 10) |
 | band_hold (osc.channels_lost; project row) | 0 | 0 at tt and ss_hot: every 5 MHz channel from 600 to 1000 MHz holds its band from -40 to 125 C, picked at either end | schematic, the oscillator bench's decks at -40 and 125 C | sign-off run |
 | fout_low (osc.fmin_mhz) | <= 600 MHz | 346 (ss_hot) to 528 (ff_cold) | schematic, 20 fF of wire a ring node | sign-off run, five corners |
 | fout_high (osc.fmax_mhz) | >= 1000 MHz | 1328 (ss_hot, 33 % margin) to 1951 (ff_cold) | schematic, 20 fF of wire a ring node | sign-off run, five corners |
@@ -58,12 +57,12 @@ current table changed since the previous sign-off run (commit 0432d15; doc/runs.
 | duty_cycle (duty.duty_pct) | 47 to 53 % | 50.11 (fs_hot) to 51.16 (sf_cold), at 600 and 1000 MHz on the extreme bands that reach them | schematic | sign-off run, 25 samples |
 | monitor (dcm.error_pts) | <= 1.5 points | 1.07 (fs_hot) to 1.83 (sf_cold, missed) | schematic | sign-off run, five corners; pending |
 | jitter (model.jitter_ps, 810 MHz, tt) | <= 15 ps rms (stretch 12) | 5.14 ps at the rule's icp (12 units of ib_cp / 10), K_vco at lock and ge_vco's input in C2 (doc/plots/phase_noise_tt.png) | model (estimate from ISF and .noise on the schematic) | sign-off run |
-| fractional_spur (model.spur_dbc) | <= -30 dBc | -30.3 (fs_hot) to -40.6 (ff_cold); -32.6 at ss_hot; channels N = 12.04 to 12.96 at 0.4 V | model on each corner's measured DTC curve (reltol 1e-4) | sign-off run, five corners |
-| loop_bandwidth (model.bw_mhz) | 0.7 to 1.4 MHz | 0.772 (ss_hot) to 1.345 (ff_cold) over 600 to 1000 MHz, with ge_bias's ib_cp at the corner and its res corners, K_vco 12 % either way and ge_vco's input in C2 | model | sign-off run, five corners |
-| phase_margin (model.pm_deg) | >= 45 deg | 52.9 (fs_hot) to 53.9 (sf_cold) | model | sign-off run, five corners |
-| calibration_failure (model.cal_fail_flag) | flag set | 1 at all five corners | model (the model's own LMS) | sign-off run, five corners |
-| lock_time (stretch) | <= 40 us | not built in the model; 113.5 us in the logic bench on its typed-in plant (61.4 us of it the wait for the ring's current) | logic | pending |
-| logic_bench, logic_cases, logic_reset | 0 fails, >= 8 cases, 0 unknown | 14 cases, 0 failures, 0 unknown outputs | logic (cocotb under Icarus) | sign-off run |
+| fractional_spur (model.spur_dbc) | <= -30 dBc | -32.4 (tt) to -39.2 (sf_cold); -32.6 at ss_hot, -33.9 at ff_cold; not measured at fs_hot, where N = 12.5 ends in cal_fail under ge_lms's rule (missed); channels N = 12.04 to 12.96 on range 0's code sweep and 19.x on range 1's, at 0.4 V | model on each corner's measured DTC curves and pump, stepping as ge_lms (reltol 1e-4) | sign-off run, five corners; pending |
+| loop_bandwidth (model.bw_mhz) | 0.7 to 1.4 MHz | 0.771 to 1.335 (both at ff_cold) over 600 to 1000 MHz, with ge_bias's ib_cp at the corner and its res corners, K_vco 12 % either way and ge_vco's input in C2 | model | sign-off run, five corners |
+| phase_margin (model.pm_deg) | >= 45 deg | 53.0 (ss_hot) to 53.9 (sf_cold) | model | sign-off run, five corners |
+| calibration_failure (model.cal_fail_flag) | flag set | 1 at all five corners: ge_ctrl (RTL under Icarus) around the measured plant, a reference so slow that full scale spans no period, range 0's rail in four blocks | logic around the model on the corner's measured plant | sign-off run, five corners |
+| lock_time (model.lock_time_us, stretch) | <= 40 us | 100.8 (ff_cold, sf_cold) to 107.2 us (tt), missed: ge_ctrl from reset to lock at a fractional channel around the measured plant, band search and calibration included | logic around the model on the corner's measured plant | sign-off run, five corners; pending |
+| logic_bench, logic_cases, logic_reset | 0 fails, >= 8 cases, 0 unknown | 23 cases, 0 failures, 0 unknown outputs (typed-in plant; doc/logic_cases.md) | logic (cocotb under Icarus) | sign-off run |
 | logic_setup_slack, logic_hold_slack, logic_route, logic_power | >= 0 ns, 0 violations | not built | flow | pending |
 
 ## 2. Setting up and running
@@ -80,7 +79,7 @@ Two commands set up a fresh machine and run the work. Each installs the Python p
 | command | what it does | time on 8 cores |
 |---|---|---|
 | `make lock` | the main job: the typical lock at 990 MHz (band, K_vco, icp, locked vctrl and DTC trim found by the bench's own runs, then the check run on transistors and the settling run with the model's frequency step, side by side), printing its figures and writing build/plots/lock_typical.png (the settling run) | 24 minutes (`make plots` beside a CI run; the sign-off run's tt figures to the last digit: 24.7918 ps, 1.663 ppm, 5.73424 mW, 2.24983 %; commit f8458ea) |
-| `make test` | the tests: pytest on the measurement code, the model and the RTL, then `signoff run` on each configuration in signoff/, then the pending list | 42 minutes (CI's run of 5c90a40; doc/runs.md, section 4) |
+| `make test` | the tests: pytest on the measurement code, the model and the RTL, then `signoff run` on each configuration in signoff/, then the pending list | 49 minutes (CI's run of 3d7b9f6; doc/runs.md, section 4) |
 
 CI (.ci/run) installs what it uses, calls `make test` and prints signoff/pending.
 

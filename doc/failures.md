@@ -1253,3 +1253,17 @@ scale in range 1 is far from one period (the LMS later takes it to about 67), so
 error carries the DTC's gain error. Fix: the case judges lock by the mean PFD error (within a
 tenth of a period) and the ring's slip (within one cycle in 256 reference cycles) before the flag,
 and records the worst cycle's error (ss_hot 116.5 ps, mean 4.6 ps, slip -0.004 cycles).
+
+### The model bench's spur scan at ff_cold and fs_hot (CI's run of commit 749d72a)
+
+The model bench exited 1 at two corners, voiding every model row there. At ff_cold the LMS, which
+now steps as ge_lms does, switched range at N = 19.66, 19.67 and 19.96 and had not parked when
+the spur record began; at fs_hot a channel switched to range 1 while the spur's plant held only
+range 0's code sweep ("no DTC edge at code 63, trim 128, rng 1"). Fix (commit ad8348c): every
+spur channel runs on both ranges' curves, the scan settles for the LMS's worst path (64 blocks of
+191 trims, four rail blocks, a range switch and the settled blocks: analysis.SETTLE_CYCLES), and a
+scan or logic case that gives no figure prints no line for its row instead of ending the run.
+Still open: at fs_hot, N = 12.5 (fraction 1/2: the DTC visits codes 63 and 127 only, where range
+0's INL is 48.5 ps) walks the trim from 14 to 0, switches to range 1 and rails at 191, so ge_lms
+raises cal_fail on a valid channel and the spur row has no figure there (signoff/pending,
+fractional_spur).

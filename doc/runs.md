@@ -138,6 +138,41 @@ to 20.6 (band_hold and the wider ring's finer steps), duty from 31 to 36 run-min
 second runs). The critical chain is still the loop and model (0 to 23 minutes) and then the block
 benches, which pack behind them.
 
+### The runs of commits 749d72a and 3d7b9f6: one LMS and ge_ctrl around the measured plant (section 13)
+
+`.ci/run` in a fresh clone of commit 749d72a (empty HOME, CI=true): 58.3 minutes, pytest passed,
+SIGNOFF FAIL: the model bench exited 1 at ff_cold (the LMS had not parked before the spur record
+at N = 19.66, 19.67 and 19.96, after a range switch) and at fs_hot (no DTC edge at code 63, trim
+128, range 1: the spur's plant held range 0's curve only), which voided every model row at those
+corners; every other figure was equal to the run of a9701d8. Commit ad8348c gave the spur
+channels both ranges' curves and the LMS its worst path to park (analysis.SETTLE_CYCLES); the
+project's own CI run of ad8348c (2813 s) then failed on fractional_spur alone, not printed at
+fs_hot, where N = 12.5 ends in cal_fail under ge_lms's rule (signoff/pending). Commit 3d7b9f6
+listed it.
+
+`.ci/run` in a fresh clone of commit 3d7b9f6 (empty HOME, CI=true; beside it for its first 30
+minutes one logic bench run under nice 19, about 5 CPU-minutes): 49.7 minutes (pytest 716 passed
+in 0.7 minutes, the spec stage 43.4, the faults 5.5), SIGNOFF OPEN, exit 0. Every schematic
+figure is equal to the run of a9701d8; the model's rows: spur -32.4 (tt), -32.6 (ss_hot), -33.9
+(ff_cold), -39.2 dBc (sf_cold), none at fs_hot; lock_time_us 107.2, 102.1, 100.8, 100.8, 102.1;
+cal_fail_flag 1 at each; lock_error 40.1 to 54.1 ps; bw 0.771 to 1.335 MHz; pm 52.99 deg least.
+
+| bench | runs | shortest | longest | all runs | started, ended (minutes into the spec stage) | CPU (core-minutes) |
+|---|---|---|---|---|---|---|
+| loop | 3 | 11.5 min | 15.6 min | 41 min | 0, 15.6 | not sampled |
+| model | 5 | 14.7 min | 18.4 min | 84 min | 0, 18.4 | 59.9 (ge_ctrl's two cases 0.23 to 0.30 of each corner's) |
+| dtc | 25 | 2.1 min | 6.0 min | 107 min | 11.5, 29.7 | 107.4 |
+| logic | 1 | 5.0 min | | 5 min | 27.9, 32.9 | |
+| spe | 25 | 1.6 min | 2.4 min | 48 min | 28.7, 36.8 | 44.6 |
+| duty | 25 | 0.5 min | 5.1 min | 33 min | 34.8, 41.7 | not logged |
+| osc | 5 | 1.8 min | 4.6 min | 14 min | 38.7, 43.4 | 16.8 |
+| dcm | 5 | 1.3 min | 1.6 min | 7 min | 39.5, 42.6 | not logged |
+
+Against the run of a9701d8 the model bench grew from 50.9 to 59.9 core-minutes (the pump's zero
+decks, 2.2 to 2.5 CPU-minutes a corner, and ge_ctrl's two cases) and the logic bench from 3 to 5
+run-minutes (23 cases against 14); the spec stage fell from 50.2 to 43.4 minutes, most of it the
+machine's load (the loop's runs took 11.5 to 15.6 minutes against 14.5 to 17.4, unchanged decks).
+
 The previous records: commit fcf5d81 97 minutes (the spec stage 85.5, the faults 11; loop 194
 run-minutes, with two or three lead-in runs a check run and a separate step run; the block benches
 460 run-minutes), commit aedb28e 98 minutes, commit 3fd7174 112 minutes, all on the Xeon machine.
@@ -465,12 +500,12 @@ minutes.
 |---|---|---|---|
 | loop (three corners) | about 100 | 130 | the extracted DTC in every run (about 1.3 times the settling run's points a cycle, an estimate) |
 | dtc (25 samples) | 129.2 (101.5 at f2f83c4) | 250 | the extracted DTC at reltol 1e-4 (about 2.9 times today's CPU by a scheduler model), won back in part by windowed decks once the strobe sets one state a cycle (dtc_windows) |
-| model (five corners) | 50.9 (52.8) | 70 | the DTC's code sweeps on the extracted netlist; the logic around the measured plant |
+| model (five corners) | 50.9 (52.8); 59.9 at 3d7b9f6 with the pump's zero decks and ge_ctrl's two cases (section 4) | 70 | the DTC's code sweeps on the extracted netlist; the logic around the measured plant |
 | duty (25 samples) | 26 | 30 | unchanged |
 | spe (25 samples) | 50.8 (25.6): over its allowance (spe_cpu) | 35 | the PFD's rework with 50 mV steps at every corner; one ngspice session a sample could halve it (an estimate) |
 | osc (five corners) | 20.6 (12.7) | 25 | band_hold: the temperature swept inside the bench at tt and ss_hot |
 | dcm (five corners) | 17 | 50 | the monitor's swapped readings at four points a corner and a comparator-offset deck; the full grid as a make target |
-| logic | 6 | 10 | the duty monitor's controller and more cases |
+| logic | 6; 5 run-minutes at 3d7b9f6 (23 cases) | 10 | the duty monitor's controller and more cases |
 | flow | | 40 | the logic's OpenROAD run at its slow and fast corners (about 15 minutes, mostly one thread) |
 | sum | about 350 | 640 | |
 | faults (minutes) | 5.5 | 8 | a fault a row, aimed at short rows |
@@ -574,3 +609,5 @@ around the sampled model on its typed-in plant. CPU from each bench's own log or
 | logic bench, watchdog, loss of lock, new cases | 183fc42 | 23 cases, 0 failures, 0 unknown outputs | 320 s, 5.3 min |
 | fault logic_lms_latency / logic_band_nearer on it | 183fc42 | 4 / 3 cases failing (caught) | 328 / 305 s |
 | model bench, ge_ctrl around the measured plant, five corners one at a time | 63c73dc | lock_time_us 100.8 to 105.9, cal_fail_flag 1 at each; spur -30.7 (fs_hot) to -38.3 dBc; lock_error 38.0 to 55.9 ps; bw 0.771 to 1.335 MHz; pm 52.99 deg least; jitter 5.139 ps (tt) | 59.8 CPU-min in all; 5.6 to 8.0 min a corner; the logic's two cases 0.26 to 0.36 CPU-min a corner |
+| model bench at ff_cold (`signoff sim signoff/gilded_edge.toml model --corner ff_cold`), spur channels on both ranges' curves and analysis.SETTLE_CYCLES | ad8348c | spur -33.865 dBc; bw 0.7711 to 1.3346 MHz; pm 53.832 deg; lock_error 50.2 ps; lock_time_us 100.82; cal_fail_flag 1 (in CI's run of 749d72a this corner exited 1: the LMS had not parked before the spur record at N = 19.66, 19.67, 19.96, after a range switch) | 11.9 CPU-min, 6.8 min |
+| model bench at fs_hot, the same command | ad8348c | spur not printed: N 12.5 (fraction 1/2, codes 63 and 127 only) walks the trim from 14 to 0 in range 0, switches to range 1 and rails at 191, cal_fail on a valid channel (signoff/pending, fractional_spur); bw 0.8434 to 1.2356 MHz; pm 53.04 deg; lock_error 46.68 ps; lock_time_us 102.14; cal_fail_flag 1 (in CI's run of 749d72a this corner exited 1: no DTC edge at code 63, trim 128, rng 1, the spur plant then holding range 0 only) | not recorded |
