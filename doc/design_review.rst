@@ -375,7 +375,7 @@ that can't fail, can't pass or costs too much time; low, documentation.
      - high
      - the model bench runs ge_ctrl around the plant it measured at each corner
      - model bench at five corners
-     - shown: the model bench measures the pump's zero, ofs step and sign threshold at the corner (ge/pump_zero.py), writes the measured plant (ge/plant_io.py) and runs ge_ctrl under Icarus around it (benches/model_logic): lock from reset at N 19.8, 100.8 to 105.9 us, and the calibration failure at N 12.04, cal_fail_flag 1 from range 0's rail at all five corners (development runs, doc/model_logic.md; the sign-off run in doc/runs.md); the functional cases stay on the typed-in plant, which says so (logic_plant)
+     - shown: the model bench measures the pump's zero, ofs step and sign threshold at the corner (ge/pump_zero.py), writes the measured plant (ge/plant_io.py) and runs ge_ctrl under Icarus around it (benches/model_logic): lock from reset at N 19.8, 100.8 to 105.9 us, and the calibration failure at N 12.04, cal_fail_flag 1 from range 0's rail at all five corners (development runs, doc/model_logic.md; CI's sign-off run of commit 3d7b9f6: 100.8 to 107.2 us, the flag 1 at all five, doc/runs.md section 4); the functional cases stay on the typed-in plant, which says so (logic_plant)
    * - C10
      - pclk 25 MHz from the crystal: the reference-lost watchdog aliases and holds the start
      - high

@@ -32,7 +32,8 @@ Rows not yet met, and parts not yet built, stand in signoff/pending with their r
 
 "Sign-off run" means `.ci/run` in a clean clone of commit 3d7b9f6 with an empty HOME on this
 machine's 8 cores (schematic; the rows with samples over their five mismatch samples; 50 minutes;
-SIGNOFF OPEN, exit 0: every failed row is on the pending list; doc/runs.md section 4). The loop
+SIGNOFF OPEN, exit 0: every failed row is on the pending list; the run of commit bac7546, 51
+minutes, gave the same figures; doc/runs.md section 4). The loop
 bench ran at tt, ss_hot and ff_cold. Since the previous sign-off run (commit a9701d8) the analog
 blocks are unchanged and every schematic figure is equal; the model's rows moved: the model steps
 as ge_lms does, takes the pump's zero and the sign flop's threshold from its own decks, and runs

@@ -168,6 +168,11 @@ cal_fail_flag 1 at each; lock_error 40.1 to 54.1 ps; bw 0.771 to 1.335 MHz; pm 5
 | osc | 5 | 1.8 min | 4.6 min | 14 min | 38.7, 43.4 | 16.8 |
 | dcm | 5 | 1.3 min | 1.6 min | 7 min | 39.5, 42.6 | not logged |
 
+`.ci/run` in a fresh clone of commit bac7546 (one writer of the generated RTL, one reset of
+ge_ctrl's cocotb benches, records; empty HOME, CI=true, nothing else on the machine): 51.5 minutes
+(pytest 719 passed in 0.8 minutes, the spec stage 44.9, the faults 5.7), SIGNOFF OPEN, exit 0,
+every figure in values.csv equal to the run of 3d7b9f6 (minimum and maximum of each row compared).
+
 Against the run of a9701d8 the model bench grew from 50.9 to 59.9 core-minutes (the pump's zero
 decks, 2.2 to 2.5 CPU-minutes a corner, and ge_ctrl's two cases) and the logic bench from 3 to 5
 run-minutes (23 cases against 14); the spec stage fell from 50.2 to 43.4 minutes, most of it the
