@@ -96,7 +96,16 @@ shrinks with the step.
 
 Five corners: 59.8 CPU-minutes (the logic's ten cases 1.6 of them), against 50.9 in CI's run of
 a9701d8 under load; the pump's decks 2.15 to 2.52 minutes a corner (29 to 41 points). The longest
-corner took 8.0 minutes here alone; in CI the bench has not been run with this change.
+corner took 8.0 minutes here alone.
+
+In CI (doc/runs.md section 4): the run of 749d72a ended with the model bench exiting 1 at ff_cold
+and fs_hot (the spur scan, repaired in ad8348c: spur channels on both ranges' curves, the LMS's
+worst path to park). CI's sign-off run of 3d7b9f6, with that repair (the spur now over 12.x on
+range 0's code sweep and 19.x on range 1's): spur -32.435 (tt), -32.632 (ss_hot), -33.865
+(ff_cold), -39.172 dBc (sf_cold), none at fs_hot, where N = 12.5 ends in cal_fail (signoff/pending,
+fractional_spur); lock_time_us 107.2, 102.14, 100.82, 100.82, 102.14; cal_fail_flag 1 at each;
+59.9 CPU-minutes in all, 14.7 to 18.4 minutes a corner beside the other benches; the run of
+bac7546 gave the same figures.
 
 The measured pump and sign flop, and what ge_ctrl did (the records in model_logic/*/record.json of
 each run folder):
