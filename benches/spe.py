@@ -241,15 +241,31 @@ Cload{j} clk{j} 0 100f $ the SoC load of the specification
 """
 
 
-def copy(j, code, ofs, vctrl, ib, div, vpre="vpre0"):
-    """PFD + pump + filter copy j at icp code, ofs and preset vctrl, on bias nets ib and vpre."""
+def div_drive(j, src, driver):
+    """div{j} from the source net src, as (devices, wires): a kit inv_2 (the
+    zero-charge decks), or "ge_div": ge_div's own output driver, loaded as in
+    ge_pll by the logic's clock buffer and 100 um of wire."""
+    if driver == "inv":
+        return (f"Xdd{j} {src} 0 0 vdd vdd div{j} sky130_fd_sc_hd__inv_2",
+                f"Cwd{j} div{j} 0 5f $ wire estimate, 50 um")
+    if driver == "ge_div":
+        return (f"Xdd{j} vdd 0 {src} div{j} ge_div_driver\n"
+                f"Xbd{j} div{j} 0 0 vdd vdd clkdiv{j} sky130_fd_sc_hd__buf_2 $ the logic's clk_div buffer",
+                f"Cwd{j} div{j} 0 10f $ wire estimate, 100 um (as in ge_pll)")
+    raise MeasureError(f"unknown div driver {driver!r}")
+
+
+def copy(j, code, ofs, vctrl, ib, div, vpre="vpre0", div_driver="inv"):
+    """PFD + pump + filter copy j at icp code, ofs and preset vctrl, on bias nets
+    ib and vpre; div from the net div through div_driver (div_drive)."""
     bits = [("hi" if (code >> b) & 1 else "lo") for b in (2, 1, 0)]
     obits = [("hi" if (ofs >> b) & 1 else "lo") for b in range(6, -1, -1)]
+    drive, wire = div_drive(j, div, div_driver)
     return f"""* copy {j}: icp code {code}, ofs {ofs}, vctrl {vctrl}
 Xrd{j} rsrc 0 0 vdd vdd ref{j} sky130_fd_sc_hd__inv_2
-Xdd{j} {div} 0 0 vdd vdd div{j} sky130_fd_sc_hd__inv_2
+{drive}
 Cwr{j} ref{j} 0 5f $ wire estimate, 50 um
-Cwd{j} div{j} 0 5f $ wire estimate, 50 um
+{wire}
 Xp{j} vdd 0 ref{j} div{j} up{j} upb{j} dn{j} dnb{j} sign{j} ge_pfd
 Xsl{j} sign{j} 0 0 vdd vdd signl{j} sky130_fd_sc_hd__inv_1
 Cwu{j} up{j} 0 5f $ wire estimate, 40 um

@@ -216,3 +216,85 @@ def both_on_time(t, up, dn, level, start, stop):
     on = max(_crossing(t, up, level, True, start, stop), _crossing(t, dn, level, True, start, stop))
     off = min(_crossing(t, up, level, False, on, stop), _crossing(t, dn, level, False, on, stop))
     return off - on
+
+
+# ----------------------------------------------------------------------------
+# frequency detection (the pfd bench)
+# ----------------------------------------------------------------------------
+def rising_edges(t, v, level):
+    """Every rising crossing of level (s), linearly interpolated, in time order."""
+    t, v = _check(t, v)
+    a, b = v[:-1] - level, v[1:] - level
+    hits = np.where((a < 0) & (b >= 0))[0]
+    return t[hits] + (level - v[hits]) * (t[hits + 1] - t[hits]) / (v[hits + 1] - v[hits])
+
+
+def tristate_times(ref_edges, div_edges, windows):
+    """Net time (s) that an ideal tri-state PFD pumps up, less the time it pumps
+    down, inside each window (start, stop).
+
+    The ideal PFD: a reference edge sets up unless dn is set, which it clears;
+    a divider edge sets dn unless up is set, which it clears; each flop holds
+    its state until then, whatever its clock does. Edges at the same instant
+    cancel. It starts idle before the first edge.
+    """
+    ref = np.asarray(ref_edges, dtype=float)
+    div = np.asarray(div_edges, dtype=float)
+    if ref.ndim != 1 or div.ndim != 1 or not (np.all(np.isfinite(ref)) and np.all(np.isfinite(div))):
+        raise MeasureError("edge times must be finite 1-D arrays")
+    if len(windows) == 0:
+        raise MeasureError("no windows")
+    for start, stop in windows:
+        if not start < stop:
+            raise MeasureError(f"window {start:.3e}..{stop:.3e} s is empty")
+    events = sorted([(t, +1) for t in ref] + [(t, -1) for t in div])
+    # state in force from each event's time: -1, 0 or +1
+    times, states, state = [], [], 0
+    for t, kind in events:
+        state = 0 if state == -kind else (kind if state == 0 else state)
+        times.append(t)
+        states.append(state)
+    out = []
+    for start, stop in windows:
+        total = 0.0
+        bounds = times + [np.inf]
+        for k, s in enumerate(states):
+            a, b = max(bounds[k], start), min(bounds[k + 1], stop)
+            if b > a:
+                total += s * (b - a)
+        out.append(total)
+    return np.array(out)
+
+
+def charge_ratios(charges, ideal_times, current):
+    """Each charge (C) against the ideal tri-state PFD's charge, current x its
+    net up time; 1 is a PFD that pumps as a tri-state PFD does, a negative
+    ratio one that pumps the wrong way."""
+    q = np.asarray(charges, dtype=float)
+    x = np.asarray(ideal_times, dtype=float)
+    if q.ndim != 1 or q.shape != x.shape or q.size == 0:
+        raise MeasureError("need one ideal time for each charge")
+    if not (np.all(np.isfinite(q)) and np.all(np.isfinite(x))):
+        raise MeasureError("charges or ideal times hold nan or inf")
+    if not current > 0:
+        raise MeasureError("the pump current must be positive")
+    if np.any(np.abs(x) < 0.5e-9):
+        raise MeasureError("a point whose ideal net up time is under 0.5 ns judges no sign")
+    return q / (current * x)
+
+
+def wrong_signs(ratios):
+    """How many ratios are not positive: charge of the wrong sign, or none."""
+    r = np.asarray(ratios, dtype=float)
+    if r.size == 0 or not np.all(np.isfinite(r)):
+        raise MeasureError("no ratios, or nan among them")
+    return int(np.sum(r <= 0))
+
+
+def wrong_points(ratios, tolerance=SLOPE_TOLERANCE):
+    """How many ratios lie outside 1 +- tolerance (a wrong sign, or a charge far
+    from the pump's current times the ideal time)."""
+    r = np.asarray(ratios, dtype=float)
+    if r.size == 0 or not np.all(np.isfinite(r)):
+        raise MeasureError("no ratios, or nan among them")
+    return int(np.sum(np.abs(r - 1) > tolerance))
