@@ -247,6 +247,45 @@ async def test_band_search_1000(dut):
 
 
 # ----------------------------------------------------------------------------
+# release above the channel
+# ----------------------------------------------------------------------------
+@cocotb.test()
+async def test_release_above_channel(dut):
+    """N 18.8 (940 MHz): ge_band picks band 6, 961.7 MHz at the search point (0.85 V), so the
+    loop is released with the ring 2.3 % fast and the divider leading; it locks within the
+    budget of the other bring-ups, vctrl falling to band 6's 0.756 V."""
+    n_value = 18.8
+    bus, driver, case = await bring_up(dut, n_value)
+    start = driver.loop.k
+    budget = RING_WAIT + LOCK_CYCLES
+    assert await wait_state(bus, driver, STATE_ACQUIRE, RING_WAIT + SEARCH_CYCLES), "no release"
+    released = driver.loop.k
+    band = int(dut.band.value)
+    target = n_value * case["f_ref_hz"]
+    nominal = make_plant(case)
+    at_search = float(nominal.freq(band, nominal.vpre[1]))
+    dut._log.info("N %.2f: band %d, %.1f MHz at the search point against %.1f MHz", n_value,
+                  band, at_search / 1e6, target / 1e6)
+    assert at_search > target, f"band {band} at {at_search / 1e6:.1f} MHz: not above the channel"
+    locked = await wait_status(bus, driver, apb.LOCKED, budget - (driver.loop.k - start))
+    after = history_since(driver, released)
+    vctrl = [s.result.vctrl for s in after]
+    tail = after[-129:]
+    f_out = (tail[-1].result.ring_cycles - tail[0].result.ring_cycles) * case["f_ref_hz"] / 128
+    text = (f"{driver.loop.k - released} cycles after the release: vctrl {min(vctrl):.3f} to "
+            f"{max(vctrl):.3f} V, {vctrl[-1]:.3f} V at the end; the last 128 cycles at "
+            f"{f_out / 1e6:.3f} MHz ({(f_out / target - 1) * 1e6:+.0f} ppm)")
+    dut._log.info("%s: %s", "locked" if locked else "no lock", text)
+    assert locked, f"never locked: {text}"
+    value = await status(bus)
+    assert value & apb.FREQ_LOCK and not value & (apb.LOL | apb.NO_BAND | apb.CAL_FAIL)
+    assert all(s.controls.band == band for s in after), "the band changed after the release"
+    v_lock = nominal.vctrl_for(band, target)
+    assert abs(vctrl[-1] - v_lock) < 0.05, f"vctrl {vctrl[-1]:.3f} V against {v_lock:.3f} V"
+    driver.stop()
+
+
+# ----------------------------------------------------------------------------
 # LMS
 # ----------------------------------------------------------------------------
 async def lms_case(dut, n_value, rng_expected):
