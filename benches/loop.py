@@ -368,12 +368,12 @@ def dtc_start(code, trim, rng):
     return "\n".join(".ic " + " ".join(nodes[i:i + 6]) for i in range(0, len(nodes), 6))
 
 
-# The PFD's state at t = 0. Each of ge_pfd's flops is two static gates whose set node y is
-# high (and x high, its keeper's xb low) whenever its clock is low, so with ref and div low
-# the state is unique; with a clock high at t = 0 x and y form a latch that the solver would
-# settle either way, so both are set. "idle": both flops clear (y and x high). "up": the up
-# flop set (yu low, x high), so that the transistor divider's power-up edge clears it
-# instead of leaving dn on until the first reference edge (it holds only while ref is high).
+# The PFD's state at t = 0. Each of ge_pfd's flops holds its state (set: y low, clear: y
+# high; x high and its keeper's xb low in both) until the reset, whatever its clock does,
+# so the solver would settle either; both are set, and y's keeper (yk) follows y. "idle":
+# both flops clear (y and x high). "up": the up flop set (yu low, x high), so that the
+# transistor divider's power-up edge clears it instead of leaving dn on until the first
+# reference edge.
 def pfd_start(state):
     if state not in ("idle", "up"):
         raise SimError(f"unknown PFD start state {state!r}")

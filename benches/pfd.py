@@ -29,10 +29,13 @@ for a PFD and pump that pump as a tri-state PFD does, negative for one that
 pumps the wrong way. A sweep point is wrong when its ratio is not positive
 (the sign of the frequency error); the run is wrong when its ratio leaves
 1 +- 0.25 (spe_measure.SLOPE_TOLERANCE), which a wrong sign, swapped up and
-dn, or half or twice the charge all do. Sweep points are judged by their
-sign alone: the pump carries a memory of the pulses before them (its dummy
-node trails vctrl after a run of long pulses), so a cycle's charge departs
-from I x t by more than the run's.
+dn, or half or twice the charge all do. Sweep points are judged by their sign
+alone because the pump carries a memory of the pulses before them: after the
+eight down pulses its dummy node (A2's output) sat 19 mV under vctrl (tt),
+and the first up pulses deliver 0.11 to 0.22 of I x t at +1 ns, long ones up
+to 1.91 at +8 ns (ff_cold), where alone +1 to +8 ns read 1.00 to 1.20 at tt;
+the runs of 30 cycles read 0.96 to 0.98 (the mended ge_pfd at the five
+corners; signoff/pending, pump_long_pulses).
 
 Figures: wrong_points (wrong sweep points and runs, the row pfd_frequency),
 sweep_ratio_min and sweep_ratio_max (the extreme ratios of the sweep),

@@ -23,8 +23,9 @@ icp codes and vctrl (five copies a deck made five chips of a sample; a seed a
 deck made each point another chip). vctrl and the filter's inner node are preset
 (.ic) and move a few mV in the run. ref and div come from PWL sources
 through kit inverters: edges at 3 and 23 ns, div - ref -40 then +40 ps at
-the sources, from the operating point (ge_pfd's flops have one state while
-ref and div are low; up and dn must be low there). The offset of each cycle
+the sources, from the operating point (ge_pfd's flops hold either state
+there, so the decks preset both clear, .ic on their set nodes; up and dn
+must be low there). The offset of each cycle
 is read where the PFD sees it, at ref0 and div0 after the bench's own
 inverters (their mismatch moved it by 5.5 ps rms at the sources). The charge of each 20 ns cycle (from t = 0, and
 from 3 ns before the second edge) is read from the filter's nodes
@@ -276,6 +277,7 @@ Xc{j} vdd 0 up{j} upb{j} dn{j} dnb{j} {ib} {' '.join(bits)} {' '.join(obits)} lo
 Cwv{j} vc{j} 0 15f $ wire estimate, 150 um (as in ge_pll)
 Xf{j} vc{j} 0 ge_lpf
 .ic v(vc{j})={vctrl} v(xf{j}.x)={vctrl}
+.ic v(xp{j}.yu)={{vdd}} v(xp{j}.yd)={{vdd}}
 """
 
 

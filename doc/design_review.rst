@@ -5,7 +5,7 @@ gilded-edge: design review findings
 Each finding of the design review, with its severity, its fix, the test or run that covers it and
 its status on the current design. R1 to R20 come from the review of the plan, S1 to S3 from a
 second reading of the plan against the specification, L1 to L27 from the review of the first
-transistor loop, C1 to C37 from the review of the loop over corners (C33 to C37 are faults found
+transistor loop, C1 to C38 from the review of the loop over corners (C33 to C37 are faults found
 in the plan's changes before they were made). A row that is not met or whose part is not built stands in signoff/pending under
 the name given in its status.
 
@@ -544,6 +544,12 @@ that can't fail, can't pass or costs too much time; low, documentation.
      - a CI budget a bench, at most 90 minutes at the end
      - .ci/run's time against the budget (doc/runs.md section 10)
      - shown: the budget in doc/runs.md section 11 (640 core-minutes and 8 minutes of faults at the end of the specification, 88 minutes on 8 cores)
+   * - C38
+     - Divider over 2 ns ahead: ge_pfd's flops cleared at their clocks' falls, pumped up; the loop ran away above its channel
+     - high
+     - each flop holds its state until the reset
+     - pfd bench (pfd_frequency, five corners); fault pfd_clear_at_fall
+     - shown
 
 Results on the current design
 =============================

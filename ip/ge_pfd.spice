@@ -6,8 +6,11 @@
 * have fallen and falls when the first has risen again, so each flop is
 * cleared before rst lets go (no dead zone, no re-set while ref is high).
 * Each flop (ge_pfd_flop) is two static gates: x = ~(rst | c'), held low by a
-* weak half latch while c stays high after a reset, and y = ~(x & c); y falls
-* at c's rising edge and rises from rst. Each y drives a dual-rail output
+* weak half latch while c stays high after a reset, and y = ~(x & (c | yk))
+* with yk = ~y; y falls at c's rising edge and holds its state, whatever c
+* does, until rst (x low) raises it. So each flop holds its set state until
+* the reset and the mean output has the sign of the frequency error at any
+* phase (the pfd bench). Each y drives a dual-rail output
 * (ge_pfd_out): o through three inverters, ob through two, the two chains tied
 * by cross-coupled pairs so that up and upb (dn and dnb) cross together and
 * upb's low pulse is as wide as up's high one. Timing devices are W 0.6 to 6
@@ -38,13 +41,19 @@ XN2 x xb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 
 XI1n xb x VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ so it never fights the set (x does not droop at c's rise); L 0.3 for match
 XI1p xb x VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XP4 y x VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ reset-to-y: as strong as the set path
-XP5 y c VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ y high while c is low
+XP5 y c y5 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ y kept high while c is low; next to y, so y5's charge stays off y at c's rise
+XH1p y5 yk VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ but only while clear (yk low): a set flop holds until the reset
 XN4 y c ym VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ set: the clock, the late input, next to y
+XH1n y yk ym VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ keeps a set y low after c falls; through XN5, so off once x falls (at L 0.5 and 1 yk fell later and the reset took 1.2 to 2.8 ps longer)
 XN5 ym x VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XI2n yk y VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ yk = ~y for the two keepers: kit size,
+XI2p yk y VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ a small load on y
 Cw_x x VSS 1f $ 10 um
 Cw_x1 x1 VSS 1f $ 5 um
 Cw_xb xb VSS 1f $ 5 um
 Cw_ym ym VSS 1f $ 5 um
+Cw_y5 y5 VSS 1f $ 5 um
+Cw_yk yk VSS 1f $ 5 um
 .ends ge_pfd_flop
 
 * dual-rail output: y low gives o = 1, ob = 0; o through three inverters,

@@ -6,17 +6,14 @@
 Each reference cycle k covers the window [k T_ref - T_ref/2, k T_ref + T_ref/2).
 In it the DTC delays the reference edge at k T_ref by t_dtc(code, trim, rng),
 the ring's phase advances by the integral of f(vctrl(t), band), and the divider
-edge comes where that phase reaches the modulus. The PFD steers the pump as
-ge_pfd is built now: each of its two flops sets at its clock's rising edge and
-clears at the reset (both set) or at its own clock's fall, whichever comes
-first. The up flop (+I_cp) sets at the reference edge and falls with the
-slicer's output half a reference period later; the dn flop (-I_cp) sets at the
-divider edge and falls with ge_div's output two ring periods later. While the
-edges are less than two ring periods apart the charge of a cycle is
-I_cp (t_div - t_ref); a divider further ahead ends its dn pulse unanswered, and
-the reference edge then pumps up for half a period. The pump's static
-offset and the ofs bleed are a constant current over the cycle, which moves the
-point of zero net charge to
+edge comes where that phase reaches the modulus. A tri-state PFD steers the
+pump (+I_cp after a reference edge, -I_cp after a divider edge, zero once both
+have come), so the charge of a cycle is I_cp (t_div - t_ref). The PFD's flops
+hold their set state until the reset, whatever their clocks do after the edge:
+a tri-state PFD whose mean output has the frequency error's sign at any phase,
+so a loop released with the ring off its channel on either side pulls in.
+The pump's static offset and the ofs bleed are a constant current over the
+cycle, which moves the point of zero net charge to
 
     t_div - t_ref = pump_offset_s + ofs * ofs_step_s.
 
@@ -49,11 +46,6 @@ ICP_UA = icp_table.ICP_UA
 ICP_DESIGN_A = 20e-6
 KVCO_DESIGN = 200e6
 N_DESIGN = 19.8
-
-# the PFD's clocks' high times: the slicer's output half a reference period,
-# ge_div's output two ring periods (its output pulse is two input periods high)
-REF_HIGH_PERIODS = 0.5
-DIV_HIGH_CYCLES = 2.0
 
 # phase integration: Gauss-Legendre on sub-intervals of at most SUBSTEP
 SUBSTEP = 0.5e-9
@@ -273,8 +265,7 @@ class Loop:
         self.k = 0
         self.count = None          # ring cycles since the last divider edge
         self.total = 0.0           # ring cycles since the start
-        self.pfd = 0               # +1 up, -1 down, 0 idle
-        self.up_falls = None       # absolute time (s) of the reference's fall while up is set
+        self.pfd = 0               # +1 up, -1 down, 0 idle; held until the reset
         self.sign = 0
         self.last_div = None
         self.last_ref = None
@@ -336,27 +327,6 @@ class Loop:
                 break
         return float(min(max(guess, 0.0), h))
 
-    # ---------------------------------------------------------------- PFD
-    def _ref_rises(self, t):
-        """The reference's edge at t: the up flop sets, or with dn set, both reset."""
-        if self.pfd < 0:
-            self._pfd_idle()
-        else:
-            self.pfd = 1
-            self.up_falls = t + REF_HIGH_PERIODS * self.period
-
-    def _div_rises(self):
-        """The divider's edge: the dn flop sets, or with up set, both reset."""
-        if self.pfd > 0:
-            self._pfd_idle()
-        else:
-            self.pfd = -1
-
-    def _pfd_idle(self):
-        """Both flops clear: the reset, or a set flop's own clock falling."""
-        self.pfd = 0
-        self.up_falls = None
-
     # ---------------------------------------------------------------- pump
     def _current(self, c, pfd):
         """Current into vctrl (A) for a PFD state, with offset, bleed and the pump's range."""
@@ -393,7 +363,7 @@ class Loop:
         if c.hold:
             v = p.vpre[c.psel]
             self.filter.set(v)
-            self._pfd_idle()
+            self.pfd = 0
 
         if self.count is None:
             # first cycle: the ring placed phase0_s ahead of the reference edge
@@ -412,33 +382,21 @@ class Loop:
         while t < stop:
             if ref_pending and ref_time <= t:
                 ref_pending = False
-                self._ref_rises(ref_time)
-                continue
-            if self.pfd > 0 and self.up_falls <= t:
-                self._pfd_idle()               # the reference falls: up ends unanswered
+                self.pfd = min(self.pfd + 1, 1)
                 continue
             seg_end = ref_time if ref_pending else stop
-            if self.pfd > 0:
-                seg_end = min(seg_end, self.up_falls)
-            # the ring's next event: ge_div's output falling while dn is set, else its next edge
-            dn_falls = self.pfd < 0 and self.count < DIV_HIGH_CYCLES < c.mod
-            goal = DIV_HIGH_CYCLES if dn_falls else c.mod
             i = self._current(c, self.pfd)
             h = seg_end - t
             self._missed = None
-            hit = None if c.pd else self._time_to(c.band, h, i, goal - self.count)
+            hit = None if c.pd else self._time_to(c.band, h, i, c.mod - self.count)
             if hit is not None:
-                self.total += goal - self.count
+                self.total += c.mod - self.count
                 area += self.filter.area(hit, i)
                 self.filter.advance(hit, i)
                 t += hit
-                if dn_falls:
-                    self.count = DIV_HIGH_CYCLES
-                    self._pfd_idle()           # the divider falls: dn ends unanswered
-                else:
-                    self.count = 0.0
-                    divs.append(t)
-                    self._div_rises()
+                self.count = 0.0
+                divs.append(t)
+                self.pfd = max(self.pfd - 1, -1)
                 continue
             if not c.pd:
                 missed = self._missed
@@ -452,7 +410,7 @@ class Loop:
             self.filter.advance(h, i)
             t = seg_end
         if c.hold:
-            self._pfd_idle()
+            self.pfd = 0
 
         # pairing and sign
         error = float("nan")

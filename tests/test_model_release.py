@@ -98,14 +98,7 @@ def test_the_bands_lie_either_side_of_each_channel():
     assert float(p.freq(6, V_SEARCH)) == pytest.approx(961.7e6)
 
 
-ABOVE_MISS = pytest.mark.xfail(
-    strict=True,
-    reason="the PFD's flops clear at their own clock's fall (ge_pfd as built): the divider's "
-           "dn pulse ends two ring periods after its edge, the reference's edge then pumps up "
-           "for half a period, and vctrl runs to the pump's top")
-
-
-@pytest.mark.parametrize("n", [pytest.param(n, marks=ABOVE_MISS) for n in CHANNELS])
+@pytest.mark.parametrize("n", CHANNELS)
 def test_released_above_the_channel_locks(n):
     check_locked(n, release(n, band_above))
 

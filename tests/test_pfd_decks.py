@@ -59,13 +59,14 @@ def test_windows_refuse_crowded_cycles():
         pfd.boundaries([10 * NS, 30 * NS], [18 * NS, 21 * NS])
 
 
-def test_deck_drives_div_from_ge_div(tmp_path):
+def test_deck_drives_div_from_ge_div_and_starts_the_pfd_idle(tmp_path):
     corner = _Corner(tmp_path)
     name, text = pfd.freq_deck(corner, "sweep", *pfd.sweep_edges())
     assert name == "sweep"
     assert "Xdd0 vdd 0 dsrc div0 ge_div_driver" in text
     assert "sky130_fd_sc_hd__buf_2 $ the logic's clk_div buffer" in text
     assert "ge_pfd" in text and "ge_cp" in text and "ge_lpf" in text and "ge_vco_ctrl" in text
+    assert ".ic v(xp0.yu)={vdd} v(xp0.yd)={vdd}" in text
     assert "reltol=1e-4" in text
     # icp code 2 (0 1 0 on icp2..0) and ofs 0
     pump = next(ln for ln in text.splitlines() if ln.startswith("Xc0 "))

@@ -197,11 +197,13 @@ def test_bleed_deck_switches_ofs5_of_every_code_between_two_points(tmp_path):
     assert ctl.index("op\n") < ctl.index("alter vofs") < ctl.rindex("op\n")
 
 
-def test_charge_decks_preset_nothing_in_the_pfd_and_probe_its_inputs(tmp_path):
-    # ge_pfd's flops are static gates with a single state while ref and div are low
+def test_charge_decks_start_the_pfd_idle_and_probe_its_inputs(tmp_path):
+    # ge_pfd's flops hold either state while ref and div are low: the decks preset both clear
     corner = _Corner(tmp_path)
     for name, text in charge_decks(corner):
-        assert "xp0." not in text, name
+        assert ".ic v(xp0.yu)={vdd} v(xp0.yd)={vdd}" in text, name
+        assert [ln for ln in text.splitlines() if "xp0." in ln] == [
+            ".ic v(xp0.yu)={vdd} v(xp0.yd)={vdd}"], name
         assert "save v(vc0) v(xf0.x) v(up0) v(dn0) v(ref0) v(div0)" in text, name
 
 

@@ -33,27 +33,6 @@ CASES = (
 # is run and reported (benches/logic.py prints it on stderr), but is not
 # counted in failures; once it passes, it is printed so that its row goes.
 # A case is listed only when its fault is recorded in signoff/pending.
-MISSES = {
-    "test_release_above_channel":
-        "N 18.8: ge_band picks band 6, 961.7 MHz at 0.85 V, above 940 MHz; the PFD's flops "
-        "clear at their own clock's fall (ge_pfd as built), so the divider's dn pulse ends "
-        "two ring periods after its lead and the reference's edge pumps up: vctrl runs to the "
-        "pump's top, 10.6 % fast",
-    "test_band_search_1000":
-        "N 20.0: band 5, 1041.3 MHz at 0.85 V, above 1000 MHz; the PFD's flops clear at their "
-        "own clock's fall (ge_pfd as built): no frequency lock, vctrl at the pump's top",
-    "test_lms_fraction_0p5":
-        "N 13.5: band 10, 699.6 MHz at 0.85 V, above 675 MHz; the PFD's flops clear at their "
-        "own clock's fall (ge_pfd as built): no lock, the LMS never settles",
-    "test_loss_of_lock_small_integer":
-        "N 20.0: band 5, above 1000 MHz at 0.85 V; the PFD's flops clear at their own clock's "
-        "fall (ge_pfd as built): never locked, before the shortfall",
-    "test_ctrl_overrides":
-        "band 5 forced at N 19.8, 1041.3 MHz at 0.85 V, above 990 MHz; the PFD's flops clear "
-        "at their own clock's fall (ge_pfd as built): never locked",
-    "test_integer_channel":
-        "N 20.0: band 5, above 1000 MHz at 0.85 V; the PFD's flops clear at their own clock's "
-        "fall (ge_pfd as built): never locked",
-}
+MISSES = {}
 
 UNKNOWN_FILE = "unknown_outputs.json"

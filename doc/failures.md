@@ -1105,6 +1105,33 @@ Feeding upb one stage earlier than up (from the first inverter) left upb's low p
 than up's high one, and the zero moved to +55 ps at sf_cold. Fix: the three- and two-inverter
 chains tied by cross-coupled pairs, the two-inverter chain's first stage at fan-out 5.
 
+### ge_pfd: flops that cleared at their clocks' falls (no frequency detection)
+Each flop's set node was y = ~(x & c): XP5 pulled y high whenever the flop's clock was low, so a
+set flop cleared at its own clock's fall as well as at the reset. dn lasted at most div's pulse
+(two output periods, about 2 ns) and up at most ref's high half; with the divider more than about
+2 ns ahead its dn pulse ended unanswered and ref's edge then pumped up until ref fell. The pfd
+bench (div from ge_div's own driver) read 8 wrong points at each of the five corners: the
+divider 2.5 to 10 ns ahead pumped up, 1.9 to 3.1 times I x t the wrong way, and 30 cycles with
+the divider 2 % fast read -1.47 to -1.91 of the ideal tri-state PFD's charge (at tt +3.29 pC
+where -2.11 pC is right). The model, made to follow that circuit, ran away whenever it was
+released above its channel (five channels, +9 to +13.5 %, vctrl at the pump's top), and six of
+the logic bench's 24 cases failed. The benches had passed because the loop bench starts in
+lock, its check run moves the reference by 500 ps only and its frequency step starts the ring
+slow, the spe bench reads the charge within 40 ps of the zero, and the model's PFD held its
+state. Attempts, on the spe bench's copy without mismatch at 0.85 V against the flop before:
+XP5 removed and y held by a weak cross-coupled keeper (w 0.42, L 1 each way) held the state but
+fought both the set and the reset: ref to up +1.6 to 2.0 ps, both-on +5.5 to 6.8 ps and the
+charge slope near the zero 0.03 to 0.07 of I_cp higher at the five corners (tt, code 0: 1.114
+to 1.152). Fix: y = ~(x & (c | yk)) with yk = ~y from a kit-size inverter: XP5 in series with a
+pfet gated by yk, so the clock keeps only a clear y high, and a keeper nfet gated by yk beside
+XN4, through XN5, so a set y holds low until x falls at the reset and the reset meets no fight.
+With XP5 and its series pfet at 1 um ref to up rose 4.2 to 7.5 ps (the node between them shared
+its charge onto y at c's rise); at 0.42 um with XP5 next to y, +0.8 to 1.2 ps; the keeper nfet at
+L 0.5 or 1 held the reset 1.2 to 2.8 ps longer (yk then falls later), so it stays at L 0.15. Now:
+ref to up +0.8 to 1.2 ps, both-on +3.1 to 4.5 ps (189.5 ps at tt), zeros within 2.2 ps and
+slopes within 0.011 of I_cp of the flop before; the pfd bench reads 0 wrong points at the five
+corners and the row pfd_frequency guards it (planted fault pfd_clear_at_fall, the flop before).
+
 ### ge_cp: the source switch barely on at sf_cold
 The plain pfet_01v8 switch has |Vt| 0.95 V at sf_cold, -40 C: with its gate at 0 V it needed p 0.25
 V over vctrl, the node p absorbed the leading up pulse (3.4 uA for each ps of extra width instead of

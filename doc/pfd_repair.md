@@ -9,7 +9,8 @@ Development runs used scripts under build/ (not committed) built on the bench's 
 ## What was built
 
 - ge_pfd: each flop is two static gates, x = ~(rst | c') held low by a weak half latch after a
-  reset, and y = ~(x & c); reset = nor(yu, yd). Each y feeds a dual-rail output: o through three
+  reset, and y = ~(x & (c | yk)) with yk = ~y, so a set flop holds until the reset whatever its
+  clock does (the pfd bench; doc/failures.md); reset = nor(yu, yd). Each y feeds a dual-rail output: o through three
   inverters, ob through two, tied by cross-coupled pairs (a2/b1 and o/ob). Timing devices W 1 to 6
   um at L 0.15 (3.5 to 14 times the kit inv_1 devices' area). The sign latch is unchanged.
 - ge_cp: source switches pfet_01v8_lvt W 4 L 0.35 (the plain pfet's |Vt| is 0.95 V at sf_cold,

@@ -4,11 +4,9 @@ The sampled loop model of gilded-edge steps the loop one reference cycle at a ti
 (`ge_model.Loop.cycle`). In each cycle the DTC delays the reference edge by its measured
 delay at the given code, trim and range; the ring's phase is the integral of its measured
 tuning curve f(vctrl, band) over the cycle; the divider edge comes where that phase reaches
-the modulus; the PFD turns the pump on between the two edges, each of its flops clearing
-at the reset or at its own clock's fall, as ge_pfd is built now (up for at most half a
-reference period, dn for at most two ring periods, so a divider leading by more than that
-pumps up); and the filter (R1 in series with C1, C2 on vctrl) is solved exactly between
-events. The pump's static offset
+the modulus; a tri-state PFD, its flops holding their set state until the reset, turns
+the pump on between the two edges; and the filter (R1 in series with C1, C2 on vctrl) is
+solved exactly between events. The pump's static offset
 and the ofs bleed are a constant current over the cycle. C2 holds ge_lpf's C2 and
 ge_vco's input capacitance on vctrl (`Plant.c_in`, measured points against vctrl, taken
 at the run's starting vctrl). The logic's pipeline (modulus and
