@@ -9,8 +9,13 @@
 * pull the two halves in opposite directions. ib_cp is core C's V/R current,
 * 13/36 VDD over a resistor of R1's type: 9.5 uA at tt, 7.5 (ss_hot) to 12.0
 * (ff_cold), with ib_cp x R1 within a 1.1 % span over -40 to 125 C and the res
-* corners at tt (the loop's bandwidth goes as I_cp R1). pd = 1 stops the
-* cores, every output and the ladder.
+* corners at tt (the loop's bandwidth goes as I_cp R1). pd = 1 stops cores A
+* and B, every output and the ladder, while core C's amplifier keeps
+* conducting (XMcf pulls gx up, XMc2 passes current from gx into sc and XMc1
+* into XMc3, which turns XMc4 on against XMcf): ge_bias alone at tt with pd = 1
+* draws 81 uA from VDD, its outputs under 0.1 nA (operating point, outputs
+* diode-loaded; 103 uA with pd = 0, 49 uA of it the outputs). pd is therefore
+* not a low-current state of ge_bias.
 .subckt ge_bias VDD VSS pd psel1 psel0 ib_dtc ib_cp ib_vco ib_buf ib_dcm vpre
 
 * power-down inverter

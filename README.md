@@ -151,13 +151,13 @@ sampled model, saw starved 0.44 and 9.80 us after the last edge).
 
 | address | register | bits | access | reset | meaning |
 |---|---|---|---|---|---|
-| 0x00 | CTRL | [0] pd, [1] start, [4] icp_override, [5] band_override, [6] trim_override, [7] ofs_override | RW | pd 1, others 0 | bias and slicer off; run the sequencer; use the values written in ICP, BAND, TRIM, OFS |
+| 0x00 | CTRL | [0] pd, [1] start, [4] icp_override, [5] band_override, [6] trim_override, [7] ofs_override | RW | pd 1, others 0 | pd turns off the bias outputs and the slicer but does not make the IP a low-current state (ge_bias's core C keeps conducting; ge_vco, ge_obuf, ge_div and ge_dcm have no pd input); run the sequencer; use the values written in ICP, BAND, TRIM, OFS |
 | 0x04 | FCW | [28:24] int, [23:0] frac | RW | 20.0 | N = int + frac/2^24; N outside 12 to 20 is refused (pslverr, STATUS.error, no change) |
 | 0x08 | ICP | [2:0] | W override, R in use | 3 | pump current code: 10, 12, 15, 18, 22, 27, 33, 40 uA |
 | 0x0C | BAND | [3:0] | W override, R in use | 8 | ring band (a higher code is slower) |
 | 0x10 | TRIM | [7:0] trim, [8] rng | W override, R in use | 128, 0 | DTC trim and range; a trim above 191 is refused |
 | 0x14 | OFS | [6:0], two's complement | W override, R in use | 0 | lock-point bleed |
-| 0x18 | STATUS | [0] locked, [1] lol, [2] cal_fail, [3] ofs_rail, [4] ref_lost, [5] band_done, [6] error, [7] freq_lock, [11:8] state, [12] no_band, [13] lol_fine | RO; lol, ref_lost, error, lol_fine W1C | 0 | lol, ref_lost, error and lol_fine are sticky; state 0 idle to 7 tracking, 8 waiting for the ring's current (61.4 us from pd's fall, before the first band search); no_band: the last acquire timed out in an end band beyond the channel (no band reaches it; the search repeats; clears at frequency lock); lol_fine: a loss of lock seen while the count of 128 cycles stayed within +-1, by cycle slips or by signs one-sided for 128 blocks of 64 cycles |
+| 0x18 | STATUS | [0] locked, [1] lol, [2] cal_fail, [3] ofs_rail, [4] ref_lost, [5] band_done, [6] error, [7] freq_lock, [11:8] state, [12] no_band, [13] lol_fine | RO; lol, ref_lost, error, lol_fine W1C | 0 | lol, ref_lost, error and lol_fine are sticky; state 0 idle to 7 tracking, 8 waiting for the ring's current (61.4 us from pd's fall, before the first band search); no_band: the last acquire timed out in an end band beyond the channel (no band reaches it; the search repeats; clears at frequency lock); lol_fine: a loss of lock seen while the count of 128 cycles stayed within +-1, by cycle slips or by signs one-sided for 128 blocks of 64 cycles; locked is freq_lock and the lock point centred without ofs_rail, and ge_lms clears centred whenever ofs steps the same way in two blocks running, which can happen in lock: locked can read 0 for one or more blocks of 64 reference cycles while the lock point steps, so loss of lock is reported by lol (and lol_fine), not by locked falling |
 | 0x1C | FCOUNT | [15:0] count, [19:16] window log2 | RO | 0 | clk_div cycles in 2^k reference cycles |
 | 0x20 | DUTY | [5:0] sel, [8] cclk, [16] cmp | RW, cmp RO | 0 | direct drive of the duty monitor |
 | 0x24 | KVCO | [15:0] | RO | 0 | count at psel 2 less psel 0: K_vco = count x 7.8125 MHz/V |
