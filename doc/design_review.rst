@@ -393,7 +393,7 @@ that can't fail, can't pass or costs too much time; low, documentation.
      - medium
      - override, no-band and 10^5-cycle integer cases
      - logic bench
-     - shown: cases for the icp, band and ofs overrides, the trim release from 191 (walks back to 153, never 128), no band at either end of the bank (STATUS.no_band) and a 10^5-cycle integer hold (trim 128, no change); 23 cases, about 5.3 CPU-minutes (logic bench)
+     - shown: cases for the icp, band and ofs overrides, the trim release from 191 (walks back to 153, never 128), no band at either end of the bank (STATUS.no_band) and a 10^5-cycle integer hold (trim 128, no change); 24 cases, about 5.9 CPU-minutes (logic bench)
    * - C13
      - About 504 of 1,064 flops sit in two bus synchronisers
      - medium
@@ -543,7 +543,7 @@ that can't fail, can't pass or costs too much time; low, documentation.
      - medium
      - a CI budget a bench, at most 90 minutes at the end
      - .ci/run's time against the budget (doc/runs.md section 10)
-     - shown: the budget in doc/runs.md section 11 (640 core-minutes and 8 minutes of faults at the end of the specification, 88 minutes on 8 cores)
+     - shown: the budget in doc/runs.md section 11 (645 core-minutes and 9 minutes of faults at the end of the specification, 90 minutes on 8 cores)
    * - C38
      - Divider over 2 ns ahead: ge_pfd's flops cleared at their clocks' falls, pumped up; the loop ran away above its channel
      - high

@@ -25,6 +25,7 @@ cases' order, since each case's model starts from the simulator's time at its st
 | test_ctrl_overrides | BAND 5 forced from the start (the search counts the forced band, so its own result is band 15): band 5 on the output from 16 cycles after the start, BAND reads 5, lock at band 5's vctrl; in lock ICP and OFS forced (icp 0, ofs 20 codes above its value): on the outputs for 256 cycles, read back, freq_lock held; released: icp back to the rule's code, ofs from the forced value (within 1) walking back; band released: the output shows the search's band, lol, a new search and relock in the nearest band | icp 5 forced 0; ofs 7 forced 27, 21 to 27 over 512 cycles after the release; relock |
 | test_trim_release | N 19.8 in tracking; TRIM 191 forced with the range in use: 191 on the output for 256 cycles and read back; released: the first trim after the release is 191, never below the settled value less 3, never rising, and back within 2 of it | settled 151.1; back within 2 in 2,432 cycles, 153 to 191, locked |
 | test_integer_channel | N 20.0: 10^5 cycles in lock (was 2,000) with STATUS read every 5,000: locked, no cal_fail, lol or lol_fine; trim and rng never change | 100,030 cycles, 20 reads, trim 128 throughout, 0 changes |
+| test_release_above_channel | N 18.8 from reset: ge_band picks band 6 (961.7 MHz at 0.85 V, above 940 MHz), so the loop is released with the ring fast and the divider leading; it must lock within the other bring-ups' budget, on the same band, vctrl within 50 mV of band 6's point | locks 649 cycles after the release, vctrl 0.757 V, the last 128 cycles at 940.001 MHz (the run of commit e920c10's tree, 24 cases, 355 s; doc/runs.md section 14) |
 | test_startup_from_reset | also no_band and lol_fine clear after lock | passes |
 | lms cases | also lol and lol_fine clear in tracking | pass |
 

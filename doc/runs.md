@@ -495,8 +495,8 @@ the DTC's code walks all 128 values once in 128 cycles), band 1, K_vco counted 2
 Like a power budget: each bench's core-minutes in CI's sign-off run of commit f2f83c4 (section 4;
 this machine, 8 cores, AMD EPYC) and its allowance at the end of the specification, when the DTC is
 drawn and extracted, the logic goes through its flow and the monitor reads crossing duty. The
-allowances sum to 640 core-minutes, 80 minutes on 8 cores if the work packs, plus 8 minutes of
-faults: 88 minutes against the 90 this project allows itself and CI's 120. The specification aims
+allowances sum to 645 core-minutes, 81 minutes on 8 cores if the work packs, plus 9 minutes of
+faults: 90 minutes against the 90 this project allows itself and CI's 120. The specification aims
 at 30 minutes (ci_time in signoff/pending). Each change records what it spent against its line. The second column gives CI's run of commit a9701d8
 (section 4), with f2f83c4's in brackets; the sum is about 410 core-minutes there, the spec stage 50.2
 minutes.
@@ -508,12 +508,13 @@ minutes.
 | model (five corners) | 50.9 (52.8); 59.9 at 3d7b9f6 with the pump's zero decks and ge_ctrl's two cases (section 4) | 70 | the DTC's code sweeps on the extracted netlist; the logic around the measured plant |
 | duty (25 samples) | 26 | 30 | unchanged |
 | spe (25 samples) | 50.8 (25.6): over its allowance (spe_cpu) | 35 | the PFD's rework with 50 mV steps at every corner; one ngspice session a sample could halve it (an estimate) |
+| pfd (five corners) | 4.6 (section 14, development run) | 5 | unchanged: the PFD's frequency detection, no mismatch |
 | osc (five corners) | 20.6 (12.7) | 25 | band_hold: the temperature swept inside the bench at tt and ss_hot |
 | dcm (five corners) | 17 | 50 | the monitor's swapped readings at four points a corner and a comparator-offset deck; the full grid as a make target |
 | logic | 6; 5 run-minutes at 3d7b9f6 (23 cases) | 10 | the duty monitor's controller and more cases |
 | flow | | 40 | the logic's OpenROAD run at its slow and fast corners (about 15 minutes, mostly one thread) |
-| sum | about 350 | 640 | |
-| faults (minutes) | 5.5 | 8 | a fault a row, aimed at short rows |
+| sum | about 355 | 645 | |
+| faults (minutes) | 5.5, before pfd_clear_at_fall (five pfd runs of about 1 minute) | 9 | a fault a row, aimed at short rows |
 
 Savings of this rework, per corner of the loop and per sample of the block benches, from their
 own CPU (sections 4, 8 and 10): the loop's check run without lead-ins 10 to 14 CPU-minutes against
@@ -616,3 +617,29 @@ around the sampled model on its typed-in plant. CPU from each bench's own log or
 | model bench, ge_ctrl around the measured plant, five corners one at a time | 63c73dc | lock_time_us 100.8 to 105.9, cal_fail_flag 1 at each; spur -30.7 (fs_hot) to -38.3 dBc; lock_error 38.0 to 55.9 ps; bw 0.771 to 1.335 MHz; pm 52.99 deg least; jitter 5.139 ps (tt) | 59.8 CPU-min in all; 5.6 to 8.0 min a corner; the logic's two cases 0.26 to 0.36 CPU-min a corner |
 | model bench at ff_cold (`signoff sim signoff/gilded_edge.toml model --corner ff_cold`), spur channels on both ranges' curves and analysis.SETTLE_CYCLES | ad8348c | spur -33.865 dBc; bw 0.7711 to 1.3346 MHz; pm 53.832 deg; lock_error 50.2 ps; lock_time_us 100.82; cal_fail_flag 1 (in CI's run of 749d72a this corner exited 1: the LMS had not parked before the spur record at N = 19.66, 19.67, 19.96, after a range switch) | 11.9 CPU-min, 6.8 min |
 | model bench at fs_hot, the same command | ad8348c | spur not printed: N 12.5 (fraction 1/2, codes 63 and 127 only) walks the trim from 14 to 0 in range 0, switches to range 1 and rails at 191, cal_fail on a valid channel (signoff/pending, fractional_spur); bw 0.8434 to 1.2356 MHz; pm 53.04 deg; lock_error 46.68 ps; lock_time_us 102.14; cal_fail_flag 1 (in CI's run of 749d72a this corner exited 1: no DTC edge at code 63, trim 128, rng 1, the spur plant then holding range 0 only) | not recorded |
+
+## 14. The PFD's frequency detection (development runs)
+
+Runs made while ge_pfd's flops came to hold their set state until the reset (doc/failures.md, "ge_pfd:
+flops that cleared at their clocks' falls"; review C38). Schematic throughout; the pfd and spe
+benches at their own settings (reltol 1e-4, trtol 2, 1 ns steps at most), the loop and model benches
+as in sign-off. "Before" is ge_pfd of commit c0cc430, run from a worktree of that commit or, for the
+pfd bench, of commit aec82d3 (the bench on that flop); "after" is commit e920c10's flop. Up to
+nine runs shared the machine's 8 cores.
+
+| run | figures | CPU |
+|---|---|---|
+| pfd bench, before (`signoff sim signoff/gilded_edge.toml pfd --corner tt,ss_hot,ff_cold,sf_cold,fs_hot -j 2`) | wrong_points 8 at each corner: the divider 2.5 to 10 ns ahead pumps up (ratios -1.9 to -3.1), 1 ns ahead pumps down; 30 cycles 2 % fast -1.47 (ff_cold) to -1.91 (ss_hot) of the ideal charge (tt +3.29 pC against -2.11 pC) | about 1 CPU-minute a corner |
+| pfd bench, after (the same command, -j 1) | wrong_points 0 at each corner; leads 1 to 10 ns 0.94 to 1.03 of I x t; lags after the leads 0.11 to 1.91 (pump_long_pulses in signoff/pending); 30 cycles 2 % fast 0.956 (ff_cold) to 0.983 (ss_hot), tt 0.969 (-2.046 pC) | 46 to 67 s a corner |
+| pfd bench at tt, reltol 1e-5 and 0.1 ns steps | ratios within 0.003 of the bench's settings (sweep 0.163 to 1.412, run 0.969) | 130 s |
+| pfd bench at tt, lags alone (+1, +2.5, +5, +8 ns, no leads before them; the keeper-only flop of the first attempt) | 1.00, 1.02, 1.09, 1.20 | 9 s |
+| pfd bench at tt on a copy with tests/faults/pfd_clear_at_fall.patch | wrong_points 8 (as before) | about 1 CPU-minute |
+| spe copy without mismatch at 0.85 V, codes 0 and 7, five corners (ref to up, div to dn, both-on, zero, slope) | after against before: ref to up 173.1 / 172.3 ps (tt), 200.3 / 199.1 (sf_cold), 226.0 / 225.0 (ss_hot), 132.2 / 131.1 (ff_cold), 196.9 / 196.0 (fs_hot); both-on 189.5 / 185.7, 226.7 / 222.2, 240.2 / 235.9, 149.6 / 146.5, 208.7 / 204.8 ps; zeros within 2.2 ps (code 0 at tt -8.01 / -8.58 ps); slopes within 0.011 of I_cp | seconds a point |
+| spe bench, before, 25 samples (`signoff sim ... spe --corner tt,ss_hot,ff_cold,sf_cold,fs_hot --samples 5 -j 3`, worktree of c0cc430) | CI's figures of commit 3d7b9f6 to the digit: tt 4.4 to 47.4 ps, ss_hot 6.9 to 72.1, ff_cold 8.2 to 35.0, sf_cold 10.2 to 53.7, fs_hot 15.3 to 60.9; zero without mismatch 13.1, 21.9, 15.8, 24.4, 23.4 ps | 57.9 CPU-minutes |
+| spe bench, after, the same command (new draws: ge_pfd has six devices more) | tt 12.2 to 33.5 ps, ss_hot 14.5 to 54.3, ff_cold 12.4 to 33.0 (samples 1, 2, 3, 5), sf_cold 24.6 to 52.2, fs_hot 14.3 to 46.1; ff_cold sample 4 exits on the slope check (15.11 uA of 12.03 at code 0, 0.65 V); zero without mismatch 13.1, 18.6, 16.3, 24.5, 21.8 ps (tt, ss_hot, ff_cold, sf_cold, fs_hot); both-on 147.6 to 245.5 ps | 54.7 CPU-minutes (24 samples) |
+| the point that exits, ff_cold sample 4, code 0 at 0.60 and 0.65 V, after and before on the same draw (the flop before with six unconnected devices in the new ones' places) | 14.89 / 14.94 uA at 0.60 V; both exit at 0.65 V (15.08 / 15.10 uA against 12.03) | seconds |
+| loop bench at tt (`signoff sim ... loop --corner tt`) | phase_error 24.98 ps, freq_error 1.89 ppm, count and correction errors 0 (4 lagging and 5 leading judged; errors 0, -409, -328, -314, -284, -265, +626, +716, +704, +670 ps), power 5.735 mW, model_error 2.23 % (CI's run of 3d7b9f6: 24.79, 1.66, 0, 0, 5.734, 2.25) | about 16 minutes wall |
+| model bench at tt (`signoff sim ... model --corner tt`) | spur -32.42 dBc, lock_error 39.94 ps, lock_time 105.99 us, cal_fail 1, bw 0.825 to 1.271 MHz, pm 53.85 deg, jitter 5.139 ps (CI's run of 3d7b9f6: -32.4, 40.1, 107.2, 1, 5.14) | |
+| pytest (`python3 -m pytest -q tests`), after | 744 passed, among them tests/test_model_release.py (the loop released 3 ns behind on the band above and below, N 12.5 to 19.8, 2000 cycles) | about 1 minute |
+| logic bench (`python3 benches/logic.py`), model of commit e5a4fbf (its flops clearing at their clocks' falls) | 24 cases, six failing, listed as misses: release_above_channel (+10.6 %, vctrl 1.257 V, 5058 cycles after the release), band_search_1000, integer_channel, loss_of_lock_small_integer (N 20.0, band 5, +12.3 %), lms_fraction_0p5 (+12.9 %), ctrl_overrides (+13.5 %) | 5.6 minutes |
+| logic bench, after | 24 cases, 0 failures, 0 unknown outputs; release_above_channel locks 649 cycles after the release (band 6, 961.7 MHz at 0.85 V against 940 MHz; vctrl 0.757 V, 940.001 MHz) | 355 s |
