@@ -30,40 +30,41 @@ The table lists every row of the specification with its limit, the figure of the
 run, where the figure comes from (schematic, model or extracted layout) and the run that made it.
 Rows not yet met, and parts not yet built, stand in signoff/pending with their reasons.
 
-"Sign-off run" means `.ci/run` in a clean clone of commit 3d7b9f6 with an empty HOME on this
+"Sign-off run" means `.ci/run` in a clean clone of commit 1aab716 with an empty HOME on this
 machine's 8 cores (schematic; the rows with samples over their five mismatch samples; 50 minutes;
-SIGNOFF OPEN, exit 0: every failed row is on the pending list; the run of commit bac7546, 51
-minutes, gave the same figures; doc/runs.md section 4). The loop
-bench ran at tt, ss_hot and ff_cold. Since the previous sign-off run (commit a9701d8) the analog
-blocks are unchanged and every schematic figure is equal; the model's rows moved: the model steps
-as ge_lms does, takes the pump's zero and the sign flop's threshold from its own decks, and runs
-ge_ctrl under Icarus around that plant (doc/model_logic.md, doc/runs.md section 13).
+SIGNOFF OPEN, exit 0: every failed row is on the pending list; doc/runs.md section 4). The loop
+bench ran at tt, ss_hot and ff_cold. Since the previous sign-off run (commit 3d7b9f6) ge_pfd's
+flops hold their set state until the reset (doc/failures.md; the row pfd_frequency guards it): the
+rows whose benches hold ge_pfd moved (the loop, the model's pump zero, the spe bench, whose
+mismatch draws are new since ge_pfd has six devices more); the osc, dtc, duty and dcm figures are
+equal (doc/runs.md section 14).
 
 | row | limit | figure | source | run |
 |---|---|---|---|---|
-| lock_typical, lock (loop.phase_error_ps) | <= 100 ps | 24.8 ps at tt (mean 15.8; doc/plots/lock_typical.png), 38.3 at ss_hot (mean 30.7), 25.8 at ff_cold (mean 6.8), after a frequency step from N = 19.6 at t = 0; the lock window's mean within 0.4, 1.5 and 0.3 ps of the window before | schematic, settling run (icp from the rule: 11.4, 12.8, 12.0 uA) | sign-off run |
-| lock_typical_freq, lock_freq (loop.freq_error_ppm) | <= 100 ppm | 1.66 ppm at tt; 2.13 (ss_hot), 6.74 (ff_cold); 10,128 ppm with the pump held off (tt, development run of commit 0432d15's design) | schematic, settling run | sign-off run |
+| lock_typical, lock (loop.phase_error_ps) | <= 100 ps | 25.0 ps at tt (mean 17.1; doc/plots/lock_typical.png, from `make plots` on commit 1aab716, the same figures), 39.0 at ss_hot (mean 31.6), 28.9 at ff_cold (mean 8.4), after a frequency step from N = 19.6 at t = 0; the lock window's mean within 0.6, 2.1 and 0.6 ps of the window before | schematic, settling run (icp from the rule: 11.4, 12.8, 12.0 uA) | sign-off run |
+| lock_typical_freq, lock_freq (loop.freq_error_ppm) | <= 100 ppm | 1.89 ppm at tt; 1.51 (ss_hot), 1.52 (ff_cold); 10,128 ppm with the pump held off (tt, development run of commit 0432d15's design) | schematic, settling run | sign-off run |
 | lock_check_count (loop.count_errors) | 0 | 0 of 10 at tt, ss_hot and ff_cold, the first count included | schematic, check run from the divider preset | sign-off run |
 | lock_check_sign (loop.correction_errors) | 0 | 0 wrong at each corner, of 9 judged (4 lagging, 5 leading) | schematic, check run (+-500 ps) | sign-off run |
-| power (loop.power_mw, tt) | <= 22 mW | 5.73 mW (analog supply, every block on transistors, icp 11.4 uA) | schematic, check run | sign-off run |
-| model_agreement (loop.model_error_pct) | <= 20 % | 2.25 % at tt; 1.68 (ss_hot), 2.41 (ff_cold) | model against the schematic settling run's frequency step | sign-off run |
-| lock_all_codes (model.lock_error_ps; project row) | <= 100 ps | 40.1 (tt) to 54.1 ps (ss_hot) over nine channels whose fractions walk every code, with ge_lms's rule (model/lms_rule.py) and the pump's zero, ofs step and sign threshold measured at the corner (on commit 0432d15's design the transistor settling run at 830.859375 MHz, ss_hot, read 74.3 ps where the model read 75.5) | model on each corner's measured DTC curves and pump; schematic for the transistor run | sign-off run, five corners; make loop-all-codes (doc/runs.md section 10) |
+| power (loop.power_mw, tt) | <= 22 mW | 5.74 mW (analog supply, every block on transistors, icp 11.4 uA) | schematic, check run | sign-off run |
+| model_agreement (loop.model_error_pct) | <= 20 % | 2.23 % at tt; 1.69 (ss_hot), 2.39 (ff_cold) | model against the schematic settling run's frequency step | sign-off run |
+| lock_all_codes (model.lock_error_ps; project row) | <= 100 ps | 39.9 (tt) to 53.3 ps (ss_hot) over nine channels whose fractions walk every code, with ge_lms's rule (model/lms_rule.py) and the pump's zero, ofs step and sign threshold measured at the corner (on commit 0432d15's design the transistor settling run at 830.859375 MHz, ss_hot, read 74.3 ps where the model read 75.5) | model on each corner's measured DTC curves and pump; schematic for the transistor run | sign-off run, five corners; make loop-all-codes (doc/runs.md section 10) |
 | band_hold (osc.channels_lost; project row) | 0 | 0 at tt and ss_hot: every 5 MHz channel from 600 to 1000 MHz holds its band from -40 to 125 C, picked at either end | schematic, the oscillator bench's decks at -40 and 125 C | sign-off run |
 | fout_low (osc.fmin_mhz) | <= 600 MHz | 346 (ss_hot) to 528 (ff_cold) | schematic, 20 fF of wire a ring node | sign-off run, five corners |
 | fout_high (osc.fmax_mhz) | >= 1000 MHz | 1328 (ss_hot, 33 % margin) to 1951 (ff_cold) | schematic, 20 fF of wire a ring node | sign-off run, five corners |
 | band_overlap (osc.overlap_min_pct) | >= 5 % | 40.7 (ss_hot) to 68.5 (ff_cold) | schematic | sign-off run, five corners |
 | dtc_range (dtc.range_ns) | >= 1.75 ns | 1.16 to 1.63 at sf_cold (missed); 1.80 (ff_cold) to 2.98 (ss_hot) elsewhere | schematic, every deck at reltol 1e-4 with ge_bias | sign-off run, 25 samples; pending |
 | dtc_inl (dtc.inl_ps) | <= 20 ps | 24.6 to 46.4 at tt, ss_hot, ff_cold; 117.6 to 912.5 at sf_cold; not measured at fs_hot, ss_hot sample 2 and sf_cold sample 2 | schematic, reltol 1e-4 with ge_bias | sign-off run, 25 samples; pending |
-| static_phase_error (spe) | <= 60 ps | 4.4 to 47.4 at tt, 8.2 to 35.0 at ff_cold, 10.2 to 53.7 at sf_cold; 6.9 to 72.1 at ss_hot and 15.3 to 60.9 at fs_hot (two of 25 samples over, at the lowest code, 7.4 to 8.5 uA there) | schematic, the PFD of its own devices, ge_vco's control path on vctrl | sign-off run, 25 samples; pending |
+| static_phase_error (spe) | <= 60 ps | 12.2 to 33.5 at tt, 14.5 to 54.3 at ss_hot, 12.4 to 33.0 at ff_cold, 24.6 to 52.2 at sf_cold, 14.3 to 46.1 at fs_hot; ff_cold sample 4 not read (the bench's slope check fails at code 0, 0.65 V: 1.256 of the pump's current, as the flop before did on that draw), so the row is open | schematic, the PFD of its own devices, ge_vco's control path on vctrl | sign-off run, 25 samples; pending |
+| pfd_frequency (pfd.wrong_points; project row) | 0 | 0 at all five corners: the divider 1 to 10 ns ahead pumps down (0.94 to 1.03 of I x t), 1 to 8 ns behind pumps up, 30 cycles 2 % fast read 0.956 to 0.983 of the ideal tri-state PFD's charge; 8 with the flop before (tests/faults/pfd_clear_at_fall.patch, caught) | schematic, ge_pfd and ge_cp with ge_div's output driver on div, no mismatch | sign-off run, five corners |
 | duty_cycle (duty.duty_pct) | 47 to 53 % | 50.11 (fs_hot) to 51.16 (sf_cold), at 600 and 1000 MHz on the extreme bands that reach them | schematic | sign-off run, 25 samples |
 | monitor (dcm.error_pts) | <= 1.5 points | 1.07 (fs_hot) to 1.83 (sf_cold, missed) | schematic | sign-off run, five corners; pending |
 | jitter (model.jitter_ps, 810 MHz, tt) | <= 15 ps rms (stretch 12) | 5.14 ps at the rule's icp (12 units of ib_cp / 10), K_vco at lock and ge_vco's input in C2 (doc/plots/phase_noise_tt.png) | model (estimate from ISF and .noise on the schematic) | sign-off run |
-| fractional_spur (model.spur_dbc) | <= -30 dBc | -32.4 (tt) to -39.2 (sf_cold); -32.6 at ss_hot, -33.9 at ff_cold; not measured at fs_hot, where N = 12.5 ends in cal_fail under ge_lms's rule (missed); channels N = 12.04 to 12.96 on range 0's code sweep and 19.x on range 1's, at 0.4 V | model on each corner's measured DTC curves and pump, stepping as ge_lms (reltol 1e-4) | sign-off run, five corners; pending |
+| fractional_spur (model.spur_dbc) | <= -30 dBc | -32.4 (tt) to -42.4 (ff_cold); -32.6 at ss_hot, -40.1 at sf_cold; not measured at fs_hot, where N = 12.5 ends in cal_fail under ge_lms's rule (missed); channels N = 12.04 to 12.96 on range 0's code sweep and 19.x on range 1's, at 0.4 V | model on each corner's measured DTC curves and pump, stepping as ge_lms (reltol 1e-4) | sign-off run, five corners; pending |
 | loop_bandwidth (model.bw_mhz) | 0.7 to 1.4 MHz | 0.771 to 1.335 (both at ff_cold) over 600 to 1000 MHz, with ge_bias's ib_cp at the corner and its res corners, K_vco 12 % either way and ge_vco's input in C2 | model | sign-off run, five corners |
 | phase_margin (model.pm_deg) | >= 45 deg | 53.0 (ss_hot) to 53.9 (sf_cold) | model | sign-off run, five corners |
 | calibration_failure (model.cal_fail_flag) | flag set | 1 at all five corners: ge_ctrl (RTL under Icarus) around the measured plant, a reference so slow that full scale spans no period, range 0's rail in four blocks | logic around the model on the corner's measured plant | sign-off run, five corners |
-| lock_time (model.lock_time_us, stretch) | <= 40 us | 100.8 (ff_cold, sf_cold) to 107.2 us (tt), missed: ge_ctrl from reset to lock at a fractional channel around the measured plant, band search and calibration included | logic around the model on the corner's measured plant | sign-off run, five corners; pending |
-| logic_bench, logic_cases, logic_reset | 0 fails, >= 8 cases, 0 unknown | 23 cases, 0 failures, 0 unknown outputs (typed-in plant; doc/logic_cases.md) | logic (cocotb under Icarus) | sign-off run |
+| lock_time (model.lock_time_us, stretch) | <= 40 us | 100.8 (ff_cold, sf_cold) to 106.0 us (tt), missed: ge_ctrl from reset to lock at a fractional channel around the measured plant, band search and calibration included | logic around the model on the corner's measured plant | sign-off run, five corners; pending |
+| logic_bench, logic_cases, logic_reset | 0 fails, >= 8 cases, 0 unknown | 24 cases, 0 failures, 0 unknown outputs (typed-in plant; doc/logic_cases.md) | logic (cocotb under Icarus) | sign-off run |
 | logic_setup_slack, logic_hold_slack, logic_route, logic_power | >= 0 ns, 0 violations | not built | flow | pending |
 
 ## 2. Setting up and running
@@ -79,8 +80,8 @@ Two commands set up a fresh machine and run the work. Each installs the Python p
 
 | command | what it does | time on 8 cores |
 |---|---|---|
-| `make lock` | the main job: the typical lock at 990 MHz (band, K_vco, icp, locked vctrl and DTC trim found by the bench's own runs, then the check run on transistors and the settling run with the model's frequency step, side by side), printing its figures and writing build/plots/lock_typical.png (the settling run) | 24 minutes (`make plots` beside a CI run; the sign-off run's tt figures to the last digit: 24.7918 ps, 1.663 ppm, 5.73424 mW, 2.24983 %; commit f8458ea) |
-| `make test` | the tests: pytest on the measurement code, the model and the RTL, then `signoff run` on each configuration in signoff/, then the pending list | 49 minutes (CI's run of 3d7b9f6; doc/runs.md, section 4) |
+| `make lock` | the main job: the typical lock at 990 MHz (band, K_vco, icp, locked vctrl and DTC trim found by the bench's own runs, then the check run on transistors and the settling run with the model's frequency step, side by side), printing its figures and writing build/plots/lock_typical.png (the settling run) | 14 minutes (`make plots` alone on the machine; the sign-off run's tt figures to the last digit: 24.9821 ps, 1.88788 ppm, 5.73539 mW, 2.22959 %; commit 1aab716) |
+| `make test` | the tests: pytest on the measurement code, the model and the RTL, then `signoff run` on each configuration in signoff/, then the pending list | 50 minutes (CI's run of 1aab716; doc/runs.md, section 4) |
 
 CI (.ci/run) installs what it uses, calls `make test` and prints signoff/pending.
 
@@ -100,7 +101,7 @@ are in doc/runs.md):
 | `make loop-behavioural` | the loop closed with the development stand-ins | a few minutes |
 | `make loop-timing` | 100 ns of the whole transistor deck at tt and ss_hot, timed | about 30 minutes |
 | `make div CORNER=tt` | the divider's own bench | 12 to 16 minutes |
-| `make logic` | the logic's cocotb bench around the model (typed-in plant, 23 cases) | about 5 minutes |
+| `make logic` | the logic's cocotb bench around the model (typed-in plant, 24 cases) | about 6 minutes |
 | `make logic-area` | ge_ctrl's cells, flops and area on sky130_fd_sc_hd tt (yosys with read_slang, synthesis only, no placement or timing) | a few seconds |
 
 The loop bench takes any channel from 600 to 1000 MHz and any crystal amplitude from 0.3 to 0.5 V

@@ -157,8 +157,9 @@ The bench's settings against reltol 1e-5 and 10 ps steps: tt code 0 0.45 V +13.2
   as it was (nine draws, sf_cold 0.85 V: 14.4 against 15.5 ps, the mean 8 ps higher), so the PFD
   and the switches now set it. Next: the PFD's rails and reset at larger area, and a shorter
   both-on once the pump's nodes settle faster.
-- Both-on 144 to 239 ps over the corners (182 to 189 at tt) against about 170; ref to up 167 ps
-  at tt against 150 at sf_cold (not met there).
+- Both-on 148 to 246 ps over the corners (187 to 193 at tt; CI's sign-off run of commit 1aab716,
+  with the flops that hold their state) against about 170; ref to up 173 ps at tt and 200 ps at
+  sf_cold without mismatch (doc/runs.md section 14) against 150 (not met).
 - A2 (vdum_error_mv 171.2 at tt, one-sided 7 ns pulses at 40 uA): not reworked.
 - CPU: 41.0 to 45.1 core-minutes for the 25 samples against the allowance's 35 (doc/runs.md section 11);
   reading the netlist and models is 1.3 s of a charge deck's 2.3 s, so one session a sample (one

@@ -178,6 +178,35 @@ decks, 2.2 to 2.5 CPU-minutes a corner, and ge_ctrl's two cases) and the logic b
 run-minutes (23 cases against 14); the spec stage fell from 50.2 to 43.4 minutes, most of it the
 machine's load (the loop's runs took 11.5 to 15.6 minutes against 14.5 to 17.4, unchanged decks).
 
+### The run of commit 1aab716: ge_pfd's flops hold their state (section 14)
+
+`.ci/run` in a fresh clone of commit 1aab716 (empty HOME, CI=true, nothing else on the machine):
+50 minutes (pytest 744 passed in 0.9 minutes, the spec stage 44.2, the faults 5.8), SIGNOFF OPEN,
+exit 0. The osc, dtc, duty and dcm figures are equal to the run of 3d7b9f6; the rows whose benches
+hold ge_pfd moved: lock 25.0 (tt), 39.0 (ss_hot), 28.9 ps (ff_cold); lock_freq 1.89, 1.51, 1.52
+ppm; power 5.735 mW; model_error 2.23, 1.69, 2.39 %; lock_all_codes 39.9 to 53.3 ps; spur -32.4
+(tt), -32.6 (ss_hot), -42.4 (ff_cold), -40.1 dBc (sf_cold), none at fs_hot (N = 12.5 ends in
+cal_fail, as before); lock_time_us 106.0, 102.1, 100.8, 100.8, 102.1; pm 52.99 deg least; the spe
+bench on new draws (ff_cold sample 4 not read, signoff/pending); pfd_frequency 0 at each corner.
+The faults: pfd_clear_at_fall caught (8 wrong points at each corner), logic_band_nearer caught by 4
+cases of 24 (test_release_above_channel among them), logic_lms_latency by 4, vco_gate_filter
+(30.6 ps), dcm_ladder_leg still pending.
+
+| bench | runs | shortest | longest | all runs | started, ended (minutes into the spec stage) | CPU (core-minutes) |
+|---|---|---|---|---|---|---|
+| loop | 3 | 12.1 min | 14.8 min | 41 min | 0, 14.8 | not logged |
+| model | 5 | 15.0 min | 17.5 min | 84 min | 0, 17.5 | 57.8 |
+| dtc | 25 | 2.0 min | 5.9 min | 103 min | 12.1, 29.2 | 104.9 |
+| logic | 1 | 5.2 min | | 5 min | 27.0, 32.2 | |
+| spe | 25 | 0.7 min | 2.7 min | 49 min | 27.9, 36.6 | 45.8 |
+| duty | 25 | 0.5 min | 5.5 min | 35 min | 34.0, 41.8 | not logged |
+| osc | 5 | 2.1 min | 5.7 min | 17 min | 38.4, 44.2 | 19.6 |
+| pfd | 5 | 0.9 min | 1.7 min | 6 min | 41.3, 43.9 | 4.8 |
+| dcm | 5 | 1.6 min | 2.2 min | 9 min | 39.4, 43.3 | not logged |
+
+Times from each run folder's files (first to last write); CPU from each bench's own log where it
+prints one (the loop, logic, duty and dcm benches do not).
+
 The previous records: commit fcf5d81 97 minutes (the spec stage 85.5, the faults 11; loop 194
 run-minutes, with two or three lead-in runs a check run and a separate step run; the block benches
 460 run-minutes), commit aedb28e 98 minutes, commit 3fd7174 112 minutes, all on the Xeon machine.
@@ -638,6 +667,7 @@ nine runs shared the machine's 8 cores.
 | spe bench, before, 25 samples (`signoff sim ... spe --corner tt,ss_hot,ff_cold,sf_cold,fs_hot --samples 5 -j 3`, worktree of c0cc430) | CI's figures of commit 3d7b9f6 to the digit: tt 4.4 to 47.4 ps, ss_hot 6.9 to 72.1, ff_cold 8.2 to 35.0, sf_cold 10.2 to 53.7, fs_hot 15.3 to 60.9; zero without mismatch 13.1, 21.9, 15.8, 24.4, 23.4 ps | 57.9 CPU-minutes |
 | spe bench, after, the same command (new draws: ge_pfd has six devices more) | tt 12.2 to 33.5 ps, ss_hot 14.5 to 54.3, ff_cold 12.4 to 33.0 (samples 1, 2, 3, 5), sf_cold 24.6 to 52.2, fs_hot 14.3 to 46.1; ff_cold sample 4 exits on the slope check (15.11 uA of 12.03 at code 0, 0.65 V); zero without mismatch 13.1, 18.6, 16.3, 24.5, 21.8 ps (tt, ss_hot, ff_cold, sf_cold, fs_hot); both-on 147.6 to 245.5 ps | 54.7 CPU-minutes (24 samples) |
 | the point that exits, ff_cold sample 4, code 0 at 0.60 and 0.65 V, after and before on the same draw (the flop before with six unconnected devices in the new ones' places) | 14.89 / 14.94 uA at 0.60 V; both exit at 0.65 V (15.08 / 15.10 uA against 12.03) | seconds |
+| loop bench's check run at tt on the flop before (`python3 benches/loop.py --run check --corner tt`, worktree of c0cc430) | errors -0, -409, -328, -314, -284, -266, +626, +716, +703, +669 ps, charges equal to 0.1 fC, count and correction errors 0, power 5.73424 mW | about 15 minutes wall |
 | loop bench at tt (`signoff sim ... loop --corner tt`) | phase_error 24.98 ps, freq_error 1.89 ppm, count and correction errors 0 (4 lagging and 5 leading judged; errors 0, -409, -328, -314, -284, -265, +626, +716, +704, +670 ps), power 5.735 mW, model_error 2.23 % (CI's run of 3d7b9f6: 24.79, 1.66, 0, 0, 5.734, 2.25) | about 16 minutes wall |
 | model bench at tt (`signoff sim ... model --corner tt`) | spur -32.42 dBc, lock_error 39.94 ps, lock_time 105.99 us, cal_fail 1, bw 0.825 to 1.271 MHz, pm 53.85 deg, jitter 5.139 ps (CI's run of 3d7b9f6: -32.4, 40.1, 107.2, 1, 5.14) | |
 | pytest (`python3 -m pytest -q tests`), after | 744 passed, among them tests/test_model_release.py (the loop released 3 ns behind on the band above and below, N 12.5 to 19.8, 2000 cycles) | about 1 minute |
