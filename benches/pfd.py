@@ -59,9 +59,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spe  # noqa: E402
 from ge import spice  # noqa: E402
-from ge.measure import MeasureError  # noqa: E402
+from ge.measure import MeasureError, crossings  # noqa: E402
 from ge.spe_measure import (ICP_UNITS, charge_ratios, filter_charges, icp_current,  # noqa: E402
-                            rising_edges, tristate_times, wrong_points, wrong_signs)
+                            tristate_times, wrong_points, wrong_signs)
 
 T_REF = spe.T_REF
 CODE = 2                      # the icp rule's code at tt (13 units)
@@ -131,8 +131,8 @@ def freq_deck(corner, name, refs, divs):
 
 def pfd_edges(w, vdd, count):
     """Rising edges of ref0 and div0 at half the supply; `count` of each, or fail."""
-    refs = rising_edges(w["time"], w["v(ref0)"], vdd / 2)
-    divs = rising_edges(w["time"], w["v(div0)"], vdd / 2)
+    refs = crossings(w["time"], w["v(ref0)"], vdd / 2, "rise")
+    divs = crossings(w["time"], w["v(div0)"], vdd / 2, "rise")
     if len(refs) != count or len(divs) != count:
         raise MeasureError(f"{len(refs)} ref and {len(divs)} div edges at the PFD, not {count}")
     return refs, divs

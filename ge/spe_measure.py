@@ -221,14 +221,6 @@ def both_on_time(t, up, dn, level, start, stop):
 # ----------------------------------------------------------------------------
 # frequency detection (the pfd bench)
 # ----------------------------------------------------------------------------
-def rising_edges(t, v, level):
-    """Every rising crossing of level (s), linearly interpolated, in time order."""
-    t, v = _check(t, v)
-    a, b = v[:-1] - level, v[1:] - level
-    hits = np.where((a < 0) & (b >= 0))[0]
-    return t[hits] + (level - v[hits]) * (t[hits + 1] - t[hits]) / (v[hits + 1] - v[hits])
-
-
 def tristate_times(ref_edges, div_edges, windows):
     """Net time (s) that an ideal tri-state PFD pumps up, less the time it pumps
     down, inside each window (start, stop).
@@ -254,10 +246,10 @@ def tristate_times(ref_edges, div_edges, windows):
         state = 0 if state == -kind else (kind if state == 0 else state)
         times.append(t)
         states.append(state)
+    bounds = times + [np.inf]
     out = []
     for start, stop in windows:
         total = 0.0
-        bounds = times + [np.inf]
         for k, s in enumerate(states):
             a, b = max(bounds[k], start), min(bounds[k + 1], stop)
             if b > a:

@@ -10,9 +10,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import pfd  # noqa: E402
-from ge.measure import MeasureError  # noqa: E402
-from ge.spe_measure import (charge_ratios, rising_edges, tristate_times,  # noqa: E402
-                            wrong_points, wrong_signs)
+from ge.measure import MeasureError, crossings  # noqa: E402
+from ge.spe_measure import charge_ratios, tristate_times, wrong_points, wrong_signs  # noqa: E402
 
 NS = 1e-9
 VDD = 1.8
@@ -27,17 +26,17 @@ def square(t, rises, high, edge=60e-12):
     return v
 
 
-def test_rising_edges_are_the_rises_only():
+def test_the_bench_reads_the_rises_only():
     t = np.linspace(0, 100 * NS, 200001)
     v = square(t, [10 * NS, 30.25 * NS, 70 * NS], 5 * NS)
-    assert rising_edges(t, v, VDD / 2) == pytest.approx([10 * NS, 30.25 * NS, 70 * NS], abs=1e-13)
+    assert crossings(t, v, VDD / 2, "rise") == pytest.approx([10 * NS, 30.25 * NS, 70 * NS], abs=1e-13)
 
 
-def test_rising_edges_refuse_garbled_input():
+def test_the_edge_reader_refuses_garbled_input():
     with pytest.raises(MeasureError):
-        rising_edges([0, 1], [0], VDD / 2)
+        crossings([0, 1], [0], VDD / 2, "rise")
     with pytest.raises(MeasureError):
-        rising_edges([0, 1, 2], [0, np.nan, 1], VDD / 2)
+        crossings([0, 1, 2], [0, np.nan, 1], VDD / 2, "rise")
 
 
 def test_ideal_pfd_pumps_the_offset_each_way():
