@@ -1132,6 +1132,12 @@ ref to up +0.8 to 1.2 ps, both-on +3.1 to 4.5 ps (189.5 ps at tt), zeros within 
 slopes within 0.011 of I_cp of the flop before; the pfd bench reads 0 wrong points at the five
 corners and the row pfd_frequency guards it (planted fault pfd_clear_at_fall, the flop before).
 
+### pfd bench: windows read past the run's end
+The first five-corner run of the pfd bench exited at ss_hot with "sample times outside the
+waveform": the run stopped 0.1 ns after the last window edge computed from the sources' edges,
+while the windows are read from the edges at the PFD's inputs, which come a few hundred ps later
+through the drivers (slowest at ss_hot). Fix: the run goes on 1 ns past the last window edge.
+
 ### ge_cp: the source switch barely on at sf_cold
 The plain pfet_01v8 switch has |Vt| 0.95 V at sf_cold, -40 C: with its gate at 0 V it needed p 0.25
 V over vctrl, the node p absorbed the leading up pulse (3.4 uA for each ps of extra width instead of
